@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import clock_char  # noqa: E402
+import spice  # noqa: E402
+import waveform  # noqa: E402
+
+PERIOD = 1.6e-9
+WAKES = 8
+FIRST_WAKE = 3.07e-9
+AWAKE = 11.2e-9
+ASLEEP = 1.8e-9
+VECTORS = ("cka", "rsta", "rstb", "a_even", "a_odd", "b_even", "b_odd")
+
+# Awake plus asleep is eight clock periods and 0.2 ns, so the eight EN edges step through one whole CKA period.
+DECK = """* wake trials, B {offset_ns:.2f} ns after A, BSEL {bsel}
+{includes}
+
+* BENCH CLOCKS AND CONTROL
+vsupply vdd 0 {{vdd}}
+vclocka clocka_source 0 pulse(0 {{vdd}} 0.3n 65p 65p 735p 1.6n)
+vclockb clockb_source 0 pulse(0 {{vdd}} {clockb_delay}n 65p 65p 735p 1.6n)
+rclocka clocka_source cka 50
+rclockb clockb_source ckb 50
+venable en 0 pwl({enable})
+vbsel bsel 0 {bsel_volts}
+
+* CLOCK PATH
+xcontrol cka ckb en bsel rsta rstb vdd 0 hs_clkctl
+xbuffer_a_even cka slicers_a_even divider_clock_a_even en vdd 0 hs_clkbuf
+xbuffer_a_odd cka divider_clock_a_odd slicers_a_odd en vdd 0 hs_clkbuf
+xbuffer_b_even ckb slicers_b_even divider_clock_b_even en vdd 0 hs_clkbuf
+xbuffer_b_odd ckb divider_clock_b_odd slicers_b_odd en vdd 0 hs_clkbuf
+xdivider_a_even divider_clock_a_even rsta a_even vdd 0 hs_div2
+xdivider_a_odd divider_clock_a_odd rsta a_odd vdd 0 hs_div2
+xdivider_b_even divider_clock_b_even rstb b_even vdd 0 hs_div2
+xdivider_b_odd divider_clock_b_odd rstb b_odd vdd 0 hs_div2
+
+* LOADS
+* Three slicer clock inputs at 15 fF each and 50 fF of wire on the slicer side, 10 fF of wire to each divider,
+* four demux flops at 10 fF and 30 fF of wire on each divider output, and 20 fF of wire on each reset.
+cw_slicers_a_even slicers_a_even 0 95f
+cw_slicers_a_odd slicers_a_odd 0 95f
+cw_slicers_b_even slicers_b_even 0 95f
+cw_slicers_b_odd slicers_b_odd 0 95f
+cw_divider_a_even divider_clock_a_even 0 10f
+cw_divider_a_odd divider_clock_a_odd 0 10f
+cw_divider_b_even divider_clock_b_even 0 10f
+cw_divider_b_odd divider_clock_b_odd 0 10f
+cw_demux_a_even a_even 0 70f
+cw_demux_a_odd a_odd 0 70f
+cw_demux_b_even b_even 0 70f
+cw_demux_b_odd b_odd 0 70f
+cw_rsta rsta 0 20f
+cw_rstb rstb 0 20f
+
+.control
+tran 50p {stop}n
+wrdata {data} {vectors}
+quit
+.endc
+.end
+"""
+
+
+def wake_times():
+    rises = FIRST_WAKE + (AWAKE + ASLEEP) * np.arange(WAKES)
+    return [(rise, rise + AWAKE) for rise in rises]
+
+
+def enable_wave(vdd):
+    points = ["0 0"]
+    for rise, fall in wake_times():
+        points += [f"{rise * 1e9:.3f}n 0", f"{rise * 1e9 + 0.1:.3f}n {vdd}", f"{fall * 1e9:.3f}n {vdd}", f"{fall * 1e9 + 0.1:.3f}n 0"]
+    return " ".join(points)
+
+
+def trial(folder, includes, vdd, offset, bsel):
+    name = f"wake_{round(offset * 1e12):03d}ps_bsel{bsel}"
+    stop = (wake_times()[-1][1] + ASLEEP / 2) * 1e9
+    deck = DECK.format(offset_ns=offset * 1e9, bsel=bsel, includes=includes, clockb_delay=f"{0.3 + offset * 1e9:.4f}",
+                       enable=enable_wave(vdd), bsel_volts=bsel * vdd, stop=f"{stop:.3f}", data=f"{name}.txt",
+                       vectors=" ".join(f"v({vector})" for vector in VECTORS))
+    spice.run(deck, folder, name)
+    time, waves = waveform.read_wrdata(folder / f"{name}.txt", VECTORS)
+    return clock_char.wake_phases(time, waves, wake_times(), PERIOD, vdd / 2)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--offsets", default="0,0.2,0.4,0.6,0.8", help="phase offsets of B after A, in ns")
+    offsets = [float(value) * 1e-9 for value in parser.parse_args().offsets.split(",")]
+    try:
+        header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        sys.exit(f"clocks: {missing} is not set")
+
+    try:
+        includes = spice.header_lines(header, netlist)
+        vdd = spice.corner_vdd(header)
+        errors, wakes, spread, start_spread = 0, 0, 0.0, 0.0
+        print("offset_ns bsel  rstb_after_rsta_ns  a_odd_ns  b_even_ns  b_odd_ns  order_errors")
+        for offset in offsets:
+            for bsel in (0, 1):
+                trials = trial(Path(folder), includes, vdd, offset, bsel)
+                found = clock_char.order_errors(trials, PERIOD)
+                errors += found
+                wakes += len(trials)
+                first = trials[0]
+                for item in trials:
+                    for name in clock_char.DIVIDERS:
+                        if item[name] is not None and first[name] is not None:
+                            spread = max(spread, abs(clock_char.wrap(item[name] - first[name], 2 * PERIOD)))
+                    if item["start"] is not None and first["start"] is not None:
+                        start_spread = max(start_spread, abs(item["start"] - first["start"]))
+                gaps = [item["gap"] for item in trials if item["gap"] is not None]
+                shown = [f"{first[name] * 1e9:8.3f}" if first[name] is not None else "    none" for name in ("a_odd", "b_even", "b_odd")]
+                gap = f"{min(gaps) * 1e9:.3f} to {max(gaps) * 1e9:.3f}" if gaps else "none"
+                print(f"{offset * 1e9:9.2f} {bsel:4d}  {gap:>18}  {'  '.join(shown)}  {found:12d}")
+    except (RuntimeError, waveform.WaveformError, OSError) as failure:
+        sys.exit(f"clocks: {failure}")
+
+    print(f"wakes = {wakes}")
+    print(f"phase_spread_ps = {spread * 1e12:.1f}")
+    print(f"start_spread_ps = {start_spread * 1e12:.1f}")
+    print(f"order_errors = {errors}")
+
+
+if __name__ == "__main__":
+    main()

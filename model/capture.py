@@ -1,0 +1,151 @@
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import waveform
+
+GROUP_UI = {0: (0, 2), 1: (1, 3), 2: (0, 2), 3: (1, 3)}   # UIs of (QE, QO) in a CKL cycle
+MIDDLE = 1
+
+
+@dataclass
+class Cycles:
+    even: np.ndarray       # 24 lane outputs at each even-capture instant, one row a cycle
+    odd: np.ndarray        # the same at the odd-capture instant that closes the cycle
+    setup: float           # least time from an output's last change to a capture instant
+    hold: float            # least time from a capture instant to an output's next change
+    undecided: int         # samples within 10% of VDDA around mid-rail
+
+
+def cycles(time, outputs, rising, falling, vdd):
+    """Sample the lane outputs at the logic's capture instants: a cycle is an even capture
+    (CKL falling) and the odd capture at the next CKL rising edge."""
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 2 or outputs.shape[0] != 24 or outputs.shape[1] != len(time):
+        raise ValueError("need 24 output waveforms on the time grid")
+    rising, falling = np.sort(np.asarray(rising)), np.sort(np.asarray(falling))
+    pairs = []
+    for instant in falling:
+        later = rising[rising > instant]
+        if later.size:
+            pairs.append((instant, later[0]))
+    if len(pairs) < 8:
+        raise ValueError(f"only {len(pairs)} logic clock cycles in the run")
+    pairs = np.array(pairs)
+
+    def sample(instants):
+        values = np.array([np.interp(instants, time, wave) for wave in outputs]).T
+        return values
+
+    even_values, odd_values = sample(pairs[:, 0]), sample(pairs[:, 1])
+    undecided = int(np.sum(np.abs(even_values - vdd / 2) < 0.1 * vdd)
+                    + np.sum(np.abs(odd_values - vdd / 2) < 0.1 * vdd))
+
+    changes = np.sort(np.concatenate([waveform.crossings(time, wave, vdd / 2, "both") for wave in outputs]))
+    instants = pairs.ravel()
+    setup, hold = np.inf, np.inf
+    if changes.size:
+        index = np.searchsorted(changes, instants)
+        before = index > 0
+        after = index < changes.size
+        if before.any():
+            setup = float(np.min(instants[before] - changes[index[before] - 1]))
+        if after.any():
+            hold = float(np.min(changes[index[after]] - instants[after]))
+    return Cycles((even_values > vdd / 2).astype(np.int8), (odd_values > vdd / 2).astype(np.int8),
+                  setup, hold, undecided)
+
+
+def logic_view(even, odd, group, order):
+    """What the logic takes for one group's middle slicer, as {UI in cycle: bits by cycle},
+    with the group's order bit swapping QE and QO ahead of the capture flops."""
+    k = 3 * group + MIDDLE
+    first, second = GROUP_UI[group]
+    qe, qo = (2 * k + 1, 2 * k) if order else (2 * k, 2 * k + 1)
+    return {first: even[:, qe], second: odd[:, qo]}
+
+
+def agreement(view, bits, start):
+    """Share of a view's bits that equal the sent bits, when UI u of cycle c is sent bit start + 4c + u."""
+    matched, total = 0, 0
+    for ui, received in view.items():
+        index = start + 4 * np.arange(len(received)) + ui
+        valid = (index >= 8) & (index < len(bits))
+        matched += int(np.sum(received[valid] == bits[index[valid]]))
+        total += int(np.sum(valid))
+    if total == 0:
+        raise ValueError("no received bit overlaps the sent pattern")
+    return matched / total
+
+
+@dataclass
+class Alignment:
+    start: int             # sent bit index of UI 0 of cycle 0
+    order: int             # ORDER[3:0]
+    agreements: list       # middle slicer's agreement of each group with the sent bits
+
+
+def align(even, odd, bits):
+    """Latency and order bits from each group's middle slicer against the known pattern at its own UIs.
+    Phase A even sets the reference, since the logic clock comes from its divider."""
+    bits = np.asarray(bits)
+    reference = logic_view(even, odd, 0, 0)
+    span = range(-4 * len(even), len(bits))
+    scores = [agreement(reference, bits, start) if _overlaps(start, len(even), len(bits)) else 0.0
+              for start in span]
+    start = span[int(np.argmax(scores))]
+    order, agreements = 0, [max(scores)]
+    for group in (1, 2, 3):
+        plain = agreement(logic_view(even, odd, group, 0), bits, start)
+        swapped = agreement(logic_view(even, odd, group, 1), bits, start)
+        order |= int(swapped > plain) << group
+        agreements.append(max(plain, swapped))
+    return Alignment(start, order, agreements)
+
+
+def _overlaps(start, cycles, count):
+    first, last = start, start + 4 * cycles - 1
+    return last >= 8 + 32 and first < count - 32
+
+
+def first_counted_word(alignment, fill):
+    """First whole word whose bits all come after the fill, with word w made of cycles 4w to 4w+3."""
+    return max(0, int(np.ceil((fill - alignment.start) / 16)))
+
+
+def write_cycles(path, cycles):
+    def hexed(row):
+        return f"{int(sum(int(bit) << i for i, bit in enumerate(row))):06x}"
+    Path(path).write_text("".join(f"{hexed(e)} {hexed(o)}\n" for e, o in zip(cycles.even, cycles.odd)))
+
+
+def write_tables(path, tables):
+    tables = np.asarray(tables, dtype=int)
+    if tables.shape != (12, 2, 2) or np.abs(tables).max() > 127 or tables.min() < -128:
+        raise ValueError("tables must be 12 x 2 x 2 signed 8-bit entries")
+    Path(path).write_text("".join(f"{int(v) & 0xFF:02x}\n" for v in tables.reshape(-1)))
+
+
+FIGURE = re.compile(r"^(prbs_errors|prbs_bits|words) = (\d+)$", re.M)
+
+
+def run_playback(folder, cycles, tables, order, first_word, root):
+    """Play the captured cycles into the logic in Icarus; returns its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_cycles(folder / "cycles.txt", cycles)
+    write_tables(folder / "llr.hex", tables)
+    sources = sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv")) + [str(Path(root) / "tb" / "hs_playback.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "playback.vvp"), "-s", "hs_playback", *sources],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(folder / "playback.vvp"), f"+cycles={folder / 'cycles.txt'}",
+                           f"+llr={folder / 'llr.hex'}", f"+order={order:x}", f"+count_from={first_word}"],
+                          capture_output=True, text=True, timeout=300)
+    (folder / "playback.log").write_text(done.stdout + done.stderr)
+    figures = {name: int(value) for name, value in FIGURE.findall(done.stdout)}
+    if done.returncode != 0 or set(figures) != {"prbs_errors", "prbs_bits", "words"}:
+        raise RuntimeError(f"playback failed (exit {done.returncode}): {done.stdout[-400:]}{done.stderr[-400:]}")
+    return figures

@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import capture  # noqa: E402
+import eye  # noqa: E402
+import slicer_char  # noqa: E402
+import spice  # noqa: E402
+import waveform  # noqa: E402
+from codes import ThresholdScale, to_bits  # noqa: E402
+from prbs import prbs7  # noqa: E402
+
+UI = 0.8e-9
+STEP = 5e-12              # grid of the pulse response and the model's waveforms
+DATA_START = 1e-9
+EDGE = 80e-12
+LAUNCH_EMF = 1.6          # differential, so +-400 mV into the matched line
+DC_BLOCK = 100e-9
+CLOCK_EDGE = 50e-12
+CLOCK_SOURCE = 50.0
+TREE_DELAY = 150e-12      # estimated CKL tree delay to the capture flops
+FILL_UI = 48
+COUNTED_UI = 128
+RUN_UI = 340
+PULSE_SPAN_UI = 60
+PULSE_LEAD_UI = 5
+CHAR_CODES = (-64, -32, -1, 0, 1, 31, 32, 63)
+GROUPS = ("a0", "a1", "b0", "b1")
+
+LANE = ROOT / "lane" / "hs_lane.spice"
+CHANNEL = ROOT / "benches" / "channel.spice"
+
+
+# BENCH SOURCES
+
+def symbol_pwl(symbols, t0, s_init, amplitude, offset):
+    """PWL points of a leg driven by symbols (+-1) from t0, edges centred on the UI boundaries."""
+    points = [(0.0, offset + amplitude * s_init)]
+    previous = s_init
+    for k, symbol in enumerate(symbols):
+        if symbol != previous:
+            start = t0 + k * UI - EDGE / 2
+            points.append((start, offset + amplitude * previous))
+            points.append((start + EDGE, offset + amplitude * symbol))
+            previous = symbol
+    return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
+
+
+def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=0):
+    """A whole-lane deck: bench source, channel, DC blocks, lane, clocks, IREF and controls."""
+    codes = list(codes)
+    if len(codes) != 12:
+        raise ValueError("need twelve codes")
+    lines = [f"* {title}", spice.header_lines(header, netlist, LANE, CHANNEL)]
+
+    lines += ["", "* SUPPLY", f"vsupply vdda 0 {vdd}"]
+
+    lines += ["", "* DATA SOURCE"]
+    common = 0.6
+    lines.append(f"vdata_p data_p_s 0 PWL({symbol_pwl(symbols, DATA_START, s_init, LAUNCH_EMF / 4, common)})")
+    lines.append(f"vdata_n data_n_s 0 PWL({symbol_pwl(symbols, DATA_START, s_init, -LAUNCH_EMF / 4, common)})")
+    lines += ["rdata_p data_p_s data_p 50", "rdata_n data_n_s data_n 50",
+              "xchannel data_p data_n line_p line_n hs_channel",
+              f"cblock_p line_p rxp {DC_BLOCK}", f"cblock_n line_n rxn {DC_BLOCK}"]
+
+    lines += ["", "* CLOCKS"]
+    for name, first in (("cka", clock["a"]), ("ckb", clock["b"])):
+        if first is None:
+            lines.append(f"v{name} {name}_s 0 0")
+        else:
+            width = UI - CLOCK_EDGE
+            lines.append(f"v{name} {name}_s 0 PULSE(0 {vdd} {first - CLOCK_EDGE / 2:.6e} "
+                         f"{CLOCK_EDGE} {CLOCK_EDGE} {width:.6e} {2 * UI:.6e})")
+        lines.append(f"r{name} {name}_s {name} {CLOCK_SOURCE}")
+
+    lines += ["", "* REFERENCE AND CONTROLS",
+              "iref 0 iref 50u", "riref iref 0 10meg",
+              f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})", "ren en_s en 1k",
+              "rcal cal 0 1k", "rhalf half 0 1k",
+              f"rbsel bsel {'vdda' if bsel else '0'} 1k"]
+    for k, code in enumerate(codes):
+        for bit, value in zip(range(6, -1, -1), to_bits(code)):
+            lines.append(f"rcode{k}_{bit} d{k}_{bit} {'vdda' if value else '0'} 1k")
+
+    pins = ["rxp", "rxn", "cka", "ckb", "iref", "en", "cal", "half", "bsel"]
+    pins += [f"d{k}_{b}" for k in range(12) for b in range(6, -1, -1)]
+    pins += [f"q{i}" for i in range(24)] + ["ckl", "vdda", "0"]
+    lines += ["", "* LANE", "xlane " + " ".join(pins) + " hs_lane"]
+    lines += [f"cload_q{i} q{i} 0 5f" for i in range(24)] + ["cload_ckl ckl 0 10f"]
+
+    lines += ["", ".options method=gear reltol=1e-3",
+              ".control", f"tran 2p {stop:.6e} 0 10p",
+              "wrdata result.txt " + " ".join(saves), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# CHARACTERISATION
+
+def pulse_response(header, netlist, vdd, folder):
+    """h at the slicer inputs for a lone +1 symbol in a -1 stream, with the slicer clocks stopped.
+    The grid starts PULSE_LEAD_UI before the pulse's first arrival; returns (h, start), start
+    counted from the launch."""
+    launch_index = 10
+    symbols = -np.ones(launch_index + 150 + PULSE_SPAN_UI, dtype=int)
+    symbols[launch_index] = 1
+    stop = DATA_START + len(symbols) * UI
+    deck = lane_deck("pulse response through the channel", header, netlist, vdd, symbols, -1, [0] * 12,
+                     {"a": None, "b": None}, stop, ["v(xlane.fp)", "v(xlane.fn)"])
+    spice.run(deck, folder, "pulse")
+    time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
+    differential = waves["fp"] - waves["fn"]
+    launch = DATA_START + launch_index * UI
+
+    # the -1 stream is settled, so its response is the level just before the launch arrives
+    base = float(np.interp(launch, time, differential))
+    grid, y = waveform.resample(time, differential, STEP, launch, stop - UI)
+    h = (y - base) / 2
+    first = int(np.argmax(np.abs(h) > 0.02 * np.max(np.abs(h))))
+    begin = max(0, first - int(round(PULSE_LEAD_UI * UI / STEP)))
+    end = min(len(h), begin + int(round((PULSE_LEAD_UI + PULSE_SPAN_UI) * UI / STEP)))
+    return h[begin:end], begin * STEP, base
+
+
+def thresholds_at_corner(header, netlist, folder):
+    codes = np.array(CHAR_CODES)
+    values = np.asarray(slicer_char.thresholds(header, netlist, codes, folder))
+    return ThresholdScale(codes, values)
+
+
+def clock_plan(instants, delay, arrival):
+    """First rising edge of each bench clock. Even groups evaluate on the rising edge, so the
+    edge for bit k (k even) sits at its launch plus the group's instant less the pin delay."""
+    plan = {}
+    for phase in "ab":
+        first = DATA_START + instants[phase + "0"] - delay[phase + "0"]
+        cycles = np.ceil((arrival - 12 * UI - first) / (2 * UI))
+        plan[phase] = first + cycles * 2 * UI
+    return plan
+
+
+def characterise(header, netlist, vdd, folder):
+    """Everything the model needs at this corner, measured on transistors."""
+    figures = {}
+    h, start, base = pulse_response(header, netlist, vdd, folder / "pulse")
+    peak = int(np.argmax(h))
+    figures["pulse_main_mv"] = 1e3 * h[peak]
+    figures["pulse_h1_mv"] = 1e3 * np.interp((peak * STEP) + UI, STEP * np.arange(len(h)), h)
+    figures["frontend_offset_mv"] = 1e3 * base
+
+    found = slicer_char.sampling_delay(header, netlist, folder / "delay")
+    delay = {"a0": found["ckout"], "a1": found["ckoutb"], "b0": found["ckout"], "b1": found["ckoutb"]}
+    figures["delay_even_ps"] = 1e12 * found["ckout"]
+    figures["delay_odd_ps"] = 1e12 * found["ckoutb"]
+
+    scale = thresholds_at_corner(header, netlist, folder / "thresholds")
+    figures["step_mv"] = 1e3 * scale.step
+    figures["offset_mv"] = 1e3 * scale.offset
+    return h, start, delay, scale, figures
+
+
+def choose(h, start, delay, scale):
+    """Phases, codes and tables from the model, with the odd groups at their own skewed instants."""
+    placement = eye.place(h, STEP, UI)
+    instants = {"a0": placement.instant_a, "b0": placement.instant_b}
+    instants["a1"] = instants["a0"] + delay["a1"] - delay["a0"]
+    instants["b1"] = instants["b0"] + delay["b1"] - delay["b0"]
+
+    codes, clipped = [], 0
+    for k in range(12):
+        wanted = placement.thresholds["a" if k < 6 else "b"][k % 3]
+        code, was_clipped = scale.code(wanted)
+        codes.append(code)
+        clipped += was_clipped
+    realised = {g: [float(scale.threshold(codes[3 * i + level])) for level in range(3)]
+                for i, g in enumerate(GROUPS)}
+    tables, _ = eye.group_tables(h, STEP, UI, instants, realised)
+    absolute = {g: start + t for g, t in instants.items()}
+    figures = {"log10_ber_model": placement.log10_ber, "codes_clipped": clipped,
+               "phase_offset_ps": 1e12 * (instants["b0"] - instants["a0"])}
+    record = {"instants_ps": {g: 1e12 * t for g, t in absolute.items()}, "codes": codes,
+              "thresholds_mv": {g: [1e3 * v for v in realised[g]] for g in GROUPS},
+              "tables": np.asarray(tables).tolist()}
+    return absolute, codes, tables, record, figures
+
+
+def run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tables):
+    """The whole transistor lane with PRBS7 from a balanced idle, sampled at the logic's edges."""
+    bits = prbs7(RUN_UI)
+    symbols = 2 * bits.astype(int) - 1
+    arrival = DATA_START + start + PULSE_LEAD_UI * UI
+    plan = clock_plan(instants, delay, arrival)
+    stop = DATA_START + RUN_UI * UI
+    saves = ["v(xlane.fp)", "v(xlane.fn)", "v(ckl)"] + [f"v(q{i})" for i in range(24)]
+    deck = lane_deck("lane, PRBS7 through the channel", header, netlist, vdd, symbols, 0, codes, plan,
+                     stop, saves)
+    spice.run(deck, folder / "lane", "lane")
+    names = ["fp", "fn", "ckl"] + [f"q{i}" for i in range(24)]
+    time, waves = waveform.read_wrdata(folder / "lane" / "result.txt", names)
+    outputs = np.array([waves[f"q{i}"] for i in range(24)])
+
+    # capture at the logic's edges
+    rising = waveform.crossings(time, waves["ckl"], vdd / 2, "rising") + TREE_DELAY
+    falling = waveform.crossings(time, waves["ckl"], vdd / 2, "falling") + TREE_DELAY
+    cycles = capture.cycles(time, outputs, rising, falling, vdd)
+    figures = {"capture_setup_ps": 1e12 * cycles.setup, "capture_hold_ps": 1e12 * cycles.hold,
+               "undecided_samples": cycles.undecided}
+
+    # order bits and latency against the sent pattern, then the logic
+    alignment = capture.align(cycles.even, cycles.odd, bits)
+    figures["order_bits"] = alignment.order
+    figures["middle_agreement_min"] = min(alignment.agreements)
+    first_word = capture.first_counted_word(alignment, FILL_UI)
+    figures.update(capture.run_playback(folder / "playback", cycles, tables, alignment.order, first_word,
+                                        ROOT))
+
+    # sampling margin on the counted bits, transistors against the model
+    counted = np.arange(FILL_UI, FILL_UI + COUNTED_UI)
+    superposed = eye.superpose(bits, h, STEP, UI, 0)
+    measured, model = [], []
+    for phase in "ab":
+        group = np.where(counted % 2 == 0, instants[phase + "0"], instants[phase + "1"])
+        times = DATA_START + counted * UI + group
+        measured.append(np.interp(times, time, waves["fp"] - waves["fn"]))
+        model.append(eye.sample(superposed, times - DATA_START - start, STEP))
+    margin_measured = eye.sampling_margin(measured, bits[counted], bits[counted - 1])
+    margin_model = eye.sampling_margin(model, bits[counted], bits[counted - 1])
+    figures["margin_mv"] = 1e3 * margin_measured
+    figures["margin_model_mv"] = 1e3 * margin_model
+    figures["margin_error_pct"] = eye.margin_error_pct(margin_model, margin_measured)
+    return figures
+
+
+def main(kind):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for needed in (header, netlist, LANE, CHANNEL):
+        if not Path(needed).is_file():
+            raise SystemExit(f"missing {needed}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane_run")
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spice.corner_vdd(header)
+
+    h, start, delay, scale, figures = characterise(header, netlist, vdd, folder)
+    instants, codes, tables, record, chosen = choose(h, start, delay, scale)
+    figures.update(chosen)
+    (folder / "placement.json").write_text(json.dumps(record, indent=1))
+    if kind == "lane":
+        figures.update(run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tables))
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        raise SystemExit("usage: lane_run.py model|lane")
+    main(sys.argv[1])

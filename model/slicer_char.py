@@ -1,0 +1,372 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 1.6e-9
+CLOCK_EDGE = 50e-12
+CLOCK_RESISTANCE = 50.0
+CLOCK_DELAY = 0.4e-9
+SOURCE_RESISTANCE = 300.0
+SOURCE_EDGE = 20e-12
+COMMON_MODE = 0.8
+INPUT_LIMIT = 0.3
+IREF = 50e-6
+SLICERS_PER_DECK = 12
+WARM_CYCLES = 3
+READ_AFTER_EDGE = 1.5e-9
+CHANGE_BEFORE_EDGE = 0.4e-9
+
+COARSE_LEVELS = 64
+FINE_LEVELS = 40
+COARSE_MARGIN = 0.03
+STEP_BOUNDS = (1.5e-3, 5.5e-3)
+
+STEP_AMPLITUDE = 0.05
+SEARCH_START = (-0.2e-9, 1.0e-9)
+SEARCH_ROUNDS = 5
+PROBES_PER_PHASE = 6
+
+ERROR_PATTERN = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|cannot open|^Too (few|many) parameters for subcircuit|singular matrix",
+    re.I | re.M)
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# BENCH PLUMBING
+
+def code_bits(code):
+    if not -64 <= code <= 63 or int(code) != code:
+        raise CharacterisationError(f"code {code} is outside -64..63")
+    word = int(code) & 0x7F
+    return [(word >> bit) & 1 for bit in range(6, -1, -1)]
+
+
+def check_log(text):
+    found = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
+    if found:
+        raise CharacterisationError("ngspice reported: " + "; ".join(found[:3]))
+
+
+def run_ngspice(deck, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ)
+
+    # Outside signoff nothing loads the PSP models, so the kit's own start-up file is placed beside the deck.
+    if "SPICE_USERINIT_DIR" not in environment and not (folder / ".spiceinit").exists():
+        kit_init = Path(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+        if not kit_init.exists():
+            raise CharacterisationError(f"no ngspice start-up file at {kit_init}")
+        shutil.copy(kit_init, folder / ".spiceinit")
+        environment["PDK"] = "ihp-sg13g2"
+        environment["PDK_ROOT"] = str(kit_init.parents[3])
+
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise CharacterisationError("ngspice is not on the path")
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    log = done.stdout + "\n" + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    check_log(log)
+    if done.returncode != 0:
+        raise CharacterisationError(f"ngspice exited with {done.returncode} on {deck_path}")
+    return log
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.exists():
+        raise CharacterisationError(f"ngspice wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise CharacterisationError(f"{path.name} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise CharacterisationError(f"{path.name} has a garbled row: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise CharacterisationError(f"{path.name} does not match its header")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise CharacterisationError(f"{path.name} has a time axis that runs backwards")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise CharacterisationError(f"vector {name} is missing from the waveform table")
+    return table[key]
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise CharacterisationError(f"time {when:.4g} s is outside the simulated span")
+    return float(np.interp(when, time, values))
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing_after(time, values, level, start, rising=None):
+    found = []
+    for direction in ([rising] if rising is not None else [True, False]):
+        times = crossings(time, values, level, direction)
+        times = times[times > start]
+        if times.size:
+            found.append(times[0])
+    if not found:
+        raise CharacterisationError(f"no crossing of {level:.3g} V after {start:.4g} s")
+    return min(found)
+
+
+def supply_of(table):
+    return float(np.median(column(table, "v(vdda)")))
+
+
+def edge_time(index, falling=False):
+    return CLOCK_DELAY + CLOCK_EDGE / 2 + index * PERIOD + (PERIOD / 2 if falling else 0.0)
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
+
+
+def staircase(levels, first_edge):
+    points = [(0.0, levels[0])]
+    for j in range(1, len(levels)):
+        change = edge_time(first_edge + j) - CHANGE_BEFORE_EDGE
+        points += [(change, levels[j - 1]), (change + SOURCE_EDGE, levels[j])]
+    return points
+
+
+def step_points(before, after, when):
+    return [(0.0, before), (when - SOURCE_EDGE / 2, before), (when + SOURCE_EDGE / 2, after)]
+
+
+def deck_head(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}", "",
+            "Vsupply vdda 0 {vdd}", "Venable en 0 {vdd}", f"Iref vdda iref {IREF:g}",
+            f"Vclock clocksource 0 PULSE(0 {{vdd}} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+            f"{PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
+            f"Rclock clocksource ckin {CLOCK_RESISTANCE:g}",
+            "Xclock ckin ck ckb en vdda 0 hs_clkbuf",
+            f"Vdivided ckd 0 PULSE(0 {{vdd}} {CLOCK_DELAY + PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+            f"{PERIOD - CLOCK_EDGE:g} {2 * PERIOD:g})",
+            "Rictle ictle 0 1k", "Rifan ifan 0 1k"]
+
+
+def bias_lines(count):
+    if count > 12:
+        raise CharacterisationError("one deck feeds at most twelve slicers from one hs_bias")
+    outputs = " ".join(f"idac{k}" for k in range(11, -1, -1))
+    return [f"Xbias iref en ictle ifan {outputs} vdda 0 hs_bias"]
+
+
+def slicer_lines(index, code, clock, positive, negative):
+    bits = " ".join("vdda" if bit else "0" for bit in code_bits(code))
+    return [f"Vinp{index} sourcep{index} 0 {positive}",
+            f"Vinn{index} sourcen{index} 0 {negative}",
+            f"Rinp{index} sourcep{index} inp{index} {SOURCE_RESISTANCE:g}",
+            f"Rinn{index} sourcen{index} inn{index} {SOURCE_RESISTANCE:g}",
+            f"Xslicer{index} inp{index} inn{index} {clock} outp{index} outn{index} {bits} idac{index} en vdda 0 hs_slicer",
+            f"Xlatch{index} outp{index} outn{index} q{index} qb{index} vdda 0 hs_srlatch",
+            f"Xdemux{index} q{index} ckd qe{index} qo{index} vdda 0 hs_demux"]
+
+
+def differential(levels):
+    positive = [(time, COMMON_MODE + value / 2) for time, value in levels]
+    negative = [(time, COMMON_MODE - value / 2) for time, value in levels]
+    return pwl(positive), pwl(negative)
+
+
+def control_lines(stop, vectors, table):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran 2p {stop:.6e}", f"wrdata {table} {' '.join(vectors)}", ".endc", ".end"]
+
+
+# THRESHOLDS
+
+def threshold_from_decisions(levels, decisions, spread=4):
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if levels.size != decisions.size or levels.size < 2:
+        raise CharacterisationError("levels and decisions differ in length")
+    if np.any(np.diff(levels) <= 0):
+        raise CharacterisationError("levels must rise")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise CharacterisationError("the threshold lies outside the swept window")
+    changes = np.nonzero(np.diff(decisions))[0]
+    if changes[-1] - changes[0] > spread:
+        raise CharacterisationError("decisions change back and forth over a wide span")
+    zeros = int(np.count_nonzero(decisions == 0))
+    return 0.5 * (levels[zeros - 1] + levels[zeros])
+
+
+def decisions_from_latch(time, latch, supply, first_edge, count, falling=False):
+    reads = [edge_time(first_edge + j, falling) + READ_AFTER_EDGE for j in range(count)]
+    return np.array([value_at(time, latch, when) > supply / 2 for when in reads], dtype=int)
+
+
+def coarse_window(code):
+    low, high = sorted((STEP_BOUNDS[0] * code, STEP_BOUNDS[1] * code))
+    return max(low - COARSE_MARGIN, -INPUT_LIMIT), min(high + COARSE_MARGIN, INPUT_LIMIT)
+
+
+def sweep_deck(header, netlist, codes, windows, levels_each, table):
+    lines = deck_head("* hs_slicer thresholds by staircase", header, netlist)
+    lines += bias_lines(len(codes))
+    sweeps = []
+    for index, (code, (low, high)) in enumerate(zip(codes, windows)):
+        levels = np.linspace(low, high, levels_each)
+        sweeps.append(levels)
+        positive, negative = differential(staircase(levels, WARM_CYCLES))
+        lines += slicer_lines(index, code, "ck", positive, negative)
+    stop = edge_time(WARM_CYCLES + levels_each) + 0.1e-9
+    vectors = ["v(vdda)"] + [f"v(q{index})" for index in range(len(codes))]
+    lines += control_lines(stop, vectors, table)
+    return "\n".join(lines) + "\n", sweeps
+
+
+def sweep(header, netlist, codes, windows, levels_each, folder, name):
+    deck, sweeps = sweep_deck(header, netlist, codes, windows, levels_each, f"{name}.txt")
+    run_ngspice(deck, folder, name)
+    table = read_table(Path(folder) / f"{name}.txt")
+    time = column(table, "time")
+    supply = supply_of(table)
+    found = []
+    for index, levels in enumerate(sweeps):
+        decisions = decisions_from_latch(time, column(table, f"v(q{index})"), supply, WARM_CYCLES, len(levels))
+        try:
+            found.append(threshold_from_decisions(levels, decisions))
+        except CharacterisationError as error:
+            raise CharacterisationError(f"code {codes[index]} in {name}: {error}") from None
+    return found
+
+
+def thresholds(header, netlist, codes, folder):
+    codes = [int(code) for code in codes]
+    for code in codes:
+        code_bits(code)
+    result = {}
+    for start in range(0, len(codes), SLICERS_PER_DECK):
+        group = codes[start:start + SLICERS_PER_DECK]
+        windows = [coarse_window(code) for code in group]
+        coarse = sweep(header, netlist, group, windows, COARSE_LEVELS, folder, f"thresholds_coarse_{start}")
+        fine_windows = []
+        for (low, high), estimate in zip(windows, coarse):
+            spacing = (high - low) / (COARSE_LEVELS - 1)
+            fine_windows.append((estimate - 1.5 * spacing, estimate + 1.5 * spacing))
+        fine = sweep(header, netlist, group, fine_windows, FINE_LEVELS, folder, f"thresholds_fine_{start}")
+        result.update(zip(group, fine))
+    return [result[code] for code in codes]
+
+
+# SAMPLING DELAY
+
+def transition_bracket(offsets, decisions):
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if offsets.size != decisions.size or np.any(np.diff(offsets) <= 0):
+        raise CharacterisationError("step offsets must rise and match the decisions")
+    if decisions[0] != 1 or decisions[-1] != 0:
+        raise CharacterisationError("the sampling instant lies outside the searched window")
+    if np.any(np.diff(decisions) > 0):
+        raise CharacterisationError("decisions against step time are not monotonic")
+    last_one = int(np.nonzero(decisions == 1)[0][-1])
+    return offsets[last_one], offsets[last_one + 1]
+
+
+def probe_offsets(low, high, first):
+    if first:
+        return np.linspace(low, high, PROBES_PER_PHASE)
+    return np.linspace(low, high, PROBES_PER_PHASE + 2)[1:-1]
+
+
+def delay_deck(header, netlist, rising_offsets, falling_offsets, table):
+    lines = deck_head("* hs_clkbuf to hs_slicer sampling delay", header, netlist)
+    lines += bias_lines(2 * PROBES_PER_PHASE)
+    index = 0
+    for clock, falling, offsets in (("ck", False, rising_offsets), ("ckb", True, falling_offsets)):
+        for offset in offsets:
+            when = edge_time(WARM_CYCLES, falling) + offset
+            points = step_points(-STEP_AMPLITUDE, STEP_AMPLITUDE, when)
+            positive, negative = differential(points)
+            lines += slicer_lines(index, 0, clock, positive, negative)
+            index += 1
+    stop = edge_time(WARM_CYCLES + 1, True) + READ_AFTER_EDGE
+    vectors = ["v(vdda)"] + [f"v(q{k})" for k in range(index)]
+    lines += control_lines(stop, vectors, table)
+    return "\n".join(lines) + "\n"
+
+
+def sampling_delay(header, netlist, folder):
+    brackets = {False: SEARCH_START, True: SEARCH_START}
+    for round_number in range(SEARCH_ROUNDS):
+        offsets = {falling: probe_offsets(*brackets[falling], round_number == 0) for falling in (False, True)}
+        name = f"sampling_delay_{round_number}"
+        run_ngspice(delay_deck(header, netlist, offsets[False], offsets[True], f"{name}.txt"), folder, name)
+        table = read_table(Path(folder) / f"{name}.txt")
+        time = column(table, "time")
+        supply = supply_of(table)
+        for phase, falling in enumerate((False, True)):
+            decisions = []
+            for k in range(PROBES_PER_PHASE):
+                latch = column(table, f"v(q{phase * PROBES_PER_PHASE + k})")
+                decisions.append(int(value_at(time, latch, edge_time(WARM_CYCLES, falling) + READ_AFTER_EDGE)
+                                     > supply / 2))
+            points = offsets[falling]
+            if round_number:
+                points = np.concatenate(([brackets[falling][0]], points, [brackets[falling][1]]))
+                decisions = [1] + decisions + [0]
+            brackets[falling] = transition_bracket(points, decisions)
+    return {"ckout": float(np.mean(brackets[False])), "ckoutb": float(np.mean(brackets[True]))}
+
+
+# RESOLVE TIME
+
+def resolve_delays(time, clock, latch, supply, edges):
+    delays = []
+    for edge in edges:
+        clock_rise = first_crossing_after(time, clock, supply / 2, edge - PERIOD / 4, rising=True)
+        delays.append(first_crossing_after(time, latch, supply / 2, clock_rise) - clock_rise)
+    delays = np.array(delays)
+    if np.any(delays > PERIOD):
+        raise CharacterisationError("the latch did not change within a clock period")
+    return delays
+
+
+def resolve_time(header, netlist, folder, overdrive=0.02, cycles=8):
+    threshold = thresholds(header, netlist, [0], folder)[0]
+    levels = [threshold + (overdrive if j % 2 else -overdrive) for j in range(cycles)]
+    lines = deck_head("* hs_slicer resolve time", header, netlist)
+    lines += bias_lines(1)
+    positive, negative = differential(staircase(levels, WARM_CYCLES))
+    lines += slicer_lines(0, 0, "ck", positive, negative)
+    stop = edge_time(WARM_CYCLES + cycles) + 0.1e-9
+    lines += control_lines(stop, ["v(vdda)", "v(ck)", "v(q0)"], "resolve.txt")
+    run_ngspice("\n".join(lines) + "\n", folder, "resolve")
+    table = read_table(Path(folder) / "resolve.txt")
+    edges = [edge_time(WARM_CYCLES + j) for j in range(1, cycles)]
+    delays = resolve_delays(column(table, "time"), column(table, "v(ck)"), column(table, "v(q0)"),
+                            supply_of(table), edges)
+    return float(delays.max())

@@ -1,0 +1,128 @@
+// Receive data path from the lane's demux outputs to the word and its PRBS7 check.
+`timescale 1ps / 1ps
+
+module hs_datapath (
+    input  logic         CKL,
+    input  logic         RSTN,        // asynchronous assert, released on CKL
+    input  logic [23:0]  Q,           // [2k] QE and [2k+1] QO of slicer k
+    input  logic [3:0]   ORDER,       // per group, swaps its QE and QO ahead of capture
+    input  logic [383:0] LLR,         // entry k*4 + prev*2 + out, signed
+    input  logic [15:0]  COUNT_FROM,  // first counted word after reset
+    input  logic [15:0]  COUNT_WORDS, // words to count, 0 for no limit
+    output logic [15:0]  WORD,
+    output logic         WORD_VALID,
+    output logic [15:0]  ERRORS,
+    output logic [15:0]  BITS
+);
+
+    // RESET SYNCHRONISER
+    logic reset_meta;
+    logic reset_n;
+
+    always_ff @(posedge CKL or negedge RSTN) begin
+        if (!RSTN) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // ORDER SWAP
+    logic [11:0] even_in;
+    logic [11:0] odd_in;
+
+    always_comb begin
+        for (int k = 0; k < 12; k++) begin
+            even_in[k] = ORDER[k / 3] ? Q[2 * k + 1] : Q[2 * k];
+            odd_in[k]  = ORDER[k / 3] ? Q[2 * k]     : Q[2 * k + 1];
+        end
+    end
+
+    // CAPTURE
+    // Even outputs are taken on the falling edge and odd outputs on the
+    // following rising edge, which is also where the even ones are retimed,
+    // so one CKL cycle of data lines up after that rising edge.
+    logic [11:0] even_capture;
+    logic [11:0] even_retimed;
+    logic [11:0] odd_capture;
+    logic        capture_valid;
+
+    always_ff @(negedge CKL or negedge reset_n) begin
+        if (!reset_n)
+            even_capture <= '0;
+        else
+            even_capture <= even_in;
+    end
+
+    always_ff @(posedge CKL or negedge reset_n) begin
+        if (!reset_n) begin
+            even_retimed  <= '0;
+            odd_capture   <= '0;
+            capture_valid <= 1'b0;
+        end else begin
+            even_retimed  <= even_capture;
+            odd_capture   <= odd_in;
+            capture_valid <= 1'b1;
+        end
+    end
+
+    // REREGISTER
+    logic [23:0] slicer_bits;
+    logic        slicer_valid;
+
+    always_ff @(posedge CKL or negedge reset_n) begin
+        if (!reset_n) begin
+            slicer_bits  <= '0;
+            slicer_valid <= 1'b0;
+        end else begin
+            for (int k = 0; k < 12; k++) begin
+                slicer_bits[2 * k]     <= even_retimed[k];
+                slicer_bits[2 * k + 1] <= odd_capture[k];
+            end
+            slicer_valid <= capture_valid;
+        end
+    end
+
+    // DETECTOR
+    logic [3:0] decisions;
+    logic       decisions_valid;
+
+    hs_detector detector (
+        .CKL             (CKL),
+        .RSTN            (reset_n),
+        .SLICER_BITS     (slicer_bits),
+        .SLICER_VALID    (slicer_valid),
+        .LLR             (LLR),
+        .DECISIONS       (decisions),
+        .DECISIONS_VALID (decisions_valid)
+    );
+
+    // GEARBOX
+    hs_gearbox gearbox (
+        .CKL             (CKL),
+        .RSTN            (reset_n),
+        .DECISIONS       (decisions),
+        .DECISIONS_VALID (decisions_valid),
+        .WORD            (WORD),
+        .WORD_VALID      (WORD_VALID)
+    );
+
+    // CHECKER
+    hs_prbs #(
+        .COUNTER_WIDTH (16)
+    ) prbs (
+        .CKL            (CKL),
+        .RSTN           (reset_n),
+        .GENERATOR_STEP (1'b0),
+        .GENERATOR_WORD (),
+        .WORD           (WORD),
+        .WORD_VALID     (WORD_VALID),
+        .COUNT_FROM     (COUNT_FROM),
+        .COUNT_WORDS    (COUNT_WORDS),
+        .ERRORS         (ERRORS),
+        .BITS           (BITS)
+    );
+
+endmodule

@@ -1,0 +1,190 @@
+// Self-checking testbench of hs_detector against a plain sum, select and decide.
+`timescale 1ps / 1ps
+
+module tb_hs_detector;
+
+    localparam int PERIOD = 3200;
+
+    logic         CKL = 1'b0;
+    logic         RSTN = 1'b0;
+    logic [23:0]  SLICER_BITS = '0;
+    logic         SLICER_VALID = 1'b0;
+    logic [383:0] LLR = '0;
+    logic [3:0]   DECISIONS;
+    logic         DECISIONS_VALID;
+
+    hs_detector detector (.*);
+
+    always #(PERIOD / 2) CKL = ~CKL;
+
+    int passed = 0;
+    int failed = 0;
+
+    // REFERENCE
+    int          table_value [48];
+    logic        reference_previous;
+    logic [3:0]  expected [$];
+    int          feedback_matters;
+
+    task automatic load_table();
+        for (int i = 0; i < 48; i++)
+            LLR[8 * i +: 8] = table_value[i][7:0];
+    endtask
+
+    function automatic logic [3:0] reference(input logic [23:0] bits);
+        logic [3:0] decided;
+        for (int ui = 0; ui < 4; ui++) begin
+            int sum [2];
+            sum = '{0, 0};
+            for (int group = ui % 2; group < 4; group += 2)
+                for (int level = 0; level < 3; level++) begin
+                    int k;
+                    logic out;
+                    k   = 3 * group + level;
+                    out = (ui < 2) ? bits[2 * k] : bits[2 * k + 1];
+                    for (int hypothesis = 0; hypothesis < 2; hypothesis++)
+                        sum[hypothesis] += table_value[4 * k + 2 * hypothesis + out];
+                end
+            if (ui == 0 && (sum[0] > 0) != (sum[1] > 0))
+                feedback_matters++;
+            decided[ui]        = sum[reference_previous] > 0;
+            reference_previous = decided[ui];
+        end
+        return decided;
+    endfunction
+
+    // OUTPUT CHECK
+    int mismatches;
+    int received;
+
+    always @(posedge CKL) begin
+        if (RSTN && DECISIONS_VALID === 1'b1) begin
+            logic [3:0] wanted;
+            received++;
+            if (expected.size() == 0) begin
+                mismatches++;
+            end else begin
+                wanted = expected.pop_front();
+                if (DECISIONS !== wanted) begin
+                    if (mismatches < 5)
+                        $display("  mismatch: got %b, expected %b (UI 3 to 0)", DECISIONS, wanted);
+                    mismatches++;
+                end
+            end
+        end
+    end
+
+    // CASE RUNNER
+    // fill: 0 random, 1 every slicer output 1, 2 every output 0
+    task automatic run_case(input string name, input int cycles, input int gap_percent,
+                            input int fill, input logic need_feedback);
+        int sent;
+        RSTN = 1'b0;
+        SLICER_VALID = 1'b0;
+        expected.delete();
+        mismatches = 0;
+        received = 0;
+        feedback_matters = 0;
+        reference_previous = 1'b0;
+        load_table();
+        repeat (2) @(negedge CKL);
+        RSTN = 1'b1;
+
+        sent = 0;
+        while (sent < cycles) begin
+            @(negedge CKL);
+            SLICER_VALID = ($urandom % 100) >= gap_percent;
+            case (fill)
+                1: SLICER_BITS = '1;
+                2: SLICER_BITS = '0;
+                default: SLICER_BITS = $urandom;
+            endcase
+            if (SLICER_VALID) begin
+                expected.push_back(reference(SLICER_BITS));
+                sent++;
+            end
+        end
+        @(negedge CKL);
+        SLICER_VALID = 1'b0;
+        repeat (6) @(negedge CKL);
+
+        if (received != cycles)
+            mismatches++;
+        if (need_feedback && feedback_matters == 0) begin
+            $display("  no cycle where UI 0 depends on the previous cycle");
+            mismatches++;
+        end
+        if (mismatches == 0 && expected.size() == 0) begin
+            passed++;
+            $display("pass: %s (%0d cycles)", name, cycles);
+        end else begin
+            failed++;
+            $display("FAIL: %s (%0d mismatches, %0d of %0d cycles out)", name, mismatches, received, cycles);
+        end
+    endtask
+
+    // Checks that every decision of a case was the forced value.
+    logic [3:0] forced_value;
+    logic       check_forced = 1'b0;
+    int         forced_misses;
+
+    always @(posedge CKL)
+        if (check_forced && DECISIONS_VALID === 1'b1 && DECISIONS !== forced_value)
+            forced_misses++;
+
+    task automatic run_forced(input string name, input int fill, input logic [3:0] value);
+        forced_value  = value;
+        forced_misses = 0;
+        check_forced  = 1'b1;
+        run_case(name, 64, 0, fill, 1'b0);
+        check_forced  = 1'b0;
+        if (forced_misses != 0) begin
+            failed++;
+            $display("FAIL: %s gave %0d cycles other than %b", name, forced_misses, value);
+        end
+    endtask
+
+    // CASES
+    int seed = 11;
+
+    initial begin
+        void'($urandom(seed));
+
+        // random tables and bits
+        for (int trial = 0; trial < 4; trial++) begin
+            foreach (table_value[i])
+                table_value[i] = int'($urandom % 256) - 128;
+            run_case($sformatf("random tables %0d, continuous", trial), 1000, 0, 0, 1'b1);
+            run_case($sformatf("random tables %0d, with gaps", trial), 1000, 30, 0, 1'b1);
+        end
+
+        // extreme entries
+        foreach (table_value[i])
+            table_value[i] = (i % 3 == 0) ? -128 : 127;
+        run_case("extreme entries", 500, 0, 0, 1'b1);
+
+        // all positive
+        foreach (table_value[i])
+            table_value[i] = 1 + int'($urandom % 127);
+        run_forced("all-positive tables", 0, 4'b1111);
+
+        // exact tie, decided 0
+        foreach (table_value[i]) begin
+            int k;
+            k = i / 4;
+            table_value[i] = (k / 3 < 2 ? 1 : -1) * (10 * (k % 3) + 20 * ((i / 2) % 2) + 5);
+        end
+        run_forced("tie between phases", 0, 4'b0000);
+
+        // one above the tie
+        table_value[0] = 6;
+        table_value[1] = 6;
+        run_forced("tie broken by one", 1, 4'b0101);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "tb_hs_detector failed");
+        $finish;
+    end
+
+endmodule
