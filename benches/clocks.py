@@ -88,7 +88,7 @@ def trial(folder, includes, vdd, offset, bsel):
                        enable=enable_wave(vdd), bsel_volts=bsel * vdd, stop=f"{stop:.3f}", data=f"{name}.txt",
                        vectors=" ".join(f"v({vector})" for vector in VECTORS))
     spice.run(deck, folder, name)
-    time, waves = waveform.read_wrdata(folder / f"{name}.txt", VECTORS)
+    time, waves = clock_char.strictly_rising(*waveform.read_wrdata(folder / f"{name}.txt", VECTORS))
     return clock_char.wake_phases(time, waves, wake_times(), PERIOD, vdd / 2)
 
 
@@ -112,13 +112,9 @@ def main():
                 found = clock_char.order_errors(trials, PERIOD)
                 errors += found
                 wakes += len(trials)
+                phase, start = clock_char.worst_spread(trials, PERIOD)
+                spread, start_spread = max(spread, phase), max(start_spread, start)
                 first = trials[0]
-                for item in trials:
-                    for name in clock_char.DIVIDERS:
-                        if item[name] is not None and first[name] is not None:
-                            spread = max(spread, abs(clock_char.wrap(item[name] - first[name], 2 * PERIOD)))
-                    if item["start"] is not None and first["start"] is not None:
-                        start_spread = max(start_spread, abs(item["start"] - first["start"]))
                 gaps = [item["gap"] for item in trials if item["gap"] is not None]
                 shown = [f"{first[name] * 1e9:8.3f}" if first[name] is not None else "    none" for name in ("a_odd", "b_even", "b_odd")]
                 gap = f"{min(gaps) * 1e9:.3f} to {max(gaps) * 1e9:.3f}" if gaps else "none"

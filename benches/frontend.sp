@@ -1,14 +1,29 @@
 hs_term return loss and calibration residual
 
 .option method=gear
+.param cal_level=0
 
-* SUPPLY AND CONTROLS
+* SUPPLY, BIAS AND CONTROLS
 vdda vdda 0 {vdd}
-vcal cal 0 pwl(0 0 1n 0)
+vcal cal 0 {cal_level*vdd}
 ven en 0 {vdd}
 vhalf half 0 0
-ictle vdda ictle 50u
-ifan vdda ifan 50u
+iref 0 iref 50u
+riref iref 0 10meg
+xbias iref en ictle ifan idac11 idac10 idac9 idac8 idac7 idac6 idac5 idac4 idac3 idac2 idac1 idac0 vdda 0 hs_bias
+* DAC reference loads, in place of the slicers' diodes
+rdac0 idac0 0 10k
+rdac1 idac1 0 10k
+rdac2 idac2 0 10k
+rdac3 idac3 0 10k
+rdac4 idac4 0 10k
+rdac5 idac5 0 10k
+rdac6 idac6 0 10k
+rdac7 idac7 0 10k
+rdac8 idac8 0 10k
+rdac9 idac9 0 10k
+rdac10 idac10 0 10k
+rdac11 idac11 0 10k
 
 * PORT
 * The port is 100 ohm differential behind DC blocks, as on a host board, and its current is sensed on the pad side of the blocks.
@@ -32,7 +47,7 @@ cslicern fann 0 172f
 set num_threads=1
 
 * RETURN LOSS
-ac dec 100 10e6 625e6
+ac lin 616 10e6 625e6
 let zdiff = (v(rxp) - v(rxn)) / i(vsensep)
 let gamma = (zdiff - 100) / (zdiff + 100)
 let rl = -20 * log10(mag(gamma))
@@ -40,13 +55,13 @@ let worst = vecmin(rl)
 echo "return_loss_db = $&worst"
 
 * CALIBRATION RESIDUAL
-* CAL is raised before the pattern and the first 4 ns are left out, so the residual is read once the ties have settled.
-alter vcal pwl = [ 0 1.2 1 1.2 ]
+* CAL is held high from the start and the first 4 ns are left out, so the residual is read once the ties have settled.
+alterparam cal_level=1
+reset
 tran 5p 24n
 let residual = v(termp) - v(termn)
-meas tran residual_max max residual from=4n to=24n
-meas tran residual_min min residual from=4n to=24n
-let cal_residual_mv = 1000 * max(abs(residual_max), abs(residual_min))
+let settled = time ge 4n
+let cal_residual_mv = 1000 * vecmax(abs(residual) * settled)
 echo "cal_residual_mv = $&cal_residual_mv"
 .endc
 

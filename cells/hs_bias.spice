@@ -1,7 +1,7 @@
 .subckt hs_bias IREF EN ICTLE IFAN IDAC11 IDAC10 IDAC9 IDAC8 IDAC7 IDAC6 IDAC5 IDAC4 IDAC3 IDAC2 IDAC1 IDAC0 VDDA VSSA
 
 * REFERENCE INPUT
-xref IREF IREF VSSA VSSA sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u        $ 50 uA from the bench, same unit as the block diodes
+xref IREF IREF VSSA VSSA sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u        $ 50 uA from the bench, long for matching
 xsink PBDRAIN IREF VSSA VSSA sg13_lv_nmos w=0.42u l=0.5u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u    $ one tenth, 5 uA into the PMOS diode
 xsinkon PB EN PBDRAIN VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ series switch, opens the chain in idle
 
@@ -25,12 +25,12 @@ xotaref GATE VREF TAIL VDDA sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9
 xotasense MIRROR SENSE TAIL VDDA sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ wide and long for low offset
 xotadiode MIRROR MIRROR VSSA VSSA sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ long mirror load
 xotaload GATE MIRROR VSSA VSSA sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ long mirror load
-xcomp GATE VDDA cap_cmim w=18u l=18u                                                               $ 0.5 pF, dominant pole of the loop
+xcomp GATE VDDA cap_cmim w=11.5u l=11.5u                                                           $ 0.2 pF, dominant pole of the loop
 xgateup GATE EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ turns every DAC source off in idle
 
 * REFERENCE RESISTOR
-xforce SENSE GATE VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u        $ same as a DAC output, 10 uA
-xrdac SENSE VSSA VSSA rppd w=0.5u l=58u                                                            $ 30 kohm, VREF/R gives 10 uA
+xforce SENSE GATE VDDA VDDA sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ one unit, 5 uA, half a DAC output
+xrdac SENSE VSSA VSSA rppd w=0.5u l=116u                                                           $ 60 kohm, VREF/R gives 5 uA
 
 * DAC CURRENTS
 xidac11 IDAC11 GATE VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u    $ 2 units, 10 uA

@@ -11,7 +11,7 @@ xmbp split gate VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1 m=3 as=1.02p ad=1.02p p
 xmbn split gate VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TRUE AND COMPLEMENT SPLIT
-* The pass gate stands in for an inverter on the CKOUT side, so both outputs see two stages after the split and cross near the same instant.
+* The pass gate stands in for an inverter on the CKOUTB side, so both outputs are two stages past the split and cross at nearly the same instant.
 xmap inverted split VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; sized with the pass gate for equal delay
 xman inverted split VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmtp passed VSSA split VDDA sg13_lv_pmos w=3u l=0.13u ng=1 m=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; always on, matched to the inverter above

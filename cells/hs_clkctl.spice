@@ -15,53 +15,53 @@ xmsel2p clockb_selected BSEL CKB VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68
 xmsel2n clockb_selected bsel_n CKB VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsel3p clockb_selected bsel_n clockb_inverted VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; falling edge when BSEL is high
 xmsel3n clockb_selected BSEL clockb_inverted VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcb2p clockb_n clockb_selected VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcb2p clockb_n clockb_selected VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as on phase A
 xmcb2n clockb_n clockb_selected VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcb3p clockb_p clockb_n VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcb3n clockb_p clockb_n VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SYNCHRONIZER ON CKA
 * Every flop is cleared by EN low, so the dividers stay in reset while their clocks are gated off.
-xm11p first_master clocka_p VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm11p first_master clocka_p VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small latch, ample at 625 MHz at slow
 xm11n first_master clocka_n VDDA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xm12p first_masterb first_master VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm12p first_masterb first_master VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; EN clears the master
 xm13p first_masterb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm12n first_masterb first_master first_mstack VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm13n first_mstack EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm14p first_masterf first_masterb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm14p first_masterf first_masterb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; weak keeper
 xm14n first_masterf first_masterb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm15p first_master clocka_n first_masterf VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm15n first_master clocka_p first_masterf VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-xm16p first_slave clocka_n first_masterb VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm16p first_slave clocka_n first_masterb VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the input gate
 xm16n first_slave clocka_p first_masterb VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm17p first_q first_slave VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm17n first_q first_slave VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm18p first_slavef first_q VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm18p first_slavef first_q VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; EN clears the slave keeper
 xm19p first_slavef EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm18n first_slavef first_q first_sstack VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm19n first_sstack EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm110p first_slave clocka_p first_slavef VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm110n first_slave clocka_n first_slavef VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-xm21p second_master clocka_p first_q VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm21p second_master clocka_p first_q VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
 xm21n second_master clocka_n first_q VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xm22p second_masterb second_master VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm22p second_masterb second_master VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
 xm23p second_masterb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm22n second_masterb second_master second_mstack VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm23n second_mstack EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm24p second_masterf second_masterb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm24p second_masterf second_masterb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first flop
 xm24n second_masterf second_masterb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm25p second_master clocka_n second_masterf VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm25n second_master clocka_p second_masterf VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-xm26p second_slave clocka_n second_masterb VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm26p second_slave clocka_n second_masterb VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
 xm26n second_slave clocka_p second_masterb VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm27p second_q second_slave VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm27n second_q second_slave VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm28p second_slavef second_q VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm28p second_slavef second_q VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first flop
 xm29p second_slavef EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm28n second_slavef second_q second_sstack VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm29n second_sstack EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -69,23 +69,23 @@ xm210p second_slave clocka_p second_slavef VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm210n second_slave clocka_n second_slavef VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * RETIMING ON THE SELECTED CKB EDGE
-xm31p third_master clockb_p second_q VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm31p third_master clockb_p second_q VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
 xm31n third_master clockb_n second_q VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xm32p third_masterb third_master VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm32p third_masterb third_master VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
 xm33p third_masterb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm32n third_masterb third_master third_mstack VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm33n third_mstack EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm34p third_masterf third_masterb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm34p third_masterf third_masterb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first flop
 xm34n third_masterf third_masterb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm35p third_master clockb_n third_masterf VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm35n third_master clockb_p third_masterf VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-xm36p third_slave clockb_n third_masterb VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm36p third_slave clockb_n third_masterb VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
 xm36n third_slave clockb_p third_masterb VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm37p third_q third_slave VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm37n third_q third_slave VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm38p third_slavef third_q VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm38p third_slavef third_q VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first flop
 xm39p third_slavef EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm38n third_slavef third_q third_sstack VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm39n third_sstack EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -93,13 +93,14 @@ xm310p third_slave clockb_p third_slavef VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m
 xm310n third_slave clockb_n third_slavef VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * RELEASE DELAY AND DRIVER, RSTA
-* The RC holds the release a quarter period past the flop edge, so it lands between the rising edges of the two dividers
-* that this reset serves. An RC is used because its delay moves far less over the corners than a gate chain does.
-xmda1p delaya_in second_q VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* RSTA rises about 0.6 ns after the CKA rising edge at the pin, midway between the rising edges of the two A dividers'
+* clocks (about 0.2 and 1.0 ns after it). An RC carries part of that delay because it moves less over the corners than gates.
+* CKA and CKB must come from the bench pins ahead of the buffers, since the buffered clocks would push the release 0.2 ns later.
+xmda1p delaya_in second_q VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the RC
 xmda1n delaya_in second_q VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrda delaya_in delaya_rc VSSA rppd w=0.5u l=20u m=1 b=0 ; about 11 kohm
+xrda delaya_in delaya_rc VSSA rppd w=0.5u l=16u m=1 b=0 ; about 8 kohm
 xcda delaya_rc VSSA cap_cmim w=3.6u l=3.6u ; about 20 fF, with the resistor about 0.2 ns
-xmda2p delaya_out delaya_rc VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmda2p delaya_out delaya_rc VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the slow RC edge
 xmda2n delaya_out delaya_rc VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmda3p reseta_n delaya_out VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; EN low asserts at once, bypassing the delay
 xmda4p reseta_n EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -109,11 +110,11 @@ xmda5p RSTA reseta_n VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.
 xmda5n RSTA reseta_n VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RELEASE DELAY AND DRIVER, RSTB
-xmdb1p delayb_in third_q VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdb1p delayb_in third_q VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the RC
 xmdb1n delayb_in third_q VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrdb delayb_in delayb_rc VSSA rppd w=0.5u l=20u m=1 b=0 ; about 11 kohm
+xrdb delayb_in delayb_rc VSSA rppd w=0.5u l=16u m=1 b=0 ; about 8 kohm
 xcdb delayb_rc VSSA cap_cmim w=3.6u l=3.6u ; about 20 fF, with the resistor about 0.2 ns
-xmdb2p delayb_out delayb_rc VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdb2p delayb_out delayb_rc VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the slow RC edge
 xmdb2n delayb_out delayb_rc VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmdb3p resetb_n delayb_out VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; EN low asserts at once, bypassing the delay
 xmdb4p resetb_n EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -30,9 +30,9 @@ xopenp OPEN CLOSE VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 
 * SERIES SWITCHES
 xserpn RXP CLOSE OUTP VSSA sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ weak at VCM, helps near the low swing
-xserpp RXP OPEN OUTP VDDA sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u     $ carries the path, 300 ohm into the CTLE gate
+xserpp RXP OPEN OUTP VDDA sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u     $ carries the path, PMOS has the drive at VCM
 xsernn RXN CLOSE OUTN VSSA sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ weak at VCM, helps near the low swing
-xsernp RXN OPEN OUTN VDDA sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u     $ carries the path, 300 ohm into the CTLE gate
+xsernp RXN OPEN OUTN VDDA sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u     $ carries the path, PMOS has the drive at VCM
 
 * CALIBRATION TIES
 xtiepn OUTP OPEN VCM VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ small, holds DC only

@@ -18,6 +18,7 @@ class Cycles:
     setup: float           # least time from an output's last change to a capture instant
     hold: float            # least time from a capture instant to an output's next change
     undecided: int         # samples within 10% of VDDA around mid-rail
+    first_even: float = 0.0    # time of the first even capture
 
 
 def cycles(time, outputs, rising, falling, vdd):
@@ -56,7 +57,7 @@ def cycles(time, outputs, rising, falling, vdd):
         if after.any():
             hold = float(np.min(changes[index[after]] - instants[after]))
     return Cycles((even_values > vdd / 2).astype(np.int8), (odd_values > vdd / 2).astype(np.int8),
-                  setup, hold, undecided)
+                  setup, hold, undecided, float(pairs[0, 0]))
 
 
 def logic_view(even, odd, group, order):
@@ -88,14 +89,18 @@ class Alignment:
     agreements: list       # middle slicer's agreement of each group with the sent bits
 
 
-def align(even, odd, bits):
+def align(even, odd, bits, estimate, window=8):
     """Latency and order bits from each group's middle slicer against the known pattern at its own UIs.
-    Phase A even sets the reference, since the logic clock comes from its divider."""
+    Phase A even sets the reference, since the logic clock comes from its divider. The pattern
+    repeats every 127 bits, so the latency is searched within a window around an estimate
+    taken from the timing."""
     bits = np.asarray(bits)
     reference = logic_view(even, odd, 0, 0)
-    span = range(-4 * len(even), len(bits))
-    scores = [agreement(reference, bits, start) if _overlaps(start, len(even), len(bits)) else 0.0
-              for start in span]
+    span = [start for start in range(estimate - window, estimate + window + 1)
+            if _overlaps(start, len(even), len(bits))]
+    if not span:
+        raise ValueError(f"no latency near {estimate} overlaps the sent pattern")
+    scores = [agreement(reference, bits, start) for start in span]
     start = span[int(np.argmax(scores))]
     order, agreements = 0, [max(scores)]
     for group in (1, 2, 3):

@@ -10,6 +10,15 @@ def wrap(offset, span):
     return (offset + span / 2) % span - span / 2
 
 
+def strictly_rising(time, waves):
+    """The samples whose time is later than every earlier one; ngspice repeats a time point at some breakpoints."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise WaveformError("fewer than two time points")
+    keep = np.concatenate(([True], time[1:] > np.maximum.accumulate(time)[:-1]))
+    return time[keep], {name: np.asarray(wave, dtype=float)[keep] for name, wave in waves.items()}
+
+
 def wake_phases(time, waves, windows, period, level, edges=2):
     """Release times of RSTA and RSTB and each divider's phase, for every wake window (start, end).
 
@@ -72,3 +81,18 @@ def order_errors(trials, period):
                 moved = True
         errors += moved
     return errors
+
+
+def worst_spread(trials, period):
+    """Largest move of any divider's phase, and of the start, from its value after the first wake."""
+    if not trials:
+        raise WaveformError("no wake trials")
+    first = trials[0]
+    phase, start = 0.0, 0.0
+    for trial in trials:
+        for name in DIVIDERS:
+            if trial[name] is not None and first[name] is not None:
+                phase = max(phase, abs(wrap(trial[name] - first[name], 2 * period)))
+        if trial["start"] is not None and first["start"] is not None:
+            start = max(start, abs(trial["start"] - first["start"]))
+    return phase, start

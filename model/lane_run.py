@@ -31,6 +31,7 @@ COUNTED_UI = 128
 RUN_UI = 340
 PULSE_SPAN_UI = 60
 PULSE_LEAD_UI = 5
+MAX_STEP = 50e-12
 CHAR_CODES = (-64, -32, -1, 0, 1, 31, 32, 63)
 GROUPS = ("a0", "a1", "b0", "b1")
 
@@ -96,7 +97,7 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
     lines += [f"cload_q{i} q{i} 0 5f" for i in range(24)] + ["cload_ckl ckl 0 10f"]
 
     lines += ["", ".options method=gear reltol=1e-3",
-              ".control", f"tran 2p {stop:.6e} 0 10p",
+              ".control", "save " + " ".join(saves), f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
               "wrdata result.txt " + " ".join(saves), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -213,7 +214,10 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tab
                "undecided_samples": cycles.undecided}
 
     # order bits and latency against the sent pattern, then the logic
-    alignment = capture.align(cycles.even, cycles.odd, bits)
+    # A-even's QE at the first even capture was decided about 2.6 ns earlier: two half-rate
+    # periods of demux and divider, plus their delays
+    estimate = int(round((cycles.first_even - 2.6e-9 - DATA_START - instants["a0"]) / UI))
+    alignment = capture.align(cycles.even, cycles.odd, bits, estimate)
     figures["order_bits"] = alignment.order
     figures["middle_agreement_min"] = min(alignment.agreements)
     first_word = capture.first_counted_word(alignment, FILL_UI)

@@ -20,8 +20,7 @@ WARM_CYCLES = 3
 READ_AFTER_EDGE = 1.5e-9
 CHANGE_BEFORE_EDGE = 0.4e-9
 
-COARSE_LEVELS = 64
-FINE_LEVELS = 40
+SWEEP_STAGES = (("coarse", 24), ("medium", 16), ("fine", 16))
 COARSE_MARGIN = 0.03
 STEP_BOUNDS = (1.5e-3, 5.5e-3)
 
@@ -62,7 +61,7 @@ def run_ngspice(deck, folder, name):
     environment = dict(os.environ)
 
     # Outside signoff nothing loads the PSP models, so the kit's own start-up file is placed beside the deck.
-    if "SPICE_USERINIT_DIR" not in environment and not (folder / ".spiceinit").exists():
+    if "SPICE_USERINIT_DIR" not in environment:
         kit_init = Path(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
         if not kit_init.exists():
             raise CharacterisationError(f"no ngspice start-up file at {kit_init}")
@@ -199,9 +198,10 @@ def differential(levels):
     return pwl(positive), pwl(negative)
 
 
-def control_lines(stop, vectors, table):
+def control_lines(stop, vectors, table, step=10e-12):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran 2p {stop:.6e}", f"wrdata {table} {' '.join(vectors)}", ".endc", ".end"]
+            f"save {' '.join(vectors)}", f"tran {step:.3e} {stop:.6e}",
+            f"wrdata {table} {' '.join(vectors)}", ".endc", ".end"]
 
 
 # THRESHOLDS
@@ -232,38 +232,28 @@ def coarse_window(code):
     return max(low - COARSE_MARGIN, -INPUT_LIMIT), min(high + COARSE_MARGIN, INPUT_LIMIT)
 
 
-def sweep_deck(header, netlist, codes, windows, levels_each, table):
+def sweep_deck(header, netlist, codes, sweeps, table):
     lines = deck_head("* hs_slicer thresholds by staircase", header, netlist)
     lines += bias_lines(len(codes))
-    sweeps = []
-    for index, (code, (low, high)) in enumerate(zip(codes, windows)):
-        levels = np.linspace(low, high, levels_each)
-        sweeps.append(levels)
+    for index, (code, levels) in enumerate(zip(codes, sweeps)):
         positive, negative = differential(staircase(levels, WARM_CYCLES))
         lines += slicer_lines(index, code, "ck", positive, negative)
-    stop = edge_time(WARM_CYCLES + levels_each) + 0.1e-9
+    stop = edge_time(WARM_CYCLES + max(len(levels) for levels in sweeps)) + 0.1e-9
     vectors = ["v(vdda)"] + [f"v(q{index})" for index in range(len(codes))]
     lines += control_lines(stop, vectors, table)
-    return "\n".join(lines) + "\n", sweeps
+    return "\n".join(lines) + "\n"
 
 
-def sweep(header, netlist, codes, windows, levels_each, folder, name):
-    deck, sweeps = sweep_deck(header, netlist, codes, windows, levels_each, f"{name}.txt")
-    run_ngspice(deck, folder, name)
+def simulate_sweep(header, netlist, codes, sweeps, folder, name):
+    run_ngspice(sweep_deck(header, netlist, codes, sweeps, f"{name}.txt"), folder, name)
     table = read_table(Path(folder) / f"{name}.txt")
     time = column(table, "time")
     supply = supply_of(table)
-    found = []
-    for index, levels in enumerate(sweeps):
-        decisions = decisions_from_latch(time, column(table, f"v(q{index})"), supply, WARM_CYCLES, len(levels))
-        try:
-            found.append(threshold_from_decisions(levels, decisions))
-        except CharacterisationError as error:
-            raise CharacterisationError(f"code {codes[index]} in {name}: {error}") from None
-    return found
+    return [decisions_from_latch(time, column(table, f"v(q{index})"), supply, WARM_CYCLES, len(levels))
+            for index, levels in enumerate(sweeps)]
 
 
-def thresholds(header, netlist, codes, folder):
+def search_thresholds(codes, decide):
     codes = [int(code) for code in codes]
     for code in codes:
         code_bits(code)
@@ -271,14 +261,26 @@ def thresholds(header, netlist, codes, folder):
     for start in range(0, len(codes), SLICERS_PER_DECK):
         group = codes[start:start + SLICERS_PER_DECK]
         windows = [coarse_window(code) for code in group]
-        coarse = sweep(header, netlist, group, windows, COARSE_LEVELS, folder, f"thresholds_coarse_{start}")
-        fine_windows = []
-        for (low, high), estimate in zip(windows, coarse):
-            spacing = (high - low) / (COARSE_LEVELS - 1)
-            fine_windows.append((estimate - 1.5 * spacing, estimate + 1.5 * spacing))
-        fine = sweep(header, netlist, group, fine_windows, FINE_LEVELS, folder, f"thresholds_fine_{start}")
-        result.update(zip(group, fine))
+        for stage, count in SWEEP_STAGES:
+            sweeps = [np.linspace(low, high, count) for low, high in windows]
+            decisions = decide(group, sweeps, f"thresholds_{stage}_{start}")
+            found = []
+            for code, levels, decided in zip(group, sweeps, decisions):
+                try:
+                    found.append(threshold_from_decisions(levels, decided))
+                except CharacterisationError as error:
+                    raise CharacterisationError(f"code {code}, {stage} sweep: {error}") from None
+            spacings = [(high - low) / (count - 1) for low, high in windows]
+            windows = [(estimate - 1.5 * spacing, estimate + 1.5 * spacing)
+                       for estimate, spacing in zip(found, spacings)]
+        result.update(zip(group, found))
     return [result[code] for code in codes]
+
+
+def thresholds(header, netlist, codes, folder):
+    def decide(group, sweeps, name):
+        return simulate_sweep(header, netlist, group, sweeps, folder, name)
+    return search_thresholds(codes, decide)
 
 
 # SAMPLING DELAY
@@ -319,27 +321,34 @@ def delay_deck(header, netlist, rising_offsets, falling_offsets, table):
     return "\n".join(lines) + "\n"
 
 
-def sampling_delay(header, netlist, folder):
+def search_sampling_instants(decide):
     brackets = {False: SEARCH_START, True: SEARCH_START}
     for round_number in range(SEARCH_ROUNDS):
         offsets = {falling: probe_offsets(*brackets[falling], round_number == 0) for falling in (False, True)}
-        name = f"sampling_delay_{round_number}"
-        run_ngspice(delay_deck(header, netlist, offsets[False], offsets[True], f"{name}.txt"), folder, name)
-        table = read_table(Path(folder) / f"{name}.txt")
-        time = column(table, "time")
-        supply = supply_of(table)
-        for phase, falling in enumerate((False, True)):
-            decisions = []
-            for k in range(PROBES_PER_PHASE):
-                latch = column(table, f"v(q{phase * PROBES_PER_PHASE + k})")
-                decisions.append(int(value_at(time, latch, edge_time(WARM_CYCLES, falling) + READ_AFTER_EDGE)
-                                     > supply / 2))
+        decided = decide(offsets[False], offsets[True], f"sampling_delay_{round_number}")
+        for falling, decisions in zip((False, True), decided):
             points = offsets[falling]
+            decisions = list(decisions)
             if round_number:
                 points = np.concatenate(([brackets[falling][0]], points, [brackets[falling][1]]))
                 decisions = [1] + decisions + [0]
             brackets[falling] = transition_bracket(points, decisions)
     return {"ckout": float(np.mean(brackets[False])), "ckoutb": float(np.mean(brackets[True]))}
+
+
+def sampling_delay(header, netlist, folder):
+    def decide(rising_offsets, falling_offsets, name):
+        run_ngspice(delay_deck(header, netlist, rising_offsets, falling_offsets, f"{name}.txt"), folder, name)
+        table = read_table(Path(folder) / f"{name}.txt")
+        time = column(table, "time")
+        supply = supply_of(table)
+        decided = []
+        for phase, falling in enumerate((False, True)):
+            read = edge_time(WARM_CYCLES, falling) + READ_AFTER_EDGE
+            decided.append([int(value_at(time, column(table, f"v(q{phase * PROBES_PER_PHASE + k})"), read) > supply / 2)
+                            for k in range(PROBES_PER_PHASE)])
+        return decided
+    return search_sampling_instants(decide)
 
 
 # RESOLVE TIME
@@ -355,8 +364,9 @@ def resolve_delays(time, clock, latch, supply, edges):
     return delays
 
 
-def resolve_time(header, netlist, folder, overdrive=0.02, cycles=8):
-    threshold = thresholds(header, netlist, [0], folder)[0]
+def resolve_time(header, netlist, folder, overdrive=0.02, cycles=8, threshold=None):
+    if threshold is None:
+        threshold = thresholds(header, netlist, [0], folder)[0]
     levels = [threshold + (overdrive if j % 2 else -overdrive) for j in range(cycles)]
     lines = deck_head("* hs_slicer resolve time", header, netlist)
     lines += bias_lines(1)

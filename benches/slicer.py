@@ -1,0 +1,44 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import slicer_char  # noqa: E402
+
+CODES = [-64, -33, -32, -1, 0, 1, 15, 16, 31, 32, 62, 63]
+
+
+def figures(codes, found):
+    by_code = dict(zip(codes, found))
+    ordered = [by_code[code] for code in sorted(by_code)]
+    low, high = min(by_code), max(by_code)
+    return {
+        "step_mv": 1e3 * (by_code[high] - by_code[low]) / (high - low),
+        "nonmonotonic_steps": sum(1 for a, b in zip(ordered, ordered[1:]) if b <= a),
+        "range_mv": 1e3 * min(by_code[high], -by_code[low]),
+        "offset_mv": 1e3 * by_code[0],
+    }
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    found = slicer_char.thresholds(header, netlist, CODES, folder / "thresholds")
+    result = figures(CODES, found)
+    for code, value in zip(CODES, found):
+        sign = "m" if code < 0 else "p"
+        print(f"threshold_{sign}{abs(code)}_mv = {1e3 * value:.3f}")
+    resolve = slicer_char.resolve_time(header, netlist, folder / "resolve", threshold=found[CODES.index(0)])
+    result["resolve_ps"] = 1e12 * resolve
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (slicer_char.CharacterisationError, KeyError, OSError) as error:
+        print(f"slicer bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+.subckt hs_slicer INP INN CK OUTP OUTN D6 D5 D4 D3 D2 D1 D0 IDAC EN VDDA VSSA
+
+* STRONGARM CORE
+XTAIL tail CK VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u               $ wider than one side of the pair so the pair sets the gain
+XINP drainp INP tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ main pair, gain for 20 mV at slow against modest kickback
+XINN drainn INN tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ main pair
+XAUXP drainp auxp tail VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ auxiliary pair, its gm ratio to the main pair sets the step
+XAUXN drainn auxn tail VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ auxiliary pair
+XLNP latchp latchn drainp VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ regeneration, half the pair to keep the internal nodes light
+XLNN latchn latchp drainn VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ regeneration
+XLPP latchp latchn VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ regeneration and hold of the high side
+XLPN latchn latchp VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ regeneration and hold of the high side
+
+* PRECHARGE
+XPOP latchp CK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u              $ resets the output within a quarter period at slow
+XPON latchn CK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u              $ resets the output
+XPDP drainp CK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ clears the last decision from the internal node
+XPDN drainn CK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ clears the internal node
+
+* OUTPUT BUFFERS
+* The core drives matched inverters and never the SR latch itself. The NAND inputs load OUTP and OUTN
+* unequally according to the held state, which shifted the threshold by more than 30 mV towards the last decision.
+XBPP bufferp latchp VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ small, light load on the core
+XBNP bufferp latchp VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u         $ small, light load on the core
+XBPN buffern latchn VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ small, light load on the core
+XBNN buffern latchn VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u         $ small, light load on the core
+XDPP OUTP bufferp VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u          $ drives the SR latch input
+XDNP OUTP bufferp VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ drives the SR latch input
+XDPN OUTN buffern VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u          $ drives the SR latch input
+XDNN OUTN buffern VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ drives the SR latch input
+
+* DAC LOADS
+XRLP VDDA auxp VSSA rppd w=0.5e-6 l=6.3e-6                                                               $ about 3.5 kohm, 1 uA a unit gives 7 mV a code at the gates
+XRLN VDDA auxn VSSA rppd w=0.5e-6 l=6.3e-6                                                               $ matched to XRLP
+
+* DAC REFERENCE
+XDIODE IDAC IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ ten units take the 10 uA reference, 1 uA a unit
+XOFF IDAC enb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u                $ holds every unit off in idle
+
+* DAC UNITS
+* The sign bit steers 64 units to auxp when it is clear, and XUC adds one unit to auxn, so code 0 is balanced
+* and a code step moves two units across.
+XU0 sink0 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ unit of 2 um2, long for matching
+XU1 sink1 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ two units
+XU2 sink2 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ four units
+XU3 sink3 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ eight units
+XU4 sink4 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ 16 units
+XU5 sink5 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ 32 units
+XU6 sink6 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=64 as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ 64 units, steered by the sign bit
+XUC sinkc IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ fixed unit that centres code 0
+
+* STEERING
+XSP0 auxp D0 sink0 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u                $ 1 uA, minimum
+XSN0 auxn D0B sink0 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSP1 auxp D1 sink1 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u                $ 2 uA, minimum
+XSN1 auxn D1B sink1 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSP2 auxp D2 sink2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u                $ 4 uA, minimum
+XSN2 auxn D2B sink2 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSP3 auxp D3 sink3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u                $ 8 uA, minimum
+XSN3 auxn D3B sink3 VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSP4 auxp D4 sink4 VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ 16 uA with the unit out of triode
+XSN4 auxn D4B sink4 VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSP5 auxp D5 sink5 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ 32 uA with the unit out of triode
+XSN5 auxn D5B sink5 VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSP6 auxp D6B sink6 VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                   $ 64 uA with the unit out of triode
+XSN6 auxn D6 sink6 VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSC auxn EN sinkc VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u                 $ matches the drain of the fixed unit to the others
+
+* CODE INVERTERS
+XIP0 D0B D0 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                    $ minimum, static
+XIN0 D0B D0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP1 D1B D1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIN1 D1B D1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP2 D2B D2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIN2 D2B D2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP3 D3B D3 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIN3 D3B D3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP4 D4B D4 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIN4 D4B D4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP5 D5B D5 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIN5 D5B D5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP6 D6B D6 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIN6 D6B D6 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIPE enb EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                    $ minimum, static
+XINE enb EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends

@@ -1,0 +1,263 @@
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from model import slicer_char as sc
+
+
+# CODES AND LOGS
+
+def test_code_bits_are_twos_complement_sign_first():
+    assert sc.code_bits(0) == [0] * 7
+    assert sc.code_bits(-1) == [1] * 7
+    assert sc.code_bits(63) == [0, 1, 1, 1, 1, 1, 1]
+    assert sc.code_bits(-64) == [1, 0, 0, 0, 0, 0, 0]
+    assert sc.code_bits(5) == [0, 0, 0, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("code", [64, -65, 1.5])
+def test_code_out_of_range_raises(code):
+    with pytest.raises(sc.CharacterisationError):
+        sc.code_bits(code)
+
+
+def test_log_with_error_raises():
+    with pytest.raises(sc.CharacterisationError):
+        sc.check_log("Circuit: x\nError: unknown subckt: xslicer0 hs_slicer\n")
+    with pytest.raises(sc.CharacterisationError):
+        sc.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    sc.check_log("Circuit: x\nNo. of Data Rows : 1200\n")
+
+
+# WAVEFORM TABLES
+
+def write_table(path, rows, names=("time", "v(vdda)", "v(q0)")):
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows)
+    path.write_text(text + "\n")
+
+
+def test_table_round_trip(tmp_path):
+    rows = [(k * 1e-12, 1.2, 0.1 * k) for k in range(5)]
+    write_table(tmp_path / "wave.txt", rows)
+    table = sc.read_table(tmp_path / "wave.txt")
+    assert np.allclose(sc.column(table, "v(q0)"), [0.0, 0.1, 0.2, 0.3, 0.4])
+    with pytest.raises(sc.CharacterisationError):
+        sc.column(table, "v(q1)")
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(sc.CharacterisationError):
+        sc.read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_table_raises(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(vdda) v(q0)\n0 1.2 0\n1e-12 1.2 nan\n2e-12 1.2 0.3\n")
+    with pytest.raises(sc.CharacterisationError):
+        sc.read_table(path)
+    path.write_text("time v(vdda) v(q0)\n0 1.2 0\n1e-12 1.2\n2e-12 1.2 0.3\n")
+    with pytest.raises(sc.CharacterisationError):
+        sc.read_table(path)
+    path.write_text("time v(vdda) v(q0)\n0 1.2 0\n1e-12 1.2 x0.1\n2e-12 1.2 0.3\n")
+    with pytest.raises(sc.CharacterisationError):
+        sc.read_table(path)
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 2e-9, 2001)
+    wave = 0.6 + 0.6 * np.sin(2 * np.pi * time / 1e-9)
+    assert np.allclose(sc.crossings(time, wave, 0.6, rising=False), [0.5e-9, 1.5e-9], atol=2e-12)
+    assert np.allclose(sc.crossings(time, wave, 0.6 + 0.6 * np.sin(np.pi / 6), rising=True),
+                       [1e-9 / 12, 1e-9 + 1e-9 / 12], atol=2e-12)
+
+
+# THRESHOLD SEARCH
+
+def test_threshold_from_clean_step():
+    levels = np.linspace(-0.01, 0.01, 21)
+    decisions = (levels > 0.0042).astype(int)
+    assert sc.threshold_from_decisions(levels, decisions) == pytest.approx(0.0045, abs=1e-9)
+
+
+def test_threshold_counts_zeros_through_dither():
+    levels = np.arange(10) * 1e-3
+    decisions = [0, 0, 0, 1, 0, 1, 1, 1, 1, 1]
+    assert sc.threshold_from_decisions(levels, decisions) == pytest.approx(3.5e-3)
+
+
+@pytest.mark.parametrize("decisions", [[0] * 10, [1] * 10, [1, 1, 1, 1, 1, 0, 0, 0, 0, 0],
+                                       [0, 1, 0, 0, 0, 0, 0, 0, 1, 1]])
+def test_threshold_outside_window_or_wrong_sign_raises(decisions):
+    with pytest.raises(sc.CharacterisationError):
+        sc.threshold_from_decisions(np.arange(10) * 1e-3, decisions)
+
+
+def synthetic_slicer(true_threshold):
+    def decide(group, sweeps, name):
+        return [(np.asarray(levels) > true_threshold(code)).astype(int) for code, levels in zip(group, sweeps)]
+    return decide
+
+
+def test_two_pass_search_finds_a_fraction_of_a_step():
+    truth = {code: 3.3e-3 * code + 1.7e-3 for code in range(-64, 64)}
+    codes = [-64, -32, -1, 0, 1, 31, 32, 63, 5, -5, 17, -17, 40]
+    found = sc.search_thresholds(codes, synthetic_slicer(truth.get))
+    assert np.allclose(found, [truth[code] for code in codes], atol=0.25e-3)
+
+
+def test_search_keeps_sign_and_order():
+    found = sc.search_thresholds([10, -10], synthetic_slicer(lambda code: 4e-3 * code))
+    assert found[0] == pytest.approx(0.040, abs=0.3e-3)
+    assert found[1] == pytest.approx(-0.040, abs=0.3e-3)
+
+
+def test_search_raises_when_threshold_is_out_of_reach():
+    with pytest.raises(sc.CharacterisationError):
+        sc.search_thresholds([0], synthetic_slicer(lambda code: 0.08))
+
+
+def test_latch_decisions_read_after_each_edge():
+    supply = 1.2
+    wanted = [0, 1, 1, 0, 1]
+    time = np.linspace(0, sc.edge_time(sc.WARM_CYCLES + len(wanted) + 1), 20001)
+    latch = np.zeros_like(time)
+    for j, bit in enumerate(wanted):
+        start = sc.edge_time(sc.WARM_CYCLES + j) + 0.3e-9
+        latch[time >= start] = supply * bit
+    decided = sc.decisions_from_latch(time, latch, supply, sc.WARM_CYCLES, len(wanted))
+    assert list(decided) == wanted
+
+
+# SAMPLING INSTANT SEARCH
+
+def synthetic_clock_path(rising_instant, falling_instant):
+    def decide(rising_offsets, falling_offsets, name):
+        return [[int(offset < rising_instant) for offset in rising_offsets],
+                [int(offset < falling_instant) for offset in falling_offsets]]
+    return decide
+
+
+@pytest.mark.parametrize("rising, falling", [(0.31e-9, 0.27e-9), (0.27e-9, 0.31e-9)])
+def test_sampling_search_finds_each_phase(rising, falling):
+    found = sc.search_sampling_instants(synthetic_clock_path(rising, falling))
+    assert found["ckout"] == pytest.approx(rising, abs=0.5e-12)
+    assert found["ckoutb"] == pytest.approx(falling, abs=0.5e-12)
+
+
+def test_sampling_search_raises_outside_window():
+    with pytest.raises(sc.CharacterisationError):
+        sc.search_sampling_instants(synthetic_clock_path(1.5e-9, 0.3e-9))
+
+
+def test_bracket_rejects_wrong_edge_sense():
+    with pytest.raises(sc.CharacterisationError):
+        sc.transition_bracket([0.0, 1.0, 2.0, 3.0], [0, 0, 1, 1])
+    with pytest.raises(sc.CharacterisationError):
+        sc.transition_bracket([0.0, 1.0, 2.0, 3.0], [1, 0, 1, 0])
+    assert sc.transition_bracket([0.0, 1.0, 2.0, 3.0], [1, 1, 0, 0]) == (1.0, 2.0)
+
+
+# RESOLVE TIME
+
+def resolve_waveforms(delays, supply=1.2):
+    time = np.linspace(0, sc.edge_time(len(delays) + 1), 40001)
+    clock = np.zeros_like(time)
+    latch = np.zeros_like(time)
+    edges = []
+    level = 0.0
+    for j, delay in enumerate(delays):
+        edge = sc.edge_time(j)
+        edges.append(edge)
+        clock[(time >= edge + 40e-12) & (time < edge + sc.PERIOD / 2)] = supply
+        level = supply - level
+        latch[time >= edge + 40e-12 + delay] = level
+    return time, clock, latch, edges
+
+
+@pytest.mark.parametrize("delays", [[300e-12, 450e-12, 300e-12, 450e-12], [450e-12, 300e-12, 450e-12, 300e-12]])
+def test_resolve_takes_the_worst_edge(delays):
+    time, clock, latch, edges = resolve_waveforms(delays)
+    found = sc.resolve_delays(time, clock, latch, 1.2, edges)
+    assert found.max() == pytest.approx(450e-12, abs=2e-12)
+    assert found.min() == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_resolve_without_latch_change_raises():
+    time, clock, latch, edges = resolve_waveforms([300e-12, 300e-12])
+    with pytest.raises(sc.CharacterisationError):
+        sc.resolve_delays(time, clock, np.zeros_like(latch), 1.2, edges)
+
+
+# NGSPICE RUNS
+
+def fake_ngspice(folder, script):
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return str(folder)
+
+
+def test_run_raises_on_reported_error(tmp_path, monkeypatch):
+    bin_folder = fake_ngspice(tmp_path, "echo 'Error: no such vector v(q0)'\nexit 0\n")
+    monkeypatch.setenv("PATH", bin_folder + os.pathsep + os.environ["PATH"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(sc.CharacterisationError):
+        sc.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
+
+
+def test_run_raises_on_exit_code(tmp_path, monkeypatch):
+    bin_folder = fake_ngspice(tmp_path, "exit 1\n")
+    monkeypatch.setenv("PATH", bin_folder + os.pathsep + os.environ["PATH"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(sc.CharacterisationError):
+        sc.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
+
+
+def test_missing_waveform_after_clean_run_raises(tmp_path, monkeypatch):
+    bin_folder = fake_ngspice(tmp_path, "echo 'No. of Data Rows : 10'\nexit 0\n")
+    monkeypatch.setenv("PATH", bin_folder + os.pathsep + os.environ["PATH"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(sc.CharacterisationError):
+        sc.simulate_sweep("header.lib", "netlist.spice", [0], [np.linspace(-0.01, 0.01, 5)], tmp_path / "run", "sweep")
+
+
+# SLICER BENCH FIGURES
+
+def bench_module():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "slicer.py"
+    spec = importlib.util.spec_from_file_location("slicer_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_figures_from_a_linear_slicer():
+    bench = bench_module()
+    codes = bench.CODES
+    found = [3.3e-3 * code + 2e-3 for code in codes]
+    result = bench.figures(codes, found)
+    assert result["step_mv"] == pytest.approx(3.3)
+    assert result["nonmonotonic_steps"] == 0
+    assert result["range_mv"] == pytest.approx(min(3.3 * 63 + 2, 3.3 * 64 - 2))
+    assert result["offset_mv"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_bench_range_takes_the_smaller_side(offset):
+    bench = bench_module()
+    codes = bench.CODES
+    found = [3.3e-3 * code + offset for code in codes]
+    expected = min(3.3 * 63 + 1e3 * offset, 3.3 * 64 - 1e3 * offset)
+    assert bench.figures(codes, found)["range_mv"] == pytest.approx(expected)
+
+
+def test_bench_counts_a_reversed_carry():
+    bench = bench_module()
+    codes = bench.CODES
+    found = [3.3e-3 * code for code in codes]
+    found[codes.index(32)] = found[codes.index(31)] - 1e-4
+    assert bench.figures(codes, found)["nonmonotonic_steps"] == 1
