@@ -69,8 +69,10 @@ xm210p second_slave clocka_p second_slavef VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm210n second_slave clocka_n second_slavef VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * RETIMING ON THE SELECTED CKB EDGE
-xm31p third_master clockb_p second_q VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
-xm31n third_master clockb_n second_q VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The flop samples the phase-A release after its RC, so with BSEL high its sampling edge
+* stays at least 0.2 ns from that transition, at every corner, for every offset of B from 0 to 0.8 ns.
+xm31p third_master clockb_p delaya_out VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
+xm31n third_master clockb_n delaya_out VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 xm32p third_masterb third_master VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the first flop
 xm33p third_masterb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -96,6 +98,7 @@ xm310n third_slave clockb_n third_slavef VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m
 * RSTA rises about 0.6 ns after the CKA rising edge at the pin, midway between the rising edges of the two A dividers'
 * clocks (about 0.2 and 1.0 ns after it). An RC carries part of that delay because it moves less over the corners than gates.
 * CKA and CKB must come from the bench pins ahead of the buffers, since the buffered clocks would push the release 0.2 ns later.
+* EN must stay low for 2 ns or more, so that the RC has discharged before the next wake.
 xmda1p delaya_in second_q VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the RC
 xmda1n delaya_in second_q VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrda delaya_in delaya_rc VSSA rppd w=0.5u l=16u m=1 b=0 ; about 8 kohm

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -31,8 +33,9 @@ COUNTED_UI = 128
 RUN_UI = 340
 PULSE_SPAN_UI = 60
 PULSE_LEAD_UI = 5
+CLOCK_START_UI = 16
 MAX_STEP = 50e-12
-CHAR_CODES = (-64, -32, -1, 0, 1, 31, 32, 63)
+CHAR_CODES = (-32, 0, 31)
 GROUPS = ("a0", "a1", "b0", "b1")
 
 LANE = ROOT / "lane" / "hs_lane.spice"
@@ -54,8 +57,9 @@ def symbol_pwl(symbols, t0, s_init, amplitude, offset):
     return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
 
 
-def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=0):
-    """A whole-lane deck: bench source, channel, DC blocks, lane, clocks, IREF and controls."""
+def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=0, op=False):
+    """A whole-lane deck: bench source, channel, DC blocks, lane, clocks, IREF and controls.
+    EN rises 2 ns into a transient; an operating point is taken with EN high."""
     codes = list(codes)
     if len(codes) != 12:
         raise ValueError("need twelve codes")
@@ -83,7 +87,7 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
 
     lines += ["", "* REFERENCE AND CONTROLS",
               "iref 0 iref 50u", "riref iref 0 10meg",
-              f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})", "ren en_s en 1k",
+              f"ven en_s 0 {vdd}" if op else f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})", "ren en_s en 1k",
               "rcal cal 0 1k", "rhalf half 0 1k",
               f"rbsel bsel {'vdda' if bsel else '0'} 1k"]
     for k, code in enumerate(codes):
@@ -96,13 +100,24 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
     lines += ["", "* LANE", "xlane " + " ".join(pins) + " hs_lane"]
     lines += [f"cload_q{i} q{i} 0 5f" for i in range(24)] + ["cload_ckl ckl 0 10f"]
 
-    lines += ["", ".options method=gear reltol=1e-3",
-              ".control", "save " + " ".join(saves), f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-              "wrdata result.txt " + " ".join(saves), "quit", ".endc", ".end"]
+    analysis = ["op", "print " + " ".join(saves)] if op else \
+        ["save " + " ".join(saves), f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", "wrdata result.txt " + " ".join(saves)]
+    lines += ["", ".options method=trap reltol=1e-3", ".control", *analysis, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # CHARACTERISATION
+
+def slicer_common_mode(header, netlist, vdd, folder):
+    """Common mode at the slicer inputs, from the lane's operating point with EN high."""
+    deck = lane_deck("lane operating point", header, netlist, vdd, [-1], -1, [0] * 12,
+                     {"a": None, "b": None}, 0, ["v(xlane.fp)", "v(xlane.fn)"], op=True)
+    log = spice.run(deck, folder, "op")
+    found = dict(re.findall(r"(?im)^v\(xlane\.(fp|fn)\)\s*=\s*([-+0-9.eE]+)", log))
+    if set(found) != {"fp", "fn"}:
+        raise RuntimeError(f"operating point of the lane printed no slicer input levels ({folder})")
+    return (float(found["fp"]) + float(found["fn"])) / 2
+
 
 def pulse_response(header, netlist, vdd, folder):
     """h at the slicer inputs for a lone +1 symbol in a -1 stream, with the slicer clocks stopped.
@@ -129,19 +144,22 @@ def pulse_response(header, netlist, vdd, folder):
     return h[begin:end], begin * STEP, base
 
 
-def thresholds_at_corner(header, netlist, folder):
+def thresholds_at_corner(header, netlist, folder, common):
+    """Step and offset at the fan-out's own output level, since the step moves with common mode."""
     codes = np.array(CHAR_CODES)
-    values = np.asarray(slicer_char.thresholds(header, netlist, codes, folder))
+    values = np.asarray(slicer_char.thresholds(header, netlist, codes, folder, common_mode=common))
     return ThresholdScale(codes, values)
 
 
 def clock_plan(instants, delay, arrival):
     """First rising edge of each bench clock. Even groups evaluate on the rising edge, so the
-    edge for bit k (k even) sits at its launch plus the group's instant less the pin delay."""
+    edge for bit k (k even) sits at its launch plus the group's instant less the pin delay.
+    The clocks start CLOCK_START_UI after the first arrival, which leaves the divider release,
+    the checker's seed word and the alignment inside the fill."""
     plan = {}
     for phase in "ab":
         first = DATA_START + instants[phase + "0"] - delay[phase + "0"]
-        cycles = np.ceil((arrival - 12 * UI - first) / (2 * UI))
+        cycles = np.ceil((arrival + CLOCK_START_UI * UI - first) / (2 * UI))
         plan[phase] = first + cycles * 2 * UI
     return plan
 
@@ -149,18 +167,26 @@ def clock_plan(instants, delay, arrival):
 def characterise(header, netlist, vdd, folder):
     """Everything the model needs at this corner, measured on transistors."""
     figures = {}
-    h, start, base = pulse_response(header, netlist, vdd, folder / "pulse")
+    common = slicer_common_mode(header, netlist, vdd, folder / "op")
+
+    # the three runs are independent, so they go side by side, one ngspice thread each
+    with ThreadPoolExecutor(3) as pool:
+        pulse_job = pool.submit(pulse_response, header, netlist, vdd, folder / "pulse")
+        delay_job = pool.submit(slicer_char.sampling_delay, header, netlist, folder / "delay")
+        scale_job = pool.submit(thresholds_at_corner, header, netlist, folder / "thresholds", common)
+        h, start, base = pulse_job.result()
+        found = delay_job.result()
+        scale = scale_job.result()
     peak = int(np.argmax(h))
     figures["pulse_main_mv"] = 1e3 * h[peak]
     figures["pulse_h1_mv"] = 1e3 * np.interp((peak * STEP) + UI, STEP * np.arange(len(h)), h)
     figures["frontend_offset_mv"] = 1e3 * base
+    figures["slicer_common_mode_v"] = common
 
-    found = slicer_char.sampling_delay(header, netlist, folder / "delay")
     delay = {"a0": found["ckout"], "a1": found["ckoutb"], "b0": found["ckout"], "b1": found["ckoutb"]}
     figures["delay_even_ps"] = 1e12 * found["ckout"]
     figures["delay_odd_ps"] = 1e12 * found["ckoutb"]
 
-    scale = thresholds_at_corner(header, netlist, folder / "thresholds")
     figures["step_mv"] = 1e3 * scale.step
     figures["offset_mv"] = 1e3 * scale.offset
     return h, start, delay, scale, figures

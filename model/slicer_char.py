@@ -26,7 +26,7 @@ STEP_BOUNDS = (1.5e-3, 5.5e-3)
 
 STEP_AMPLITUDE = 0.05
 SEARCH_START = (-0.2e-9, 1.0e-9)
-SEARCH_ROUNDS = 5
+SEARCH_ROUNDS = 3
 PROBES_PER_PHASE = 6
 
 ERROR_PATTERN = re.compile(
@@ -192,9 +192,9 @@ def slicer_lines(index, code, clock, positive, negative):
             f"Xdemux{index} q{index} ckd qe{index} qo{index} vdda 0 hs_demux"]
 
 
-def differential(levels):
-    positive = [(time, COMMON_MODE + value / 2) for time, value in levels]
-    negative = [(time, COMMON_MODE - value / 2) for time, value in levels]
+def differential(levels, common_mode=COMMON_MODE):
+    positive = [(time, common_mode + value / 2) for time, value in levels]
+    negative = [(time, common_mode - value / 2) for time, value in levels]
     return pwl(positive), pwl(negative)
 
 
@@ -232,11 +232,11 @@ def coarse_window(code):
     return max(low - COARSE_MARGIN, -INPUT_LIMIT), min(high + COARSE_MARGIN, INPUT_LIMIT)
 
 
-def sweep_deck(header, netlist, codes, sweeps, table):
+def sweep_deck(header, netlist, codes, sweeps, table, common_mode=COMMON_MODE):
     lines = deck_head("* hs_slicer thresholds by staircase", header, netlist)
     lines += bias_lines(len(codes))
     for index, (code, levels) in enumerate(zip(codes, sweeps)):
-        positive, negative = differential(staircase(levels, WARM_CYCLES))
+        positive, negative = differential(staircase(levels, WARM_CYCLES), common_mode)
         lines += slicer_lines(index, code, "ck", positive, negative)
     stop = edge_time(WARM_CYCLES + max(len(levels) for levels in sweeps)) + 0.1e-9
     vectors = ["v(vdda)"] + [f"v(q{index})" for index in range(len(codes))]
@@ -244,8 +244,8 @@ def sweep_deck(header, netlist, codes, sweeps, table):
     return "\n".join(lines) + "\n"
 
 
-def simulate_sweep(header, netlist, codes, sweeps, folder, name):
-    run_ngspice(sweep_deck(header, netlist, codes, sweeps, f"{name}.txt"), folder, name)
+def simulate_sweep(header, netlist, codes, sweeps, folder, name, common_mode=COMMON_MODE):
+    run_ngspice(sweep_deck(header, netlist, codes, sweeps, f"{name}.txt", common_mode), folder, name)
     table = read_table(Path(folder) / f"{name}.txt")
     time = column(table, "time")
     supply = supply_of(table)
@@ -277,9 +277,9 @@ def search_thresholds(codes, decide):
     return [result[code] for code in codes]
 
 
-def thresholds(header, netlist, codes, folder):
+def thresholds(header, netlist, codes, folder, common_mode=COMMON_MODE):
     def decide(group, sweeps, name):
-        return simulate_sweep(header, netlist, group, sweeps, folder, name)
+        return simulate_sweep(header, netlist, group, sweeps, folder, name, common_mode)
     return search_thresholds(codes, decide)
 
 

@@ -1,0 +1,18 @@
+# Clock path: where the B release samples
+
+hs_clkctl releases RSTA through two flops on CKA and an RC delay, and RSTB through a third flop on the CKB edge that BSEL selects. The third flop takes the phase-A release from inside that chain, and the point it takes it from decides where its sampling race falls.
+
+## The first cut
+
+In the first cut the third flop sampled the second flop's output, which rises about 0.15 ns after CKA. The race of the third flop then sat inside, or just outside, the range of phase offsets that the bench clocks use:
+
+- With BSEL low, B was released on the next CKB rising edge below an offset of 0.15 ns at typical, 0.2 ns at slow and 0.1 ns at fast, and on the same edge above it. At an offset of 0.2 ns the B-even divider therefore started 1.6 ns later at slow than at typical and fast, which is the corner dependence that the group-order check has to absorb.
+- With BSEL high the race sat at an offset of 0.85 to 0.9 ns at every corner, only 0.05 to 0.1 ns beyond the top of the range.
+
+Every wake still repeated the phase of the one before, and the wake bench (clocks) found no order error at any corner. The race positions come from a sweep of the offset in 25 ps steps on hs_clkctl alone, loaded by four dividers, at each corner.
+
+## The fix
+
+The third flop now samples the phase-A release after the RC, so its race moves about 0.3 ns later. With BSEL high its race falls at an offset of -0.3 to -0.4 ns and 1.2 to 1.3 ns at typical, -0.2 to -0.3 ns and 1.3 to 1.4 ns at slow, and -0.4 to -0.5 ns and 1.1 to 1.2 ns at fast. Every offset from 0 to 0.8 ns is then at least 0.2 ns from the race, so BSEL high gives the same B phase at all three corners, and B is released 0.8 ns or more after A (the offset plus 0.8 ns). With BSEL low the race moves to an offset of 0.45 to 0.5 ns at typical, so that setting should only be used well clear of it.
+
+The release into the dividers is unchanged, because RSTB still leaves through its own RC and driver.
