@@ -120,9 +120,7 @@ def slicer_common_mode(header, netlist, vdd, folder):
 
 
 def pulse_response(header, netlist, vdd, folder):
-    """h at the slicer inputs for a lone +1 symbol in a -1 stream, with the slicer clocks stopped.
-    The grid starts PULSE_LEAD_UI before the pulse's first arrival; returns (h, start), start
-    counted from the launch."""
+    """h at the slicer inputs for a lone +1 symbol in a -1 stream, with the slicer clocks stopped."""
     launch_index = 10
     symbols = -np.ones(launch_index + 150 + PULSE_SPAN_UI, dtype=int)
     symbols[launch_index] = 1
@@ -131,17 +129,26 @@ def pulse_response(header, netlist, vdd, folder):
                      {"a": None, "b": None}, stop, ["v(xlane.fp)", "v(xlane.fn)"])
     spice.run(deck, folder, "pulse")
     time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
-    differential = waves["fp"] - waves["fn"]
-    launch = DATA_START + launch_index * UI
+    return extract_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
 
-    # the -1 stream is settled, so its response is the level just before the launch arrives
+
+def extract_pulse(time, differential, launch, end):
+    """h = (y - y_settled) / 2 from launch on, where y answers a lone +1 in a settled -1 stream.
+    The -1 stream's level is read at the launch, long before the pulse arrives through the line;
+    h is kept from PULSE_LEAD_UI before its first arrival (2% of its peak) for
+    PULSE_LEAD_UI + PULSE_SPAN_UI. Returns (h, start of h after the launch, settled level)."""
     base = float(np.interp(launch, time, differential))
-    grid, y = waveform.resample(time, differential, STEP, launch, stop - UI)
+    _, y = waveform.resample(time, differential, STEP, launch, end)
     h = (y - base) / 2
-    first = int(np.argmax(np.abs(h) > 0.02 * np.max(np.abs(h))))
+    peak = np.max(np.abs(h))
+    if not np.isfinite(peak) or peak == 0:
+        raise ValueError("no pulse in the response")
+    first = int(np.argmax(np.abs(h) > 0.02 * peak))
     begin = max(0, first - int(round(PULSE_LEAD_UI * UI / STEP)))
-    end = min(len(h), begin + int(round((PULSE_LEAD_UI + PULSE_SPAN_UI) * UI / STEP)))
-    return h[begin:end], begin * STEP, base
+    end_index = begin + int(round((PULSE_LEAD_UI + PULSE_SPAN_UI) * UI / STEP))
+    if end_index > len(h):
+        raise ValueError("the response ends before the pulse's span")
+    return h[begin:end_index], begin * STEP, base
 
 
 def thresholds_at_corner(header, netlist, folder, common):

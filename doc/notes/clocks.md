@@ -13,6 +13,10 @@ Every wake still repeated the phase of the one before, and the wake bench (clock
 
 ## The fix
 
-The third flop now samples the phase-A release after the RC, so its race moves about 0.3 ns later. With BSEL high its race falls at an offset of -0.3 to -0.4 ns and 1.2 to 1.3 ns at typical, -0.2 to -0.3 ns and 1.3 to 1.4 ns at slow, and -0.4 to -0.5 ns and 1.1 to 1.2 ns at fast. Every offset from 0 to 0.8 ns is then at least 0.2 ns from the race, so BSEL high gives the same B phase at all three corners, and B is released 0.8 ns or more after A (the offset plus 0.8 ns). With BSEL low the race moves to an offset of 0.45 to 0.5 ns at typical, so that setting should only be used well clear of it.
+The third flop now samples the phase-A release after the RC, so its race moves about 0.3 ns later. With BSEL high its race falls at an offset of -0.3 to -0.4 ns and 1.2 to 1.3 ns at typical, -0.2 to -0.3 ns and 1.3 to 1.4 ns at slow, and -0.4 to -0.5 ns and 1.1 to 1.2 ns at fast. Every offset from 0 to 0.8 ns is then at least 0.2 ns from the race, so BSEL high gives the same B phase at all three corners, and B is released the offset plus 0.8 ns after A. At an offset of 0 that is 0.797 ns at typical, 0.803 ns at slow and 0.799 ns at fast.
+
+With BSEL low the race now lies inside the range, between offsets of 0.45 and 0.5 ns at typical, 0.6 and 0.8 ns at slow and 0.2 and 0.4 ns at fast. Between 0.2 and 0.8 ns BSEL low therefore gives a B phase that depends on the corner. It releases B 0.8 ns or more after A only below its race, and at fast that holds only below somewhere between 0.2 and 0.4 ns. BSEL high is the setting for the whole range.
+
+The wake bench (clocks), run at all three corners after the fix with offsets from 0 to 0.8 ns in 0.2 ns steps, both BSEL settings and eight wakes each, found no order error. The largest move of a divider phase from one wake to the next was 2.7 ps.
 
 The release into the dividers is unchanged, because RSTB still leaves through its own RC and driver.
