@@ -6,6 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import slicer_char  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import lane_run  # noqa: E402
+import spice  # noqa: E402
+
 CODES = [-64, -33, -32, -1, 0, 1, 15, 16, 31, 32, 62, 63]
 
 
@@ -25,7 +29,10 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = slicer_char.thresholds(header, netlist, CODES, folder / "thresholds")
+    # the step moves with the input common mode, so it is taken at the fan-out's own level
+    common = lane_run.slicer_common_mode(header, netlist, spice.corner_vdd(header), folder / "op")
+    print(f"common_mode_v = {common:.4f}")
+    found = slicer_char.thresholds(header, netlist, CODES, folder / "thresholds", common_mode=common)
     result = figures(CODES, found)
     for code, value in zip(CODES, found):
         sign = "m" if code < 0 else "p"
@@ -39,6 +46,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (slicer_char.CharacterisationError, KeyError, OSError) as error:
+    except (slicer_char.CharacterisationError, RuntimeError, KeyError, OSError) as error:
         print(f"slicer bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,51 +1,31 @@
 .subckt hs_demux D CKD QE QO VDDA VSSA
 
-* CLOCK PHASES
-XPC1 ckb CKD VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ local clock, one load for the divider
-XNC1 ckb CKD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ half the PMOS, balanced edges
-XPC2 ck ckb VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                     $ second phase for the pass gates
-XNC2 ck ckb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                   $ half the PMOS, balanced edges
+* True single-phase flops. Every node before the output inverters is dynamic and holds for one CKD phase,
+* so QE and QO are valid only while CKD runs.
 
-* Transmission-gate master-slave flops with clocked keepers are used here because they are static, take the
-* fewest devices on D and CKD, and have a short setup for the 800 ps window at slow.
+* EVEN FLOP, CAPTURES ON CKD RISING
+XPE1 evenp D VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u       $ PMOS stack, the slow half of the setup
+XPE2 evena CKD evenp VDDA sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u     $ matches XPE1
+XNE1 evena D VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ single device, small load on the latch
+XPE3 evenb CKD VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u      $ precharge, has half a period
+XNE2 evenb evena evenn VSSA sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ evaluates before XNE4 opens
+XNE3 evenn CKD VSSA VSSA sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u      $ matches XNE2
+XPE4 evenc evenb VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u    $ drives the output inverter only
+XNE4 evenc CKD evenq VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ clocked device on the node side, no charge sharing
+XNE5 evenq evenb VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ matches XNE4
+XPE6 QE evenc VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ static output, 25 fF of wire and flop
+XNE6 QE evenc VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ half the PMOS, balanced edges
 
-* EVEN FLOP MASTER
-XTEN1 D ckb evenm VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ input pass gate, light load on the latch
-XTEP1 D ck evenm VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                   $ matches its NMOS partner
-XEPM evenmb evenm VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u           $ master forward inverter
-XENM evenmb evenm VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ half the PMOS, balanced edges
-XEPF evenmf evenmb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ minimum keeper
-XENF evenmf evenmb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ minimum keeper
-XTEN2 evenmf ck evenm VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u            $ keeper pass gate, minimum
-XTEP2 evenmf ckb evenm VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ minimum, matches its NMOS partner
-
-* EVEN FLOP SLAVE
-XTEN3 evenmb ck evens VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ slave pass gate
-XTEP3 evenmb ckb evens VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u             $ matches its NMOS partner
-XEPS QE evens VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ drives QE to the logic
-XENS QE evens VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                 $ half the PMOS, balanced edges
-XEPG evensf QE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u              $ minimum keeper
-XENG evensf QE VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u              $ minimum keeper
-XTEN4 evensf ckb evens VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ keeper pass gate, minimum
-XTEP4 evensf ck evens VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u            $ minimum, matches its NMOS partner
-
-* ODD FLOP MASTER
-XTON1 D ck oddm VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                    $ input pass gate, light load on the latch
-XTOP1 D ckb oddm VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                   $ matches its NMOS partner
-XOPM oddmb oddm VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u             $ master forward inverter
-XONM oddmb oddm VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u             $ half the PMOS, balanced edges
-XOPF oddmf oddmb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u            $ minimum keeper
-XONF oddmf oddmb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u            $ minimum keeper
-XTON2 oddmf ckb oddm VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u             $ keeper pass gate, minimum
-XTOP2 oddmf ck oddm VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u              $ minimum, matches its NMOS partner
-
-* ODD FLOP SLAVE
-XTON3 oddmb ckb odds VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u               $ slave pass gate
-XTOP3 oddmb ck odds VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ matches its NMOS partner
-XOPS QO odds VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ drives QO to the logic
-XONS QO odds VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ half the PMOS, balanced edges
-XOPG oddsf QO VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u               $ minimum keeper
-XONG oddsf QO VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u               $ minimum keeper
-XTON4 oddsf ck odds VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u              $ keeper pass gate, minimum
-XTOP4 oddsf ckb odds VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u             $ minimum, matches its NMOS partner
+* ODD FLOP, CAPTURES ON CKD FALLING
+XNO1 oddn D VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u         $ NMOS stack, twice the single device
+XNO2 odda CKD oddn VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u       $ matches XNO1
+XPO1 odda D VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u         $ single device, small load on the latch
+XNO3 oddb CKD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ discharge, has half a period
+XPO2 oddp odda VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u      $ PMOS stack, 1.5 times the even NMOS
+XPO3 oddb CKD oddp VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u       $ matches XPO2
+XNO4 oddc oddb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ drives the output inverter only
+XPO4 oddq oddb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u      $ PMOS stack, kept small for the CKD load
+XPO5 oddc CKD oddq VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u       $ clocked device on the node side, no charge sharing
+XPO6 QO oddc VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u          $ static output, 25 fF of wire and flop
+XNO6 QO oddc VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ half the PMOS, balanced edges
 .ends

@@ -48,7 +48,8 @@ cw_clkb_b0 CKB_b0 VSSA 40f
 xclk_b1 CKB CK_b1 CKB_b1 EN VDDA VSSA hs_clkbuf
 cw_clk_b1 CK_b1 VSSA 40f
 cw_clkb_b1 CKB_b1 VSSA 40f
-xclkctl CK_a0 CK_b0 EN BSEL RSTA RSTB VDDA VSSA hs_clkctl
+* the release flops take the bench clocks at the pins, ahead of the EN-gated buffers
+xclkctl CKA CKB EN BSEL RSTA RSTB VDDA VSSA hs_clkctl
 cw_rsta RSTA VSSA 20f
 cw_rstb RSTB VSSA 20f
 * dividers clock on the edge opposite their slicers

@@ -15,49 +15,58 @@ MIDDLE = 1
 class Cycles:
     even: np.ndarray       # 24 lane outputs at each even-capture instant, one row a cycle
     odd: np.ndarray        # the same at the odd-capture instant that closes the cycle
-    setup: float           # least time from an output's last change to a capture instant
-    hold: float            # least time from a capture instant to an output's next change
     undecided: int         # samples within 10% of VDDA around mid-rail
-    first_even: float = 0.0    # time of the first even capture
+    first_even: float      # time of the first even capture
 
 
 def cycles(time, outputs, rising, falling, vdd):
     """Sample the lane outputs at the logic's capture instants: a cycle is an even capture
     (CKL falling) and the odd capture at the next CKL rising edge."""
+    outputs = _outputs(time, outputs)
+    pairs = _pairs(rising, falling)
+    even_values = np.array([np.interp(pairs[:, 0], time, wave) for wave in outputs]).T
+    odd_values = np.array([np.interp(pairs[:, 1], time, wave) for wave in outputs]).T
+    undecided = int(np.sum(np.abs(even_values - vdd / 2) < 0.1 * vdd)
+                    + np.sum(np.abs(odd_values - vdd / 2) < 0.1 * vdd))
+    return Cycles((even_values > vdd / 2).astype(np.int8), (odd_values > vdd / 2).astype(np.int8),
+                  undecided, float(pairs[0, 0]))
+
+
+def windows(time, outputs, rising, falling, order, vdd):
+    """Least setup and hold of each output at the edge that captures it: QE on CKL falling and QO
+    on CKL rising, the other way round in a group whose order bit is set. Returns (setup, hold)."""
+    outputs = _outputs(time, outputs)
+    pairs = _pairs(rising, falling)
+    setup, hold = np.inf, np.inf
+    for index, wave in enumerate(outputs):
+        group = index // 6
+        odd_output = index % 2
+        instants = pairs[:, 1] if odd_output != ((order >> group) & 1) else pairs[:, 0]
+        changes = waveform.crossings(time, wave, vdd / 2, "both")
+        if changes.size == 0:
+            continue
+        place = np.searchsorted(changes, instants)
+        before, after = place > 0, place < changes.size
+        if before.any():
+            setup = min(setup, float(np.min(instants[before] - changes[place[before] - 1])))
+        if after.any():
+            hold = min(hold, float(np.min(changes[place[after]] - instants[after])))
+    return setup, hold
+
+
+def _outputs(time, outputs):
     outputs = np.asarray(outputs, dtype=float)
     if outputs.ndim != 2 or outputs.shape[0] != 24 or outputs.shape[1] != len(time):
         raise ValueError("need 24 output waveforms on the time grid")
+    return outputs
+
+
+def _pairs(rising, falling):
     rising, falling = np.sort(np.asarray(rising)), np.sort(np.asarray(falling))
-    pairs = []
-    for instant in falling:
-        later = rising[rising > instant]
-        if later.size:
-            pairs.append((instant, later[0]))
+    pairs = [(instant, rising[rising > instant][0]) for instant in falling if (rising > instant).any()]
     if len(pairs) < 8:
         raise ValueError(f"only {len(pairs)} logic clock cycles in the run")
-    pairs = np.array(pairs)
-
-    def sample(instants):
-        values = np.array([np.interp(instants, time, wave) for wave in outputs]).T
-        return values
-
-    even_values, odd_values = sample(pairs[:, 0]), sample(pairs[:, 1])
-    undecided = int(np.sum(np.abs(even_values - vdd / 2) < 0.1 * vdd)
-                    + np.sum(np.abs(odd_values - vdd / 2) < 0.1 * vdd))
-
-    changes = np.sort(np.concatenate([waveform.crossings(time, wave, vdd / 2, "both") for wave in outputs]))
-    instants = pairs.ravel()
-    setup, hold = np.inf, np.inf
-    if changes.size:
-        index = np.searchsorted(changes, instants)
-        before = index > 0
-        after = index < changes.size
-        if before.any():
-            setup = float(np.min(instants[before] - changes[index[before] - 1]))
-        if after.any():
-            hold = float(np.min(changes[index[after]] - instants[after]))
-    return Cycles((even_values > vdd / 2).astype(np.int8), (odd_values > vdd / 2).astype(np.int8),
-                  setup, hold, undecided, float(pairs[0, 0]))
+    return np.array(pairs)
 
 
 def logic_view(even, odd, group, order):

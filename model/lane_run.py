@@ -57,7 +57,7 @@ def symbol_pwl(symbols, t0, s_init, amplitude, offset):
     return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
 
 
-def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=0, op=False):
+def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=1, op=False):
     """A whole-lane deck: bench source, channel, DC blocks, lane, clocks, IREF and controls.
     EN rises 2 ns into a transient; an operating point is taken with EN high."""
     codes = list(codes)
@@ -102,7 +102,7 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
 
     analysis = ["op", "print " + " ".join(saves)] if op else \
         ["save " + " ".join(saves), f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", "wrdata result.txt " + " ".join(saves)]
-    lines += ["", ".options method=trap reltol=1e-3", ".control", *analysis, "quit", ".endc", ".end"]
+    lines += ["", ".options method=trap reltol=2e-3", ".control", *analysis, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -243,8 +243,7 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tab
     rising = waveform.crossings(time, waves["ckl"], vdd / 2, "rising") + TREE_DELAY
     falling = waveform.crossings(time, waves["ckl"], vdd / 2, "falling") + TREE_DELAY
     cycles = capture.cycles(time, outputs, rising, falling, vdd)
-    figures = {"capture_setup_ps": 1e12 * cycles.setup, "capture_hold_ps": 1e12 * cycles.hold,
-               "undecided_samples": cycles.undecided}
+    figures = {"undecided_samples": cycles.undecided}
 
     # order bits and latency against the sent pattern, then the logic
     # A-even's QE at the first even capture was decided about 2.6 ns earlier: two half-rate
@@ -252,6 +251,8 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tab
     estimate = int(round((cycles.first_even - 2.6e-9 - DATA_START - instants["a0"]) / UI))
     alignment = capture.align(cycles.even, cycles.odd, bits, estimate)
     figures["order_bits"] = alignment.order
+    setup, hold = capture.windows(time, outputs, rising, falling, alignment.order, vdd)
+    figures["capture_setup_ps"], figures["capture_hold_ps"] = 1e12 * setup, 1e12 * hold
     figures["middle_agreement_min"] = min(alignment.agreements)
     first_word = capture.first_counted_word(alignment, FILL_UI)
     figures.update(capture.run_playback(folder / "playback", cycles, tables, alignment.order, first_word,

@@ -26,8 +26,8 @@ STEP_BOUNDS = (1.5e-3, 5.5e-3)
 
 STEP_AMPLITUDE = 0.05
 SEARCH_START = (-0.2e-9, 1.0e-9)
-SEARCH_ROUNDS = 3
-PROBES_PER_PHASE = 6
+SEARCH_ROUNDS = 4
+PROBES_PER_PHASE = 3
 
 ERROR_PATTERN = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -169,8 +169,10 @@ def deck_head(title, header, netlist):
             f"{PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
             f"Rclock clocksource ckin {CLOCK_RESISTANCE:g}",
             "Xclock ckin ck ckb en vdda 0 hs_clkbuf",
-            f"Vdivided ckd 0 PULSE(0 {{vdd}} {CLOCK_DELAY + PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+            "cw_ck ck 0 40f", "cw_ckb ckb 0 40f",
+            f"Vdivided ckd_source 0 PULSE(0 {{vdd}} {CLOCK_DELAY + PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
             f"{PERIOD - CLOCK_EDGE:g} {2 * PERIOD:g})",
+            f"Rdivided ckd_source ckd {CLOCK_RESISTANCE:g}",
             "Rictle ictle 0 1k", "Rifan ifan 0 1k"]
 
 

@@ -89,10 +89,19 @@ def test_cycles_sample_and_windows():
     assert list(found.even[:4, 1]) == [0, 1, 0, 1]
     assert list(found.odd[:4, 0]) == [1, 0, 1, 0]
     assert list(found.odd[:4, 1]) == [1, 0, 1, 0]
-    # every capture comes 1.2 ns after the last change and 0.4 ns before the next
-    assert found.setup == pytest.approx(1.2e-9, abs=2e-12)
-    assert found.hold == pytest.approx(0.4e-9, abs=2e-12)
     assert found.undecided == 0
+    assert found.first_even == pytest.approx(1.6e-9)
+
+    # QE changes 1.2 ns before its falling capture and 2.8 ns before the next change,
+    # QO 1.2 ns before its rising capture
+    setup, hold = capture.windows(time, outputs, rising, falling, 0, 1.2)
+    assert setup == pytest.approx(1.2e-9, abs=2e-12)
+    assert hold == pytest.approx(2.0e-9, abs=2e-12)
+
+    # with group 1's order bit set its QE is taken on the rising edge, 0.4 ns before a change
+    setup, hold = capture.windows(time, outputs, rising, falling, 0b0010, 1.2)
+    assert setup == pytest.approx(1.2e-9, abs=2e-12)
+    assert hold == pytest.approx(0.4e-9, abs=2e-12)
 
 
 def test_mid_rail_samples_are_counted():
@@ -120,7 +129,7 @@ def test_no_overlap_raises():
 
 def test_files(tmp_path):
     even, odd = lane_samples(0, cycles=3)
-    cycles = capture.Cycles(even, odd, 1e-9, 1e-9, 0)
+    cycles = capture.Cycles(even, odd, 0, 1e-9)
     capture.write_cycles(tmp_path / "cycles.txt", cycles)
     lines = (tmp_path / "cycles.txt").read_text().splitlines()
     assert len(lines) == 3

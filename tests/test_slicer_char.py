@@ -141,10 +141,10 @@ def synthetic_clock_path(rising_instant, falling_instant):
 
 @pytest.mark.parametrize("rising, falling", [(0.31e-9, 0.27e-9), (0.27e-9, 0.31e-9)])
 def test_sampling_search_finds_each_phase(rising, falling):
-    # three rounds narrow a 1.2 ns window to brackets of about 5 ps, read at their middle
+    # four rounds of three probes narrow a 1.2 ns window to brackets of about 9 ps, read at their middle
     found = sc.search_sampling_instants(synthetic_clock_path(rising, falling))
-    assert found["ckout"] == pytest.approx(rising, abs=3e-12)
-    assert found["ckoutb"] == pytest.approx(falling, abs=3e-12)
+    assert found["ckout"] == pytest.approx(rising, abs=5e-12)
+    assert found["ckoutb"] == pytest.approx(falling, abs=5e-12)
 
 
 def test_sampling_search_raises_outside_window():

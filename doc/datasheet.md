@@ -1,0 +1,55 @@
+# hogslice receive lane datasheet
+
+hogslice receives 1.25 GBd NRZ data from 25 m of 28 AWG twinax and delivers 16-bit words at
+78.125 MHz. The lane equalises the line with one CTLE stage, fans the signal out to twelve half-rate
+StrongARM slicers, and lets a decision-feedback per-bit MAP detector in the logic combine six slicer
+bits per UI, taken at two sampling phases and three thresholds each. This is the first lane: every
+block of the data path is a first-cut transistor schematic, and it is characterised at the typical
+corner only. Nothing is drawn yet.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RXP, RXN | in | pads, AC-coupled from the line by external DC blocks |
+| CKA, CKB | in | 625 MHz CMOS clocks, phase A and phase B |
+| IREF | in | 50 uA reference current, sunk by the lane |
+| EN | in | wake; low holds the dividers in reset, gates the clocks and turns the bias off |
+| CAL | in | opens the series switches of the termination and ties the CTLE inputs to VCM |
+| HALF | in | lower CTLE peaking for 625 MBd |
+| BSEL | in | CKB edge that releases the B dividers (1: falling) |
+| D0..D11[6:0] | in | two's-complement threshold code of each slicer |
+| Q[23:0] | out | demux outputs, Q[2k] even and Q[2k+1] odd decision of slicer k |
+| CKL | out | 312.5 MHz logic clock from the phase-A even divider |
+| VDDA, VSSA | supply | 1.2 V lane supply |
+
+Slicer k belongs to group k / 3 (0: phase A even, 1: phase A odd, 2: phase B even, 3: phase B odd)
+at level k mod 3 (low, middle, high threshold).
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.2 V +-5% |
+| Temperature | -40 to 105 C |
+| Line | 25 m of 28 AWG twinax with two paddle cards, 16 dB at 625 MHz (our channel model) |
+| Source | 100 ohm differential, 800 mVppd into the line, 80 ps edges |
+| Input common mode | 0.75 of VDDA from the termination's centre tap |
+
+## Performance at the typical corner
+
+DATASHEET_TABLE
+
+## Logic interface
+
+The logic captures the even demux outputs on the falling edge of CKL and the odd ones on the rising
+edge, after a static per-group order bit has swapped QE and QO where that group's divider started in
+the other phase. With BSEL high the B dividers always start reversed, and their two order bits are
+set. The detector sums the six slicers' log-likelihoods for both values of the previous decision,
+then selects with the previous decision, four UIs per CKL cycle.
+
+## Not characterised yet
+
+Slow and fast corners of the lane, the mismatch run and its trimmed threshold error, the half-speed
+mode, idle power and wake settling, return loss in CAL and HALF, energy per bit, and the error-rate
+estimates with mismatch are not yet measured. `signoff/pending` lists each with its reason.
