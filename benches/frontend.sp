@@ -63,6 +63,14 @@ let residual = v(termp) - v(termn)
 let settled = time ge 4n
 let cal_residual_mv = 1000 * vecmax(abs(residual) * settled)
 echo "cal_residual_mv = $&cal_residual_mv"
+
+* VCM IN IDLE
+* The divider stays on with EN low, so the DC blocks keep the charge they had while running.
+op
+alter ven dc = 0
+op
+let idle_vcm_shift_mv = 1000 * abs((op1.v(rxp) + op1.v(rxn)) / 2 - (v(rxp) + v(rxn)) / 2)
+echo "idle_vcm_shift_mv = $&idle_vcm_shift_mv"
 .endc
 
 .end
