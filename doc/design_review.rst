@@ -27,9 +27,10 @@ First review
        on the buffered CKA and, for the B dividers, one more flop on the CKB edge that BSEL
        selects. The logic keeps a static order bit per group that swaps QE and QO ahead of its
        capture flops.
-     - The order swap is covered by the playback case ``playback_order`` (``tests/test_rtl.py``).
-       The wake trials of bench ``clocks`` (row group_order) are not covered yet: pending. The
-       lane run at typical wakes the lane once, from EN low.
+     - Bench ``clocks`` (row group_order): 80 wakes a corner over release phase, B offsets of 0
+       to 0.8 ns and both BSEL settings. The order swap is covered by the playback case
+       ``playback_order`` (``tests/test_rtl.py``), and every lane run wakes the lane once from EN
+       low and finds its order bits.
    * - R2
      - A shunt calibration switch across a line that the far end still drives leaves up to
        +-25 mV at the slicers, and a switch large enough to avoid that breaks return loss.
@@ -69,9 +70,12 @@ First review
    * - R7
      - The CI budget was undercounted.
      - medium
-     - The longest single run, the lane at one corner, is held under 15 minutes; faults aim at
-       short benches.
-     - The wall time printed by ``.ci/run``.
+     - The lane bench is held near 15 minutes a corner: its characterisation runs side by side,
+       and the lane deck uses trapezoidal integration, a looser tolerance and a leaner demux
+       (``doc/notes/lane.md``); faults will aim at short benches.
+     - The wall time printed by ``.ci/run``. The lane bench took 15 to 16.5 minutes of wall time
+       a corner with three corners and three other benches sharing eight cores, and 18 to 19 CPU
+       minutes, so the limit is not met with margin yet.
 
 Second review of the plan
 -------------------------
@@ -108,5 +112,6 @@ Second review of the plan
      - high
      - The order bit swaps QE and QO ahead of the capture flops, so a reversed group is captured
        on the edge that suits it.
-     - ``playback_order`` in ``tests/test_rtl.py``. The capture windows at both BSEL settings
-       are not checked yet (bench ``clocks``, pending).
+     - ``playback_order`` in ``tests/test_rtl.py``, and bench ``lane``, which runs with BSEL high,
+       sets the order bit of the reversed group and prints the least setup and hold of every
+       output at the edge that captures it. The capture windows with BSEL low are not checked.

@@ -102,7 +102,7 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
 
     analysis = ["op", "print " + " ".join(saves)] if op else \
         ["save " + " ".join(saves), f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", "wrdata result.txt " + " ".join(saves)]
-    lines += ["", ".options method=trap reltol=2e-3", ".control", *analysis, "quit", ".endc", ".end"]
+    lines += ["", ".options method=gear reltol=2e-3", ".control", *analysis, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -18,8 +18,7 @@ top, against 15 minutes for the whole bench. A profile of 13 ns of the clocked l
 in the number of PSP evaluations: about 1,630 transistors, four Newton iterations per time point and
 one time point every 13 ps while the clocks run. We took these steps:
 
-- trapezoidal integration and a relative tolerance of 2e-3 in the lane decks, 22% and 16% fewer
-  iterations on the same 13 ns profile;
+- a relative tolerance of 2e-3 in the lane decks, 22% fewer iterations on the same 13 ns profile;
 - a maximum step of 50 ps, which keeps the pulse response within 0.6 mV of a 20 ps run, where 200 ps
   moved h1 by 4.6 mV;
 - the bench clocks start 16 UI after the first arrival, inside the fill;
@@ -42,3 +41,12 @@ PRBS7 repeats every 127 bits, so matching each group's middle slicer against the
 the latency only modulo 127, and the first search returned a latency a whole period early. The fill
 and the counted words then fell in the wrong place. The search now runs within 8 UI of an estimate
 taken from the timing of the first capture.
+
+## Trapezoidal integration at the fast corner
+
+Trapezoidal integration took 16% fewer iterations than Gear on the 13 ns profile, and the lane ran
+with it at typical and slow. At fast (ff, 1.26 V, -40 C) the same deck stopped at 270 ns with a
+time step too small at an ESD diode of the pad, although the pad stays well inside the rails. The
+same deck with Gear integration at the same tolerance ran to the end in 15.5 minutes, and so did
+trapezoidal integration at 1e-3 in 17.7 minutes; the Gear run decoded 144 bits with no error. The
+lane decks now use Gear integration at 2e-3 at every corner.
