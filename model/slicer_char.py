@@ -1,10 +1,10 @@
-import os
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
 
 PERIOD = 1.6e-9
 CLOCK_EDGE = 50e-12
@@ -29,13 +29,6 @@ SEARCH_START = (-0.2e-9, 1.0e-9)
 SEARCH_ROUNDS = 4
 PROBES_PER_PHASE = 3
 
-ERROR_PATTERN = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-    r"Unable to open input file|cannot open|^Too (few|many) parameters for subcircuit|singular matrix",
-    re.I | re.M)
-
-
 class CharacterisationError(RuntimeError):
     pass
 
@@ -50,37 +43,17 @@ def code_bits(code):
 
 
 def check_log(text):
-    found = [line.strip() for line in text.splitlines() if ERROR_PATTERN.search(line)]
-    if found:
-        raise CharacterisationError("ngspice reported: " + "; ".join(found[:3]))
+    try:
+        spice.check_log(text)
+    except spice.SimulationError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def run_ngspice(deck, folder, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ)
-
-    # Outside signoff nothing loads the PSP models, so the kit's own start-up file is placed beside the deck.
-    if "SPICE_USERINIT_DIR" not in environment:
-        kit_init = Path(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-        if not kit_init.exists():
-            raise CharacterisationError(f"no ngspice start-up file at {kit_init}")
-        shutil.copy(kit_init, folder / ".spiceinit")
-        environment["PDK"] = "ihp-sg13g2"
-        environment["PDK_ROOT"] = str(kit_init.parents[3])
-
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck)
-    if shutil.which("ngspice") is None:
-        raise CharacterisationError("ngspice is not on the path")
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + "\n" + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    check_log(log)
-    if done.returncode != 0:
-        raise CharacterisationError(f"ngspice exited with {done.returncode} on {deck_path}")
-    return log
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SimulationError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def read_table(path):

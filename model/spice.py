@@ -1,25 +1,43 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
-ERROR = re.compile(r"(?im)^(error|.*\berror:|.*fatal|.*singular matrix|.*timestep too small|.*no such|.*could not find)")
+ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|cannot open|could not find|^Too (few|many) parameters for subcircuit|"
+    r"singular matrix",
+    re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
 
 
 def kit_init():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set")
+        raise SimulationError("PDK_ROOT is not set")
     path = Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not path.is_file():
-        raise RuntimeError(f"no ngspice start-up file at {path}")
+        raise SimulationError(f"no ngspice start-up file at {path}")
     return path.read_text() + "\nset num_threads=1\n"
 
 
-def run(deck, folder, name, timeout=1800):
+def check_log(text):
+    found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if found:
+        raise SimulationError("ngspice reported: " + "; ".join(found[:3]))
+
+
+def run(deck, folder, name, timeout=3600):
     """Run one deck in batch mode in its own folder; raise on any ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on the path")
     env = dict(os.environ, PDK="ihp-sg13g2")
 
     # signoff names its own start-up file; outside it the kit's is placed beside the deck
@@ -29,12 +47,11 @@ def run(deck, folder, name, timeout=1800):
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
                           text=True, timeout=timeout)
-    log = done.stdout + done.stderr
+    log = done.stdout + "\n" + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        bad = ERROR.search(log)
-        raise RuntimeError(f"ngspice failed on {path} (exit {done.returncode}): "
-                           + (bad[0].strip() if bad else log.strip()[-300:]))
+    check_log(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} on {path}")
     return log
 
 
@@ -44,7 +61,7 @@ def header_lines(header, netlist, *more):
     for item in (header, netlist, *more):
         path = Path(item)
         if not path.is_file():
-            raise RuntimeError(f"missing file {path}")
+            raise SimulationError(f"missing file {path}")
         lines.append(f".include {path.resolve()}")
     return "\n".join(lines)
 
@@ -53,5 +70,5 @@ def corner_vdd(header):
     text = Path(header).read_text()
     found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text)
     if len(found) != 1:
-        raise RuntimeError(f"{header}: expected one '.param vdd=' line, found {len(found)}")
+        raise SimulationError(f"{header}: expected one '.param vdd=' line, found {len(found)}")
     return float(found[0])
