@@ -23,34 +23,35 @@ DAC on an auxiliary input pair, which also trims the slicer's offset.
 ## Results
 
 All figures come from transistor-level ngspice runs of the schematics (junction areas and estimated
-wire loads, nothing drawn) unless they say *model*. Each names the `signoff sim` bench and corner that
-made it, run on this repository with `--samples 0`. The fast column of the lane comes from the same
-bench's lane deck run again with Gear integration, after trapezoidal integration stopped at fast,
-and decoded by the bench's own capture, playback and margin code (`doc/notes/lane.md`); the lane
-bench now uses Gear integration at every corner.
+wire loads, nothing drawn) unless they say *model*. They are the figures of the whole `signoff run`
+that `.ci/run` made on a clean clone of commit 26c3ea7, each from the bench named in the last column.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word, through the channel | 0 | 0 | 0 | 0 | bench lane |
 | PRBS7 bits counted after the fill | 144 | 144 | 144 | 127 or more | bench lane |
-| Sampling margin at the slicers, transistors | 142.9 mV | 152.6 mV | 121.4 mV | | bench lane |
-| Sampling margin, model against transistors | 1.7% | 2.5% | 0.7% | 20% at most | bench lane |
-| Pulse at the slicers, main cursor and h1 | 171.1 / 2.5 mV | 176.5 / 2.9 mV | | | bench lane |
-| Clock pin to sampling instant, even / odd group | 227 / 245 ps | 320 / 330 ps | | | bench lane |
+| Sampling margin at the slicers, transistors | 143.9 mV | 150.6 mV | 122.8 mV | | bench lane |
+| Sampling margin, model against transistors | 1.9% | 3.2% | 0.9% | 20% at most | bench lane |
+| Main cursor at the slicers | 171.3 mV | 176.5 mV | 163.7 mV | | bench lane |
+| Clock pin to sampling instant, even / odd group | 227 / 245 ps | 320 / 330 ps | 170 / 180 ps | | bench lane |
 | Threshold step | 3.17 mV | 3.05 mV | 3.33 mV | 2.7 to 4.0 mV | bench slicer |
 | Code steps that do not rise, of 12 codes with every major carry | 0 | 0 | 0 | 0 | bench slicer |
 | Threshold range, smaller side | 199.9 mV | 192.5 mV | 210.5 mV | 120 mV or more | bench slicer |
-| 20 mV resolved, loaded by the demux | 299 ps | 424 ps | 222 ps | 700 ps at slow | bench slicer |
-| Differential return loss to 625 MHz | 33.3 dB | | | 14 dB or better | bench frontend |
-| Wakes with a divider in another phase, of 80 | 0 | | | 0 | bench clocks |
+| 20 mV resolved, loaded by the demux | 302 ps | 424 ps | 222 ps | 700 ps at slow | bench slicer |
+| Differential return loss to 625 MHz | 33.3 dB | 26.4 dB | 26.1 dB | 14 dB or better | bench frontend |
+| Wakes with a divider in another phase, of 80 | 0 | 0 | 0 | 0 | bench clocks |
 | Channel loss at 625 MHz (*model*) | 16.0 dB | | | | `make channel` |
+
+`.ci/run` took 1,540 s on eight cores, and the lane bench 23 minutes a corner there, with every
+bench and corner running side by side; alone it takes about 15 minutes.
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. Its estimated error rate from the model is below 1e-15 at typical with 1.5 mV rms of noise and
 8 ps rms of jitter and no threshold errors; the rows that hold the error rate with the mismatch run's
 threshold errors are not built yet. Every open row is listed in `signoff/pending` with its reason.
-`doc/plots/lane_eye_typical.png` and `lane_eye_slow.png` show the slicer input over the counted bits
-of those two lane runs, made by `model/plot_eye.py` from the runs' folders.
+`doc/plots/lane_eye_typical.png`, `lane_eye_slow.png` and `lane_eye_fast.png` show the slicer input
+over the counted bits of that run's lane bench at each corner, with the sampling instants and
+thresholds of the even groups, made by `model/plot_eye.py` from the run's folders.
 
 Figures marked *schematic* come from transistor-level ngspice runs of the schematics with junction
 areas and estimated wire loads; none of the lane is drawn yet. Figures marked *model* come from the

@@ -4,8 +4,8 @@ hogslice receives 1.25 GBd NRZ data from 25 m of 28 AWG twinax and delivers 16-b
 78.125 MHz. The lane equalises the line with one CTLE stage, fans the signal out to twelve half-rate
 StrongARM slicers, and lets a decision-feedback per-bit MAP detector in the logic combine six slicer
 bits per UI, taken at two sampling phases and three thresholds each. This is the first lane: every
-block of the data path is a first-cut transistor schematic, characterised at the typical corner and
-in part at slow and fast. Nothing is drawn yet.
+block of the data path is a first-cut transistor schematic, run at the typical, slow and fast
+corners. Nothing is drawn yet.
 
 ## Pins
 
@@ -39,26 +39,28 @@ at level k mod 3 (low, middle, high threshold).
 ## Performance at the typical corner
 
 Transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, at
-typical (tt, 1.2 V, 27 C), each named by its `signoff sim` bench.
+typical (tt, 1.2 V, 27 C), from the `signoff run` of `.ci/run` on a clean clone of commit 26c3ea7,
+each named by its bench.
 
 | Parameter | Value | Limit | Run |
 |---|---|---|---|
 | PRBS7 through the channel, pad to word | 0 errors in 144 bits | 0 in 127 or more | bench lane |
-| Sampling margin at the slicers (half the one-tap conditioned opening) | 142.9 mV | | bench lane |
-| Model against transistors on that margin | 1.7% | 20% at most | bench lane |
-| Main cursor and h1 at the slicers, +-400 mV launch | 171.1 mV, 2.5 mV | | bench lane |
+| Sampling margin at the slicers (half the one-tap conditioned opening) | 143.9 mV | | bench lane |
+| Model against transistors on that margin | 1.9% | 20% at most | bench lane |
+| Main cursor and h1 at the slicers, +-400 mV launch | 171.3 mV, 2.9 mV | | bench lane |
 | Slicer input common mode | 0.83 V | | bench lane |
 | Clock pin to sampling instant, even and odd groups | 227 ps, 245 ps | | bench lane |
 | Phase B after phase A, chosen by the model | 25 ps | | bench lane |
 | Threshold step, mean over -64 to 63 | 3.17 mV | 2.7 to 4.0 mV | bench slicer |
 | Threshold range, smaller side | 199.9 mV | 120 mV or more | bench slicer |
-| Resolve time, 20 mV overdrive, demux load | 299 ps (424 ps at slow) | 700 ps at slow | bench slicer |
+| Resolve time, 20 mV overdrive, demux load | 302 ps (424 ps at slow) | 700 ps at slow | bench slicer |
 | Differential return loss, 10 to 625 MHz | 33.3 dB | 14 dB or better | bench frontend |
 | Residual at the CTLE inputs in CAL, +-400 mV at the pads | 0.02 mV | | bench frontend |
 | Divider phase after wake, 80 wakes | repeatable (0 order errors) | 0 | bench clocks |
 
-The same lane run at the slow corner (ss, 1.14 V, 105 C) also counted 0 errors in 144 bits, with
-152.6 mV of margin and 2.5% between model and transistors. Energy per bit and idle power wait for bench power.
+In the same run the lane counted 0 errors in 144 bits at the slow corner (ss, 1.14 V, 105 C) and at
+the fast corner (ff, 1.26 V, -40 C) too, with 150.6 and 122.8 mV of margin and 3.2% and 0.9% between
+model and transistors. Energy per bit and idle power wait for bench power.
 
 ## Logic interface
 
@@ -70,6 +72,6 @@ then selects with the previous decision, four UIs per CKL cycle.
 
 ## Not characterised yet
 
-The fast corner of the lane, the mismatch run and its trimmed threshold error, the half-speed mode,
+The mismatch run and its trimmed threshold error, the half-speed mode,
 idle power and wake settling, return loss in CAL and HALF, energy per bit, and the error-rate
 estimates with mismatch are not yet measured. `signoff/pending` lists each with its reason.
