@@ -73,9 +73,11 @@ First review
      - The lane bench is held near 15 minutes a corner: its characterisation runs side by side,
        and the lane deck uses trapezoidal integration, a looser tolerance and a leaner demux
        (``doc/notes/lane.md``); faults will aim at short benches.
-     - The wall time printed by ``.ci/run``. The lane bench took 15 to 16.5 minutes of wall time
-       a corner with three corners and three other benches sharing eight cores, and 18 to 19 CPU
-       minutes, so the limit is not met with margin yet.
+     - The wall time printed by ``.ci/run``: 1,540 s on eight cores for commit 26c3ea7. Its lane
+       bench took 23 minutes a corner there, with every bench and corner side by side, and 15 to
+       16.5 minutes in runs with three corners and three other benches sharing the cores (18 to 19
+       CPU minutes). The 15-minute bound is not met under CI's load, and a two-core machine would
+       take about three times as long.
 
 Second review of the plan
 -------------------------
