@@ -88,7 +88,7 @@ def trial(folder, includes, vdd, offset, bsel):
                        enable=enable_wave(vdd), bsel_volts=bsel * vdd, stop=f"{stop:.3f}", data=f"{name}.txt",
                        vectors=" ".join(f"v({vector})" for vector in VECTORS))
     spice.run(deck, folder, name)
-    time, waves = clock_char.strictly_rising(*waveform.read_wrdata(folder / f"{name}.txt", VECTORS))
+    time, waves = waveform.read_wrdata(folder / f"{name}.txt", VECTORS)
     return clock_char.wake_phases(time, waves, wake_times(), PERIOD, vdd / 2)
 
 

@@ -10,15 +10,6 @@ def wrap(offset, span):
     return (offset + span / 2) % span - span / 2
 
 
-def strictly_rising(time, waves):
-    """The samples whose time is later than every earlier one; ngspice repeats a time point at some breakpoints."""
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 2:
-        raise WaveformError("fewer than two time points")
-    keep = np.concatenate(([True], time[1:] > np.maximum.accumulate(time)[:-1]))
-    return time[keep], {name: np.asarray(wave, dtype=float)[keep] for name, wave in waves.items()}
-
-
 def wake_phases(time, waves, windows, period, level, edges=2):
     """Release times of RSTA and RSTB and each divider's phase, for every wake window (start, end).
 

@@ -40,7 +40,12 @@ def read_wrdata(path, names):
     for k in range(1, len(names)):
         if not np.allclose(data[:, 2 * k], scale, rtol=1e-9, atol=0.0):
             raise WaveformError(f"{path}: scale of {names[k]} differs from that of {names[0]}")
-    return scale, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+    # ngspice repeats a time point at some breakpoints; only samples later than all before are kept
+    keep = np.concatenate(([True], scale[1:] > np.maximum.accumulate(scale)[:-1]))
+    if keep.sum() < 2:
+        raise WaveformError(f"{path}: fewer than two distinct time points")
+    return scale[keep], {name: data[keep, 2 * k + 1] for k, name in enumerate(names)}
 
 
 # RESAMPLING

@@ -104,10 +104,3 @@ def test_missing_or_garbled_input_raises(tmp_path):
         waveform.read_wrdata(garbled, ["cka", "rsta"])
 
 
-def test_repeated_time_points_are_dropped():
-    time = np.array([0.0, 1.0, 1.0, 2.0, 1.5, 3.0])
-    kept, waves = clock_char.strictly_rising(time, {"cka": np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])})
-    assert list(kept) == [0.0, 1.0, 2.0, 3.0]
-    assert list(waves["cka"]) == [0.0, 1.0, 3.0, 5.0]
-    with pytest.raises(waveform.WaveformError):
-        clock_char.strictly_rising(np.array([0.0]), {})

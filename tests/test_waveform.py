@@ -105,6 +105,18 @@ def test_read_unequal_scales_raise(tmp_path):
 
 # RESAMPLE
 
+def test_read_drops_repeated_time_points(tmp_path):
+    # ngspice writes a breakpoint's time twice; the first sample at that time is kept
+    path = tmp_path / "repeat.txt"
+    path.write_text("0 0.0\n1e-12 1.0\n1e-12 2.0\n2e-12 3.0\n1.5e-12 4.0\n3e-12 5.0\n")
+    time, waves = read_wrdata(path, ["v"])
+    assert list(time) == [0.0, 1e-12, 2e-12, 3e-12]
+    assert list(waves["v"]) == [0.0, 1.0, 3.0, 5.0]
+    path.write_text("1e-12 1.0\n1e-12 2.0\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(path, ["v"])
+
+
 def test_resample_sine():
     time = np.sort(np.concatenate([np.linspace(0, 10e-9, 4001), [3.3333e-9]]))
     value = np.sin(2 * np.pi * 250e6 * time)
