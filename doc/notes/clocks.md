@@ -20,3 +20,12 @@ With BSEL low the race now lies inside the range, between offsets of 0.45 and 0.
 The wake bench (clocks), run at all three corners after the fix with offsets from 0 to 0.8 ns in 0.2 ns steps, both BSEL settings and eight wakes each, found no order error. The largest move of a divider phase from one wake to the next was 2.7 ps.
 
 The release into the dividers is unchanged, because RSTB still leaves through its own RC and driver.
+
+## Loads in the wake bench
+
+The wake bench (clocks) loads each buffer with capacitors for its three slicers and each divider
+with capacitors for its demuxes, because it was written before the slicer and the present TSPC demux
+existed. Each demux now puts about 9 fF on its divider, three times the old cell's 3 fF, which is
+still inside the 70 fF that the bench puts on each divider output. The lane bench runs the real
+cells and released every divider in the expected phase at all three corners, but the wake trials
+themselves have not been rerun with the real loads.
