@@ -43,7 +43,8 @@ that `.ci/run` made on a clean clone of commit 26c3ea7, each from the bench name
 | Channel loss at 625 MHz (*model*) | 16.0 dB | | | | `make channel` |
 
 `.ci/run` took 1,540 s on eight cores, and the lane bench 23 minutes a corner there, with every
-bench and corner running side by side; alone it takes about 15 minutes.
+bench and corner running side by side. With one other bench beside it, the lane bench took 15
+minutes at typical (`signoff sim` of the same cells), against the plan's 15-minute bound.
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. Its estimated error rate from the model is below 1e-15 at typical with 1.5 mV rms of noise and
@@ -52,11 +53,6 @@ threshold errors are not built yet. Every open row is listed in `signoff/pending
 `doc/plots/lane_eye_typical.png`, `lane_eye_slow.png` and `lane_eye_fast.png` show the slicer input
 over the counted bits of that run's lane bench at each corner, with the sampling instants and
 thresholds of the even groups, made by `model/plot_eye.py` from the run's folders.
-
-Figures marked *schematic* come from transistor-level ngspice runs of the schematics with junction
-areas and estimated wire loads; none of the lane is drawn yet. Figures marked *model* come from the
-statistical-eye model. A lane run counts a few hundred bits, so it proves no low error rate; the
-model's error rates are estimates with 1.5 mV rms noise and 8 ps rms jitter.
 
 ## Running it
 
