@@ -43,8 +43,9 @@ that `.ci/run` made on a clean clone of commit 26c3ea7, each from the bench name
 | Channel loss at 625 MHz (*model*) | 16.0 dB | | | | `make channel` |
 
 `.ci/run` took 1,540 s on eight cores, and the lane bench 23 minutes a corner there, with every
-bench and corner running side by side. With one other bench beside it, the lane bench took 15
-minutes at typical (`signoff sim` of the same cells), against the plan's 15-minute bound.
+bench and corner running side by side. In earlier `signoff sim` runs at typical with one other
+bench beside it, it took 15 to 16 minutes, so the plan's 15-minute bound for one lane run is not met
+with margin yet.
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. Its estimated error rate from the model is below 1e-15 at typical with 1.5 mV rms of noise and
