@@ -17,7 +17,7 @@ xifan IFAN PB VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u p
 * The reference is a resistor ratio of VDDA, so the DAC current is a fraction of VDDA over an rppd resistor and the DAC step I*R in the slicer follows the supply, not the resistor corner.
 xdivtop VDDA VREF VSSA rppd w=0.5u l=230u      $ 120 kohm, three units of the bottom leg
 xdivbot VREF DIVFOOT VSSA rppd w=0.5u l=76.5u  $ 40 kohm, VREF a quarter of VDDA at 7.5 uA
-xdivon DIVFOOT EN VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ 300 ohm, 0.2% of the bottom leg
+xdivon DIVFOOT EN VSSA VSSA sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ 300 ohm, 0.2% of the divider
 
 * LOOP AMPLIFIER
 xotatail TAIL PB VDDA VDDA sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ one unit, 5 uA
