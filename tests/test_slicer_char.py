@@ -200,16 +200,9 @@ def fake_ngspice(folder, script):
     return str(folder)
 
 
-def test_run_raises_on_reported_error(tmp_path, monkeypatch):
-    bin_folder = fake_ngspice(tmp_path, "echo 'Error: no such vector v(q0)'\nexit 0\n")
-    monkeypatch.setenv("PATH", bin_folder + os.pathsep + os.environ["PATH"])
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    with pytest.raises(sc.CharacterisationError):
-        sc.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
-
-
-def test_run_raises_on_exit_code(tmp_path, monkeypatch):
-    bin_folder = fake_ngspice(tmp_path, "exit 1\n")
+@pytest.mark.parametrize("script", ["echo 'Error: no such vector v(q0)'\nexit 0\n", "exit 1\n"])
+def test_run_raises_on_reported_error_or_exit_code(tmp_path, monkeypatch, script):
+    bin_folder = fake_ngspice(tmp_path, script)
     monkeypatch.setenv("PATH", bin_folder + os.pathsep + os.environ["PATH"])
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     with pytest.raises(sc.CharacterisationError):
