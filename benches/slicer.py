@@ -2,12 +2,9 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from model import slicer_char  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane_run  # noqa: E402
+import slicer_char  # noqa: E402
 import spice  # noqa: E402
 
 CODES = [-64, -33, -32, -1, 0, 1, 15, 16, 31, 32, 62, 63]

@@ -106,7 +106,7 @@ Second review of the plan
      - high
      - Order bits are found in training only, by correlating each group's middle slicer with
        the known PRBS7 at its own UI, and held through idle and wake.
-     - The lane bench finds its order bits that way (``model/capture.py``); hs_train is not
+     - The lane bench finds its order bits that way (``benches/capture.py``); hs_train is not
        built yet (pending key ``hs_train``).
    * - S3
      - One BSEL setting reverses the two B dividers, so B-even changes on the logic's capture

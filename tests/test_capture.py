@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import capture  # noqa: E402
-from prbs import prbs7  # noqa: E402
+import capture
+from prbs import prbs7
 
 BITS = prbs7(340)
 

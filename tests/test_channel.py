@@ -1,16 +1,14 @@
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
 
-import channel  # noqa: E402
-import waveform  # noqa: E402
+import channel
+import waveform
 
 UI = 0.8e-9
 EDGE = 80e-12

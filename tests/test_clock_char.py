@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-import clock_char  # noqa: E402
-import waveform  # noqa: E402
+import clock_char
+import waveform
 
 PERIOD = 1.6e-9
 STEP = 2e-12

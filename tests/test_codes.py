@@ -1,11 +1,7 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from codes import ThresholdScale, to_bits  # noqa: E402
+from codes import ThresholdScale, to_bits
 
 
 def scale(step=3.3e-3, offset=-5e-3):

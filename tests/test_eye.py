@@ -1,14 +1,13 @@
 import itertools
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.special import ndtr
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from model import eye  # noqa: E402
+import detector
+import eye
+import placement as placing
+import superpose
 
 DT = 5e-12
 UI = 0.8e-9
@@ -81,7 +80,7 @@ def test_two_cursor_levels():
 
 def test_two_cursor_greedy_finds_both_midpoints():
     h = pulse(0.1, 0.04)
-    thresholds, error = eye.greedy_thresholds(h, DT, [CENTRE], (3, 0), UI, sigma=0.02,
+    thresholds, error = placing.greedy_thresholds(h, DT, [CENTRE], (3, 0), UI, sigma=0.02,
                                               sigma_jitter=0.0)
     placed = thresholds[0]
     assert np.min(np.abs(placed + 0.04)) <= 0.003
@@ -92,7 +91,7 @@ def test_two_cursor_greedy_finds_both_midpoints():
 def test_two_cursor_tables_have_the_right_signs():
     h = pulse(0.1, 0.04)
     e = eye.statistical_eye(h, DT, CENTRE, UI, sigma_noise=0.01, sigma_jitter=0.0)
-    tables = eye.llr_tables([e], [[-0.04, 0.04]])
+    tables = detector.llr_tables([e], [[-0.04, 0.04]])
     low, high = tables.llr
     assert low[0, 1] > 5 and low[0, 0] < -5
     assert high[1, 1] > 5 and high[1, 0] < -5
@@ -105,7 +104,7 @@ def test_two_cursor_tables_have_the_right_signs():
 
 
 def test_quantiser_saturates_at_full_scale():
-    table, scale = eye.quantise(np.array([[[-3.0, 1.0], [0.2, 8.0]]]), full_scale=4.0)
+    table, scale = detector.quantise(np.array([[[-3.0, 1.0], [0.2, 8.0]]]), full_scale=4.0)
     assert scale == pytest.approx(127 / 4)
     assert table.dtype == np.int8
     assert table.tolist() == [[[-95, 32], [6, 127]]]
@@ -136,9 +135,9 @@ def test_joint_eye_against_enumeration():
 
 def test_place_two_cursor_channel():
     h = pulse(0.1, 0.04)
-    placement = eye.place(h, DT, UI, sigma_noise=0.008, sigma_jitter=0.0)
+    placement = placing.place(h, DT, UI, sigma_noise=0.008, sigma_jitter=0.0)
     a, b = placement.instants
-    start, stop = eye.phase_window(h, DT, UI)
+    start, stop = placing.phase_window(h, DT, UI)
     assert start <= a < b <= stop
     assert (placement.instant_a, placement.instant_b) == (a, b)
     assert placement.log10_ber == placement.log10_error
@@ -161,17 +160,17 @@ def test_place_two_cursor_channel():
 
 def test_detector_recovers_superposed_bits():
     h = pulse(0.1, 0.04)
-    placement = eye.place(h, DT, UI, sigma_noise=0.008, sigma_jitter=0.0)
+    placement = placing.place(h, DT, UI, sigma_noise=0.008, sigma_jitter=0.0)
     register = [1] * 7
     bits = []
     for _ in range(127):
         bit = register[6] ^ register[5]
         register = [bit] + register[:6]
         bits.append(bit)
-    y = eye.superpose(bits, h, DT, UI, s_init=0.0)
-    samples = [eye.sample(y, t + UI * np.arange(len(bits)), DT) for t in placement.instants]
-    outputs = eye.slicer_outputs(samples, placement.tables)
-    assert np.array_equal(eye.detect(outputs, placement.tables), bits)
+    y = superpose.superpose(bits, h, DT, UI, s_init=0.0)
+    samples = [superpose.sample(y, t + UI * np.arange(len(bits)), DT) for t in placement.instants]
+    outputs = detector.slicer_outputs(samples, placement.tables)
+    assert np.array_equal(detector.detect(outputs, placement.tables), bits)
 
 
 def test_group_tables_keep_group_and_level_order():
@@ -179,9 +178,9 @@ def test_group_tables_keep_group_and_level_order():
     instants = {"a0": CENTRE - 0.04 * UI, "a1": CENTRE - 0.02 * UI, "b0": CENTRE + 0.02 * UI,
                 "b1": CENTRE + 0.04 * UI}
     levels = [-0.04, 0.0, 0.04]
-    thresholds = {g: levels for g in eye.GROUPS}
+    thresholds = {g: levels for g in detector.GROUPS}
     thresholds["b1"] = [0.04, 0.0, -0.04]
-    table, scale = eye.group_tables(h, DT, UI, instants, thresholds, sigma_noise=0.01, sigma_jitter=0.0)
+    table, scale = detector.group_tables(h, DT, UI, instants, thresholds, sigma_noise=0.01, sigma_jitter=0.0)
     assert table.shape == (12, 2, 2) and table.dtype == np.int8
     assert scale == pytest.approx(127 / np.log(1 / eye.PROBABILITY_FLOOR), rel=1e-6)
     # The slicer at -40 mV after a 0 and at +40 mV after a 1 reads b0 straight
@@ -189,39 +188,39 @@ def test_group_tables_keep_group_and_level_order():
         assert table[low, 0, 1] > 60 and table[low, 0, 0] < -60
         assert table[high, 1, 1] > 60 and table[high, 1, 0] < -60
     with pytest.raises(ValueError):
-        eye.group_tables(h, DT, UI, {"a0": CENTRE}, thresholds)
+        detector.group_tables(h, DT, UI, {"a0": CENTRE}, thresholds)
 
 
 def test_detect_selects_with_the_previous_decision():
-    tables = eye.Tables(phase=np.array([0]), threshold=np.array([0.0]),
+    tables = detector.Tables(phase=np.array([0]), threshold=np.array([0.0]),
                         llr=np.zeros((1, 2, 2)), table=np.array([[[5, -3], [-2, 4]]], dtype=np.int8),
                         scale=1.0)
     # After 0 an output of 0 means 1, after 1 an output of 1 means 1
     outputs = np.array([[0, 0, 1, 1, 0]])
-    assert eye.detect(outputs, tables, prev=0).tolist() == [1, 0, 0, 0, 1]
-    assert eye.detect(outputs, tables, prev=1).tolist() == [0, 1, 1, 1, 0]
+    assert detector.detect(outputs, tables, prev=0).tolist() == [1, 0, 0, 0, 1]
+    assert detector.detect(outputs, tables, prev=1).tolist() == [0, 1, 1, 1, 0]
 
 
 # WAVEFORMS
 
 def test_superpose_matches_hand_sum():
     h = np.array([0.0, 1.0, 0.5, 0.25])
-    y = eye.superpose([1, 0, 1], h, DT, 2 * DT, s_init=-1.0)
+    y = superpose.superpose([1, 0, 1], h, DT, 2 * DT, s_init=-1.0)
     assert np.allclose(y, [0, 2, 1, 0.5, 0, 2, 1, 0.5])
-    y = eye.superpose([1, 0, 1], h, DT, 2 * DT, s_init=1.0)
+    y = superpose.superpose([1, 0, 1], h, DT, 2 * DT, s_init=1.0)
     assert np.allclose(y, [0, 0, 0, -2, -1, -0.5, 0, 0])
 
 
 def test_superpose_off_grid_ui():
     h = np.array([0.0, 1.0, 2.0, 3.0, 0.0])
-    y = eye.superpose([1, 1], h, DT, 1.5 * DT, s_init=0.0)
+    y = superpose.superpose([1, 1], h, DT, 1.5 * DT, s_init=0.0)
     # Second bit starts 1.5 samples later: h(n - 1.5) by linear interpolation
     assert np.allclose(y[:6], [0, 1, 2 + 0.5, 3 + 1.5, 0 + 2.5, 1.5])
 
 
 def test_sample_interpolates():
     y = np.array([0.0, 1.0, 3.0])
-    assert np.allclose(eye.sample(y, [0.5 * DT, 1.25 * DT], DT), [0.5, 1.5])
+    assert np.allclose(superpose.sample(y, [0.5 * DT, 1.25 * DT], DT), [0.5, 1.5])
 
 
 # SAMPLING MARGIN
@@ -232,39 +231,39 @@ BITS = [1, 0, 1, 1, 0, 0, 1, 0]
 def test_margin_picks_the_worse_previous_bit():
     # prev = 0 opens to 0.085, prev = 1 to 0.075; the first value has no previous bit
     values = [9.0, -0.05, 0.08, 0.12, -0.07, -0.11, 0.06, -0.03]
-    assert eye.sampling_margin(values, BITS) == pytest.approx(0.075)
+    assert superpose.sampling_margin(values, BITS) == pytest.approx(0.075)
     # Now prev = 0 is the worse, at 0.055
     values = [9.0, -0.05, 0.08, 0.12, -0.07, -0.05, 0.06, -0.03]
-    assert eye.sampling_margin(values, BITS) == pytest.approx(0.055)
+    assert superpose.sampling_margin(values, BITS) == pytest.approx(0.055)
 
 
 def test_margin_picks_the_worse_phase_in_either_order():
     good = [0.0, -0.05, 0.08, 0.12, -0.07, -0.11, 0.06, -0.03]
     bad = [0.0, 0.06, 0.05, 0.12, -0.07, -0.11, 0.04, -0.03]
-    assert eye.sampling_margin([good, bad], BITS) == pytest.approx(0.03)
-    assert eye.sampling_margin([bad, good], BITS) == pytest.approx(0.03)
+    assert superpose.sampling_margin([good, bad], BITS) == pytest.approx(0.03)
+    assert superpose.sampling_margin([bad, good], BITS) == pytest.approx(0.03)
 
 
 def test_margin_is_negative_when_closed():
     values = [0.0, 0.02, 0.08, 0.01, -0.07, -0.11, 0.06, -0.03]
-    assert eye.sampling_margin(values, BITS) == pytest.approx((0.01 - 0.02) / 2)
+    assert superpose.sampling_margin(values, BITS) == pytest.approx((0.01 - 0.02) / 2)
 
 
 def test_margin_with_previous_bits_given():
     values = [9.0, -0.05, 0.08, 0.12, -0.07, -0.11, 0.06, -0.03]
     bits = np.array(BITS)
-    assert eye.sampling_margin(values[1:], bits[1:], bits[:-1]) == pytest.approx(0.075)
+    assert superpose.sampling_margin(values[1:], bits[1:], bits[:-1]) == pytest.approx(0.075)
     bad = [0.06, 0.05, 0.12, -0.07, -0.11, 0.04, -0.03]
-    assert eye.sampling_margin([values[1:], bad], bits[1:], bits[:-1]) == pytest.approx(0.03)
-    assert eye.sampling_margin([bad, values[1:]], bits[1:], bits[:-1]) == pytest.approx(0.03)
+    assert superpose.sampling_margin([values[1:], bad], bits[1:], bits[:-1]) == pytest.approx(0.03)
+    assert superpose.sampling_margin([bad, values[1:]], bits[1:], bits[:-1]) == pytest.approx(0.03)
     with pytest.raises(ValueError):
-        eye.sampling_margin(values[1:], bits[1:], bits[:-2])
+        superpose.sampling_margin(values[1:], bits[1:], bits[:-2])
 
 
 def test_margin_error_pct():
-    assert eye.margin_error_pct(0.09, 0.1) == pytest.approx(10.0)
-    assert eye.margin_error_pct(0.1, 0.08) == pytest.approx(25.0)
-    assert eye.margin_error_pct(-0.01, -0.02) == pytest.approx(50.0)
+    assert superpose.margin_error_pct(0.09, 0.1) == pytest.approx(10.0)
+    assert superpose.margin_error_pct(0.1, 0.08) == pytest.approx(25.0)
+    assert superpose.margin_error_pct(-0.01, -0.02) == pytest.approx(50.0)
 
 
 # ERROR RATE
@@ -272,9 +271,9 @@ def test_margin_error_pct():
 def test_estimated_ber_no_isi_against_q():
     h = pulse(0.1)
     sigma = 0.1 / 7
-    got = eye.estimated_ber(h, DT, [CENTRE], [[0.0]], sigma_noise=sigma, sigma_jitter=0.0)
+    got = placing.estimated_ber(h, DT, [CENTRE], [[0.0]], sigma_noise=sigma, sigma_jitter=0.0)
     assert got == pytest.approx(np.log10(q(7.0)), abs=0.01)
-    got = eye.estimated_ber(h, DT, [CENTRE], [[0.0]], [0.02], sigma_noise=sigma, sigma_jitter=0.0)
+    got = placing.estimated_ber(h, DT, [CENTRE], [[0.0]], [0.02], sigma_noise=sigma, sigma_jitter=0.0)
     assert got == pytest.approx(np.log10(0.5 * (q(0.08 / sigma) + q(0.12 / sigma))), abs=0.01)
 
 
@@ -283,7 +282,7 @@ def test_estimated_ber_two_phases_no_isi():
     h = pulse(0.1)
     sigma = 0.1 / 5
     instants = [CENTRE - UI / 8, CENTRE + UI / 8]
-    got = eye.estimated_ber(h, DT, instants, [[0.0], [0.0]], sigma_noise=sigma, sigma_jitter=0.0)
+    got = placing.estimated_ber(h, DT, instants, [[0.0], [0.0]], sigma_noise=sigma, sigma_jitter=0.0)
     p = q(0.075 / sigma)
     assert got == pytest.approx(np.log10(p), abs=0.01)
 
@@ -294,10 +293,10 @@ def test_estimated_ber_with_isi_against_enumeration():
     instants = [CENTRE - 0.1 * UI, CENTRE + 0.2 * UI]
     thresholds = [np.array([-0.03, 0.0, 0.025]), np.array([-0.02, 0.002, 0.03])]
     sigma = 0.0065
-    got = eye.estimated_ber(h, DT, instants, thresholds, sigma_noise=sigma, sigma_jitter=0.0)
+    got = placing.estimated_ber(h, DT, instants, thresholds, sigma_noise=sigma, sigma_jitter=0.0)
 
     eyes = [eye.statistical_eye(h, DT, t, UI, sigma_noise=sigma, sigma_jitter=0.0) for t in instants]
-    table = eye.llr_tables(eyes, thresholds).table.astype(int)
+    table = detector.llr_tables(eyes, thresholds).table.astype(int)
     cursor = [eye.cursors(h, DT, UI, t, np.arange(-2, 5)).value for t in instants]
     edges = [np.concatenate(([-np.inf], t, [np.inf])) for t in thresholds]
     error = 0.0
@@ -317,7 +316,7 @@ def test_estimated_ber_with_isi_against_enumeration():
 def test_flash_no_isi_matches_the_centre_slicer():
     h = pulse(0.1)
     sigma = 0.1 / 7
-    log10_error, instant, thresholds = eye.flash_ber(h, DT, UI, instant=CENTRE, sigma_noise=sigma,
+    log10_error, instant, thresholds = placing.flash_ber(h, DT, UI, instant=CENTRE, sigma_noise=sigma,
                                                      sigma_jitter=0.0)
     assert np.allclose(thresholds, 0.0125 * np.arange(-7, 8))
     assert log10_error == pytest.approx(np.log10(q(7.0)), abs=0.02)
@@ -325,7 +324,7 @@ def test_flash_no_isi_matches_the_centre_slicer():
 
 def test_four_slicer_placement():
     h = pulse(0.1, 0.04)
-    placement = eye.place(h, DT, UI, counts=(2, 2), sigma_noise=0.015, sigma_jitter=0.0)
+    placement = placing.place(h, DT, UI, counts=(2, 2), sigma_noise=0.015, sigma_jitter=0.0)
     assert [len(t) for t in placement.thresholds.values()] == [2, 2]
     assert placement.tables.table.shape == (4, 2, 2)
     assert placement.log10_error < -6
@@ -334,34 +333,34 @@ def test_four_slicer_placement():
 # BAD INPUTS
 
 @pytest.mark.parametrize("call", [
-    lambda: eye.superpose([], pulse(0.1), DT, UI, 0.0),
-    lambda: eye.superpose([0, 2], pulse(0.1), DT, UI, 0.0),
-    lambda: eye.superpose([0, 1], None, DT, UI, 0.0),
-    lambda: eye.superpose([0, 1], [0.0, np.nan, 1.0], DT, UI, 0.0),
-    lambda: eye.superpose([0, 1], pulse(0.1), 0.0, UI, 0.0),
-    lambda: eye.sample([0.0, 1.0], [2 * DT], DT),
-    lambda: eye.sample([0.0, 1.0], [], DT),
-    lambda: eye.sampling_margin([0.1, 0.2], BITS),
-    lambda: eye.sampling_margin(None, BITS),
-    lambda: eye.sampling_margin([], []),
-    lambda: eye.sampling_margin([0.0, np.inf, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1], BITS),
-    lambda: eye.sampling_margin([0.0, 0.1, 0.2], [0, 1, 1]),
-    lambda: eye.margin_error_pct(0.1, 0.0),
-    lambda: eye.margin_error_pct(0.1, np.nan),
-    lambda: eye.margin_error_pct(np.nan, 0.1),
+    lambda: superpose.superpose([], pulse(0.1), DT, UI, 0.0),
+    lambda: superpose.superpose([0, 2], pulse(0.1), DT, UI, 0.0),
+    lambda: superpose.superpose([0, 1], None, DT, UI, 0.0),
+    lambda: superpose.superpose([0, 1], [0.0, np.nan, 1.0], DT, UI, 0.0),
+    lambda: superpose.superpose([0, 1], pulse(0.1), 0.0, UI, 0.0),
+    lambda: superpose.sample([0.0, 1.0], [2 * DT], DT),
+    lambda: superpose.sample([0.0, 1.0], [], DT),
+    lambda: superpose.sampling_margin([0.1, 0.2], BITS),
+    lambda: superpose.sampling_margin(None, BITS),
+    lambda: superpose.sampling_margin([], []),
+    lambda: superpose.sampling_margin([0.0, np.inf, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1], BITS),
+    lambda: superpose.sampling_margin([0.0, 0.1, 0.2], [0, 1, 1]),
+    lambda: superpose.margin_error_pct(0.1, 0.0),
+    lambda: superpose.margin_error_pct(0.1, np.nan),
+    lambda: superpose.margin_error_pct(np.nan, 0.1),
     lambda: eye.statistical_eye(pulse(0.1), DT, 1.0, UI),
     lambda: eye.statistical_eye([], DT, 0.0, UI),
     lambda: eye.statistical_eye(pulse(0.1), DT, CENTRE, UI, sigma_noise=0.0, sigma_jitter=0.0),
-    lambda: eye.place(None, DT),
-    lambda: eye.place(pulse(0.1), DT, offsets=[-1e-10]),
-    lambda: eye.llr_tables([], []),
-    lambda: eye.llr_tables([eye.statistical_eye(pulse(0.1), DT, CENTRE, UI)], [[0.0], [0.0]]),
-    lambda: eye.llr_tables([eye.statistical_eye(pulse(0.1), DT, CENTRE, UI)], [[np.nan]]),
-    lambda: eye.estimated_ber(pulse(0.1), DT, [CENTRE], [[0.0]], [0.0, 0.0]),
-    lambda: eye.estimated_ber(pulse(0.1), DT, [CENTRE], [[0.0]], [np.nan]),
-    lambda: eye.estimated_ber(pulse(0.1), DT, [CENTRE], None),
-    lambda: eye.quantise([]),
-    lambda: eye.quantise([1.0], full_scale=-1.0),
+    lambda: placing.place(None, DT),
+    lambda: placing.place(pulse(0.1), DT, offsets=[-1e-10]),
+    lambda: detector.llr_tables([], []),
+    lambda: detector.llr_tables([eye.statistical_eye(pulse(0.1), DT, CENTRE, UI)], [[0.0], [0.0]]),
+    lambda: detector.llr_tables([eye.statistical_eye(pulse(0.1), DT, CENTRE, UI)], [[np.nan]]),
+    lambda: placing.estimated_ber(pulse(0.1), DT, [CENTRE], [[0.0]], [0.0, 0.0]),
+    lambda: placing.estimated_ber(pulse(0.1), DT, [CENTRE], [[0.0]], [np.nan]),
+    lambda: placing.estimated_ber(pulse(0.1), DT, [CENTRE], None),
+    lambda: detector.quantise([]),
+    lambda: detector.quantise([1.0], full_scale=-1.0),
 ])
 def test_bad_inputs_raise(call):
     with pytest.raises(ValueError):
@@ -370,10 +369,10 @@ def test_bad_inputs_raise(call):
 
 def test_detect_rejects_mismatched_outputs():
     e = eye.statistical_eye(pulse(0.1), DT, CENTRE, UI)
-    tables = eye.llr_tables([e], [[0.0, 0.01]])
+    tables = detector.llr_tables([e], [[0.0, 0.01]])
     with pytest.raises(ValueError):
-        eye.detect(np.zeros((3, 4), dtype=int), tables)
+        detector.detect(np.zeros((3, 4), dtype=int), tables)
     with pytest.raises(ValueError):
-        eye.detect(np.full((2, 4), 2), tables)
+        detector.detect(np.full((2, 4), 2), tables)
     with pytest.raises(ValueError):
-        eye.detect(np.zeros((2, 0), dtype=int), tables)
+        detector.detect(np.zeros((2, 0), dtype=int), tables)

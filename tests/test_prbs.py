@@ -1,11 +1,7 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from prbs import follows_prbs7, prbs7  # noqa: E402
+from prbs import follows_prbs7, prbs7
 
 
 def test_period_and_balance():

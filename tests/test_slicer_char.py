@@ -4,7 +4,7 @@ import stat
 import numpy as np
 import pytest
 
-from model import slicer_char as sc
+import slicer_char as sc
 
 
 # CODES AND LOGS

@@ -1,15 +1,13 @@
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
 
-from waveform import (WaveformError, crossings, cursors, peak_time,  # noqa: E402
+from waveform import (WaveformError, crossings, cursors, peak_time,
                       pulse_from_responses, read_wrdata, resample)
 
 

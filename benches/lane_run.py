@@ -12,9 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import capture  # noqa: E402
-import eye  # noqa: E402
+import detector  # noqa: E402
+import placement as placing  # noqa: E402
 import slicer_char  # noqa: E402
 import spice  # noqa: E402
+import superpose  # noqa: E402
 import waveform  # noqa: E402
 from codes import ThresholdScale, to_bits  # noqa: E402
 from prbs import prbs7  # noqa: E402
@@ -201,7 +203,7 @@ def characterise(header, netlist, vdd, folder):
 
 def choose(h, start, delay, scale):
     """Phases, codes and tables from the model, with the odd groups at their own skewed instants."""
-    placement = eye.place(h, STEP, UI)
+    placement = placing.place(h, STEP, UI)
     instants = {"a0": placement.instant_a, "b0": placement.instant_b}
     instants["a1"] = instants["a0"] + delay["a1"] - delay["a0"]
     instants["b1"] = instants["b0"] + delay["b1"] - delay["b0"]
@@ -214,7 +216,7 @@ def choose(h, start, delay, scale):
         clipped += was_clipped
     realised = {g: [float(scale.threshold(codes[3 * i + level])) for level in range(3)]
                 for i, g in enumerate(GROUPS)}
-    tables, _ = eye.group_tables(h, STEP, UI, instants, realised)
+    tables, _ = detector.group_tables(h, STEP, UI, instants, realised)
     absolute = {g: start + t for g, t in instants.items()}
     figures = {"log10_ber_model": placement.log10_ber, "codes_clipped": clipped,
                "phase_offset_ps": 1e12 * (instants["b0"] - instants["a0"])}
@@ -260,18 +262,18 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tab
 
     # sampling margin on the counted bits, transistors against the model
     counted = np.arange(FILL_UI, FILL_UI + COUNTED_UI)
-    superposed = eye.superpose(bits, h, STEP, UI, 0)
+    superposed = superpose.superpose(bits, h, STEP, UI, 0)
     measured, model = [], []
     for phase in "ab":
         group = np.where(counted % 2 == 0, instants[phase + "0"], instants[phase + "1"])
         times = DATA_START + counted * UI + group
         measured.append(np.interp(times, time, waves["fp"] - waves["fn"]))
-        model.append(eye.sample(superposed, times - DATA_START - start, STEP))
-    margin_measured = eye.sampling_margin(measured, bits[counted], bits[counted - 1])
-    margin_model = eye.sampling_margin(model, bits[counted], bits[counted - 1])
+        model.append(superpose.sample(superposed, times - DATA_START - start, STEP))
+    margin_measured = superpose.sampling_margin(measured, bits[counted], bits[counted - 1])
+    margin_model = superpose.sampling_margin(model, bits[counted], bits[counted - 1])
     figures["margin_mv"] = 1e3 * margin_measured
     figures["margin_model_mv"] = 1e3 * margin_model
-    figures["margin_error_pct"] = eye.margin_error_pct(margin_model, margin_measured)
+    figures["margin_error_pct"] = superpose.margin_error_pct(margin_model, margin_measured)
     return figures
 
 

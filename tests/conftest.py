@@ -1,0 +1,6 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in ("model", "benches"):
+    sys.path.insert(0, str(ROOT / folder))

@@ -53,7 +53,7 @@ rate. Its estimated error rate from the model is below 1e-15 at typical with 1.5
 threshold errors are not built yet. Every open row is listed in `signoff/pending` with its reason.
 `doc/plots/lane_eye_typical.png`, `lane_eye_slow.png` and `lane_eye_fast.png` show the slicer input
 over the counted bits of that run's lane bench at each corner, with the sampling instants and
-thresholds of the even groups, made by `model/plot_eye.py` from the run's folders.
+thresholds of the even groups, made by `benches/plot_eye.py` from the run's folders.
 
 ## Running it
 
@@ -87,8 +87,8 @@ is printed by CI.
 |---|---|
 | `cells/` | leaf blocks, one SPICE subcircuit a file |
 | `lane/` | the lane top, `hs_lane`, with estimated wire loads `cw_*` |
-| `benches/` | ngspice decks and command benches, and the generated channel netlist |
-| `model/` | channel model, statistical eye, placement, detector model and the lane bench |
+| `benches/` | ngspice decks, command benches and their measurement code (ngspice runs, waveform reading, characterisation, capture, the lane bench), and the generated channel netlist |
+| `model/` | the channel and the statistical model: eye, detector tables, placement and superposed waveforms |
 | `rtl/`, `tb/` | logic and its self-checking benches |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review table, notes and plots |
