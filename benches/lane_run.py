@@ -293,6 +293,11 @@ def main(kind):
     instants, codes, tables, record, chosen = choose(h, start, delay, scale)
     figures.update(chosen)
     (folder / "placement.json").write_text(json.dumps(record, indent=1))
+    corner = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown"), "vdd": vdd, "ui_s": UI, "dt_s": STEP,
+              "pulse_v": h.tolist(), "pulse_start_s": start, "delay_s": delay,
+              "scale_codes": scale.codes.tolist(), "scale_thresholds_v": scale.thresholds.tolist(),
+              "figures": {name: float(value) for name, value in figures.items()}}
+    (folder / "corner.json").write_text(json.dumps(corner, indent=1))
     if kind == "lane":
         figures.update(run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tables))
     for name, value in figures.items():
