@@ -6,18 +6,25 @@ module hs_datapath (
     input  logic         RSTN,        // asynchronous assert, released on CKL
     input  logic [23:0]  Q,           // [2k] QE and [2k+1] QO of slicer k
     input  logic [3:0]   ORDER,       // per group, swaps its QE and QO ahead of capture
-    input  logic [383:0] LLR,         // entry k*4 + prev*2 + out, signed
+    input  logic [255:0] SIGNS,       // detector decision table from hs_signs
+    input  logic         RUN,         // low holds the detector
     input  logic [15:0]  COUNT_FROM,  // first counted word after reset
     input  logic [15:0]  COUNT_WORDS, // words to count, 0 for no limit
     output logic [15:0]  WORD,
     output logic         WORD_VALID,
     output logic [15:0]  ERRORS,
-    output logic [15:0]  BITS
+    output logic [15:0]  BITS,
+    output logic         RUNNING,     // detector released and settled
+    output logic [23:0]  SLICER_BITS, // captured bits, for training
+    output logic         SLICER_VALID,
+    output logic         RESET_N      // synchronised reset of the CKL domain
 );
 
     // RESET SYNCHRONISER
     logic reset_meta;
     logic reset_n;
+
+    assign RESET_N = reset_n;
 
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
@@ -43,11 +50,13 @@ module hs_datapath (
     // CAPTURE
     // Even outputs are taken on the falling edge and odd outputs on the
     // following rising edge, which is also where the even ones are retimed,
-    // so one CKL cycle of data lines up after that rising edge.
+    // so one CKL cycle of data lines up after that rising edge. The detector
+    // takes a cycle only when it was running at that edge.
     logic [11:0] even_capture;
     logic [11:0] even_retimed;
     logic [11:0] odd_capture;
     logic        capture_valid;
+    logic        capture_run;
 
     always_ff @(negedge CKL or negedge reset_n) begin
         if (!reset_n)
@@ -61,29 +70,37 @@ module hs_datapath (
             even_retimed  <= '0;
             odd_capture   <= '0;
             capture_valid <= 1'b0;
+            capture_run   <= 1'b0;
         end else begin
             even_retimed  <= even_capture;
             odd_capture   <= odd_in;
             capture_valid <= 1'b1;
+            capture_run   <= RUNNING;
         end
     end
 
     // REREGISTER
     logic [23:0] slicer_bits;
     logic        slicer_valid;
+    logic        slicer_run;
 
     always_ff @(posedge CKL or negedge reset_n) begin
         if (!reset_n) begin
             slicer_bits  <= '0;
             slicer_valid <= 1'b0;
+            slicer_run   <= 1'b0;
         end else begin
             for (int k = 0; k < 12; k++) begin
                 slicer_bits[2 * k]     <= even_retimed[k];
                 slicer_bits[2 * k + 1] <= odd_capture[k];
             end
             slicer_valid <= capture_valid;
+            slicer_run   <= capture_run;
         end
     end
+
+    assign SLICER_BITS  = slicer_bits;
+    assign SLICER_VALID = slicer_valid;
 
     // DETECTOR
     logic [3:0] decisions;
@@ -93,8 +110,10 @@ module hs_datapath (
         .CKL             (CKL),
         .RSTN            (reset_n),
         .SLICER_BITS     (slicer_bits),
-        .SLICER_VALID    (slicer_valid),
-        .LLR             (LLR),
+        .SLICER_VALID    (slicer_run),
+        .SIGNS           (SIGNS),
+        .RUN             (RUN),
+        .RUNNING         (RUNNING),
         .DECISIONS       (decisions),
         .DECISIONS_VALID (decisions_valid)
     );

@@ -6,7 +6,7 @@ module hs_playback;
     localparam int MAX_CYCLES        = 65536;
     localparam int HALF_PERIOD       = 1600;
     localparam int SETUP             = 400;
-    localparam int SYNC_CYCLES       = 2;  // rising edges before the datapath leaves reset
+    localparam int START_CYCLES      = 32; // most cycles before the detector runs
     localparam int LATENCY_CYCLES    = 24;
 
     logic         CKL = 1'b1;
@@ -14,14 +14,56 @@ module hs_playback;
     logic [23:0]  Q = '0;
     logic [3:0]   ORDER;
     logic [383:0] LLR;
+    logic [255:0] SIGNS;
+    logic         RUN = 1'b0;
     logic [15:0]  COUNT_FROM;
     logic [15:0]  COUNT_WORDS;
     logic [15:0]  WORD;
     logic         WORD_VALID;
     logic [15:0]  ERRORS;
     logic [15:0]  BITS;
+    logic         RUNNING;
+    logic [23:0]  SLICER_BITS;
+    logic         SLICER_VALID;
+    logic         RESET_N;
 
     hs_datapath datapath (.*);
+
+    // DECISION TABLE
+    // The tables are turned into the detector's decision table on a clock
+    // of its own while the datapath is still in reset, as the configuration
+    // clock does in the lane's logic.
+    logic table_clock = 1'b0;
+    logic table_reset_n = 1'b1;
+    logic table_changed = 1'b0;
+    logic table_ready;
+
+    hs_signs signs (
+        .CLK     (table_clock),
+        .RSTN    (table_reset_n),
+        .LLR     (LLR),
+        .CHANGED (table_changed),
+        .HOLD    (1'b1),
+        .SIGNS   (SIGNS),
+        .READY   (table_ready)
+    );
+
+    task automatic table_tick();
+        #(20000) table_clock = 1'b1;
+        #(20000) table_clock = 1'b0;
+    endtask
+
+    task automatic build_signs();
+        #(1000) table_reset_n = 1'b0;
+        #(1000) table_reset_n = 1'b1;
+        table_changed = 1'b1;
+        table_tick();
+        table_changed = 1'b0;
+        for (int tick = 0; tick < 300 && table_ready !== 1'b1; tick++)
+            table_tick();
+        if (table_ready !== 1'b1)
+            $fatal(1, "decision table not ready after 300 cycles");
+    endtask
 
     logic [23:0] even_samples [MAX_CYCLES];
     logic [23:0] odd_samples  [MAX_CYCLES];
@@ -201,12 +243,21 @@ module hs_playback;
             COUNT_WORDS = 16'd1;
         end
 
-        // reset
+        // reset, then the detector's release
+        build_signs();
         repeat (4) play_cycle('0, '0);
         if ((^{WORD, WORD_VALID, ERRORS, BITS}) === 1'bx)
             $fatal(1, "unknown datapath output in reset");
         #(100) RSTN = 1'b1;
-        repeat (SYNC_CYCLES) play_cycle('0, '0);
+        RUN = 1'b1;
+        // RUNNING is read just after the rising edge, because the cycle
+        // played next is the first one that the detector takes.
+        for (int cycle = 0; cycle < START_CYCLES && RUNNING !== 1'b1; cycle++) begin
+            play_cycle('0, '0);
+            #(1);
+        end
+        if (RUNNING !== 1'b1)
+            $fatal(1, "detector not running %0d cycles after reset", START_CYCLES);
 
         // cycles
         for (int cycle = 0; cycle < cycle_count; cycle++)

@@ -1,4 +1,4 @@
-// Self-checking testbench of hs_detector against a plain sum, select and decide.
+// Self-checking testbench of hs_detector and hs_signs against a plain sum, select and decide.
 `timescale 1ps / 1ps
 
 module tb_hs_detector;
@@ -10,12 +10,38 @@ module tb_hs_detector;
     logic [23:0]  SLICER_BITS = '0;
     logic         SLICER_VALID = 1'b0;
     logic [383:0] LLR = '0;
+    logic [255:0] SIGNS;
+    logic         RUN = 1'b0;
+    logic         RUNNING;
     logic [3:0]   DECISIONS;
     logic         DECISIONS_VALID;
 
     hs_detector detector (.*);
 
     always #(PERIOD / 2) CKL = ~CKL;
+
+    // DECISION TABLE
+    logic table_clock = 1'b0;
+    logic table_reset_n = 1'b1;
+    logic table_changed = 1'b0;
+    logic table_ready;
+
+    hs_signs signs (
+        .CLK     (table_clock),
+        .RSTN    (table_reset_n),
+        .LLR     (LLR),
+        .CHANGED (table_changed),
+        .HOLD    (!RUN),
+        .SIGNS   (SIGNS),
+        .READY   (table_ready)
+    );
+
+    always #(20000) table_clock = ~table_clock;
+
+    initial begin
+        #(1000) table_reset_n = 1'b0;
+        #(1000) table_reset_n = 1'b1;
+    end
 
     int passed = 0;
     int failed = 0;
@@ -26,9 +52,28 @@ module tb_hs_detector;
     logic [3:0]  expected [$];
     int          feedback_matters;
 
+    // The table is written while the detector is held, then the decision
+    // table is formed on its own clock before RUN rises.
     task automatic load_table();
+        RUN = 1'b0;
+        repeat (2) @(negedge table_clock);
         for (int i = 0; i < 48; i++)
             LLR[8 * i +: 8] = table_value[i][7:0];
+        table_changed = 1'b1;
+        @(negedge table_clock);
+        table_changed = 1'b0;
+        for (int tick = 0; tick < 300 && table_ready !== 1'b1; tick++)
+            @(negedge table_clock);
+        if (table_ready !== 1'b1)
+            $fatal(1, "decision table not ready after 300 cycles");
+    endtask
+
+    task automatic release_detector();
+        RUN = 1'b1;
+        for (int cycle = 0; cycle < 16 && RUNNING !== 1'b1; cycle++)
+            @(negedge CKL);
+        if (RUNNING !== 1'b1)
+            $fatal(1, "detector not running 16 cycles after RUN");
     endtask
 
     function automatic logic [3:0] reference(input logic [23:0] bits);
@@ -89,6 +134,7 @@ module tb_hs_detector;
         load_table();
         repeat (2) @(negedge CKL);
         RSTN = 1'b1;
+        release_detector();
 
         sent = 0;
         while (sent < cycles) begin
@@ -180,6 +226,42 @@ module tb_hs_detector;
         table_value[0] = 6;
         table_value[1] = 6;
         run_forced("tie broken by one", 1, 4'b0101);
+
+        // held: no decision while RUN is low, none before the settle count
+        begin
+            int held_decisions;
+            int first_decision;
+            RSTN = 1'b0;
+            RUN  = 1'b0;
+            SLICER_VALID = 1'b0;
+            repeat (2) @(negedge CKL);
+            RSTN = 1'b1;
+            SLICER_VALID = 1'b1;
+            held_decisions = 0;
+            repeat (20) begin
+                @(negedge CKL);
+                SLICER_BITS = $urandom;
+                held_decisions += (DECISIONS_VALID === 1'b1 || RUNNING !== 1'b0);
+            end
+            RUN = 1'b1;
+            first_decision = -1;
+            for (int cycle = 0; cycle < 20; cycle++) begin
+                @(negedge CKL);
+                if (first_decision < 0 && RUNNING === 1'b1)
+                    first_decision = cycle;
+            end
+            RUN = 1'b0;
+            repeat (3) @(negedge CKL);
+            SLICER_VALID = 1'b0;
+            // two synchroniser flops, then the settle count
+            if (held_decisions == 0 && first_decision == 2 + detector.SETTLE_CYCLES && RUNNING === 1'b0) begin
+                passed++;
+                $display("pass: held while RUN is low, released after the settle count");
+            end else begin
+                failed++;
+                $display("FAIL: hold (%0d outputs while held, running after %0d cycles)", held_decisions, first_decision);
+            end
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

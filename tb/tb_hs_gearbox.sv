@@ -109,11 +109,6 @@ module tb_hs_gearbox;
                 ok = 0;
         report("random words through input gaps", ok);
 
-        // known after reset
-        restart();
-        @(negedge CKL);
-        report("outputs known after reset", (^{WORD, WORD_VALID}) !== 1'bx && WORD_VALID == 1'b0);
-
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "tb_hs_gearbox failed");

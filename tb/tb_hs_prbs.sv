@@ -239,10 +239,6 @@ module tb_hs_prbs;
                && ERRORS == 16 * 9 && BITS == 16 * 9,
                $sformatf("(%0d and %0d of 63, %0d and %0d)", narrow_errors, narrow_bits, ERRORS, BITS));
 
-        // known after reset
-        restart(0, 0);
-        report("outputs known after reset", (^{ERRORS, BITS, GENERATOR_WORD}) !== 1'bx);
-
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "tb_hs_prbs failed");

@@ -59,7 +59,9 @@ def slicer_outputs(decided, n):
 
 
 def lane_samples(decided, swapped_group=None):
-    """Even and odd samples of Q per cycle, with the held value on the pin that is not captured."""
+    """Even and odd samples of Q per cycle. A pin that is not captured at an edge holds the value
+    it has there: the odd pin its previous value at the falling edge, the even pin already the
+    next even value at the rising edge, so that a capture of every pin on one edge fails."""
     cycles = len(decided) // 4
     even_data = [[0] * 12 for _ in range(cycles)]
     odd_data = [[0] * 12 for _ in range(cycles)]
@@ -77,14 +79,15 @@ def lane_samples(decided, swapped_group=None):
         even_sample = odd_sample = 0
         for k in range(12):
             even_now = even_data[cycle][k]
+            even_next = even_data[cycle + 1][k] if cycle + 1 < cycles else 0
             odd_before = odd_data[cycle - 1][k] if cycle > 0 else 0
             odd_now = odd_data[cycle][k]
             if k // 3 == swapped_group:
                 even_pins = (odd_before, even_now)
-                odd_pins = (odd_now, even_now)
+                odd_pins = (odd_now, even_next)
             else:
                 even_pins = (even_now, odd_before)
-                odd_pins = (even_now, odd_now)
+                odd_pins = (even_next, odd_now)
             even_sample |= even_pins[0] << (2 * k) | even_pins[1] << (2 * k + 1)
             odd_sample |= odd_pins[0] << (2 * k) | odd_pins[1] << (2 * k + 1)
         samples.append((even_sample, odd_sample))
