@@ -1,7 +1,9 @@
 // Receive data path from the lane's demux outputs to the word and its PRBS7 check.
 `timescale 1ps / 1ps
 
-module hs_datapath (
+module hs_datapath #(
+    parameter int DETECTOR_SETTLE = 4   // CKL cycles after RUN is seen
+) (
     input  logic         CKL,
     input  logic         RSTN,        // asynchronous assert, released on CKL
     input  logic [23:0]  Q,           // [2k] QE and [2k+1] QO of slicer k
@@ -40,11 +42,9 @@ module hs_datapath (
     logic [11:0] even_in;
     logic [11:0] odd_in;
 
-    always_comb begin
-        for (int k = 0; k < 12; k++) begin
-            even_in[k] = ORDER[k / 3] ? Q[2 * k + 1] : Q[2 * k];
-            odd_in[k]  = ORDER[k / 3] ? Q[2 * k]     : Q[2 * k + 1];
-        end
+    for (genvar k = 0; k < 12; k++) begin : swap
+        assign even_in[k] = ORDER[k / 3] ? Q[2 * k + 1] : Q[2 * k];
+        assign odd_in[k]  = ORDER[k / 3] ? Q[2 * k]     : Q[2 * k + 1];
     end
 
     // CAPTURE
@@ -80,9 +80,15 @@ module hs_datapath (
     end
 
     // REREGISTER
+    logic [23:0] captured;
     logic [23:0] slicer_bits;
     logic        slicer_valid;
     logic        slicer_run;
+
+    for (genvar k = 0; k < 12; k++) begin : interleave
+        assign captured[2 * k]     = even_retimed[k];
+        assign captured[2 * k + 1] = odd_capture[k];
+    end
 
     always_ff @(posedge CKL or negedge reset_n) begin
         if (!reset_n) begin
@@ -90,10 +96,7 @@ module hs_datapath (
             slicer_valid <= 1'b0;
             slicer_run   <= 1'b0;
         end else begin
-            for (int k = 0; k < 12; k++) begin
-                slicer_bits[2 * k]     <= even_retimed[k];
-                slicer_bits[2 * k + 1] <= odd_capture[k];
-            end
+            slicer_bits  <= captured;
             slicer_valid <= capture_valid;
             slicer_run   <= capture_run;
         end
@@ -106,7 +109,9 @@ module hs_datapath (
     logic [3:0] decisions;
     logic       decisions_valid;
 
-    hs_detector detector (
+    hs_detector #(
+        .SETTLE_CYCLES   (DETECTOR_SETTLE)
+    ) detector (
         .CKL             (CKL),
         .RSTN            (reset_n),
         .SLICER_BITS     (slicer_bits),

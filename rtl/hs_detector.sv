@@ -42,30 +42,26 @@ module hs_detector #(
     // UI u is seen by groups u % 2 (phase A) and 2 + u % 2 (phase B), from
     // the even decisions for UI 0 and 1 and the odd ones for UI 2 and 3.
     // The six bits pick the decision for each previous bit from SIGNS.
-    logic [1:0] hypothesis_next [4]; // [ui][previous]
-    logic [1:0] hypothesis      [4];
+    logic [7:0] hypothesis_next; // bit 2 ui + previous
+    logic [7:0] hypothesis;
     logic       stage1_valid;
 
-    always_comb begin
+    for (genvar ui = 0; ui < 4; ui++) begin : select
         logic [5:0] pattern;
-        for (int ui = 0; ui < 4; ui++) begin
-            for (int phase = 0; phase < 2; phase++)
-                for (int level = 0; level < 3; level++)
-                    pattern[3 * phase + level] = SLICER_BITS[2 * (3 * (2 * phase + ui % 2) + level) + ui / 2];
-            for (int previous = 0; previous < 2; previous++)
-                hypothesis_next[ui][previous] = SIGNS[128 * (ui % 2) + 64 * previous + pattern];
-        end
+        for (genvar phase = 0; phase < 2; phase++)
+            for (genvar level = 0; level < 3; level++)
+                assign pattern[3 * phase + level] = SLICER_BITS[2 * (3 * (2 * phase + ui % 2) + level) + ui / 2];
+        for (genvar previous = 0; previous < 2; previous++)
+            assign hypothesis_next[2 * ui + previous] = SIGNS[128 * (ui % 2) + 64 * previous + pattern];
     end
 
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
             stage1_valid <= 1'b0;
-            for (int ui = 0; ui < 4; ui++)
-                hypothesis[ui] <= '0;
+            hypothesis   <= '0;
         end else begin
             stage1_valid <= SLICER_VALID && RUNNING;
-            for (int ui = 0; ui < 4; ui++)
-                hypothesis[ui] <= hypothesis_next[ui];
+            hypothesis   <= hypothesis_next;
         end
     end
 
@@ -73,14 +69,10 @@ module hs_detector #(
     logic [3:0] chain;
     logic       last_decision;
 
-    always_comb begin
-        logic previous;
-        previous = last_decision;
-        for (int ui = 0; ui < 4; ui++) begin
-            chain[ui] = hypothesis[ui][previous];
-            previous  = chain[ui];
-        end
-    end
+    assign chain[0] = hypothesis[{2'd0, last_decision}];
+    assign chain[1] = hypothesis[{2'd1, chain[0]}];
+    assign chain[2] = hypothesis[{2'd2, chain[1]}];
+    assign chain[3] = hypothesis[{2'd3, chain[2]}];
 
     // The last decision is held through invalid cycles, so UI 0 of the
     // next valid cycle still sees UI 3 of the last valid one.

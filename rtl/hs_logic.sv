@@ -1,7 +1,21 @@
 // Logic top of the receive lane: sequencer, calibration, training, registers and data path.
 `timescale 1ps / 1ps
 
-module hs_logic (
+module hs_logic #(
+    parameter int BIAS_CYCLES     = 250,  // CKC, bias start-up after EN rises
+    parameter int CLOCK_TIMEOUT   = 250,  // CKC, for CKL to answer
+    parameter int WAKE_CYCLES     = 13,   // CKC, DAC settling after wake
+    parameter int START_TIMEOUT   = 64,   // CKC, for the detector to run
+    parameter int SIGNS_TIMEOUT   = 1024, // CKC, for the decision table
+    parameter int SETTLE_CYCLES   = 13,   // CKC, from a code change to counting
+    parameter int COUNT_TIMEOUT   = 1024, // CKC, each step of the count handshake
+    parameter int ALIGN_CYCLES    = 128,  // CKL
+    parameter int PLACE_CYCLES    = 512,  // CKL
+    parameter int TABLE_CYCLES    = 2048, // CKL
+    parameter int SEED_TRIES      = 4,
+    parameter int RANGE_CODES     = 45,
+    parameter int DETECTOR_SETTLE = 4     // CKL
+) (
     input  logic        CKL,
     input  logic        CKC,
     input  logic        RSTN,
@@ -22,16 +36,340 @@ module hs_logic (
     output logic [15:0] ERRORS
 );
 
-    assign D          = '0;
-    assign EN         = 1'b0;
-    assign CAL        = 1'b0;
-    assign HALF       = 1'b0;
-    assign BSEL       = 1'b1;
-    assign WORD       = '0;
-    assign WORD_VALID = 1'b0;
-    assign RDATA      = '0;
-    assign LOCKED     = 1'b0;
-    assign CAL_FLAG   = '0;
-    assign ERRORS     = '0;
+    localparam int LONGEST_COUNT = (TABLE_CYCLES > PLACE_CYCLES ? TABLE_CYCLES : PLACE_CYCLES) > ALIGN_CYCLES
+                                   ? (TABLE_CYCLES > PLACE_CYCLES ? TABLE_CYCLES : PLACE_CYCLES) : ALIGN_CYCLES;
+    localparam int COUNT_WIDTH   = $clog2(2 * (LONGEST_COUNT > 32 ? LONGEST_COUNT : 32) + 1);
+
+    // CKC NETS
+    logic         sleep;
+    logic         retrain;
+    logic         held;
+    logic [3:0]   state;
+    logic [3:0]   status_code;
+    logic         ckl_hold;
+    logic         run;
+    logic         ping;
+    logic         ping_echo;
+    logic         running;
+    logic         training;
+
+    logic         cal_start;
+    logic         cal_done;
+    logic         cal_timed_out;
+    logic         trim_load;
+    logic [83:0]  trim_next;
+    logic         flag_load;
+    logic [11:0]  flags;
+    logic [83:0]  trim;
+    logic         cal_request;
+
+    logic         train_start;
+    logic         train_done;
+    logic         train_failed;
+    logic [3:0]   train_reason;
+    logic         threshold_clear;
+    logic         threshold_write;
+    logic [3:0]   threshold_index;
+    logic [6:0]   threshold_value;
+    logic         table_write;
+    logic [5:0]   table_index;
+    logic [7:0]   table_value;
+    logic         order_load;
+    logic [3:0]   order_value;
+    logic [83:0]  threshold;
+    logic [383:0] tables;
+    logic         tables_changed;
+    logic [3:0]   order;
+    logic [255:0] signs;
+    logic         signs_ready;
+
+    logic         train_request;
+    logic [1:0]   train_mode;
+    logic [1:0]   train_group;
+    logic [2:0]   train_levels;
+    logic [15:0]  train_cycles;
+    logic [7:0]   best;
+
+    logic         counters_load;
+    logic [15:0]  errors_snapshot;
+    logic [15:0]  bits_snapshot;
+
+    // CKL NETS
+    logic                      ckl_reset_n;
+    logic                      ckl_domain_reset_n;
+    logic                      detector_running;
+    logic [23:0]               slicer_bits;
+    logic                      slicer_valid;
+    logic [15:0]               checker_errors;
+    logic [15:0]               checker_bits;
+    logic                      measure_request;
+    logic                      measure_acknowledge;
+    logic [1:0]                measure_mode;
+    logic [2:0]                measure_levels;
+    logic [15:0]               measure_cycles;
+    logic [32*COUNT_WIDTH-1:0] counts;
+    logic [COUNT_WIDTH:0]      joint_error;
+
+    // REGISTERS
+    hs_regs registers (
+        .CKC             (CKC),
+        .RSTN            (RSTN),
+        .ADDR            (ADDR),
+        .WDATA           (WDATA),
+        .WRITE           (WRITE),
+        .RDATA           (RDATA),
+        .HELD            (held),
+        .SLEEP           (sleep),
+        .RETRAIN         (retrain),
+        .HALF            (HALF),
+        .BSEL            (BSEL),
+        .STATE           (state),
+        .STATUS_CODE     (status_code),
+        .LOCKED          (LOCKED),
+        .TRIM_LOAD       (trim_load),
+        .TRIM_IN         (trim_next),
+        .FLAG_LOAD       (flag_load),
+        .FLAG_IN         (flags),
+        .TRIM            (trim),
+        .CAL_FLAG        (CAL_FLAG),
+        .THRESHOLD_CLEAR (threshold_clear || cal_start),
+        .THRESHOLD_WRITE (threshold_write),
+        .THRESHOLD_INDEX (threshold_index),
+        .THRESHOLD_IN    (threshold_value),
+        .TABLE_WRITE     (table_write),
+        .TABLE_INDEX     (table_index),
+        .TABLE_IN        (table_value),
+        .ORDER_LOAD      (order_load),
+        .ORDER_IN        (order_value),
+        .THRESHOLD       (threshold),
+        .TABLE           (tables),
+        .TABLE_CHANGED   (tables_changed),
+        .ORDER           (order),
+        .CODE            (D),
+        .COUNTERS_LOAD   (counters_load),
+        .ERRORS_IN       (errors_snapshot),
+        .BITS_IN         (bits_snapshot),
+        .ERRORS          (ERRORS),
+        .BITS            ()
+    );
+
+    // SEQUENCER
+    hs_sequencer #(
+        .BIAS_CYCLES   (BIAS_CYCLES),
+        .CLOCK_TIMEOUT (CLOCK_TIMEOUT),
+        .WAKE_CYCLES   (WAKE_CYCLES),
+        .START_TIMEOUT (START_TIMEOUT),
+        .SIGNS_TIMEOUT (SIGNS_TIMEOUT)
+    ) sequencer (
+        .CKC           (CKC),
+        .RSTN          (RSTN),
+        .SLEEP         (sleep),
+        .RETRAIN       (retrain),
+        .EN            (EN),
+        .CAL           (CAL),
+        .CKL_HOLD      (ckl_hold),
+        .RUN           (run),
+        .HELD          (held),
+        .PING          (ping),
+        .PING_ECHO     (ping_echo),
+        .RUNNING       (running),
+        .CAL_START     (cal_start),
+        .CAL_DONE      (cal_done),
+        .CAL_TIMED_OUT (cal_timed_out),
+        .TRAIN_START   (train_start),
+        .TRAIN_DONE    (train_done),
+        .TRAIN_FAILED  (train_failed),
+        .TRAIN_REASON  (train_reason),
+        .SIGNS_READY   (signs_ready),
+        .STATE         (state),
+        .STATUS_CODE   (status_code),
+        .LOCKED        (LOCKED),
+        .TRAINING      (training)
+    );
+
+    // CALIBRATION
+    logic acknowledge_sync;
+
+    hs_calibrate #(
+        .RANGE_CODES    (RANGE_CODES),
+        .SETTLE_CYCLES  (SETTLE_CYCLES),
+        .TIMEOUT_CYCLES (COUNT_TIMEOUT),
+        .COUNT_WIDTH    (COUNT_WIDTH)
+    ) calibration (
+        .CKC         (CKC),
+        .RSTN        (RSTN),
+        .START       (cal_start),
+        .BUSY        (),
+        .DONE        (cal_done),
+        .TIMED_OUT   (cal_timed_out),
+        .TRIM        (trim),
+        .TRIM_LOAD   (trim_load),
+        .TRIM_NEXT   (trim_next),
+        .FLAG_LOAD   (flag_load),
+        .FLAGS       (flags),
+        .REQUEST     (cal_request),
+        .ACKNOWLEDGE (acknowledge_sync && !training),
+        .COUNTS      (counts)
+    );
+
+    // TRAINING
+    hs_train #(
+        .RANGE_CODES    (RANGE_CODES),
+        .SETTLE_CYCLES  (SETTLE_CYCLES),
+        .TIMEOUT_CYCLES (COUNT_TIMEOUT),
+        .ALIGN_CYCLES   (ALIGN_CYCLES),
+        .PLACE_CYCLES   (PLACE_CYCLES),
+        .TABLE_CYCLES   (TABLE_CYCLES),
+        .SEED_TRIES     (SEED_TRIES),
+        .COUNT_WIDTH    (COUNT_WIDTH)
+    ) trainer (
+        .CKC             (CKC),
+        .RSTN            (RSTN),
+        .START           (train_start),
+        .BUSY            (),
+        .DONE            (train_done),
+        .FAILED          (train_failed),
+        .REASON          (train_reason),
+        .FLAGS           (CAL_FLAG),
+        .THRESHOLDS      (threshold),
+        .THRESHOLD_CLEAR (threshold_clear),
+        .THRESHOLD_WRITE (threshold_write),
+        .THRESHOLD_INDEX (threshold_index),
+        .THRESHOLD_VALUE (threshold_value),
+        .TABLE_WRITE     (table_write),
+        .TABLE_INDEX     (table_index),
+        .TABLE_VALUE     (table_value),
+        .ORDER_LOAD      (order_load),
+        .ORDER_VALUE     (order_value),
+        .BEST            (best),
+        .REQUEST         (train_request),
+        .MODE            (train_mode),
+        .GROUP           (train_group),
+        .LEVELS          (train_levels),
+        .CYCLES          (train_cycles),
+        .ACKNOWLEDGE     (acknowledge_sync && training),
+        .COUNTS          (counts),
+        .ERROR           (joint_error)
+    );
+
+    // DECISION TABLE
+    hs_signs sign_table (
+        .CLK     (CKC),
+        .RSTN    (RSTN),
+        .LLR     (tables),
+        .CHANGED (tables_changed),
+        .HOLD    (held),
+        .SIGNS   (signs),
+        .READY   (signs_ready)
+    );
+
+    // COUNT PORT
+    // The count engine sees its command fields only while REQUEST is high,
+    // and they are set at least a CKC cycle before it rises.
+    assign measure_request = training ? train_request : cal_request;
+    assign measure_mode    = training ? train_mode : 2'd0;
+    assign measure_levels  = training ? train_levels : 3'b000;
+    assign measure_cycles  = training ? train_cycles : 16'd32;
+
+    hs_sync acknowledge_synchroniser (.CLK(CKC), .RSTN(RSTN), .D(measure_acknowledge), .Q(acknowledge_sync));
+    hs_sync running_synchroniser (.CLK(CKC), .RSTN(RSTN), .D(detector_running), .Q(running));
+
+    // CKL PRESENCE
+    // The echo runs on RSTN alone, so it answers while the CKL domain is held.
+    logic ping_ckl;
+
+    hs_sync ping_synchroniser (.CLK(CKL), .RSTN(RSTN), .D(ping), .Q(ping_ckl));
+    hs_sync echo_synchroniser (.CLK(CKC), .RSTN(RSTN), .D(ping_ckl), .Q(ping_echo));
+
+    // CKL DOMAIN
+    // Its reset is asserted at once by the sequencer's hold and released on
+    // CKL inside hs_datapath.
+    assign ckl_reset_n = RSTN && !ckl_hold;
+
+    hs_datapath #(
+        .DETECTOR_SETTLE (DETECTOR_SETTLE)
+    ) datapath (
+        .CKL          (CKL),
+        .RSTN         (ckl_reset_n),
+        .Q            (Q),
+        .ORDER        (order),
+        .SIGNS        (signs),
+        .RUN          (run),
+        .COUNT_FROM   (16'd2),
+        .COUNT_WORDS  (16'd0),
+        .WORD         (WORD),
+        .WORD_VALID   (WORD_VALID),
+        .ERRORS       (checker_errors),
+        .BITS         (checker_bits),
+        .RUNNING      (detector_running),
+        .SLICER_BITS  (slicer_bits),
+        .SLICER_VALID (slicer_valid),
+        .RESET_N      (ckl_domain_reset_n)
+    );
+
+    hs_measure #(
+        .COUNT_WIDTH (COUNT_WIDTH)
+    ) measure (
+        .CKL         (CKL),
+        .RSTN        (ckl_domain_reset_n),
+        .SLICER_BITS (slicer_bits),
+        .REQUEST     (measure_request),
+        .MODE        (measure_mode),
+        .GROUP       (train_group),
+        .LEVELS      (measure_levels),
+        .BEST        (best),
+        .CYCLES      (measure_cycles),
+        .ACKNOWLEDGE (measure_acknowledge),
+        .COUNTS      (counts),
+        .ERROR       (joint_error)
+    );
+
+    // CHECKER COUNTS
+    // A four-phase handshake copies the checker's counters into CKC. The
+    // copy is skipped while the CKL domain is held, because its reset clears
+    // the snapshot at a time unrelated to CKC.
+    logic counters_request;
+    logic counters_request_ckl;
+    logic counters_acknowledge;
+    logic counters_acknowledge_sync;
+
+    hs_sync counters_request_synchroniser (
+        .CLK  (CKL),
+        .RSTN (ckl_domain_reset_n),
+        .D    (counters_request),
+        .Q    (counters_request_ckl)
+    );
+
+    always_ff @(posedge CKL or negedge ckl_domain_reset_n) begin
+        if (!ckl_domain_reset_n) begin
+            counters_acknowledge <= 1'b0;
+            errors_snapshot      <= '0;
+            bits_snapshot        <= '0;
+        end else if (counters_request_ckl && !counters_acknowledge) begin
+            counters_acknowledge <= 1'b1;
+            errors_snapshot      <= checker_errors;
+            bits_snapshot        <= checker_bits;
+        end else if (!counters_request_ckl) begin
+            counters_acknowledge <= 1'b0;
+        end
+    end
+
+    hs_sync counters_acknowledge_synchroniser (
+        .CLK  (CKC),
+        .RSTN (RSTN),
+        .D    (counters_acknowledge),
+        .Q    (counters_acknowledge_sync)
+    );
+
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN)
+            counters_request <= 1'b0;
+        else if (ckl_hold)
+            counters_request <= 1'b0;
+        else if (counters_request == counters_acknowledge_sync)
+            counters_request <= !counters_request;
+    end
+
+    assign counters_load = counters_request && counters_acknowledge_sync && !ckl_hold;
 
 endmodule

@@ -1,0 +1,196 @@
+// Register block on CKC: control, status, trims, thresholds, codes and tables that survive idle.
+`timescale 1ps / 1ps
+
+module hs_regs (
+    input  logic         CKC,
+    input  logic         RSTN,
+
+    // register port
+    input  logic [7:0]   ADDR,
+    input  logic [15:0]  WDATA,
+    input  logic         WRITE,
+    output logic [15:0]  RDATA,          // combinational from ADDR
+    input  logic         HELD,           // detector held, THRESHOLD and TABLE writes taken
+
+    // control and status
+    output logic         SLEEP,
+    output logic         RETRAIN,        // one cycle
+    output logic         HALF,
+    output logic         BSEL,
+    input  logic [3:0]   STATE,
+    input  logic [3:0]   STATUS_CODE,
+    input  logic         LOCKED,
+
+    // calibration
+    input  logic         TRIM_LOAD,
+    input  logic [83:0]  TRIM_IN,
+    input  logic         FLAG_LOAD,
+    input  logic [11:0]  FLAG_IN,
+    output logic [83:0]  TRIM,           // 7-bit signed code of slicer k at [7k+6:7k]
+    output logic [11:0]  CAL_FLAG,
+
+    // training
+    input  logic         THRESHOLD_CLEAR,
+    input  logic         THRESHOLD_WRITE,
+    input  logic [3:0]   THRESHOLD_INDEX,
+    input  logic [6:0]   THRESHOLD_IN,
+    input  logic         TABLE_WRITE,
+    input  logic [5:0]   TABLE_INDEX,
+    input  logic [7:0]   TABLE_IN,
+    input  logic         ORDER_LOAD,
+    input  logic [3:0]   ORDER_IN,
+    output logic [83:0]  THRESHOLD,      // 7-bit signed offset of slicer k from its trim
+    output logic [383:0] TABLE,          // entry 4k + 2 prev + out, signed
+    output logic         TABLE_CHANGED,  // one cycle after a table write
+    output logic [3:0]   ORDER,
+
+    // lane codes and counters
+    output logic [83:0]  CODE,           // saturate(TRIM + THRESHOLD), registered
+    input  logic         COUNTERS_LOAD,
+    input  logic [15:0]  ERRORS_IN,
+    input  logic [15:0]  BITS_IN,
+    output logic [15:0]  ERRORS,
+    output logic [15:0]  BITS
+);
+
+    // ADDRESSES
+    localparam logic [7:0] CONTROL_ADDRESS  = 8'h00;
+    localparam logic [7:0] STATUS_ADDRESS   = 8'h01;
+    localparam logic [7:0] ORDER_ADDRESS    = 8'h02;
+    localparam logic [7:0] FLAG_ADDRESS     = 8'h03;
+    localparam logic [7:0] ERRORS_ADDRESS   = 8'h04;
+    localparam logic [7:0] BITS_ADDRESS     = 8'h05;
+
+    function automatic logic [15:0] extend7(input logic [6:0] value);
+        return {{9{value[6]}}, value};
+    endfunction
+
+    // A 16-bit threshold write saturates to the 7-bit range.
+    function automatic logic [6:0] saturate7(input logic signed [15:0] value);
+        if (value > 16'sd63)
+            return 7'h3F;
+        if (value < -16'sd64)
+            return 7'h40;
+        return value[6:0];
+    endfunction
+
+    logic host_threshold;
+    logic host_table;
+
+    assign host_threshold = WRITE && HELD && ADDR[7:4] == 4'h2 && ADDR[3:0] < 4'd12;
+    assign host_table     = WRITE && HELD && ADDR[7:6] == 2'b01;
+
+    // CONTROL
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN) begin
+            SLEEP   <= 1'b0;
+            RETRAIN <= 1'b0;
+            HALF    <= 1'b0;
+            BSEL    <= 1'b1;
+        end else begin
+            RETRAIN <= 1'b0;
+            if (WRITE && ADDR == CONTROL_ADDRESS) begin
+                SLEEP   <= WDATA[0];
+                RETRAIN <= WDATA[1];
+                HALF    <= WDATA[2];
+                BSEL    <= WDATA[3];
+            end
+        end
+    end
+
+    // TRIMS, FLAGS AND ORDER
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN) begin
+            TRIM     <= '0;
+            CAL_FLAG <= '0;
+            ORDER    <= '0;
+        end else begin
+            if (TRIM_LOAD)
+                TRIM <= TRIM_IN;
+            if (FLAG_LOAD)
+                CAL_FLAG <= FLAG_IN;
+            if (ORDER_LOAD)
+                ORDER <= ORDER_IN;
+        end
+    end
+
+    // THRESHOLDS AND TABLES
+    // The trainer's writes come only while the detector is held, and win
+    // over a host write in the same cycle.
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN) begin
+            THRESHOLD     <= '0;
+            TABLE         <= '0;
+            TABLE_CHANGED <= 1'b0;
+        end else begin
+            TABLE_CHANGED <= TABLE_WRITE || host_table;
+            if (THRESHOLD_CLEAR)
+                THRESHOLD <= '0;
+            else if (THRESHOLD_WRITE)
+                THRESHOLD[7 * THRESHOLD_INDEX +: 7] <= THRESHOLD_IN;
+            else if (host_threshold)
+                THRESHOLD[7 * ADDR[3:0] +: 7] <= saturate7(WDATA);
+            if (TABLE_WRITE)
+                TABLE[8 * TABLE_INDEX +: 8] <= TABLE_IN;
+            else if (host_table)
+                TABLE[8 * ADDR[5:0] +: 8] <= WDATA[7:0];
+        end
+    end
+
+    // CODES
+    logic [83:0] code_next;
+
+    always_comb begin
+        logic signed [7:0] sum;
+        for (int k = 0; k < 12; k++) begin
+            sum = 8'(signed'(TRIM[7 * k +: 7])) + 8'(signed'(THRESHOLD[7 * k +: 7]));
+            if (sum > 8'sd63)
+                code_next[7 * k +: 7] = 7'h3F;
+            else if (sum < -8'sd64)
+                code_next[7 * k +: 7] = 7'h40;
+            else
+                code_next[7 * k +: 7] = sum[6:0];
+        end
+    end
+
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN)
+            CODE <= '0;
+        else
+            CODE <= code_next;
+    end
+
+    // COUNTERS
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN) begin
+            ERRORS <= '0;
+            BITS   <= '0;
+        end else if (COUNTERS_LOAD) begin
+            ERRORS <= ERRORS_IN;
+            BITS   <= BITS_IN;
+        end
+    end
+
+    // READ
+    always_comb begin
+        RDATA = '0;
+        case (ADDR[7:4])
+            4'h0:
+                case (ADDR)
+                    CONTROL_ADDRESS: RDATA = {12'd0, BSEL, HALF, 1'b0, SLEEP};
+                    STATUS_ADDRESS:  RDATA = {7'd0, LOCKED, STATUS_CODE, STATE};
+                    ORDER_ADDRESS:   RDATA = {12'd0, ORDER};
+                    FLAG_ADDRESS:    RDATA = {4'd0, CAL_FLAG};
+                    ERRORS_ADDRESS:  RDATA = ERRORS;
+                    BITS_ADDRESS:    RDATA = BITS;
+                    default:         RDATA = '0;
+                endcase
+            4'h1: if (ADDR[3:0] < 4'd12) RDATA = extend7(TRIM[7 * ADDR[3:0] +: 7]);
+            4'h2: if (ADDR[3:0] < 4'd12) RDATA = extend7(THRESHOLD[7 * ADDR[3:0] +: 7]);
+            4'h3: if (ADDR[3:0] < 4'd12) RDATA = extend7(CODE[7 * ADDR[3:0] +: 7]);
+            4'h4, 4'h5, 4'h6, 4'h7: RDATA = {{8{TABLE[8 * ADDR[5:0] + 7]}}, TABLE[8 * ADDR[5:0] +: 8]};
+            default: RDATA = '0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,274 @@
+// Self-checking testbench of hs_logic's sequence on a scripted lane: calibration, training, data, idle and wake.
+`timescale 1ps / 1ps
+
+module tb_hs_sequence;
+
+    localparam int CKC_HALF     = 20000;
+    localparam int CKL_HALF     = 1600;
+    localparam int PIN_DELAY    = 300;   // demux clock-to-out after the logic's edge
+    localparam int SWAPPED      = 2;     // group whose demux outputs are swapped
+    localparam real MAIN        = 10.0;  // main cursor in codes
+    localparam real POST        = 3.0;   // first post-cursor in codes
+    localparam real NOISE       = 1.4;   // peak of uniform noise in codes
+    localparam int RANGE        = 16;
+
+    logic        CKL = 1'b0;
+    logic        CKC = 1'b0;
+    logic        RSTN = 1'b0;
+    logic [23:0] Q = '0;
+    logic [83:0] D;
+    logic        EN;
+    logic        CAL;
+    logic        HALF;
+    logic        BSEL;
+    logic [15:0] WORD;
+    logic        WORD_VALID;
+    logic [7:0]  ADDR = '0;
+    logic [15:0] WDATA = '0;
+    logic        WRITE = 1'b0;
+    logic [15:0] RDATA;
+    logic        LOCKED;
+    logic [11:0] CAL_FLAG;
+    logic [15:0] ERRORS;
+
+    hs_logic #(
+        .BIAS_CYCLES   (8),
+        .CLOCK_TIMEOUT (40),
+        .WAKE_CYCLES   (13),
+        .SETTLE_CYCLES (2),
+        .COUNT_TIMEOUT (200),
+        .ALIGN_CYCLES  (32),
+        .PLACE_CYCLES  (32),
+        .TABLE_CYCLES  (256),
+        .RANGE_CODES   (RANGE)
+    ) lane_logic (.*);
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic report(input string name, input bit ok, input string detail = "");
+        if (ok) begin
+            passed++;
+            $display("pass: %s %s", name, detail);
+        end else begin
+            failed++;
+            $display("FAIL: %s %s", name, detail);
+        end
+    endtask
+
+    // CLOCKS
+    // CKL runs only while EN is high, as the lane's divider does.
+    bit clock_alive = 1'b1;
+
+    always #(CKC_HALF) CKC = ~CKC;
+
+    always begin
+        #(CKL_HALF);
+        if (EN === 1'b1 && clock_alive)
+            CKL = ~CKL;
+        else
+            CKL = 1'b0;
+    end
+
+    // SCRIPTED LANE
+    // Slicer k decides 1 when its input plus its offset exceeds its code.
+    // PRBS7 is sent at four UIs a CKL cycle; group g sees UIs g % 2 and
+    // g % 2 + 2, the even demux output carrying the first.
+    real offsets [12] = '{3.3, -5.4, 2.2, -1.6, 50.2, 4.1, 0.4, 4.3, -6.2, 1.1, -3.3, 5.4};
+
+    bit  prbs [7] = '{1, 1, 1, 1, 1, 1, 1};
+    bit  previous_bit;
+
+    function automatic real noise();
+        return NOISE * (real'($urandom % 2048) / 1024.0 - 1.0);
+    endfunction
+
+    function automatic bit next_prbs();
+        bit value;
+        value = prbs[1] ^ prbs[0];
+        for (int i = 0; i < 6; i++)
+            prbs[i] = prbs[i + 1];
+        prbs[6] = value;
+        return value;
+    endfunction
+
+    function automatic bit decide(input int slicer, input real signal);
+        int code;
+        code = $signed(D[7 * slicer +: 7]);
+        return (CAL ? 0.0 : signal) + offsets[slicer] + noise() > real'(code);
+    endfunction
+
+    logic [11:0] even_data;
+    logic [11:0] odd_data;
+
+    always @(posedge CKL) begin
+        real signal [4];
+        for (int ui = 0; ui < 4; ui++) begin
+            bit value;
+            value = next_prbs();
+            signal[ui] = MAIN * (2.0 * value - 1.0) + POST * (2.0 * previous_bit - 1.0);
+            previous_bit = value;
+        end
+        for (int k = 0; k < 12; k++) begin
+            even_data[k] = decide(k, signal[(k / 3) % 2]);
+            odd_data[k]  = decide(k, signal[(k / 3) % 2 + 2]);
+        end
+        #(PIN_DELAY);
+        for (int k = 0; k < 12; k++)
+            Q[2 * k + (k / 3 == SWAPPED)] = even_data[k];
+    end
+
+    always @(negedge CKL) begin
+        #(PIN_DELAY);
+        for (int k = 0; k < 12; k++)
+            Q[2 * k + (k / 3 != SWAPPED)] = odd_data[k];
+    end
+
+    // REGISTER PORT
+    task automatic write_register(input logic [7:0] address, input logic [15:0] data);
+        @(negedge CKC);
+        ADDR  = address;
+        WDATA = data;
+        WRITE = 1'b1;
+        @(negedge CKC);
+        WRITE = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [7:0] address, output logic [15:0] data);
+        @(negedge CKC);
+        ADDR = address;
+        #(1000);
+        data = RDATA;
+    endtask
+
+    task automatic wait_locked(input int limit_us, output bit locked);
+        locked = 1'b0;
+        for (int i = 0; i < limit_us * 25 && !locked; i++) begin
+            @(posedge CKC);
+            locked = LOCKED === 1'b1;
+        end
+    endtask
+
+    // WORD CHECK
+    // Each word must continue PRBS7 from the word before it.
+    int   words_seen;
+    int   word_errors;
+    bit   history_known;
+    bit   word_history [7];
+
+    always @(posedge CKL) begin
+        if (WORD_VALID === 1'b1) begin
+            for (int i = 0; i < 16; i++) begin
+                if (history_known && WORD[i] !== (word_history[1] ^ word_history[0]))
+                    word_errors++;
+                for (int j = 0; j < 6; j++)
+                    word_history[j] = word_history[j + 1];
+                word_history[6] = WORD[i];
+            end
+            history_known = 1'b1;
+            words_seen++;
+        end
+    end
+
+    // CASES
+    int seed = 3;
+
+    initial begin
+        logic [15:0] value;
+        bit          locked;
+        bit          ok;
+        int          middle [4];
+        time         en_rise;
+        time         first_word;
+
+        void'($urandom(seed));
+        #(100000) RSTN = 1'b1;
+
+        // power-up, calibration, training
+        wait_locked(3000, locked);
+        read_register(8'h01, value);
+        report("locked after power-up", locked, $sformatf("(status %04h at %0t ps)", value, $time));
+
+        ok = 1'b1;
+        for (int k = 0; k < 12; k++) begin
+            int trim;
+            trim = $signed(lane_logic.registers.TRIM[7 * k +: 7]);
+            if (trim < $rtoi(offsets[k]) - 2 || trim > $rtoi(offsets[k]) + 2)
+                ok = 1'b0;
+        end
+        report("trims within 2 codes of the offsets", ok);
+        report("only the slicer beyond the range is flagged", CAL_FLAG == 12'b0000_0001_0000, $sformatf("(%03h)", CAL_FLAG));
+
+        read_register(8'h02, value);
+        report("order bit found for the swapped group", value == 16'(1 << SWAPPED), $sformatf("(%h)", value));
+
+        ok = 1'b1;
+        for (int group = 0; group < 4; group++) begin
+            int low;
+            int high;
+            low           = $signed(lane_logic.registers.THRESHOLD[7 * (3 * group) +: 7]);
+            middle[group] = $signed(lane_logic.registers.THRESHOLD[7 * (3 * group + 1) +: 7]);
+            high          = $signed(lane_logic.registers.THRESHOLD[7 * (3 * group + 2) +: 7]);
+            $display("  group %0d thresholds %0d %0d %0d", group, low, middle[group], high);
+            if (group != 1 && (middle[group] < -3 || middle[group] > 3))
+                ok = 1'b0;
+        end
+        report("middle thresholds at the centre of the open eye", ok);
+
+        // data
+        words_seen = 0;
+        word_errors = 0;
+        history_known = 1'b0;
+        #(20us);
+        report("PRBS7 words without error", words_seen > 1000 && word_errors == 0,
+               $sformatf("(%0d words, %0d errors)", words_seen, word_errors));
+        report("checker counts no error", ERRORS == 0 && lane_logic.registers.BITS > 16000,
+               $sformatf("(%0d errors, %0d bits)", ERRORS, lane_logic.registers.BITS));
+
+        // idle and wake
+        write_register(8'h00, 16'h0009);
+        #(2us);
+        report("idle: EN low, not locked", EN === 1'b0 && LOCKED === 1'b0);
+        write_register(8'h00, 16'h0008);
+        @(posedge EN);
+        en_rise = $time;
+        @(posedge WORD_VALID);
+        first_word = $time;
+        report("data resumes within 1 us of EN rising", first_word - en_rise < 1us,
+               $sformatf("(%0d ns)", (first_word - en_rise) / 1000));
+        wait_locked(10, locked);
+        report("locked after wake without training", locked && lane_logic.sequencer.STATE == 4'd6);
+        words_seen = 0;
+        word_errors = 0;
+        history_known = 1'b0;
+        #(10us);
+        report("PRBS7 words without error after wake", words_seen > 500 && word_errors == 0,
+               $sformatf("(%0d words, %0d errors)", words_seen, word_errors));
+
+        // writes while running are dropped
+        write_register(8'h21, 16'h0011);
+        report("threshold write while running dropped", $signed(lane_logic.registers.THRESHOLD[7 +: 7]) != 17);
+
+        // CKL absent on wake
+        write_register(8'h00, 16'h0009);
+        #(1us);
+        clock_alive = 1'b0;
+        write_register(8'h00, 16'h0008);
+        #(5us);
+        read_register(8'h01, value);
+        report("no CKL on wake ends in status 7", value[7:4] == 4'd7 && value[3:0] == 4'd10 && LOCKED === 1'b0,
+               $sformatf("(status %04h)", value));
+        clock_alive = 1'b1;
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "tb_hs_sequence failed");
+        $finish;
+    end
+
+    initial begin
+        #(20ms);
+        $fatal(1, "tb_hs_sequence timed out");
+    end
+
+endmodule
