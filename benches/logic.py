@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+import os
+
+# one numerical thread, because every bench shares the machine's cores
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import re  # noqa: E402
+import resource  # noqa: E402
+import shutil  # noqa: E402
+import subprocess  # noqa: E402
+import sys  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+
+import training  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TESTBENCH = [ROOT / "tb" / "tb_hs_logic.sv", ROOT / "tb" / "hs_lane_model.sv"]
+TOP = "tb_hs_logic"
+
+OFFSET_SEED = 11
+FLAGGED_SLICER = 1          # A-even middle, the slicer that aligns the local PRBS7
+FLAGGED_OFFSET = 0.100      # V, leaves fewer codes than 120 mV needs below the trim
+SWAPPED = 0b0010            # A-odd divider one half-rate edge late
+CAL_RESIDUAL = 1e-3         # V at the slicers, following the line pattern
+WORDS = 1024
+CODE_TOLERANCE = 2          # codes between a trained code and the reference
+TRIM_NOISE = 0.75e-3        # V, three sigma of a 64-decision count at 1.5 mV rms
+BER_LIMIT = -12.0
+RUN_SECONDS = 600           # wall-clock guard; the bench's own watchdog is in simulated time
+BUILD_SECONDS = 900
+
+RUNS = {
+    "typical": {"corner": "typical", "run": "typical", "trace": True},
+    "slow": {"corner": "slow", "run": "train"},
+    "flagged": {"corner": "typical", "run": "train", "extra": {FLAGGED_SLICER: FLAGGED_OFFSET}},
+    "calibration": {"corner": "typical", "run": "calibration", "residual": CAL_RESIDUAL},
+    "swapped": {"corner": "typical", "run": "train", "order": SWAPPED},
+    "timeouts": {"corner": "typical", "run": "timeouts"},
+}
+TRAINED = ("typical", "slow", "flagged", "swapped")
+
+
+# OUTPUT OF THE TESTBENCH
+
+FIGURE = re.compile(r"^([A-Za-z][\w.]*) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+ACCEPTED = (re.compile(r"^fail: \S.*$"), re.compile(r"^note: \S.*$"),
+            re.compile(r"^- \S+:\d+: Verilog \$finish$"),
+            re.compile(r"^\S+:\d+: \$finish called at \d+ \(1ps\)$"))
+
+
+def parse(text, required=("failures",)):
+    """Figures and failure lines of one testbench run; any other line is an error."""
+    figures, failed = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.rstrip()
+        if not line:
+            continue
+        match = FIGURE.match(line)
+        if match:
+            if match.group(1) in figures:
+                raise ValueError(f"line {number}: {match.group(1)} printed twice")
+            figures[match.group(1)] = float(match.group(2))
+        elif any(pattern.match(line) for pattern in ACCEPTED):
+            if line.startswith("fail: "):
+                failed.append(line[6:])
+        else:
+            raise ValueError(f"line {number} is not understood: {line!r}")
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise ValueError(f"figures missing: {', '.join(missing)}")
+    if figures.get("failures", len(failed)) != len(failed):
+        raise ValueError(f"failures = {figures['failures']:g} but {len(failed)} failure lines")
+    return figures, failed
+
+
+def training_figures(figures, name):
+    """Trims, offsets from the trims, codes, tables [slicer][prev][out], order and flags of a training run."""
+    def take(key):
+        full = f"{name}.{key}"
+        if full not in figures:
+            raise ValueError(f"run {name} printed no {key}")
+        return int(figures[full])
+    return {"trims": [take(f"trim_{k}") for k in range(12)],
+            "offsets": [take(f"threshold_{k}") for k in range(12)],
+            "codes": [take(f"code_{k}") for k in range(12)],
+            "tables": np.array([take(f"table_{i}") for i in range(48)]).reshape(12, 2, 2),
+            "order": take("order"), "flags": take("flags")}
+
+
+# TOOLS
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise RuntimeError(f"{name} is not on PATH")
+    return path
+
+
+def sources():
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise RuntimeError("no RTL sources in rtl/")
+    for path in TESTBENCH:
+        if not path.is_file():
+            raise RuntimeError(f"missing {path}")
+    return [str(p) for p in TESTBENCH + rtl]
+
+
+def build_icarus(folder):
+    image = folder / "tb_hs_logic.vvp"
+    done = subprocess.run([tool("iverilog"), "-g2012", "-s", TOP, "-o", str(image), *sources()],
+                          capture_output=True, text=True, timeout=BUILD_SECONDS)
+    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{done.stderr[-2000:]}")
+    return [tool("vvp"), "-n", str(image)]
+
+
+def build_verilator(folder):
+    # Two-state, so the reset case with unknown inputs runs in Icarus alone.
+    done = subprocess.run([tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
+                           "-Wno-style", "-Wno-ZERODLY", "-Wno-UNOPTFLAT", "--Mdir", str(folder / "obj"),
+                           "--top-module", TOP, "-o", TOP, *sources()],
+                          capture_output=True, text=True, timeout=BUILD_SECONDS)
+    (folder / "verilator.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"verilator failed:\n{done.stderr[-2000:]}")
+    return [str(folder / "obj" / TOP), "+verilator+quiet"]
+
+
+def simulate(command, plusargs, log):
+    try:
+        done = subprocess.run([*command, *plusargs], capture_output=True, text=True, timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"simulation timed out: {' '.join(plusargs)}") from error
+    Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"simulation exited {done.returncode} ({log}):\n{(done.stdout + done.stderr)[-1500:]}")
+    return done.stdout
+
+
+# LANE FILES
+
+def load(corner):
+    path = (CASES / f"corner_{corner}.json", CASES / f"placement_{corner}.json")
+    for p in path:
+        if not p.is_file():
+            raise RuntimeError(f"missing {p}")
+    return training.load_corner(*path)
+
+
+def lane_file(folder, name, corner, extra=None):
+    """The lane as the model sees it at this corner, with this case's slicer offsets."""
+    offsets = training.slicer_offsets(OFFSET_SEED, extra)
+    slicers = training.transfer(corner, offsets)
+    bits, values, slopes = training.pattern_samples(corner)
+    path = folder / f"lane_{name}.txt"
+    training.write_lane(path, bits, values, slopes, slicers)
+    return path, slicers
+
+
+# JUDGING A TRAINING
+
+def flags_of(trims, limit):
+    return sum(1 << k for k, t in enumerate(trims) if t + limit > 63 or t - limit < -64)
+
+
+def judge_trims(trims, slicers, flags):
+    """Failures of trims that are not within one step (and the count's noise) of the slicer's offset."""
+    failed = []
+    for k, ((offset, step), trim) in enumerate(zip(slicers, trims)):
+        if (flags >> k) & 1:
+            continue
+        residue = offset + step * trim
+        if abs(residue) > step + TRIM_NOISE:
+            failed.append(f"trim_{k} leaves {1e3 * residue:.2f} mV at code {trim}")
+    return failed
+
+
+def judge_training(name, corner, slicers, trained, figures, limit, window, expected_flags):
+    """Checks and figures of one training against the model: flags, trims, codes near the
+    reference and the model's error rate on the trained thresholds and tables."""
+    failed, printed = [], {}
+    found = flags_of(trained["trims"], limit)
+    if trained["flags"] != found:
+        failed.append(f"CAL_FLAG {trained['flags']:03x}, trims give {found:03x}")
+    if trained["flags"] != expected_flags:
+        failed.append(f"CAL_FLAG {trained['flags']:03x}, offsets give {expected_flags:03x}")
+    failed += judge_trims(trained["trims"], slicers, trained["flags"])
+
+    codes, thresholds, _ = training.reference(corner, slicers, trained["trims"], window, limit)
+    realised = training.realised(slicers, trained["codes"])
+    for k in range(12):
+        printed[f"{name}_threshold_{k}_mv"] = 1e3 * realised[k]
+        printed[f"{name}_reference_{k}_mv"] = 1e3 * thresholds[k]
+        if abs(trained["codes"][k] - codes[k]) > CODE_TOLERANCE:
+            failed.append(f"code_{k} is {trained['codes'][k]}, reference {codes[k]}")
+
+    ber = training.log10_ber(corner, realised, trained["tables"])
+    printed[f"log10_ber_rtl_{name}"] = ber
+    if not ber <= BER_LIMIT:
+        failed.append(f"model error rate 1e{ber:.1f} on the trained codes and tables")
+    return failed, printed
+
+
+# BENCH
+
+def main():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if path:
+            Path(path).read_text()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    corners = {name: load(name) for name in ("typical", "slow")}
+    icarus = build_icarus(folder)
+    verilator = build_verilator(folder)
+
+    figures = {}
+    failures = 0
+
+    # reset with every input unknown, four-state
+    lane, _ = lane_file(folder, "reset", corners["typical"])
+    found, failed = parse(simulate(icarus, [f"+lane={lane}", "+run=reset"], folder / "reset.log"),
+                          ("failures", "reset_unknowns"))
+    for line in failed:
+        print(f"# fail: {line}")
+    figures["reset_unknowns"] = found["reset_unknowns"]
+    figures["reset_failures"] = len(failed)
+    failures += len(failed)
+
+    for name, case in RUNS.items():
+        corner = corners[case["corner"]]
+        lane, slicers = lane_file(folder, name, corner, case.get("extra"))
+        plusargs = [f"+lane={lane}", f"+run={case['run']}", f"+name={name}", f"+order={case.get('order', 0):x}",
+                    f"+words={WORDS}", f"+cal_residual={case.get('residual', 0.0):.6g}"]
+        if case.get("trace"):
+            plusargs.append(f"+trace={folder / 'training_trace.txt'}")
+        required = ["failures", "place_cycles", "range_codes"]
+        if case["run"] == "typical":
+            required.append("resume_logic_ns")
+        found, failed = parse(simulate(verilator, plusargs, folder / f"{name}.log"), required)
+        limit = int(found["range_codes"])
+        window = 2 * int(found["place_cycles"])
+
+        if name in TRAINED:
+            expected = sum(1 << k for k, value in (case.get("extra") or {}).items())
+            more, printed = judge_training(name, corner, slicers, training_figures(found, name), found,
+                                           limit, window, expected)
+            failed += more
+            figures.update(printed)
+            if name == "flagged":
+                figures["flagged_out_of_range"] = bin(int(found["flagged.flags"])).count("1")
+        if case["run"] == "typical":
+            figures["resume_logic_ns"] = found["resume_logic_ns"]
+        if case["run"] == "calibration":
+            trims = [int(found[f"{name}.trim_{k}"]) for k in range(12)]
+            failed += judge_trims(trims, slicers, int(found[f"{name}.flags"]))
+        for key in ("data_errors", "data_bits"):
+            if f"{name}.{key}" in found:
+                figures[f"{name}_{key}"] = found[f"{name}.{key}"]
+        for line in failed:
+            print(f"# fail: {line}")
+        figures[f"{name}_failures"] = len(failed)
+        failures += len(failed)
+
+    figures["failures"] = failures
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_seconds"] = sum(u.ru_utime + u.ru_stime for u in usage)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
