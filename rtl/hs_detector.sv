@@ -19,8 +19,10 @@ module hs_detector #(
     // SIGNS and the codes change only while RUN is low. They reach the
     // select below as multicycle paths, which have SETTLE_CYCLES after the
     // synchronised RUN before any data is taken.
-    logic                               run_sync;
-    logic [$clog2(SETTLE_CYCLES+1)-1:0] settle_count;
+    localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
+
+    logic                    run_sync;
+    logic [SETTLE_WIDTH-1:0] settle_count;
 
     hs_sync run_synchroniser (.CLK(CKL), .RSTN(RSTN), .D(RUN), .Q(run_sync));
 
@@ -31,7 +33,7 @@ module hs_detector #(
         end else if (!run_sync) begin
             settle_count <= '0;
             RUNNING      <= 1'b0;
-        end else if (settle_count != SETTLE_CYCLES) begin
+        end else if (settle_count != SETTLE_WIDTH'(SETTLE_CYCLES)) begin
             settle_count <= settle_count + 1'b1;
         end else begin
             RUNNING <= 1'b1;
@@ -48,11 +50,14 @@ module hs_detector #(
 
     for (genvar ui = 0; ui < 4; ui++) begin : select
         logic [5:0] pattern;
-        for (genvar phase = 0; phase < 2; phase++)
-            for (genvar level = 0; level < 3; level++)
+        for (genvar phase = 0; phase < 2; phase++) begin : phases
+            for (genvar level = 0; level < 3; level++) begin : levels
                 assign pattern[3 * phase + level] = SLICER_BITS[2 * (3 * (2 * phase + ui % 2) + level) + ui / 2];
-        for (genvar previous = 0; previous < 2; previous++)
-            assign hypothesis_next[2 * ui + previous] = SIGNS[128 * (ui % 2) + 64 * previous + pattern];
+            end
+        end
+        for (genvar previous = 0; previous < 2; previous++) begin : hypotheses
+            assign hypothesis_next[2 * ui + previous] = SIGNS[{ui[0], previous[0], pattern}];
+        end
     end
 
     always_ff @(posedge CKL or negedge RSTN) begin
@@ -66,13 +71,18 @@ module hs_detector #(
     end
 
     // STAGE 2: SELECT CHAIN
-    logic [3:0] chain;
     logic       last_decision;
+    logic       decision0;
+    logic       decision1;
+    logic       decision2;
+    logic       decision3;
+    logic [3:0] chain;
 
-    assign chain[0] = hypothesis[{2'd0, last_decision}];
-    assign chain[1] = hypothesis[{2'd1, chain[0]}];
-    assign chain[2] = hypothesis[{2'd2, chain[1]}];
-    assign chain[3] = hypothesis[{2'd3, chain[2]}];
+    assign decision0 = hypothesis[{2'd0, last_decision}];
+    assign decision1 = hypothesis[{2'd1, decision0}];
+    assign decision2 = hypothesis[{2'd2, decision1}];
+    assign decision3 = hypothesis[{2'd3, decision2}];
+    assign chain     = {decision3, decision2, decision1, decision0};
 
     // The last decision is held through invalid cycles, so UI 0 of the
     // next valid cycle still sees UI 3 of the last valid one.

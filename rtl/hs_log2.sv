@@ -21,7 +21,9 @@ module hs_log2 #(
     // mantissa that rounds up to 32 moves to the next power of two.
     always_comb begin
         logic [LOG_WIDTH-1:0] exponent;
-        logic [WIDTH+5:0]     shifted;
+        // verilator lint_off UNUSEDSIGNAL
+        logic [WIDTH+5:0]     shifted;  // bits below the mantissa drop out
+        // verilator lint_on UNUSEDSIGNAL
         logic [5:0]           mantissa;
         logic [5:0]           rounded;
 

@@ -99,7 +99,6 @@ module hs_logic #(
     logic                      ckl_domain_reset_n;
     logic                      detector_running;
     logic [23:0]               slicer_bits;
-    logic                      slicer_valid;
     logic [15:0]               checker_errors;
     logic [15:0]               checker_bits;
     logic                      measure_request;
@@ -303,7 +302,7 @@ module hs_logic #(
         .BITS         (checker_bits),
         .RUNNING      (detector_running),
         .SLICER_BITS  (slicer_bits),
-        .SLICER_VALID (slicer_valid),
+        .SLICER_VALID (),
         .RESET_N      (ckl_domain_reset_n)
     );
 

@@ -23,7 +23,6 @@ module hs_measure #(
     // ACKNOWLEDGE is seen, so it reaches this domain as a static value.
     localparam logic [1:0] ONES  = 2'd0;
     localparam logic [1:0] SEED  = 2'd1;
-    localparam logic [1:0] AGREE = 2'd2;
     localparam logic [1:0] JOINT = 2'd3;
 
     localparam int JUMP_CYCLES = 32;
@@ -44,7 +43,7 @@ module hs_measure #(
     // tracks the even UIs from group 0's best slicer, and a second one runs
     // 64 steps ahead of it for the odd UIs. The second state is brought
     // ahead by stepping it twice as fast for JUMP_CYCLES after a seed.
-    logic [6:0] history;
+    logic [4:0] history;       // the five newest bits
     logic [6:0] history_next;
     logic [6:0] even_state;
     logic [6:0] odd_state;
@@ -55,7 +54,7 @@ module hs_measure #(
     logic [1:0] reference_level;
 
     assign reference_level = BEST[1:0];
-    assign history_next    = {SLICER_BITS[2 * reference_level + 1], SLICER_BITS[2 * reference_level], history[6:2]};
+    assign history_next    = {SLICER_BITS[2 * reference_level + 1], SLICER_BITS[2 * reference_level], history};
 
     assign expected[0] = even_state[0] ^ even_state[1];
     assign expected[1] = odd_state[0] ^ odd_state[1];
@@ -69,7 +68,7 @@ module hs_measure #(
             odd_state     <= '0;
             last_expected <= 1'b0;
         end else begin
-            history       <= history_next;
+            history       <= history_next[6:2];
             last_expected <= expected[3];
             if (seed_now) begin
                 even_state <= history_next;
@@ -186,8 +185,8 @@ module hs_measure #(
     logic [COUNT_WIDTH-1:0] one_count;
     logic [COUNT_WIDTH-1:0] smaller;
 
-    assign zero_count = COUNTS[COUNT_WIDTH * cycle_count[3:0] +: COUNT_WIDTH];
-    assign one_count  = COUNTS[COUNT_WIDTH * (5'd16 + cycle_count[3:0]) +: COUNT_WIDTH];
+    assign zero_count = COUNTS[COUNT_WIDTH * {1'b0, cycle_count[3:0]} +: COUNT_WIDTH];
+    assign one_count  = COUNTS[COUNT_WIDTH * {1'b1, cycle_count[3:0]} +: COUNT_WIDTH];
 
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin

@@ -29,7 +29,9 @@ module hs_prbs #(
 
     // GENERATOR
     logic [6:0]  generator_history;
-    logic [22:0] generator_next;
+    // verilator lint_off UNUSEDSIGNAL
+    logic [22:0] generator_next;  // the seven oldest bits are the history itself
+    // verilator lint_on UNUSEDSIGNAL
 
     assign generator_next = advance(generator_history);
 
@@ -58,7 +60,9 @@ module hs_prbs #(
     logic        seed_now;
     logic        count_now;
     logic [6:0]  checker_history;
+    // verilator lint_off UNUSEDSIGNAL
     logic [22:0] checker_next;
+    // verilator lint_on UNUSEDSIGNAL
 
     assign seed_index   = (COUNT_FROM == 16'd0) ? 16'd0 : COUNT_FROM - 16'd1;
     assign checker_next = advance(checker_history);
@@ -140,7 +144,7 @@ module hs_prbs #(
     logic [COUNTER_WIDTH:0] errors_sum;
     logic [COUNTER_WIDTH:0] bits_sum;
 
-    assign errors_sum = {1'b0, ERRORS} + word_errors;
+    assign errors_sum = {1'b0, ERRORS} + (COUNTER_WIDTH + 1)'(word_errors);
     assign bits_sum   = {1'b0, BITS} + 16;
 
     always_ff @(posedge CKL or negedge RSTN) begin

@@ -9,7 +9,7 @@ module hs_regs (
     input  logic [7:0]   ADDR,
     input  logic [15:0]  WDATA,
     input  logic         WRITE,
-    output logic [15:0]  RDATA,          // combinational from ADDR
+    output logic [15:0]  RDATA,          // one CKC cycle after ADDR
     input  logic         HELD,           // detector held, THRESHOLD and TABLE writes taken
 
     // control and status
@@ -116,24 +116,34 @@ module hs_regs (
 
     // THRESHOLDS AND TABLES
     // The trainer's writes come only while the detector is held, and win
-    // over a host write in the same cycle.
+    // over a host write in the same cycle, which is then dropped.
+    logic       threshold_enable;
+    logic [3:0] threshold_index;
+    logic [6:0] threshold_value;
+    logic       table_enable;
+    logic [5:0] table_index;
+    logic [7:0] table_value;
+
+    assign threshold_enable = THRESHOLD_WRITE || host_threshold;
+    assign threshold_index  = THRESHOLD_WRITE ? THRESHOLD_INDEX : ADDR[3:0];
+    assign threshold_value  = THRESHOLD_WRITE ? THRESHOLD_IN : saturate7(WDATA);
+    assign table_enable     = TABLE_WRITE || host_table;
+    assign table_index      = TABLE_WRITE ? TABLE_INDEX : ADDR[5:0];
+    assign table_value      = TABLE_WRITE ? TABLE_IN : WDATA[7:0];
+
     always_ff @(posedge CKC or negedge RSTN) begin
         if (!RSTN) begin
             THRESHOLD     <= '0;
             TABLE         <= '0;
             TABLE_CHANGED <= 1'b0;
         end else begin
-            TABLE_CHANGED <= TABLE_WRITE || host_table;
+            TABLE_CHANGED <= table_enable;
             if (THRESHOLD_CLEAR)
                 THRESHOLD <= '0;
-            else if (THRESHOLD_WRITE)
-                THRESHOLD[7 * THRESHOLD_INDEX +: 7] <= THRESHOLD_IN;
-            else if (host_threshold)
-                THRESHOLD[7 * ADDR[3:0] +: 7] <= saturate7(WDATA);
-            if (TABLE_WRITE)
-                TABLE[8 * TABLE_INDEX +: 8] <= TABLE_IN;
-            else if (host_table)
-                TABLE[8 * ADDR[5:0] +: 8] <= WDATA[7:0];
+            else if (threshold_enable)
+                THRESHOLD[7 * threshold_index +: 7] <= threshold_value;
+            if (table_enable)
+                TABLE[8 * table_index +: 8] <= table_value;
         end
     end
 
@@ -172,25 +182,34 @@ module hs_regs (
     end
 
     // READ
+    logic [15:0] read_value;
+
     always_comb begin
-        RDATA = '0;
+        read_value = '0;
         case (ADDR[7:4])
             4'h0:
                 case (ADDR)
-                    CONTROL_ADDRESS: RDATA = {12'd0, BSEL, HALF, 1'b0, SLEEP};
-                    STATUS_ADDRESS:  RDATA = {7'd0, LOCKED, STATUS_CODE, STATE};
-                    ORDER_ADDRESS:   RDATA = {12'd0, ORDER};
-                    FLAG_ADDRESS:    RDATA = {4'd0, CAL_FLAG};
-                    ERRORS_ADDRESS:  RDATA = ERRORS;
-                    BITS_ADDRESS:    RDATA = BITS;
-                    default:         RDATA = '0;
+                    CONTROL_ADDRESS: read_value = {12'd0, BSEL, HALF, 1'b0, SLEEP};
+                    STATUS_ADDRESS:  read_value = {7'd0, LOCKED, STATUS_CODE, STATE};
+                    ORDER_ADDRESS:   read_value = {12'd0, ORDER};
+                    FLAG_ADDRESS:    read_value = {4'd0, CAL_FLAG};
+                    ERRORS_ADDRESS:  read_value = ERRORS;
+                    BITS_ADDRESS:    read_value = BITS;
+                    default:         read_value = '0;
                 endcase
-            4'h1: if (ADDR[3:0] < 4'd12) RDATA = extend7(TRIM[7 * ADDR[3:0] +: 7]);
-            4'h2: if (ADDR[3:0] < 4'd12) RDATA = extend7(THRESHOLD[7 * ADDR[3:0] +: 7]);
-            4'h3: if (ADDR[3:0] < 4'd12) RDATA = extend7(CODE[7 * ADDR[3:0] +: 7]);
-            4'h4, 4'h5, 4'h6, 4'h7: RDATA = {{8{TABLE[8 * ADDR[5:0] + 7]}}, TABLE[8 * ADDR[5:0] +: 8]};
-            default: RDATA = '0;
+            4'h1: if (ADDR[3:0] < 4'd12) read_value = extend7(TRIM[7 * ADDR[3:0] +: 7]);
+            4'h2: if (ADDR[3:0] < 4'd12) read_value = extend7(THRESHOLD[7 * ADDR[3:0] +: 7]);
+            4'h3: if (ADDR[3:0] < 4'd12) read_value = extend7(CODE[7 * ADDR[3:0] +: 7]);
+            4'h4, 4'h5, 4'h6, 4'h7: read_value = {{8{TABLE[8 * ADDR[5:0] + 7]}}, TABLE[8 * ADDR[5:0] +: 8]};
+            default: read_value = '0;
         endcase
+    end
+
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN)
+            RDATA <= '0;
+        else
+            RDATA <= read_value;
     end
 
 endmodule

@@ -55,6 +55,7 @@ module hs_train #(
     localparam int WAIT_WIDTH  = $clog2(TIMEOUT_CYCLES + SETTLE_CYCLES + 1);
     localparam int ERROR_WIDTH = COUNT_WIDTH + 1;
     localparam int LOG_WIDTH   = $clog2(COUNT_WIDTH + 1) + 5;
+    localparam int TRIES_WIDTH = $clog2(SEED_TRIES + 1);
 
     typedef enum logic [4:0] {
         IDLE, CHOOSE, CLEAR, SETTLE, COUNT, RELEASE,
@@ -69,7 +70,7 @@ module hs_train #(
     state_t after_release;
 
     logic [WAIT_WIDTH-1:0] wait_count;
-    logic [$clog2(SEED_TRIES+1)-1:0] tries;
+    logic [TRIES_WIDTH-1:0] tries;
 
     function automatic logic [COUNT_WIDTH-1:0] count(input logic [32*COUNT_WIDTH-1:0] counts, input int index);
         return counts[COUNT_WIDTH * index +: COUNT_WIDTH];
@@ -119,7 +120,6 @@ module hs_train #(
     logic [3:0]              place_slicer;
     logic                    track_clear;
     logic                    track_step;
-    logic                    track_found;
     logic signed [7:0]       track_best;
 
     assign place_level  = (place_step == 2'd0) ? 2'd1 : (place_step == 2'd1) ? 2'd0 : 2'd2;
@@ -142,7 +142,7 @@ module hs_train #(
         .TAKEN (taken),
         .VALUE (candidate),
         .ERROR (ERROR),
-        .FOUND (track_found),
+        .FOUND (),
         .BEST  (track_best)
     );
 
@@ -297,7 +297,7 @@ module hs_train #(
                         plain_agreement[group] <= count(COUNTS, group);
                     if (count(COUNTS, 0) >= COUNT_WIDTH'(AGREE_MIN)) begin
                         after_release <= SWAP;
-                    end else if (tries == SEED_TRIES - 1) begin
+                    end else if (tries == TRIES_WIDTH'(SEED_TRIES - 1)) begin
                         state   <= IDLE;
                         REQUEST <= 1'b0;
                         FAILED  <= 1'b1;
@@ -408,8 +408,8 @@ module hs_train #(
                     end else begin
                         state        <= COUNT;
                         table_slicer <= table_slicer + 4'd1;
-                        GROUP        <= 2'((table_slicer + 4'd1) / 3);
-                        LEVELS       <= 3'(1 << ((table_slicer + 4'd1) % 3));
+                        GROUP        <= 2'((table_slicer + 4'd1) / 4'd3);
+                        LEVELS       <= 3'(1 << ((table_slicer + 4'd1) % 4'd3));
                     end
 
                 default: begin

@@ -92,6 +92,9 @@ module tb_hs_sequence;
         return value;
     endfunction
 
+    bit scrambled = 1'b0;  // random bits instead of PRBS7
+    bit noisy_group = 1'b0; // random outputs from group 3
+
     function automatic bit decide(input int slicer, input real signal);
         int code;
         code = $signed(D[7 * slicer +: 7]);
@@ -105,13 +108,17 @@ module tb_hs_sequence;
         real signal [4];
         for (int ui = 0; ui < 4; ui++) begin
             bit value;
-            value = next_prbs();
+            value = scrambled ? 1'($urandom) : next_prbs();
             signal[ui] = MAIN * (2.0 * value - 1.0) + POST * (2.0 * previous_bit - 1.0);
             previous_bit = value;
         end
         for (int k = 0; k < 12; k++) begin
             even_data[k] = decide(k, signal[(k / 3) % 2]);
             odd_data[k]  = decide(k, signal[(k / 3) % 2 + 2]);
+            if (noisy_group && k / 3 == 3) begin
+                even_data[k] = $urandom;
+                odd_data[k]  = $urandom;
+            end
         end
         #(PIN_DELAY);
         for (int k = 0; k < 12; k++)
@@ -137,6 +144,7 @@ module tb_hs_sequence;
     task automatic read_register(input logic [7:0] address, output logic [15:0] data);
         @(negedge CKC);
         ADDR = address;
+        @(posedge CKC);
         #(1000);
         data = RDATA;
     endtask
@@ -147,6 +155,23 @@ module tb_hs_sequence;
             @(posedge CKC);
             locked = LOCKED === 1'b1;
         end
+    endtask
+
+    // Retrains, waits for the fault state and checks its status code.
+    task automatic expect_fault(input string name, input logic [3:0] code, input int limit_us);
+        logic [15:0] value;
+        bit          faulted;
+        write_register(8'h00, 16'h000A);
+        for (int i = 0; i < 10 && lane_logic.sequencer.STATE == 4'd10; i++)
+            @(posedge CKC);
+        faulted = 1'b0;
+        for (int i = 0; i < limit_us * 25 && !faulted; i++) begin
+            @(posedge CKC);
+            faulted = lane_logic.sequencer.STATE == 4'd10;
+        end
+        read_register(8'h01, value);
+        report(name, faulted && value[7:4] == code && LOCKED === 1'b0 && EN === 1'b1 && CAL === 1'b0,
+               $sformatf("(status %04h)", value));
     endtask
 
     // WORD CHECK
@@ -258,6 +283,44 @@ module tb_hs_sequence;
         read_register(8'h01, value);
         report("no CKL on wake ends in status 7", value[7:4] == 4'd7 && value[3:0] == 4'd10 && LOCKED === 1'b0,
                $sformatf("(status %04h)", value));
+        clock_alive = 1'b1;
+
+        // every other wait ends in its own status code
+        scrambled = 1'b1;
+        expect_fault("no alignment on random data ends in status 5", 4'd5, 200);
+        scrambled = 1'b0;
+
+        noisy_group = 1'b1;
+        expect_fault("a group without PRBS7 in either order ends in status 6", 4'd6, 200);
+        noisy_group = 1'b0;
+
+        fork
+            begin
+                wait (CAL === 1'b1);
+                #(2us);
+                clock_alive = 1'b0;
+            end
+            expect_fault("CKL lost in calibration ends in status 2", 4'd2, 200);
+        join
+        clock_alive = 1'b1;
+
+        fork
+            begin
+                wait (lane_logic.sequencer.STATE == 4'd3);
+                #(2us);
+                clock_alive = 1'b0;
+            end
+            expect_fault("CKL lost in training ends in status 3", 4'd3, 200);
+        join
+        clock_alive = 1'b1;
+
+        offsets[9]  = 60.0;
+        offsets[10] = -60.0;
+        offsets[11] = 55.0;
+        expect_fault("a group with every slicer flagged ends in status 4", 4'd4, 200);
+
+        clock_alive = 1'b0;
+        expect_fault("no CKL after power-up ends in status 1", 4'd1, 200);
         clock_alive = 1'b1;
 
         $display("%0d passed, %0d failed", passed, failed);

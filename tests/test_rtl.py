@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RTL_SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-UNIT_BENCHES = ("tb_hs_detector", "tb_hs_gearbox", "tb_hs_prbs")
+UNIT_BENCHES = ("tb_hs_detector", "tb_hs_gearbox", "tb_hs_prbs", "tb_hs_log2", "tb_hs_place", "tb_hs_calibrate",
+                "tb_hs_sequence")
 FIGURE = re.compile(r"^(prbs_errors|prbs_bits|words) = (\d+)$", re.MULTILINE)
 
 
@@ -22,7 +23,7 @@ def tool(name):
 def compile_bench(bench, folder):
     assert RTL_SOURCES, "no RTL sources found"
     output = folder / f"{bench}.vvp"
-    subprocess.run([tool("iverilog"), "-g2012", "-o", str(output), str(ROOT / "tb" / f"{bench}.sv"), *RTL_SOURCES],
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(output), "-s", bench, str(ROOT / "tb" / f"{bench}.sv"), *RTL_SOURCES],
                    check=True, capture_output=True, text=True)
     return output
 
