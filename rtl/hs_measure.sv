@@ -98,7 +98,7 @@ module hs_measure #(
 
     logic [1:0] increment [32];
 
-    for (genvar i = 0; i < 32; i++) begin : increments
+    for (genvar i = 0; i < 32; i++) begin : counter_inputs
         logic [1:0] ones;
         logic [1:0] agreements;
         logic [1:0] hits;
@@ -123,7 +123,7 @@ module hs_measure #(
     end
 
     // SEQUENCE
-    typedef enum logic [2:0] {IDLE, FLUSH, COUNT, SUM, DONE} state_t;
+    typedef enum logic [2:0] {IDLE, FLUSH, COUNT, DRAIN, SUM, DONE} state_t;
 
     state_t      state;
     logic [15:0] cycle_count;
@@ -157,10 +157,12 @@ module hs_measure #(
                 end
                 COUNT: begin
                     cycle_count <= cycle_count - 16'd1;
-                    if (cycle_count <= 16'd1) begin
-                        state       <= SUM;
-                        cycle_count <= '0;
-                    end
+                    if (cycle_count <= 16'd1)
+                        state <= DRAIN;
+                end
+                DRAIN: begin
+                    state       <= SUM;
+                    cycle_count <= '0;
                 end
                 SUM: begin
                     cycle_count <= cycle_count + 16'd1;
@@ -202,16 +204,32 @@ module hs_measure #(
     end
 
     // COUNTERS
+    // The increments are registered ahead of the adders to keep the index
+    // compare and the count carry in separate cycles, so the last one is
+    // added in DRAIN.
     logic [32*COUNT_WIDTH-1:0] counts_next;
+    logic [63:0]               increments;
+    logic                      adding;
     logic                      clearing;
 
     assign clearing = state == IDLE && request_sync;
+
+    always_ff @(posedge CKL or negedge RSTN) begin
+        if (!RSTN) begin
+            increments <= '0;
+            adding     <= 1'b0;
+        end else begin
+            for (int i = 0; i < 32; i++)
+                increments[2 * i +: 2] <= increment[i];
+            adding <= counting;
+        end
+    end
 
     for (genvar i = 0; i < 32; i++) begin : counters
         logic [COUNT_WIDTH-1:0] value;
         assign value = COUNTS[COUNT_WIDTH * i +: COUNT_WIDTH];
         assign counts_next[COUNT_WIDTH * i +: COUNT_WIDTH] = clearing ? '0
-                                                             : counting ? value + COUNT_WIDTH'(increment[i])
+                                                             : adding ? value + COUNT_WIDTH'(increments[2 * i +: 2])
                                                              : value;
     end
 

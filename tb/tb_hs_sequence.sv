@@ -240,6 +240,18 @@ module tb_hs_sequence;
         end
         report("middle thresholds at the centre of the open eye", ok);
 
+        // a middle slicer in an open eye: output 1 speaks for a 1, output 0 for a 0
+        ok = 1'b1;
+        for (int group = 0; group < 4; group++) begin
+            int entry [4];
+            for (int i = 0; i < 4; i++)
+                entry[i] = $signed(lane_logic.registers.TABLE[8 * (4 * (3 * group + 1) + i) +: 8]);
+            $display("  group %0d middle table %0d %0d %0d %0d", group, entry[0], entry[1], entry[2], entry[3]);
+            if (group != 1 && (entry[0] > -60 || entry[1] < 60 || entry[2] > -60 || entry[3] < 60))
+                ok = 1'b0;
+        end
+        report("middle slicer tables strongly signed", ok);
+
         // data
         words_seen = 0;
         word_errors = 0;
