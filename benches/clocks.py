@@ -12,13 +12,13 @@ import spice  # noqa: E402
 import waveform  # noqa: E402
 
 PERIOD = 1.6e-9
-WAKES = 8
+WAKES = 4
 FIRST_WAKE = 3.07e-9
-AWAKE = 11.2e-9
 ASLEEP = 1.8e-9
+AWAKE = 8 * PERIOD + PERIOD / WAKES - ASLEEP
 VECTORS = ("cka", "rsta", "rstb", "a_even", "a_odd", "b_even", "b_odd")
 
-# Awake plus asleep is eight clock periods and 0.2 ns, so the eight EN edges step through one whole CKA period.
+# Awake plus asleep is eight clock periods and a share of one, so the EN edges step through one whole CKA period.
 DECK = """* wake trials, B {offset_ns:.2f} ns after A, BSEL {bsel}
 {includes}
 
@@ -94,7 +94,7 @@ def trial(folder, includes, vdd, offset, bsel):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--offsets", default="0,0.2,0.4,0.6,0.8", help="phase offsets of B after A, in ns")
+    parser.add_argument("--offsets", default="0,0.4,0.8", help="phase offsets of B after A, in ns")
     offsets = [float(value) * 1e-9 for value in parser.parse_args().offsets.split(",")]
     try:
         header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))

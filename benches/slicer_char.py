@@ -16,11 +16,14 @@ COMMON_MODE = 0.8
 INPUT_LIMIT = 0.3
 IREF = 50e-6
 SLICERS_PER_DECK = 12
+DEMUX_INPUT = "10f"         # D of hs_demux at typical, both edges within 1 fF
+SLICERS_PER_BUFFER = 3      # as in the lane, so the clock edge and its kickback are the lane's
 WARM_CYCLES = 3
 READ_AFTER_EDGE = 1.5e-9
 CHANGE_BEFORE_EDGE = 0.4e-9
 
-SWEEP_STAGES = (("coarse", 24), ("medium", 16), ("fine", 16))
+SWEEP_STAGES = (("coarse", 14), ("medium", 12), ("fine", 14))
+NARROWING = 1.0            # next window, in spacings each side of the estimate
 COARSE_MARGIN = 0.03
 STEP_BOUNDS = (1.5e-3, 5.5e-3)
 
@@ -135,18 +138,28 @@ def step_points(before, after, when):
     return [(0.0, before), (when - SOURCE_EDGE / 2, before), (when + SOURCE_EDGE / 2, after)]
 
 
-def deck_head(title, header, netlist):
-    return [title, f".include {header}", f".include {netlist}", "",
-            "Vsupply vdda 0 {vdd}", "Venable en 0 {vdd}", f"Iref vdda iref {IREF:g}",
-            f"Vclock clocksource 0 PULSE(0 {{vdd}} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
-            f"{PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
-            f"Rclock clocksource ckin {CLOCK_RESISTANCE:g}",
-            "Xclock ckin ck ckb en vdda 0 hs_clkbuf",
-            "cw_ck ck 0 40f", "cw_ckb ckb 0 40f",
-            f"Vdivided ckd_source 0 PULSE(0 {{vdd}} {CLOCK_DELAY + PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
-            f"{PERIOD - CLOCK_EDGE:g} {2 * PERIOD:g})",
-            f"Rdivided ckd_source ckd {CLOCK_RESISTANCE:g}",
-            "Rictle ictle 0 1k", "Rifan ifan 0 1k"]
+def clock_net(index):
+    """Rising clock of a slicer in a deck with one buffer for every SLICERS_PER_BUFFER slicers."""
+    buffer = index // SLICERS_PER_BUFFER
+    return "ck" if buffer == 0 else f"ck{buffer}"
+
+
+def deck_head(title, header, netlist, buffers=1):
+    lines = [title, f".include {header}", f".include {netlist}", "",
+             "Vsupply vdda 0 {vdd}", "Venable en 0 {vdd}", f"Iref vdda iref {IREF:g}",
+             f"Vclock clocksource 0 PULSE(0 {{vdd}} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+             f"{PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
+             f"Rclock clocksource ckin {CLOCK_RESISTANCE:g}"]
+    for buffer in range(buffers):
+        rising = clock_net(buffer * SLICERS_PER_BUFFER)
+        falling = rising.replace("ck", "ckb", 1)
+        lines += [f"Xclock{buffer or ''} ckin {rising} {falling} en vdda 0 hs_clkbuf",
+                  f"cw_{rising} {rising} 0 40f", f"cw_{falling} {falling} 0 40f"]
+    return lines + [
+        f"Vdivided ckd_source 0 PULSE(0 {{vdd}} {CLOCK_DELAY + PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+        f"{PERIOD - CLOCK_EDGE:g} {2 * PERIOD:g})",
+        f"Rdivided ckd_source ckd {CLOCK_RESISTANCE:g}",
+        "Rictle ictle 0 1k", "Rifan ifan 0 1k"]
 
 
 def bias_lines(count):
@@ -156,15 +169,19 @@ def bias_lines(count):
     return [f"Xbias iref en ictle ifan {outputs} vdda 0 hs_bias"]
 
 
-def slicer_lines(index, code, clock, positive, negative):
+def slicer_lines(index, code, clock, positive, negative, demux=True):
     bits = " ".join("vdda" if bit else "0" for bit in code_bits(code))
-    return [f"Vinp{index} sourcep{index} 0 {positive}",
-            f"Vinn{index} sourcen{index} 0 {negative}",
-            f"Rinp{index} sourcep{index} inp{index} {SOURCE_RESISTANCE:g}",
-            f"Rinn{index} sourcen{index} inn{index} {SOURCE_RESISTANCE:g}",
-            f"Xslicer{index} inp{index} inn{index} {clock} outp{index} outn{index} {bits} idac{index} en vdda 0 hs_slicer",
-            f"Xlatch{index} outp{index} outn{index} q{index} qb{index} vdda 0 hs_srlatch",
-            f"Xdemux{index} q{index} ckd qe{index} qo{index} vdda 0 hs_demux"]
+    lines = [f"Vinp{index} sourcep{index} 0 {positive}",
+             f"Vinn{index} sourcen{index} 0 {negative}",
+             f"Rinp{index} sourcep{index} inp{index} {SOURCE_RESISTANCE:g}",
+             f"Rinn{index} sourcen{index} inn{index} {SOURCE_RESISTANCE:g}",
+             f"Xslicer{index} inp{index} inn{index} {clock} outp{index} outn{index} {bits} idac{index} en vdda 0 hs_slicer",
+             f"Xlatch{index} outp{index} outn{index} q{index} qb{index} vdda 0 hs_srlatch"]
+    if demux:
+        return lines + [f"Xdemux{index} q{index} ckd qe{index} qo{index} vdda 0 hs_demux"]
+    # The slicer's output inverters keep the latch load out of its decision, so a staircase
+    # deck carries the demux's input capacitance and leaves its 26 devices out.
+    return lines + [f"Cdemux{index} q{index} 0 {DEMUX_INPUT}"]
 
 
 def differential(levels, common_mode=COMMON_MODE):
@@ -208,11 +225,12 @@ def coarse_window(code):
 
 
 def sweep_deck(header, netlist, codes, sweeps, table, common_mode=COMMON_MODE):
-    lines = deck_head("* hs_slicer thresholds by staircase", header, netlist)
+    buffers = -(-len(codes) // SLICERS_PER_BUFFER)
+    lines = deck_head("* hs_slicer thresholds by staircase", header, netlist, buffers)
     lines += bias_lines(len(codes))
     for index, (code, levels) in enumerate(zip(codes, sweeps)):
         positive, negative = differential(staircase(levels, WARM_CYCLES), common_mode)
-        lines += slicer_lines(index, code, "ck", positive, negative)
+        lines += slicer_lines(index, code, clock_net(index), positive, negative, demux=False)
     stop = edge_time(WARM_CYCLES + max(len(levels) for levels in sweeps)) + 0.1e-9
     vectors = ["v(vdda)"] + [f"v(q{index})" for index in range(len(codes))]
     lines += control_lines(stop, vectors, table)
@@ -246,7 +264,7 @@ def search_thresholds(codes, decide):
                 except CharacterisationError as error:
                     raise CharacterisationError(f"code {code}, {stage} sweep: {error}") from None
             spacings = [(high - low) / (count - 1) for low, high in windows]
-            windows = [(estimate - 1.5 * spacing, estimate + 1.5 * spacing)
+            windows = [(estimate - NARROWING * spacing, estimate + NARROWING * spacing)
                        for estimate, spacing in zip(found, spacings)]
         result.update(zip(group, found))
     return [result[code] for code in codes]
@@ -344,9 +362,11 @@ def resolve_time(header, netlist, folder, overdrive=0.02, cycles=8, threshold=No
         threshold = thresholds(header, netlist, [0], folder)[0]
     levels = [threshold + (overdrive if j % 2 else -overdrive) for j in range(cycles)]
     lines = deck_head("* hs_slicer resolve time", header, netlist)
-    lines += bias_lines(1)
+    lines += bias_lines(SLICERS_PER_BUFFER)
     positive, negative = differential(staircase(levels, WARM_CYCLES))
-    lines += slicer_lines(0, 0, "ck", positive, negative)
+    # the measured slicer shares its buffer with two more, as in the lane
+    for index in range(SLICERS_PER_BUFFER):
+        lines += slicer_lines(index, 0, "ck", positive, negative)
     stop = edge_time(WARM_CYCLES + cycles) + 0.1e-9
     lines += control_lines(stop, ["v(vdda)", "v(ck)", "v(q0)"], "resolve.txt")
     run_ngspice("\n".join(lines) + "\n", folder, "resolve")

@@ -255,3 +255,23 @@ def test_bench_counts_a_reversed_carry():
     found = [3.3e-3 * code for code in codes]
     found[codes.index(32)] = found[codes.index(31)] - 1e-4
     assert bench.figures(codes, found)["nonmonotonic_steps"] == 1
+
+
+# DECK LOADS
+
+def test_three_slicers_share_each_clock_buffer():
+    nets = [sc.clock_net(index) for index in range(7)]
+    assert nets == ["ck", "ck", "ck", "ck1", "ck1", "ck1", "ck2"]
+    head = "\n".join(sc.deck_head("* title", "header.spice", "cells.spice", buffers=3))
+    assert head.count("hs_clkbuf") == 3
+    assert "Xclock2 ckin ck2 ckb2 en vdda 0 hs_clkbuf" in head
+
+
+def test_staircase_deck_loads_the_latch_without_a_demux():
+    sweeps = [np.linspace(-0.01, 0.01, 5)] * 4
+    deck = sc.sweep_deck("header.spice", "cells.spice", [0, 1, 2, 3], sweeps, "table.txt")
+    assert "hs_demux" not in deck
+    assert deck.count("Cdemux") == 4
+    assert "Xslicer3 inp3 inn3 ck1 " in deck
+    with_demux = "\n".join(sc.slicer_lines(0, 0, "ck", "0", "0"))
+    assert "Xdemux0 q0 ckd qe0 qo0 vdda 0 hs_demux" in with_demux
