@@ -44,6 +44,7 @@ RUNS = {
     "timeouts": {"corner": "typical", "run": "timeouts"},
 }
 TRAINED = ("typical", "slow", "flagged", "swapped")
+CASE_NAMES = ("reset", "typical", "slow", "flagged", "calibration", "swapped", "idle_wake", "runt", "timeout")
 
 
 # OUTPUT OF THE TESTBENCH
@@ -183,7 +184,7 @@ def judge_trims(trims, slicers, flags):
     return failed
 
 
-def judge_training(name, corner, slicers, trained, figures, limit, window, expected_flags):
+def judge_training(name, corner, slicers, trained, limit, window, expected_flags):
     """Checks and figures of one training against the model: flags, trims, codes near the
     reference and the model's error rate on the trained thresholds and tables."""
     failed, printed = [], {}
@@ -224,17 +225,13 @@ def main():
     verilator = build_verilator(folder)
 
     figures = {}
-    failures = 0
 
     # reset with every input unknown, four-state
     lane, _ = lane_file(folder, "reset", corners["typical"])
     found, failed = parse(simulate(icarus, [f"+lane={lane}", "+run=reset"], folder / "reset.log"),
                           ("failures", "reset_unknowns"))
-    for line in failed:
-        print(f"# fail: {line}")
     figures["reset_unknowns"] = found["reset_unknowns"]
-    figures["reset_failures"] = len(failed)
-    failures += len(failed)
+    missed = list(failed)
 
     for name, case in RUNS.items():
         corner = corners[case["corner"]]
@@ -252,9 +249,9 @@ def main():
 
         if name in TRAINED:
             expected = sum(1 << k for k, value in (case.get("extra") or {}).items())
-            more, printed = judge_training(name, corner, slicers, training_figures(found, name), found,
+            more, printed = judge_training(name, corner, slicers, training_figures(found, name),
                                            limit, window, expected)
-            failed += more
+            failed += [f"{name}.{line}" for line in more]
             figures.update(printed)
             if name == "flagged":
                 figures["flagged_out_of_range"] = bin(int(found["flagged.flags"])).count("1")
@@ -262,16 +259,18 @@ def main():
             figures["resume_logic_ns"] = found["resume_logic_ns"]
         if case["run"] == "calibration":
             trims = [int(found[f"{name}.trim_{k}"]) for k in range(12)]
-            failed += judge_trims(trims, slicers, int(found[f"{name}.flags"]))
+            failed += [f"{name}.{line}" for line in judge_trims(trims, slicers, int(found[f"{name}.flags"]))]
         for key in ("data_errors", "data_bits"):
             if f"{name}.{key}" in found:
                 figures[f"{name}_{key}"] = found[f"{name}.{key}"]
-        for line in failed:
-            print(f"# fail: {line}")
-        figures[f"{name}_failures"] = len(failed)
-        failures += len(failed)
+        missed += failed
 
-    figures["failures"] = failures
+    # every failed check, counted against its case
+    for line in missed:
+        print(f"fail: {line}", file=sys.stderr)
+    for case in CASE_NAMES:
+        figures[f"{case}_failures"] = sum(line.split(".")[0] == case for line in missed)
+    figures["failures"] = len(missed)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_seconds"] = sum(u.ru_utime + u.ru_stime for u in usage)
     for name, value in figures.items():

@@ -45,6 +45,13 @@ def load_corner(corner_path, placement_path):
             "scale": ThresholdScale(corner["scale_codes"], corner["scale_thresholds_v"])}
 
 
+def corner_from(h, dt, ui, start, instants, scale, name="unknown"):
+    """The same record from a lane run's own values: instants (s) after the launch, as
+    placement.json holds them, and the pulse starting at `start` after the launch."""
+    return {"name": name, "h": np.asarray(h, dtype=float), "dt": float(dt), "ui": float(ui),
+            "instants": {g: float(instants[g]) - float(start) for g in GROUPS}, "scale": scale}
+
+
 # SAMPLES OF THE REPEATING PATTERN
 
 def pattern_samples(corner):
@@ -134,3 +141,61 @@ def reference(corner, slicers, trims, window, limit, table_bits=None, scale=None
             tables[3 * g:3 * g + 3] = rule.reference_tables(model_eye, thresholds[3 * g:3 * g + 3],
                                                             table_bits, scale)
     return codes, thresholds, tables
+
+
+# TRAINING THE LOGIC ON A CORNER
+
+def read_trace(path):
+    """Rows of (step, time ns, twelve codes) that the testbench wrote at each code change."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 14:
+            raise ValueError(f"{path}:{number}: expected 14 fields, got {len(fields)}")
+        rows.append((int(fields[0]), float(fields[1]), [int(v) for v in fields[2:]]))
+    if not rows:
+        raise ValueError(f"{path} holds no trace")
+    return rows
+
+
+def train(corner, folder, seed=1, order=(0, 0, 0, 0), offsets=None, binary=None):
+    """Calibrate and train the RTL in closed loop on the lane model of this corner.
+
+    corner is a record of load_corner or corner_from; order[g] = 1 starts group g with its
+    QE and QO swapped (group 0 gives CKL, so its bit is 0); offsets (V) are the slicers' own,
+    zero by default; binary is a testbench built by logic.build_verilator, built here when
+    missing. Returns codes, order bits, tables [slicer][prev][out], the thresholds the codes
+    realise (V), the reference thresholds and codes of the training rule on the model, the
+    model's error rate on them, the data check and the trace.
+    """
+    import logic
+
+    order = [int(bit) for bit in order]
+    if len(order) != 4 or any(bit not in (0, 1) for bit in order):
+        raise ValueError(f"order {order} is not four bits")
+    if order[0]:
+        raise ValueError("group 0 gives CKL, so order bits are taken relative to it and its own is 0")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if binary is None:
+        binary = logic.build_verilator(folder)
+    slicers = transfer(corner, np.zeros(12) if offsets is None else np.asarray(offsets, dtype=float))
+    bits, values, slopes = pattern_samples(corner)
+    lane = folder / "lane.txt"
+    write_lane(lane, bits, values, slopes, slicers)
+    swapped = sum(bit << g for g, bit in enumerate(order))
+    text = logic.simulate(binary, [f"+lane={lane}", "+run=train", "+name=train", f"+order={swapped:x}",
+                                   f"+seed={int(seed)}", f"+words={logic.WORDS}",
+                                   f"+trace={folder / 'trace.txt'}"], folder / "train.log")
+    found, failed = logic.parse(text, ("failures", "place_cycles", "range_codes", "train.data_errors"))
+    trained = logic.training_figures(found, "train")
+    limit, window = int(found["range_codes"]), 2 * int(found["place_cycles"])
+    codes, reference_v, _ = reference(corner, slicers, trained["trims"], window, limit)
+    thresholds = realised(slicers, trained["codes"])
+    return {"codes": trained["codes"], "trims": trained["trims"], "order": trained["order"],
+            "order_bits": [(trained["order"] >> g) & 1 for g in range(4)],
+            "tables": trained["tables"].tolist(), "flags": trained["flags"],
+            "thresholds_v": thresholds.tolist(), "reference_v": list(map(float, reference_v)),
+            "reference_codes": codes, "log10_ber": log10_ber(corner, thresholds, trained["tables"]),
+            "data_errors": int(found["train.data_errors"]), "data_bits": int(found["train.data_bits"]),
+            "failures": failed, "trace": read_trace(folder / "trace.txt")}

@@ -1,0 +1,190 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import eye
+import training as bench
+from prbs import follows_prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# model/training.py shares its name with the bench module, so it is loaded by path
+_spec = importlib.util.spec_from_file_location("model_training_rule", ROOT / "model" / "training.py")
+rule = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(rule)
+
+
+# MAP ERROR
+
+def test_map_error_sums_the_smaller_count_of_each_pattern():
+    counts = np.zeros((2, 2, 2))
+    counts[0, 0] = [30, 2]      # b1 = 0: pattern 1 seen twice with b0 = 0
+    counts[1, 0] = [5, 28]
+    counts[0, 1] = [31, 0]
+    counts[1, 1] = [0, 33]
+    assert rule.map_error(counts) == 2 + 5
+
+
+@pytest.mark.parametrize("counts", [np.zeros((2, 2)), np.zeros((3, 2, 2)), -np.ones((2, 2, 2))])
+def test_map_error_refuses_garbled_counts(counts):
+    with pytest.raises(ValueError):
+        rule.map_error(counts)
+
+
+# TIE RULE
+
+def test_open_eye_takes_the_middle():
+    assert rule.pick(np.zeros(91)) == 45
+
+
+def test_even_run_takes_the_lower_middle():
+    assert rule.pick([3, 0, 0, 0, 0, 3]) == 2
+
+
+def test_closed_eye_takes_the_least_error():
+    errors = np.abs(np.arange(-10, 11) - 4) + 1.0
+    assert rule.pick(errors) == 14
+
+
+def test_taken_candidate_splits_the_run():
+    # zero error everywhere, 0..9 left and 11..20 right of the taken 10: equal runs, the first wins
+    assert rule.pick(np.zeros(21), taken=[10]) == 4
+
+
+@pytest.mark.parametrize("longer_first", [True, False])
+def test_longer_run_wins_in_either_order(longer_first):
+    errors = np.ones(20)
+    long_run, short_run = (slice(1, 8), slice(12, 15)) if longer_first else (slice(12, 19), slice(1, 4))
+    errors[long_run] = 0
+    errors[short_run] = 0
+    expected = 4 if longer_first else 15
+    assert rule.pick(errors) == expected
+
+
+@pytest.mark.parametrize("starts", [(2, 10), (10, 2)])
+def test_equal_runs_take_the_first_in_ascending_t(starts):
+    errors = np.ones(20)
+    for start in starts:
+        errors[start:start + 3] = 0
+    assert rule.pick(errors) == min(starts) + 1
+
+
+def test_pick_refuses_bad_input():
+    with pytest.raises(ValueError):
+        rule.pick([])
+    with pytest.raises(ValueError):
+        rule.pick([0, np.nan])
+    with pytest.raises(ValueError):
+        rule.pick([0, 1], taken=[0, 1])
+
+
+# GREEDY PLACEMENT OF ONE GROUP
+
+def open_eye_counts(placed, level, t):
+    # every threshold separates the bits perfectly: no pattern is shared by b0 = 0 and 1
+    counts = np.zeros((2, 2, 2))
+    counts[0, :, 0] = 32
+    counts[1, :, 1] = 32
+    return counts
+
+
+def test_open_eye_places_middle_then_the_middles_of_the_runs_either_side():
+    placed, _ = rule.place_group(open_eye_counts, np.arange(-45, 46))
+    assert placed == {1: 0, 0: -23, 2: 23}
+
+
+def test_closed_eye_places_at_a_known_best():
+    # the middle slicer's error grows away from t = 7, the others are free
+    def counts(placed, level, t):
+        result = np.zeros((2, 2, 2))
+        result[0, :, 0] = result[1, :, 1] = 32
+        if level == 1:
+            result[0, 0, 1] = abs(t - 7)
+        return result
+    placed, trace = rule.place_group(counts, np.arange(-20, 21))
+    assert placed[1] == 7
+    assert trace[1][27] == 0
+
+
+def test_reference_on_a_model_eye_matches_the_rule():
+    # a clean pulse of 100 mV: the eye is open over the whole candidate range
+    dt, ui = 5e-12, 0.8e-9
+    time = np.arange(400) * dt
+    h = 0.1 * np.clip(1 - np.abs(time - 1.0e-9) / ui, 0, None)
+    model_eye = eye.statistical_eye(h, dt, 1.0e-9, ui)
+    transfer = {level: (0.0, 1e-3) for level in range(3)}
+    placed, volts = rule.reference_group(model_eye, transfer, {0: 0, 1: 0, 2: 0}, bits=128, limit=45)
+    assert placed == {1: 0, 0: -23, 2: 23}
+    assert volts[0] == pytest.approx(-0.023)
+
+
+def test_reference_moves_with_the_eye():
+    # a slicer offset of -20 mV: the middle slicer still lands at the eye centre, 20 codes up
+    dt, ui = 5e-12, 0.8e-9
+    time = np.arange(400) * dt
+    h = 0.03 * np.clip(1 - np.abs(time - 1.0e-9) / ui, 0, None)
+    model_eye = eye.statistical_eye(h, dt, 1.0e-9, ui)
+    transfer = {level: (-0.02, 1e-3) for level in range(3)}
+    placed, volts = rule.reference_group(model_eye, transfer, {0: 0, 1: 0, 2: 0}, bits=128, limit=45)
+    assert abs(volts[1]) <= 1.5e-3
+
+
+# TABLES
+
+def test_table_entries_of_an_open_eye_hit_the_floor():
+    totals = np.full((2, 2), 64.0)
+    hits = np.array([[0, 0], [64, 64]])          # output 1 exactly when b0 = 1
+    entries = rule.table_entries(hits, totals, scale=10)
+    assert entries[0, 1] == 60 and entries[1, 1] == 60      # 10 log2(64)
+    assert entries[0, 0] == -60 and entries[1, 0] == -60
+
+
+def test_table_entries_follow_the_previous_bit():
+    totals = np.full((2, 2), 64.0)
+    hits = np.array([[16, 0], [64, 32]])          # h[b0][b1]
+    entries = rule.table_entries(hits, totals, scale=16)
+    assert entries[0, 1] == round(16 * np.log2(64 / 16))
+    assert entries[1, 1] == round(16 * np.log2(32 / 1))
+
+
+def test_table_entries_refuse_impossible_counts():
+    with pytest.raises(ValueError):
+        rule.table_entries(np.array([[70, 0], [0, 0]]), np.full((2, 2), 64.0), 10)
+
+
+# LANE SAMPLES
+
+@pytest.fixture(scope="module")
+def typical():
+    return bench.load_corner(CASES / "corner_typical.json", CASES / "placement_typical.json")
+
+
+def test_pattern_samples_follow_the_pulse(typical):
+    bits, values, slopes = bench.pattern_samples(typical)
+    assert len(bits) == 127 and follows_prbs7(np.concatenate([bits, bits])).size == 0
+    for g in range(4):
+        ones, zeros = values[g][bits == 1], values[g][bits == 0]
+        # the typical eye is open by more than 100 mV either side
+        assert ones.min() > 0.1 and zeros.max() < -0.1
+    assert np.all(np.abs(slopes) < 1e9)
+
+
+def test_load_corner_refuses_a_missing_key(tmp_path):
+    (tmp_path / "corner.json").write_text('{"ui_s": 8e-10}')
+    (tmp_path / "placement.json").write_text((CASES / "placement_typical.json").read_text())
+    with pytest.raises(ValueError):
+        bench.load_corner(tmp_path / "corner.json", tmp_path / "placement.json")
+
+
+def test_error_rate_tells_good_codes_from_bad(typical):
+    slicers = bench.transfer(typical, np.zeros(12))
+    codes = [-23, 0, 23] * 4
+    tables = np.tile(np.array([[[-60, 60], [-60, 60]]]), (12, 1, 1))
+    good = bench.log10_ber(typical, bench.realised(slicers, codes), tables)
+    assert good <= -12
+    # every threshold far above the ones' level: every one is read as a zero
+    bad = bench.log10_ber(typical, bench.realised(slicers, [60] * 12), tables)
+    assert bad > -2
