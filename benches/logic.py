@@ -29,6 +29,8 @@ FLAGGED_OFFSET = 0.100      # V, leaves fewer codes than 120 mV needs below the 
 SWAPPED = 0b0010            # A-odd divider one half-rate edge late
 CAL_RESIDUAL = 1e-3         # V at the slicers, following the line pattern
 WORDS = 1024
+# A 128-bit count moves each end of a zero-error run by about a code where the expected
+# error count crosses one half, so the middle of a run moves by a code; two allows both ends.
 CODE_TOLERANCE = 2          # codes between a trained code and the reference
 TRIM_NOISE = 0.75e-3        # V, three sigma of a 64-decision count at 1.5 mV rms
 BER_LIMIT = -12.0
@@ -123,8 +125,10 @@ def build_icarus(folder):
     return [tool("vvp"), "-n", str(image)]
 
 
+# Icarus runs the logic and the lane model at about 500 CKL cycles per CPU second here, and
+# one training over +-45 codes is about 300,000 cycles, so the closed-loop cases run in
+# Verilator. Verilator has two states, so the reset case with unknown inputs runs in Icarus.
 def build_verilator(folder):
-    # Two-state, so the reset case with unknown inputs runs in Icarus alone.
     done = subprocess.run([tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
                            "-Wno-style", "-Wno-ZERODLY", "-Wno-UNOPTFLAT", "--Mdir", str(folder / "obj"),
                            "--top-module", TOP, "-o", TOP, *sources()],

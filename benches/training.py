@@ -56,7 +56,10 @@ def corner_from(h, dt, ui, start, instants, scale, name="unknown"):
 
 def pattern_samples(corner):
     """PRBS7 in steady state through the pulse: each group's noiseless sample (V) and slope
-    (V/s) at every UI of one period, with the pattern bits of that period."""
+    (V/s) at every UI of one period, with the pattern bits of that period.
+
+    The channel is linear and the pattern repeats every 127 UI, so these 127 x 4 values are
+    all that the lane model needs; it adds noise and jitter through the slope itself."""
     h, dt, ui = corner["h"], corner["dt"], corner["ui"]
     periods = int(np.ceil(len(h) * dt / ui / PERIOD)) + 1
     bits = prbs7(PERIOD * (periods + 1))
