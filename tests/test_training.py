@@ -1,4 +1,5 @@
 import importlib.util
+import json
 from pathlib import Path
 
 import numpy as np
@@ -188,3 +189,21 @@ def test_error_rate_tells_good_codes_from_bad(typical):
     # every threshold far above the ones' level: every one is read as a zero
     bad = bench.log10_ber(typical, bench.realised(slicers, [60] * 12), tables)
     assert bad > -2
+
+
+def test_corner_from_a_lane_run_matches_its_files(typical):
+    record = json.loads((CASES / "placement_typical.json").read_text())
+    corner = json.loads((CASES / "corner_typical.json").read_text())
+    built = bench.corner_from(corner["pulse_v"], corner["dt_s"], corner["ui_s"], corner["pulse_start_s"],
+                              {g: 1e-12 * t for g, t in record["instants_ps"].items()}, typical["scale"])
+    for g in bench.GROUPS:
+        assert built["instants"][g] == pytest.approx(typical["instants"][g], abs=1e-15)
+
+
+def test_trace_reader_refuses_a_short_row(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("0 0.000 " + " ".join(["0"] * 12) + "\n1 1.5 " + " ".join(["1"] * 11) + "\n")
+    with pytest.raises(ValueError):
+        bench.read_trace(path)
+    path.write_text("0 0.000 " + " ".join(["0"] * 12) + "\n")
+    assert bench.read_trace(path)[0][2] == [0] * 12
