@@ -1,31 +1,38 @@
 .subckt hs_demux D CKD QE QO VDDA VSSA
 
-* True single-phase flops. Every node before the output inverters is dynamic and holds for one CKD phase,
-* so QE and QO are valid only while CKD runs.
+* LOCAL CLOCK
+XPC ckdb CKD VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u          $ ckdb within 60 ps of CKD at slow, since it opens the PMOS halves
+XNC ckdb CKD VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ half the PMOS, balanced edges
 
-* EVEN FLOP, CAPTURES ON CKD RISING
-XPE1 evenp D VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u       $ PMOS stack, the slow half of the setup
-XPE2 evena CKD evenp VDDA sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u     $ matches XPE1
-XNE1 evena D VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ single device, small load on the latch
-XPE3 evenb CKD VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u      $ precharge, has half a period
-XNE2 evenb evena evenn VSSA sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ evaluates before XNE4 opens
-XNE3 evenn CKD VSSA VSSA sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u      $ matches XNE2
-XPE4 evenc evenb VDDA VDDA sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u    $ drives the output inverter only
-XNE4 evenc CKD evenq VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ clocked device on the node side, no charge sharing
-XNE5 evenq evenb VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ matches XNE4
-XPE6 QE evenc VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ static output, 25 fF of wire and flop
-XNE6 QE evenc VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ half the PMOS, balanced edges
+* EVEN MASTER, OPEN WHILE CKD LOW
+XNEM evenm ckdb D VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ input pass gate, light load on the latch
+XPEM evenm CKD D VDDA sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u         $ wider, it alone writes the top of a 1
+XPEI evenmb evenm VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u     $ drives the slave node through its pass gate
+XNEI evenmb evenm VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  $ half the PMOS, balanced edges
+XPEK evenm evenmb VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ keeper, overdriven by the pass gate
+XNEK evenm evenmb VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ keeper, long so a 1 is written at slow
 
-* ODD FLOP, CAPTURES ON CKD FALLING
-XNO1 oddn D VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u         $ NMOS stack, twice the single device
-XNO2 odda CKD oddn VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u       $ matches XNO1
-XPO1 odda D VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u         $ single device, small load on the latch
-XNO3 oddb CKD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ discharge, has half a period
-XPO2 oddp odda VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u      $ PMOS stack, 1.5 times the even NMOS
-XPO3 oddb CKD oddp VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u       $ matches XPO2
-XNO4 oddc oddb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ drives the output inverter only
-XPO4 oddq oddb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u      $ PMOS stack, kept small for the CKD load
-XPO5 oddc CKD oddq VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u       $ clocked device on the node side, no charge sharing
-XPO6 QO oddc VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u          $ static output, 25 fF of wire and flop
-XNO6 QO oddc VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ half the PMOS, balanced edges
+* EVEN SLAVE, OPEN WHILE CKD HIGH
+XNES evens CKD evenmb VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u   $ opens first, on CKD itself
+XPES evens ckdb evenmb VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ carries a rising node past the NMOS threshold
+XPEO QE evens VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ 25 fF of wire and capture flop
+XNEO QE evens VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u      $ half the PMOS, balanced edges
+XPEF evens QE VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ keeper, overdriven by the pass gate
+XNEF evens QE VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ keeper, overdriven by the pass gate
+
+* ODD MASTER, OPEN WHILE CKD HIGH
+XNOM oddm CKD D VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ input pass gate, light load on the latch
+XPOM oddm ckdb D VDDA sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u         $ wider, it alone writes the top of a 1
+XPOI oddmb oddm VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u       $ drives the slave node through its pass gate
+XNOI oddmb oddm VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ half the PMOS, balanced edges
+XPOK oddm oddmb VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ keeper, overdriven by the pass gate
+XNOK oddm oddmb VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ keeper, long so a 1 is written at slow
+
+* ODD SLAVE, OPEN WHILE CKD LOW
+XNOS odds ckdb oddmb VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u    $ matches the even slave
+XPOS odds CKD oddmb VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ opens first, on CKD itself
+XPOO QO odds VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u          $ 25 fF of wire and capture flop
+XNOO QO odds VSSA VSSA sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ half the PMOS, balanced edges
+XPOF odds QO VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ keeper, overdriven by the pass gate
+XNOF odds QO VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ keeper, overdriven by the pass gate
 .ends
