@@ -7,8 +7,8 @@ module hs_lane_model #(
     input  logic [83:0] D,
     input  logic        EN,
     input  logic        CAL,
-    input  logic        HALF,
-    input  logic        BSEL,
+    input  logic        HALF,   // full speed only
+    input  logic        BSEL,   // B dividers always release after A
     output logic [23:0] Q,
     output logic        CKL
 );

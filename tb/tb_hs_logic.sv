@@ -273,7 +273,8 @@ module tb_hs_logic;
         check(monitor_ones > monitor_bits / 3 && monitor_ones < 2 * monitor_bits / 3, {name, "_balance"},
               $sformatf("%0d ones in %0d bits", monitor_ones, monitor_bits));
         check(errors_after == 0 && ERRORS == 0, {name, "_checker_errors"}, $sformatf("ERRORS %0d", errors_after));
-        check(bits_after >= bits + 16 * (words - 8), {name, "_checker_bits"},
+        // BITS saturates, and then it can only be seen to hold there
+        check(bits == 16'hFFFF ? bits_after == 16'hFFFF : bits_after >= bits + 16 * (words - 8), {name, "_checker_bits"},
               $sformatf("BITS %0d then %0d", bits, bits_after));
         figure({name, "_bits"}, monitor_bits);
         figure({name, "_errors"}, monitor_errors + errors_after);
@@ -371,7 +372,6 @@ module tb_hs_logic;
 
     // CASE: CALIBRATION ALONE
     task automatic case_calibration(input string name);
-        bit reached;
         logic [15:0] value;
         case_name = name;
         reset_device();
