@@ -16,7 +16,7 @@ module hs_measure #(
     input  logic [15:0]               CYCLES,       // CKL cycles counted
     output logic                      ACKNOWLEDGE,  // counts final, held until REQUEST falls
     output logic [32*COUNT_WIDTH-1:0] COUNTS,
-    output logic [COUNT_WIDTH:0]      ERROR         // joint count: sum over b1, p of min(n[0][b1][p], n[1][b1][p])
+    output logic [COUNT_WIDTH:0]      ERROR         // sum over b1, p of min(n[0][b1][p], n[1][b1][p]), read on CKC
 );
 
     // Every command field is set in CKC before REQUEST rises and held until
@@ -127,6 +127,7 @@ module hs_measure #(
 
     state_t      state;
     logic [15:0] cycle_count;
+    logic [4:0]  pair;
     logic        counting;
 
     assign seed_now = state == IDLE && request_sync && MODE == SEED;
@@ -136,6 +137,7 @@ module hs_measure #(
         if (!RSTN) begin
             state       <= IDLE;
             cycle_count <= '0;
+            pair        <= '0;
             jumping     <= 1'b0;
             ACKNOWLEDGE <= 1'b0;
         end else begin
@@ -161,12 +163,12 @@ module hs_measure #(
                         state <= DRAIN;
                 end
                 DRAIN: begin
-                    state       <= SUM;
-                    cycle_count <= '0;
+                    state <= SUM;
+                    pair  <= '0;
                 end
                 SUM: begin
-                    cycle_count <= cycle_count + 16'd1;
-                    if (cycle_count == 16'd16) begin
+                    pair <= pair + 5'd1;
+                    if (pair == 5'd17) begin
                         state       <= DONE;
                         ACKNOWLEDGE <= 1'b1;
                     end
@@ -181,47 +183,70 @@ module hs_measure #(
     end
 
     // ERROR OF A MAP DECISION ON THE COUNTS
-    // Counter 16 b0 + 8 b1 + p holds n[b0][b1][p]. One pair is compared a
-    // cycle and its smaller count added a cycle later.
+    // Counter 16 b0 + 8 b1 + p holds n[b0][b1][p]. Pair i is selected in
+    // cycle i of SUM, compared in the next and its smaller count added in
+    // the one after. The sum is kept in carry-save form, so a cycle holds
+    // one full adder, and its two halves are added only for the reader on
+    // CKC, which takes them while ACKNOWLEDGE holds them static.
     logic [COUNT_WIDTH-1:0] zero_count;
     logic [COUNT_WIDTH-1:0] one_count;
-    logic [COUNT_WIDTH-1:0] smaller;
+    logic [COUNT_WIDTH-1:0] zero_compared;
+    logic [COUNT_WIDTH-1:0] one_compared;
+    logic                   zero_smaller;
+    logic [COUNT_WIDTH:0]   addend;
+    logic [COUNT_WIDTH:0]   error_sum;
+    logic [COUNT_WIDTH:0]   error_carry;
 
-    assign zero_count = COUNTS[COUNT_WIDTH * {1'b0, cycle_count[3:0]} +: COUNT_WIDTH];
-    assign one_count  = COUNTS[COUNT_WIDTH * {1'b1, cycle_count[3:0]} +: COUNT_WIDTH];
+    assign addend = (COUNT_WIDTH + 1)'(zero_smaller ? zero_compared : one_compared);
+    assign ERROR  = error_sum + error_carry;
 
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
-            smaller <= '0;
-            ERROR   <= '0;
+            zero_count    <= '0;
+            one_count     <= '0;
+            zero_compared <= '0;
+            one_compared  <= '0;
+            zero_smaller  <= 1'b0;
+            error_sum     <= '0;
+            error_carry   <= '0;
         end else if (state == SUM) begin
-            smaller <= (zero_count < one_count) ? zero_count : one_count;
-            if (cycle_count != 16'd0)
-                ERROR <= ERROR + (COUNT_WIDTH + 1)'(smaller);
+            zero_count    <= COUNTS[COUNT_WIDTH * {1'b0, pair[3:0]} +: COUNT_WIDTH];
+            one_count     <= COUNTS[COUNT_WIDTH * {1'b1, pair[3:0]} +: COUNT_WIDTH];
+            zero_compared <= zero_count;
+            one_compared  <= one_count;
+            zero_smaller  <= zero_count < one_count;
+            if (pair >= 5'd2) begin
+                error_sum   <= error_sum ^ error_carry ^ addend;
+                error_carry <= {(error_sum[COUNT_WIDTH-1:0] & error_carry[COUNT_WIDTH-1:0])
+                                | (error_sum[COUNT_WIDTH-1:0] & addend[COUNT_WIDTH-1:0])
+                                | (error_carry[COUNT_WIDTH-1:0] & addend[COUNT_WIDTH-1:0]), 1'b0};
+            end
         end else if (state == IDLE) begin
-            ERROR <= '0;
+            error_sum   <= '0;
+            error_carry <= '0;
         end
     end
 
     // COUNTERS
-    // The increments are registered ahead of the adders to keep the index
-    // compare and the count carry in separate cycles, so the last one is
-    // added in DRAIN.
+    // The increments and both controls are registered ahead of the adders,
+    // so that a cycle holds only the carry of a count. The last increment
+    // is added in DRAIN, and the clear comes a cycle after the request,
+    // well before FLUSH ends.
     logic [32*COUNT_WIDTH-1:0] counts_next;
     logic [63:0]               increments;
     logic                      adding;
     logic                      clearing;
 
-    assign clearing = state == IDLE && request_sync;
-
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
             increments <= '0;
             adding     <= 1'b0;
+            clearing   <= 1'b0;
         end else begin
             for (int i = 0; i < 32; i++)
                 increments[2 * i +: 2] <= increment[i];
-            adding <= counting;
+            adding   <= counting;
+            clearing <= state == IDLE && request_sync;
         end
     end
 

@@ -174,6 +174,34 @@ module tb_hs_sequence;
                $sformatf("(status %04h)", value));
     endtask
 
+    // PLACEMENT COUNTS
+    // At each candidate the error from the count engine must be the MAP
+    // error of its own counts, and the counts must add up to the window.
+    localparam int COUNT_WIDTH = 10;  // of hs_logic with TABLE_CYCLES at 256
+
+    int candidates;
+    int count_mismatches;
+
+    always @(posedge CKC) begin
+        if (lane_logic.trainer.state == lane_logic.trainer.TRACK) begin
+            int error;
+            int total;
+            int zero_count;
+            int one_count;
+            error = 0;
+            total = 0;
+            for (int i = 0; i < 16; i++) begin
+                zero_count = (lane_logic.measure.COUNTS >> (COUNT_WIDTH * i)) & ((1 << COUNT_WIDTH) - 1);
+                one_count  = (lane_logic.measure.COUNTS >> (COUNT_WIDTH * (16 + i))) & ((1 << COUNT_WIDTH) - 1);
+                error += (zero_count < one_count) ? zero_count : one_count;
+                total += zero_count + one_count;
+            end
+            candidates++;
+            if (error != lane_logic.joint_error || total != 2 * 32)
+                count_mismatches++;
+        end
+    end
+
     // WORD CHECK
     // Each word must continue PRBS7 from the word before it.
     int   words_seen;
@@ -239,6 +267,8 @@ module tb_hs_sequence;
                 ok = 1'b0;
         end
         report("middle thresholds at the centre of the open eye", ok);
+        report("MAP error of every candidate from its own counts", candidates == 12 * (2 * RANGE + 1) - 12 && count_mismatches == 0,
+               $sformatf("(%0d candidates, %0d mismatches)", candidates, count_mismatches));
 
         // a middle slicer in an open eye: output 1 speaks for a 1, output 0 for a 0
         ok = 1'b1;
