@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.special import ndtr
 
 from eye import (CONDITION_B0, CONDITION_B1, PROBABILITY_FLOOR, SIGMA_JITTER, SIGMA_NOISE,
                  TABLE_MAX, _positive, _vector, statistical_eye)
@@ -130,22 +131,70 @@ def _region_sums(entries, order):
     return sums
 
 
+def sum_distribution(samples, thresholds, sigma, entries):
+    """Distribution of one phase's detector sum, given its noiseless sample values.
+
+    Each slicer adds its own independent noise (sigma, V rms) and reads 1 above its threshold;
+    entries[k] = (table value for output 0, for output 1) are integers. Returns the reachable
+    sums and their probabilities, shape (len(samples), number of sums).
+    """
+    samples = np.asarray(samples, dtype=float)
+    thresholds = np.atleast_1d(np.asarray(thresholds, dtype=float))
+    entries = np.asarray(entries)
+    if entries.shape != (thresholds.size, 2) or not np.all(entries == np.round(entries)):
+        raise ValueError("entries must be integer pairs, one for each threshold")
+    entries = entries.astype(np.int64)
+    sigma = _positive("slicer sigma", sigma)
+    low = int(np.minimum(entries[:, 0], entries[:, 1]).sum())
+    high = int(np.maximum(entries[:, 0], entries[:, 1]).sum())
+    reach = np.zeros(high - low + 1, dtype=bool)
+    reach[-low] = True
+    probability = np.zeros((samples.size, high - low + 1))
+    probability[:, -low] = 1.0
+    for threshold, (zero, one) in zip(thresholds, entries):
+        z = (samples - threshold) / sigma
+        step = np.zeros_like(probability)
+        shifted = np.zeros_like(reach)
+        for value, weight in ((zero, ndtr(-z)), (one, ndtr(z))):
+            if value >= 0:
+                step[:, value:] += weight[:, None] * probability[:, :probability.shape[1] - value]
+                shifted[value:] |= reach[:reach.size - value]
+            else:
+                step[:, :value] += weight[:, None] * probability[:, -value:]
+                shifted[:value] |= reach[-value:]
+        probability, reach = step, shifted
+    columns = np.flatnonzero(reach)
+    return columns + low, probability[:, columns]
+
+
 def error_rate(joint, tables):
-    """Detector error per bit from the joint eye, with correct feedback and the tables' own thresholds."""
+    """Detector error per bit from the joint eye, with correct feedback and the tables' own thresholds.
+
+    The front end's noise and the jitter are in the joint eye's grid; each slicer's own noise is
+    independent, so every pattern of slicer outputs is counted, not only the ordered ones.
+    """
     if tables.phase.max() > 1:
         raise ValueError("the joint eye holds two phases at most")
-    thresholds, orders = [], []
-    for p in (0, 1):
-        members = np.flatnonzero(tables.phase == p)
-        order = members[np.argsort(tables.threshold[members], kind="stable")]
-        thresholds.append(tables.threshold[order])
-        orders.append(order)
-    entries = tables.table.astype(float)
-    sums = [_region_sums(entries, order) for order in orders]
-    probability = joint.probabilities(thresholds)
+    members = [np.flatnonzero(tables.phase == p) for p in (0, 1)]
+    entries = tables.table.astype(np.int64)
     error = 0.0
     for c in range(4):
-        prev = CONDITION_B1[c]
-        decision = (sums[0][prev][:, None] + sums[1][prev][None, :]) > 0
-        error += 0.25 * probability[c][decision != CONDITION_B0[c]].sum()
+        prev, b0 = CONDITION_B1[c], CONDITION_B0[c]
+        sums, probability = [], []
+        for p in (0, 1):
+            if members[p].size == 0:
+                sums.append(np.zeros(1, dtype=np.int64))
+                probability.append(np.ones((joint.size[p], 1)))
+                continue
+            values, share = sum_distribution(joint.grid(p, c), tables.threshold[members[p]],
+                                             joint.sigma[p, c], entries[members[p], prev])
+            sums.append(values)
+            probability.append(share)
+        wrong = ((sums[0][:, None] + sums[1][None, :]) > 0) != b0
+        if members[1].size == 0:
+            pattern = joint.marginal[0][c] @ probability[0]
+            error += 0.25 * pattern[wrong[:, 0]].sum()
+            continue
+        pair = probability[0].T @ (joint.skewed[c].T @ probability[1])
+        error += 0.25 * pair[wrong].sum()
     return float(error)

@@ -1,12 +1,15 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.ndimage import convolve1d
 from scipy.special import ndtr
+
+from noise_split import NoiseSplit, one_pole
 
 UI = 0.8e-9                 # s, 1.25 GBd
 UI_HALF_SPEED = 1.6e-9      # s, 625 MBd
-SIGMA_NOISE = 1.5e-3        # V rms at the slicer input
-SIGMA_JITTER = 8e-12        # s rms
+SIGMA_NOISE = 1.5e-3        # V rms at the slicer input, front end and slicer together
+SIGMA_JITTER = 8e-12        # s rms, common to both phases
 THRESHOLD_LIMIT = 0.12      # V, usable DAC range
 THRESHOLD_STEP = 1e-3       # V, candidate grid
 EYE_STEP = 0.05e-3          # V, single-phase eye
@@ -72,6 +75,15 @@ def _instant(h, dt, t):
     if not np.isfinite(t) or t < 0 or t > (len(h) - 1) * dt:
         raise ValueError(f"sampling instant {t} s is outside the pulse grid")
     return t
+
+
+# Default split, used where no corner's own is given. Bench model at typical measured 0.904 mV rms
+# on the fan-out node and 1.462 mV for one slicer, with a correlation of 0.861 at 25 ps; a
+# one pole at 0.95 GHz has that correlation.
+FRONTEND_SHARE = 0.277      # of the noise power
+FRONTEND_BANDWIDTH = 0.95e9  # Hz
+NOISE = one_pole(SIGMA_NOISE * np.sqrt(FRONTEND_SHARE), SIGMA_NOISE * np.sqrt(1 - FRONTEND_SHARE),
+                 SIGMA_JITTER, FRONTEND_BANDWIDTH)
 
 
 # CURSORS
@@ -245,20 +257,74 @@ def statistical_eye(h, dt, t, ui=UI, sigma_noise=SIGMA_NOISE, sigma_jitter=SIGMA
 
 # JOINT EYE OF TWO PHASES
 
+GRID_TAIL = 9.0             # sigma, reach of the Gaussian kernels on the grid
+
+
+def _masses(sigma, step, tail=GRID_TAIL):
+    """Bin masses of N(0, sigma) on a grid of the given step, and the kernel's half width in bins."""
+    if sigma <= 1e-3 * step:
+        return np.ones(1), 0
+    half = int(np.ceil(tail * sigma / step))
+    centre = np.arange(-half, half + 1)
+    low = (centre - 0.5) * step / sigma
+    high = (centre + 0.5) * step / sigma
+
+    # Each side from its own tail, so that small masses keep their relative accuracy
+    mass = np.where(centre <= 0, ndtr(high) - ndtr(low), ndtr(-low) - ndtr(-high))
+    return mass / mass.sum(), half
+
+
+def _shear(covariance, step):
+    """Kernel plan of a Gaussian in (yA, yB) on the grid (u, v) = (yA, yB - yA):
+    v is spread by its own masses, u follows v with slope beta and keeps its own conditional spread."""
+    c_aa, c_ab, c_bb = covariance[0, 0], covariance[0, 1], covariance[1, 1]
+    var_v = max(c_aa + c_bb - 2 * c_ab, 0.0)
+    mass_v, half_v = _masses(np.sqrt(var_v), step)
+    beta = (c_ab - c_aa) / var_v if half_v else 0.0
+    var_u = max(c_aa - beta**2 * var_v, 0.0) if half_v else c_aa
+    mass_u, half_u = _masses(np.sqrt(var_u), step)
+    return mass_v, half_v, beta, mass_u, half_u
+
+
+def _smear(isi, plan, pad_u, pad_v):
+    """The ISI grid convolved with the plan's Gaussian, padded by pad_u and pad_v bins each side."""
+    mass_v, half_v, beta, mass_u, half_u = plan
+    size_u, size_v = isi.shape
+
+    # Both kernels are convolutions, so they commute; the u kernel goes first on the smaller grid.
+    # The work is done with u along rows, where memory is contiguous.
+    column = np.zeros((size_v, size_u + 2 * pad_u))
+    column[:, pad_u:pad_u + size_u] = isi.T
+    if half_u:
+        column = convolve1d(column, mass_u, axis=1, mode="constant")
+    result = np.zeros((size_v + 2 * pad_v, size_u + 2 * pad_u))
+    for j, weight in zip(range(-half_v, half_v + 1), mass_v):
+        for move_u, share in _spread(beta * j, 1.0):
+            target = result[pad_v + j:pad_v + j + size_v]
+            if move_u >= 0:
+                target[:, move_u:] += (weight * share) * column[:, :column.shape[1] - move_u]
+            else:
+                target[:, :move_u] += (weight * share) * column[:, -move_u:]
+    return result.T
+
+
 class JointEye:
     """Joint distribution of the samples at phases A and B given (b0, b1).
 
-    Both phases see the same bits, so their intersymbol interference is
-    convolved jointly on a grid in (yA, yB - yA). Noise and jitter are taken
-    independent between the phases. One instant gives a single phase.
+    Both phases see the same bits, so their intersymbol interference is convolved jointly on a
+    grid in (yA, yB - yA). The front end's noise and the jitter are common to every slicer and
+    correlated between the phases, so they are convolved into that grid as a Gaussian of their
+    joint covariance, one for each condition. Only each slicer's own noise stays analytic
+    (sigma). One instant gives a single phase.
     """
 
-    def __init__(self, h, dt, instants, ui=UI, sigma_noise=SIGMA_NOISE,
-                 sigma_jitter=SIGMA_JITTER, s_init=0.0, step=JOINT_STEP):
+    def __init__(self, h, dt, instants, ui=UI, noise=None, s_init=0.0, step=JOINT_STEP):
         h, dt = _pulse(h, dt)
         ui = _positive("ui", ui)
-        sigma_noise = _non_negative("sigma_noise", sigma_noise)
-        sigma_jitter = _non_negative("sigma_jitter", sigma_jitter)
+        noise = NOISE if noise is None else noise
+        if not isinstance(noise, NoiseSplit):
+            raise ValueError("noise must be a NoiseSplit")
+        self.noise = noise
         self.step = _positive("step", step)
         instants = np.atleast_1d(np.asarray(instants, dtype=float))
         if instants.size not in (1, 2):
@@ -272,37 +338,57 @@ class JointEye:
         span = (len(h) - 1) * dt
         index = np.arange(int(np.ceil(-max(times) / ui)), int(np.floor((span - min(times)) / ui)) + 1)
         table = [cursors(h, dt, ui, t, index) for t in times]
+        main, previous = index == 0, index == 1
+        others = ~(main | previous)
+        s0 = 2.0 * CONDITION_B0 - 1.0
+        s1 = 2.0 * CONDITION_B1 - 1.0
         self.level = np.empty((2, 4))
-        self.sigma = np.empty((2, 4))
+        edge = np.empty((2, 4))
         for p in (0, 1):
-            self.level[p], self.sigma[p], others = _split(
-                table[p].value, table[p].slope, index, sigma_noise, sigma_jitter, s_init)
-        if np.any(self.sigma <= 0):
-            raise ValueError("noise and jitter are both zero, so the eye has no spread")
+            value, slope = table[p].value, table[p].slope
+            self.level[p] = s0 * value[main].sum() + s1 * value[previous].sum() - s_init * value.sum()
+            edge[p] = s0 * slope[main].sum() + s1 * slope[previous].sum()
         value_a, value_b = table[0].value[others], table[1].value[others]
         self.spread = np.array([np.abs(value_a).sum(), np.abs(value_b).sum()])
+        if noise.slicer == 0 and noise.frontend == 0 and noise.jitter == 0:
+            raise ValueError("noise and jitter are both zero, so the eye has no spread")
 
-        # Joint ISI on (u, v) = (yA, yB - yA), and the yB grid w = u + v
-        self.isi, width_u, width_v = _convolve_isi(value_a, value_b - value_a, self.step)
-        size_u, size_v = self.isi.shape
-        self.offset_u = -width_u
-        self.offset_w = -width_u - width_v
+        # Common covariance for each condition: front end and jitter
+        rho = noise.rho(times[1] - times[0])
+        frontend = noise.frontend**2 * np.array([[1.0, rho], [rho, 1.0]])
+        slopes = np.stack([table[0].slope[others], table[1].slope[others]])
+        pattern = slopes @ slopes.T
+        self.covariance = np.array([frontend + noise.jitter**2 * (np.outer(edge[:, c], edge[:, c]) + pattern)
+                                    for c in range(4)])
+        self.sigma = np.full((2, 4), max(noise.slicer, 1e-9))
+
+        # Joint ISI on (u, v) = (yA, yB - yA), smeared by each condition's common Gaussian
+        isi, width_u, width_v = _convolve_isi(value_a, value_b - value_a, self.step)
+        plans = [_shear(self.covariance[c], self.step) for c in range(4)]
+        pad_v = max(plan[1] for plan in plans)
+        pad_u = max(plan[4] + int(np.ceil(abs(plan[2]) * plan[1])) + 1 for plan in plans)
+        self.isi = np.array([_smear(isi, plan, pad_u, pad_v) for plan in plans])
+        _, size_u, size_v = self.isi.shape
+        self.offset_u = -width_u - pad_u
+        self.offset_w = self.offset_u - width_v - pad_v
         self.size = (size_u, size_u + size_v - 1)
-        self.skewed = np.zeros((self.size[1], size_u))
+        self.skewed = np.zeros((4, self.size[1], size_u))
         rows = np.arange(size_u)[:, None] + np.arange(size_v)[None, :]
-        self.skewed[rows, np.arange(size_u)[:, None]] = self.isi
-        self.marginal = (self.isi.sum(axis=1), self.skewed.sum(axis=1))
+        for c in range(4):
+            self.skewed[c][rows, np.arange(size_u)[:, None]] = self.isi[c]
+        self.marginal = (self.isi.sum(axis=2), self.skewed.sum(axis=2))
 
     def grid(self, p, c):
         offset = self.offset_u if p == 0 else self.offset_w
         return self.level[p, c] + self.step * (offset + np.arange(self.size[p]))
 
-    def _other_weights(self, p, regions):
+    def _other_weights(self, p, regions, c):
         # Joint ISI summed over phase 1 - p, weighted by that phase's regions
-        return regions @ self.skewed if p == 0 else regions @ self.skewed.T
+        return regions @ self.skewed[c] if p == 0 else regions @ self.skewed[c].T
 
     def probabilities(self, thresholds):
-        """P(region A = r, region B = q | c), shape (4, len(A)+1, len(B)+1); thresholds sorted by region."""
+        """P(region A = r, region B = q | c), shape (4, len(A)+1, len(B)+1), thresholds sorted by region.
+        The slicers of one phase are taken to share their own noise here; error_rate keeps it apart."""
         edges = [np.sort(np.atleast_1d(np.asarray(t, dtype=float))) for t in thresholds]
         while len(edges) < 2:
             edges.append(np.empty(0))
@@ -310,5 +396,5 @@ class JointEye:
         for c in range(4):
             region_a = _regions(edges[0], self.grid(0, c), self.sigma[0, c])
             region_b = _regions(edges[1], self.grid(1, c), self.sigma[1, c])
-            result.append(region_a @ self._other_weights(0, region_b).T)
+            result.append(region_a @ self._other_weights(0, region_b, c).T)
         return np.array(result)

@@ -5,9 +5,12 @@ from numpy.lib.stride_tricks import sliding_window_view
 from scipy.special import ndtr
 
 from detector import Tables, _llr, _region_sums, error_rate, llr_tables
-from eye import (CONDITION_B0, CONDITION_B1, JOINT_STEP, PLACE_STEP, SCAN_STEP, SCAN_THRESHOLD_STEP,
-                 SIGMA_JITTER, SIGMA_NOISE, THRESHOLD_LIMIT, THRESHOLD_SIGMA, THRESHOLD_STEP, UI, JointEye,
-                 _non_negative, _positive, _pulse, _region, _vector, cursors, statistical_eye)
+from eye import (CONDITION_B0, CONDITION_B1, JOINT_STEP, NOISE, PLACE_STEP, SCAN_STEP, SCAN_THRESHOLD_STEP,
+                 THRESHOLD_LIMIT, THRESHOLD_SIGMA, THRESHOLD_STEP, UI, JointEye, _non_negative, _positive,
+                 _pulse, _region, _vector, cursors, statistical_eye)
+from noise_split import NoiseSplit
+
+GRID_PER_SIGMA = 25
 
 
 # GREEDY PLACEMENT
@@ -41,8 +44,8 @@ class _Greedy:
             above = np.ascontiguousarray(sliding_window_view(ndtr(-z), size, axis=1)[:, ::stride, ::-1])
             self.below.append(below)
             self.above.append(above)
-            p_above = above @ joint.marginal[p]
-            p_below = below @ joint.marginal[p]
+            p_above = np.einsum("ckn,cn->ck", above, joint.marginal[p])
+            p_below = np.einsum("ckn,cn->ck", below, joint.marginal[p])
             llr = np.empty((count, 2, 2))
             llr[:, :, 1] = _llr(p_above[2:], p_above[:2]).T
             llr[:, :, 0] = _llr(p_below[2:], p_below[:2]).T
@@ -76,7 +79,7 @@ class _Greedy:
 
         # Weights of the other phase's regions
         other = self._regions(o, chosen[o])
-        weights = np.stack([self.joint._other_weights(p, other[c]) for c in range(4)]).transpose(0, 2, 1)
+        weights = np.stack([self.joint._other_weights(p, other[c], c) for c in range(4)]).transpose(0, 2, 1)
         other_sums = self._sums(o, chosen[o])
         kept = self._regions(p, mine) @ weights
 
@@ -149,8 +152,14 @@ def _aligned(step, threshold_step):
     return threshold_step / np.ceil(threshold_step / step - 1e-9)
 
 
-def greedy_thresholds(h, dt, instants, counts=(3, 3), ui=UI, sigma=SIGMA_NOISE,
-                      sigma_jitter=SIGMA_JITTER, s_init=0.0, step=PLACE_STEP,
+def _noise(noise):
+    noise = NOISE if noise is None else noise
+    if not isinstance(noise, NoiseSplit):
+        raise ValueError("noise must be a NoiseSplit")
+    return noise
+
+
+def greedy_thresholds(h, dt, instants, counts=(3, 3), ui=UI, noise=None, s_init=0.0, step=PLACE_STEP,
                       limit=THRESHOLD_LIMIT, threshold_step=THRESHOLD_STEP):
     """Greedy thresholds (V) per phase at fixed instants, and the float detector's error."""
     instants = np.atleast_1d(np.asarray(instants, dtype=float))
@@ -160,8 +169,7 @@ def greedy_thresholds(h, dt, instants, counts=(3, 3), ui=UI, sigma=SIGMA_NOISE,
     if instants.size == 1 and counts[1]:
         raise ValueError("a single instant takes slicers at phase A only")
     threshold_step = _positive("threshold step", threshold_step)
-    joint = JointEye(h, dt, instants, ui, sigma, sigma_jitter, s_init,
-                     _aligned(_positive("step", step), threshold_step))
+    joint = JointEye(h, dt, instants, ui, _noise(noise), s_init, _aligned(_positive("step", step), threshold_step))
     return _Greedy(joint, candidate_grid(limit, threshold_step)).run(counts)
 
 
@@ -200,8 +208,7 @@ def phase_window(h, dt, ui=UI):
     return max(0.0, peak - ui / 2), min((len(h) - 1) * dt, peak + ui / 2)
 
 
-def place(h, dt, ui=UI, counts=(3, 3), sigma_noise=SIGMA_NOISE, sigma_jitter=SIGMA_JITTER,
-          s_init=0.0, threshold_sigma=THRESHOLD_SIGMA, phases=8, offsets=None, levels=2,
+def place(h, dt, ui=UI, counts=(3, 3), noise=None, s_init=0.0, threshold_sigma=THRESHOLD_SIGMA, phases=8, offsets=None, levels=2,
           refine=2, limit=THRESHOLD_LIMIT, threshold_step=THRESHOLD_STEP, step=PLACE_STEP):
     """Phase pair and greedy thresholds for the per-bit MAP detector with one bit of feedback.
 
@@ -210,14 +217,16 @@ def place(h, dt, ui=UI, counts=(3, 3), sigma_noise=SIGMA_NOISE, sigma_jitter=SIG
     halves both steps around the best pair. Every pair gets greedy thresholds on a coarse
     joint eye, and the best `refine` pairs are placed again on the fine one. Placement adds
     threshold_sigma to the noise in quadrature, because the thresholds will carry errors of
-    about that size and an open eye otherwise leaves the metric flat. The reported error
-    uses sigma_noise alone and the quantised tables.
+    about that size and an open eye otherwise leaves the metric flat. The phase pair is judged
+    with the front end's noise correlated between the phases and the jitter common to both,
+    so two close phases earn little more than one. The reported error uses the noise alone
+    and the quantised tables.
     """
     h, dt = _pulse(h, dt)
     ui = _positive("ui", ui)
     counts = tuple(int(n) for n in counts)
-    design_sigma = np.hypot(_non_negative("sigma_noise", sigma_noise),
-                            _non_negative("threshold_sigma", threshold_sigma))
+    noise = _noise(noise)
+    design = noise.with_slicer(_non_negative("threshold_sigma", threshold_sigma))
     start, stop = phase_window(h, dt, ui)
     if offsets is None:
         offsets = ui * np.arange(1, 5) / 8
@@ -234,8 +243,8 @@ def place(h, dt, ui=UI, counts=(3, 3), sigma_noise=SIGMA_NOISE, sigma_jitter=SIG
         if key in scanned or a < start or b > stop or (not single and d <= 0):
             return
         pair = (a,) if single else (a, b)
-        scanned[key] = (greedy_thresholds(h, dt, pair, counts, ui, design_sigma, sigma_jitter, s_init,
-                                          SCAN_STEP, limit, scan_threshold_step)[1], pair)
+        scanned[key] = (greedy_thresholds(h, dt, pair, counts, ui, design, s_init, SCAN_STEP, limit,
+                                          scan_threshold_step)[1], pair)
 
     # Coarse scan of the phase pairs, then local halving
     step_a = (stop - start) / int(phases)
@@ -257,12 +266,11 @@ def place(h, dt, ui=UI, counts=(3, 3), sigma_noise=SIGMA_NOISE, sigma_jitter=SIG
     # Fine placement of the best pairs, judged with quantised tables
     best = None
     for _, pair in ranked[:max(1, int(refine))]:
-        thresholds, _ = greedy_thresholds(h, dt, pair, counts, ui, design_sigma, sigma_jitter,
-                                          s_init, step, limit, threshold_step)
+        thresholds, _ = greedy_thresholds(h, dt, pair, counts, ui, design, s_init, step, limit, threshold_step)
         thresholds = thresholds[:len(pair)]
-        eyes = [statistical_eye(h, dt, t, ui, sigma_noise, sigma_jitter, s_init) for t in pair]
+        eyes = [statistical_eye(h, dt, t, ui, noise.total, noise.jitter, s_init) for t in pair]
         tables = llr_tables(eyes, thresholds)
-        joint = JointEye(h, dt, pair, ui, sigma_noise, sigma_jitter, s_init, JOINT_STEP)
+        joint = JointEye(h, dt, pair, ui, noise, s_init, JOINT_STEP)
         error = error_rate(joint, tables)
         if best is None or error < best[0]:
             best = (error, pair, thresholds, tables)
@@ -275,14 +283,18 @@ def place(h, dt, ui=UI, counts=(3, 3), sigma_noise=SIGMA_NOISE, sigma_jitter=SIG
 
 # ERROR-RATE ESTIMATES
 
-def estimated_ber(h, dt, instants, thresholds, errors=None, ui=UI, sigma_noise=SIGMA_NOISE,
-                  sigma_jitter=SIGMA_JITTER, s_init=0.0, tables=None, step=JOINT_STEP):
+def estimated_ber(h, dt, instants, thresholds, errors=None, ui=UI, noise=None, s_init=0.0, tables=None,
+                  step=None):
     """log10 of the detector's error per bit with thresholds[p] + errors (V) per slicer.
+
+    The joint eye's grid is JOINT_STEP, or a 25th of the total noise where that is coarser, so
+    that a search over the noise does not pay for a fine grid at large noise.
 
     Without tables the detector uses tables trained at the actual thresholds, as the
     training loop writes them from its own counts. Feedback is taken as correct, so the
     doubling of an error by a wrong previous decision is not counted.
     """
+    noise = _noise(noise)
     instants = np.atleast_1d(np.asarray(instants, dtype=float))
     if isinstance(thresholds, dict):
         thresholds = [thresholds[p] for p in "ab" if p in thresholds]
@@ -297,42 +309,91 @@ def estimated_ber(h, dt, instants, thresholds, errors=None, ui=UI, sigma_noise=S
         raise ValueError(f"{errors.size} threshold errors for {count} slicers")
     actual = np.split(np.concatenate(nominal) + errors, np.cumsum([len(t) for t in nominal])[:-1])
     if tables is None:
-        eyes = [statistical_eye(h, dt, t, ui, sigma_noise, sigma_jitter, s_init) for t in instants]
+        eyes = [statistical_eye(h, dt, t, ui, noise.total, noise.jitter, s_init) for t in instants]
         tables = llr_tables(eyes, actual)
     else:
         if len(tables.phase) != count:
             raise ValueError(f"tables hold {len(tables.phase)} slicers, thresholds {count}")
         tables = Tables(tables.phase, np.concatenate(actual), tables.llr, tables.table, tables.scale)
-    joint = JointEye(h, dt, instants, ui, sigma_noise, sigma_jitter, s_init, step)
+    if step is None:
+        step = max(JOINT_STEP, noise.total / GRID_PER_SIGMA)
+    joint = JointEye(h, dt, instants, ui, noise, s_init, step)
     return _log10(error_rate(joint, tables))
 
 
-def flash_thresholds(h, dt, t, ui=UI, bits=4, s_init=0.0):
-    """2**bits - 1 thresholds evenly over the noiseless range of the sample at t, V."""
+def noise_margin(estimate, noise, target=-12.0, low=0.5e-3, high=30e-3, tolerance=0.01, rounds=40):
+    """Total rms noise (V) at which estimate(split) gives log10 error = target, the split's ratio of
+    front end to slicer kept. log10 error is close to linear in 1 / noise**2, so the bracket is
+    narrowed by false position in that variable (Illinois form)."""
+    if not callable(estimate):
+        raise ValueError("estimate must be callable")
+    noise = _noise(noise)
+    low, high = _positive("low", low), _positive("high", high)
+    if not low < high:
+        raise ValueError("low must be below high")
+
+    def excess(sigma):
+        value = float(estimate(noise.scaled(sigma)))
+        if not np.isfinite(value):
+            raise ValueError(f"the estimate at {sigma * 1e3:g} mV is not finite")
+        return value - target
+
+    below, above = excess(low), excess(high)
+    if below > 0:
+        raise ValueError(f"the error exceeds 1e{target:g} even at {low * 1e3:g} mV")
+    if above <= 0:
+        raise ValueError(f"the error stays below 1e{target:g} at {high * 1e3:g} mV")
+    x_low, x_high = low**-2, high**-2
+    side = 0
+    for _ in range(int(rounds)):
+        if high / low <= 1 + tolerance:
+            return float(np.sqrt(low * high))
+        x = (x_low * above - x_high * below) / (above - below)
+        sigma = float(np.clip(x**-0.5, low * (1 + tolerance / 4), high / (1 + tolerance / 4)))
+        value = excess(sigma)
+        if value <= 0:
+            low, below, x_low = sigma, value, sigma**-2
+            if side == -1:
+                above /= 2
+            side = -1
+        else:
+            high, above, x_high = sigma, value, sigma**-2
+            if side == 1:
+                below /= 2
+            side = 1
+    raise ValueError(f"the noise margin did not converge in {rounds} rounds")
+
+
+def flash_thresholds(h, dt, t, ui=UI, bits=4, s_init=0.0, limit=THRESHOLD_LIMIT):
+    """2**bits - 1 thresholds evenly over the noiseless range of the sample at t, V, within the DAC's range."""
+    limit = _positive("threshold limit", limit)
     table = cursors(h, dt, ui, t)
     centre = -s_init * table.value.sum()
     reach = np.abs(table.value).sum()
     levels = 2 ** int(bits)
-    return centre - reach + 2 * reach * np.arange(1, levels) / levels
+    return np.clip(centre - reach + 2 * reach * np.arange(1, levels) / levels, -limit, limit)
 
 
-def flash_ber(h, dt, ui=UI, instant=None, errors=None, bits=4, sigma_noise=SIGMA_NOISE,
-              sigma_jitter=SIGMA_JITTER, s_init=0.0, phases=32, step=JOINT_STEP):
-    """Uniform flash at one phase with the same detector; the best phase of the UI when none is given.
+def flash_instant(h, dt, ui=UI, phases=32, s_init=0.0):
+    """The instant of the UI whose noiseless one-tap conditioned eye is open widest, s."""
+    h, dt = _pulse(h, dt)
+    start, stop = phase_window(h, dt, ui)
+    trials = start + (stop - start) * np.arange(int(phases)) / int(phases)
+    margins = [statistical_eye(h, dt, t, ui, 1e-3, 0.0, s_init).margin for t in trials]
+    return float(trials[int(np.argmax(margins))])
+
+
+def flash_ber(h, dt, ui=UI, instant=None, errors=None, bits=4, noise=None, s_init=0.0, phases=32,
+              step=None, limit=THRESHOLD_LIMIT):
+    """Uniform flash at one phase with the same detector, at the widest-open instant when none is given.
+    The flash's fifteen slicers make its estimate costly, so the instant is chosen by the eye's
+    opening and not by a scan of error rates.
 
     Returns (log10 error, instant in s, thresholds in V).
     """
     h, dt = _pulse(h, dt)
     if instant is None:
-        start, stop = phase_window(h, dt, ui)
-        trials = start + (stop - start) * np.arange(int(phases)) / int(phases)
-    else:
-        trials = [float(instant)]
-    best = None
-    for t in trials:
-        thresholds = flash_thresholds(h, dt, t, ui, bits, s_init)
-        result = estimated_ber(h, dt, [t], [thresholds], errors, ui, sigma_noise,
-                               sigma_jitter, s_init, step=step)
-        if best is None or result < best[0]:
-            best = (result, float(t), thresholds)
-    return best
+        instant = flash_instant(h, dt, ui, phases, s_init)
+    thresholds = flash_thresholds(h, dt, instant, ui, bits, s_init, limit)
+    result = estimated_ber(h, dt, [instant], [thresholds], errors, ui, noise, s_init, step=step)
+    return result, float(instant), thresholds

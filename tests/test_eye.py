@@ -8,6 +8,7 @@ import detector
 import eye
 import placement as placing
 import superpose
+from noise_split import NoiseSplit
 
 DT = 5e-12
 UI = 0.8e-9
@@ -26,6 +27,16 @@ def pulse(*heights):
 
 def q(x):
     return ndtr(-x)
+
+
+def independent(sigma):
+    # every slicer's own noise, no front end and no jitter
+    return NoiseSplit(0.0, sigma, 0.0)
+
+
+def shared(sigma):
+    # front-end noise alone, uncorrelated between instants a picosecond or more apart
+    return NoiseSplit(sigma, 1e-9, 0.0, [0.0, 1e-12, 1e-8], [1.0, 0.0, 0.0])
 
 
 # SINGLE CURSOR
@@ -80,8 +91,7 @@ def test_two_cursor_levels():
 
 def test_two_cursor_greedy_finds_both_midpoints():
     h = pulse(0.1, 0.04)
-    thresholds, error = placing.greedy_thresholds(h, DT, [CENTRE], (3, 0), UI, sigma=0.02,
-                                              sigma_jitter=0.0)
+    thresholds, error = placing.greedy_thresholds(h, DT, [CENTRE], (3, 0), UI, noise=shared(0.02))
     placed = thresholds[0]
     assert np.min(np.abs(placed + 0.04)) <= 0.003
     assert np.min(np.abs(placed - 0.04)) <= 0.003
@@ -115,7 +125,7 @@ def test_joint_eye_against_enumeration():
     h = pulse(0.1, 0.03, -0.02, 0.012, 0.005)
     instants = [CENTRE - 0.1 * UI, CENTRE + 0.3 * UI]
     sigma = 0.004
-    joint = eye.JointEye(h, DT, instants, UI, sigma_noise=sigma, sigma_jitter=0.0, step=0.1e-3)
+    joint = eye.JointEye(h, DT, instants, UI, noise=shared(sigma), step=0.1e-3)
     thresholds = [np.array([-0.02, 0.01]), np.array([0.0])]
     got = joint.probabilities(thresholds)
 
@@ -128,14 +138,15 @@ def test_joint_eye_against_enumeration():
         y = [np.dot(s, table[p].value) for p in (0, 1)]
         region = [np.diff(ndtr((edges[p] - y[p]) / sigma)) for p in (0, 1)]
         expected[c] += np.outer(region[0], region[1]) / 32
-    assert np.allclose(got, expected, rtol=2e-3, atol=1e-12)
+    # The front end's Gaussian is spread on the 0.1 mV grid, which widens it slightly
+    assert np.allclose(got, expected, rtol=1e-2, atol=1e-12)
 
 
 # PLACEMENT
 
 def test_place_two_cursor_channel():
     h = pulse(0.1, 0.04)
-    placement = placing.place(h, DT, UI, sigma_noise=0.008, sigma_jitter=0.0)
+    placement = placing.place(h, DT, UI, noise=independent(0.008))
     a, b = placement.instants
     start, stop = placing.phase_window(h, DT, UI)
     assert start <= a < b <= stop
@@ -160,7 +171,7 @@ def test_place_two_cursor_channel():
 
 def test_detector_recovers_superposed_bits():
     h = pulse(0.1, 0.04)
-    placement = placing.place(h, DT, UI, sigma_noise=0.008, sigma_jitter=0.0)
+    placement = placing.place(h, DT, UI, noise=independent(0.008))
     register = [1] * 7
     bits = []
     for _ in range(127):
@@ -271,9 +282,9 @@ def test_margin_error_pct():
 def test_estimated_ber_no_isi_against_q():
     h = pulse(0.1)
     sigma = 0.1 / 7
-    got = placing.estimated_ber(h, DT, [CENTRE], [[0.0]], sigma_noise=sigma, sigma_jitter=0.0)
+    got = placing.estimated_ber(h, DT, [CENTRE], [[0.0]], noise=independent(sigma))
     assert got == pytest.approx(np.log10(q(7.0)), abs=0.01)
-    got = placing.estimated_ber(h, DT, [CENTRE], [[0.0]], [0.02], sigma_noise=sigma, sigma_jitter=0.0)
+    got = placing.estimated_ber(h, DT, [CENTRE], [[0.0]], [0.02], noise=independent(sigma))
     assert got == pytest.approx(np.log10(0.5 * (q(0.08 / sigma) + q(0.12 / sigma))), abs=0.01)
 
 
@@ -282,7 +293,7 @@ def test_estimated_ber_two_phases_no_isi():
     h = pulse(0.1)
     sigma = 0.1 / 5
     instants = [CENTRE - UI / 8, CENTRE + UI / 8]
-    got = placing.estimated_ber(h, DT, instants, [[0.0], [0.0]], sigma_noise=sigma, sigma_jitter=0.0)
+    got = placing.estimated_ber(h, DT, instants, [[0.0], [0.0]], noise=independent(sigma))
     p = q(0.075 / sigma)
     assert got == pytest.approx(np.log10(p), abs=0.01)
 
@@ -293,7 +304,7 @@ def test_estimated_ber_with_isi_against_enumeration():
     instants = [CENTRE - 0.1 * UI, CENTRE + 0.2 * UI]
     thresholds = [np.array([-0.03, 0.0, 0.025]), np.array([-0.02, 0.002, 0.03])]
     sigma = 0.0065
-    got = placing.estimated_ber(h, DT, instants, thresholds, sigma_noise=sigma, sigma_jitter=0.0)
+    got = placing.estimated_ber(h, DT, instants, thresholds, noise=shared(sigma))
 
     eyes = [eye.statistical_eye(h, DT, t, UI, sigma_noise=sigma, sigma_jitter=0.0) for t in instants]
     table = detector.llr_tables(eyes, thresholds).table.astype(int)
@@ -310,21 +321,21 @@ def test_estimated_ber_with_isi_against_enumeration():
             if decision != b0:
                 error += region[0][r] * region[1][k] / 128
     assert 1e-17 < error < 1e-13
-    assert got == pytest.approx(np.log10(error), abs=0.02)
+    # the front end's Gaussian sits on a grid of a 25th of its sigma, which widens it a little
+    assert got == pytest.approx(np.log10(error), abs=0.05)
 
 
 def test_flash_no_isi_matches_the_centre_slicer():
     h = pulse(0.1)
     sigma = 0.1 / 7
-    log10_error, instant, thresholds = placing.flash_ber(h, DT, UI, instant=CENTRE, sigma_noise=sigma,
-                                                     sigma_jitter=0.0)
+    log10_error, instant, thresholds = placing.flash_ber(h, DT, UI, instant=CENTRE, noise=shared(sigma))
     assert np.allclose(thresholds, 0.0125 * np.arange(-7, 8))
     assert log10_error == pytest.approx(np.log10(q(7.0)), abs=0.02)
 
 
 def test_four_slicer_placement():
     h = pulse(0.1, 0.04)
-    placement = placing.place(h, DT, UI, counts=(2, 2), sigma_noise=0.015, sigma_jitter=0.0)
+    placement = placing.place(h, DT, UI, counts=(2, 2), noise=independent(0.015))
     assert [len(t) for t in placement.thresholds.values()] == [2, 2]
     assert placement.tables.table.shape == (4, 2, 2)
     assert placement.log10_error < -6

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+from scipy.special import ndtr
+
+import eye
+import placement as placing
+from noise_split import NoiseSplit
+from test_eye import CENTRE, DT, UI, pulse
+
+
+def test_flash_thresholds_stay_in_the_dac_range():
+    # a pulse twice as tall reaches +-150 mV, which the DAC cannot set
+    h = pulse(0.2, 0.1)
+    thresholds = placing.flash_thresholds(h, DT, CENTRE, UI)
+    assert thresholds.size == 15
+    assert thresholds.min() == pytest.approx(-eye.THRESHOLD_LIMIT)
+    assert thresholds.max() == pytest.approx(eye.THRESHOLD_LIMIT)
+    assert np.all(np.diff(thresholds) >= 0)
+    # inside the range the spacing is kept
+    assert thresholds[7] == pytest.approx(0.0) and thresholds[8] == pytest.approx(0.3 / 8)
+
+
+def test_flash_thresholds_of_a_small_pulse_are_not_clipped():
+    thresholds = placing.flash_thresholds(pulse(0.1), DT, CENTRE, UI)
+    assert np.allclose(thresholds, 0.0125 * np.arange(-7, 8))
+
+
+def test_flash_instant_is_the_widest_opening():
+    h = pulse(0.1, 0.03)
+    instant = placing.flash_instant(h, DT, UI)
+    assert abs(instant - CENTRE) <= UI / 32 + 1e-15
+
+
+def test_noise_margin_against_q():
+    # one slicer at the centre of a 100 mV eye reaches 1e-12 at 100 mV / 7.034
+    calls = []
+
+    def estimate(split):
+        calls.append(split.total)
+        return np.log10(max(ndtr(-0.1 / split.total), 1e-300))
+    margin = placing.noise_margin(estimate, NoiseSplit(0.0, 1e-3, 0.0))
+    assert margin == pytest.approx(0.1 / 7.0345, rel=0.01)
+    assert len(calls) < 15
+
+
+def test_noise_margin_keeps_the_split():
+    seen = []
+
+    def estimate(split):
+        seen.append(split.frontend / split.slicer)
+        return -20.0 if split.total < 5e-3 else -5.0
+    split = NoiseSplit(1e-3, 2e-3, 8e-12, [0.0, 1e-9], [1.0, 0.0])
+    assert placing.noise_margin(estimate, split) == pytest.approx(5e-3, rel=0.01)
+    assert np.allclose(seen, 0.5)
+
+
+def test_noise_margin_on_the_model():
+    h = pulse(0.1)
+    split = NoiseSplit(0.0, 1e-3, 0.0)
+    margin = placing.noise_margin(lambda s: placing.estimated_ber(h, DT, [CENTRE], [[0.0]], noise=s), split)
+    assert margin == pytest.approx(0.1 / 7.0345, rel=0.02)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: placing.noise_margin(None, NoiseSplit(0.0, 1e-3, 0.0)),
+    lambda: placing.noise_margin(lambda s: -5.0, NoiseSplit(0.0, 1e-3, 0.0)),
+    lambda: placing.noise_margin(lambda s: -50.0, NoiseSplit(0.0, 1e-3, 0.0)),
+    lambda: placing.noise_margin(lambda s: np.nan, NoiseSplit(0.0, 1e-3, 0.0)),
+    lambda: placing.noise_margin(lambda s: -5.0, 1.5e-3),
+    lambda: placing.estimated_ber(pulse(0.1), DT, [CENTRE], [[0.0]], noise=1.5e-3),
+])
+def test_bad_margin_inputs_raise(call):
+    with pytest.raises(ValueError):
+        call()
