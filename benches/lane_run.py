@@ -2,23 +2,32 @@
 import json
 import os
 import re
+import resource
 from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread, as for ngspice: the model's products otherwise take every core of a shared machine
+for _variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_variable, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import capture  # noqa: E402
 import detector  # noqa: E402
+import noise  # noqa: E402
 import placement as placing  # noqa: E402
+import samples  # noqa: E402
 import slicer_char  # noqa: E402
 import spice  # noqa: E402
 import superpose  # noqa: E402
 import waveform  # noqa: E402
 from codes import ThresholdScale, to_bits  # noqa: E402
+from eye import SIGMA_JITTER, SIGMA_NOISE, UI_HALF_SPEED  # noqa: E402
+from noise_split import NoiseSplit  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
 UI = 0.8e-9
@@ -39,6 +48,10 @@ CLOCK_START_UI = 16
 MAX_STEP = 50e-12
 CHAR_CODES = (-32, 0, 31)
 GROUPS = ("a0", "a1", "b0", "b1")
+# Nominal step at typical at the fan-out's common mode, step_mv of bench model at typical on the
+# slicer as of the first lane (three codes on benches/slicer_char.py staircases). Threshold errors
+# of every corner and sample are taken against it.
+REFERENCE_STEP = 2.97085e-3   # V
 
 LANE = ROOT / "lane" / "hs_lane.spice"
 CHANNEL = ROOT / "benches" / "channel.spice"
@@ -173,24 +186,71 @@ def clock_plan(instants, delay, arrival):
     return plan
 
 
-def characterise(header, netlist, vdd, folder):
-    """Everything the model needs at this corner, measured on transistors."""
+def half_speed_pulse(header, netlist, vdd, folder):
+    """h at the slicer inputs at 625 MBd with HALF high: a lone +1 symbol of two 1.25 GBd bits."""
+    launch_index = 10
+    symbols = -np.ones(launch_index + 150 + PULSE_SPAN_UI, dtype=int)
+    symbols[launch_index:launch_index + 2] = 1
+    stop = DATA_START + len(symbols) * UI
+    deck = lane_deck("half-speed pulse response through the channel", header, netlist, vdd, symbols, -1,
+                     [0] * 12, {"a": None, "b": None}, stop, ["v(xlane.fp)", "v(xlane.fn)"])
+    if deck.count("rhalf half 0 1k") != 1:
+        raise RuntimeError("the lane deck has no HALF tie to replace")
+    deck = deck.replace("rhalf half 0 1k", "rhalf half vdda 1k")
+    spice.run(deck, folder, "pulse_half")
+    time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
+    return extract_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
+
+
+def corner_temperature(header):
+    found = re.findall(r"(?im)^\.temp\s+([-+0-9.eE]+)", Path(header).read_text())
+    if len(found) != 1:
+        raise RuntimeError(f"{header}: expected one '.temp' line, found {len(found)}")
+    return float(found[0])
+
+
+def characterise(header, netlist, vdd, folder, kind="lane", seeded=False):
+    """Everything the model needs at this corner, measured on transistors. Bench model adds the
+    half-speed pulse, the noise runs and the twelve slicers' transfers of its mismatch sample."""
     figures = {}
+    extra = {}
     common = slicer_common_mode(header, netlist, vdd, folder / "op")
 
-    # the three runs are independent, so they go side by side, one ngspice thread each
-    with ThreadPoolExecutor(3) as pool:
+    # independent runs go two side by side, one ngspice thread each
+    with ThreadPoolExecutor(2) as pool:
+        if kind == "model":
+            count = samples.SLICERS if seeded else 1
+            transfer_job = pool.submit(samples.slicer_transfers, header, netlist, folder / "transfers", common,
+                                       REFERENCE_STEP, count)
         pulse_job = pool.submit(pulse_response, header, netlist, vdd, folder / "pulse")
+        if kind == "model":
+            half_job = pool.submit(half_speed_pulse, header, netlist, vdd, folder / "pulse_half")
         delay_job = pool.submit(slicer_char.sampling_delay, header, netlist, folder / "delay")
-        scale_job = pool.submit(thresholds_at_corner, header, netlist, folder / "thresholds", common)
+        if kind == "model":
+            operating = lane_deck("lane noise", header, netlist, vdd, [-1], -1, [0] * 12, {"a": None, "b": None},
+                                  0, ["v(xlane.fp)", "v(xlane.fn)"], op=True)
+            frontend_job = pool.submit(noise.frontend_noise, operating, folder / "noise_frontend")
+            slicer_job = pool.submit(noise.slicer_noise, header, netlist, common, 273.15 + corner_temperature(header),
+                                     folder / "noise_slicer")
+        else:
+            scale_job = pool.submit(thresholds_at_corner, header, netlist, folder / "thresholds", common)
         h, start, base = pulse_job.result()
         found = delay_job.result()
-        scale = scale_job.result()
+        if kind == "model":
+            transfers = transfer_job.result()
+            scale = ThresholdScale(np.array(samples.CODES), transfers.mean(axis=0))
+            extra["transfers"] = transfers
+            extra["half"] = half_job.result()
+            extra["frontend_noise"] = frontend_job.result()
+            extra["slicer_noise"] = slicer_job.result()
+        else:
+            scale = scale_job.result()
     peak = int(np.argmax(h))
     figures["pulse_main_mv"] = 1e3 * h[peak]
     figures["pulse_h1_mv"] = 1e3 * np.interp((peak * STEP) + UI, STEP * np.arange(len(h)), h)
     figures["frontend_offset_mv"] = 1e3 * base
     figures["slicer_common_mode_v"] = common
+    extra["residual"] = base
 
     delay = {"a0": found["ckout"], "a1": found["ckoutb"], "b0": found["ckout"], "b1": found["ckoutb"]}
     figures["delay_even_ps"] = 1e12 * found["ckout"]
@@ -198,12 +258,39 @@ def characterise(header, netlist, vdd, folder):
 
     figures["step_mv"] = 1e3 * scale.step
     figures["offset_mv"] = 1e3 * scale.offset
+    if kind == "model":
+        return h, start, delay, scale, figures, extra
     return h, start, delay, scale, figures
 
 
-def choose(h, start, delay, scale):
+def model_rows(h, delay, extra, figures):
+    """Noise split, placements and the error-rate rows of bench model."""
+    frontend_rms, lags, correlation = extra["frontend_noise"]
+    slicer = extra["slicer_noise"]
+    measured = NoiseSplit(frontend_rms, 1e-3 * slicer["noise_slicer_measured_mv"], SIGMA_JITTER, lags, correlation)
+    split = measured.scaled(SIGMA_NOISE)
+    figures.update(slicer)
+    figures["noise_frontend_measured_mv"] = 1e3 * frontend_rms
+    figures["noise_frontend_mv"] = 1e3 * split.frontend
+    figures["noise_slicer_mv"] = 1e3 * split.slicer
+    figures["noise_total_mv"] = 1e3 * split.total
+    figures["jitter_ps"] = 1e12 * split.jitter
+
+    six = placing.place(h, STEP, UI, noise=split)
+    figures["noise_correlation"] = split.rho(six.instant_b - six.instant_a)
+    four = placing.place(h, STEP, UI, counts=(2, 2), noise=split)
+    h_half = extra["half"][0]
+    half = placing.place(h_half, STEP, UI_HALF_SPEED, noise=split)
+    model = samples.SampleModel(h, STEP, UI, delay["a1"] - delay["a0"], extra["transfers"], extra["residual"], split,
+                                REFERENCE_STEP, h_half, UI_HALF_SPEED)
+    figures.update(samples.error_rate_rows(model, six, four, half))
+    return six, model
+
+
+def choose(h, start, delay, scale, placement=None):
     """Phases, codes and tables from the model, with the odd groups at their own skewed instants."""
-    placement = placing.place(h, STEP, UI)
+    if placement is None:
+        placement = placing.place(h, STEP, UI)
     instants = {"a0": placement.instant_a, "b0": placement.instant_b}
     instants["a1"] = instants["a0"] + delay["a1"] - delay["a0"]
     instants["b1"] = instants["b0"] + delay["b1"] - delay["b0"]
@@ -289,17 +376,29 @@ def main(kind):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd(header)
 
-    h, start, delay, scale, figures = characterise(header, netlist, vdd, folder)
-    instants, codes, tables, record, chosen = choose(h, start, delay, scale)
+    if kind == "model":
+        seeded = bool(os.environ.get("SIGNOFF_SEED"))
+        h, start, delay, scale, figures, extra = characterise(header, netlist, vdd, folder, kind, seeded)
+        placement, model = model_rows(h, delay, extra, figures)
+        np.savez(folder / "model.npz", h=h, h_half=extra["half"][0], transfers=extra["transfers"],
+                 trims=np.array(model.trims), residual=extra["residual"], skew=delay["a1"] - delay["a0"],
+                 noise=np.array([model.noise.frontend, model.noise.slicer, model.noise.jitter]),
+                 lags=model.noise.lags, correlation=model.noise.correlation, reference_step=REFERENCE_STEP,
+                 instants=placement.instants, threshold_a=placement.thresholds["a"],
+                 threshold_b=placement.thresholds["b"])
+    else:
+        h, start, delay, scale, figures = characterise(header, netlist, vdd, folder)
+        placement = None
+    instants, codes, tables, record, chosen = choose(h, start, delay, scale, placement)
+    if kind == "model":
+        chosen.pop("phase_offset_ps")
     figures.update(chosen)
     (folder / "placement.json").write_text(json.dumps(record, indent=1))
-    corner = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown"), "vdd": vdd, "ui_s": UI, "dt_s": STEP,
-              "pulse_v": h.tolist(), "pulse_start_s": start, "delay_s": delay,
-              "scale_codes": scale.codes.tolist(), "scale_thresholds_v": scale.thresholds.tolist(),
-              "figures": {name: float(value) for name, value in figures.items()}}
-    (folder / "corner.json").write_text(json.dumps(corner, indent=1))
     if kind == "lane":
         figures.update(run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tables))
+    if kind == "model":
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        figures["bench_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 
