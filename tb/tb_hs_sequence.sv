@@ -202,6 +202,21 @@ module tb_hs_sequence;
         end
     end
 
+    // IDLE ENTRY
+    // The CKL domain must be in reset for at least one CKC cycle when EN falls.
+    time reset_fall;
+    int  early_en_falls;
+    int  en_falls;
+
+    always @(negedge lane_logic.ckl_reset_n)
+        reset_fall = $time;
+
+    always @(negedge EN) begin
+        en_falls++;
+        if (lane_logic.ckl_reset_n !== 1'b0 || $time - reset_fall < 2 * CKC_HALF)
+            early_en_falls++;
+    end
+
     // WORD CHECK
     // Each word must continue PRBS7 from the word before it.
     int   words_seen;
@@ -296,6 +311,7 @@ module tb_hs_sequence;
         write_register(8'h00, 16'h0009);
         #(2us);
         report("idle: EN low, not locked", EN === 1'b0 && LOCKED === 1'b0);
+        report("CKL domain in reset a CKC cycle before EN falls", en_falls == 1 && early_en_falls == 0);
         write_register(8'h00, 16'h0008);
         @(posedge EN);
         en_rise = $time;

@@ -1,4 +1,101 @@
-# Logic data path: faults met on the way
+# Logic
+
+The logic has two clock domains. On CKC (25 MHz, always running) sit the sequencer, the calibration and training loops, the register block and the builder of the detector's decision table. On CKL (312.5 MHz, the lane's phase-A divider) sit the capture flops with their order swap, the detector, the gearbox, the PRBS7 checker and a count engine beside the captured slicer bits. The two clocks are asynchronous, and every path between them is either a synchroniser input or a value that a protocol holds static while the other side uses it.
+
+## Where the loops run
+
+The search loops run on CKC, in hs_calibrate and hs_train, and only the counting runs on CKL, in hs_measure. We chose this split because the trims, thresholds, tables and order bits must be CKC registers anyway to survive idle, so a loop on CKC writes them directly and no code is ever handed across the boundary while it moves. The CKL side keeps only what has to see every decision: the counters, the local PRBS7 and the sum of the MAP error over the joint counts. A count is a four-phase handshake: the CKC loop sets the command fields, raises the request, waits for the synchronised acknowledge, reads the counts while the acknowledge is high (when they cannot change), and then drops the request. Every wait of the handshake has a time-out.
+
+## Detector
+
+The detector holds only selects between the slicer bits and the decision. hs_signs forms a decision table of 256 bits on CKC, one entry a cycle while the detector is held: for each UI pair, previous decision and pattern of the six slicer bits, the sign of the sum of the six table entries (a sum of zero decides 0). The CKL data path is the capture, a registered 64-to-1 select of that table for both previous decisions, and the four-deep select chain.
+
+The tables and codes change only while RUN is low, and a host write is taken only after RUN has been low for a whole CKC cycle, so the CKL side has seen the hold by then. The sequencer raises RUN only when the decision table follows the tables. The CKL side then waits two synchroniser flops and DETECTOR_SETTLE cycles before it takes data. For the flow, the decision table, the codes, ORDER, the count engine's command fields and the counts read on CKC are static sources (the two clocks go in asynchronous groups).
+
+## Interface
+
+The ports are unchanged from the logic top of the hogslice architecture (Leaf blocks). RDATA is registered, one CKC cycle after ADDR, and resets to zero, so it is known in reset whatever ADDR is.
+
+| Address | Register | Notes |
+|---|---|---|
+| 0x00 | CONTROL | a write sets all four bits; RETRAIN is taken in RUN, FAULT and IDLE, SLEEP in RUN and FAULT (it waits otherwise) |
+| 0x01 | STATUS | state and status code from the tables below |
+| 0x04, 0x05 | ERRORS, BITS | CKC copies of the checker's counters, refreshed about every 0.25 us while the CKL domain runs; they restart at zero at every release of the CKL reset |
+| 0x20 + k | THRESHOLD | a write saturates to -64..63 and is taken as for TABLE |
+| 0x40 + n | TABLE | a write while RUN is high, or in the first CKC cycle after RUN falls, is dropped and the register keeps its value; a write of the trainer in the same cycle wins over the host's |
+
+The ERRORS port is the same CKC copy. The checker seeds on word 1 after each release and counts from word 2.
+
+| STATE | Name | Leaves for |
+|---|---|---|
+| 0 | POWER_UP | CLOCK_WAIT after BIAS_CYCLES |
+| 1 | CLOCK_WAIT | CALIBRATE after two round trips of a toggle through CKL |
+| 2 | CALIBRATE | TRAIN (CAL high here only) |
+| 3 | TRAIN | SIGNS |
+| 4 | SIGNS | START when the decision table follows the tables, RUN rises |
+| 5 | START | RUN when the detector reports running |
+| 6 | RUN | LOCKED high |
+| 7 | SLEEP_ENTER | IDLE one CKC cycle after the CKL reset is asserted, EN falls |
+| 8 | IDLE | WAKE when SLEEP is cleared and the decision table is current |
+| 9 | WAKE | START (trained) or CALIBRATE after WAKE_CYCLES and two round trips |
+| 10 | FAULT | POWER_UP on RETRAIN, SLEEP_ENTER on SLEEP |
+
+In FAULT the detector is held, the CKL domain is in reset, EN stays high and CAL low. Two round trips prove CKL, because a runt pulse when EN fell can leave the echo flop at either value.
+
+| STATUS[7:4] | Cause |
+|---|---|
+| 1 | no CKL within CLOCK_TIMEOUT after power-up |
+| 2 | a calibration count not answered within COUNT_TIMEOUT |
+| 3 | a training count not answered within COUNT_TIMEOUT |
+| 4 | every slicer of a group flagged |
+| 5 | group 0 below the minimum agreement after SEED_TRIES seeds |
+| 6 | a group below the minimum agreement in both orders |
+| 7 | no CKL within CLOCK_TIMEOUT on wake |
+| 8 | the detector not running within START_TIMEOUT |
+| 9 | the decision table not current within SIGNS_TIMEOUT |
+
+## Parameters
+
+Counts are in cycles of the clock named. The product values are the defaults of hs_logic.
+
+| Parameter | Clock | Product | Reason |
+|---|---|---|---|
+| BIAS_CYCLES | CKC | 250 | 10 us of bias start-up |
+| CLOCK_TIMEOUT | CKC | 250 | 10 us for CKL to answer |
+| WAKE_CYCLES | CKC | 13 | 520 ns, above the 500 ns the DAC currents take to settle |
+| SETTLE_CYCLES | CKC | 13 | the same settling after every code change in calibration and training |
+| START_TIMEOUT | CKC | 64 | |
+| SIGNS_TIMEOUT | CKC | 1024 | the table takes 256 cycles |
+| COUNT_TIMEOUT | CKC | 1024 | 41 us, above the longest count at half speed (2048 CKL cycles of 6.4 ns) |
+| ALIGN_CYCLES | CKL | 128 | 256 bits a group, minimum agreement 7/8 |
+| PLACE_CYCLES | CKL | 512 | W = 1024 bits a group |
+| TABLE_CYCLES | CKL | 2048 | W_T = 4096 bits a group |
+| SEED_TRIES | | 4 | |
+| RANGE_CODES | | 45 | see below |
+| DETECTOR_SETTLE | CKL | 4 | |
+
+RANGE_CODES is 45 because 120 mV at 2.7 mV, the smallest step that the specification allows, needs 44.4 codes. The measured typical steps of 2.97 and 3.17 mV would need 41 and 38. With 45 an unflagged slicer reaches 120 mV on both sides at any step within the limit, at the price of flagging a slicer whose trim lies above 18 or below -19 codes, more than five times the 10 mV offset sigma that the architecture targets. The placement searches the same -45..45.
+
+The table scale S is 127 / ceil(log2(2 TABLE_CYCLES)), so 10 at the product's window, because no condition count exceeds the window and an entry is then at most S log2(W_T). The logarithm has five fraction bits and is within 0.035 of log2 from 1 to 8191 (tb_hs_log2). Entries are rounded to nearest with halves away from zero and saturated to -127..127.
+
+With the defaults a placement candidate takes about 2.6 us (settling, handshake and 512 CKL cycles), so training takes about 3 ms. That figure is estimated from the cycle counts and was not simulated at the product values.
+
+## Benches
+
+| Bench | Checks |
+|---|---|
+| tb_hs_detector | decisions against a plain sum, select and decide, with the decision table from hs_signs; no output while held, release exactly 2 + DETECTOR_SETTLE cycles after RUN |
+| tb_hs_calibrate | trims and flags on scripted slicers, saturation at -64 and 63, the strict half rule, a stalled count |
+| tb_hs_place | the tie rule on scripted errors |
+| tb_hs_log2 | every count from 1 to 8191 |
+| tb_hs_sequence | hs_logic on a scripted lane: trims, flags, order bit, placement, the MAP error of every candidate against its counts, tables, error-free PRBS7, the CKL reset ahead of EN, idle and wake, dropped writes, every status code from 1 to 7 |
+| hs_playback | the cases in tests/cases, through tests/test_rtl.py |
+
+On the scripted lane (`make rtl`, build/rtl/tb_hs_sequence.log) data resumed 612 ns after EN rose, with WAKE_CYCLES at 13 and CKC at 25 MHz. Status codes 8 and 9 have no case, because a working CKL domain and a quiet register port cannot produce them.
+
+The late reset checks of tb_hs_gearbox and tb_hs_prbs are removed. They ran after earlier cases, so they could not fail, and the reset test of the logic bench, which holds every input at X and fails on any unknown output, replaces them. hs_playback keeps its check in reset, which runs before any case.
+
+`make rtl` also lints the design with Verilator (`-Wall` without the empty-pin warning) and synthesises hs_logic and hs_detector in Yosys. On this revision the counts were 15500 cells for hs_logic and 1011 for hs_detector (build/rtl/synth_hs_logic.log and synth_hs_detector.log).
 
 ## A dead lane read as error-free
 
@@ -11,6 +108,26 @@ Two constructs gave wrong results in Icarus 13 while yosys read them correctly:
 - Adding a signed 8-bit table entry into an element of an unpacked signed array with `+=` dropped the sign, so every negative entry counted as positive. The detector now sums in a scalar and then assigns the element.
 - `$countones` of a part-select indexed by a loop variable returned wrong counts. The nibble counts in hs_prbs are written as sums of single bits.
 
+## Icarus speed
+
+The first hs_logic simulated about 1 us of lane time a second in Icarus, which made training on a scripted lane take many minutes. Loops with integer indices inside `always_comb` and `always_ff` on CKL were the cost, as were part-select writes of a wide vector in a loop, each of which wakes every reader of the vector. In a 100 us run of hs_detector alone with random slicer bits (31k CKL cycles) it took 6.3 CPU seconds. With generate loops over constant indices and whole-vector registers it took 1.0 s, and tb_hs_sequence now simulates about 6 us of lane time a CPU second. Logic on CKL keeps that form.
+
 ## Setup at the slow library
 
 A first synthesis of hs_datapath, timed in OpenSTA at the kit's slow library (1.08 V, 125 C) after OpenROAD buffering, had three paths near or past 3.2 ns: the three-entry table sums behind the slicer bits, the word-count increment gated by the strobe, and a 16-bit error count in one cycle. We moved the table sums ahead of the data (the slicer bits now select one of eight precomputed group sums), stepped the checker counters a cycle after the strobe with their compares registered, and split the error count into nibbles and their sum. The worst register-to-register slack then became +0.20 ns, without placement, wires, clock tree or derate.
+
+That version still added the two phase sums and compared them in one cycle, 13 cells deep, which missed 312.5 MHz at the slow library with a 5% derate by 0.19 ns. The decision table now moves all of that arithmetic ahead of the data.
+
+The count engine met the same limit. For a quick look we mapped hs_logic in Yosys to the slow library (`abc -D 3200`), buffered and resized it in OpenROAD (`repair_design`, `repair_timing`) on an unplaced floorplan, and timed it in OpenSTA with ideal clocks, no wire load and CKL at 3.04 ns (3.2 ns less 5%). The first count engine selected a pair of counts, compared them and added the smaller one into the error in one cycle, and its worst CKL slack was -0.72 ns at 3.2 ns. The engine now registers its increments and controls ahead of the counters, selects, compares and adds a pair in three cycles, and keeps the error in carry-save form, which CKC adds while the counts are static. The worst CKL path is then the carry of a 13-bit count, with a slack of 0.00 ns at 3.04 ns after repair. These scripts are not part of the project, and the flow bench is the figure that counts.
+
+## Playback cases that could not tell the edges apart
+
+The playback cases held each even output across the rising edge, so a datapath that took all 24 outputs on the rising edge passed them. make_playback.py now lets the even outputs take their next value between the falling and the rising edge. A copy of the datapath with the even capture moved to the rising edge (`even_retimed <= even_in`) gave 0 errors on the old clean and order cases and 173 on the new clean case, and failed six of the seven figure tests of tests/test_rtl.py. That patch was applied to a copy only.
+
+## The first cycle after release
+
+hs_playback read RUNNING in the same time step as the rising edge that set it, so it missed it by a cycle and played one zero cycle into the detector. Every word then moved by four bits, and the flips case counted 6 errors instead of 7. The playback now reads RUNNING just after the edge.
+
+## A logarithm that wrapped
+
+hs_log2 rounded its six mantissa bits in a 6-bit sum, which wrapped to zero for a mantissa of all ones, so log2(4095) came out as 11 instead of 12 and the logarithm fell at every such step. tb_hs_log2 found it with its monotonic check, and the sum is now seven bits wide.
