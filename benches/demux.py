@@ -23,8 +23,8 @@ REFERENCE_SETUP = 600e-12
 REFERENCE_HOLD = 300e-12
 REFERENCE_TRIALS = 2
 PUSH_OUT = 1.1            # setup is where clock-to-output grows by 10%
-SETUP_WINDOW = (-100e-12, 300e-12)
-HOLD_WINDOW = (-200e-12, 200e-12)
+SETUP_WINDOW = (-100e-12, 400e-12)
+HOLD_WINDOW = (-400e-12, 200e-12)   # a slow D edge lets D change well before the edge
 COARSE_POINTS = 9
 FINE_POINTS = 6
 RESOLVE_LIMIT = 700e-12   # the specification's resolve time at slow
@@ -253,7 +253,7 @@ def judge_trials(time, waves, vdd, edges, start, count):
 
     changes = waveform.crossings(time, waves[f"d{HOLD}"], vdd / 2, "both")
     for key, output, captures, flip in (("hold_even", f"qe{HOLD}", rising, 0), ("hold_odd", f"qo{HOLD}", falling, 1)):
-        offsets = [first_after(changes, edge - 0.25 * PERIOD) - edge for edge in captures[:count]]
+        offsets = [first_after(changes, edge - 0.45 * PERIOD) - edge for edge in captures[:count]]
         passed = [judge_capture(time, waves[output], vdd, captures[k], captures[k + 1], (k + flip) % 2)[0]
                   for k in range(count)]
         results[key] = (np.array(offsets[REFERENCE_TRIALS:]), passed[REFERENCE_TRIALS:])
