@@ -166,7 +166,7 @@ def lane_file(folder, name, corner, extra=None):
     slicers = training.transfer(corner, offsets)
     bits, values, slopes = training.pattern_samples(corner)
     path = folder / f"lane_{name}.txt"
-    training.write_lane(path, bits, values, slopes, slicers)
+    training.write_lane(path, bits, values, slopes, slicers, training.noise_split(corner))
     return path, slicers
 
 

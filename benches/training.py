@@ -20,7 +20,6 @@ _spec.loader.exec_module(rule)
 
 PERIOD = 127
 GROUPS = ("a0", "a1", "b0", "b1")
-NOISE = {"front": 1.0e-3, "slicer": 1.1e-3, "correlation": 0.9, "jitter": 8e-12}
 OFFSET_SIGMA = 10e-3        # V, slicer and front end together
 
 
@@ -91,13 +90,24 @@ def transfer(corner, offsets):
     return [(float(scale.offset + offset), float(scale.step)) for offset in offsets]
 
 
-def write_lane(path, bits, values, slopes, slicers):
+def noise_split(corner):
+    """The model's noise at this corner's phase offset: front-end and own rms (V), the front
+    end's correlation between phases A and B, and the common jitter (s)."""
+    lag = corner["instants"]["b0"] - corner["instants"]["a0"]
+    split = eye.NOISE
+    return {"front": split.frontend, "slicer": split.slicer, "correlation": split.rho(lag),
+            "jitter": split.jitter}
+
+
+def write_lane(path, bits, values, slopes, slicers, noise):
     lines = [f"hs_lane {PERIOD}"]
     for n in range(PERIOD):
         pairs = " ".join(f"{values[g, n]:.7e} {1e-12 * slopes[g, n]:.7e}" for g in range(4))
         lines.append(f"{int(bits[n])} {pairs}")
     lines.append("slicers 12")
     lines += [f"{offset:.7e} {step:.7e}" for offset, step in slicers]
+    lines.append(f"noise {noise['front']:.7e} {noise['slicer']:.7e} {noise['correlation']:.7f} "
+                 f"{1e12 * noise['jitter']:.4f}")
     lines.append("end")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -185,7 +195,7 @@ def train(corner, folder, seed=1, order=(0, 0, 0, 0), offsets=None, binary=None)
     slicers = transfer(corner, np.zeros(12) if offsets is None else np.asarray(offsets, dtype=float))
     bits, values, slopes = pattern_samples(corner)
     lane = folder / "lane.txt"
-    write_lane(lane, bits, values, slopes, slicers)
+    write_lane(lane, bits, values, slopes, slicers, noise_split(corner))
     swapped = sum(bit << g for g, bit in enumerate(order))
     text = logic.simulate(binary, [f"+lane={lane}", "+run=train", "+name=train", f"+order={swapped:x}",
                                    f"+seed={int(seed)}", f"+words={logic.WORDS}",

@@ -27,10 +27,10 @@ module hs_lane_model #(
     logic   pattern   [PERIOD];
     real    offset    [12];                   // V, slicer threshold at code 0
     real    step      [12];                   // V/code
-    real    sigma_front    = 1.0e-3;          // V rms, common to the slicers of one instant
-    real    sigma_slicer   = 1.1e-3;          // V rms, each slicer's own
-    real    correlation    = 0.9;             // front-end noise between phases A and B
-    real    sigma_jitter   = 8.0;             // ps rms, common to both phases
+    real    sigma_front    = 0.0;             // V rms, common to the slicers of one instant
+    real    sigma_slicer   = 0.0;             // V rms, each slicer's own
+    real    correlation    = 0.0;             // front-end noise between phases A and B
+    real    sigma_jitter   = 0.0;             // ps rms, common to both phases
     real    cal_residual   = 0.0;             // V, line pattern leaking through in CAL
     real    bias_tau       = 100000.0;        // ps, DAC current after wake
     real    code_tau       = 10000.0;         // ps, DAC output after a code change
@@ -90,9 +90,17 @@ module hs_lane_model #(
             offset[k] = read[0];
             step[k]   = read[1];
         end
+        found = $fscanf(file, "%s %f %f %f %f\n", key, read[0], read[1], read[2], read[3]);
+        if (found != 5 || key != "noise" || read[0] < 0.0 || read[1] < 0.0 || read[2] < -1.0 || read[2] > 1.0
+            || read[3] < 0.0)
+            $fatal(1, "%s: expected 'noise' with two rms values, a correlation and the jitter", name);
+        sigma_front  = read[0];
+        sigma_slicer = read[1];
+        correlation  = read[2];
+        sigma_jitter = read[3];
         found = $fscanf(file, "%s\n", key);
         if (found != 1 || key != "end")
-            $fatal(1, "%s: expected 'end' after the slicers", name);
+            $fatal(1, "%s: expected 'end' after the noise", name);
         $fclose(file);
         loaded = 1'b1;
     endtask

@@ -77,6 +77,8 @@ def test_trims_are_judged_against_one_step():
 
 # LANE MODEL NOISE
 
+SPLIT = {"front": 0.8e-3, "slicer": 1.27e-3, "correlation": 0.86, "jitter": 8e-12}
+
 TOP = """`timescale 1ps / 1ps
 module noise_top;
     logic [83:0] D = '0;
@@ -85,6 +87,7 @@ module noise_top;
     hs_lane_model lane (.D(D), .EN(1'b0), .CAL(1'b1), .HALF(1'b0), .BSEL(1'b1), .Q(Q), .CKL(CKL));
     initial begin
         int file;
+        lane.load("lane.txt");
         file = $fopen("draws.txt", "w");
         lane.seed = 7;
         repeat (4000) begin
@@ -109,6 +112,7 @@ def iverilog():
 def test_noise_split_draws(tmp_path):
     iverilog()
     (tmp_path / "top.sv").write_text(TOP)
+    write_lane(tmp_path / "lane.txt")
     subprocess.run(["iverilog", "-g2012", "-o", "noise.vvp", "top.sv", str(LANE_MODEL)], cwd=tmp_path,
                    check=True, capture_output=True, text=True)
     subprocess.run(["vvp", "-n", "noise.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True,
@@ -117,11 +121,11 @@ def test_noise_split_draws(tmp_path):
     assert draws.shape == (4000, 9)
     front_a, front_b, jitter, own = draws[:, 0], draws[:, 1], draws[:, 2], draws[:, 3:]
     # 4000 draws give the rms within about 2% and the correlation within about 0.01
-    assert np.std(front_a) == pytest.approx(1.0e-3, rel=0.05)
-    assert np.std(front_b) == pytest.approx(1.0e-3, rel=0.05)
-    assert np.corrcoef(front_a, front_b)[0, 1] == pytest.approx(0.9, abs=0.02)
+    assert np.std(front_a) == pytest.approx(0.8e-3, rel=0.05)
+    assert np.std(front_b) == pytest.approx(0.8e-3, rel=0.05)
+    assert np.corrcoef(front_a, front_b)[0, 1] == pytest.approx(0.86, abs=0.02)
     assert np.std(jitter) == pytest.approx(8.0, rel=0.05)
-    assert np.std(own) == pytest.approx(1.1e-3, rel=0.05)
+    assert np.std(own) == pytest.approx(1.27e-3, rel=0.05)
     assert np.max(np.abs(np.corrcoef(own.T) - np.eye(6))) < 0.06
     assert abs(np.corrcoef(front_a, own[:, 0])[0, 1]) < 0.06
     total = front_a[:, None] + own[:, :3]
@@ -146,7 +150,7 @@ def write_lane(path, drop_slicer=False):
     bits = np.zeros(127, dtype=int)
     values = np.zeros((4, 127))
     slicers = [(0.0, 3e-3)] * (11 if drop_slicer else 12)
-    logic.training.write_lane(path, bits, values, values, slicers)
+    logic.training.write_lane(path, bits, values, values, slicers, SPLIT)
     if drop_slicer:
         text = path.read_text().replace("slicers 11", "slicers 12")
         path.write_text(text)

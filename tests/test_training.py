@@ -207,3 +207,11 @@ def test_trace_reader_refuses_a_short_row(tmp_path):
         bench.read_trace(path)
     path.write_text("0 0.000 " + " ".join(["0"] * 12) + "\n")
     assert bench.read_trace(path)[0][2] == [0] * 12
+
+
+def test_noise_split_comes_from_the_model_at_the_phase_offset(typical):
+    split = bench.noise_split(typical)
+    assert np.hypot(split["front"], split["slicer"]) == pytest.approx(1.5e-3, rel=1e-6)
+    assert split["correlation"] == pytest.approx(eye.NOISE.rho(25e-12), abs=1e-3)
+    assert 0 < split["correlation"] < 1
+    assert split["jitter"] == pytest.approx(8e-12)
