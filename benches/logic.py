@@ -32,6 +32,9 @@ WORDS = 1024
 # A 128-bit count moves each end of a zero-error run by about a code where the expected
 # error count crosses one half, so the middle of a run moves by a code; two allows both ends.
 CODE_TOLERANCE = 2          # codes between a trained code and the reference
+# An entry moves by about 2 units (S = 14) when a 128-UI count of a threshold inside the noise
+# moves by its standard deviation; in an open eye the counts are 0 or N and the entries agree.
+TABLE_TOLERANCE = 4         # table units between a trained entry and the reference
 TRIM_NOISE = 0.75e-3        # V, three sigma of a 64-decision count at 1.5 mV rms
 BER_LIMIT = -12.0
 RUN_SECONDS = 600           # wall-clock guard; the bench's own watchdog is in simulated time
@@ -188,9 +191,9 @@ def judge_trims(trims, slicers, flags):
     return failed
 
 
-def judge_training(name, corner, slicers, trained, limit, window, expected_flags):
-    """Checks and figures of one training against the model: flags, trims, codes near the
-    reference and the model's error rate on the trained thresholds and tables."""
+def judge_training(name, corner, slicers, trained, limit, window, expected_flags, table_bits, scale):
+    """Checks and figures of one training against the model: flags, trims, codes and tables
+    near the reference and the model's error rate on the trained thresholds and tables."""
     failed, printed = [], {}
     found = flags_of(trained["trims"], limit)
     if trained["flags"] != found:
@@ -199,13 +202,20 @@ def judge_training(name, corner, slicers, trained, limit, window, expected_flags
         failed.append(f"CAL_FLAG {trained['flags']:03x}, offsets give {expected_flags:03x}")
     failed += judge_trims(trained["trims"], slicers, trained["flags"])
 
-    codes, thresholds, _ = training.reference(corner, slicers, trained["trims"], window, limit)
+    codes, thresholds = training.reference(corner, slicers, trained["trims"], window, limit)
     realised = training.realised(slicers, trained["codes"])
     for k in range(12):
         printed[f"{name}_threshold_{k}_mv"] = 1e3 * realised[k]
         printed[f"{name}_reference_{k}_mv"] = 1e3 * thresholds[k]
         if abs(trained["codes"][k] - codes[k]) > CODE_TOLERANCE:
             failed.append(f"code_{k} is {trained['codes'][k]}, reference {codes[k]}")
+
+    # tables by the same rule from the model's probabilities at the trained thresholds
+    tables = training.tables_at(corner, realised, table_bits, scale)
+    difference = np.abs(np.asarray(trained["tables"]) - tables)
+    printed[f"{name}_table_difference_max"] = difference.max()
+    for k in np.flatnonzero(difference.max(axis=(1, 2)) > TABLE_TOLERANCE):
+        failed.append(f"table of slicer {k} is {trained['tables'][k].tolist()}, reference {tables[k].tolist()}")
 
     ber = training.log10_ber(corner, realised, trained["tables"])
     printed[f"log10_ber_rtl_{name}"] = ber
@@ -244,7 +254,7 @@ def main():
                     f"+words={WORDS}", f"+cal_residual={case.get('residual', 0.0):.6g}"]
         if case.get("trace"):
             plusargs.append(f"+trace={folder / 'training_trace.txt'}")
-        required = ["failures", "place_cycles", "range_codes"]
+        required = ["failures", "place_cycles", "range_codes", "table_cycles", "table_scale"]
         if case["run"] == "typical":
             required.append("resume_logic_ns")
         found, failed = parse(simulate(verilator, plusargs, folder / f"{name}.log"), required)
@@ -254,7 +264,8 @@ def main():
         if name in TRAINED:
             expected = sum(1 << k for k, value in (case.get("extra") or {}).items())
             more, printed = judge_training(name, corner, slicers, training_figures(found, name),
-                                           limit, window, expected)
+                                           limit, window, expected, 2 * int(found["table_cycles"]),
+                                           int(found["table_scale"]))
             failed += [f"{name}.{line}" for line in more]
             figures.update(printed)
             if name == "flagged":

@@ -135,12 +135,10 @@ def log10_ber(corner, thresholds, tables):
     return worst
 
 
-def reference(corner, slicers, trims, window, limit, table_bits=None, scale=None):
-    """The training rule on the model's probabilities: codes and thresholds of every slicer,
-    and its tables when a table window and scale are given."""
+def reference(corner, slicers, trims, window, limit):
+    """The training rule on the model's probabilities: codes and thresholds of every slicer."""
     codes = list(trims)
     thresholds = realised(slicers, trims)
-    tables = np.zeros((12, 2, 2), dtype=int)
     for g, name in enumerate(GROUPS):
         model_eye = eye.statistical_eye(corner["h"], corner["dt"], corner["instants"][name], corner["ui"])
         levels = range(3)
@@ -150,10 +148,17 @@ def reference(corner, slicers, trims, window, limit, table_bits=None, scale=None
         for level, t in placed.items():
             codes[3 * g + level] = int(np.clip(trims[3 * g + level] + t, -64, 63))
             thresholds[3 * g + level] = volts[level]
-        if table_bits and scale:
-            tables[3 * g:3 * g + 3] = rule.reference_tables(model_eye, thresholds[3 * g:3 * g + 3],
-                                                            table_bits, scale)
-    return codes, thresholds, tables
+    return codes, thresholds
+
+
+def tables_at(corner, thresholds, bits, scale):
+    """Tables [slicer][prev][out] by the training rule from the model's probabilities at these thresholds."""
+    tables = np.zeros((12, 2, 2), dtype=int)
+    for g, name in enumerate(GROUPS):
+        model_eye = eye.statistical_eye(corner["h"], corner["dt"], corner["instants"][name], corner["ui"])
+        tables[3 * g:3 * g + 3] = rule.reference_tables(model_eye, np.asarray(thresholds)[3 * g:3 * g + 3],
+                                                        bits, scale)
+    return tables
 
 
 # TRAINING THE LOGIC ON A CORNER
@@ -178,8 +183,8 @@ def train(corner, folder, seed=1, order=(0, 0, 0, 0), offsets=None, binary=None)
     QE and QO swapped (group 0 gives CKL, so its bit is 0); offsets (V) are the slicers' own,
     zero by default; binary is a testbench built by logic.build_verilator, built here when
     missing. Returns codes, order bits, tables [slicer][prev][out], the thresholds the codes
-    realise (V), the reference thresholds and codes of the training rule on the model, the
-    model's error rate on them, the data check and the trace.
+    realise (V), the reference thresholds, codes and tables of the training rule on the model,
+    the model's error rate on the trained codes and tables, the data check and the trace.
     """
     import logic
 
@@ -200,15 +205,19 @@ def train(corner, folder, seed=1, order=(0, 0, 0, 0), offsets=None, binary=None)
     text = logic.simulate(binary, [f"+lane={lane}", "+run=train", "+name=train", f"+order={swapped:x}",
                                    f"+seed={int(seed)}", f"+words={logic.WORDS}",
                                    f"+trace={folder / 'trace.txt'}"], folder / "train.log")
-    found, failed = logic.parse(text, ("failures", "place_cycles", "range_codes", "train.data_errors"))
+    found, failed = logic.parse(text, ("failures", "place_cycles", "range_codes", "table_cycles", "table_scale",
+                                       "train.data_errors"))
     trained = logic.training_figures(found, "train")
     limit, window = int(found["range_codes"]), 2 * int(found["place_cycles"])
-    codes, reference_v, _ = reference(corner, slicers, trained["trims"], window, limit)
+    codes, reference_v = reference(corner, slicers, trained["trims"], window, limit)
     thresholds = realised(slicers, trained["codes"])
     return {"codes": trained["codes"], "trims": trained["trims"], "order": trained["order"],
             "order_bits": [(trained["order"] >> g) & 1 for g in range(4)],
             "tables": trained["tables"].tolist(), "flags": trained["flags"],
             "thresholds_v": thresholds.tolist(), "reference_v": list(map(float, reference_v)),
-            "reference_codes": codes, "log10_ber": log10_ber(corner, thresholds, trained["tables"]),
+            "reference_codes": codes,
+            "reference_tables": tables_at(corner, thresholds, 2 * int(found["table_cycles"]),
+                                          int(found["table_scale"])).tolist(),
+            "log10_ber": log10_ber(corner, thresholds, trained["tables"]),
             "data_errors": int(found["train.data_errors"]), "data_bits": int(found["train.data_bits"]),
             "failures": failed, "trace": read_trace(folder / "trace.txt")}
