@@ -1,0 +1,135 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+IREF = 50e-6
+COMMON_MODE = 0.8
+CODES = range(-64, 64)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK
+
+def bit_formula(bit, offset_binary):
+    """Expression, 0 or 1, of code input D<bit> for the offset binary u = code + 64 named `offset_binary`.
+    The code is two's complement, so D6 is the inverted top bit of u; half a code of margin keeps a
+    swept voltage clear of the steps."""
+    if bit not in range(7):
+        raise BenchError(f"no code bit {bit}")
+    value = f"floor(({offset_binary} + 0.5) / {2 ** bit}) - 2 * floor(({offset_binary} + 0.5) / {2 ** (bit + 1)})"
+    return f"1 - ({value})" if bit == 6 else value
+
+
+def deck(header, netlist, vdd):
+    lines = ["* hs_slicer DAC at every code, DC",
+             spice.header_lines(header, netlist), ""]
+    lines += ["* SUPPLY, REFERENCE AND CONTROLS",
+              f"vsupply vdda 0 {vdd}", f"ven en 0 {vdd}",
+              f"iref 0 iref {IREF:g}", "riref iref 0 10meg",
+              "xbias iref en ictle ifan " + " ".join(f"idac{k}" for k in range(11, -1, -1)) + " vdda 0 hs_bias",
+              "rictle ictle 0 1k", "rifan ifan 0 1k"]
+    lines.append("* the other eleven DAC references end in their slicers' diodes")
+    lines += [f"xdiode{k} idac{k} idac{k} 0 0 sg13_lv_nmos w=0.5u l=4u m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
+              for k in range(1, 12)]
+
+    lines += ["", "* SLICER",
+              "* The clock is held low (precharge) and the inputs sit at the fan-out's output level. Neither",
+              "* reaches the auxiliary gates, which only the DAC currents and loads set.",
+              f"vcommon common 0 {COMMON_MODE}", "rinp common inp 300", "rinn common inn 300",
+              "rclock ck 0 1k"]
+    # The swept source is the offset binary u = code + 64, and each code input is one of its bits
+    # behind 1 kohm (D6 inverted), so a DC sweep walks every code from the last solution.
+    lines.append("vcode code 0 0")
+    for bit in range(7):
+        lines += [f"bcode{bit} code{bit}_s 0 v = {vdd} * ({bit_formula(bit, 'v(code)')})",
+                  f"rcode{bit} code{bit}_s d{bit} 1k"]
+    lines += ["xslicer inp inn ck outp outn d6 d5 d4 d3 d2 d1 d0 idac0 en vdda 0 hs_slicer",
+              "xlatch outp outn q qb vdda 0 hs_srlatch"]
+
+    # a rising code steers current into auxp, so auxn - auxp rises with the threshold
+    lines += ["", ".control", "set num_threads=1", "dc vcode 0 127 1",
+              "let out = v(xslicer.auxn) - v(xslicer.auxp)",
+              "let u = 0", "while u < 128",
+              "  let code = u - 64", "  let volts = out[u]",
+              "  echo dac code=$&code volts=$&volts",
+              "  let u = u + 1",
+              "end", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RESULTS
+
+def parse_log(text):
+    """DAC voltage of every code from the echoed lines; a missing, repeated or garbled code fails."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*dac (.*)$", text):
+        fields = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+        if set(fields) != {"code", "volts"}:
+            raise BenchError(f"garbled DAC line: {match.group(0).strip()!r}")
+        try:
+            code, volts = int(float(fields["code"])), float(fields["volts"])
+        except ValueError:
+            raise BenchError(f"garbled DAC line: {match.group(0).strip()!r}") from None
+        if code in found:
+            raise BenchError(f"code {code} is reported twice")
+        if not np.isfinite(volts):
+            raise BenchError(f"code {code} has no finite output")
+        found[code] = volts
+    missing = [code for code in CODES if code not in found]
+    if missing:
+        raise BenchError(f"{len(missing)} codes missing, first {missing[0]}")
+    extra = sorted(set(found) - set(CODES))
+    if extra:
+        raise BenchError(f"codes outside -64..63 reported: {extra}")
+    return np.array([found[code] for code in CODES])
+
+
+def figures(outputs):
+    """Steps of the DAC output over codes -64..63, in the sense that raises the threshold."""
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.shape != (len(CODES),) or not np.all(np.isfinite(outputs)):
+        raise BenchError(f"need {len(CODES)} finite outputs, one a code")
+    steps = np.diff(outputs)
+    lsb = (outputs[-1] - outputs[0]) / (len(CODES) - 1)
+    if lsb == 0:
+        raise BenchError("the DAC output does not change over the codes")
+    dnl = steps / lsb - 1
+    worst = int(np.argmax(np.abs(dnl)))
+    return {
+        "nonmonotonic_steps": int(np.count_nonzero(steps <= 0)),
+        "dnl_worst_lsb": float(abs(dnl[worst])),
+        "dnl_worst_code": CODES[worst + 1],
+        "step_min_lsb": float(steps.min() / lsb),
+        "step_min_mv": 1e3 * float(steps.min()),
+        "lsb_mv": 1e3 * lsb,
+        "span_mv": 1e3 * float(outputs[-1] - outputs[0]),
+    }
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dac")
+    log = spice.run(deck(header, netlist, spice.corner_vdd(header)), folder, "dac")
+    for name, value in figures(parse_log(log)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice.SimulationError, OSError) as error:
+        print(f"dac bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,226 @@
+import numpy as np
+import pytest
+
+import mismatch as mm
+
+REFERENCE = 3e-3
+LSB = 7e-3                      # DAC volts a code
+TRANSFER = REFERENCE / LSB      # threshold over DAC voltage
+
+
+def dac_volts(bump_code=None, bump=0.0):
+    volts = LSB * np.arange(-64, 64, dtype=float)
+    if bump_code is not None:
+        volts[bump_code + 64:] += bump
+    return volts
+
+
+def threshold_of(volts, offset, transfer=TRANSFER):
+    return lambda code: offset + transfer * volts[code + 64]
+
+
+# SYNTHETIC LOGS
+
+def trim_lines(threshold, decisions=3, first=8):
+    """Trim steps of a noiseless slicer whose input sits at 0 V."""
+    lines = []
+
+    def decide(code):
+        count = first if not lines else decisions
+        ones = count if 0 > threshold(code) else 0
+        lines.append(f"trim_step bit={6 - len(lines)} trial={code + 64} ones={ones} decisions={count}")
+        return ones * mm.HARDWARE_DECISIONS / count
+    trim = mm.sar_search(decide)
+    return trim, lines
+
+
+def make_log(threshold, volts, codes=None, width=0.5e-3):
+    trim, steps = trim_lines(threshold)
+    reach = max(mm.span_codes(REFERENCE))
+    codes = codes if codes is not None else sorted({-64, 63, trim,
+                                                     mm.saturate(trim - reach), mm.saturate(trim + reach)})
+    lines = ["offset_cal_v = 1.2E-04", "cal_residual_v = 0.000254703", "cal_leak_v = 3.18276E-06",
+             "decisions_per_step = 3"] + steps
+    lines += [f"trim_code = {trim}", "inconsistent_decisions = 0"]
+    for code in codes:
+        middle = threshold(code)
+        lines.append(f"threshold code={code} low={middle - width / 2:.6g} high={middle + width / 2:.6g} "
+                     f"probes=5 finished=1")
+    lines += [f"dac code={code} volts={volts[code + 64]:.6g}" for code in range(-64, 64)]
+    return "\n".join(lines) + "\n", trim
+
+
+def run_figures(text, reference=REFERENCE):
+    scalars, steps, measured = mm.parse_log(text)
+    return mm.figures(scalars, steps, measured, mm.dac.parse_log(text), reference)
+
+
+# CODES AND SEARCH
+
+def test_span_reaches_the_ends():
+    assert mm.span_codes(3e-3) == list(range(-40, 41))
+    assert max(mm.span_codes(2.9e-3)) == 42
+    assert max(mm.span_codes(1.5e-3)) == 80
+    with pytest.raises(mm.BenchError):
+        mm.span_codes(0)
+
+
+@pytest.mark.parametrize("offset, trim", [(-10.2e-3, 3), (10.2e-3, -4), (0.5, -64), (-0.5, 63), (-0.1e-3, 0)])
+def test_search_finds_the_last_code_below_the_input(offset, trim):
+    def decide(code):
+        return 64 if 0 > offset + 3e-3 * code else 0
+    assert mm.sar_search(decide) == trim
+
+
+def test_search_keeps_a_bit_only_above_half():
+    assert mm.sar_search(lambda code: 32) == -64
+    assert mm.sar_search(lambda code: 33) == 63
+
+
+def test_data_source_swings_both_ways_with_real_edges():
+    points = [float(value) for value in mm.data_pwl([1, 1, 0, 1], 1e-9, 0.4).split()]
+    times, levels = points[0::2], points[1::2]
+    assert levels[0] == 0 and max(levels) == pytest.approx(0.4) and min(levels) == pytest.approx(-0.4)
+    assert times[2] - times[1] == pytest.approx(mm.DATA_EDGE)
+    assert np.all(np.diff(times) >= 0)
+
+
+# TRANSFER AND FIGURES
+
+def test_threshold_map_keeps_each_codes_dac_error():
+    volts = dac_volts(bump_code=10, bump=3.5e-3)
+    threshold = threshold_of(volts, 0.0)
+    measured = {code: threshold(code) for code in (-64, 0, 40, 63)}
+    found = mm.threshold_map(measured, volts)
+    assert found[9] == pytest.approx(threshold(9), abs=1e-9)
+    assert found[10] - found[9] == pytest.approx(TRANSFER * (LSB + 3.5e-3), abs=1e-9)
+
+
+def test_threshold_map_refuses_too_few_or_falling_codes():
+    volts = dac_volts()
+    with pytest.raises(mm.BenchError):
+        mm.threshold_map({0: 0.0}, volts)
+    with pytest.raises(mm.BenchError):
+        mm.threshold_map({-64: 0.1, 63: -0.1}, volts)
+    with pytest.raises(mm.BenchError):
+        mm.threshold_map({-40: -0.1, 63: 0.2}, volts)
+    with pytest.raises(mm.BenchError):
+        mm.threshold_map({-64: -0.2, 63: 0.2}, volts[:100])
+
+
+def test_ideal_slicer_has_no_error():
+    volts = dac_volts()
+    text, trim = make_log(threshold_of(volts, -0.5e-3), volts)
+    result = run_figures(text)
+    assert trim == 0
+    assert result["trim_code"] == 0
+    assert result["threshold_error_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert result["step_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert result["nominal_step_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_gain_error_shows_at_the_span_ends():
+    volts = dac_volts()
+    # 10% more step and a trimmed offset: the worst is 40 codes out, 12 mV
+    text, trim = make_log(threshold_of(volts, -20.1e-3, 1.1 * TRANSFER), volts)
+    result = run_figures(text)
+    assert trim == 6
+    assert result["threshold_error_mv"] == pytest.approx(12.0 + 0.3, abs=0.05)
+    assert result["step_mv"] == pytest.approx(3.3, abs=1e-6)
+    assert result["untrimmed_error_mv"] == pytest.approx(20.1 + 0.3 * 40, abs=0.05)
+    assert result["offset_mv"] == pytest.approx(-20.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_error_is_found_on_either_side(sign):
+    # 20 mV more DAC voltage beyond code 30, or less below code -30, moves those thresholds by 8.6 mV
+    volts = dac_volts()
+    if sign > 0:
+        volts[30 + 64:] += 20e-3
+    else:
+        volts[:-30 + 64 + 1] -= 20e-3
+    threshold = threshold_of(volts, -1.5e-3)
+    text, trim = make_log(threshold, volts)
+    result = run_figures(text)
+    assert trim == 0
+    errors = [threshold(c) - c * REFERENCE for c in range(-40, 41)]
+    worst = int(np.argmax(np.abs(errors))) - 40
+    assert worst * sign >= 30
+    assert result["threshold_error_mv"] == pytest.approx(1e3 * abs(errors[worst + 40]), abs=1e-3)
+    assert result["threshold_error_mv"] > 5
+
+
+def test_trimmed_range_takes_the_smaller_side():
+    volts = dac_volts()
+    text, trim = make_log(threshold_of(volts, 30e-3), volts)
+    result = run_figures(text)
+    zero = 30e-3 + REFERENCE * trim
+    assert result["trimmed_range_mv"] == pytest.approx(1e3 * (zero - (30e-3 - 64 * REFERENCE)), abs=1e-3)
+    text, trim = make_log(threshold_of(volts, -30e-3), volts)
+    result = run_figures(text)
+    zero = -30e-3 + REFERENCE * trim
+    assert result["trimmed_range_mv"] == pytest.approx(1e3 * ((-30e-3 + 63 * REFERENCE) - zero), abs=1e-3)
+
+
+def test_reference_step_is_the_constant_and_not_the_sample():
+    volts = dac_volts()
+    text, _ = make_log(threshold_of(volts, 0.0, 1.2 * TRANSFER), volts)
+    result = run_figures(text)
+    assert result["reference_step_mv"] == pytest.approx(1e3 * REFERENCE)
+    assert result["step_mv"] == pytest.approx(3.6, abs=1e-6)
+    # trimmed to code -1, so the low end is 41 codes of 3.6 mV against 40 of 3 mV
+    assert result["threshold_error_mv"] == pytest.approx(41 * 3.6 - 40 * 3.0, abs=0.01)
+
+
+def test_saturated_code_counts_as_error():
+    volts = dac_volts()
+    text, trim = make_log(threshold_of(volts, -0.1), volts)
+    result = run_figures(text)
+    assert trim == 33
+    assert result["threshold_error_mv"] > 20
+
+
+# BROKEN LOGS
+
+def good_log():
+    volts = dac_volts()
+    return make_log(threshold_of(volts, -10.2e-3), volts)[0]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("trim_code = 3", "trim_code = x3"),
+    ("trim_code = 3\n", ""),
+    ("cal_residual_v = 0.000254703\n", ""),
+    ("inconsistent_decisions = 0", "inconsistent_decisions = 0\ninconsistent_decisions = 1"),
+    ("finished=1", "finished=0"),
+    ("trim_step bit=6", "trim_step bit=5"),
+    ("dac code=17 volts", "dac code=17 volt"),
+])
+def test_garbled_or_missing_lines_fail(old, new):
+    text = good_log()
+    assert old in text
+    with pytest.raises((mm.BenchError, mm.dac.BenchError)):
+        run_figures(text.replace(old, new, 1))
+
+
+def test_unfinished_search_fails():
+    with pytest.raises(mm.BenchError, match="did not close"):
+        mm.parse_log(good_log() + "search_unfinished = 1\n")
+
+
+def test_reported_trim_must_follow_from_the_steps():
+    text = good_log().replace("trim_code = 3", "trim_code = 4")
+    with pytest.raises(mm.BenchError):
+        run_figures(text)
+
+
+def test_missing_end_code_fails():
+    volts = dac_volts()
+    text, _ = make_log(threshold_of(volts, 0.0), volts, codes=[-64, -40, 0, 40])
+    with pytest.raises(mm.BenchError, match="63"):
+        run_figures(text)
+
+
+def test_empty_log_fails():
+    with pytest.raises(mm.BenchError):
+        mm.parse_log("")

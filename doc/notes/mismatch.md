@@ -1,0 +1,32 @@
+# Threshold error after trim
+
+Bench mismatch trims one slicer behind the front end with the search of hs_calibrate while the bench source drives PRBS7 at the pads, and then measures its thresholds against the reference step of 2.951 mV. In the run of 2026-12-20 at typical (twelve samples, seeds 1 to 12) the row threshold_error, at most 20 mV, is missed by one sample.
+
+| Sample | Trim code | Step (mV) | Error after trim (mV) | Range after trim (mV) |
+|---|---|---|---|---|
+| 1 | -3 | 3.339 | 17.9 | 198.7 |
+| 2 | 7 | 3.215 | 13.7 | 173.2 |
+| 3 | -7 | 2.704 | 10.0 | 150.9 |
+| 4 | 13 | 2.983 | 3.0 | 149.3 |
+| 5 | 1 | 2.513 | 19.5 | 159.5 |
+| 6 | 8 | 2.858 | 9.7 | 148.4 |
+| 7 | 6 | 2.741 | 11.4 | 153.2 |
+| 8 | -2 | 2.529 | 18.0 | 155.0 |
+| 9 | 3 | 2.585 | 16.3 | 152.0 |
+| 10 | -5 | 3.329 | 20.5 | 201.1 |
+| 11 | -7 | 2.530 | 19.9 | 140.0 |
+| 12 | 9 | 2.638 | 17.8 | 138.0 |
+
+## Cause
+
+The error is set by the sample's own step, not by the trim. The step ranges from 2.51 to 3.34 mV (sigma 0.31 mV, about 10%), and 41 codes from the trim point a step that is 10% off gives 12 mV. The search also leaves the trimmed zero up to one step below the input, because it keeps the largest code whose threshold lies below it (the trimmed zero lies between -2.6 and -0.2 mV in this run). So a step error of about 2.5 sigma uses the whole 20 mV.
+
+We split the step into the DAC's own step at the auxiliary gates, which the bench reads at every code by a DC sweep, and the transfer from that voltage to the input-referred threshold (a straight-line fit over the measured codes). Over the same twelve samples the DAC step moves by 2.6% (sigma) and the transfer by 10.4%. The spread is therefore in the ratio of the auxiliary pair's transconductance to the main pair's. In the kit's mismatch model each auxiliary device (0.6 um by 0.13 um) has a threshold sigma of 14 mV, against 7.6 mV for a main-pair device, and the auxiliary gates sit 0.13 to 0.22 V above the main pair, so a shift between the pairs moves the share of the tail current that each takes. We did not separate the devices' shares.
+
+## Fix
+
+Not tried yet. Candidates, each to be rerun on this bench and on the slicer bench, whose step and range rows move with it:
+
+- an auxiliary pair of four times the area, which halves its threshold sigma;
+- the auxiliary gates biased near the main pair's common mode, where the current split depends less on a threshold shift between the pairs (the same change is the fix of review finding R14);
+- a main pair of larger area, if the ratio then still spreads.
