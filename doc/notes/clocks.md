@@ -24,8 +24,20 @@ The release into the dividers is unchanged, because RSTB still leaves through it
 ## Loads in the wake bench
 
 The wake bench (clocks) loads each buffer with capacitors for its three slicers and each divider
-with capacitors for its demuxes, because it was written before the slicer and the present TSPC demux
-existed. Each demux now puts about 9 fF on its divider, three times the old cell's 3 fF, which is
-still inside the 70 fF that the bench puts on each divider output. The lane bench runs the real
-cells and released every divider in the expected phase at all three corners, but the wake trials
-themselves have not been rerun with the real loads.
+with capacitors for its demuxes, because it was written before the slicer and the demux existed.
+Each demux puts about 9.5 fF on its divider (the static cell, at typical), so three demuxes and the
+30 fF of wire come to about 59 fF, inside the 70 fF that the bench puts on each divider output. The
+lane bench runs the real cells, but the wake trials themselves have not been rerun with the real loads.
+
+## Run time of the wake bench
+
+The wake bench took 751 CPU seconds at typical with eight wakes at each of five phase offsets and
+both BSEL settings, against a target of 4 CPU minutes a corner. It now runs four wakes, whose EN
+edges step through one CKA period in 0.4 ns steps, at offsets of 0, 0.4 and 0.8 ns with both BSEL
+settings. That keeps both ends of the offset range and the 0.4 ns offset at which the first plan
+failed, and every offset it drops lies at least 0.2 ns from a race with BSEL high at every corner.
+With BSEL low the race lies inside the range, and neither the old nor the new offsets sample it.
+At typical it took 218 CPU seconds (`signoff sim` of bench clocks, 20 Dec 2026), with no order
+error, and the release gaps and divider phases of its first wakes equal those of the earlier run
+within 2 ps. Gear integration at a relative tolerance of 2e-3 saved only 7% a wake and moved the
+release gaps by up to 22 ps, so the bench keeps ngspice's defaults.

@@ -1,26 +1,49 @@
 # Demux
 
-The demux is a pair of true single-phase clock (TSPC) flops, each followed by a static inverter. The even flop captures D on CKD rising and drives QE, the odd flop captures on CKD falling and drives QO. Each flop is a clocked input stage, a precharged (even) or predischarged (odd) evaluation stage and a clocked output stage, so CKD drives the flops directly and the cell needs no local clock inverters. Every node before the output inverters is dynamic and holds for one CKD phase. This is acceptable because CKD runs whenever the outputs are read, and the inverters keep QE and QO driven at all times.
+The demux is a pair of static master-slave flops behind one local clock inverter. The even flop captures D on CKD rising and drives QE, the odd flop captures on CKD falling and drives QO. Each latch is a transmission gate into an inverter, and a weak inverter from that inverter's output holds the node, so every storage node is held by feedback while its gate is shut and the outputs stay valid with CKD stopped. The cell has 26 MOSFETs.
 
-The cell has 22 MOSFETs, against 36 in the static transmission-gate flops it replaces. The whole-lane transient costs roughly in proportion to the number of PSP transistors, and the demux was 27% of the lane's devices, so the twelve demuxes now add 264 transistors instead of 432. In a 100 ns transient of twelve copies with the same stimulus (typical corner, 5 ps step), the old cell took 277 s and 65,323 iterations and the new one 151 s and 66,628 iterations, with 21,490 time points in both. Each cell was run once on a machine shared with other simulations, so the times carry its load, but the iteration counts show that the saving comes from the cheaper iterations.
+| Port | Function |
+|---|---|
+| D | decision from hs_srlatch |
+| CKD | half-rate clock from hs_div2 |
+| QE | D captured on CKD rising |
+| QO | D captured on CKD falling |
 
-We first tried 20 devices, with one inverter on D shared by both flops and the flops' own output stages driving the load. The inverter added its delay to the setup time, which was about 200 ps at slow, and the outputs floated for half a period with a dip of 0.2 V at their own edge. Moving the inversion to the outputs fixed both at the cost of two devices.
+## Sizing
+
+The slicer evaluates on its clock's rising edge, and the divider on the other edge of the same buffer toggles CKD about 1.18 ns later at slow. A decision resolved in the specification's 700 ps leaves about 480 ps for the demux's setup, and the target margin of 150 ps leaves 330 ps. The first cut had minimum pass gates and keepers of 0.15/0.3 um, and at slow a rising QE took 445 ps, because a rising slave node crosses the NMOS threshold of its pass gate and then waits for ckdb to open the PMOS half against the keeper. We took these steps:
+
+- the PMOS of the slave pass gate is 1 um and the master inverter 1.5/0.75 um, so the slave node is driven hard once both halves are open;
+- the local clock inverter is 1.5/0.75 um, so ckdb follows CKD closely;
+- the keepers are 0.15/0.5 um, weak enough that a pass gate overdrives them at slow and light on the nodes they hold.
+
+Clock-to-output at slow then fell to 204 to 294 ps, against 214 to 260 ps for the TSPC cell that this one replaces. The CKD input is 9.5 fF on a rising and 8.9 fF on a falling edge at typical, no more than the TSPC cell's 9.5 and 10.2 fF measured the same way, so each divider still carries about 28 fF of demuxes and 30 fF of wire. D is 9.5 to 10.9 fF, twice the TSPC cell's 5.4 fF, because D charges one master node through its open gate. Input capacitance is the charge drawn over a full swing divided by the supply, from one transient of the cell with 25 fF on each output.
 
 ## Timing
 
-The figures below come from one transient testbench per corner. D comes from hs_srlatch driven by inverters, CKD from a two-inverter driver with the divider's output stage, loaded by 30 fF of wire and two more demuxes, and each output carries 25 fF. Fourteen captures cover a rising, a falling and an unchanged output on each flop. Setup and hold are taken between the 50% points of D and CKD at the cell's pins, and clock-to-output from CKD to the output's 50% point.
+Bench demux (`benches/demux.py`) measures the cell in the lane's surroundings. A bench clock through 50 ohm drives hs_clkbuf, whose rising output carries the load of three slicer clocks and its other output clocks hs_div2. CKD carries three demuxes and 30 fF of wire. Each demux takes D from hs_srlatch, driven by a copy of the slicer's two output inverter pairs from a source with 30 ps edges, and each output carries 25 fF. One demux tries setup on the even flop, one on the odd flop, and the third changes D just after both edges to try hold. Every offset is tried with D rising and with D falling, in a coarse and a fine run, and a figure is the worse direction.
 
-| Figure | Slow | Typical | Fast | Old cell, slow |
-|---|---|---|---|---|
-| setup, clock-to-output unchanged | 115 ps | 79 ps | 55 ps | 29 ps |
-| setup, correct but delayed | 96 ps | 60 ps | 36 ps | 9 ps |
-| first failing setup | 77 ps | 41 ps | 16 ps | not reached |
-| clock-to-output | 214 to 260 ps | 152 to 182 ps | 108 to 131 ps | 310 to 403 ps |
-| largest output excursion away from its own edge | 7 mV | 2 mV | 3 mV | |
-| output dip at its own edge, value unchanged | 19 mV | 21 mV | 22 mV | |
-| CKD input capacitance | 8.5 to 9.0 fF | 8.9 to 9.4 fF | 9.1 to 9.9 fF | 3.0 fF (typical) |
-| D input capacitance | 4.8 to 5.2 fF | 5.1 to 5.5 fF | 5.4 to 5.8 fF | 5.4 fF (typical) |
+Setup is the least time from D to the CKD edge at which the output is correct and its clock-to-output at most 10% longer than with 600 ps of setup. Hold is the least time from the CKD edge to a change of D that leaves the captured value and the output undisturbed, so a negative hold lets D change before the edge. The margin is the time from the slicer clock's rising edge to the CKD edge, less 700 ps and the setup. All times are between 50% points at the cell's pins.
 
-The hold check changes D again after each capture edge. The weak case is the even flop capturing a 0 while D rises, because the rising D discharges the input node through the unclocked NMOS while the evaluation stage is still falling. At slow it captures correctly with D changing 48 ps after the edge (QE delayed to 338 ps) and fails at 29 ps. At fast every capture was correct down to 28 ps. The odd flop held down to 9 ps at slow, the smallest tried. In the lane, D does not change until the next slicer decision, several hundred picoseconds after the capture edge.
+| Figure | Slow | Typical | Fast |
+|---|---|---|---|
+| setup, even flop | 201 ps | 148 ps | 104 ps |
+| setup, odd flop | 142 ps | 112 ps | 80 ps |
+| hold, even flop | -47 ps | -26 ps | -13 ps |
+| hold, odd flop | -91 ps | -66 ps | -53 ps |
+| clock-to-output | 204 to 294 ps | 146 to 214 ps | 106 to 156 ps |
+| slicer clock to CKD edge | 1178 ps | 1070 ps | 996 ps |
+| setup margin after a 700 ps decision | 291 ps | 232 ps | 197 ps |
 
-Note that the setup at slow is about 90 ps longer than that of the old cell, because the clocked input stack must settle before the evaluation stage starts to conduct, which happens before CKD reaches its 50% point. The CKD load per demux triples, so each divider output carries about 27 fF of demux gates and 30 fF of wire.
+Each column comes from one `signoff sim` run of bench demux at its corner on 20 Dec 2026, with the configuration's bench entry as proposed for the project. The search tries about 9 ps apart in its fine run, and an earlier version of the bench with narrower windows gave 181 ps of even setup at slow, so a figure carries about 20 ps of spread from its grid. The margin at slow holds the 150 ps target with 140 ps to spare. The margin is smaller at typical and fast only because the clock path is faster there, and the row that guards it holds at slow, where a decision may take the whole 700 ps. In the lane, D next changes a whole half-rate period after the capture edge, so hold is never close. A run of the bench takes 65 to 95 CPU seconds.
+
+## Cost in the lane
+
+We ran twelve demuxes on four dividers and four clock buffers, each demux behind its own latch and output inverters, with PRBS7 decisions, for 100 ns at typical with the lane's solver settings (Gear, reltol 2e-3, 50 ps maximum step). Each cell was run once, at the same time as other simulations on the machine.
+
+| Cell | CPU time | Newton iterations | Time points |
+|---|---|---|---|
+| TSPC, 22 MOSFETs | 179 s | 22,770 | 5,536 |
+| static, 26 MOSFETs | 198 s | 22,528 | 5,583 |
+
+The iterations and time points are within 1%, so the static cell costs only its extra devices, about 11% on this deck. The lane has about 1,630 transistors, of which the twelve demuxes now hold 312 instead of 264, so we expect the lane's transient to take about 3% longer.

@@ -1,0 +1,41 @@
+# Crossed corners
+
+The locked corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). They leave out crossings that the specification's range of 1.2 V +-5% and -40 to 105 C allows, and the passives against the transistors. We ran each block's shortest bench once at four of them:
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 C | wcs |
+| fast_hot_low | ff | 1.14 V | 105 C | bcs |
+| slow_fast_passives | ss | 1.14 V | 105 C | bcs |
+| fast_slow_passives | ff | 1.26 V | -40 C | wcs |
+
+The corners and benches are in `benches/crossed.toml`, outside signoff/, so CI never runs them. A run is `signoff sim benches/crossed.toml BENCH --corner CORNER`. The runs below were made on 20 Dec 2026, each from its own copy of `benches/crossed.toml` so that runs side by side kept their own folders, with the cells and benches of this commit.
+
+## Results
+
+| Bench | Corner | Figures | Limits | Met | CPU |
+|---|---|---|---|---|---|
+| frontend | slow_cold | return loss 26.8 dB, CAL residual 0.021 mV, idle VCM shift 8.7e-06 mV | return loss 14 dB or more, idle shift 10 mV at most | yes | 11 s |
+| frontend | fast_hot_low | return loss 26.1 dB, CAL residual 0.017 mV, idle VCM shift 9.3e-05 mV | return loss 14 dB or more, idle shift 10 mV at most | yes | 8 s |
+| frontend | slow_fast_passives | return loss 26.1 dB, CAL residual 0.019 mV, idle VCM shift 7.1e-06 mV | return loss 14 dB or more, idle shift 10 mV at most | yes | 10 s |
+| frontend | fast_slow_passives | return loss 26.7 dB, CAL residual 0.017 mV, idle VCM shift 1.0e-04 mV | return loss 14 dB or more, idle shift 10 mV at most | yes | 9 s |
+| slicer | slow_cold | step 2.32 mV, 0 steps not rising, range 146.5 mV, resolved in 478 ps | step 2.7 to 4.0 mV, 0 steps, range 120 mV or more, 700 ps at most | **no** | 395 s |
+| slicer | fast_hot_low | step 3.17 mV, 0 steps not rising, range 200.4 mV, resolved in 270 ps | step 2.7 to 4.0 mV, 0 steps, range 120 mV or more, 700 ps at most | yes | 386 s |
+| slicer | slow_fast_passives | step 2.32 mV, 0 steps not rising, range 146.5 mV, resolved in 431 ps | step 2.7 to 4.0 mV, 0 steps, range 120 mV or more, 700 ps at most | **no** | 389 s |
+| slicer | fast_slow_passives | step 3.96 mV, 0 steps not rising, range 250.4 mV, resolved in 224 ps | step 2.7 to 4.0 mV, 0 steps, range 120 mV or more, 700 ps at most | yes | 453 s |
+| clocks | slow_cold | 0 order errors, of 24 wakes | 0 order errors | yes | 211 s |
+| clocks | fast_hot_low | 0 order errors, of 24 wakes | 0 order errors | yes | 224 s |
+| clocks | slow_fast_passives | 0 order errors, of 24 wakes | 0 order errors | yes | 180 s |
+| clocks | fast_slow_passives | 0 order errors, of 24 wakes | 0 order errors | yes | 226 s |
+| demux | slow_cold | setup margin 256 ps, setup 225 ps, hold -29 ps, clock-to-output up to 304 ps | margin positive | yes | 74 s |
+| demux | fast_hot_low | setup margin 230 ps, setup 121 ps, hold -25 ps, clock-to-output up to 186 ps | margin positive | yes | 73 s |
+| demux | slow_fast_passives | setup margin 291 ps, setup 201 ps, hold -47 ps, clock-to-output up to 294 ps | margin positive | yes | 64 s |
+| demux | fast_slow_passives | setup margin 197 ps, setup 104 ps, hold -13 ps, clock-to-output up to 156 ps | margin positive | yes | 106 s |
+
+CPU is user and system time of the `signoff sim` process and its children. The demux figures at a crossing of the passives equal those at the locked corner with the same transistors, supply and temperature, because the cells of bench demux hold no resistor or capacitor of the kit. The first demux runs at slow_cold and slow_fast_passives stopped, because their hold lay outside the bench's search window, so the window was widened and the demux bench run again at all four crossings; the table holds the second runs.
+
+## What missed
+
+The threshold step misses its lower limit of 2.7 mV at both slow crossings, with 2.32 mV. The step follows the gap between the auxiliary gates, which sit a fixed drop below the supply, and the fan-out's output level, which rises with bcs resistors and at -40 C. doc/notes/slicer.md has the runs, the changes to hs_slicer that we tried and why none of them narrows the spread. The fix needs a change to hs_bias, the slicer's ports and the lane top, so it is listed and not mended here. Once it exists, the cold crossing can be held by a row of the project's configuration at the slow corner with `at = {temp = -40}`, which signoff accepts (checked with `signoff validate`, not run); the crossing of the passives has no such key, so it stays with these runs.
+
+Every other figure met its limit at every crossing.
