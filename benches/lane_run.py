@@ -186,20 +186,44 @@ def clock_plan(instants, delay, arrival):
     return plan
 
 
-def half_speed_pulse(header, netlist, vdd, folder):
-    """h at the slicer inputs at 625 MBd with HALF high: a lone +1 symbol of two 1.25 GBd bits."""
+SETTLED_WINDOW_UI = (20, 10)   # before the peak, where the settled level is read
+
+
+def settled_pulse(time, differential, launch, end):
+    """h = (y - y_settled) / 2 like extract_pulse, with the settled level read just ahead of the
+    pulse's arrival. The lane wakes 2 ns into the deck, and with mismatch its front-end offset
+    takes tens of nanoseconds to settle, so the level at the launch is not yet the offset."""
+    grid, y = waveform.resample(time, differential, STEP, launch, end)
+    peak = int(np.argmax(np.abs(y - np.median(y))))
+    first, last = (peak - int(round(ui * UI / STEP)) for ui in SETTLED_WINDOW_UI)
+    if first < 0:
+        raise ValueError("the pulse arrives too early to read the settled level ahead of it")
+    base = float(np.median(y[first:last]))
+    h = (y - base) / 2
+    arrival = first + int(np.argmax(np.abs(h[first:]) > 0.02 * np.max(np.abs(h))))
+    begin = max(0, arrival - int(round(PULSE_LEAD_UI * UI / STEP)))
+    end_index = begin + int(round((PULSE_LEAD_UI + PULSE_SPAN_UI) * UI / STEP))
+    if end_index > len(h):
+        raise ValueError("the response ends before the pulse's span")
+    return h[begin:end_index], begin * STEP, base
+
+
+def model_pulse(header, netlist, vdd, folder, half=False):
+    """h at the slicer inputs for a lone +1 symbol in a -1 stream, clocks stopped; at 625 MBd
+    with HALF high, a symbol is two 1.25 GBd bits."""
     launch_index = 10
     symbols = -np.ones(launch_index + 150 + PULSE_SPAN_UI, dtype=int)
-    symbols[launch_index:launch_index + 2] = 1
+    symbols[launch_index:launch_index + (2 if half else 1)] = 1
     stop = DATA_START + len(symbols) * UI
-    deck = lane_deck("half-speed pulse response through the channel", header, netlist, vdd, symbols, -1,
-                     [0] * 12, {"a": None, "b": None}, stop, ["v(xlane.fp)", "v(xlane.fn)"])
-    if deck.count("rhalf half 0 1k") != 1:
-        raise RuntimeError("the lane deck has no HALF tie to replace")
-    deck = deck.replace("rhalf half 0 1k", "rhalf half vdda 1k")
-    spice.run(deck, folder, "pulse_half")
+    deck = lane_deck("pulse response through the channel", header, netlist, vdd, symbols, -1, [0] * 12,
+                     {"a": None, "b": None}, stop, ["v(xlane.fp)", "v(xlane.fn)"])
+    if half:
+        if deck.count("rhalf half 0 1k") != 1:
+            raise RuntimeError("the lane deck has no HALF tie to replace")
+        deck = deck.replace("rhalf half 0 1k", "rhalf half vdda 1k")
+    spice.run(deck, folder, "pulse_half" if half else "pulse")
     time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
-    return extract_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
+    return settled_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
 
 
 def corner_temperature(header):
@@ -222,9 +246,11 @@ def characterise(header, netlist, vdd, folder, kind="lane", seeded=False):
             count = samples.SLICERS if seeded else 1
             transfer_job = pool.submit(samples.slicer_transfers, header, netlist, folder / "transfers", common,
                                        REFERENCE_STEP, count)
-        pulse_job = pool.submit(pulse_response, header, netlist, vdd, folder / "pulse")
         if kind == "model":
-            half_job = pool.submit(half_speed_pulse, header, netlist, vdd, folder / "pulse_half")
+            pulse_job = pool.submit(model_pulse, header, netlist, vdd, folder / "pulse")
+            half_job = pool.submit(model_pulse, header, netlist, vdd, folder / "pulse_half", True)
+        else:
+            pulse_job = pool.submit(pulse_response, header, netlist, vdd, folder / "pulse")
         delay_job = pool.submit(slicer_char.sampling_delay, header, netlist, folder / "delay")
         if kind == "model":
             operating = lane_deck("lane noise", header, netlist, vdd, [-1], -1, [0] * 12, {"a": None, "b": None},
