@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hogslice.toml
 
-.PHONY: all channel rtl test lane model signoff clean
+.PHONY: all channel rtl test lane model logic signoff clean
 
 all: channel rtl
 
@@ -20,6 +20,9 @@ lane: channel
 
 model: channel
 	signoff sim $(CONFIG) model --corner typical
+
+logic: all
+	signoff sim $(CONFIG) logic --corner typical
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 from pathlib import Path
 
@@ -7,16 +6,13 @@ import numpy as np
 import eye
 import placement
 import superpose
+import training_rule as rule
 from codes import ThresholdScale
 from detector import Tables
 from prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The model's training rule shares this module's name, so it is loaded by path.
-_spec = importlib.util.spec_from_file_location("model_training", ROOT / "model" / "training.py")
-rule = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(rule)
 
 PERIOD = 127
 GROUPS = ("a0", "a1", "b0", "b1")

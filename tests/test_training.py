@@ -1,4 +1,3 @@
-import importlib.util
 import json
 from pathlib import Path
 
@@ -7,15 +6,12 @@ import pytest
 
 import eye
 import training as bench
+import training_rule as rule
 from prbs import follows_prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-# model/training.py shares its name with the bench module, so it is loaded by path
-_spec = importlib.util.spec_from_file_location("model_training_rule", ROOT / "model" / "training.py")
-rule = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(rule)
 
 
 # MAP ERROR
