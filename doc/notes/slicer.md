@@ -47,7 +47,7 @@ Bench slicer took 603 CPU seconds at typical with one clock buffer, and 692 with
 - the staircase decks load each latch with a 10 fF capacitor, the demux's D input, in place of the demux, because the slicer's output inverters keep the latch load out of the decision; the resolve deck keeps the demux;
 - the resolve deck hangs three slicers on its buffer, as in the lane, and times the first.
 
-At typical the bench then took 412 CPU seconds (`signoff sim` of bench slicer, 20 Dec 2026). The step stayed at 2.95 mV and every threshold within 0.3 mV of the run with the old stages, and the resolve time moved from 304 to 307 ps with the heavier clock. A maximum time step of 50 ps in place of 10 ps halved the time of a deck, but at code -64 the first decisions after start-up were wrong by more than 13 mV of input, so the decks keep 10 ps. The bench stays above its 4 minute target.
+At typical the bench then took 412 CPU seconds (`signoff sim` of bench slicer, 20 Dec 2026). The step stayed at 2.95 mV and every threshold within 0.3 mV of the run with the old stages, and the resolve time moved from 304 to 307 ps with the heavier clock. A maximum time step of 50 ps in place of 10 ps halved the time of a deck, but at code -64 the first decisions after start-up were wrong by more than 13 mV of input, and 20 ps took 264 against 415 CPU seconds for the whole bench but moved the step from 2.954 to 2.997 mV and the thresholds at codes beyond +-31 by 2 to 3 mV, so the decks keep 10 ps. The bench stays above its 4 minute target.
 
 ## Threshold step at the crossed corners
 
