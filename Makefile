@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hogslice.toml
 
-.PHONY: all channel rtl test lane model logic signoff clean
+.PHONY: all channel rtl test lane model logic crossed signoff clean
 
 all: channel rtl
 
@@ -23,6 +23,17 @@ model: channel
 
 logic: all
 	signoff sim $(CONFIG) logic --corner typical
+
+# Crossed corners, run by hand and never by CI; the results are in doc/notes/corners.md.
+CROSSED := benches/crossed.toml
+CROSSED_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSED_BENCHES := frontend slicer clocks demux
+
+crossed: all
+	mkdir -p build/crossed
+	status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim $(CROSSED) $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
+	done; done; exit $$status
 
 signoff: all
 	signoff run $(CONFIG)
