@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import capture  # noqa: E402
+import clock_order  # noqa: E402
 import detector  # noqa: E402
 import noise  # noqa: E402
 import placement as placing  # noqa: E402
@@ -24,6 +25,7 @@ import samples  # noqa: E402
 import slicer_char  # noqa: E402
 import spice  # noqa: E402
 import superpose  # noqa: E402
+import training  # noqa: E402
 import waveform  # noqa: E402
 from codes import ThresholdScale, to_bits  # noqa: E402
 from eye import SIGMA_JITTER, SIGMA_NOISE, UI_HALF_SPEED  # noqa: E402
@@ -226,6 +228,22 @@ def model_pulse(header, netlist, vdd, folder, half=False):
     return settled_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
 
 
+def nominal_header(header, folder):
+    """The sample's header without its mismatch sections, for the sampling-delay search.
+
+    That search steps a code-0 slicer by +-50 mV, which a sample's offset can reach, so at a
+    mismatch sample it is run on the corner's nominal devices; the even-odd skew it gives is a
+    clock-path figure of a few picoseconds either way."""
+    text = Path(header).read_text()
+    nominal, count = re.subn(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+    if count == 0:
+        raise RuntimeError(f"{header} holds no mismatch sections")
+    path = Path(folder) / "header_nominal.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(nominal)
+    return path
+
+
 def corner_temperature(header):
     found = re.findall(r"(?im)^\.temp\s+([-+0-9.eE]+)", Path(header).read_text())
     if len(found) != 1:
@@ -251,7 +269,8 @@ def characterise(header, netlist, vdd, folder, kind="lane", seeded=False):
             half_job = pool.submit(model_pulse, header, netlist, vdd, folder / "pulse_half", True)
         else:
             pulse_job = pool.submit(pulse_response, header, netlist, vdd, folder / "pulse")
-        delay_job = pool.submit(slicer_char.sampling_delay, header, netlist, folder / "delay")
+        delay_header = nominal_header(header, folder / "delay") if kind == "model" and seeded else header
+        delay_job = pool.submit(slicer_char.sampling_delay, delay_header, netlist, folder / "delay")
         if kind == "model":
             operating = lane_deck("lane noise", header, netlist, vdd, [-1], -1, [0] * 12, {"a": None, "b": None},
                                   0, ["v(xlane.fp)", "v(xlane.fn)"], op=True)
@@ -339,12 +358,11 @@ def choose(h, start, delay, scale, placement=None):
     return absolute, codes, tables, record, figures
 
 
-def run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tables):
-    """The whole transistor lane with PRBS7 from a balanced idle, sampled at the logic's edges."""
+def run_lane(header, netlist, vdd, folder, h, start, instants, plan, codes, tables, order):
+    """The whole transistor lane with PRBS7 from a balanced idle, on the logic's codes, tables and
+    order bits, sampled at the logic's edges."""
     bits = prbs7(RUN_UI)
     symbols = 2 * bits.astype(int) - 1
-    arrival = DATA_START + start + PULSE_LEAD_UI * UI
-    plan = clock_plan(instants, delay, arrival)
     stop = DATA_START + RUN_UI * UI
     saves = ["v(xlane.fp)", "v(xlane.fn)", "v(ckl)"] + [f"v(q{i})" for i in range(24)]
     deck = lane_deck("lane, PRBS7 through the channel", header, netlist, vdd, symbols, 0, codes, plan,
@@ -364,14 +382,15 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tab
     # A-even's QE at the first even capture was decided about 2.6 ns earlier: two half-rate
     # periods of demux and divider, plus their delays
     estimate = int(round((cycles.first_even - 2.6e-9 - DATA_START - instants["a0"]) / UI))
+    # the logic's order bits come from its training; the capture's own search only checks them
     alignment = capture.align(cycles.even, cycles.odd, bits, estimate)
-    figures["order_bits"] = alignment.order
-    setup, hold = capture.windows(time, outputs, rising, falling, alignment.order, vdd)
+    figures["order_bits_logic"] = order
+    figures["order_bits_capture"] = alignment.order
+    setup, hold = capture.windows(time, outputs, rising, falling, order, vdd)
     figures["capture_setup_ps"], figures["capture_hold_ps"] = 1e12 * setup, 1e12 * hold
     figures["middle_agreement_min"] = min(alignment.agreements)
     first_word = capture.first_counted_word(alignment, FILL_UI)
-    figures.update(capture.run_playback(folder / "playback", cycles, tables, alignment.order, first_word,
-                                        ROOT))
+    figures.update(capture.run_playback(folder / "playback", cycles, tables, order, first_word, ROOT))
 
     # sampling margin on the counted bits, transistors against the model
     counted = np.arange(FILL_UI, FILL_UI + COUNTED_UI)
@@ -388,6 +407,28 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tab
     figures["margin_model_mv"] = 1e3 * margin_model
     figures["margin_error_pct"] = superpose.margin_error_pct(margin_model, margin_measured)
     return figures
+
+
+def train_logic(header, netlist, vdd, folder, h, start, instants, scale, plan, record):
+    """Codes, tables and order bits from the logic's own training on this corner's model. The model
+    takes the group order from one wake of the clock path with the lane's clock offset."""
+    order = clock_order.measure(header, netlist, vdd, folder / "order", plan["b"] - plan["a"])
+    corner = training.corner_from(h, STEP, UI, start, instants, scale,
+                                  os.environ.get("SIGNOFF_CORNER", "unknown"))
+    trained = training.train(corner, folder / "training", order=[(order >> g) & 1 for g in range(4)])
+    if trained["failures"] or trained["data_errors"]:
+        raise RuntimeError(f"training on the model failed: {trained['failures']} failed checks, "
+                           f"{trained['data_errors']} data errors")
+    (folder / "trained.json").write_text(json.dumps({key: trained[key] for key in
+                                                     ("codes", "trims", "order", "tables", "thresholds_v",
+                                                      "reference_v", "log10_ber")}, indent=1))
+    figures = {"order_bits_clock_path": order, "log10_ber_logic": trained["log10_ber"]}
+    for group, name in enumerate(GROUPS):
+        for level in range(3):
+            k = 3 * group + level
+            figures[f"threshold_logic_{name}_{level}_mv"] = 1e3 * trained["thresholds_v"][k]
+            figures[f"threshold_model_{name}_{level}_mv"] = record["thresholds_mv"][name][level]
+    return trained, figures
 
 
 def main(kind):
@@ -420,8 +461,16 @@ def main(kind):
         chosen.pop("phase_offset_ps")
     figures.update(chosen)
     (folder / "placement.json").write_text(json.dumps(record, indent=1))
+    corner = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown"), "vdd": vdd, "ui_s": UI, "dt_s": STEP,
+              "pulse_v": h.tolist(), "pulse_start_s": start, "delay_s": delay,
+              "scale_codes": scale.codes.tolist(), "scale_thresholds_v": scale.thresholds.tolist()}
+    (folder / "corner.json").write_text(json.dumps(corner, indent=1))
     if kind == "lane":
-        figures.update(run_lane(header, netlist, vdd, folder, h, start, instants, delay, codes, tables))
+        plan = clock_plan(instants, delay, DATA_START + start + PULSE_LEAD_UI * UI)
+        trained, found = train_logic(header, netlist, vdd, folder, h, start, instants, scale, plan, record)
+        figures.update(found)
+        figures.update(run_lane(header, netlist, vdd, folder, h, start, instants, plan, trained["codes"],
+                                np.asarray(trained["tables"]), trained["order"]))
     if kind == "model":
         used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
         figures["bench_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)

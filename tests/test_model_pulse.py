@@ -37,3 +37,20 @@ def test_pulse_too_early_or_too_short_fails():
     time, y, launch = waking_response([0.15], 100e-9, 0.0)
     with pytest.raises(ValueError):
         lane_run.settled_pulse(time, y, launch, launch + 110e-9)
+
+
+def test_nominal_header_drops_the_mismatch_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow sample 2\n.lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+                      ".lib /kit/cornerRES.lib res_wcs_mismatch\n.lib /kit/cornerDIO.lib dio_ss\n"
+                      ".option seed=2\n.temp 105\n")
+    text = lane_run.nominal_header(header, tmp_path / "delay").read_text()
+    assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in text and ".lib /kit/cornerRES.lib res_wcs\n" in text
+    assert "_mismatch" not in text and ".temp 105" in text
+
+
+def test_nominal_header_needs_a_sample(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.lib /kit/cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(RuntimeError):
+        lane_run.nominal_header(header, tmp_path)
