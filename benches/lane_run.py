@@ -231,9 +231,9 @@ def model_pulse(header, netlist, vdd, folder, half=False):
 def nominal_header(header, folder):
     """The sample's header without its mismatch sections, for the sampling-delay search.
 
-    That search steps a code-0 slicer by +-50 mV, which a sample's offset can reach, so at a
-    mismatch sample it is run on the corner's nominal devices; the even-odd skew it gives is a
-    clock-path figure of a few picoseconds either way."""
+    That search steps code-0 slicers by +-50 mV and reads each probe from a different slicer, so a
+    sample's offsets can make its decisions non-monotonic. At a mismatch sample it runs on the
+    corner's nominal devices, and the clock path's mismatch is left out of the even-odd skew."""
     text = Path(header).read_text()
     nominal, count = re.subn(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
     if count == 0:
