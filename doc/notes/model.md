@@ -49,6 +49,8 @@ Each slow sample finds its own threshold errors without a closed-loop transient:
 - The residual is the front end's offset at the slicer inputs, the settled level of the pulse deck of the same sample. The feedthrough of the line into the isolated CTLE input, which bench frontend reads as 0.019 mV at the termination at typical, is left out.
 - The threshold error of a slicer is its threshold at its trimmed code plus the placement's code, less the residual, less the placement's code times the reference step (2.97085 mV, the nominal step at typical). The code sum saturates at -64 and 63, as in the logic.
 
+The sampling delay and the even-odd skew of a sample are measured on the corner's nominal devices. The delay search steps code-0 slicers by 50 mV and reads each probe from a different slicer, and at sample 2 the sample's offsets made its decisions non-monotonic, so the run failed. Sample 1 was run before this change, with its delay on mismatched devices (skew 28 ps against 9 ps without mismatch).
+
 The rows take the worse of the even and odd slicer sets (the odd groups sample later by the measured even-odd skew). The four-slicer row uses the first two slicers of each group. The flash's fifteen thresholds reuse the sample's twelve transfers in turn, at the instant whose noiseless eye is open widest.
 
 ## Settled level of a sample's pulse
