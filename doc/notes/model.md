@@ -70,16 +70,17 @@ At the specified channel every estimate sits at the model's floor (log10 of -300
 | slow, sample 1 | -300, -300, -300, -300 | 27.5 / 25.3 / 24.7 | 4.53 | -13 to 8 |
 | slow, sample 2 | -300, -300, -300, -300 | 28.5 / 26.7 / 25.6 | 7.45 | -16 to 7 |
 | slow, sample 3 | -300, -300, -300, -300 | 27.4 / 25.3 / 24.4 | 4.39 | -22 to 19 |
+| slow, sample 4 | -300, -300, -300, -300 | 28.2 / 26.2 / 25.5 | 7.00 | -8 to 15 |
 
 The runs without mismatch are `signoff sim signoff/hogslice.toml model --corner typical --samples 0` and the unseeded point of `signoff sim signoff/hogslice.toml model --corner slow --samples 6`, both before the settled-level fix above, which changes nothing without mismatch. The samples were run by hand with signoff's own header of each sample (`.option seed=N` with the slow corner's mismatch sections) and the bench's environment, `python3 benches/lane_run.py model`, one sample after another.
 
 In every run the six-slicer placement kept its phases 25 ps apart, where the front end's noise is correlated by 0.86 to 0.88. The slicers' own noise is the larger part of the split and is independent between the phases, and under those statistics the scan still found 25 ps best. At half speed the pair lay 50 ps apart at typical and 500 ps apart at slow.
 
-The bathtub in `doc/plots/margin_scan_slow.png` (made by `benches/plot_margin.py` from the samples' run folders) shifts both sampling instants of the six-slicer placement together, at 1.5 mV rms and 8 ps rms with each sample's threshold errors, and takes the worse of the even and odd slicer sets. For samples 1 to 3 the estimate stays below 1e-12 from about 370 ps before (sample 2 beyond the scan's 400 ps) to about 195 to 215 ps after the placed instants. Samples 4 to 6 of the row's six are not in this note.
+The bathtub in `doc/plots/margin_scan_slow.png` (made by `benches/plot_margin.py` from the samples' run folders) shifts both sampling instants of the six-slicer placement together, at 1.5 mV rms and 8 ps rms with each sample's threshold errors, and takes the worse of the even and odd slicer sets. For samples 1 to 3 the estimate stays below 1e-12 from about 370 ps before (sample 2 beyond the scan's 400 ps) to about 195 to 215 ps after the placed instants. Sample 4 is not in the plot, and samples 5 and 6 of the row's six were not run for this note.
 
 ## CPU time
 
-A slow sample took 1056, 993 and 1114 CPU s (samples 1 to 3), against a target of 6 minutes. Roughly, in CPU minutes:
+A slow sample took 1056, 993, 1114 and 1058 CPU s (samples 1 to 4), against a target of 6 minutes. Roughly, in CPU minutes:
 
 | Part | CPU min |
 |---|---|
