@@ -443,9 +443,12 @@ def main(kind):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_vdd(header)
 
-    if kind == "model":
-        seeded = bool(os.environ.get("SIGNOFF_SEED"))
-        h, start, delay, scale, figures, extra = characterise(header, netlist, vdd, folder, kind, seeded)
+    # The error-rate rows are judged on the slow corner's mismatch samples, so only a seeded run of
+    # bench model pays for the noise runs, the half-speed pulse and the twelve slicers' transfers; a
+    # nominal run characterises and places as the lane does.
+    full_model = kind == "model" and bool(os.environ.get("SIGNOFF_SEED"))
+    if full_model:
+        h, start, delay, scale, figures, extra = characterise(header, netlist, vdd, folder, kind, True)
         placement, model = model_rows(h, delay, extra, figures)
         np.savez(folder / "model.npz", h=h, h_half=extra["half"][0], transfers=extra["transfers"],
                  trims=np.array(model.trims), residual=extra["residual"], skew=delay["a1"] - delay["a0"],
@@ -457,7 +460,7 @@ def main(kind):
         h, start, delay, scale, figures = characterise(header, netlist, vdd, folder)
         placement = None
     instants, codes, tables, record, chosen = choose(h, start, delay, scale, placement)
-    if kind == "model":
+    if full_model:
         chosen.pop("phase_offset_ps")
     figures.update(chosen)
     (folder / "placement.json").write_text(json.dumps(record, indent=1))
