@@ -38,8 +38,8 @@ First review
      - hs_term has series switches between the termination and the CTLE gates; CAL (or EN low)
        opens them and ties the CTLE side to VCM, and the termination stays on the pads.
      - Return loss with the series switches in place: bench ``frontend`` (row return_loss). The
-       residual in CAL is printed by the same bench. The mismatch trim with PRBS7 at the pads
-       (rows threshold_error, threshold_range_trimmed) is not covered yet: pending.
+       residual in CAL is printed by the same bench. Bench ``mismatch`` trims each sample by the
+       calibration search with PRBS7 at the pads (rows threshold_error, threshold_range_trimmed).
    * - R3
      - 294 UI of run leave at most seven whole 16-bit words after the fill, so fewer than 127
        bits are counted, and the skin tail still shows after 30 UI of fill.
@@ -66,7 +66,8 @@ First review
      - medium
      - DAC unit devices of 0.5 um2 or more; a DC sweep of every code over twelve mismatch samples
        at every corner.
-     - Not covered yet: bench ``dac`` (row threshold_monotonic_mismatch) is pending.
+     - Bench ``dac`` (row threshold_monotonic_mismatch): every code by a DC sweep, twelve samples
+       at every corner.
    * - R7
      - The CI budget was undercounted.
      - medium
@@ -106,8 +107,9 @@ Second review of the plan
      - high
      - Order bits are found in training only, by correlating each group's middle slicer with
        the known PRBS7 at its own UI, and held through idle and wake.
-     - The lane bench finds its order bits that way (``benches/capture.py``); hs_train is not
-       built yet (pending key ``hs_train``).
+     - hs_train finds the order bits that way and holds them through idle and wake: bench
+       ``logic`` (swapped-group and idle-and-wake cases). Bench ``lane`` runs on the order bits of
+       the logic's own training and prints those that ``benches/capture.py`` finds beside them.
    * - S3
      - One BSEL setting reverses the two B dividers, so B-even changes on the logic's capture
        edge, and an order bit applied after capture cannot repair it.
@@ -117,3 +119,148 @@ Second review of the plan
      - ``playback_order`` in ``tests/test_rtl.py``, and bench ``lane``, which runs with BSEL high,
        sets the order bit of the reversed group and prints the least setup and hold of every
        output at the edge that captures it. The capture windows with BSEL low are not checked.
+
+Review of the first lane
+------------------------
+
+Held on the first lane that carried PRBS7 at the three corners. The second part of that review
+worked the remaining plan against its limits and its CPU budget (R18 to R22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The model took noise and jitter as independent between the two phases, while the
+       placement put phase B 25 ps after phase A, where the front end's noise is nearly the same
+       voltage, so it credited two looks where the circuit has one.
+     - high
+     - The noise is split into the front end's part (one voltage on the fan-out node, correlated
+       between the phases by its autocorrelation from a ``.noise`` run) and each slicer's own part,
+       with jitter common to both phases; the placement chooses the phase pair under those statistics,
+       and every estimate prints the split it assumes.
+     - ``test_coincident_phases_score_no_better_than_one_phase`` (``tests/test_detector.py``) and
+       ``tests/test_noise_split.py``; bench ``model`` prints the measured and assumed split at each
+       sample.
+   * - R9
+     - hs_demux was a pair of dynamic TSPC flops, where the specification asks for a static CMOS
+       demultiplexer.
+     - high
+     - hs_demux is two static master-slave flops with a weak keeper on every storage node, sized for
+       setup at slow; the lane's CPU cost rose by about 3% on a twelve-demux transient
+       (``doc/notes/demux.md``).
+     - Bench ``demux`` (own row demux_setup_margin, slow) and the lane rows at every corner.
+   * - R10
+     - The detector's second stage (select, 11-bit add and compare) was 13 cells deep and missed
+       3.2 ns at the slow library.
+     - high
+     - A 256-bit decision table is formed from the tables on CKC while the detector is held
+       (hs_signs); the data path is a registered select of it and the four-deep select chain.
+     - ``tb_hs_detector`` and the playback cases (``tests/test_rtl.py``), the logic bench's error-free
+       words. The slack at the slow library is judged by the flow bench, which is not built yet
+       (pending).
+   * - R11
+     - The table adders closed only as a false path, with nothing holding the detector during a
+       table write and the tables crossing from CKC unsynchronised.
+     - medium
+     - Tables and codes are written only while RUN is low; RUN crosses into CKL through a synchroniser
+       and the detector is released a settle count later, so the table registers are multicycle
+       sources.
+     - ``tb_hs_sequence`` (writes while running are dropped) and the logic bench's idle and wake case.
+   * - R12
+     - The playback cases held each even output across the rising CKL edge, so a datapath that
+       captured all 24 outputs on the rising edge passed.
+     - medium
+     - ``tests/cases/make_playback.py`` changes the even outputs between the two capture edges.
+     - The playback cases of ``tests/test_rtl.py``; a datapath patched to capture every output on the
+       rising edge gave 173 errors on the clean case (a throwaway patch, not kept).
+   * - R13
+     - The reset checks of tb_hs_gearbox and tb_hs_prbs ran after earlier cases and could not fail.
+     - low
+     - The late reset checks are gone from tb_hs_gearbox and tb_hs_prbs; the logic bench's reset case
+       runs first with every input X.
+     - Bench ``logic`` (row reset_unknowns). With the reset of WORD removed from a copy of hs_gearbox
+       it reports 16 unknown outputs.
+   * - R14
+     - The threshold step follows the input common mode (2.69 mV at slow with 0.8 V), and the lane
+       and slicer benches disagreed (2.97 against 3.17 mV at typical).
+     - medium
+     - The two figures differ by the clock load: bench slicer hung twelve slicers on one clock buffer
+       where the lane hangs three, and now hangs three. At the crossed corners the step falls to 2.32
+       mV at slow with -40 C or with bcs passives; biasing the auxiliary gates near the main pair's
+       level widened the spread, and the fix (auxiliary gates that follow the fan-out's output level)
+       is recorded as attempts in ``doc/notes/slicer.md``.
+     - Bench ``slicer`` (row threshold_step) at the locked corners; ``make crossed`` for the
+       crossings, whose step miss is listed in ``signoff/pending`` (``crossed_threshold_step``).
+   * - R15
+     - The clean-clone run used about 180 CPU minutes for five benches, and the remaining benches
+       would take it past what a two-core machine finishes in CI's 120 minutes.
+     - high
+     - One BLAS thread in every bench and test, lean staircases and wake trials in benches slicer and
+       clocks, a nominal run of bench model that characterises only, and ``.ci/run`` printing the
+       sign-off run's CPU seconds.
+     - The CPU seconds that ``.ci/run`` prints, recorded in the README per bench. The 200-minute
+       budget is not met yet (README).
+   * - R16
+     - ``flash_thresholds`` returned thresholds beyond the +-120 mV that every other placement
+       respects.
+     - low
+     - ``flash_thresholds`` clips to +-120 mV.
+     - ``test_flash_thresholds_stay_in_the_dac_range`` (``tests/test_placement.py``).
+   * - R17
+     - model/ held the ngspice runner, waveform reading, characterisation, capture and the lane
+       bench beside the channel and statistical model, and eye.py held four subjects.
+     - low
+     - Bench and measurement code moved to benches/; model/ holds the channel, the eye
+       (``eye.py``), the detector tables (``detector.py``), the placement and error-rate
+       estimates (``placement.py``) and the superposed waveforms (``superpose.py``).
+     - The tree itself; ``tests/`` import both folders by name.
+   * - R18
+     - A closed-loop trim of twelve slicers for each of six slow samples would cost more than the
+       whole CPU budget.
+     - high
+     - Each slow sample of bench model takes its twelve slicers' offsets and steps from short
+       staircases at its seed and applies the calibration search to that transfer in the model, with
+       the front end's offset as the residual. The closed-loop trim stays in bench mismatch, with
+       three decisions a step where the measured CAL residual is under a quarter of a step.
+     - Bench ``model`` (rows ber, ber_half_speed; six samples at slow), ``tests/test_samples.py``;
+       bench ``mismatch`` (rows threshold_error, threshold_range_trimmed).
+   * - R19
+     - The threshold error had no fixed reference step, and a reference taken from the sample
+       would hide its gain mismatch.
+     - medium
+     - Bench mismatch judges every sample against one reference step written into it with the run that
+       gave it, and the nominal netlist's step in that deck is held to it.
+     - Own row mismatch_reference_step (bench ``mismatch``, typical, within 1%).
+   * - R20
+     - In the open eye every hit count is 0 or N, so count-driven training has no gradient and a
+       loop that leaves every threshold at its start passed every row.
+     - medium
+     - hs_train places each slicer by the least MAP error of its joint counts, breaks ties at the
+       middle of the longest tied run (a placed slicer splits runs) and floors every count at one;
+       ``model/training_rule.py`` applies the same rule to the model's own probabilities.
+     - Bench ``logic``: trained codes within two codes of the rule on the model, tables within four
+       units, the model's error rate on the RTL's codes and tables at most 1e-12 at typical and slow.
+       The planted fault ``placement_first_candidate`` (ties at the first candidate) gives 66 failed
+       checks.
+   * - R21
+     - A slicer with +100 mV of offset trimmed to code -32 unflagged, a -120 mV threshold then
+       wrapped, and a dead middle slicer made its group's alignment flat.
+     - low
+     - hs_calibrate flags a slicer whose trim leaves fewer than RANGE_CODES on either side, every code
+       sum saturates at -64 and 63, and the alignment uses each group's best unflagged slicer.
+     - Bench ``logic`` (row calibration_flag): phase-A even's middle slicer at +100 mV is flagged, the
+       others trimmed, the group aligns and data is error-free.
+   * - R22
+     - EN falling inside a high phase of CKL cut it to a runt pulse that could corrupt the CKL
+       domain.
+     - low
+     - The sequencer asserts the CKL reset one CKC cycle before EN falls, and keeps codes, tables and
+       order bits in CKC registers.
+     - Bench ``logic``: EN falls 100 ps into a CKL high phase, and after the wake the words, counters
+       and handshake come back clean; ``tb_hs_sequence`` checks the reset ahead of EN.
