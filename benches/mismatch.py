@@ -13,9 +13,10 @@ import dac  # noqa: E402
 import spice  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
-# Nominal netlist's step at typical in this deck (least-squares slope over the trimmed span), from
-# `signoff sim signoff/hogslice.toml mismatch --corner typical --samples 0` on 2026-12-20: 2.951 mV.
-STEP_REFERENCE = 2.951e-3
+# Nominal netlist's step at typical in this deck (least-squares slope over the trimmed span), from the
+# nominal run of `signoff sim` of bench mismatch at typical with 12 samples on 2026-12-20, with the
+# auxiliary gates held at the inputs' common mode and a DAC gain guess of 1.05: 3.2343 mV.
+STEP_REFERENCE = 3.2343e-3
 SPAN = 0.120
 
 PERIOD = 1.6e-9

@@ -4,8 +4,8 @@
 XTAIL tail CK VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u               $ wider than one side of the pair so the pair sets the gain
 XINP drainp INP tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ main pair, gain for 20 mV at slow against modest kickback
 XINN drainn INN tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ main pair
-XAUXP drainp auxp tail VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ auxiliary pair, its gm ratio to the main pair sets the step
-XAUXN drainn auxn tail VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ auxiliary pair
+XAUXP drainp auxp tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ copy of the main pair, so the gm ratio stays near 1 at every corner and sample
+XAUXN drainn auxn tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ copy of the main pair
 XLNP latchp latchn drainp VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ regeneration, half the pair to keep the internal nodes light
 XLNN latchn latchp drainn VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ regeneration
 XLPP latchp latchn VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ regeneration and hold of the high side
@@ -30,8 +30,27 @@ XDPN OUTN buffern VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3
 XDNN OUTN buffern VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ drives the SR latch input
 
 * DAC LOADS
-XRLP VDDA auxp VSSA rppd w=0.5e-6 l=6.3e-6                                                               $ about 3.5 kohm, 1 uA a unit gives 7 mV a code at the gates
-XRLN VDDA auxn VSSA rppd w=0.5e-6 l=6.3e-6                                                               $ matched to XRLP
+XRLP cmtop auxp VSSA rppd w=0.5e-6 l=2.8e-6                                                               $ about 1.6 kohm, 1 uA a unit gives 3.2 mV a code at the gates
+XRLN cmtop auxn VSSA rppd w=0.5e-6 l=2.8e-6                                                               $ matched to XRLP
+XCAP auxp VSSA cap_cmim w=8u l=8u                                                                         $ 0.1 pF, holds the gates against the tail's kickback
+XCAN auxn VSSA cap_cmim w=8u l=8u                                                                         $ matched to XCAP
+
+* AUXILIARY COMMON MODE
+* A loop holds the auxiliary gates at the inputs' common mode, so the two pairs take equal shares of the tail
+* at every corner. Both levels are sensed through resistors, because a pair of gates in parallel reads the
+* larger input once the differential voltage reaches the threshold range.
+XCMR VDDA cmtop VSSA rppd w=0.5e-6 l=4.6e-6                                                               $ 2.5 kohm, alone it gives the largest drop (ff 1.26 V -40 C wcs)
+XCMTOP cmtop cmgate VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u         $ shunts XCMR down to the lowest drop at ss -40 C
+XSIP INP inmid VSSA rhigh w=0.5u l=100u                                                                   $ about 300 kohm, 12 slicers load the fan-out by 1.3%
+XSIN INN inmid VSSA rhigh w=0.5u l=100u                                                                   $ matched to XSIP
+XSAP auxp auxmid VSSA rhigh w=0.5u l=100u                                                                 $ about 300 kohm, 0.5% of the DAC step
+XSAN auxn auxmid VSSA rhigh w=0.5u l=100u                                                                 $ matched to XSAP
+XCMTAIL cmtail IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u            $ two DAC units, 2 uA
+XCMI cmgate inmid cmtail VSSA sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ long for a few mV of offset
+XCMA cmmirror auxmid cmtail VSSA sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ matched to XCMI
+XCMDIODE cmmirror cmmirror VDDA VDDA sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ long mirror load
+XCMLOAD cmgate cmmirror VDDA VDDA sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ long mirror load
+XCMCAP cmgate VDDA cap_cmim w=8u l=8u                                                                     $ 0.1 pF, dominant pole of the loop
 
 * DAC REFERENCE
 XDIODE IDAC IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ ten units take the 10 uA reference, 1 uA a unit

@@ -75,3 +75,75 @@ We tried three changes to hs_slicer, each on three slicers of one buffer with co
 | auxiliary pair on its own clocked tail of 0.6 um | outside the search | | | 1.59 mV |
 
 Biasing the auxiliary gates near the main pair's level lowers the step at every corner and widens the spread (1.55 against 2.06 mV, a ratio of 0.75 where the present cell gives 0.78), so it is not the fix. Where the search ended outside its window, code -64 lay beyond the coarse window of -300 to -66 mV, so the step was above 4.7 or below 1.0 mV; the other corners of the same change point to above 4.7 mV for the wider pair and below 1.0 mV for the separate tail. Neither change narrows the spread. What the step needs is an auxiliary level that follows the fan-out's output level, for example DAC loads returned to a replica of the fan-out's load resistor carrying a current from IREF in hs_bias. That changes hs_bias, the slicer's ports and the lane top, and it has not been designed yet, so the threshold step at the two slow crossings stays open.
+
+## Threshold error and the crossed corners: auxiliary gates held at the input common mode
+
+Both misses came from the same gain ratio. The step is the DAC voltage at the auxiliary gates times gm_aux/gm_main, and with the auxiliary gates 0.1 to 0.2 V above the main pair that ratio moved with the gap between the two levels at the corners and with the threshold difference between the pairs in each sample. We now make the two pairs alike and hold them at the same level:
+
+- the auxiliary pair is a copy of the main pair (2 um by 0.13 um, two fingers), so the ratio is close to 1 and a threshold shift between the pairs moves it little;
+- the DAC loads are 2.8 um long (about 1.6 kohm, 3.2 mV a code at the gates), so the step stays near 3.3 mV with the larger pair;
+- the loads return to a node (cmtop) fed from VDDA by a 2.5 kohm rppd (XCMR) and shunted by a PMOS (XCMTOP), whose gate a small amplifier drives so that the middle of the auxiliary gates equals the middle of INP and INN;
+- both middles are taken from pairs of rhigh resistors of about 300 kohm (XSIP, XSIN across the inputs, XSAP, XSAN across the auxiliary gates), and the amplifier (XCMI, XCMA, XCMDIODE, XCMLOAD) runs on two DAC units, 2 uA;
+- each auxiliary gate carries 0.1 pF of MIM to VSSA against the tail's kickback.
+
+The DAC sinks take 128 units whatever the code, so cmtop carries a fixed current and the loop only trims the drop across XCMR. The ports of hs_slicer and hs_bias are unchanged, and hs_bias is untouched.
+
+### Attempts
+
+Each step below is from three slicers on one buffer with codes -64, 0 and 63 (`slicer_char.thresholds` at the corner's fan-out level, run folders /tmp/slicer/exp/TAG_CORNER, 20 Dec 2026).
+
+| Run | Change | typical | slow_cold | slow_fast_passives | fast | fast_slow_passives |
+|---|---|---|---|---|---|---|
+| v2 | pair copied, loads 3.15 um, loop sensing with two gates in parallel on each side | search failed | 1.60 mV | 2.07 mV | | |
+| v3 | v2 with 0.1 pF on each auxiliary gate | search failed | search failed | search failed | | |
+| v4 | v3 with both middles taken from resistors | 3.77 mV | 3.26 mV | 3.21 mV | | |
+| v5 | v4 with loads 2.8 um (the cell as committed) | 3.40 mV | | | 3.81 mV | 3.86 mV |
+
+In v2 the common mode of the auxiliary gates dipped by up to 90 mV at each evaluation, because 2 um devices couple the falling tail onto gates held only by the loads, where the main pair's gates dip by 25 mV. The 0.1 pF capacitors cut that dip to 13 mV. The searches of v2 and v3 still failed because two gates in parallel read close to the larger of their inputs once the differential input reaches the threshold range, so the loop moved the auxiliary level with the input under test. With the middles taken from resistors, v4 holds the auxiliary gates within 2 to 10 mV of the input common mode at every corner (operating point, code 0), and the step is nearly the DAC voltage.
+
+### Results of the committed cell
+
+Bench slicer, run with private copies of the project's configuration (`signoff sim CONFIG slicer --corner CORNER`, run folders build/signoff/s_*.sim.slicer, 20 Dec 2026). CPU is user and system time of the `signoff sim` process and its children. We did not time the typical and slow runs.
+
+| Corner | Fan-out level | Step | Range | Steps not rising | Resolve | CPU | Step before |
+|---|---|---|---|---|---|---|---|
+| typical | 0.830 V | 3.403 mV | 214.7 mV | 0 | 306.5 ps | | 2.95 mV |
+| slow | 0.784 V | 3.061 mV | 192.8 mV | 0 | 434.7 ps | | 2.83 mV |
+| fast | 0.863 V | 3.811 mV | 239.9 mV | 0 | 223.3 ps | 387 s | 3.20 mV |
+| slow_cold | 0.850 V | 2.942 mV | 185.5 mV | 0 | 476.6 ps | 421 s | 2.32 mV |
+| slow_fast_passives | 0.838 V | 2.924 mV | 184.0 mV | 0 | 434.7 ps | 485 s | 2.32 mV |
+| fast_slow_passives | 0.796 V | 3.859 mV | 243.2 mV | 0 | 223.2 ps | 469 s | 3.96 mV |
+| fast_hot_low | 0.736 V | 3.367 mV | 211.9 mV | 0 | 274.0 ps | 427 s | 3.17 mV |
+
+The step now spans 2.92 to 3.86 mV over the seven corners, a ratio of 1.32 where the cell before gave 1.71, and it lies inside 2.7 to 4.0 mV at each of them. What is left of the spread follows the DAC voltage, a fixed fraction of VDDA, and the transistors' corner.
+
+Bench mismatch at typical with twelve samples (run folder build/signoff/s_mm.sim.mismatch, 20 Dec 2026, 2564 CPU seconds for the twelve samples and the nominal run side by side on three processes) met both rows. It ran from a copy of the bench that differs in two constants: the reference step of 3.2331 mV from a first nominal run, and the guess of threshold over DAC voltage, 1.05 in place of 0.42. With the old guess the first bracket lies at less than half the threshold and the search did not close within its 14 rounds (nominal run, build/signoff/s_nom.sim.mismatch).
+
+| Sample | Trim code | Step (mV) | Error after trim (mV) | Range after trim (mV) | Error before trim (mV) |
+|---|---|---|---|---|---|
+| 1 | -3 | 3.098 | 6.5 | 187.2 | 13.9 |
+| 2 | 8 | 3.309 | 3.7 | 185.7 | 30.2 |
+| 3 | -6 | 3.214 | 4.8 | 177.2 | 23.8 |
+| 4 | 14 | 3.456 | 8.6 | 170.7 | 58.8 |
+| 5 | 1 | 3.083 | 10.4 | 190.3 | 13.5 |
+| 6 | 11 | 2.964 | 11.2 | 155.2 | 44.2 |
+| 7 | 6 | 2.956 | 12.3 | 166.5 | 30.0 |
+| 8 | 0 | 3.127 | 7.0 | 198.6 | 7.0 |
+| 9 | 4 | 3.049 | 6.0 | 181.6 | 18.5 |
+| 10 | -5 | 3.384 | 7.4 | 204.6 | 21.6 |
+| 11 | -8 | 3.292 | 2.9 | 186.1 | 29.2 |
+| 12 | 10 | 3.091 | 10.8 | 161.8 | 40.9 |
+
+The step's sigma over the samples fell from 10% to 5.1% (mean 3.169 mV), and the worst error after trim from 20.5 to 12.3 mV. The offset sigma is 24.6 mV, against 19.5 mV before, because the auxiliary pair now adds the offset of a second pair of main-pair size. The worst trim code is 14, well inside the DAC's range. The nominal run of the same bench gave 3.2343 mV with the reference of 3.2331 mV, and that figure is now the bench's reference step. The difference changes a threshold error by 0.05 mV at the end of the span.
+
+The twelve slicers with their DAC units, output latches and clock load take 2.53 mW at typical, against 2.47 mW before (three slicers on one buffer at code 0 with a toggling input, against the same deck without slicers, /tmp/slicer/exp/power_*). The loop's amplifier adds 2 uA a slicer, and cmtop carries the DAC current that the loads carried before. With EN low every slicer current stops and the auxiliary gates rise to VDDA.
+
+Bench dac at typical with twelve samples (build/signoff/s_dac.sim.dac, 344 CPU seconds) found no step that does not rise in any sample. The LSB at the gates ranges from 3.04 to 3.39 mV (sigma 2.7%), and the worst DNL is 0.89 LSB.
+
+The loop settles a 20 mV step of the input common mode to 1% in 45 to 67 ns, with 16 to 20% overshoot, at slow_cold and fast_slow_passives (one slicer, clock stopped, /tmp/slicer/exp/loopstep_*). We did not run an AC analysis of it. Its range is narrow at the ends. At slow_cold, 20 mV above the fan-out's level, XCMTOP is fully on and the auxiliary gates stay 11 mV below the inputs, and at fast_slow_passives, 20 mV below, XCMR alone leaves them 8 mV above. A longer XCMR with a wider XCMTOP would widen the range, but we have not rerun the benches with it.
+
+### Open
+
+- With the present guess of threshold over DAC voltage (0.42), the search of bench mismatch does not close on this cell, so the bench needs a guess of 1.05 before its rows can be judged on the project's own copy.
+- The sense resistors hang 600 kohm and the rhigh's capacitance, a few fF by the kit's area and perimeter terms, on each slicer's inputs. The lane and front-end benches have not been run with the new cell, and the eleven slicers that bench mismatch stands in by capacitors still carry the old input capacitance.
+- The comment of bench dac that the inputs do not reach the auxiliary gates no longer holds, because the loop sets their common mode from the inputs. The DAC voltage it reads is unchanged.
