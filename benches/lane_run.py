@@ -25,6 +25,8 @@ import samples  # noqa: E402
 import slicer_char  # noqa: E402
 import spice  # noqa: E402
 import superpose  # noqa: E402
+# one fixed reference step for every threshold error, the mismatch bench's own
+from mismatch import STEP_REFERENCE as REFERENCE_STEP  # noqa: E402
 import training  # noqa: E402
 import waveform  # noqa: E402
 from codes import ThresholdScale, to_bits  # noqa: E402
@@ -50,10 +52,6 @@ CLOCK_START_UI = 16
 MAX_STEP = 50e-12
 CHAR_CODES = (-32, 0, 31)
 GROUPS = ("a0", "a1", "b0", "b1")
-# Nominal step at typical at the fan-out's common mode, step_mv of bench model at typical on the
-# slicer as of the first lane (three codes on benches/slicer_char.py staircases). Threshold errors
-# of every corner and sample are taken against it.
-REFERENCE_STEP = 2.97085e-3   # V
 
 LANE = ROOT / "lane" / "hs_lane.spice"
 CHANNEL = ROOT / "benches" / "channel.spice"
