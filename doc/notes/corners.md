@@ -34,8 +34,10 @@ The corners and benches are in `benches/crossed.toml`, outside signoff/, so CI n
 
 CPU is user and system time of the `signoff sim` process and its children. The demux figures at a crossing of the passives equal those at the locked corner with the same transistors, supply and temperature, because the cells of bench demux hold no resistor or capacitor of the kit. The first demux runs at slow_cold and slow_fast_passives stopped, because their hold lay outside the bench's search window, so the window was widened and the demux bench run again at all four crossings; the table holds the second runs.
 
-## What missed
+## What missed, and the fix
 
-The threshold step misses its lower limit of 2.7 mV at both slow crossings, with 2.32 mV. The step follows the gap between the auxiliary gates, which sit a fixed drop below the supply, and the fan-out's output level, which rises with bcs resistors and at -40 C. doc/notes/slicer.md has the runs, the changes to hs_slicer that we tried and why none of them narrows the spread. The fix needs a change to hs_bias, the slicer's ports and the lane top, so it is listed and not mended here. Once it exists, the cold crossing can be held by a row of the project's configuration at the slow corner with `at = {temp = -40}`, which signoff accepts (checked with `signoff validate`, not run); the crossing of the passives has no such key, so it stays with these runs.
+The threshold step missed its lower limit of 2.7 mV at both slow crossings, with 2.32 mV. The step followed the gap between the auxiliary gates, which sat a fixed drop below the supply, and the fan-out's output level, which rises with bcs resistors and at -40 C. The changes to hs_slicer tried first did not narrow the spread (slicer note).
+
+The slicer now holds the middle of its auxiliary gates at the middle of its inputs with a small loop, and its auxiliary pair is a copy of the main pair. The slicer bench then gave 2.94 mV at slow_cold, 2.92 mV at slow_fast_passives, 3.37 mV at fast_hot_low and 3.86 mV at fast_slow_passives (runs and folders in the slicer note, section on the threshold error and the crossed corners). The cold crossing is kept as the project's own row threshold_step_cold (bench slicer at the slow corner with `at = {temp = -40}`); the crossing of the passives has no such key, so it stays with `make crossed`. The table above holds the runs made before the fix.
 
 Every other figure met its limit at every crossing.

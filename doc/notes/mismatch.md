@@ -25,8 +25,4 @@ We split the step into the DAC's own step at the auxiliary gates, which the benc
 
 ## Fix
 
-Not tried yet. Candidates, each to be rerun on this bench and on the slicer bench, whose step and range rows move with it:
-
-- an auxiliary pair of four times the area, which halves its threshold sigma;
-- the auxiliary gates biased near the main pair's common mode, where the current split depends less on a threshold shift between the pairs (the same change is the fix of review finding R14);
-- a main pair of larger area, if the ratio then still spreads.
+The slicer's auxiliary pair is now a copy of the main pair, and a small loop holds the auxiliary gates at the inputs' common mode. Over the same twelve samples the step's sigma fell from 10% to 5.1% and the worst threshold error after trim from 20.50 mV to 12.34 mV (the slicer note, section on the threshold error and the crossed corners, has the runs). The bench's reference step and its DAC gain guess were set for the new cell.
