@@ -43,8 +43,8 @@ def deck(header, netlist, vdd):
               for k in range(1, 12)]
 
     lines += ["", "* SLICER",
-              "* The clock is held low (precharge) and the inputs sit at the fan-out's output level. Neither",
-              "* reaches the auxiliary gates, which only the DAC currents and loads set.",
+              "* The clock is held low (precharge) and the inputs sit at the fan-out's output level, which",
+              "* the slicer's loop copies to the middle of the auxiliary gates; the DAC sets their difference.",
               f"vcommon common 0 {COMMON_MODE}", "rinp common inp 300", "rinn common inn 300",
               "rclock ck 0 1k"]
     # The swept source is the offset binary u = code + 64, and each code input is one of its bits
