@@ -121,6 +121,71 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
     return "\n".join(lines) + "\n"
 
 
+# slicer clock nets and their levels with the bench clocks stopped
+# A clock buffer whose input is low drives CKOUT low and CKOUTB high, so the slicers on the CKB nets
+# sit in evaluation.
+HELD_CLOCKS = {"CK_a0": 0, "CKB_a1": 1, "CK_b0": 0, "CKB_b1": 1}
+
+
+def frontend_subcircuit(lane=LANE):
+    """The lane top cut down to what a pulse with stopped clocks reaches: term, CTLE, fan-out and
+    bias with their wires as the lane wires them, and the twelve slicers on the fan-out with their
+    clock wires. The clock nets become ports; clock path, latches and demuxes are left out."""
+    sections, current = {}, None
+    for line in Path(lane).read_text().splitlines():
+        title = re.fullmatch(r"\*\s+([A-Z][A-Z ]+)", line.strip())
+        if title:
+            current = title.group(1)
+            continue
+        if current and line.strip() and not line.startswith(".ends"):
+            sections.setdefault(current, []).append(line)
+    if not {"FRONT END", "BIAS", "CLOCKS", "SLICERS"} <= set(sections):
+        raise RuntimeError(f"{lane} lacks one of its FRONT END, BIAS, CLOCKS or SLICERS sections")
+
+    slicers = [line for line in sections["SLICERS"] if line.lower().startswith("xslicer")]
+    clocks = {line.split()[3] for line in slicers}
+    if len(slicers) != 12 or clocks != set(HELD_CLOCKS):
+        raise RuntimeError(f"{lane}: expected twelve slicers on {sorted(HELD_CLOCKS)}, found {len(slicers)} "
+                           f"on {sorted(clocks)}")
+    wires = [line for line in sections["CLOCKS"]
+             if line.lower().startswith("cw_") and line.split()[1] in HELD_CLOCKS]
+    if len(wires) != len(HELD_CLOCKS):
+        raise RuntimeError(f"{lane}: no wire load on every slicer clock net")
+
+    pins = ["RXP", "RXN", *HELD_CLOCKS, "IREF", "EN", "CAL", "HALF"]
+    pins += [f"D{k}_{b}" for k in range(12) for b in range(6, -1, -1)] + ["VDDA", "VSSA"]
+    lines = [".subckt hs_lane_frontend " + " ".join(pins)]
+    lines += [line for line in sections["FRONT END"] + sections["BIAS"] if not line.startswith("*")]
+    lines += wires + slicers + [".ends hs_lane_frontend"]
+    return lines
+
+
+def pulse_deck(title, header, netlist, vdd, symbols, stop, half=False):
+    """lane_deck with codes 0 and the clocks stopped, its lane swapped for the front end and the
+    twelve slicers, each slicer clock held at its stopped level through the bench clock source."""
+    saves = ["v(xlane.fp)", "v(xlane.fn)"]
+    lane = lane_deck(title, header, netlist, vdd, symbols, -1, [0] * 12, {"a": None, "b": None}, stop, saves)
+    blocks = lane.split("\n\n")
+    names = [block.splitlines()[0] for block in blocks]
+    if names.count("* CLOCKS") != 1 or names.count("* LANE") != 1:
+        raise RuntimeError("the lane deck has no single CLOCKS and LANE section to replace")
+
+    held = ["* HELD SLICER CLOCKS", "vck_low ck_low 0 0", f"vck_high ck_high 0 {vdd}"]
+    held += [f"r{net.lower()} {'ck_high' if level else 'ck_low'} {net.lower()} {CLOCK_SOURCE}"
+             for net, level in HELD_CLOCKS.items()]
+    pins = ["rxp", "rxn", *(net.lower() for net in HELD_CLOCKS), "iref", "en", "cal", "half"]
+    pins += [f"d{k}_{b}" for k in range(12) for b in range(6, -1, -1)] + ["vdda", "0"]
+    front = ["* FRONT END AND SLICERS", *frontend_subcircuit(), "xlane " + " ".join(pins) + " hs_lane_frontend"]
+    blocks[names.index("* CLOCKS")] = "\n".join(held)
+    blocks[names.index("* LANE")] = "\n".join(front)
+    deck = "\n\n".join(blocks)
+    if half:
+        if deck.count("rhalf half 0 1k") != 1:
+            raise RuntimeError("the lane deck has no HALF tie to replace")
+        deck = deck.replace("rhalf half 0 1k", "rhalf half vdda 1k")
+    return deck
+
+
 # CHARACTERISATION
 
 def slicer_common_mode(header, netlist, vdd, folder):
@@ -140,8 +205,7 @@ def pulse_response(header, netlist, vdd, folder):
     symbols = -np.ones(launch_index + 150 + PULSE_SPAN_UI, dtype=int)
     symbols[launch_index] = 1
     stop = DATA_START + len(symbols) * UI
-    deck = lane_deck("pulse response through the channel", header, netlist, vdd, symbols, -1, [0] * 12,
-                     {"a": None, "b": None}, stop, ["v(xlane.fp)", "v(xlane.fn)"])
+    deck = pulse_deck("pulse response through the channel", header, netlist, vdd, symbols, stop)
     spice.run(deck, folder, "pulse")
     time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
     return extract_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
@@ -215,12 +279,7 @@ def model_pulse(header, netlist, vdd, folder, half=False):
     symbols = -np.ones(launch_index + 150 + PULSE_SPAN_UI, dtype=int)
     symbols[launch_index:launch_index + (2 if half else 1)] = 1
     stop = DATA_START + len(symbols) * UI
-    deck = lane_deck("pulse response through the channel", header, netlist, vdd, symbols, -1, [0] * 12,
-                     {"a": None, "b": None}, stop, ["v(xlane.fp)", "v(xlane.fn)"])
-    if half:
-        if deck.count("rhalf half 0 1k") != 1:
-            raise RuntimeError("the lane deck has no HALF tie to replace")
-        deck = deck.replace("rhalf half 0 1k", "rhalf half vdda 1k")
+    deck = pulse_deck("pulse response through the channel", header, netlist, vdd, symbols, stop, half)
     spice.run(deck, folder, "pulse_half" if half else "pulse")
     time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
     return settled_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)

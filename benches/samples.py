@@ -12,6 +12,7 @@ from codes import CODE_MAX, CODE_MIN, ThresholdScale  # noqa: E402
 SLICERS = 12
 CODES = (31, -32)           # the second is searched around the first's result
 LEVELS = 10                 # a stage's levels
+KEPT = 6                    # levels simulated in a narrowing round, the middle of its grid
 FIRST_WINDOW = 0.064        # V each side of the expected threshold, offset unknown
 SECOND_SPREAD = 0.2         # share of the expected step change, mismatch and corner together
 RESOLUTION = 3e-3           # V, level spacing at which a search stops
@@ -67,33 +68,44 @@ def staircase_decisions(header, netlist, codes, sweeps, folder, name, common_mod
 
 # SEARCH
 
-def search(decide, centres, half_widths, levels=LEVELS, resolution=RESOLUTION, rounds=6):
+def search(decide, centres, half_widths, levels=LEVELS, resolution=RESOLUTION, rounds=6, kept=KEPT):
     """Thresholds of every slicer by staircases that narrow around each estimate.
 
-    decide(sweeps, name) gives each slicer's decisions over its levels. A threshold outside its
-    window moves the window by its own width in that direction.
+    decide(sweeps, name) gives each slicer's decisions over its levels. A threshold outside the
+    swept levels moves the window to the far side of them.
+
+    A narrowing round runs only the middle `kept` levels of its grid. The last bracket holds the
+    threshold within 1.5 of the new spacings of the centre, so the outer levels would only repeat
+    known decisions, and the kept levels are the full grid's own, so the result is the same.
     """
     centres = np.asarray(centres, dtype=float)
     half_widths = np.broadcast_to(np.asarray(half_widths, dtype=float), centres.shape).copy()
     if centres.ndim != 1 or centres.size == 0 or np.any(half_widths <= 0):
         raise SampleError("centres and half widths must be non-empty and positive")
+    if not 4 <= kept <= levels or (levels - kept) % 2:
+        raise SampleError(f"{kept} kept levels do not sit in the middle of {levels}")
     found = np.full(centres.size, np.nan)
+    narrowing = np.zeros(centres.size, dtype=bool)
+    middle = slice((levels - kept) // 2, (levels + kept) // 2)
     for round_number in range(rounds):
-        sweeps = [np.linspace(c - w, c + w, levels) for c, w in zip(centres, half_widths)]
+        grids = [np.linspace(c - w, c + w, levels) for c, w in zip(centres, half_widths)]
+        sweeps = [grid[middle] if near else grid for grid, near in zip(grids, narrowing)]
         decided = decide(sweeps, f"round{round_number}")
         if len(decided) != centres.size:
             raise SampleError(f"{len(decided)} decision rows for {centres.size} slicers")
         done = True
         for k, (sweep, decisions) in enumerate(zip(sweeps, decided)):
             decisions = np.asarray(decisions, dtype=int)
+            if decisions.size != len(sweep):
+                raise SampleError(f"slicer {k}: {decisions.size} decisions for {len(sweep)} levels")
             spacing = sweep[1] - sweep[0]
             if np.all(decisions == 1):
-                centres[k] -= 2 * half_widths[k]
-                done = False
+                centres[k] = sweep[0] - half_widths[k]
+                narrowing[k] = done = False
                 continue
             if np.all(decisions == 0):
-                centres[k] += 2 * half_widths[k]
-                done = False
+                centres[k] = sweep[-1] + half_widths[k]
+                narrowing[k] = done = False
                 continue
             try:
                 found[k] = slicer_char.threshold_from_decisions(sweep, decisions)
@@ -101,7 +113,7 @@ def search(decide, centres, half_widths, levels=LEVELS, resolution=RESOLUTION, r
                 raise SampleError(f"slicer {k}: {error}") from None
             if spacing > resolution:
                 centres[k], half_widths[k] = found[k], 1.5 * spacing
-                done = False
+                narrowing[k], done = True, False
         if done:
             return found
     raise SampleError(f"the search did not reach {resolution * 1e3:g} mV in {rounds} rounds")

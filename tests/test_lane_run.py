@@ -65,3 +65,75 @@ def test_clock_edges_land_on_the_chosen_instant():
         assert sampled / (2 * UI) == pytest.approx(round(sampled / (2 * UI)), abs=1e-6)
         assert plan[phase] >= 105e-9 + lane_run.CLOCK_START_UI * UI
         assert plan[phase] < 105e-9 + lane_run.CLOCK_START_UI * UI + 2 * UI
+
+
+# PULSE DECK
+
+def pulse_decks(tmp_path, half=False):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    symbols = -np.ones(20, dtype=int)
+    symbols[10] = 1
+    lane = lane_run.lane_deck("pulse", header, netlist, 1.2, symbols, -1, [0] * 12, {"a": None, "b": None},
+                              30e-9, ["v(xlane.fp)", "v(xlane.fn)"])
+    return lane, lane_run.pulse_deck("pulse", header, netlist, 1.2, symbols, 30e-9, half)
+
+
+def section(deck, title):
+    return next(block for block in deck.split("\n\n") if block.startswith(title))
+
+
+def test_pulse_deck_keeps_source_channel_and_controls(tmp_path):
+    lane, pulse = pulse_decks(tmp_path)
+    for title in ("* SUPPLY", "* DATA SOURCE", "* REFERENCE AND CONTROLS"):
+        assert section(pulse, title) == section(lane, title)
+    assert pulse.splitlines()[:5] == lane.splitlines()[:5]
+    assert section(pulse, ".options") == section(lane, ".options")
+
+
+def test_pulse_deck_holds_the_lane_front_end_and_twelve_slicers(tmp_path):
+    _, pulse = pulse_decks(tmp_path)
+    body = section(pulse, "* FRONT END AND SLICERS").splitlines()
+    lane = lane_run.LANE.read_text().split("* CLOCKS")[0].split("* FRONT END")[1]
+    wired = [line for line in lane.splitlines() if line and not line.startswith("*")]
+    assert len(wired) == 24 and all(line in body for line in wired)
+    cells = [line.split()[-1] for line in body if line.lower().startswith("x")]
+    assert sorted(set(cells)) == ["hs_bias", "hs_ctle", "hs_fanout", "hs_lane_frontend", "hs_slicer",
+                                  "hs_term"]
+    assert cells.count("hs_slicer") == 12 and body[-1].split()[0] == "xlane"
+    for absent in ("hs_clkbuf", "hs_clkctl", "hs_div2", "hs_srlatch", "hs_demux", " hs_lane\n"):
+        assert absent not in pulse
+    for wire in ("cw_fan_p FP VSSA 100f", "cw_clk_a0 CK_a0 VSSA 40f", "cw_clkb_a1 CKB_a1 VSSA 40f"):
+        assert wire in body
+
+
+def test_stopped_clocks_hold_the_slicers_as_in_the_lane(tmp_path):
+    _, pulse = pulse_decks(tmp_path)
+    held = section(pulse, "* HELD SLICER CLOCKS").splitlines()
+    assert "vck_low ck_low 0 0" in held and "vck_high ck_high 0 1.2" in held
+    assert {line.split()[2]: line.split()[1] for line in held if line.startswith("r")} == \
+        {"ck_a0": "ck_low", "ckb_a1": "ck_high", "ck_b0": "ck_low", "ckb_b1": "ck_high"}
+    slicers = [line.split() for line in pulse.splitlines() if line.startswith("xslicer")]
+    assert [words[3] for words in slicers] == ["CK_a0"] * 3 + ["CKB_a1"] * 3 + ["CK_b0"] * 3 + ["CKB_b1"] * 3
+
+
+def test_half_speed_pulse_deck_ties_half_high(tmp_path):
+    _, full = pulse_decks(tmp_path)
+    _, half = pulse_decks(tmp_path, half=True)
+    assert "rhalf half 0 1k" in full and "rhalf half vdda 1k" not in full
+    assert "rhalf half vdda 1k" in half and "rhalf half 0 1k" not in half
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("* SLICERS", "* SLICER BANK"),
+    lambda text: text.replace("xslicer11 ", "*xslicer11 "),
+    lambda text: text.replace("xslicer5 FP FN CKB_a1", "xslicer5 FP FN CK_a1"),
+    lambda text: text.replace("cw_clk_b0 CK_b0 VSSA 40f\n", ""),
+])
+def test_garbled_lane_top_fails(tmp_path, change):
+    lane = tmp_path / "hs_lane.spice"
+    lane.write_text(change(lane_run.LANE.read_text()))
+    with pytest.raises(RuntimeError):
+        lane_run.frontend_subcircuit(lane)

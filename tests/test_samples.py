@@ -108,6 +108,49 @@ def test_search_moves_a_window_that_misses():
     assert np.all(np.abs(found - truth) <= samples.RESOLUTION / 2)
 
 
+
+def test_narrowing_rounds_run_the_middle_of_the_full_grid():
+    truth = np.array([0.0123, -0.0431, 0.0601, -0.0008, 0.0317])
+    seen = []
+
+    def decide(sweeps, name):
+        seen.append([np.array(levels) for levels in sweeps])
+        return synthetic_decider(truth, [])(sweeps, name)
+    trimmed = samples.search(decide, np.zeros(5), 0.064)
+    full = samples.search(synthetic_decider(truth, []), np.zeros(5), 0.064, kept=samples.LEVELS)
+    assert np.array_equal(trimmed, full)
+    assert [len(levels) for levels in seen[0]] == [10] * 5
+    assert all(len(levels) == samples.KEPT for sweeps in seen[1:] for levels in sweeps)
+
+    # round 2 is centred on round 1's bracket, 1.5 of its spacings each side
+    levels = seen[1][0]
+    above = int(np.argmax(levels > truth[0]))
+    centre, half_width = (levels[above - 1] + levels[above]) / 2, 1.5 * (levels[1] - levels[0])
+    assert np.allclose(seen[2][0], np.linspace(centre - half_width, centre + half_width, 10)[2:8], rtol=0, atol=1e-12)
+
+
+def test_narrowed_window_that_misses_moves_past_its_own_levels():
+    # the threshold jumps by 30 mV after the first round, outside the narrowed levels
+    sweeps_seen = []
+
+    def decide(sweeps, name):
+        sweeps_seen.append(np.array(sweeps[0]))
+        threshold = 0.010 if name == "round0" else -0.020
+        return [(np.asarray(sweeps[0]) > threshold).astype(int)]
+    found = samples.search(decide, np.zeros(1), 0.064)
+    assert abs(found[0] - -0.020) <= samples.RESOLUTION / 2
+    missed, after = sweeps_seen[1], sweeps_seen[2]
+    assert len(missed) == samples.KEPT and len(after) == samples.LEVELS
+    assert after[-1] == pytest.approx(missed[0])
+
+
+def test_kept_levels_must_sit_in_the_middle():
+    for kept in (5, 2, 12):
+        with pytest.raises(samples.SampleError):
+            samples.search(synthetic_decider([0.0], []), np.zeros(1), 0.064, kept=kept)
+    with pytest.raises(samples.SampleError):
+        samples.search(lambda sweeps, name: [np.zeros(3, dtype=int)], np.zeros(1), 0.064)
+
 def test_search_fails_on_garbled_decisions():
     def decide(sweeps, name):
         return [np.array([0, 1, 0, 1, 0, 1, 0, 1, 0, 1])]

@@ -93,6 +93,26 @@ A slow sample took 1056, 993, 1114 and 1058 CPU s (samples 1 to 4), against a ta
 
 Without mismatch the twelve slicers are alike, so one slicer stands for them, and a nominal run took 657 CPU s at typical and 727 CPU s at slow, on a machine loaded well beyond its cores.
 
+Two cuts followed.
+
+- With the clocks stopped, only the front end and the slicers' inputs take part in a pulse. The pulse deck (`pulse_deck` in `benches/lane_run.py`) keeps the lane deck's source, channel, DC blocks and controls, and in place of the lane it holds the lane top's term, CTLE, fan-out and bias with their wire loads and the twelve slicers with their clock wires. Each slicer clock is tied through the 50 ohm bench clock source to the level a stopped bench clock leaves it at in the lane (CK_a0 and CK_b0 low, CKB_a1 and CKB_b1 high, read from the lane's operating point). The lane bench's pulse and both of bench model's pulses use it.
+- A narrowing round of the staircases simulates only the middle six of its ten levels. The previous round's bracket puts the threshold within 1.5 of the new spacings of the centre, so the outer four levels only repeated known decisions, and the kept levels are the same grid.
+
+Both decks were run by hand on the same headers and cells (typical and slow without mismatch, the cells of the first lane, and typical again on the present cells). The pulse hardly moves:
+
+| Pulse | Corner | Main cursor, lane / pulse deck, mV | h one UI after the lane deck's peak, mV | Largest difference over h, mV | CPU s, lane / pulse deck |
+|---|---|---|---|---|---|
+| full speed | typical | 171.32 / 171.25 | 2.95 / 3.04 | 0.37 | 168 / 86 |
+| full speed | slow | 176.53 / 176.30 | 4.42 / 4.54 | 0.47 | 160 / 88 |
+| full speed, present cells | typical | 168.58 / 168.36 | 4.13 / 4.23 | 0.37 | 195 / 101 |
+| half speed | typical | 153.70 / 153.71 | 40.18 / 40.19 | 0.04 | 166 / 84 |
+
+At slow sample 1 (signoff's header at seed 1, against the pulse of that sample's run above) the settled level was -6.395 mV in both decks, so the front end's devices, which come first in either deck, drew the same mismatch. There h differed by at most 0.43 mV, and the pulse deck took 100 CPU s.
+
+The differences sit on the edges of the full-speed pulse and come from where ngspice puts its 50 ps steps. At typical the pulse deck at a 10 ps step differs from both 50 ps runs by up to 3.1 mV on the same edges. Note that `pulse_h1_mv` reads h one UI after the sample nearest the peak, and that sample moved by 10 ps at typical and 25 ps at slow on the flat top, so that printed figure changed by 0.8 and 2.0 mV although h did not.
+
+The staircases of slow sample 1 (signoff's header at seed 1, the cells of the sample runs above, `samples.slicer_transfers` called directly) gave the same 24 thresholds to the last digit with the trimmed rounds, in 311 CPU s against 370 CPU s. Two rounds of ten levels for the first code, replayed from the same run's decisions, moved 11 of its 12 thresholds by 1.58 mV, so we did not take that cut. From these figures a slow sample should take about 200 CPU s less, and a lane corner or a nominal model run about 75 CPU s less. No whole bench was rerun for this, and the CPU figures were taken with three runs side by side on the shared machine.
+
 ## Limits of the model
 
 - The Gaussians of the front end and jitter are spread on the joint eye's grid out to 9 sigma. The grid step is 0.1 mV, or a 25th of the total noise where that is coarser. Bin splitting widens every distribution a little, so the estimate errs on the pessimistic side (about 2% on a noise margin).
