@@ -111,7 +111,7 @@ At slow sample 1 (signoff's header at seed 1, against the pulse of that sample's
 
 The differences sit on the edges of the full-speed pulse and come from where ngspice puts its 50 ps steps. At typical and a 10 ps step the two decks agree to 0.015 mV over the whole of h (main cursor 171.34 mV in both, 786 and 467 CPU s), while either 50 ps run differs from them by up to 3.1 mV on those edges. Note that `pulse_h1_mv` reads h one UI after the sample nearest the peak, and that sample moved by 10 ps at typical and 25 ps at slow on the flat top, so that printed figure changed by 0.8 and 2.0 mV although h did not.
 
-The staircases of slow sample 1 (signoff's header at seed 1, the cells of the sample runs above, `samples.slicer_transfers` called directly) gave the same 24 thresholds to the last digit with the trimmed rounds, in 311 CPU s against 370 CPU s. Two rounds of ten levels for the first code, replayed from the same run's decisions, moved 11 of its 12 thresholds by 1.58 mV, so we did not take that cut. From these figures a slow sample should take about 200 CPU s less, and a lane corner or a nominal model run about 75 CPU s less. The CPU figures were taken with three runs side by side on the shared machine. Of the whole benches only bench model at typical without samples was rerun (`signoff sim signoff/hogslice.toml model --corner typical --samples 0`), which took 368 CPU s and printed the pulse deck's main cursor of the table (168.36 mV).
+The staircases of slow sample 1 (signoff's header at seed 1, the cells of the sample runs above, `samples.slicer_transfers` called directly) gave the same 24 thresholds to the last digit with the trimmed rounds, in 311 CPU s against 370 CPU s. Two rounds of ten levels for the first code, replayed from the same run's decisions, moved 11 of its 12 thresholds by 1.58 mV, so we did not take that cut. From these figures a slow sample should take about 200 CPU s less, and a lane corner or a nominal model run about 75 CPU s less. The CPU figures were taken with three runs side by side on the shared machine. Of the whole benches only bench model at typical without samples was rerun (`signoff sim signoff/hogslice.toml model --corner typical --samples 0`), which took 368 CPU s and printed the pulse deck's main cursor of the table (168.36 mV). Slow sample 1 on the present cells, run by hand as the samples above, took 842 CPU s against 1056 CPU s before these cuts, though the slicer has changed in between.
 
 ## Limits of the model
 
