@@ -190,22 +190,26 @@ worked the remaining plan against its limits and its CPU budget (R18 to R22).
      - The threshold step follows the input common mode (2.69 mV at slow with 0.8 V), and the lane
        and slicer benches disagreed (2.97 against 3.17 mV at typical).
      - medium
-     - The two figures differ by the clock load: bench slicer hung twelve slicers on one clock buffer
-       where the lane hangs three, and now hangs three. At the crossed corners the step falls to 2.32
-       mV at slow with -40 C or with bcs passives; biasing the auxiliary gates near the main pair's
-       level widened the spread, and the fix (auxiliary gates that follow the fan-out's output level)
-       is recorded as attempts in ``doc/notes/slicer.md``.
-     - Bench ``slicer`` (row threshold_step) at the locked corners; ``make crossed`` for the
-       crossings, whose step miss is listed in ``signoff/pending`` (``crossed_threshold_step``).
+     - The two figures differed by the clock load: bench slicer hung twelve slicers on one clock
+       buffer where the lane hangs three, and now hangs three. At the crossed corners the step fell to
+       2.32 mV at slow with -40 C or with bcs passives, and biasing the auxiliary gates near the main
+       pair's level alone widened the spread. The slicer's auxiliary pair is now a copy of the main
+       pair, and a small loop holds the middle of the auxiliary gates at the middle of the inputs, so
+       the step spans 2.92 to 3.86 mV over the locked and crossed corners (doc/notes/slicer.md).
+     - Bench slicer (row threshold_step) at the locked corners and the own row threshold_step_cold
+       (slow at -40 C); make crossed for the crossings with passives of the other corner
+       (doc/notes/corners.md).
    * - R15
      - The clean-clone run used about 180 CPU minutes for five benches, and the remaining benches
        would take it past what a two-core machine finishes in CI's 120 minutes.
      - high
      - One BLAS thread in every bench and test, lean staircases and wake trials in benches slicer and
-       clocks, a nominal run of bench model that characterises only, and ``.ci/run`` printing the
+       clocks, a pulse deck of the front end and the slicers alone, trimmed staircase rounds in the
+       model's samples, a nominal run of bench model that characterises only, and .ci/run printing the
        sign-off run's CPU seconds.
-     - The CPU seconds that ``.ci/run`` prints, recorded in the README per bench. The 200-minute
-       budget is not met yet (README).
+     - The CPU seconds that .ci/run prints: 16,654 s (278 minutes) for the run of commit cb64caf, with
+       the figures per bench in the README. The 200-minute budget is not met and stands in
+       signoff/pending (cpu_budget).
    * - R16
      - ``flash_thresholds`` returned thresholds beyond the +-120 mV that every other placement
        respects.

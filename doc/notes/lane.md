@@ -55,7 +55,7 @@ lane decks now use Gear integration at 2e-3 at every corner.
 
 The lane bench converts thresholds to codes with the step it measures itself, on three slicers
 (codes -32, 0 and 31) on one clock buffer, as in the lane: 2.97 mV at typical in the CI run of
-commit 26c3ea7. Bench slicer, with twelve slicers on one buffer and codes from -64 to 63, gives
-3.17 mV in the same run. Both decks hold the input at the fan-out's common mode. The cause of the
-7% difference (code span, clock edge under the heavier load, or both) is not established yet; at the
-codes the lane uses (within +-15) it moves a threshold by less than 1 mV.
+commit 26c3ea7. Bench slicer, with twelve slicers on one buffer and codes from -64 to 63, gave
+3.17 mV in the same run. The difference was the clock load on the buffer, not the code span or the
+common mode (doc/notes/slicer.md), and bench slicer now hangs three slicers on each buffer as the
+lane does.
