@@ -14,8 +14,8 @@ rtl: $(RTL_BUILD)/lint.log $(RTL_LOGS) $(RTL_BUILD)/hs_playback.vvp $(RTL_SYNTH)
 $(RTL_BUILD):
 	mkdir -p $@
 
-$(RTL_BUILD)/%.vvp: tb/%.sv $(RTL_SOURCES) | $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -o $@ -s $* $< $(RTL_SOURCES)
+$(RTL_BUILD)/%.vvp: tb/%.sv tb/hs_report.svh $(RTL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -I tb -o $@ -s $* $< $(RTL_SOURCES)
 
 # keep the log only when the bench passes, so a failure reruns next time
 $(RTL_LOGS): $(RTL_BUILD)/%.log: $(RTL_BUILD)/%.vvp

@@ -31,18 +31,7 @@ module tb_hs_calibrate;
 
     always #(PERIOD / 2) CKC = ~CKC;
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail = "");
-        if (ok) begin
-            passed++;
-            $display("pass: %s %s", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL: %s %s", name, detail);
-        end
-    endtask
+`include "hs_report.svh"
 
     // SCRIPTED SLICERS
     // Slicer k gives 64 ones of 64 decisions while its code is below its

@@ -8,18 +8,7 @@ module tb_hs_log2;
 
     hs_log2 #(.WIDTH(13)) logarithm (.*);
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail = "");
-        if (ok) begin
-            passed++;
-            $display("pass: %s %s", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL: %s %s", name, detail);
-        end
-    endtask
+`include "hs_report.svh"
 
     initial begin
         real worst;

@@ -36,18 +36,7 @@ module tb_hs_prbs;
 
     always #(PERIOD / 2) CKL = ~CKL;
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail = "");
-        if (ok) begin
-            passed++;
-            $display("pass: %s", name);
-        end else begin
-            failed++;
-            $display("FAIL: %s %s", name, detail);
-        end
-    endtask
+`include "hs_report.svh"
 
     // REFERENCE SEQUENCE
     // Bit-serial x^7 + x^6 + 1 from an all-ones start, kept apart from the

@@ -43,18 +43,7 @@ module tb_hs_sequence;
         .RANGE_CODES   (RANGE)
     ) lane_logic (.*);
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail = "");
-        if (ok) begin
-            passed++;
-            $display("pass: %s %s", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL: %s %s", name, detail);
-        end
-    endtask
+`include "hs_report.svh"
 
     // CLOCKS
     // CKL runs only while EN is high, as the lane's divider does.

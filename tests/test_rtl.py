@@ -23,7 +23,7 @@ def tool(name):
 def compile_bench(bench, folder):
     assert RTL_SOURCES, "no RTL sources found"
     output = folder / f"{bench}.vvp"
-    subprocess.run([tool("iverilog"), "-g2012", "-o", str(output), "-s", bench, str(ROOT / "tb" / f"{bench}.sv"), *RTL_SOURCES],
+    subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "tb"), "-o", str(output), "-s", bench, str(ROOT / "tb" / f"{bench}.sv"), *RTL_SOURCES],
                    check=True, capture_output=True, text=True)
     return output
 
