@@ -126,8 +126,8 @@ module tb_hs_logic;
     endtask
 
     // REGISTER PORT
-    // RDATA is combinational from ADDR; it is sampled a whole cycle after
-    // ADDR changes.
+    // RDATA is registered on CKC, so it is read at the falling edge after
+    // the rising edge that takes ADDR.
     task automatic write_register(input logic [7:0] address, input logic [15:0] data);
         @(negedge CKC);
         ADDR  = address;
