@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/hogslice.toml
 
-.PHONY: all channel rtl test lane model logic crossed signoff clean
+.PHONY: all channel rtl layout plots test lane model logic crossed signoff clean
 
-all: channel rtl
+all: channel rtl layout
 
 channel: benches/channel.spice
 
@@ -11,6 +11,20 @@ benches/channel.spice: model/channel.py
 	$(PYTHON) model/channel.py
 
 include rtl/Makefile.inc
+
+# LAYOUT
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/hs_slicer.gds
+
+build/layout/hs_slicer.gds: layout/hs_slicer.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/hs_slicer.py
+
+doc/plots/slicer_layout.png: build/layout/hs_slicer.gds layout/plot_layout.py
+	$(KLAYOUT) -r layout/plot_layout.py -rd source=$< -rd image=$@
+
+plots: doc/plots/slicer_layout.png
 
 test: channel
 	$(PYTHON) -m pytest -q tests
@@ -36,7 +50,7 @@ crossed: all
 	done; done; exit $$status
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in signoff/*.toml; do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

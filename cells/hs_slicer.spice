@@ -6,24 +6,24 @@ XINP drainp INP tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.
 XINN drainn INN tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ main pair
 XAUXP drainp auxp tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ copy of the main pair, so the gm ratio stays near 1 at every corner and sample
 XAUXN drainn auxn tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ copy of the main pair
-XLNP latchp latchn drainp VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ regeneration, half the pair to keep the internal nodes light
-XLNN latchn latchp drainn VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ regeneration
-XLPP latchp latchn VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ regeneration and hold of the high side
-XLPN latchn latchp VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ regeneration and hold of the high side
+XLNP latchp latchn drainp VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ regeneration, as wide as the pair because the drawn latch nodes carry about 15 fF of wire
+XLNN latchn latchp drainn VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ regeneration
+XLPP latchp latchn VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ regeneration and hold of the high side
+XLPN latchn latchp VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ regeneration and hold of the high side
 
 * PRECHARGE
-XPOP latchp CK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u              $ resets the output within a quarter period at slow
-XPON latchn CK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u              $ resets the output
-XPDP drainp CK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ clears the last decision from the internal node
-XPDN drainn CK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u                $ clears the internal node
+XPOP latchp CK VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                $ resets the drawn latch node within a quarter period at slow, so no decision is remembered
+XPON latchn CK VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                $ resets the output
+XPDP drainp CK VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u              $ clears the last decision from the internal node
+XPDN drainn CK VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u              $ clears the internal node
 
 * OUTPUT BUFFERS
 * The core drives matched inverters and never the SR latch itself. The NAND inputs load OUTP and OUTN
 * unequally according to the held state, which shifted the threshold by more than 30 mV towards the last decision.
-XBPP bufferp latchp VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ small, light load on the core
-XBNP bufferp latchp VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u         $ small, light load on the core
-XBPN buffern latchn VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u           $ small, light load on the core
-XBNN buffern latchn VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u         $ small, light load on the core
+XBPP bufferp latchp VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ drives the drawn wire to the drivers, still a light load on the core
+XBNP bufferp latchp VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u         $ drives the drawn wire to the drivers
+XBPN buffern latchn VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ matched to XBPP
+XBNN buffern latchn VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u         $ matched to XBNP
 XDPP OUTP bufferp VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u          $ drives the SR latch input
 XDNP OUTP bufferp VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ drives the SR latch input
 XDPN OUTN buffern VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u          $ drives the SR latch input

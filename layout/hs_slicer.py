@@ -1,0 +1,592 @@
+import os
+import sys
+
+import pya
+
+# Rows of kit PCells, each in its own guard ring. Every diffusion leaves upwards and every gate and
+# resistor foot downwards on a Metal2 stub into a channel of Metal3 tracks, one track a net; a Metal4
+# trunk near the net's pins joins its tracks in different channels. The MIM capacitors sit on top.
+
+OUTPUT = "build/layout/hs_slicer.gds"
+
+PORTS = ["INP", "INN", "CK", "OUTP", "OUTN", "D6", "D5", "D4", "D3", "D2", "D1", "D0", "IDAC", "EN", "VDDA", "VSSA"]
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("hs_slicer")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
+}
+LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+# The PCell's l is a segment's; the extracted length counts the bends too, so 100 um in all.
+RHIGH_SEGMENT = "24.115u"
+
+# RULES (nm)
+GRID = 5
+VIA = 190
+PAD = 290                  # metal around a via, 50 nm on every side
+PITCH = 520                # Metal3 tracks and Metal4 trunks
+DEVICE_GAP = 700           # between devices of a row
+RING_WIDTH = 360
+RING_CLEARANCE = 600
+CHANNEL_MARGIN = 500
+CORE_PITCH = 1300          # wider tracks pitch where the latch nodes run
+CORE_NETS = {"latchp", "latchn", "drainp", "drainn", "bufferp", "buffern", "tail", "CK", "auxp", "auxn", "INP", "INN",
+             "OUTP", "OUTN"}
+LONGER_STUBS = {}
+PAIRS = {"INN": "INP", "OUTN": "OUTP", "auxn": "auxp", "drainn": "drainp", "latchn": "latchp",
+         "buffern": "bufferp"}
+WELL_ENCLOSURE = 300
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def box(layer, left, bottom, right, top_):
+    top.shapes(LAYER[layer]).insert(pya.Box(snap(left), snap(bottom), snap(right), snap(top_)))
+
+
+def square(layer, x, y, size):
+    x, y, half = snap(x), snap(y), size // 2
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def via(level, x, y):
+    """Via between Metal(level) and Metal(level + 1), with pads on both."""
+    below = "m1" if level == 1 else f"m{level}"
+    above = f"m{level + 1}"
+    square(f"via{level}", x, y, VIA)
+    square(below, x, y, PAD if level == 1 else 390)
+    square(above, x, y, 390 if level >= 2 else PAD)
+
+
+# DEVICES
+
+class Device:
+    """A kit PCell placed in a row; pins are (x, y, side, net) in the row's own frame."""
+
+    def __init__(self, kind, params, nets, name):
+        self.kind, self.params, self.nets, self.name = kind, params, nets, name
+        self.cell = layout.create_cell(kind, "SG13_dev", params)
+        box_ = self.cell.bbox()
+        self.left, self.right = box_.left, box_.right
+        self.bottom, self.top = box_.bottom, box_.top
+
+    def shapes(self, layer):
+        index = layout.find_layer(*LAYERS[layer])
+        found = set()
+        it = self.cell.begin_shapes_rec(index)
+        while not it.at_end():
+            b = it.shape().bbox().transformed(it.trans())
+            found.add((b.left, b.bottom, b.right, b.top))
+            it.next()
+        return sorted(found)
+
+
+class Mos(Device):
+    """nets: diffusions left to right, then gates left to right."""
+
+    def __init__(self, kind, w, l, ng, diffusions, gates, name):
+        super().__init__(kind, {"w": w, "l": l, "ng": str(ng)}, None, name)
+        self.diffusions, self.gates = diffusions, gates
+        self.strips = [s for s in self.shapes("m1") if s[1] == 0]
+        self.fingers = [s for s in self.shapes("poly") if s[1] == -180]
+        assert len(self.strips) == ng + 1 and len(self.fingers) == ng, name
+        assert len(diffusions) == ng + 1 and len(gates) == ng, name
+        self.height = self.strips[0][3]
+
+    def draw(self, x0, y0):
+        top.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(x0, y0)))
+        pins = []
+        for (left, _, right, height), net in zip(self.strips, self.diffusions):
+            x = x0 + (left + right) // 2
+            box("m1", x - 80, y0 + height - 10, x + 80, y0 + height + 110)
+            box("m1", x - PAD // 2, y0 + height + 100, x + PAD // 2, y0 + height + 390)
+            square("via1", x, y0 + height + 245, VIA)
+            pins.append((x, y0 + height + 245, "up", net))
+        for (left, _, right, _), net in zip(self.fingers, self.gates):
+            x = x0 + (left + right) // 2
+            half = max((right - left) // 2, 150)
+            box("poly", x - half, y0 - 700, x + half, y0 - 170)
+            square("cont", x, y0 - 520, 160)
+            box("m1", x - PAD // 2, y0 - 1000, x + PAD // 2, y0 - 380)
+            square("via1", x, y0 - 855, VIA)
+            pins.append((x, y0 - 855, "down", net))
+        return pins
+
+    def extent(self):
+        return self.left, -1000, self.right, self.height + 390
+
+
+class Resistor(Device):
+    """nets: the foot at the left, then the other end (the head of a straight one)."""
+
+    def draw(self, x0, y0):
+        top.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(x0, y0)))
+        pins = []
+        for (left, bottom, right, top_), net in zip(self.shapes("m1"), self.nets):
+            x, y = x0 + (left + right) // 2, y0 + (bottom + top_) // 2
+            if bottom < 0:
+                box("m1", x0 + left, y0 - 520, x0 + right, y0 + top_)
+                square("via1", x, y0 - 330, VIA)
+                pins.append((x, y0 - 330, "down", net))
+            else:
+                box("m1", x0 + left, y0 + bottom, x0 + right, y0 + top_ + 90)
+                square("via1", x, y + 45, VIA)
+                pins.append((x, y + 45, "up", net))
+        return pins
+
+    def extent(self):
+        return self.left, -520, self.right, self.top
+
+
+class Capacitor(Device):
+    """MIM: nets are the top plate, then the bottom plate; both leave upwards."""
+
+    def draw(self, x0, y0):
+        top.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(x0, y0)))
+        size = self.right - 600
+        middle = x0 + size // 2
+
+        # top plate up a TopMetal1 tongue to a Metal5 island above the bottom plate
+        box("tm1", middle - 2000, y0 + size - 220, middle + 2000, y0 + size + 3200)
+        box("m5", middle - 1500, y0 + size + 1300, middle + 1500, y0 + size + 2900)
+        square("topvia1", middle + 800, y0 + size + 2100, 420)
+        stack_top = (middle - 800, y0 + size + 2100)
+
+        # bottom plate from its own margin outside the MIM
+        stack_bottom = (x0 + size - 400, y0 + size + 350)
+        pins = []
+        for (x, y), net in zip([stack_top, stack_bottom], self.nets):
+            square("via4", x, y, VIA)
+            square("m4", x, y, 390)
+            via(3, x, y)
+            via(2, x, y)
+            pins.append((x, y, "up", net))
+        return pins
+
+    def extent(self):
+        return self.left, self.bottom, self.right, self.right - 600 + 3200
+
+
+def nmos(w, l, ng, diffusions, gates, name):
+    return Mos("nmos", w, l, ng, diffusions, gates, name)
+
+
+def pmos(w, l, ng, diffusions, gates, name):
+    return Mos("pmos", w, l, ng, diffusions, gates, name)
+
+
+def dummy(w, l, well):
+    net = "VDDA" if well else "VSSA"
+    return Mos("pmos" if well else "nmos", w, l, 1, [net, net], [net], "dummy")
+
+
+# DAC UNIT ARRAY
+# Ten rows of fourteen unit fingers (0.5 um by 4 um). Fingers pair up on a shared drain, and the two
+# middle rows end in single fingers for XU0, XUC and the two units of XCMTAIL. Pair sites are given to
+# the weights in pairs reflected through the array's centre, nearest the centre first, each weight
+# taking the next site when it lags its share most, so that every weight spreads from the middle out.
+
+ARRAY_ROWS, ARRAY_SLOTS = 10, 7
+WEIGHTS = {"sink6": 32, "sink5": 16, "sink4": 8, "sink3": 4, "sink2": 2, "IDAC": 5, "sink1": 1}
+
+
+def array_assignment():
+    sites = []
+    for row in range(ARRAY_ROWS):
+        slots = 6 if row in (4, 5) else 7
+        offset = 1 if slots == 6 else 0.5
+        sites += [(row, slot, slot + offset) for slot in range(slots)]
+    centre_x = 3.5
+    centre_y = (ARRAY_ROWS - 1) / 2
+
+    def mirror(site):
+        row, _, x = site
+        return next(s for s in sites if s[0] == ARRAY_ROWS - 1 - row and abs(s[2] - (2 * centre_x - x)) < 1e-9)
+
+    couples, seen = [], set()
+    for site in sorted(sites, key=lambda s: ((s[0] - centre_y) ** 2 + (s[2] - centre_x) ** 2, s[0], s[1])):
+        if site in seen:
+            continue
+        other = mirror(site)
+        seen.update({site, other})
+        couples.append((site, other))
+
+    # the single-pair weight and the odd pair of the reference share the couple nearest the centre
+    given = {couples[0][0]: "sink1", couples[0][1]: "IDAC"}
+    left = dict(WEIGHTS)
+    left["sink1"] -= 1
+    left["IDAC"] -= 1
+    taken = {name: 0 for name in left}
+    for a, b in couples[1:]:
+        name = min((n for n in left if taken[n] < left[n]), key=lambda n: (taken[n] / left[n], -left[n]))
+        given[a] = given[b] = name
+        taken[name] += 2
+    assert all(taken[n] == left[n] for n in left), taken
+    return given
+
+
+def array_rows():
+    given = array_assignment()
+    rows = []
+    for row in range(ARRAY_ROWS):
+        if row in (4, 5):
+            ends = ("sink0", "cmtail") if row == 4 else ("cmtail", "sinkc")
+            drains = [ends[0]] + [given[(row, slot, slot + 1)] for slot in range(6)] + [ends[1]]
+            diffusions = []
+            for index, net in enumerate(drains):
+                diffusions += [net] if index == len(drains) - 1 else [net, "VSSA"]
+        else:
+            drains = [given[(row, slot, slot + 0.5)] for slot in range(7)]
+            diffusions = ["VSSA"]
+            for net in drains:
+                diffusions += [net, "VSSA"]
+        unit = nmos("7u", "4u", 14, diffusions, ["IDAC"] * 14, f"array{row}")
+        rows.append({"items": [dummy("0.5u", "4u", False), unit, dummy("0.5u", "4u", False)], "ring": "p"})
+    return rows
+
+
+# ROWS, BOTTOM TO TOP
+
+def slicer_rows():
+    array = array_rows()
+
+    # steering pairs share their unit's drain, code inverters share the supply
+    steering = []
+    for bit, width in enumerate(["0.6u", "0.6u", "0.6u", "0.6u", "1u", "2u", "4u"]):
+        gates = [f"D{bit}", f"D{bit}B"] if bit < 6 else ["D6B", "D6"]
+        steering.append(nmos(width, "0.13u", 2, ["auxp", f"sink{bit}", "auxn"], gates, f"XSP{bit}/XSN{bit}"))
+    steering.append(nmos("0.3u", "0.13u", 1, ["auxn", "sinkc"], ["EN"], "XSC"))
+    inverters_n = [nmos("0.6u", "0.13u", 2, [f"D{a}B", "VSSA", f"D{b}B"], [f"D{a}", f"D{b}"], f"XIN{a}/XIN{b}")
+                   for a, b in [(0, 1), (2, 3), (4, 5)]]
+    inverters_n.append(nmos("0.6u", "0.13u", 2, ["D6B", "VSSA", "enb"], ["D6", "EN"], "XIN6/XINE"))
+    steering_row = {"items": steering + inverters_n, "ring": "p"}
+
+    tail_row = {"items": [
+        nmos("0.3u", "0.13u", 1, ["VSSA", "IDAC"], ["enb"], "XOFF"),
+        dummy("1u", "1u", False),
+        nmos("4u", "1u", 2, ["cmgate", "cmtail", "cmmirror"], ["inmid", "auxmid"], "XCMI/XCMA"),
+        dummy("1u", "1u", False),
+        dummy("1.5u", "0.13u", False),
+        nmos("3u", "0.13u", 2, ["VSSA", "tail", "VSSA"], ["CK", "CK"], "XTAIL"),
+        dummy("1.5u", "0.13u", False),
+    ], "ring": "p"}
+
+    # main and auxiliary pairs interdigitated about the centre on shared drains
+    pair_row = {"items": [
+        dummy("1u", "0.13u", False),
+        nmos("8u", "0.13u", 8,
+             ["tail", "drainp", "tail", "drainn", "tail", "drainn", "tail", "drainp", "tail"],
+             ["INP", "auxp", "INN", "auxn", "auxn", "INN", "auxp", "INP"], "XINP/XINN/XAUXP/XAUXN"),
+        dummy("1u", "0.13u", False),
+    ], "ring": "p", "pitch": CORE_PITCH}
+
+    # latch, buffers and drivers mirrored about the centre
+    latch_n_row = {"items": [
+        nmos("0.6u", "0.13u", 1, ["OUTN", "VSSA"], ["buffern"], "XDNN"),
+        nmos("0.6u", "0.13u", 1, ["buffern", "VSSA"], ["latchn"], "XBNN"),
+        nmos("2u", "0.13u", 1, ["latchn", "drainn"], ["latchp"], "XLNN"),
+        nmos("2u", "0.13u", 1, ["drainp", "latchp"], ["latchn"], "XLNP"),
+        nmos("0.6u", "0.13u", 1, ["VSSA", "bufferp"], ["latchp"], "XBNP"),
+        nmos("0.6u", "0.13u", 1, ["VSSA", "OUTP"], ["bufferp"], "XDNP"),
+    ], "ring": "p", "pitch": CORE_PITCH}
+    latch_p_row = {"items": [
+        pmos("1.2u", "0.13u", 1, ["OUTN", "VDDA"], ["buffern"], "XDPN"),
+        pmos("1u", "0.13u", 1, ["buffern", "VDDA"], ["latchn"], "XBPN"),
+        pmos("1.2u", "0.13u", 1, ["drainn", "VDDA"], ["CK"], "XPDN"),
+        pmos("1.5u", "0.13u", 1, ["latchn", "VDDA"], ["CK"], "XPON"),
+        pmos("2u", "0.13u", 1, ["latchn", "VDDA"], ["latchp"], "XLPN"),
+        pmos("2u", "0.13u", 1, ["VDDA", "latchp"], ["latchn"], "XLPP"),
+        pmos("1.5u", "0.13u", 1, ["VDDA", "latchp"], ["CK"], "XPOP"),
+        pmos("1.2u", "0.13u", 1, ["VDDA", "drainp"], ["CK"], "XPDP"),
+        pmos("1u", "0.13u", 1, ["VDDA", "bufferp"], ["latchp"], "XBPP"),
+        pmos("1.2u", "0.13u", 1, ["VDDA", "OUTP"], ["bufferp"], "XDPP"),
+    ], "ring": "n", "pitch": CORE_PITCH}
+
+    inverters_p = [pmos("1u", "0.13u", 2, [f"D{a}B", "VDDA", f"D{b}B"], [f"D{a}", f"D{b}"], f"XIP{a}/XIP{b}")
+                   for a, b in [(0, 1), (2, 3), (4, 5)]]
+    inverters_p.append(pmos("1u", "0.13u", 2, ["D6B", "VDDA", "enb"], ["D6", "EN"], "XIP6/XIPE"))
+    pmos_row = {"items": [
+        pmos("8u", "0.13u", 4, ["VDDA", "cmtop", "VDDA", "cmtop", "VDDA"], ["cmgate"] * 4, "XCMTOP"),
+        pmos("2u", "1u", 2, ["cmmirror", "VDDA", "cmgate"], ["cmmirror", "cmmirror"], "XCMDIODE/XCMLOAD"),
+    ] + inverters_p, "ring": "n"}
+
+    # sense resistors bent three times, DAC loads and the common-mode resistor straight
+    def rhigh(nets, name):
+        return Resistor("rhigh", {"w": "0.5u", "l": RHIGH_SEGMENT, "b": "3"}, nets, name)
+
+    def rppd(length, nets, name):
+        return Resistor("rppd", {"w": "0.5u", "l": length, "b": "0"}, nets, name)
+
+    resistor_row = {"items": [
+        rhigh(["INP", "inmid"], "XSIP"), rhigh(["inmid", "INN"], "XSIN"),
+        rppd("2.8u", ["auxp", "cmtop"], "XRLP"), rppd("4.6u", ["cmtop", "VDDA"], "XCMR"),
+        rppd("2.8u", ["auxn", "cmtop"], "XRLN"),
+        rhigh(["auxp", "auxmid"], "XSAP"), rhigh(["auxmid", "auxn"], "XSAN"),
+    ], "ring": "p"}
+
+    def cmim(nets, name):
+        return Capacitor("cmim", {"w": "8u", "l": "8u"}, nets, name)
+
+    cap_row = {"items": [cmim(["auxp", "VSSA"], "XCAP"), cmim(["cmgate", "VDDA"], "XCMCAP"),
+                         cmim(["auxn", "VSSA"], "XCAN")], "ring": None, "gap": 3000}
+
+    # The core sits on top, so no trunk of another net crosses its channels, and the capacitors at
+    # the bottom, so no trunk runs under their plates.
+    return [cap_row] + array + [steering_row, pmos_row, tail_row, resistor_row, pair_row, latch_n_row,
+                                latch_p_row]
+
+
+# PLACEMENT AND ROUTING
+
+def ring(kind, left, bottom, right, top_):
+    """Guard ring: p+ tie to VSSA around n devices, n+ tie to VDDA in the well around p devices."""
+    outer = (left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top_ + RING_WIDTH)
+    sides = [(outer[0], outer[1], outer[2], bottom), (outer[0], top_, outer[2], outer[3]),
+             (outer[0], bottom, left, top_), (right, bottom, outer[2], top_)]
+    for side in sides:
+        box("activ", *side)
+        box("m1", *side)
+        x0, y0, x1, y1 = side
+        horizontal = (x1 - x0) > (y1 - y0)
+        length = (x1 - x0) if horizontal else (y1 - y0)
+        count = max(1, (length - 400) // 700)
+        for k in range(count + 1):
+            t = 200 + 80 + k * ((length - 560) // max(count, 1))
+            if horizontal:
+                square("cont", x0 + t, (y0 + y1) // 2, 160)
+            else:
+                square("cont", (x0 + x1) // 2, y0 + t, 160)
+    if kind == "p":
+        box("psd", outer[0] - 100, outer[1] - 100, outer[2] + 100, bottom + 100)
+        box("psd", outer[0] - 100, top_ - 100, outer[2] + 100, outer[3] + 100)
+        box("psd", outer[0] - 100, bottom, left + 100, top_)
+        box("psd", right - 100, bottom, outer[2] + 100, top_)
+    else:
+        box("nwell", outer[0] - WELL_ENCLOSURE, outer[1] - WELL_ENCLOSURE,
+            outer[2] + WELL_ENCLOSURE, outer[3] + WELL_ENCLOSURE)
+    # tie to the supply track of the channel above
+    x = left - RING_WIDTH // 2
+    y = top_ + RING_WIDTH // 2
+    square("via1", x, y, VIA)
+    return (x, y, "up", "VSSA" if kind == "p" else "VDDA"), outer
+
+
+def channel(pins, bottom, tracks_below_pins, pitch=PITCH):
+    """Tracks for the nets of these pins; returns {net: y} and the channel's far edge."""
+    nets = []
+    for x, _, _, net in sorted(pins):
+        if net not in nets:
+            nets.append(net)
+    # the nets of a pair on neighbouring tracks, and the clock's farthest from the row, so that no
+    # other stub crosses it
+    nets.sort(key=lambda net: net not in ("VSSA", "VDDA"))
+    # The farther net of a pair has the longer stubs, so the pair's order alternates between
+    # channels to keep both sides' wiring equal.
+    for first, second in PAIRS.items():
+        if first in nets and second in nets:
+            stubs = {net: sum(1 for p in pins if p[3] == net) for net in (first, second)}
+            nets.remove(second)
+            nets.remove(first)
+            order = sorted((first, second), key=lambda net: -LONGER_STUBS.get(net, 0))
+            LONGER_STUBS[order[1]] = LONGER_STUBS.get(order[1], 0) + stubs[order[1]]
+            index = min(len(nets), sum(1 for net in nets if net in ("VSSA", "VDDA")))
+            nets[index:index] = order
+    nets.sort(key=lambda net: net == "CK")
+    if tracks_below_pins:
+        ys = {net: bottom - CHANNEL_MARGIN - k * pitch for k, net in enumerate(nets)}
+        edge = bottom - 2 * CHANNEL_MARGIN - max(len(nets) - 1, 0) * pitch
+    else:
+        ys = {net: bottom + CHANNEL_MARGIN + k * pitch for k, net in enumerate(nets)}
+        edge = bottom + 2 * CHANNEL_MARGIN + max(len(nets) - 1, 0) * pitch
+    return ys, edge
+
+
+def main():
+    rows = slicer_rows()
+    plan = []
+    widest = 0
+    for row in rows:
+        gap = row.get("gap", DEVICE_GAP)
+        x = 0
+        spots = []
+        for item in row["items"]:
+            left, _, right, _ = item.extent()
+            spots.append(x - left)
+            x += right - left + gap
+        width = x - gap
+        low = min(item.extent()[1] for item in row["items"])
+        high = max(item.extent()[3] for item in row["items"])
+        down_nets = {n for item in row["items"] for n in pin_nets(item, "down")}
+        up_nets = {n for item in row["items"] for n in pin_nets(item, "up")}
+        if row["ring"]:
+            up_nets.add("VSSA" if row["ring"] == "p" else "VDDA")
+        plan.append((row, spots, width, low, high, down_nets, up_nets))
+        widest = max(widest, width)
+
+    tracks = []
+    y = 0
+    core_left = widest
+    for row, spots, width, low, high, down_nets, up_nets in plan:
+        ring_space = RING_CLEARANCE + RING_WIDTH if row["ring"] else 0
+        # channel below the row for gates and resistor feet
+        pitch = row.get("pitch", PITCH)
+        gate_channel = 2 * CHANNEL_MARGIN + max(len(down_nets) - 1, 0) * pitch if down_nets else 0
+        y_devices = snap(y + gate_channel + ring_space - low + 5)
+        shift = snap((widest - width) // 2)
+        pins = []
+        for item, spot in zip(row["items"], spots):
+            pins += item.draw(shift + spot, y_devices)
+        if row.get("pitch") == CORE_PITCH:
+            core_left = min([core_left] + [p[0] for p in pins])
+        inner = (shift - RING_CLEARANCE, y_devices + low - RING_CLEARANCE,
+                 shift + width + RING_CLEARANCE, y_devices + high + RING_CLEARANCE)
+        row_top = y_devices + high
+        if row["ring"]:
+            tie, outer = ring(row["ring"], *inner)
+            box("m1", tie[0] - PAD // 2, tie[1] - PAD // 2, tie[0] + PAD // 2, tie[1] + PAD // 2)
+            pins.append(tie)
+            row_top = outer[3]
+
+        down = [p for p in pins if p[2] == "down"]
+        up = [p for p in pins if p[2] == "up"]
+        if down:
+            assert {p[3] for p in down} == down_nets, row
+            ys, _ = channel(down, y + gate_channel, True, pitch)
+            tracks += connect(down, ys)
+        y = row_top
+        if up:
+            ys, edge = channel(up, y, False, pitch)
+            tracks += connect(up, ys)
+            y = edge
+    return tracks, core_left, widest // 2
+
+
+def pin_nets(item, side):
+    if isinstance(item, Mos):
+        return item.diffusions if side == "up" else item.gates
+    if isinstance(item, Capacitor):
+        return item.nets if side == "up" else []
+    # a straight resistor has its head on top; a bent one ends beside its foot
+    straight = any(s[1] >= 0 for s in item.shapes("m1"))
+    if straight:
+        return item.nets[1:] if side == "up" else item.nets[:1]
+    return [] if side == "up" else item.nets
+
+
+def connect(pins, ys):
+    """Metal2 stub from each pin to its net's track; returns the tracks as (net, y, xs)."""
+    by_net = {}
+    for x, y, _, net in pins:
+        track = ys[net]
+        low, high = sorted((y, track))
+        box("m2", x - PAD // 2, low - PAD // 2, x + PAD // 2, high + PAD // 2)
+        square("via2", x, track, VIA)
+        by_net.setdefault(net, []).append(x)
+    return [(net, ys[net], xs) for net, xs in by_net.items()]
+
+
+def trunks(tracks, core_left, centre):
+    """One Metal4 trunk a net with more than one track, or a port, at the free slot nearest its pins.
+
+    The two nets of a differential pair take slots mirrored about the block's axis."""
+    by_net = {}
+    for net, y, xs in tracks:
+        by_net.setdefault(net, []).append((y, xs))
+    taken = {}             # slot -> [(low, high)]
+    wide = {"VSSA": 3, "VDDA": 3}
+    ends = {}
+
+    def span(net):
+        low = min(e[0] for e in by_net[net])
+        return low, max(max(e[0] for e in by_net[net]), low + 1000)
+
+    def slots(net, slot):
+        width = wide.get(net, 1)
+        return [slot + k for k in range(-1, width + 1)] if width > 1 or net in CORE_NETS else [slot]
+
+    def free(net, slot):
+        low, high = span(net)
+        return all(not any(a < high + PITCH and low - PITCH < b for a, b in taken.get(u, []))
+                   for u in slots(net, slot))
+
+    def draw(net, slot):
+        low, high = span(net)
+        for u in slots(net, slot):
+            taken.setdefault(u, []).append((low - PITCH, high + PITCH))
+        width = wide.get(net, 1)
+        x = slot * PITCH + (width - 1) * PITCH // 2
+        half = (width - 1) * PITCH // 2 + PAD // 2
+        box("m4", x - half, low - PAD // 2, x + half, high + PAD // 2)
+        for net_y, xs in by_net[net]:
+            reach = [slot * PITCH, (slot + width - 1) * PITCH]
+            left, right = min(xs + reach) - PAD // 2, max(xs + reach) + PAD // 2
+            box("m3", left, net_y - PAD // 2, max(right, left + 500), net_y + PAD // 2)
+            for k in range(width):
+                square("via3", slot * PITCH + k * PITCH, net_y, VIA)
+        ends[net] = (x, (low + high) // 2, half)
+
+    def mirror(slot):
+        return round((2 * centre - slot * PITCH) / PITCH)
+
+    def nearest(want, fits, leftwards_only=False):
+        for distance in range(0, 2000):
+            for candidate in ((want - distance,) if leftwards_only else (want - distance, want + distance)):
+                if fits(candidate):
+                    return candidate
+        raise SystemExit("no free trunk slot")
+
+    for net in sorted(by_net, key=lambda n: (n not in ("VSSA", "VDDA"), n)):
+        entries = by_net[net]
+        if len(entries) < 2 and net not in PORTS:
+            net_y, xs = entries[0]
+            box("m3", min(xs) - PAD // 2, net_y - PAD // 2, max(max(xs) + PAD // 2, min(xs) + 400), net_y + PAD // 2)
+            continue
+        if net in PAIRS.values():
+            continue
+        every_x = [x for _, xs in entries for x in xs]
+        want = round((sum(every_x) / len(every_x)) / PITCH)
+        if net == "CK":
+            continue
+        if net in PAIRS:
+            partner = PAIRS[net]
+            slot = nearest(want, lambda c: c != mirror(c) and free(net, c) and free(partner, mirror(c)))
+            draw(net, slot)
+            draw(partner, mirror(slot))
+        else:
+            draw(net, nearest(want, lambda c: free(net, c)))
+
+    # The clock gets two trunks mirrored about the axis, outside every trunk of the core, and its
+    # tracks run between them, so both sides of the latch see the same clock wiring.
+    core = [ends[net][0] for net in ends if net in CORE_NETS]
+    reach = max(centre - min(core), max(core) - centre) + 1000
+    slot = nearest(round((centre - reach) / PITCH), lambda c: free("CK", c) and free("CK", mirror(c)),
+                   leftwards_only=True)
+    draw("CK", slot)
+    draw("CK", mirror(slot))
+    return ends
+
+
+def label(ends):
+    for net in PORTS:
+        if net not in ends:
+            raise SystemExit(f"port {net} has no trunk")
+        x, y, half = ends[net]
+        box("m4pin", x - half, y - 300, x + half, y + 300)
+        top.shapes(LAYER["m4text"]).insert(pya.Text(net, snap(x), snap(y)))
+
+
+if __name__ == "__main__":
+    track_list, core_left, centre = main()
+    label(trunks(track_list, core_left, centre))
+    top.flatten(-1, True)
+    os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+    layout.write(OUTPUT)
+    print(f"hs_slicer: {top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um")
