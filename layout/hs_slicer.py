@@ -39,6 +39,7 @@ CORE_PITCH = 1300          # wider tracks pitch where the latch nodes run
 CORE_NETS = {"latchp", "latchn", "drainp", "drainn", "bufferp", "buffern", "tail", "CK", "auxp", "auxn", "INP", "INN",
              "OUTP", "OUTN"}
 LONGER_STUBS = {}
+RING_NET = {"p": "VSSA", "n": "VDDA"}
 PAIRS = {"INN": "INP", "OUTN": "OUTP", "auxn": "auxp", "drainn": "drainp", "latchn": "latchp",
          "buffern": "bufferp"}
 WELL_ENCLOSURE = 300
@@ -101,13 +102,17 @@ class Mos(Device):
         assert len(diffusions) == ng + 1 and len(gates) == ng, name
         self.height = self.strips[0][3]
 
-    def draw(self, x0, y0):
+    def draw(self, x0, y0, ring_net=None):
+        """Pins on the ring's own supply go straight to the ring on Metal1 and take no track."""
         top.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(x0, y0)))
         pins = []
         for (left, _, right, height), net in zip(self.strips, self.diffusions):
             x = x0 + (left + right) // 2
             box("m1", x - 80, y0 + height - 10, x + 80, y0 + height + 110)
             box("m1", x - PAD // 2, y0 + height + 100, x + PAD // 2, y0 + height + 390)
+            if net == ring_net:
+                pins.append((x, y0 + height + 245, "ring up", net))
+                continue
             square("via1", x, y0 + height + 245, VIA)
             pins.append((x, y0 + height + 245, "up", net))
         for (left, _, right, _), net in zip(self.fingers, self.gates):
@@ -116,6 +121,9 @@ class Mos(Device):
             box("poly", x - half, y0 - 700, x + half, y0 - 170)
             square("cont", x, y0 - 520, 160)
             box("m1", x - PAD // 2, y0 - 1000, x + PAD // 2, y0 - 380)
+            if net == ring_net:
+                pins.append((x, y0 - 855, "ring down", net))
+                continue
             square("via1", x, y0 - 855, VIA)
             pins.append((x, y0 - 855, "down", net))
         return pins
@@ -274,9 +282,9 @@ def slicer_rows():
         dummy("1u", "1u", False),
         nmos("4u", "1u", 2, ["cmgate", "cmtail", "cmmirror"], ["inmid", "auxmid"], "XCMI/XCMA"),
         dummy("1u", "1u", False),
-        dummy("1.5u", "0.13u", False),
-        nmos("3u", "0.13u", 2, ["VSSA", "tail", "VSSA"], ["CK", "CK"], "XTAIL"),
-        dummy("1.5u", "0.13u", False),
+        dummy("2.25u", "0.13u", False),
+        nmos("4.5u", "0.13u", 2, ["VSSA", "tail", "VSSA"], ["CK", "CK"], "XTAIL"),
+        dummy("2.25u", "0.13u", False),
     ], "ring": "p"}
 
     # main and auxiliary pairs interdigitated about the centre on shared drains
@@ -290,24 +298,24 @@ def slicer_rows():
 
     # latch, buffers and drivers mirrored about the centre
     latch_n_row = {"items": [
-        nmos("0.6u", "0.13u", 1, ["OUTN", "VSSA"], ["buffern"], "XDNN"),
-        nmos("0.6u", "0.13u", 1, ["buffern", "VSSA"], ["latchn"], "XBNN"),
-        nmos("2u", "0.13u", 1, ["latchn", "drainn"], ["latchp"], "XLNN"),
-        nmos("2u", "0.13u", 1, ["drainp", "latchp"], ["latchn"], "XLNP"),
-        nmos("0.6u", "0.13u", 1, ["VSSA", "bufferp"], ["latchp"], "XBNP"),
-        nmos("0.6u", "0.13u", 1, ["VSSA", "OUTP"], ["bufferp"], "XDNP"),
+        nmos("1.2u", "0.13u", 1, ["OUTN", "VSSA"], ["buffern"], "XDNN"),
+        nmos("1.2u", "0.13u", 1, ["buffern", "VSSA"], ["latchn"], "XBNN"),
+        nmos("3u", "0.13u", 1, ["latchn", "drainn"], ["latchp"], "XLNN"),
+        nmos("3u", "0.13u", 1, ["drainp", "latchp"], ["latchn"], "XLNP"),
+        nmos("1.2u", "0.13u", 1, ["VSSA", "bufferp"], ["latchp"], "XBNP"),
+        nmos("1.2u", "0.13u", 1, ["VSSA", "OUTP"], ["bufferp"], "XDNP"),
     ], "ring": "p", "pitch": CORE_PITCH}
     latch_p_row = {"items": [
-        pmos("1.2u", "0.13u", 1, ["OUTN", "VDDA"], ["buffern"], "XDPN"),
-        pmos("1u", "0.13u", 1, ["buffern", "VDDA"], ["latchn"], "XBPN"),
+        pmos("2.4u", "0.13u", 1, ["OUTN", "VDDA"], ["buffern"], "XDPN"),
+        pmos("2u", "0.13u", 1, ["buffern", "VDDA"], ["latchn"], "XBPN"),
         pmos("1.2u", "0.13u", 1, ["drainn", "VDDA"], ["CK"], "XPDN"),
         pmos("1.5u", "0.13u", 1, ["latchn", "VDDA"], ["CK"], "XPON"),
-        pmos("2u", "0.13u", 1, ["latchn", "VDDA"], ["latchp"], "XLPN"),
-        pmos("2u", "0.13u", 1, ["VDDA", "latchp"], ["latchn"], "XLPP"),
+        pmos("3u", "0.13u", 1, ["latchn", "VDDA"], ["latchp"], "XLPN"),
+        pmos("3u", "0.13u", 1, ["VDDA", "latchp"], ["latchn"], "XLPP"),
         pmos("1.5u", "0.13u", 1, ["VDDA", "latchp"], ["CK"], "XPOP"),
         pmos("1.2u", "0.13u", 1, ["VDDA", "drainp"], ["CK"], "XPDP"),
-        pmos("1u", "0.13u", 1, ["VDDA", "bufferp"], ["latchp"], "XBPP"),
-        pmos("1.2u", "0.13u", 1, ["VDDA", "OUTP"], ["bufferp"], "XDPP"),
+        pmos("2u", "0.13u", 1, ["VDDA", "bufferp"], ["latchp"], "XBPP"),
+        pmos("2.4u", "0.13u", 1, ["VDDA", "OUTP"], ["bufferp"], "XDPP"),
     ], "ring": "n", "pitch": CORE_PITCH}
 
     inverters_p = [pmos("1u", "0.13u", 2, [f"D{a}B", "VDDA", f"D{b}B"], [f"D{a}", f"D{b}"], f"XIP{a}/XIP{b}")
@@ -379,33 +387,44 @@ def ring(kind, left, bottom, right, top_):
     return (x, y, "up", "VSSA" if kind == "p" else "VDDA"), outer
 
 
+def groups(nets):
+    """Track groups of a channel: supplies and single nets, each differential pair, the clock."""
+    paired = [(first, second) for first, second in PAIRS.items() if first in nets and second in nets]
+    single = [net for net in nets if net != "CK" and not any(net in pair for pair in paired)]
+    single.sort(key=lambda net: net not in ("VSSA", "VDDA"))
+    return [group for group in [single] + [list(pair) for pair in paired] + [["CK"] if "CK" in nets else []]
+            if group]
+
+
+def depth(nets, pitch):
+    found = groups(nets)
+    tracks = sum(len(group) for group in found)
+    return 2 * CHANNEL_MARGIN + (tracks - 1 + len(found) - 1) * pitch if tracks else 0
+
+
 def channel(pins, bottom, tracks_below_pins, pitch=PITCH):
-    """Tracks for the nets of these pins; returns {net: y} and the channel's far edge."""
+    """Tracks for the nets of these pins; returns {net: y} and the channel's far edge.
+
+    A pair's tracks are neighbours with a free track either side, so nothing else runs next to one
+    side only; the clock's track lies farthest from the row, so that no other stub crosses it. The
+    farther net of a pair has the longer stubs, so the order within a pair alternates between
+    channels to keep both sides' wiring equal."""
     nets = []
     for x, _, _, net in sorted(pins):
         if net not in nets:
             nets.append(net)
-    # the nets of a pair on neighbouring tracks, and the clock's farthest from the row, so that no
-    # other stub crosses it
-    nets.sort(key=lambda net: net not in ("VSSA", "VDDA"))
-    # The farther net of a pair has the longer stubs, so the pair's order alternates between
-    # channels to keep both sides' wiring equal.
-    for first, second in PAIRS.items():
-        if first in nets and second in nets:
-            stubs = {net: sum(1 for p in pins if p[3] == net) for net in (first, second)}
-            nets.remove(second)
-            nets.remove(first)
-            order = sorted((first, second), key=lambda net: -LONGER_STUBS.get(net, 0))
-            LONGER_STUBS[order[1]] = LONGER_STUBS.get(order[1], 0) + stubs[order[1]]
-            index = min(len(nets), sum(1 for net in nets if net in ("VSSA", "VDDA")))
-            nets[index:index] = order
-    nets.sort(key=lambda net: net == "CK")
-    if tracks_below_pins:
-        ys = {net: bottom - CHANNEL_MARGIN - k * pitch for k, net in enumerate(nets)}
-        edge = bottom - 2 * CHANNEL_MARGIN - max(len(nets) - 1, 0) * pitch
-    else:
-        ys = {net: bottom + CHANNEL_MARGIN + k * pitch for k, net in enumerate(nets)}
-        edge = bottom + 2 * CHANNEL_MARGIN + max(len(nets) - 1, 0) * pitch
+    ordered = []
+    for group in groups(nets):
+        if len(group) == 2 and group[0] in PAIRS:
+            stubs = {net: sum(1 for p in pins if p[3] == net) for net in group}
+            group = sorted(group, key=lambda net: -LONGER_STUBS.get(net, 0))
+            LONGER_STUBS[group[1]] = LONGER_STUBS.get(group[1], 0) + stubs[group[1]]
+        if ordered:
+            ordered.append(None)
+        ordered += group
+    sign = -1 if tracks_below_pins else 1
+    ys = {net: bottom + sign * (CHANNEL_MARGIN + k * pitch) for k, net in enumerate(ordered) if net}
+    edge = bottom + sign * depth(nets, pitch)
     return ys, edge
 
 
@@ -424,8 +443,11 @@ def main():
         width = x - gap
         low = min(item.extent()[1] for item in row["items"])
         high = max(item.extent()[3] for item in row["items"])
-        down_nets = {n for item in row["items"] for n in pin_nets(item, "down")}
-        up_nets = {n for item in row["items"] for n in pin_nets(item, "up")}
+        direct = RING_NET.get(row["ring"])
+        down_nets = {n for item in row["items"] for n in pin_nets(item, "down")
+                     if not (isinstance(item, Mos) and n == direct)}
+        up_nets = {n for item in row["items"] for n in pin_nets(item, "up")
+                   if not (isinstance(item, Mos) and n == direct)}
         if row["ring"]:
             up_nets.add("VSSA" if row["ring"] == "p" else "VDDA")
         plan.append((row, spots, width, low, high, down_nets, up_nets))
@@ -438,12 +460,15 @@ def main():
         ring_space = RING_CLEARANCE + RING_WIDTH if row["ring"] else 0
         # channel below the row for gates and resistor feet
         pitch = row.get("pitch", PITCH)
-        gate_channel = 2 * CHANNEL_MARGIN + max(len(down_nets) - 1, 0) * pitch if down_nets else 0
+        gate_channel = depth(down_nets, pitch)
         y_devices = snap(y + gate_channel + ring_space - low + 5)
         shift = snap((widest - width) // 2)
         pins = []
         for item, spot in zip(row["items"], spots):
-            pins += item.draw(shift + spot, y_devices)
+            if isinstance(item, Mos):
+                pins += item.draw(shift + spot, y_devices, RING_NET.get(row["ring"]))
+            else:
+                pins += item.draw(shift + spot, y_devices)
         if row.get("pitch") == CORE_PITCH:
             core_left = min([core_left] + [p[0] for p in pins])
         inner = (shift - RING_CLEARANCE, y_devices + low - RING_CLEARANCE,
@@ -451,6 +476,11 @@ def main():
         row_top = y_devices + high
         if row["ring"]:
             tie, outer = ring(row["ring"], *inner)
+            for x, pin_y, side, _ in pins:
+                if side == "ring up":
+                    box("m1", x - PAD // 2, pin_y, x + PAD // 2, inner[3] + RING_WIDTH // 2)
+                elif side == "ring down":
+                    box("m1", x - PAD // 2, inner[1] - RING_WIDTH // 2, x + PAD // 2, pin_y)
             box("m1", tie[0] - PAD // 2, tie[1] - PAD // 2, tie[0] + PAD // 2, tie[1] + PAD // 2)
             pins.append(tie)
             row_top = outer[3]
