@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/hogslice.toml
 
-.PHONY: all channel rtl layout plots test lane model logic crossed signoff clean
+.PHONY: all channel rtl layout extract plots test lane model logic crossed signoff clean
 
-all: channel rtl layout
+all: channel rtl layout extract
 
 channel: benches/channel.spice
 
@@ -23,6 +23,15 @@ build/layout/hs_slicer.gds: layout/hs_slicer.py
 
 doc/plots/slicer_layout.png: build/layout/hs_slicer.gds layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py -rd source=$< -rd image=$@
+
+# signoff's own extraction of the slicer, with its parallel fingers merged for the lane benches
+extract: build/extracted/hs_slicer_merged.spice
+
+build/extracted/hs_slicer.spice: build/layout/hs_slicer.gds cells/hs_slicer.spice
+	signoff extract signoff/hs_slicer.toml hs_slicer
+
+build/extracted/hs_slicer_merged.spice: build/extracted/hs_slicer.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 plots: doc/plots/slicer_layout.png
 

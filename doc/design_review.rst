@@ -59,7 +59,9 @@ First review
      - No configuration checks DRC and LVS of the drawn slicer.
      - high
      - The slicer gets its own configuration of kind analog when it is drawn.
-     - Not covered yet: the slicer is not drawn (pending key ``hs_slicer_layout``).
+     - ``signoff/hs_slicer.toml``: drc, lvs and pex of the drawn slicer, bench ``resolve`` (row
+       resolve_time) on the extracted slicer alone at slow, and the planted layout fault
+       ``swapped_aux_gates``, which LVS must catch.
    * - R6
      - A DAC of identical units is always monotonic on nominal netlists, so the monotonic row
        cannot fail where it is checked.
@@ -268,3 +270,49 @@ worked the remaining plan against its limits and its CPU budget (R18 to R22).
        order bits in CKC registers.
      - Bench ``logic``: EN falls 100 ps into a CKL high phase, and after the wake the words, counters
        and handshake come back clean; ``tb_hs_sequence`` checks the reset ahead of EN.
+
+Review of the drawn slicer
+--------------------------
+
+Held when the extracted slicer was first simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The extracted slicer at slow changed its decision nowhere within 30 mV, and after a first
+       fix it kept the last decision over more than 15 mV: 15 to 22 fF of wire on each latch and
+       drain node slowed regeneration past 500 ps, and the 0.6 um precharge devices no longer reset
+       the nodes before the next edge.
+     - high
+     - Core trunks keep a free slot either side, supplies run straight to the rings, and the
+       precharge (1.5 and 1.2 um), latch (3 um), tail (4.5 um), buffers and drivers are sized for
+       the drawn wiring (``doc/notes/layout.md``).
+     - Bench ``resolve`` of ``signoff/hs_slicer.toml`` (row resolve_time) on the extracted slicer
+       at slow, whose threshold search fails when a decision depends on the last one; bench
+       ``slicer`` and every lane bench simulate the extracted slicer at every corner.
+   * - R24
+     - The clock trunk ran beside one side of the latch (4.6 fF to latchp, 1.6 fF to latchn), which
+       set more than 50 mV of offset, and pair tracks at different distances from the row left up to
+       17 mV.
+     - medium
+     - Each differential pair takes trunks mirrored about the axis and neighbouring tracks with a
+       free track either side, in an order that alternates between channels; the clock has two
+       mirrored trunks outside the core and its track farthest from each row.
+     - Bench ``resolve`` prints the extracted slicer's offset at slow (offset_mv, about -7 mV); the
+       calibration trims it, and bench ``mismatch`` judges the error left after trim.
+   * - R25
+     - The lane's supply current was still rising 108 ns after EN rose at typical (0.9 mW at
+       20 ns, 5.7 mW at 108 ns, against 6.3 mW at its operating point), so a bench that wakes the
+       lane shortly before data may judge it before its bias has settled.
+     - medium
+     - Bench ``power`` holds EN high from its operating point. The settling after wake is the wake
+       bench's subject.
+     - Not covered yet: the wake bench is not built (pending row ``hogslice:spec:wake_settle``).
+

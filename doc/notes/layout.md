@@ -1,0 +1,56 @@
+# Slicer layout
+
+The slicer is drawn by `layout/hs_slicer.py` from the kit's SG13_dev PCells (nmos, pmos, rppd, rhigh,
+cmim). Devices sit in rows, each row in its own guard ring (p+ tie to VSSA around n devices, n+ tie
+to VDDA in the well around p devices). Every diffusion leaves upwards and every gate and resistor foot
+downwards on a Metal2 stub into a channel of Metal3 tracks, one track a net, and a Metal4 trunk near
+the net's pins joins its tracks in different channels. Pins on a row's own supply run straight to
+its ring on Metal1. The three MIM capacitors sit at the bottom, so that no trunk runs under their
+plates, and the StrongARM core at the top, so that no trunk of another net crosses its channels.
+
+Matching as drawn:
+
+- main and auxiliary pairs in one row of eight fingers on shared drains, INP, AUXP, INN, AUXN mirrored
+  about the centre, with a dummy at each end;
+- the 140 DAC units in ten rows of fourteen fingers, a dummy at each row end; pair sites go to the
+  binary weights in couples reflected through the array's centre, nearest the centre first;
+- latch, buffers and drivers mirrored about the block's axis, and the two nets of every differential
+  pair on trunks mirrored about the same axis.
+
+`make layout` builds `build/layout/hs_slicer.gds`, and `make plots` renders
+`doc/plots/slicer_layout.png` from it.
+
+## First extraction: the slicer stopped deciding
+
+The first layout passed DRC and LVS at once, but the extracted slicer at slow gave the same decision
+for every input within 30 mV, so bench resolve could not find its threshold.
+
+- Cause: each latch and drain node carried 15 to 22 fF of wire, against a few fF of device
+  capacitance in the schematic. Regeneration took over 500 ps, the 0.6 um precharge devices no longer
+  reset the nodes before the next edge, and the threshold moved by more than 15 mV towards the last
+  decision. On top of that the clock trunk ran beside the p side of the latch only (4.6 fF against
+  1.6 fF), which set an offset of over 50 mV.
+- Fix, layout: trunks of the core nets keep a free slot either side; the two nets of a pair take
+  mirrored trunks and neighbouring tracks with a free track either side, in an order that alternates
+  between channels so that both sides get the same stub length; the clock has two trunks mirrored
+  outside the core, with its track farthest from each row; supplies go straight to the rings.
+- Fix, schematic: precharge devices 1.5 um (latch) and 1.2 um (drains), latch devices 3 um, tail
+  4.5 um, first buffers 2 um and 1.2 um, drivers 2.4 um and 1.2 um.
+
+Each step was checked on the extracted netlist at slow with a rising and a falling staircase of
+2 mV steps, built from the functions of `benches/slicer_char.py` and run by hand, and some steps with
+bench resolve (`signoff sim signoff/hs_slicer.toml resolve --corner slow`):
+
+| Layout and sizes | Threshold, rising | Threshold, falling | Bench resolve at slow |
+|---|---|---|---|
+| first layout, schematic sizes | no change of decision within 30 mV | | threshold not found |
+| clock trunk beside the core, core trunks spaced, latch 2 um, first buffers doubled | -9 mV | below -24 mV | 694 ps, offset -17 mV |
+| the same with precharge 1.5 and 1.2 um, edited into the extracted netlist | -13 mV | -15 mV | not run |
+| clock on mirrored trunks, pair tracks balanced, supplies to the rings, precharge drawn | -5 mV | -7 mV | 750 ps, offset -5.8 mV |
+| latch 3 um, tail 4.5 um, buffers and drivers doubled | -7 mV | -9 mV | 614 ps, offset -6.8 mV |
+
+The last row is the design as committed. The remaining offset of about -7 mV at slow comes from
+wiring that is still not mirrored exactly (the latch nodes differ by about 0.5 fF), and the
+calibration trims it with the random offset. Making every p-n coupling of the extracted netlist
+equal to the mean of the pair, by hand, on an earlier layout brought its threshold from below -24 mV
+to +1 mV, so such offsets are the wiring's.
