@@ -48,7 +48,7 @@ COUNTED_UI = 128
 RUN_UI = 340
 PULSE_SPAN_UI = 60
 PULSE_LEAD_UI = 5
-CLOCK_START_UI = 16
+CLOCK_START_UI = 32
 MAX_STEP = 50e-12
 CHAR_CODES = (-32, 0, 31)
 GROUPS = ("a0", "a1", "b0", "b1")
@@ -160,11 +160,12 @@ def frontend_subcircuit(lane=LANE):
     return lines
 
 
-def pulse_deck(title, header, netlist, vdd, symbols, stop, half=False):
+def pulse_deck(title, header, netlist, vdd, symbols, stop, half=False, op=False):
     """lane_deck with codes 0 and the clocks stopped, its lane swapped for the front end and the
     twelve slicers, each slicer clock held at its stopped level through the bench clock source."""
     saves = ["v(xlane.fp)", "v(xlane.fn)"]
-    lane = lane_deck(title, header, netlist, vdd, symbols, -1, [0] * 12, {"a": None, "b": None}, stop, saves)
+    lane = lane_deck(title, header, netlist, vdd, symbols, -1, [0] * 12, {"a": None, "b": None}, stop, saves,
+                     op=op)
     blocks = lane.split("\n\n")
     names = [block.splitlines()[0] for block in blocks]
     if names.count("* CLOCKS") != 1 or names.count("* LANE") != 1:
@@ -189,9 +190,10 @@ def pulse_deck(title, header, netlist, vdd, symbols, stop, half=False):
 # CHARACTERISATION
 
 def slicer_common_mode(header, netlist, vdd, folder):
-    """Common mode at the slicer inputs, from the lane's operating point with EN high."""
-    deck = lane_deck("lane operating point", header, netlist, vdd, [-1], -1, [0] * 12,
-                     {"a": None, "b": None}, 0, ["v(xlane.fp)", "v(xlane.fn)"], op=True)
+    """Common mode at the slicer inputs, from the operating point with EN high of the pulse deck,
+    whose front end and slicers are wired as in the lane and whose clocks are stopped as in the
+    lane's own operating point."""
+    deck = pulse_deck("front-end operating point", header, netlist, vdd, [-1], 0, op=True)
     log = spice.run(deck, folder, "op")
     found = dict(re.findall(r"(?im)^v\(xlane\.(fp|fn)\)\s*=\s*([-+0-9.eE]+)", log))
     if set(found) != {"fp", "fn"}:
@@ -240,8 +242,8 @@ def thresholds_at_corner(header, netlist, folder, common):
 def clock_plan(instants, delay, arrival):
     """First rising edge of each bench clock. Even groups evaluate on the rising edge, so the
     edge for bit k (k even) sits at its launch plus the group's instant less the pin delay.
-    The clocks start CLOCK_START_UI after the first arrival, which leaves the divider release,
-    the checker's seed word and the alignment inside the fill."""
+    The clocks start CLOCK_START_UI after the first arrival, which leaves the divider release
+    and the checker's seed word ahead of the first counted bit."""
     plan = {}
     for phase in "ab":
         first = DATA_START + instants[phase + "0"] - delay[phase + "0"]
@@ -347,10 +349,7 @@ def characterise(header, netlist, vdd, folder, kind="lane", seeded=False):
             extra["slicer_noise"] = slicer_job.result()
         else:
             scale = scale_job.result()
-    peak = int(np.argmax(h))
-    figures["pulse_main_mv"] = 1e3 * h[peak]
-    figures["pulse_h1_mv"] = 1e3 * np.interp((peak * STEP) + UI, STEP * np.arange(len(h)), h)
-    figures["frontend_offset_mv"] = 1e3 * base
+    figures.update(pulse_figures(h, base))
     figures["slicer_common_mode_v"] = common
     extra["residual"] = base
 
@@ -363,6 +362,27 @@ def characterise(header, netlist, vdd, folder, kind="lane", seeded=False):
     if kind == "model":
         return h, start, delay, scale, figures, extra
     return h, start, delay, scale, figures
+
+
+def pulse_figures(h, base):
+    peak = int(np.argmax(h))
+    return {"pulse_main_mv": 1e3 * h[peak],
+            "pulse_h1_mv": 1e3 * np.interp((peak * STEP) + UI, STEP * np.arange(len(h)), h),
+            "frontend_offset_mv": 1e3 * base}
+
+
+def nominal_model(header, netlist, vdd, folder):
+    """Bench model without a mismatch sample: the corner's pulse and the six-slicer placement on it."""
+    h, start, base = model_pulse(header, netlist, vdd, folder / "pulse")
+    figures = pulse_figures(h, base)
+    placement = placing.place(h, STEP, UI)
+    figures["log10_ber_model"] = placement.log10_ber
+    figures["phase_offset_ps"] = 1e12 * (placement.instant_b - placement.instant_a)
+    record = {"pulse_v": h.tolist(), "pulse_start_s": start, "dt_s": STEP, "ui_s": UI,
+              "instants_ps": [1e12 * (start + t) for t in placement.instants],
+              "thresholds_mv": {phase: [1e3 * v for v in placement.thresholds[phase]] for phase in "ab"}}
+    (folder / "model_nominal.json").write_text(json.dumps(record, indent=1))
+    return figures
 
 
 def model_rows(h, delay, extra, figures):
@@ -501,10 +521,13 @@ def main(kind):
     vdd = spice.corner_vdd(header)
 
     # The error-rate rows are judged on the slow corner's mismatch samples, so only a seeded run of
-    # bench model pays for the noise runs, the half-speed pulse and the twelve slicers' transfers; a
-    # nominal run characterises and places as the lane does.
+    # bench model pays for the noise runs, the half-speed pulse and the twelve slicers' transfers. A
+    # nominal run of bench model serves no row, so it takes the pulse and places on it, and leaves the
+    # clock path and the DAC to bench lane, which measures them at every corner for its own run.
     full_model = kind == "model" and bool(os.environ.get("SIGNOFF_SEED"))
-    if full_model:
+    if kind == "model" and not full_model:
+        figures = nominal_model(header, netlist, vdd, folder)
+    elif full_model:
         h, start, delay, scale, figures, extra = characterise(header, netlist, vdd, folder, kind, True)
         placement, model = model_rows(h, delay, extra, figures)
         np.savez(folder / "model.npz", h=h, h_half=extra["half"][0], transfers=extra["transfers"],
@@ -516,15 +539,16 @@ def main(kind):
     else:
         h, start, delay, scale, figures = characterise(header, netlist, vdd, folder)
         placement = None
-    instants, codes, tables, record, chosen = choose(h, start, delay, scale, placement)
-    if full_model:
-        chosen.pop("phase_offset_ps")
-    figures.update(chosen)
-    (folder / "placement.json").write_text(json.dumps(record, indent=1))
-    corner = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown"), "vdd": vdd, "ui_s": UI, "dt_s": STEP,
-              "pulse_v": h.tolist(), "pulse_start_s": start, "delay_s": delay,
-              "scale_codes": scale.codes.tolist(), "scale_thresholds_v": scale.thresholds.tolist()}
-    (folder / "corner.json").write_text(json.dumps(corner, indent=1))
+    if kind == "lane" or full_model:
+        instants, codes, tables, record, chosen = choose(h, start, delay, scale, placement)
+        if full_model:
+            chosen.pop("phase_offset_ps")
+        figures.update(chosen)
+        (folder / "placement.json").write_text(json.dumps(record, indent=1))
+        corner = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown"), "vdd": vdd, "ui_s": UI, "dt_s": STEP,
+                  "pulse_v": h.tolist(), "pulse_start_s": start, "delay_s": delay,
+                  "scale_codes": scale.codes.tolist(), "scale_thresholds_v": scale.thresholds.tolist()}
+        (folder / "corner.json").write_text(json.dumps(corner, indent=1))
     if kind == "lane":
         plan = clock_plan(instants, delay, DATA_START + start + PULSE_LEAD_UI * UI)
         trained, found = train_logic(header, netlist, vdd, folder, h, start, instants, scale, plan, record)

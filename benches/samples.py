@@ -69,54 +69,12 @@ def staircase_decisions(header, netlist, codes, sweeps, folder, name, common_mod
 # SEARCH
 
 def search(decide, centres, half_widths, levels=LEVELS, resolution=RESOLUTION, rounds=6, kept=KEPT):
-    """Thresholds of every slicer by staircases that narrow around each estimate.
-
-    decide(sweeps, name) gives each slicer's decisions over its levels. A threshold outside the
-    swept levels moves the window to the far side of them.
-
-    A narrowing round runs only the middle `kept` levels of its grid. The last bracket holds the
-    threshold within 1.5 of the new spacings of the centre, so the outer levels would only repeat
-    known decisions, and the kept levels are the full grid's own, so the result is the same.
-    """
-    centres = np.asarray(centres, dtype=float)
-    half_widths = np.broadcast_to(np.asarray(half_widths, dtype=float), centres.shape).copy()
-    if centres.ndim != 1 or centres.size == 0 or np.any(half_widths <= 0):
-        raise SampleError("centres and half widths must be non-empty and positive")
-    if not 4 <= kept <= levels or (levels - kept) % 2:
-        raise SampleError(f"{kept} kept levels do not sit in the middle of {levels}")
-    found = np.full(centres.size, np.nan)
-    narrowing = np.zeros(centres.size, dtype=bool)
-    middle = slice((levels - kept) // 2, (levels + kept) // 2)
-    for round_number in range(rounds):
-        grids = [np.linspace(c - w, c + w, levels) for c, w in zip(centres, half_widths)]
-        sweeps = [grid[middle] if near else grid for grid, near in zip(grids, narrowing)]
-        decided = decide(sweeps, f"round{round_number}")
-        if len(decided) != centres.size:
-            raise SampleError(f"{len(decided)} decision rows for {centres.size} slicers")
-        done = True
-        for k, (sweep, decisions) in enumerate(zip(sweeps, decided)):
-            decisions = np.asarray(decisions, dtype=int)
-            if decisions.size != len(sweep):
-                raise SampleError(f"slicer {k}: {decisions.size} decisions for {len(sweep)} levels")
-            spacing = sweep[1] - sweep[0]
-            if np.all(decisions == 1):
-                centres[k] = sweep[0] - half_widths[k]
-                narrowing[k] = done = False
-                continue
-            if np.all(decisions == 0):
-                centres[k] = sweep[-1] + half_widths[k]
-                narrowing[k] = done = False
-                continue
-            try:
-                found[k] = slicer_char.threshold_from_decisions(sweep, decisions)
-            except slicer_char.CharacterisationError as error:
-                raise SampleError(f"slicer {k}: {error}") from None
-            if spacing > resolution:
-                centres[k], half_widths[k] = found[k], 1.5 * spacing
-                narrowing[k], done = True, False
-        if done:
-            return found
-    raise SampleError(f"the search did not reach {resolution * 1e3:g} mV in {rounds} rounds")
+    """Thresholds of every slicer by staircases that narrow around each estimate
+    (slicer_char.narrowing_search), with the same number of levels in every round."""
+    try:
+        return slicer_char.narrowing_search(decide, centres, half_widths, levels, kept, resolution, rounds)
+    except slicer_char.CharacterisationError as error:
+        raise SampleError(str(error)) from None
 
 
 def slicer_transfers(header, netlist, folder, common_mode, reference_step, count=SLICERS):

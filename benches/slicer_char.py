@@ -19,11 +19,16 @@ SLICERS_PER_DECK = 12
 DEMUX_INPUT = "10f"         # D of hs_demux at typical, both edges within 1 fF
 SLICERS_PER_BUFFER = 3      # as in the lane, so the clock edge and its kickback are the lane's
 WARM_CYCLES = 3
+DELAY_WARM = 1
 READ_AFTER_EDGE = 1.5e-9
+READ_MARGIN = 0.1e-9       # simulated past the last read
 CHANGE_BEFORE_EDGE = 0.4e-9
 
-SWEEP_STAGES = (("coarse", 14), ("medium", 12), ("fine", 14))
-NARROWING = 1.0            # next window, in spacings each side of the estimate
+SEARCH_FIRST_LEVELS = 12
+SEARCH_LEVELS = 16         # a narrowing round's grid, a fifth of the last spacing
+SEARCH_KEPT = 8
+SEARCH_RESOLUTION = 1.1e-3
+SEARCH_ROUNDS_MAX = 6
 COARSE_MARGIN = 0.03
 STEP_BOUNDS = (1.5e-3, 5.5e-3)
 
@@ -246,6 +251,63 @@ def simulate_sweep(header, netlist, codes, sweeps, folder, name, common_mode=COM
             for index, levels in enumerate(sweeps)]
 
 
+def narrowing_search(decide, centres, half_widths, levels, kept, resolution, rounds, first_levels=None):
+    """Thresholds of every slicer by staircases that narrow around each estimate.
+
+    decide(sweeps, name) gives each slicer's decisions over its levels. The first round sweeps
+    first_levels levels (levels when None) over each window. A narrowing round lays `levels`
+    levels over 1.5 of the last spacings each side of the estimate and runs only the middle
+    `kept` of them. The estimate is within half a spacing of the threshold, so the outer levels
+    would only repeat known decisions, and the kept levels are the full grid's own. A threshold
+    outside the swept levels moves the window to the far side of them.
+    """
+    centres = np.asarray(centres, dtype=float).copy()
+    half_widths = np.broadcast_to(np.asarray(half_widths, dtype=float), centres.shape).copy()
+    first_levels = levels if first_levels is None else int(first_levels)
+    if centres.ndim != 1 or centres.size == 0 or np.any(half_widths <= 0):
+        raise CharacterisationError("centres and half widths must be non-empty and positive")
+    if not 4 <= kept <= levels or (levels - kept) % 2 or first_levels < 4:
+        raise CharacterisationError(f"{kept} kept levels do not sit in the middle of {levels}")
+    found = np.full(centres.size, np.nan)
+    narrowing = np.zeros(centres.size, dtype=bool)
+    initial = np.ones(centres.size, dtype=bool)
+    middle = slice((levels - kept) // 2, (levels + kept) // 2)
+    for round_number in range(rounds):
+        sweeps = []
+        for k in range(centres.size):
+            count = first_levels if initial[k] else levels
+            grid = np.linspace(centres[k] - half_widths[k], centres[k] + half_widths[k], count)
+            sweeps.append(grid[middle] if narrowing[k] else grid)
+        decided = decide(sweeps, f"round{round_number}")
+        if len(decided) != centres.size:
+            raise CharacterisationError(f"{len(decided)} decision rows for {centres.size} slicers")
+        done = True
+        for k, (sweep, decisions) in enumerate(zip(sweeps, decided)):
+            decisions = np.asarray(decisions, dtype=int)
+            if decisions.size != len(sweep):
+                raise CharacterisationError(f"slicer {k}: {decisions.size} decisions for {len(sweep)} levels")
+            spacing = sweep[1] - sweep[0]
+            if np.all(decisions == 1):
+                centres[k] = sweep[0] - half_widths[k]
+                narrowing[k] = done = False
+                continue
+            if np.all(decisions == 0):
+                centres[k] = sweep[-1] + half_widths[k]
+                narrowing[k] = done = False
+                continue
+            try:
+                found[k] = threshold_from_decisions(sweep, decisions)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"slicer {k}: {error}") from None
+            if spacing > resolution:
+                centres[k], half_widths[k] = found[k], 1.5 * spacing
+                narrowing[k], done = True, False
+                initial[k] = False
+        if done:
+            return found
+    raise CharacterisationError(f"the search did not reach {resolution * 1e3:g} mV in {rounds} rounds")
+
+
 def search_thresholds(codes, decide):
     codes = [int(code) for code in codes]
     for code in codes:
@@ -253,19 +315,18 @@ def search_thresholds(codes, decide):
     result = {}
     for start in range(0, len(codes), SLICERS_PER_DECK):
         group = codes[start:start + SLICERS_PER_DECK]
-        windows = [coarse_window(code) for code in group]
-        for stage, count in SWEEP_STAGES:
-            sweeps = [np.linspace(low, high, count) for low, high in windows]
-            decisions = decide(group, sweeps, f"thresholds_{stage}_{start}")
-            found = []
-            for code, levels, decided in zip(group, sweeps, decisions):
-                try:
-                    found.append(threshold_from_decisions(levels, decided))
-                except CharacterisationError as error:
-                    raise CharacterisationError(f"code {code}, {stage} sweep: {error}") from None
-            spacings = [(high - low) / (count - 1) for low, high in windows]
-            windows = [(estimate - NARROWING * spacing, estimate + NARROWING * spacing)
-                       for estimate, spacing in zip(found, spacings)]
+        windows = np.array([coarse_window(code) for code in group])
+
+        def decide_group(sweeps, name, group=group, start=start):
+            if max(np.max(np.abs(levels)) for levels in sweeps) > INPUT_LIMIT + 1e-9:
+                raise CharacterisationError(f"a threshold lies beyond +-{INPUT_LIMIT * 1e3:g} mV of input")
+            return decide(group, sweeps, f"thresholds_{name}_{start}")
+        try:
+            found = narrowing_search(decide_group, windows.mean(axis=1), (windows[:, 1] - windows[:, 0]) / 2,
+                                     SEARCH_LEVELS, SEARCH_KEPT, SEARCH_RESOLUTION, SEARCH_ROUNDS_MAX,
+                                     first_levels=SEARCH_FIRST_LEVELS)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"codes {group}: {error}") from None
         result.update(zip(group, found))
     return [result[code] for code in codes]
 
@@ -303,12 +364,12 @@ def delay_deck(header, netlist, rising_offsets, falling_offsets, table):
     index = 0
     for clock, falling, offsets in (("ck", False, rising_offsets), ("ckb", True, falling_offsets)):
         for offset in offsets:
-            when = edge_time(WARM_CYCLES, falling) + offset
+            when = edge_time(DELAY_WARM, falling) + offset
             points = step_points(-STEP_AMPLITUDE, STEP_AMPLITUDE, when)
             positive, negative = differential(points)
-            lines += slicer_lines(index, 0, clock, positive, negative)
+            lines += slicer_lines(index, 0, clock, positive, negative, demux=False)
             index += 1
-    stop = edge_time(WARM_CYCLES + 1, True) + READ_AFTER_EDGE
+    stop = edge_time(DELAY_WARM, True) + READ_AFTER_EDGE + READ_MARGIN
     vectors = ["v(vdda)"] + [f"v(q{k})" for k in range(index)]
     lines += control_lines(stop, vectors, table)
     return "\n".join(lines) + "\n"
@@ -337,7 +398,7 @@ def sampling_delay(header, netlist, folder):
         supply = supply_of(table)
         decided = []
         for phase, falling in enumerate((False, True)):
-            read = edge_time(WARM_CYCLES, falling) + READ_AFTER_EDGE
+            read = edge_time(DELAY_WARM, falling) + READ_AFTER_EDGE
             decided.append([int(value_at(time, column(table, f"v(q{phase * PROBES_PER_PHASE + k})"), read) > supply / 2)
                             for k in range(PROBES_PER_PHASE)])
         return decided

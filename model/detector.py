@@ -145,26 +145,19 @@ def sum_distribution(samples, thresholds, sigma, entries):
         raise ValueError("entries must be integer pairs, one for each threshold")
     entries = entries.astype(np.int64)
     sigma = _positive("slicer sigma", sigma)
-    low = int(np.minimum(entries[:, 0], entries[:, 1]).sum())
-    high = int(np.maximum(entries[:, 0], entries[:, 1]).sum())
-    reach = np.zeros(high - low + 1, dtype=bool)
-    reach[-low] = True
-    probability = np.zeros((samples.size, high - low + 1))
-    probability[:, -low] = 1.0
+
+    # Only the reachable sums are carried, at most two to the number of slicers, where the whole
+    # span of sums can be thousands wide.
+    sums = np.zeros(1, dtype=np.int64)
+    probability = np.ones((samples.size, 1))
     for threshold, (zero, one) in zip(thresholds, entries):
         z = (samples - threshold) / sigma
-        step = np.zeros_like(probability)
-        shifted = np.zeros_like(reach)
+        reached = np.union1d(sums + zero, sums + one)
+        step = np.zeros((samples.size, reached.size))
         for value, weight in ((zero, ndtr(-z)), (one, ndtr(z))):
-            if value >= 0:
-                step[:, value:] += weight[:, None] * probability[:, :probability.shape[1] - value]
-                shifted[value:] |= reach[:reach.size - value]
-            else:
-                step[:, :value] += weight[:, None] * probability[:, -value:]
-                shifted[:value] |= reach[-value:]
-        probability, reach = step, shifted
-    columns = np.flatnonzero(reach)
-    return columns + low, probability[:, columns]
+            step[:, np.searchsorted(reached, sums + value)] += weight[:, None] * probability
+        sums, probability = reached, step
+    return sums, probability
 
 
 def error_rate(joint, tables):

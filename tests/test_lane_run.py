@@ -137,3 +137,36 @@ def test_garbled_lane_top_fails(tmp_path, change):
     lane.write_text(change(lane_run.LANE.read_text()))
     with pytest.raises(RuntimeError):
         lane_run.frontend_subcircuit(lane)
+
+
+def test_operating_point_deck_is_the_pulse_deck_awake(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    op = lane_run.pulse_deck("op", header, netlist, 1.2, [-1], 0, op=True)
+    _, pulse = pulse_decks(tmp_path)
+    assert section(op, "* FRONT END AND SLICERS") == section(pulse, "* FRONT END AND SLICERS")
+    assert "ven en_s 0 1.2" in op and "PWL(0 0 2n" not in op
+    assert "\nop\n" in op and "tran " not in op
+    assert "print v(xlane.fp) v(xlane.fn)" in op
+
+
+def test_nominal_model_places_on_its_own_pulse(tmp_path, monkeypatch):
+    step = lane_run.STEP
+    grid = np.arange(int(40 * UI / step)) * step
+    h = 0.17 * np.clip(1 - np.abs(grid - 6 * UI) / UI, 0, None) + 0.03 * np.clip(1 - np.abs(grid - 7 * UI) / UI, 0, None)
+    calls = []
+
+    def fake_pulse(header, netlist, vdd, folder, half=False):
+        calls.append(half)
+        return h, 100e-9, -0.002
+    monkeypatch.setattr(lane_run, "model_pulse", fake_pulse)
+    figures = lane_run.nominal_model("header", "cells", 1.2, tmp_path)
+    assert calls == [False]
+    assert figures["pulse_main_mv"] == pytest.approx(170, abs=0.5)
+    assert figures["pulse_h1_mv"] == pytest.approx(30, abs=0.5)
+    assert figures["frontend_offset_mv"] == pytest.approx(-2.0)
+    assert figures["log10_ber_model"] < -12
+    assert 0 < figures["phase_offset_ps"] <= 400
+    assert (tmp_path / "model_nominal.json").is_file()

@@ -100,11 +100,41 @@ def synthetic_slicer(true_threshold):
     return decide
 
 
-def test_two_pass_search_finds_a_fraction_of_a_step():
+def test_search_finds_a_fraction_of_a_step():
     truth = {code: 3.3e-3 * code + 1.7e-3 for code in range(-64, 64)}
     codes = [-64, -32, -1, 0, 1, 31, 32, 63, 5, -5, 17, -17, 40]
     found = sc.search_thresholds(codes, synthetic_slicer(truth.get))
-    assert np.allclose(found, [truth[code] for code in codes], atol=0.25e-3)
+    assert np.allclose(found, [truth[code] for code in codes], atol=sc.SEARCH_RESOLUTION / 2)
+    assert sc.SEARCH_RESOLUTION < 0.4 * 3.3e-3
+
+
+def test_search_rounds_run_the_first_grid_then_the_middle_of_each_narrower_one():
+    truth = {code: 3.3e-3 * code + 0.4e-3 for code in range(-64, 64)}
+    seen = []
+
+    def decide(group, sweeps, name):
+        seen.append([np.array(levels) for levels in sweeps])
+        return synthetic_slicer(truth.get)(group, sweeps, name)
+    found = sc.search_thresholds([63, 0], decide)
+    assert [len(levels) for levels in seen[0]] == [sc.SEARCH_FIRST_LEVELS] * 2
+    assert all(len(levels) == sc.SEARCH_KEPT for sweeps in seen[1:] for levels in sweeps)
+    assert len(seen) == 3
+
+    # each narrowing round keeps the middle of a grid over 1.5 of the last spacings each side
+    first, second = seen[0][0], seen[1][0]
+    above = int(np.argmax(first > truth[63]))
+    centre, half_width = (first[above - 1] + first[above]) / 2, 1.5 * (first[1] - first[0])
+    grid = np.linspace(centre - half_width, centre + half_width, sc.SEARCH_LEVELS)
+    cut = (sc.SEARCH_LEVELS - sc.SEARCH_KEPT) // 2
+    assert np.allclose(second, grid[cut:cut + sc.SEARCH_KEPT], rtol=0, atol=1e-12)
+    assert abs(found[0] - truth[63]) <= sc.SEARCH_RESOLUTION / 2
+
+
+def test_search_moves_a_window_that_misses():
+    # 60 mV at code 0 lies outside its first window of +-30 mV
+    found = sc.search_thresholds([0, 10], synthetic_slicer(lambda code: 0.060 + 3.3e-3 * code))
+    assert found[0] == pytest.approx(0.060, abs=sc.SEARCH_RESOLUTION / 2)
+    assert found[1] == pytest.approx(0.093, abs=sc.SEARCH_RESOLUTION / 2)
 
 
 def test_search_keeps_sign_and_order():
@@ -113,9 +143,17 @@ def test_search_keeps_sign_and_order():
     assert found[1] == pytest.approx(-0.040, abs=0.3e-3)
 
 
-def test_search_raises_when_threshold_is_out_of_reach():
+@pytest.mark.parametrize("threshold", [0.35, -0.35])
+def test_search_raises_when_threshold_is_out_of_reach(threshold):
     with pytest.raises(sc.CharacterisationError):
-        sc.search_thresholds([0], synthetic_slicer(lambda code: 0.08))
+        sc.search_thresholds([0], synthetic_slicer(lambda code: threshold))
+
+
+def test_search_raises_on_a_slicer_that_never_changes():
+    def decide(group, sweeps, name):
+        return [np.ones(len(levels), dtype=int) for levels in sweeps]
+    with pytest.raises(sc.CharacterisationError):
+        sc.search_thresholds([0, 5], decide)
 
 
 def test_latch_decisions_read_after_each_edge():
@@ -275,3 +313,11 @@ def test_staircase_deck_loads_the_latch_without_a_demux():
     assert "Xslicer3 inp3 inn3 ck1 " in deck
     with_demux = "\n".join(sc.slicer_lines(0, 0, "ck", "0", "0"))
     assert "Xdemux0 q0 ckd qe0 qo0 vdda 0 hs_demux" in with_demux
+
+
+def test_delay_deck_stops_after_its_last_read_and_loads_the_latch_without_a_demux():
+    deck = sc.delay_deck("header.spice", "cells.spice", [0.1e-9, 0.3e-9, 0.5e-9], [0.1e-9, 0.3e-9, 0.5e-9], "d.txt")
+    stop = float(next(line.split()[2] for line in deck.splitlines() if line.startswith("tran ")))
+    last_read = sc.edge_time(sc.DELAY_WARM, True) + sc.READ_AFTER_EDGE
+    assert last_read < stop <= last_read + sc.READ_MARGIN + 1e-15
+    assert "hs_demux" not in deck and deck.count("Cdemux") == 6
