@@ -18,9 +18,13 @@ NOISE_BAND = (2e8, 2e9)      # Hz, white region of the input stage
 REGENERATION_DROP = 0.05     # V below the supply on the latch node ends integration
 CORRELATION_LAGS = np.arange(0, 801) * 1e-12
 
-# Regeneration, precharge and output buffers of hs_slicer; what remains is its input stage as it is
-# at the start of evaluation, with the drains still at the supply.
-DROPPED_DEVICES = re.compile(r"X(L[NP][NP]|PO[NP]|PD[NP]|B[NP][NP]|D[NP][NP])", re.I)
+# Regeneration, precharge and output buffers of hs_slicer, known by their gates so that the
+# extracted netlist's numbered devices are found too; what remains is its input stage as it is at
+# the start of evaluation, with the drains still at the supply. Wiring on the nodes that go is
+# returned to ground, since they hold still while the input stage integrates.
+DROPPED_GATES = {"latchp", "latchn", "bufferp", "buffern"}
+QUIET_NODES = {"latchp", "latchn", "bufferp", "buffern", "outp", "outn"}
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_(n|p)mos", re.I)
 
 
 class NoiseError(RuntimeError):
@@ -111,11 +115,16 @@ def input_stage_cell(netlist_text):
     ports[3:5] = ["drainp", "drainn"]
     kept, dropped = [], 0
     for line in body[1:]:
-        name = line.split()[0] if line.split() else ""
-        if DROPPED_DEVICES.fullmatch(name):
-            dropped += 1
-        else:
-            kept.append(line)
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and MOS_MODEL.fullmatch(words[5]):
+            gate, model = words[2].lower(), words[5].lower()
+            if gate in DROPPED_GATES or (gate == "ck" and "pmos" in model):
+                dropped += 1
+                continue
+        if words and words[0][0] in "cC":
+            words[1:3] = ["VSSA" if node.lower() in QUIET_NODES else node for node in words[1:3]]
+            line = " ".join(words)
+        kept.append(line)
     if dropped != 16:
         raise NoiseError(f"expected to drop sixteen regeneration, precharge and buffer devices, found {dropped}")
     return "\n".join([".subckt hs_slicer_input " + " ".join(ports), *kept, ".ends"])

@@ -1,11 +1,11 @@
 .subckt hs_slicer INP INN CK OUTP OUTN D6 D5 D4 D3 D2 D1 D0 IDAC EN VDDA VSSA
 
 * STRONGARM CORE
-XTAIL tail CK VSSA VSSA sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.4u pd=5.26u            $ 1.5 times one side of the pair, so the drains discharge fast enough into the drawn latch
-XINP drainp INP tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ main pair, gain for 20 mV at slow against modest kickback
-XINN drainn INN tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ main pair
-XAUXP drainp auxp tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ copy of the main pair, so the gm ratio stays near 1 at every corner and sample
-XAUXN drainn auxn tail VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u             $ copy of the main pair
+XTAIL tail CK VSSA VSSA sg13_lv_nmos w=6.75u l=0.13u ng=2 as=2.3p ad=1.28p ps=14.9u pd=7.51u             $ as wide as the main and auxiliary pairs together, for a fast start at slow and -40 C
+XINP drainp INP tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u             $ main pair, integrates 2 mV into the drawn drain wiring in time at slow and -40 C
+XINN drainn INN tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u             $ main pair
+XAUXP drainp auxp tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u           $ copy of the main pair, so the gm ratio stays near 1 at every corner and sample
+XAUXN drainn auxn tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u           $ copy of the main pair
 XLNP latchp latchn drainp VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u             $ regeneration, wider than the pair because the drawn latch nodes carry about 15 fF of wire
 XLNN latchn latchp drainn VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u             $ regeneration
 XLPP latchp latchn VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u               $ regeneration and hold of the high side

@@ -282,18 +282,18 @@ def slicer_rows():
         dummy("1u", "1u", False),
         nmos("4u", "1u", 2, ["cmgate", "cmtail", "cmmirror"], ["inmid", "auxmid"], "XCMI/XCMA"),
         dummy("1u", "1u", False),
-        dummy("2.25u", "0.13u", False),
-        nmos("4.5u", "0.13u", 2, ["VSSA", "tail", "VSSA"], ["CK", "CK"], "XTAIL"),
-        dummy("2.25u", "0.13u", False),
+        dummy("3.375u", "0.13u", False),
+        nmos("6.75u", "0.13u", 2, ["VSSA", "tail", "VSSA"], ["CK", "CK"], "XTAIL"),
+        dummy("3.375u", "0.13u", False),
     ], "ring": "p"}
 
     # main and auxiliary pairs interdigitated about the centre on shared drains
     pair_row = {"items": [
-        dummy("1u", "0.13u", False),
-        nmos("8u", "0.13u", 8,
+        dummy("1.5u", "0.13u", False),
+        nmos("12u", "0.13u", 8,
              ["tail", "drainp", "tail", "drainn", "tail", "drainn", "tail", "drainp", "tail"],
              ["INP", "auxp", "INN", "auxn", "auxn", "INN", "auxp", "INP"], "XINP/XINN/XAUXP/XAUXN"),
-        dummy("1u", "0.13u", False),
+        dummy("1.5u", "0.13u", False),
     ], "ring": "p", "pitch": CORE_PITCH}
 
     # latch, buffers and drivers mirrored about the centre

@@ -97,9 +97,20 @@ def test_input_stage_keeps_the_pair_and_the_dac():
     assert cell.splitlines()[0].split()[1:6] == ["hs_slicer_input", "INP", "INN", "CK", "drainp"]
 
 
+def test_input_stage_finds_numbered_devices_of_an_extraction():
+    lines = SLICER.splitlines()
+    numbered = [f"X{k} " + line.split(None, 1)[1] if line.startswith("X") else line
+                for k, line in enumerate(lines)]
+    numbered.insert(-1, "C9 latchp drainp 4f")
+    cell = noise.input_stage_cell("\n".join(numbered) + "\n")
+    assert "C9 VSSA drainp 4f" in cell
+    assert not any(" latchn " in line for line in cell.splitlines() if line.startswith("X"))
+
+
 def test_input_stage_rejects_another_slicer():
+    without_latch = "\n".join(line for line in SLICER.splitlines() if not line.startswith("XLNN"))
     with pytest.raises(noise.NoiseError):
-        noise.input_stage_cell(SLICER.replace("XLNN", "XLATCH"))
+        noise.input_stage_cell(without_latch + "\n")
     with pytest.raises(noise.NoiseError):
         noise.input_stage_cell("* nothing here\n")
 
