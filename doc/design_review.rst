@@ -292,8 +292,8 @@ Held when the extracted slicer was first simulated.
        the nodes before the next edge.
      - high
      - Core trunks keep a free slot either side, supplies run straight to the rings, and the
-       precharge (1.5 and 1.2 um), latch (3 um), tail (4.5 um), buffers and drivers are sized for
-       the drawn wiring (``doc/notes/layout.md``).
+       precharge (1.5 and 1.2 um), latch (3 um), pairs (3 um), tail (6.75 um), buffers and drivers
+       are sized for the drawn wiring (``doc/notes/layout.md``).
      - Bench ``resolve`` of ``signoff/hs_slicer.toml`` (row resolve_time) on the extracted slicer
        at slow, whose threshold search fails when a decision depends on the last one; bench
        ``slicer`` and every lane bench simulate the extracted slicer at every corner.

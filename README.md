@@ -113,26 +113,32 @@ make test
 
 `make logic` runs the logic bench, `make crossed` runs the shortest benches at the crossed corners
 (by hand, never in CI; results in `doc/notes/corners.md`), and `make signoff` runs the whole sign-off,
-as CI does (`.ci/run`).
+as CI does (`.ci/run`). `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make
+extract` has signoff extract it and merges its parallel fingers for the lane benches, and `make plots`
+renders the layout plot.
 
 ## Tools
 
-The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, the SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`.
-`signoff run signoff/hogslice.toml` judges every figure against the specification's limits, which are
-locked in `signoff/hogslice.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`, each with its reason, and that list
-is printed by CI.
+The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, KLayout 0.30
+with the kit's PCells, the SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
+`requirements.txt`, and the sign-off command `signoff`. `signoff run signoff/hogslice.toml` judges
+every figure of the lane against the specification's limits, which are locked in
+`signoff/hogslice.limits.toml`; `signoff run signoff/hs_slicer.toml` judges the drawn slicer's DRC,
+LVS and extraction and its resolve time on the extracted cell, against
+`signoff/hs_slicer.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`, each with its reason, and that list is
+printed by CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks, one SPICE subcircuit a file |
-| `lane/` | the lane top, `hs_lane`, with estimated wire loads `cw_*` |
+| `lane/` | the lane top, `hs_lane`, with estimated wire loads `cw_*` between blocks |
+| `layout/` | the slicer's layout script, its plot and the finger merge of its extraction |
 | `benches/` | ngspice decks, command benches and their measurement code (ngspice runs, waveform reading, characterisation, capture, the lane bench), and the generated channel netlist |
 | `model/` | the channel and the statistical model: eye, detector tables, placement and superposed waveforms |
 | `rtl/`, `tb/` | logic and its self-checking benches |
-| `signoff/` | configuration, locked limits and the pending list |
+| `signoff/` | configurations of the lane and the drawn slicer, locked limits and the pending list |
 | `doc/` | datasheet, design review table, notes and plots |
 | `tests/` | short tests of the measurement code, with `tests/cases/` |

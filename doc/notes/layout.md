@@ -18,7 +18,14 @@ Matching as drawn:
   pair on trunks mirrored about the same axis.
 
 `make layout` builds `build/layout/hs_slicer.gds`, and `make plots` renders
-`doc/plots/slicer_layout.png` from it.
+`doc/plots/slicer_layout.png` from it. `make extract` has signoff extract the cell (capacitance only)
+and merges the parallel fingers of that netlist into one device with m (`layout/merge_fingers.py`),
+keeping every capacitor; the lane benches simulate the merged netlist, which runs as fast as the
+schematic where the 242 separate fingers took 2.6 times as long.
+
+The rows are stacked in one column, so the block is 74.5 um wide for the DAC array and about
+260 um tall, and the space beside the narrow core rows is empty. A second column for the core would
+take about a third off the area.
 
 ## First extraction: the slicer stopped deciding
 
@@ -34,8 +41,8 @@ for every input within 30 mV, so bench resolve could not find its threshold.
   mirrored trunks and neighbouring tracks with a free track either side, in an order that alternates
   between channels so that both sides get the same stub length; the clock has two trunks mirrored
   outside the core, with its track farthest from each row; supplies go straight to the rings.
-- Fix, schematic: precharge devices 1.5 um (latch) and 1.2 um (drains), latch devices 3 um, tail
-  4.5 um, first buffers 2 um and 1.2 um, drivers 2.4 um and 1.2 um.
+- Fix, schematic: precharge devices 1.5 um (latch) and 1.2 um (drains), latch devices 3 um, pairs
+  3 um and tail 6.75 um, first buffers 2 um and 1.2 um, drivers 2.4 um and 1.2 um.
 
 Each step was checked on the extracted netlist at slow with a rising and a falling staircase of
 2 mV steps, built from the functions of `benches/slicer_char.py` and run by hand, and some steps with
@@ -48,8 +55,17 @@ bench resolve (`signoff sim signoff/hs_slicer.toml resolve --corner slow`):
 | the same with precharge 1.5 and 1.2 um, edited into the extracted netlist | -13 mV | -15 mV | not run |
 | clock on mirrored trunks, pair tracks balanced, supplies to the rings, precharge drawn | -5 mV | -7 mV | 750 ps, offset -5.8 mV |
 | latch 3 um, tail 4.5 um, buffers and drivers doubled | -7 mV | -9 mV | 614 ps, offset -6.8 mV |
+| the same at slow and -40 C | -1 mV | -9 mV | |
+| pairs 3 um and tail 6.75 um (1.5 times), latch 3 um | -5 mV | -7 mV | 615 ps, offset -5.5 mV |
+| the same at slow and -40 C | -3 mV | -5 mV | |
 
-The last row is the design as committed. The remaining offset of about -7 mV at slow comes from
+The last two rows are the design as committed; the 2 mV between rising and falling is the
+staircase's own step. At -40 C the 4.5 um tail and 2 um pairs left an 8 mV band in which a decision
+was not made before the next edge, so the SR latch kept the last one; wider pairs integrate a small
+input into the drawn drain wiring faster, which closed it. Latch devices of 5 um in two fingers were
+tried and dropped: the two latch nodes then coupled by 11.9 fF and the band opened to 20 mV.
+
+The remaining offset of about -5 mV at slow comes from
 wiring that is still not mirrored exactly (the latch nodes differ by about 0.5 fF), and the
 calibration trims it with the random offset. Making every p-n coupling of the extracted netlist
 equal to the mean of the pair, by hand, on an earlier layout brought its threshold from below -24 mV
