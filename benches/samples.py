@@ -39,7 +39,8 @@ def staircase_deck(header, netlist, codes, sweeps, table, common_mode):
     lines = slicer_char.deck_head("* hs_slicer thresholds of one mismatch sample", header, netlist)
     lines += slicer_char.bias_lines(len(codes))
     for index, (code, levels) in enumerate(zip(codes, sweeps)):
-        positive, negative = slicer_char.differential(slicer_char.staircase(list(levels), WARM), common_mode)
+        stairs = slicer_char.staircase(list(levels), WARM, slicer_char.APPROACH)
+        positive, negative = slicer_char.differential(stairs, common_mode)
         bits = " ".join("vdda" if bit else "0" for bit in slicer_char.code_bits(code))
         lines += [f"Vinp{index} sourcep{index} 0 {positive}",
                   f"Vinn{index} sourcen{index} 0 {negative}",

@@ -24,6 +24,10 @@ READ_AFTER_EDGE = 1.5e-9
 READ_MARGIN = 0.1e-9       # simulated past the last read
 CHANGE_BEFORE_EDGE = 0.4e-9
 
+# The drawn slicer at slow leaves a band of about 2 mV in which a decision is not made before the
+# next edge and the SR latch keeps the last one, so every staircase comes up to its first level
+# from below, and a search sees the same rising threshold whatever window it sweeps.
+APPROACH = 0.01
 SEARCH_FIRST_LEVELS = 12
 SEARCH_LEVELS = 16         # a narrowing round's grid, a fifth of the last spacing
 SEARCH_KEPT = 8
@@ -131,8 +135,12 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
 
 
-def staircase(levels, first_edge):
-    points = [(0.0, levels[0])]
+def staircase(levels, first_edge, approach=0.0):
+    """Levels from edge first_edge on; the warm cycles before it sit approach volts below the first."""
+    points = [(0.0, levels[0] - approach)]
+    if approach:
+        change = edge_time(first_edge) - CHANGE_BEFORE_EDGE
+        points += [(change, levels[0] - approach), (change + SOURCE_EDGE, levels[0])]
     for j in range(1, len(levels)):
         change = edge_time(first_edge + j) - CHANGE_BEFORE_EDGE
         points += [(change, levels[j - 1]), (change + SOURCE_EDGE, levels[j])]
@@ -234,7 +242,7 @@ def sweep_deck(header, netlist, codes, sweeps, table, common_mode=COMMON_MODE):
     lines = deck_head("* hs_slicer thresholds by staircase", header, netlist, buffers)
     lines += bias_lines(len(codes))
     for index, (code, levels) in enumerate(zip(codes, sweeps)):
-        positive, negative = differential(staircase(levels, WARM_CYCLES), common_mode)
+        positive, negative = differential(staircase(levels, WARM_CYCLES, APPROACH), common_mode)
         lines += slicer_lines(index, code, clock_net(index), positive, negative, demux=False)
     stop = edge_time(WARM_CYCLES + max(len(levels) for levels in sweeps)) + 0.1e-9
     vectors = ["v(vdda)"] + [f"v(q{index})" for index in range(len(codes))]

@@ -305,6 +305,22 @@ def test_three_slicers_share_each_clock_buffer():
     assert "Xclock2 ckin ck2 ckb2 en vdda 0 hs_clkbuf" in head
 
 
+def test_staircase_comes_up_to_its_first_level_from_below():
+    levels = [0.010, 0.012, 0.014]
+    points = sc.staircase(levels, 3, approach=0.01)
+    assert points[0] == (0.0, 0.0)
+    first_change = sc.edge_time(3) - sc.CHANGE_BEFORE_EDGE
+    assert points[1] == (first_change, 0.0) and points[2][1] == 0.010
+    assert points[2][0] > points[1][0]
+    # each level is in place before the edge that reads it
+    times = [t for t, _ in points]
+    values = [v for _, v in points]
+    for j, level in enumerate(levels):
+        assert np.interp(sc.edge_time(3 + j), times, values) == pytest.approx(level)
+    assert np.interp(sc.edge_time(2), times, values) == pytest.approx(0.0)
+    assert sc.staircase(levels, 3)[0] == (0.0, 0.010)
+
+
 def test_staircase_deck_loads_the_latch_without_a_demux():
     sweeps = [np.linspace(-0.01, 0.01, 5)] * 4
     deck = sc.sweep_deck("header.spice", "cells.spice", [0, 1, 2, 3], sweeps, "table.txt")
