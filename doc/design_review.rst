@@ -315,4 +315,13 @@ Held when the extracted slicer was first simulated.
      - Bench ``power`` holds EN high from its operating point. The settling after wake is the wake
        bench's subject.
      - Not covered yet: the wake bench is not built (pending row ``hogslice:spec:wake_settle``).
+   * - R26
+     - With the drawn slicer, mismatch sample 10 was left 20.5 mV from its ideal thresholds after
+       trim (12.4 mV worst of 12 with the schematic slicer): its trim landed two codes off, because
+       inside the slicer's 2 mV decision band the SR latch keeps the last decision, so the
+       calibration's 64-decision count with the line isolated follows the search's history.
+     - high
+     - Open: the band must close at typical, by shorter latch and drain wiring (the core in a column
+       of its own) or a faster core; the calibration rule is not to be bent round it.
+     - Bench ``mismatch`` (row threshold_error), listed in ``signoff/pending`` with the figure.
 

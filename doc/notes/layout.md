@@ -70,3 +70,14 @@ wiring that is still not mirrored exactly (the latch nodes differ by about 0.5 f
 calibration trims it with the random offset. Making every p-n coupling of the extracted netlist
 equal to the mean of the pair, by hand, on an earlier layout brought its threshold from below -24 mV
 to +1 mV, so such offsets are the wiring's.
+
+## The band and the calibration
+
+The band is narrower at typical than at slow, but not gone, and it costs the trim. In the CI run of
+bench mismatch, sample 10 (offset +4.5 mV, step 3.48 mV) trimmed to code -3 where code -1 would
+have left under 2 mV, and its error after trim, 20.5 mV, is above the specification's 20 mV. In CAL
+the slicer sees a steady input close to its threshold, so near the trim point each 64-decision count
+is all or nothing according to the last decision, and the search can stop on the wrong side. The
+schematic slicer, with no band, left 12.4 mV worst of 12. The row stays open in `signoff/pending`
+until the band is closed in the slicer; it is not to be worked round in the calibration.
+
