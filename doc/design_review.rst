@@ -317,11 +317,9 @@ Held when the extracted slicer was first simulated.
      - Not covered yet: the wake bench is not built (pending row ``hogslice:spec:wake_settle``).
    * - R26
      - With the drawn slicer, mismatch sample 10 was left 20.5 mV from its ideal thresholds after
-       trim (12.4 mV worst of 12 with the schematic slicer): its trim landed two codes off, because
-       inside the slicer's 2 mV decision band the SR latch keeps the last decision, so the
-       calibration's 64-decision count with the line isolated follows the search's history.
+       trim (12.4 mV worst of 12 with the schematic slicer): it trimmed to code -3 where its offset
+       in data (+4.5 mV at a 3.48 mV step) wants about -1.
      - high
-     - Open: the band must close at typical, by shorter latch and drain wiring (the core in a column
-       of its own) or a faster core; the calibration rule is not to be bent round it.
+     - Open; the cause is not established (``doc/notes/layout.md``). The calibration rule is not to
+       be bent round it.
      - Bench ``mismatch`` (row threshold_error), listed in ``signoff/pending`` with the figure.
-

@@ -71,13 +71,17 @@ calibration trims it with the random offset. Making every p-n coupling of the ex
 equal to the mean of the pair, by hand, on an earlier layout brought its threshold from below -24 mV
 to +1 mV, so such offsets are the wiring's.
 
-## The band and the calibration
+## Threshold error after trim
 
-The band is narrower at typical than at slow, but not gone, and it costs the trim. In the CI run of
-bench mismatch, sample 10 (offset +4.5 mV, step 3.48 mV) trimmed to code -3 where code -1 would
-have left under 2 mV, and its error after trim, 20.5 mV, is above the specification's 20 mV. In CAL
-the slicer sees a steady input close to its threshold, so near the trim point each 64-decision count
-is all or nothing according to the last decision, and the search can stop on the wrong side. The
-schematic slicer, with no band, left 12.4 mV worst of 12. The row stays open in `signoff/pending`
-until the band is closed in the slicer; it is not to be worked round in the calibration.
+In the CI run of bench mismatch with the drawn slicer, sample 10 (offset +4.5 mV, step 3.48 mV)
+trimmed to code -3 where its offset wants about -1, and its error after trim, 20.5 mV, is above the
+specification's 20 mV. The schematic slicer left 12.4 mV worst of 12. The cause is not established.
+What is known:
 
+- the drawn slicer shows no decision band at typical: a rising and a falling staircase of 0.5 mV
+  steps, run by hand on the extracted netlist, both change at -5.25 mV;
+- the peak of the slicer's own kickback at the fan-out, which the bench takes as the CAL residual,
+  is now 2.2 to 2.6 mV, so the bench runs the hardware's 64 decisions a step where it ran three;
+- the pairs are 1.5 times wider than before the layout, so their kickback is larger.
+
+The row stays open in `signoff/pending` with its figure.
