@@ -59,7 +59,7 @@ crossed: all
 	done; done; exit $$status
 
 signoff: all
-	for config in signoff/*.toml; do signoff run $$config || exit 1; done
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -22,37 +22,42 @@ DAC on an auxiliary input pair, which also trims the slicer's offset.
 
 ## Results
 
-All figures come from transistor-level ngspice runs of the schematics (junction areas and estimated
-wire loads, nothing drawn) unless they say *model* or *logic*. They are the figures of the whole
-`signoff run` that `.ci/run` made on a clean clone of commit cb64caf, each from the bench named in
-the last column. The lane ran on the codes, tables and order bits that the logic found by its own
-calibration and training on that corner's model.
+All figures come from transistor-level ngspice runs unless they say *model* or *logic*. The slicer is
+drawn: every bench that holds a slicer (lane, model, slicer, mismatch, dac, power) simulates its
+extracted layout, capacitance only, with its parallel fingers merged. The other blocks are schematics
+with junction areas, and the wires between blocks carry estimated loads. The figures are those of the
+whole `.ci/run` on a clean clone of commit 866c9c4, each from the bench named in the last column; the
+drawn slicer's own figures come from `signoff run signoff/hs_slicer.toml` in the same run. The lane
+ran on the codes, tables and order bits that the logic found by its own calibration and training on
+that corner's model.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word, through the channel | 0 | 0 | 0 | 0 | bench lane |
 | PRBS7 bits counted after the fill | 144 | 144 | 144 | 127 or more | bench lane |
-| Sampling margin at the slicers, transistors | 141.5 mV | 150.2 mV | 123.3 mV | | bench lane |
-| Sampling margin, model against transistors | 2.4% | 2.9% | 1.9% | 20% at most | bench lane |
-| Main cursor at the slicers | 168.4 mV | 173.4 mV | 161.1 mV | | bench lane |
+| Sampling margin at the slicers, transistors | 138.1 mV | 145.2 mV | 121.5 mV | | bench lane |
+| Sampling margin, model against transistors | 2.1% | 4.2% | 3.3% | 20% at most | bench lane |
+| Main cursor at the slicers | 165.2 mV | 168.9 mV | 158.6 mV | | bench lane |
 | Order bits from the clock path, the logic's training and the capture | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | all equal | bench lane |
-| Least capture setup / hold at the logic's edges | 954 / 1346 ps | 979 / 1311 ps | 946 / 1377 ps | positive | bench lane |
-| Estimated BER on the logic's codes and tables (*model*) | below 1e-300 | below 1e-300 | 1e-291 | | bench lane |
-| Threshold step | 3.40 mV | 3.06 mV | 3.81 mV | 2.7 to 4.0 mV | bench slicer |
-| Threshold step at slow and -40 C | | 2.94 mV | | 2.7 to 4.0 mV | bench slicer |
+| Least capture setup / hold at the logic's edges | 956 / 1350 ps | 979 / 1312 ps | 917 / 1377 ps | positive | bench lane |
+| Estimated BER on the logic's codes and tables (*model*) | below 1e-300 | below 1e-300 | below 1e-300 | | bench lane |
+| Threshold step | 3.41 mV | 3.06 mV | 3.83 mV | 2.7 to 4.0 mV | bench slicer |
+| Threshold step at slow and -40 C | | 2.98 mV | | 2.7 to 4.0 mV | bench slicer |
 | Code steps that do not rise, of 12 codes with every major carry | 0 | 0 | 0 | 0 | bench slicer |
-| Threshold range, smaller side | 214.7 mV | 192.8 mV | 239.9 mV | 120 mV or more | bench slicer |
-| 20 mV resolved, loaded by the demux | 307 ps | 435 ps | 223 ps | 700 ps at slow | bench slicer |
+| Threshold range, smaller side | 208.8 mV | 187.4 mV | 235.3 mV | 120 mV or more | bench slicer |
+| 20 mV resolved, loaded by the demux | 456 ps | 619 ps | 335 ps | 700 ps at slow | bench slicer |
+| Offset of the extracted slicer, code 0 | -5.5 mV | -4.4 mV | -5.5 mV | | bench slicer |
 | Demux setup margin after a 700 ps decision | | 291 ps | | positive | bench demux |
 | DAC code steps that do not rise, 12 samples | 0 | 0 | 0 | 0 | bench dac |
-| Threshold error after trim, worst of 12 samples | 12.4 mV | | | 20 mV at most | bench mismatch |
-| Threshold error before trim, worst of 12 samples | 58.8 mV | | | printed | bench mismatch |
-| Trimmed range, smaller side, least of 12 samples | 155.2 mV | | | 120 mV or more | bench mismatch |
-| Reference step, nominal netlist | 3.2343 mV | | | 3.2343 mV within 1% | bench mismatch |
+| Threshold error after trim, worst of 12 samples | 20.5 mV | | | 20 mV at most, **not met** | bench mismatch |
+| Threshold error before trim, worst of 12 samples | 49.3 mV | | | printed | bench mismatch |
+| Trimmed range, smaller side, least of 12 samples | 160.7 mV | | | 120 mV or more | bench mismatch |
+| Reference step, nominal netlist | 3.2250 mV | | | 3.2343 mV within 1% | bench mismatch |
+| Energy per bit at 1.25 GBd | 7.83 pJ/bit | | | 20 pJ/bit at most | bench power |
+| Energy per bit at 625 MBd, HALF set | 12.59 pJ/bit | | | 28 pJ/bit (stretch) | bench power |
+| Idle power, EN low, codes held, clocks running | 0.165 mW | 0.148 mW | 0.196 mW | 1 mW at most | bench power |
 | Estimated BER, six slicers, full and half speed, 6 samples (*model*) | | below 1e-300 | | 1e-12 at most | bench model |
-| Noise for 1e-12: six slicers, four, 4-bit flash, least of 6 samples (*model*) | | 27.3, 24.7, 23.5 mV rms | | | bench model |
-| Noise at the slicers by `.noise`: front end, one slicer (sample 1) | | 0.88, 1.60 mV rms | | | bench model |
-| Front-end noise correlation between the phases, 25 ps apart | | 0.90 to 0.91 | | | bench model |
+| Noise for 1e-12: six slicers, four, 4-bit flash, least of 6 samples (*model*) | | 23.7, 21.8, 20.6 mV rms | | | bench model |
 | Differential return loss to 625 MHz | 33.3 dB | 26.4 dB | 26.1 dB | 14 dB or better | bench frontend |
 | Wakes with a divider in another phase, of 24 | 0 | 0 | 0 | 0 | bench clocks |
 | Logic bench checks failed (*logic*) | 0 | | | 0 | bench logic |
@@ -60,41 +65,44 @@ calibration and training on that corner's model.
 | Outputs unknown after reset, Icarus (*logic*) | 0 | | | 0 | bench logic |
 | Channel loss at 625 MHz (*model*) | 16.0 dB | | | | `make channel` |
 
+The drawn slicer, from `signoff run signoff/hs_slicer.toml`:
+
+| Figure | Value | Limit |
+|---|---|---|
+| DRC, kit's KLayout deck | no violation | none |
+| LVS against `cells/hs_slicer.spice` | 78 devices and 16 ports match | match |
+| Area | 19,549 um2 (74.5 by 262 um) | |
+| Extracted wiring capacitance | 914 fF | |
+| 20 mV resolved at slow, extracted slicer alone, loaded by its SR latch and demux | 556.7 ps | 700 ps |
+| Planted layout fault (two input-row gates swapped) | caught by LVS | caught |
+
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. The error rate is the model's estimate at slow over six mismatch samples, each with its own
 slicers' threshold errors after the calibration search, 1.5 mV rms of noise split in the ratio that
 `.noise` gives for the front end and one slicer, and 8 ps rms of jitter common to both phases. At
 this channel every arrangement sits at the model's floor, so the noise at which the estimate reaches
-1e-12 is the figure that compares six slicers, four slicers and the flash. The measured noise (1.8
-mV rms at slow) is above the 1.5 mV that the specification's error-rate rows assume. The logic's
-placement differs from the model's error-minimising one (-78, +3 and +82 mV against -31, -20
-and +21 mV at phase A even, typical), because in this open eye every hit count is 0 or N and the
-logic's rule then takes the middles of the tied runs. Every open row is listed in `signoff/pending`
-with its reason.
+1e-12 is the figure that compares six slicers, four slicers and the flash. The threshold error after
+trim is not met with the drawn slicer: one sample trims two codes off, for a reason not yet found
+(`doc/notes/layout.md`). Every open row is listed in `signoff/pending` with its reason.
 
 Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (the first lane's
 runs, by `benches/plot_eye.py`), `doc/plots/training_trace.png` (each slicer's code against training
-step in the logic bench, by `benches/plot_training.py`) and `doc/plots/margin_scan_slow.png` (the
+step in the logic bench, by `benches/plot_training.py`), `doc/plots/margin_scan_slow.png` (the
 model's estimate at slow against a shift of both sampling instants, with three samples' threshold
-errors, by `benches/plot_margin.py`).
+errors, by `benches/plot_margin.py`) and `doc/plots/slicer_layout.png` (the built GDS, by `make
+plots`).
 
 ### CPU time
 
-The same `.ci/run` used 16,654 CPU seconds (278 minutes) in `signoff run` and 2,681 s of wall time on
-eight cores, against the budget of 200 CPU minutes, so the budget is not met and stands in
-`signoff/pending`. Bench model's figures are its own CPU time (`bench_cpu_s`). The others are the
-summed run times of their single-threaded ngspice runs in that run, with eight or more runs sharing
-eight cores, so they are upper bounds on CPU time.
-
-| Bench | Runs | CPU minutes | Target |
-|---|---|---|---|
-| lane | 3 corners | 29, 27, 31 | 12 a corner |
-| model | 3 nominal runs, 6 samples at slow | 5.6 a nominal run, 15.9 a sample, 112 in all | 4 and 6 |
-| mismatch | 12 samples and the nominal | 2.9 a run, 38 in all | 3 a sample |
-| slicer | 3 corners and the cold row | 7.2 a run, 29 in all | 4 a corner |
-| dac | 12 samples at 3 corners | 13 in all | 0.3 a sample |
-| clocks | 3 corners | 4.0 a corner | 4 a corner |
-| demux, frontend, logic, planted fault | | 2, 0.5, 1.5, 1.5 | 5 for logic |
+The budget of 200 CPU minutes for the whole sign-off is not met and stands in `signoff/pending`.
+In the same run, bench model's own CPU time (`bench_cpu_s`) was 2.3 to 2.4 minutes a nominal run and
+16.4 to 18.3 minutes a slow sample (112 minutes in all), and bench power's 4.1 minutes at typical and
+under a minute at slow and fast. The second attempt at the budget (`doc/notes/cpu.md`) cut the lane,
+model and slicer characterisation on the schematic slicer, from 1,484 to 1,298 CPU s for a lane
+corner and from 380 to 111 s for a nominal model run when measured alone; the slow samples, whose
+staircases and pulse decks were not cut, and the lane transient are still the largest parts.
+The whole run used 21,478 CPU s (358 minutes) in its sign-off runs and 3,208 s of wall time on
+eight cores, so a two-core machine would not finish CI in 120 minutes.
 
 ## Running it
 

@@ -5,8 +5,9 @@ hogslice receives 1.25 GBd NRZ data from 25 m of 28 AWG twinax and delivers 16-b
 StrongARM slicers, and lets a decision-feedback per-bit MAP detector in the logic combine six slicer
 bits per UI, taken at two sampling phases and three thresholds each. The logic calibrates every
 slicer's offset with the line isolated, trains the thresholds and the detector's tables on PRBS7 from
-the far end, and finds each group's order bit. Every block of the data path is a transistor schematic,
-run at the typical, slow and fast corners. Nothing is drawn yet.
+the far end, and finds each group's order bit. The slicer, with its auxiliary pair and DAC, is drawn
+and every figure below that involves a slicer comes from its extracted layout; the other blocks are
+transistor schematics. Everything runs at the typical, slow and fast corners.
 
 ## Pins
 
@@ -39,29 +40,54 @@ at level k mod 3 (low, middle, high threshold).
 
 ## Performance
 
-Transistor-level ngspice runs of the schematics with junction areas and estimated wire loads, from
-the `signoff run` of `.ci/run` on a clean clone of commit cb64caf, each named by its bench. Figures
+Transistor-level ngspice runs from the `signoff run` of `.ci/run` on a clean clone of commit 866c9c4,
+each named by its bench. The slicer is simulated from its extracted layout (capacitance only), the
+other blocks as schematics with junction areas and estimated wire loads between blocks. Figures
 marked *model* are estimates of the statistical model. The lane runs on the codes, tables and order
 bits of the logic's own training on the corner's model.
 
 | Parameter | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 through the channel, pad to word | 0 errors in 144 bits | 0 in 144 | 0 in 144 | 0 in 127 or more | bench lane |
-| Sampling margin at the slicers | 141.5 mV | 150.2 mV | 123.3 mV | | bench lane |
-| Model against transistors on that margin | 2.4% | 2.9% | 1.9% | 20% at most | bench lane |
-| Main cursor at the slicers, +-400 mV launch | 168.4 mV | 173.4 mV | 161.1 mV | | bench lane |
-| Clock pin to sampling instant, even and odd groups | 227, 245 ps | 320, 330 ps | 170, 180 ps | | bench lane |
+| Sampling margin at the slicers | 138.1 mV | 145.2 mV | 121.5 mV | | bench lane |
+| Model against transistors on that margin | 2.1% | 4.2% | 3.3% | 20% at most | bench lane |
+| Main cursor at the slicers, +-400 mV launch | 165.2 mV | 168.9 mV | 158.6 mV | | bench lane |
+| Clock pin to sampling instant, even and odd groups | 283, 292 ps | 386, 405 ps | 208, 217 ps | | bench lane |
 | Phase B after phase A, chosen by the model | 25 ps | 25 ps | 25 ps | | bench lane |
-| Threshold step | 3.40 mV | 3.06 mV | 3.81 mV | 2.7 to 4.0 mV | bench slicer |
-| Threshold range after trim, smaller side | 214.7 mV | 192.8 mV | 239.9 mV | 120 mV or more | bench slicer |
-| Resolve time, 20 mV overdrive, demux load | 307 ps | 435 ps | 223 ps | 700 ps at slow | bench slicer |
-| Threshold error after trim, worst of 12 mismatch samples | 12.4 mV | | | 20 mV at most | bench mismatch |
+| Threshold step | 3.41 mV | 3.06 mV | 3.83 mV | 2.7 to 4.0 mV | bench slicer |
+| Threshold range, smaller side | 208.8 mV | 187.4 mV | 235.3 mV | 120 mV or more | bench slicer |
+| Resolve time, 20 mV overdrive, demux load | 456 ps | 619 ps | 335 ps | 700 ps at slow | bench slicer |
+| Threshold error after trim, worst of 12 mismatch samples | 20.5 mV | | | 20 mV at most, **not met** | bench mismatch |
 | Differential return loss, 10 to 625 MHz | 33.3 dB | 26.4 dB | 26.1 dB | 14 dB or better | bench frontend |
-| Residual at the CTLE inputs in CAL, PRBS7 at the pads | 0.019 mV | 0.020 mV | 0.016 mV | | bench frontend |
 | Estimated BER, six slicers, 1.5 mV rms, 8 ps rms, 6 mismatch samples (*model*) | | below 1e-300 | | 1e-12 at most | bench model |
-| Noise for an estimated BER of 1e-12, least of 6 samples (*model*) | | 27.3 mV rms | | | bench model |
+| Noise for an estimated BER of 1e-12, least of 6 samples (*model*) | | 23.7 mV rms | | | bench model |
+| Energy per bit, 1.25 GBd, clock buffers and bias included, logic excluded | 7.83 pJ/bit (9.79 mW) | | | 20 pJ/bit at most | bench power |
 
-Energy per bit, idle power and wake settling wait for benches power and wake.
+## Slicer layout
+
+The slicer is drawn by `layout/hs_slicer.py` from the kit's PCells. Devices sit in rows, each in its
+own guard ring; the main and auxiliary pairs are interdigitated about the centre with dummies, the
+140 DAC units form a common-centroid array of ten rows, and the latch, buffers and every differential
+pair's wiring are mirrored about the cell's axis. `doc/plots/slicer_layout.png` shows the built
+cell. From `signoff run signoff/hs_slicer.toml` in the same CI run:
+
+| Parameter | Value | Limit |
+|---|---|---|
+| DRC (kit's KLayout deck) and LVS | clean, 78 devices and 16 ports match | clean |
+| Area | 19,549 um2, 74.5 by 262 um | |
+| Extracted wiring capacitance | 914 fF, of it 16 to 17 fF on each latch node | |
+| Resolve time, 20 mV, slow, extracted slicer alone | 556.7 ps | 700 ps |
+| Offset of the extracted slicer at code 0, slow | -5.5 mV (wiring; trimmed by the calibration) | |
+
+## Half-speed mode and idle
+
+| Parameter | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| Energy per bit at 625 MBd, HALF set | 12.59 pJ/bit | | | 28 pJ/bit (stretch) | bench power |
+| Idle power, EN low, codes held, bench clocks running | 0.165 mW | 0.148 mW | 0.196 mW | 1 mW at most | bench power |
+
+In idle the VCM divider stays on, so the DC blocks keep their charge, and the clock pin inverters
+still toggle with the bench clocks. The half-speed mode has not run on the transistor lane yet.
 
 ## Logic interface
 
@@ -97,6 +123,6 @@ The states, status codes and parameters are in `doc/notes/rtl.md`.
 
 ## Not characterised yet
 
-Energy per bit, idle power, wake settling on transistors, the half-speed mode on the lane, the
-capture windows with BSEL low and the drawn slicer are not measured yet. `signoff/pending` lists each
-with its reason.
+Wake settling on transistors, the half-speed mode on the lane and the capture windows with BSEL low
+are not measured yet, and the threshold error after trim is not met with the drawn slicer.
+`signoff/pending` lists each with its reason.
