@@ -1,18 +1,18 @@
 .subckt hs_slicer INP INN CK OUTP OUTN D6 D5 D4 D3 D2 D1 D0 IDAC EN VDDA VSSA
 
 * STRONGARM CORE
-XTAIL tail CK VSSA VSSA sg13_lv_nmos w=6.75u l=0.13u ng=2 as=2.3p ad=1.28p ps=14.9u pd=7.51u             $ as wide as the main and auxiliary pairs together, for a fast start at slow and -40 C
+XTAIL tail CK VSSA VSSA sg13_lv_nmos w=6.75u l=0.13u ng=2 as=2.3p ad=1.28p ps=14.9u pd=7.51u             $ a little wider than the main and auxiliary pairs together, for a fast start at slow and -40 C
 XINP drainp INP tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u             $ main pair, integrates 2 mV into the drawn drain wiring in time at slow and -40 C
 XINN drainn INN tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u             $ main pair
 XAUXP drainp auxp tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u           $ copy of the main pair, so the gm ratio stays near 1 at every corner and sample
 XAUXN drainn auxn tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u           $ copy of the main pair
-XLNP latchp latchn drainp VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u             $ regeneration, wider than the pair because the drawn latch nodes carry about 15 fF of wire
+XLNP latchp latchn drainp VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u             $ regeneration, as wide as the pair because the drawn latch nodes carry about 15 fF of wire
 XLNN latchn latchp drainn VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u             $ regeneration
 XLPP latchp latchn VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u               $ regeneration and hold of the high side
 XLPN latchn latchp VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u               $ regeneration and hold of the high side
 
 * PRECHARGE
-XPOP latchp CK VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                $ resets the drawn latch node within a quarter period at slow, so no decision is remembered
+XPOP latchp CK VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                $ resets the drawn latch node before the next edge at slow, so no decision is remembered
 XPON latchn CK VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                $ resets the output
 XPDP drainp CK VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u              $ clears the last decision from the internal node
 XPDN drainn CK VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u              $ clears the internal node
