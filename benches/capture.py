@@ -54,6 +54,14 @@ def windows(time, outputs, rising, falling, order, vdd):
     return setup, hold
 
 
+def windows_other_order(time, outputs, rising, falling, order, vdd, period):
+    """Least setup and hold if every group's divider had started in its other phase, as another BSEL
+    or release can leave it: each output then changes one bench clock period later and its order
+    bit is flipped, so it is taken on the other CKL edge. Returns (setup, hold)."""
+    rising, falling = np.asarray(rising) - period, np.asarray(falling) - period
+    return windows(time, outputs, rising, falling, order ^ 0xF, vdd)
+
+
 def _outputs(time, outputs):
     outputs = np.asarray(outputs, dtype=float)
     if outputs.ndim != 2 or outputs.shape[0] != 24 or outputs.shape[1] != len(time):

@@ -465,6 +465,9 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, plan, codes, tabl
     figures["order_bits_capture"] = alignment.order
     setup, hold = capture.windows(time, outputs, rising, falling, order, vdd)
     figures["capture_setup_ps"], figures["capture_hold_ps"] = 1e12 * setup, 1e12 * hold
+    # BSEL low or another release can start a divider in its other phase, which the order bit undoes
+    setup, hold = capture.windows_other_order(time, outputs, rising, falling, order, vdd, 2 * UI)
+    figures["capture_setup_other_order_ps"], figures["capture_hold_other_order_ps"] = 1e12 * setup, 1e12 * hold
     figures["middle_agreement_min"] = min(alignment.agreements)
     first_word = capture.first_counted_word(alignment, FILL_UI)
     figures.update(capture.run_playback(folder / "playback", cycles, tables, order, first_word, ROOT))

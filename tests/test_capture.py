@@ -100,6 +100,29 @@ def test_cycles_sample_and_windows():
     assert hold == pytest.approx(0.4e-9, abs=2e-12)
 
 
+def test_other_order_windows():
+    time, clock, outputs = clock_and_outputs(0.4e-9)
+    rising = np.arange(0, 40e-9, 3.2e-9)[1:]
+
+    # symmetric outputs and a 50% logic clock: QE and QO trade edges and the windows stay
+    setup, hold = capture.windows_other_order(time, outputs, rising, rising - 1.6e-9, 0, 1.2, 1.6e-9)
+    assert setup == pytest.approx(1.2e-9, abs=2e-12)
+    assert hold == pytest.approx(2.0e-9, abs=2e-12)
+
+    # QO 0.1 ns late and falling edges 0.1 ns late. Own phase: QE 1.3 / 1.9 ns at 1.7 ns,
+    # QO 1.1 / 2.1 ns at 3.2 ns. Other phase: QE 1.2 / 2.0 ns at 1.6 ns, QO 1.2 / 2.0 ns at 3.3 ns.
+    for i in range(1, 24, 2):
+        phase = (time - 0.4e-9 - 1.7e-9) % 6.4e-9
+        outputs[i] = 1.2 * (phase < 3.2e-9)
+    falling = rising - 1.5e-9
+    setup, hold = capture.windows(time, outputs, rising, falling, 0, 1.2)
+    assert setup == pytest.approx(1.1e-9, abs=2e-12)
+    assert hold == pytest.approx(1.9e-9, abs=2e-12)
+    setup, hold = capture.windows_other_order(time, outputs, rising, falling, 0, 1.2, 1.6e-9)
+    assert setup == pytest.approx(1.2e-9, abs=2e-12)
+    assert hold == pytest.approx(2.0e-9, abs=2e-12)
+
+
 def test_mid_rail_samples_are_counted():
     time, clock, outputs = clock_and_outputs(0.4e-9)
     outputs[3] = 0.6
