@@ -74,13 +74,20 @@ def saturate(code):
 
 
 def sar_search(decide, decisions=HARDWARE_DECISIONS):
-    """hs_calibrate's search: offset binary u, bits 6 down to 0, a bit kept when ones > N/2."""
+    """hs_calibrate's search: offset binary u, bits 6 down to 0, a bit kept when ones > N/2, then
+    u + 1 when the counts of the last kept trial (u) and the last cleared one (u + 1) add up to
+    more than N, which puts the half-ones point nearer to u + 1."""
     u = 0
+    kept, cleared = None, None
     for bit in range(6, -1, -1):
         trial = u | (1 << bit)
         ones = decide(trial - 64)
         if ones > decisions / 2:
-            u = trial
+            u, kept = trial, ones
+        else:
+            cleared = ones
+    if kept is not None and cleared is not None and kept + cleared > decisions:
+        u += 1
     return u - 64
 
 
@@ -194,7 +201,7 @@ def count_ones(first_edge, count_vector, vdd):
 def calibration_lines(vdd, step_reference):
     # results kept across runs live in the constant plot, since destroy removes every other
     lines = ["", "setplot const", "let offset = 0", "let residual = 0", "let kdec = 0", "let u = 0",
-             "let trim = 0",
+             "let trim = 0", "let kept = -1", "let cleared = -1",
              "let dac = vector(128)"]
     lines += ["", "* DAC AT EVERY CODE", "dc vsweep 0 127 1",
               "let swept = v(xslicer.auxn) - v(xslicer.auxp)",
@@ -248,10 +255,13 @@ def calibration_lines(vdd, step_reference):
                       f"tran 10p $&stop 0 {MAX_STEP:g}",
                       "let decisions = kdec"]
             lines += count_ones(SAR_FIRST_EDGE, "decisions", vdd)
-        lines += ["if ones * 2 > decisions", "  let u = trial", "end",
+        lines += ["if ones * 2 > decisions", "  let u = trial", "  let kept = ones * 64 / decisions",
+                  "else", "  let cleared = ones * 64 / decisions", "end",
                   f"echo trim_step bit={bit} trial=$&trial ones=$&ones decisions=$&decisions",
                   "destroy all"]
-    lines += ["let trim = u - 64", "echo trim_code = $&trim"]
+    lines += ["", "* rounding to the nearer end, as hs_calibrate does",
+              "if (kept ge 0) & (cleared ge 0)", "  if kept + cleared > 64", "    let u = u + 1", "  end", "end",
+              "let trim = u - 64", "echo trim_code = $&trim"]
     return lines
 
 

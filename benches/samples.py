@@ -111,16 +111,23 @@ def calibrate(transfer, residual, sigma, seed=CALIBRATION_SEED, decisions=DECISI
 
     transfer(code) is the slicer's threshold (V). The search works in offset binary u = code + 64
     from u = 0: each bit from 6 down to 0 is tried, and kept when more than half of the
-    decisions read 1.
+    decisions read 1. It ends on u + 1 when the counts of the last kept trial (u) and the last
+    cleared one (u + 1) add up to more than the decisions, as hs_calibrate does.
     """
     if not callable(transfer):
         raise SampleError("transfer must be callable")
     generator = np.random.default_rng(seed)
     word = 0
+    kept, cleared = None, None
     for bit in range(6, -1, -1):
         trial = word | (1 << bit)
-        if ones_over(float(transfer(trial - 64)), residual, sigma, generator, decisions) > decisions // 2:
-            word = trial
+        ones = ones_over(float(transfer(trial - 64)), residual, sigma, generator, decisions)
+        if ones > decisions // 2:
+            word, kept = trial, ones
+        else:
+            cleared = ones
+    if kept is not None and cleared is not None and kept + cleared > decisions:
+        word += 1
     return word - 64
 
 

@@ -35,10 +35,15 @@ module tb_hs_calibrate;
 
     // SCRIPTED SLICERS
     // Slicer k gives 64 ones of 64 decisions while its code is below its
-    // offset and none above. The last one gives 33 and 32, to pin the
-    // strict comparison with half.
+    // offset and none above, except at the codes either side of the offset:
+    // slicer 0 splits 25 of 64 just above it, so the trim rounds up, and
+    // slicer 1 gives 40 just below it and none above, so it stays. The last
+    // one gives 33 below and 32 above, to pin the strict comparison with
+    // half, and then rounds up because 32 is exactly half.
     real offsets [12] = '{5.5, -3.5, 18.5, 19.5, -18.5, -19.5, 100.0, -100.0, 0.5, 62.5, -63.5, 33.5};
-    int  trims   [12] = '{5, -4, 18, 19, -19, -20, 63, -64, 0, 62, -64, 33};
+    int  below   [12] = '{64, 40, 64, 64, 64, 64, 64, 64, 64, 64, 64, 33};
+    int  above   [12] = '{25, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 32};
+    int  trims   [12] = '{6, -4, 18, 19, -19, -20, 63, -64, 0, 62, -64, 34};
     bit  answer = 1'b1;
     int  counts_taken;
 
@@ -54,8 +59,14 @@ module tb_hs_calibrate;
                 code = $signed(TRIM[7 * k +: 7]);
                 if (k == 11)
                     COUNTS[COUNT_WIDTH * k +: COUNT_WIDTH] <= (real'(code) < offsets[k]) ? 33 : 32;
+                else if (real'(code) < offsets[k] - 1.0)
+                    COUNTS[COUNT_WIDTH * k +: COUNT_WIDTH] <= 64;
+                else if (real'(code) < offsets[k])
+                    COUNTS[COUNT_WIDTH * k +: COUNT_WIDTH] <= below[k];
+                else if (real'(code) < offsets[k] + 1.0)
+                    COUNTS[COUNT_WIDTH * k +: COUNT_WIDTH] <= above[k];
                 else
-                    COUNTS[COUNT_WIDTH * k +: COUNT_WIDTH] <= (real'(code) < offsets[k]) ? 64 : 0;
+                    COUNTS[COUNT_WIDTH * k +: COUNT_WIDTH] <= 0;
             end
             counts_taken++;
             ACKNOWLEDGE <= 1'b1;
@@ -103,7 +114,7 @@ module tb_hs_calibrate;
             end
             expected_flags[k] = trims[k] + RANGE > 63 || trims[k] - RANGE < -64;
         end
-        report("each trim is the highest code below the offset, saturated at -64 and 63", ok);
+        report("each trim is the code nearest the half-ones point, saturated at -64 and 63", ok);
         report("flagged exactly where fewer than 45 codes remain on a side", FLAGS == expected_flags && expected_flags == 12'b1110_1110_1000,
                $sformatf("(%03h, expected %03h)", FLAGS, expected_flags));
 

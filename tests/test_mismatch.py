@@ -77,6 +77,21 @@ def test_search_keeps_a_bit_only_above_half():
     assert mm.sar_search(lambda code: 33) == 63
 
 
+@pytest.mark.parametrize("near, trim", [(25, -2), (0, -3), (40, -2)])
+def test_search_rounds_to_the_nearer_end(near, trim):
+    # all ones up to code -3, `near` of 64 at code -2, none above
+    def decide(code):
+        return 64 if code <= -3 else near if code == -2 else 0
+    assert mm.sar_search(decide) == trim
+
+
+def test_search_rounding_needs_more_than_the_decisions():
+    # 40 ones at code 7 and 24 at code 8 put the half-ones point exactly between them
+    def decide(code):
+        return 64 if code < 7 else 40 if code == 7 else 24 if code == 8 else 0
+    assert mm.sar_search(decide) == 7
+
+
 def test_data_source_swings_both_ways_with_real_edges():
     points = [float(value) for value in mm.data_pwl([1, 1, 0, 1], 1e-9, 0.4).split()]
     times, levels = points[0::2], points[1::2]

@@ -25,6 +25,13 @@ def test_calibration_follows_the_residual():
     assert trim == 10
 
 
+@pytest.mark.parametrize("fraction, trim", [(0.2, 0), (0.8, -1), (-0.3, 0), (1.3, -1)])
+def test_calibration_rounds_to_the_nearest_code(fraction, trim):
+    # thresholds sit at (code + fraction) steps, so the input at 0 V is nearest code -round(fraction)
+    step = 3e-3
+    assert samples.calibrate(linear(fraction * step, step), residual=0.0, sigma=1e-3) == trim
+
+
 def test_calibration_saturates_at_both_ends():
     assert samples.calibrate(linear(0.3, 3e-3), 0.0, 1e-3) == -64
     assert samples.calibrate(linear(-0.3, 3e-3), 0.0, 1e-3) == 63
