@@ -527,6 +527,11 @@ def main(kind):
     full_model = kind == "model" and bool(os.environ.get("SIGNOFF_SEED"))
     if kind == "model" and not full_model:
         figures = nominal_model(header, netlist, vdd, folder)
+        # WAKE
+        # Row wake_resume: this corner's DAC settling, then the logic's own restart on it. The wake
+        # bench builds its decks from this module, so it is imported here and not at the top.
+        import wake
+        figures.update(wake.resume(header, netlist, vdd, folder / "wake"))
     elif full_model:
         h, start, delay, scale, figures, extra = characterise(header, netlist, vdd, folder, kind, True)
         placement, model = model_rows(h, delay, extra, figures)

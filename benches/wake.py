@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import lane_run  # noqa: E402
+import power  # noqa: E402
+import spice  # noqa: E402
+import waveform  # noqa: E402
+
+# codes spread over the range with both signs; the two extremes carry the largest differential
+# current and settle last in millivolts
+CODES = (-64, -45, -27, -12, -4, 0, 3, 10, 22, 36, 50, 63)
+BAND_MV = 2.0
+# The threshold_step row holds the step at or below 4.0 mV at every corner, so this step bounds the
+# input-referred error from above wherever that row is met.
+STEP_BOUND_MV = 4.0
+SUPPLY_BAND_PCT = 1.0
+IDLE_CODES = 1.0          # a DAC output further from zero than this at the start is not idle
+EN_RISE = 5e-9
+EN_EDGE = 100e-12
+RUN_AFTER_EN = 800e-9
+MAX_STEP = 2e-9
+
+TESTBENCH = ROOT / "tb" / "tb_hs_wake.sv"
+LOGIC_FIGURES = ("wake_cycles", "ckc_period_ns", "wakes", "wakes_without_data", "wakes_retrained",
+                 "command_to_data_ns", "en_to_data_ns")
+BUILD_SECONDS = 300
+RUN_SECONDS = 600
+
+
+class WakeError(RuntimeError):
+    pass
+
+
+# MEASUREMENT
+
+def dac_volts_per_code(codes, settled):
+    """Differential DAC output per code, a least-squares line through the settled outputs of
+    slicers at different codes. It must rise with the code."""
+    codes = np.asarray(codes, dtype=float)
+    settled = np.asarray(settled, dtype=float)
+    if codes.shape != settled.shape or codes.ndim != 1 or len(codes) < 2:
+        raise WakeError("need one settled output for each of two or more codes")
+    if not np.all(np.isfinite(settled)):
+        raise WakeError("a settled DAC output is not finite")
+    if np.ptp(codes) == 0:
+        raise WakeError("the codes are all equal, so no step can be found")
+    slope = np.polyfit(codes, settled, 1)[0]
+    if not slope > 0:
+        raise WakeError(f"the DAC output falls or stays flat over the codes ({slope:.3g} V a code)")
+    return slope
+
+
+def input_referred_mv(output, settled, volts_per_code, step_mv=STEP_BOUND_MV):
+    """Error of a DAC output against its settled value, in mV at the slicer input.
+
+    The auxiliary loads are a matched rppd pair, so auxn - auxp is the differential DAC current
+    times the load. Dividing its error by the settled volts per code gives the error in codes and
+    takes the load out, so the corner's resistor value is never needed. The threshold step then
+    takes codes to the input."""
+    if not volts_per_code > 0:
+        raise WakeError("volts per code must be positive")
+    return (np.asarray(output, dtype=float) - settled) / volts_per_code * step_mv
+
+
+def settle_time(time, error, start, band=BAND_MV):
+    """Time from `start` to the last instant at which |error| exceeds the band. An error still
+    outside the band at the end of the run has not settled, and that fails."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if time.ndim != 1 or time.shape != error.shape or len(time) < 2:
+        raise WakeError("time and error differ in shape or hold fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
+        raise WakeError("time or error is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WakeError("time does not rise strictly")
+    if not time[0] <= start < time[-1]:
+        raise WakeError(f"start {start:.4g} s lies outside the run {time[0]:.4g}..{time[-1]:.4g} s")
+    outside = np.abs(error) > band
+    if outside[-1]:
+        raise WakeError(f"error of {error[-1]:.3g} at the end of the run, {time[-1] - start:.4g} s "
+                        f"after the start, is outside +-{band}")
+    late = np.flatnonzero(outside & (time >= start))
+    if len(late) == 0:
+        return 0.0
+    last = late[-1]
+
+    # into the band between the last sample outside and the next one
+    excess = abs(error[last]) - band
+    inside = band - abs(error[last + 1])
+    crossing = time[last] + (time[last + 1] - time[last]) * excess / (excess + inside)
+    return max(crossing - start, 0.0)
+
+
+def rise_instant(time, value, level):
+    """First instant at which `value` rises through `level`, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = np.flatnonzero((value[:-1] < level) & (value[1:] >= level))
+    if len(above) == 0:
+        raise WakeError(f"the signal never rises through {level:.3g}")
+    k = above[0]
+    return time[k] + (time[k + 1] - time[k]) * (level - value[k]) / (value[k + 1] - value[k])
+
+
+# DECKS
+
+PAD_NETS = ["v(rxp)", "v(rxn)"]
+INPUT_NETS = ["v(xlane.fp)", "v(xlane.fn)"]
+SUPPLY = "i(vsupply)"
+
+
+def auxiliary_nets(count=len(CODES)):
+    return [f"v(xlane.xslicer{k}.{side})" for k in range(count) for side in ("auxp", "auxn")]
+
+
+def measured_nets():
+    return [SUPPLY, *PAD_NETS, *INPUT_NETS, *auxiliary_nets()]
+
+
+def wake_deck(header, netlist, vdd, folder, trained=False):
+    """Bench lane's deck with its channel and DC blocks, the bench clocks stopped and the far end
+    static. The transient starts from the idle operating point (EN low) and EN rises at EN_RISE.
+    The trained deck is the operating point with EN high, the state in which the codes were found."""
+    stop = EN_RISE + RUN_AFTER_EN
+    saves = measured_nets() if trained else ["v(en)", *measured_nets()]
+    deck = lane_run.lane_deck("lane wake from idle", header, netlist, vdd, [-1], -1, CODES,
+                              {"a": None, "b": None}, stop, saves, op=trained)
+
+    # The channel's ideal delay lines only postpone reflections of the pad common mode, and with
+    # the far end static they cost time steps for nothing.
+    channel = power.channel_without_delay(folder)
+    deck = power.replace_once(deck, f".include {lane_run.CHANNEL.resolve()}", f".include {Path(channel).resolve()}")
+    if not trained:
+        deck = power.replace_once(deck, f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})",
+                                  f"ven en_s 0 PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + EN_EDGE:.6e} {vdd})")
+        deck = power.replace_once(deck, f"tran {lane_run.MAX_STEP} {stop:.6e} 0 {lane_run.MAX_STEP}",
+                                  f"tran 100p {stop:.6e} 0 {MAX_STEP:.6e}")
+    return deck
+
+
+def parse_print(text, names):
+    """Values of `names` from ngspice's print of an operating point."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise WakeError(f"the operating point prints {len(found)} values of {name}, expected one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise WakeError(f"garbled value of {name}: {found[0]!r}") from None
+        if not np.isfinite(values[name]):
+            raise WakeError(f"{name} is not finite at the operating point")
+    return values
+
+
+# WAVEFORMS
+
+def dac_output(values, k):
+    return values[f"v(xlane.xslicer{k}.auxn)"] - values[f"v(xlane.xslicer{k}.auxp)"]
+
+
+def common_mode_gap(values, k):
+    """Auxiliary gates' common mode less the slicer inputs', which the slicer's loop nulls."""
+    auxiliary = 0.5 * (values[f"v(xlane.xslicer{k}.auxp)"] + values[f"v(xlane.xslicer{k}.auxn)"])
+    return auxiliary - 0.5 * (values["v(xlane.fp)"] + values["v(xlane.fn)"])
+
+
+def wake_figures(time, waves, trained, vdd):
+    """Settling of every slicer's DAC after EN rises, input referred, with the auxiliary common
+    mode, the supply current and the pad common mode. `trained` holds the operating point with EN
+    high, under the same names."""
+    missing = [name for name in ["v(en)", *measured_nets()] if name not in waves]
+    missing += [name for name in measured_nets() if name not in trained]
+    if missing:
+        raise WakeError(f"no waveform or trained value of {missing[0]}")
+    time = np.asarray(time, dtype=float)
+    en_rise = rise_instant(time, waves["v(en)"], vdd / 2)
+    idle = time < en_rise
+    if not idle.any():
+        raise WakeError("the run holds no point before EN rises")
+
+    settled = np.array([dac_output(trained, k) for k in range(len(CODES))])
+    volts_per_code = dac_volts_per_code(CODES, settled)
+    settles, gaps = [], []
+    for k in range(len(CODES)):
+        output = dac_output(waves, k)
+        if abs(output[0]) > IDLE_CODES * volts_per_code:
+            raise WakeError(f"slicer {k} starts {1e3 * output[0]:.3g} mV from zero, so the run does not start "
+                            "from idle, where every DAC unit is off")
+        settles.append(settle_time(time, input_referred_mv(output, settled[k], volts_per_code), en_rise))
+        gap_error = 1e3 * (common_mode_gap(waves, k) - common_mode_gap(trained, k))
+        gaps.append(settle_time(time, gap_error, en_rise))
+    worst = int(np.argmax(settles))
+
+    # The operating point holds the six latches whose clock sits high at their balanced point, which
+    # the transient soon leaves, so the supply current is judged against its own end value.
+    supply = np.asarray(waves[SUPPLY], dtype=float)
+    supply_error = 100 * (supply - supply[-1]) / supply[-1]
+    pad = 0.5 * (np.asarray(waves["v(rxp)"]) + np.asarray(waves["v(rxn)"]))
+    return {
+        "settle_ns": 1e9 * settles[worst],
+        "settle_worst_code": CODES[worst],
+        "settle_code0_ns": 1e9 * settles[CODES.index(0)],
+        "aux_cm_settle_ns": 1e9 * max(gaps),
+        "supply_settle_ns": 1e9 * settle_time(time, supply_error, en_rise, SUPPLY_BAND_PCT),
+        "supply_run_ma": -1e3 * supply[-1],
+        "dac_mv_per_code": 1e3 * volts_per_code,
+        "pad_cm_idle_mv": 1e3 * pad[0],
+        "pad_cm_run_mv": 1e3 * pad[-1],
+        "pad_cm_excursion_mv": 1e3 * np.max(np.abs(pad - pad[0])),
+    }
+
+
+# RUNS
+
+def trained_state(header, netlist, vdd, folder):
+    folder = Path(folder)
+    log = spice.run(wake_deck(header, netlist, vdd, folder, trained=True), folder, "trained")
+    return parse_print(log, measured_nets())
+
+
+def wake_run(header, netlist, vdd, folder):
+    folder = Path(folder)
+    spice.run(wake_deck(header, netlist, vdd, folder), folder, "wake")
+    return waveform.read_wrdata(folder / "result.txt", ["v(en)", *measured_nets()])
+
+
+def transistor_wake(header, netlist, vdd, folder):
+    """Both decks side by side, one ngspice thread each, and the figures of bench wake."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(2) as pool:
+        trained_job = pool.submit(trained_state, header, netlist, vdd, folder / "trained")
+        wake_job = pool.submit(wake_run, header, netlist, vdd, folder / "wake")
+        trained = trained_job.result()
+        time, waves = wake_job.result()
+    return wake_figures(time, waves, trained, vdd)
+
+
+# LOGIC
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise WakeError(f"{name} is not on PATH")
+    return path
+
+
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
+ACCEPTED = (re.compile(r"^wake \d+: \S.*$"), re.compile(r"^\S+:\d+: \$finish called at \d+ \(1ps\)$"))
+
+
+def parse_logic(text):
+    """Figures of tb_hs_wake. Any other line, a missing or repeated figure, a wake without data or
+    a wake that trains again fails."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or any(pattern.match(line) for pattern in ACCEPTED):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise WakeError(f"unexpected line from the wake testbench: {line!r}")
+        if match.group(1) in found:
+            raise WakeError(f"{match.group(1)} is printed twice")
+        found[match.group(1)] = float(match.group(2))
+    missing = [name for name in LOGIC_FIGURES if name not in found]
+    if missing:
+        raise WakeError(f"the wake testbench printed no {missing[0]}")
+    if found["wakes"] < 1:
+        raise WakeError("the wake testbench woke the logic no time")
+    if found["wakes_without_data"] != 0:
+        raise WakeError(f"data did not resume after {found['wakes_without_data']:.0f} of {found['wakes']:.0f} wakes")
+    if found["wakes_retrained"] != 0:
+        raise WakeError(f"the logic trained again after {found['wakes_retrained']:.0f} of {found['wakes']:.0f} wakes")
+    return found
+
+
+def logic_wake(folder, ready_ns):
+    """The RTL's own wake, from the SLEEP-clear write to the first word of a correct run, with the
+    slicers giving random bits until `ready_ns` after EN rises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl or not TESTBENCH.is_file():
+        raise WakeError(f"missing the RTL or {TESTBENCH}")
+    image = folder / "tb_hs_wake.vvp"
+    try:
+        built = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "tb"), "-s", "tb_hs_wake", "-o", str(image),
+                                str(TESTBENCH), *map(str, rtl)], capture_output=True, text=True, timeout=BUILD_SECONDS)
+        (folder / "iverilog.log").write_text(built.stdout + built.stderr)
+        if built.returncode != 0:
+            raise WakeError(f"iverilog failed:\n{built.stderr[-2000:]}")
+        done = subprocess.run([tool("vvp"), "-n", str(image), f"+settle_ps={round(1e3 * ready_ns)}"],
+                              capture_output=True, text=True, timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired as error:
+        raise WakeError(f"the wake testbench timed out: {error.cmd[0]}") from None
+    (folder / "tb_hs_wake.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise WakeError(f"the wake testbench exited {done.returncode}:\n{(done.stdout + done.stderr)[-1500:]}")
+    return parse_logic(done.stdout)
+
+
+def resume_figures(settle_ns, ready_ns, logic):
+    """Data resumes at the first word of a correct run after the SLEEP-clear write. The slicers
+    give random bits until the later of the DAC and the auxiliary common mode has settled, so a
+    settling longer than the logic's own wait delays that word and is part of the figure."""
+    wait_ns = logic["wake_cycles"] * logic["ckc_period_ns"]
+    return {
+        "resume_ns": logic["command_to_data_ns"],
+        "resume_after_en_ns": logic["en_to_data_ns"],
+        "wake_settle_ns": settle_ns,
+        "wake_ready_ns": ready_ns,
+        "wake_wait_ns": wait_ns,
+        "wake_wait_short": int(ready_ns > wait_ns),
+    }
+
+
+def resume(header, netlist, vdd, folder):
+    """Bench model's wake: this corner's transistor settling, then the logic's wake on it."""
+    found = transistor_wake(header, netlist, vdd, folder)
+    ready_ns = max(found["settle_ns"], found["aux_cm_settle_ns"])
+    return resume_figures(found["settle_ns"], ready_ns, logic_wake(Path(folder) / "logic", ready_ns))
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise WakeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for needed in (header, netlist, lane_run.LANE, lane_run.CHANNEL):
+        if not Path(needed).is_file():
+            raise WakeError(f"missing {needed}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "wake")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    figures = transistor_wake(header, netlist, spice.corner_vdd(header), folder)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["bench_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WakeError, power.PowerError, spice.SimulationError, waveform.WaveformError, OSError, ValueError) as error:
+        print(f"wake bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
