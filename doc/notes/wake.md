@@ -1,0 +1,81 @@
+# Wake
+
+In idle EN is low. hs_bias opens its reference chain and pulls PB and GATE to the supply, so the CTLE and fan-out tails and every DAC source are off. Each slicer's XOFF holds its IDAC node at ground, the clock buffers hold their outputs, and hs_term keeps VCM on so that the DC blocks keep their charge. When EN rises, the bias loop drives GATE down until the reference resistor carries VREF/R, and each DAC source then charges its slicer's IDAC node, the common gate of the 128 DAC units, the centring unit, the two units of the common-mode loop and the ten-unit diode. The DAC currents, and with them the thresholds, follow that node.
+
+## Bench wake
+
+Bench wake (`benches/wake.py`) runs bench lane's own deck: the bench source through the channel, the 100 nF DC blocks, the whole lane and IREF from the bench. Every block is therefore loaded by its next stage. We changed three things:
+
+- the ideal delay lines of the channel are taken out, because with the far end static they only postpone reflections of the pad common mode;
+- the bench clocks are stopped (see below);
+- EN rises at 5 ns through the bench's 1 kohm with a 100 ps edge.
+
+The transient starts from the operating point with EN low, the idle state. The bench fails if any DAC output starts more than one code from zero, so a start from an all-on operating point cannot pass. The trained state is a second operating point of the same deck with EN high.
+
+The twelve slicers hold codes -64, -45, -27, -12, -4, 0, 3, 10, 22, 36, 50 and 63. Every DAC unit is steered to one side or the other at any code, so all units follow the same gate node and the error in codes scales with the code. The extremes therefore settle last, and code -64 was the last at every corner.
+
+### From the DAC current to the input
+
+The DAC output of a slicer is v(auxn) - v(auxp). The two DAC loads are a matched rppd pair, so this difference is the differential DAC current times the load. We divide its error by the volts per code, which a least-squares line through the twelve settled outputs of the same deck gives at the corner, and the load drops out. The error in codes is then taken to the input at 4.0 mV a code. That is the upper limit of the threshold_step row at every corner, so the figure is an upper bound wherever that row is met. A slicer settles at the last instant its error is outside 2 mV, counted from EN crossing half the supply. A slicer still outside the band at the end of the 800 ns run fails the bench.
+
+### Clocks
+
+The slicers are not clocked in this bench. The DAC units sink current from the load resistors at the auxiliary gates, and the clock switches only the core's tail, so the DAC currents do not depend on it. With the bench clocks stopped the buffers hold half the slicers in precharge and half in evaluation, as in idle. A clocked lane costs about 6 CPU seconds a nanosecond, against 0.1 for this deck.
+
+In the operating points, the six slicers whose clock sits high in evaluation have balanced inputs, and the solver finds their latches at the balanced point, where they draw about 0.8 mA in all. The transient leaves that point within a few nanoseconds of EN. It touches neither the DAC nor the pad common mode, but it makes the operating point's supply current 0.8 mA too high, so the supply current is judged against its own value at the end of the run.
+
+## Results
+
+| Figure | Slow | Typical | Fast |
+|---|---|---|---|
+| DAC settled to 2 mV, input referred (settle_ns) | 276.4 ns | 205.3 ns | 154.0 ns |
+| slicer at code 0 | 64.0 ns | 53.9 ns | 40.0 ns |
+| auxiliary common mode to 2 mV of its trained gap (aux_cm_settle_ns) | 316.8 ns | 220.0 ns | 170.7 ns |
+| supply current to 1% (supply_settle_ns) | 223.0 ns | 171.1 ns | 128.5 ns |
+| supply current, running, clocks stopped | 4.27 mA | 5.00 mA | 5.99 mA |
+| DAC output per code at the auxiliary gates | 2.95 mV | 3.24 mV | 3.57 mV |
+| pad common mode in idle and after wake | 854.8 mV | 899.3 mV | 943.6 mV |
+| largest pad common-mode excursion during wake | 0.72 mV | 1.26 mV | 2.12 mV |
+| CPU time of the bench | 77 s | 70 s | 76 s |
+
+Each column is one `signoff sim signoff/hogslice.toml wake --corner CORNER` on the tree of commit c04d19f (run folder build/signoff/hogslice.sim.wake/spec/wake/CORNER). A run with a maximum time step of 0.5 ns in place of 2 ns gave 206.7 ns at typical.
+
+The pad common mode ends within 2 uV of where it started, so the DC blocks keep their charge through the wake. The excursion is the charge that the CTLE gates take from the pads when the series switches close.
+
+## What is slow
+
+We saved the bias and DAC nodes in a copy of the typical deck:
+
+- GATE slews from the supply to 0.51 V in about 45 ns, because the loop amplifier's 5 uA tail charges the 0.2 pF compensation capacitor and the gates of the twelve DAC sources;
+- each slicer's IDAC node then rises with its 10 uA into the gates of 140 units of 0.5/4 um, reaching 0.23 V at 50 ns, 0.39 V at 100 ns and 0.435 V at 200 ns, against 0.436 V settled.
+
+The supply current follows the same node. It was 4.40 mA at 100 ns against 5.00 mA settled, and the missing current is the DAC units. This is the rise that design review item R25 saw in bench power. The DAC settling meets the plan's 300 ns target at every corner, with 24 ns to spare at slow, so we left the bias unchanged. A faster wake would need a larger reference current into the IDAC nodes at wake, or shorter unit devices, and the units are long for matching.
+
+The slicer's auxiliary common-mode loop settles later than the DAC current. Its tail is two DAC units, so it starts only as the IDAC node rises, and it then tracks the growing drop across the DAC loads. It is not a DAC current and the row does not judge it, but the auxiliary gates' level sets the ratio of auxiliary to main transconductance, and so the step. At 200 ns at typical the gap was still 26 mV from its trained value. The step falls by about 20% for a 55 mV rise of the fan-out's level (slicer notes, Threshold step at the crossed corners), so we estimate, without having simulated it, that a threshold at code -64 was then about 20 mV off. Bench model therefore takes the later of the two as the time at which the thresholds are ready. At slow that is 317 ns, beyond the plan's 300 ns target but inside the logic's wait.
+
+## Resume time in bench model
+
+Bench model's nominal run prints resume_ns. It runs the two decks of bench wake at its corner and then `tb/tb_hs_wake.sv` in Icarus, which makes the figure the logic's own wake:
+
+- hs_logic keeps the product values of every parameter on the wake path (WAKE_CYCLES of 13, CLOCK_TIMEOUT, START_TIMEOUT, SIGNS_TIMEOUT and DETECTOR_SETTLE), and only its training waits and windows are short;
+- it trains once on a scripted lane with one group's outputs swapped, then sleeps and wakes eight times;
+- CKL starts 0.5 to 10.7 ns after EN in steps of 1.45 ns, which covers every CKL phase against CKC and stands in for the clock buffers, hs_clkctl's release and the divider;
+- every slicer gives random bits from EN until the ready time at the corner;
+- a wake counts from the CKC edge that takes the write clearing SLEEP to the first of 17 words in a row that continue PRBS7, and resume_ns is the worst of the eight;
+- a wake without such a run, or one that calibrates or trains again, fails the bench.
+
+The delay from EN to CKL is not taken from transistors. Over the range swept, the first word came 614.6 to 617.5 ns after EN. EN rises one CKC cycle after the write, the sequencer waits WAKE_CYCLES (520 ns) and two round trips of its CKL check, and the detector then needs RUN through two synchroniser flops, DETECTOR_SETTLE cycles, the capture and the gearbox. A ready time longer than the 520 ns wait delays the first correct word by the difference, and the bench also prints wake_wait_short = 1 for it.
+
+The logic resumes with its held codes, tables and order bits and has no check of the group order after wake. The plan's 600 ns target includes such a check, and this figure has none, because the RTL has none.
+
+| Figure | Slow | Typical | Fast |
+|---|---|---|---|
+| resume_ns, from the SLEEP-clear write | 657.5 ns | 657.5 ns | 657.5 ns |
+| resume_after_en_ns | 617.5 ns | 617.5 ns | 617.5 ns |
+| wake_ready_ns | 316.8 ns | 220.0 ns | 170.7 ns |
+| wake_wait_short | 0 | 0 | 0 |
+| CPU time of the whole bench | 254 s | 246 s | 259 s |
+
+Each column is one `signoff sim signoff/hogslice.toml model --corner CORNER --samples 0` on commit c04d19f (run folder build/signoff/hogslice.sim.model/spec/model/CORNER). The figure is the same at every corner because the ready time is inside the wait everywhere. The wake adds the two decks of bench wake (70 to 77 CPU s) and the Icarus build and run (about 24 CPU s) to the nominal run. The short slow mismatch samples (SIGNOFF_SEED set) do not print resume_ns.
+
+A test in `tests/test_wake.py` runs the testbench with a ready time of 700 ns and checks that the first correct word then comes 700 to 800 ns after EN.
