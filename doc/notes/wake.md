@@ -22,6 +22,8 @@ The DAC output of a slicer is v(auxn) - v(auxp). The two DAC loads are a matched
 
 The slicers are not clocked in this bench. The DAC units sink current from the load resistors at the auxiliary gates, and the clock switches only the core's tail, so the DAC currents do not depend on it. With the bench clocks stopped the buffers hold half the slicers in precharge and half in evaluation, as in idle. A clocked lane costs about 6 CPU seconds a nanosecond, against 0.1 for this deck.
 
+We checked this once at typical with a copy of the deck whose bench clocks run from 1 ns (phase B 100 ps after A) and stop at 355 ns. It took 2,725 CPU s. Read at each rising edge of its own clock, the worst slicer (code -64) settled at 208.1 ns, and its mean over each clock period at 206.2 ns, against 205.3 ns in the unclocked deck. Every slicer agreed with the unclocked deck within 8 ns. Kickback moves the DAC output by up to 8.6 mV (input referred) inside a period, but at the clock edges the settled output was within 0.5 mV of the trained operating point.
+
 In the operating points, the six slicers whose clock sits high in evaluation have balanced inputs, and the solver finds their latches at the balanced point, where they draw about 0.8 mA in all. The transient leaves that point within a few nanoseconds of EN. It touches neither the DAC nor the pad common mode, but it makes the operating point's supply current 0.8 mA too high, so the supply current is judged against its own value at the end of the run.
 
 ## Results
