@@ -40,7 +40,7 @@ In the operating points, the six slicers whose clock sits high in evaluation hav
 | largest pad common-mode excursion during wake | 0.72 mV | 1.26 mV | 2.12 mV |
 | CPU time of the bench | 77 s | 70 s | 76 s |
 
-Each column is one `signoff sim signoff/hogslice.toml wake --corner CORNER` on the tree of commit c04d19f (run folder build/signoff/hogslice.sim.wake/spec/wake/CORNER). A run with a maximum time step of 0.5 ns in place of 2 ns gave 206.7 ns at typical.
+Each column is one `signoff sim signoff/hogslice.toml wake --corner CORNER` on the tree of commit c04d19f (run folder build/signoff/hogslice.sim.wake/spec/wake/CORNER). A copy of the typical deck, run by hand with a maximum time step of 0.5 ns in place of 2 ns, gave 206.7 ns.
 
 The pad common mode ends within 2 uV of where it started, so the DC blocks keep their charge through the wake. The excursion is the charge that the CTLE gates take from the pads when the series switches close.
 
@@ -78,6 +78,6 @@ The logic resumes with its held codes, tables and order bits and has no check of
 | wake_wait_short | 0 | 0 | 0 |
 | CPU time of the whole bench | 254 s | 246 s | 259 s |
 
-Each column is one `signoff sim signoff/hogslice.toml model --corner CORNER --samples 0` on commit c04d19f (run folder build/signoff/hogslice.sim.model/spec/model/CORNER). The figure is the same at every corner because the ready time is inside the wait everywhere. The wake adds the two decks of bench wake (70 to 77 CPU s) and the Icarus build and run (about 24 CPU s) to the nominal run. The short slow mismatch samples (SIGNOFF_SEED set) do not print resume_ns.
+Each column is one `signoff sim signoff/hogslice.toml model --corner CORNER --samples 0` on commit c04d19f (run folder build/signoff/hogslice.sim.model/spec/model/CORNER). The figure is the same at every corner because the ready time is inside the wait everywhere. The wake adds the two decks of bench wake (70 to 77 CPU s) and the Icarus build and run (about 24 CPU s) to the nominal run. The slow mismatch samples of bench model (SIGNOFF_SEED set) do not print resume_ns.
 
 A test in `tests/test_wake.py` runs the testbench with a ready time of 700 ns and checks that the first correct word then comes 700 to 800 ns after EN.
