@@ -101,8 +101,10 @@ Second review of the plan
      - high
      - The VCM divider of hs_term stays on in idle (0.1 mW against the 1 mW limit); EN low only
        opens the series switches and ties the CTLE side to VCM.
-     - Bench ``frontend`` prints the VCM shift between run and idle. The wake bench with DC
-       blocks at their idle voltage (row wake_settle) is not covered yet: pending.
+     - Bench ``frontend`` prints the VCM shift between run and idle (row idle_vcm_hold). Bench
+       ``wake`` starts from the idle operating point with the DC blocks at their idle voltage and
+       prints the pad common mode before and after the wake and its largest excursion (row
+       wake_settle).
    * - S2
      - An order check after wake that correlates odd groups with phase-A even decisions compares
        bits one or three UI apart, so it can "correct" a right order by chance.
@@ -314,7 +316,8 @@ Held when the extracted slicer was first simulated.
      - medium
      - Bench ``power`` holds EN high from its operating point. The settling after wake is the wake
        bench's subject.
-     - Not covered yet: the wake bench is not built (pending row ``hogslice:spec:wake_settle``).
+     - Bench ``wake`` (row wake_settle) prints the supply current's settling beside the DAC's; the
+       slow part is the bias loop's slew and each slicer's DAC gate node (``doc/notes/wake.md``).
    * - R26
      - With the drawn slicer, mismatch sample 10 was left 20.5 mV from its ideal thresholds after
        trim (12.4 mV worst of 12 with the schematic slicer): it trimmed to code -3 where its offset

@@ -74,14 +74,25 @@ to +1 mV, so such offsets are the wiring's.
 ## Threshold error after trim
 
 In the CI run of bench mismatch with the drawn slicer, sample 10 (offset +4.5 mV, step 3.48 mV)
-trimmed to code -3 where its offset wants about -1, and its error after trim, 20.5 mV, is above the
-specification's 20 mV. The schematic slicer left 12.4 mV worst of 12. The cause is not established.
-What is known:
+trimmed to code -3 and its error after trim, 20.5 mV, was above the specification's 20 mV. The
+schematic slicer left 12.4 mV worst of 12. We first looked at the slicer:
 
 - the drawn slicer shows no decision band at typical: a rising and a falling staircase of 0.5 mV
   steps, run by hand on the extracted netlist, both change at -5.25 mV;
 - the peak of the slicer's own kickback at the fan-out, which the bench takes as the CAL residual,
-  is now 2.2 to 2.6 mV, so the bench runs the hardware's 64 decisions a step where it ran three;
-- the pairs are 1.5 times wider than before the layout, so their kickback is larger.
+  is now 2.2 to 2.6 mV, so the bench runs the hardware's 64 decisions a step where it ran three.
 
-The row stays open in `signoff/pending` with its figure.
+Sample 10 rerun by hand (seed 10, the bench's own deck, /tmp/lead/s10) gave the same 20.54 mV and
+showed the cause in its trim steps. The count at code -2 was 25 of 64, so the half-ones point lay
+just below -2, and the search, which keeps a bit only on more than 32 ones, ended on -3. At -3 the
+threshold in data sat at -4.0 mV. The search truncates to the last code with more than half ones,
+so it leaves every slicer up to one step low, and a sample with a large step and gain error (this
+one is 7.7% above the reference) crosses the limit at the end of its span.
+
+The fix is in the calibration, not the slicer. The last kept trial of the search counted the trim
+u and its last cleared trial counted u + 1, so hs_calibrate now rounds to u + 1 when the two counts
+add up to more than 64, which puts the half-ones point nearer to u + 1. No decision is added. The
+bench's deck and the model's calibration follow the same rule. Sample 10 rerun with the fix
+(/tmp/lead/s10b, commit 4c0abd0) trimmed to -2, left -0.09 mV at its trim and 16.0 mV worst over
++-120 mV. In a noiseless run a count that does not split gives the old result, so only slicers
+whose input falls within the residual of a threshold move.
