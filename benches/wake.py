@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import resource
@@ -31,16 +32,24 @@ IDLE_CODES = 1.0          # a DAC output further from zero than this at the star
 EN_RISE = 5e-9
 EN_EDGE = 100e-12
 RUN_AFTER_EN = 800e-9
+LONG_RUN_AFTER_EN = 3.2e-6  # once, for a wake not settled by the end of the first run
 MAX_STEP = 2e-9
 
 TESTBENCH = ROOT / "tb" / "tb_hs_wake.sv"
 LOGIC_FIGURES = ("wake_cycles", "ckc_period_ns", "wakes", "wakes_without_data", "wakes_retrained",
                  "command_to_data_ns", "en_to_data_ns")
 BUILD_SECONDS = 300
+RECORDED_WORDS = 48
+WAIT_NS = 13 * 40.0       # WAKE_CYCLES of CKC
+WORD_NS = 12.8
 RUN_SECONDS = 600
 
 
 class WakeError(RuntimeError):
+    pass
+
+
+class NotSettled(WakeError):
     pass
 
 
@@ -90,8 +99,8 @@ def settle_time(time, error, start, band=BAND_MV):
         raise WakeError(f"start {start:.4g} s lies outside the run {time[0]:.4g}..{time[-1]:.4g} s")
     outside = np.abs(error) > band
     if outside[-1]:
-        raise WakeError(f"error of {error[-1]:.3g} at the end of the run, {time[-1] - start:.4g} s "
-                        f"after the start, is outside +-{band}")
+        raise NotSettled(f"error of {error[-1]:.3g} at the end of the run, {time[-1] - start:.4g} s "
+                         f"after the start, is outside +-{band}")
     late = np.flatnonzero(outside & (time >= start))
     if len(late) == 0:
         return 0.0
@@ -130,11 +139,11 @@ def measured_nets():
     return [SUPPLY, *PAD_NETS, *INPUT_NETS, *auxiliary_nets()]
 
 
-def wake_deck(header, netlist, vdd, folder, trained=False):
+def wake_deck(header, netlist, vdd, folder, trained=False, run_after_en=RUN_AFTER_EN):
     """Bench lane's deck with its channel and DC blocks, the bench clocks stopped and the far end
     static. The transient starts from the idle operating point (EN low) and EN rises at EN_RISE.
     The trained deck is the operating point with EN high, the state in which the codes were found."""
-    stop = EN_RISE + RUN_AFTER_EN
+    stop = EN_RISE + run_after_en
     saves = measured_nets() if trained else ["v(en)", *measured_nets()]
     deck = lane_run.lane_deck("lane wake from idle", header, netlist, vdd, [-1], -1, CODES,
                               {"a": None, "b": None}, stop, saves, op=trained)
@@ -233,21 +242,27 @@ def trained_state(header, netlist, vdd, folder):
     return parse_print(log, measured_nets())
 
 
-def wake_run(header, netlist, vdd, folder):
+def wake_run(header, netlist, vdd, folder, run_after_en=RUN_AFTER_EN):
     folder = Path(folder)
-    spice.run(wake_deck(header, netlist, vdd, folder), folder, "wake")
+    spice.run(wake_deck(header, netlist, vdd, folder, run_after_en=run_after_en), folder, "wake")
     return waveform.read_wrdata(folder / "result.txt", ["v(en)", *measured_nets()])
 
 
 def transistor_wake(header, netlist, vdd, folder):
-    """Both decks side by side, one ngspice thread each, and the figures of bench wake."""
+    """Both decks side by side, one ngspice thread each, and the figures of bench wake. A wake that
+    has not settled by the end of its run is run once more, four times as long, so that a slow wake
+    is measured rather than only failed."""
     folder = Path(folder)
     with ThreadPoolExecutor(2) as pool:
         trained_job = pool.submit(trained_state, header, netlist, vdd, folder / "trained")
         wake_job = pool.submit(wake_run, header, netlist, vdd, folder / "wake")
         trained = trained_job.result()
         time, waves = wake_job.result()
-    return wake_figures(time, waves, trained, vdd)
+    try:
+        return wake_figures(time, waves, trained, vdd)
+    except NotSettled:
+        time, waves = wake_run(header, netlist, vdd, folder / "wake_long", LONG_RUN_AFTER_EN)
+        return wake_figures(time, waves, trained, vdd)
 
 
 # LOGIC
@@ -289,6 +304,14 @@ def parse_logic(text):
     return found
 
 
+def recorded_words(ready_ns):
+    """Words the testbench records after each wake: 48 when the slicers are ready within the
+    logic's wait, and one more for each word time that they are late."""
+    if not ready_ns >= 0:
+        raise WakeError(f"ready time {ready_ns} ns is not a time")
+    return RECORDED_WORDS + math.ceil(max(0.0, ready_ns - WAIT_NS) / WORD_NS)
+
+
 def logic_wake(folder, ready_ns):
     """The RTL's own wake, from the SLEEP-clear write to the first word of a correct run, with the
     slicers giving random bits until `ready_ns` after EN rises."""
@@ -300,6 +323,7 @@ def logic_wake(folder, ready_ns):
     image = folder / "tb_hs_wake.vvp"
     try:
         built = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "tb"), "-s", "tb_hs_wake", "-o", str(image),
+                                f"-Ptb_hs_wake.WORDS={recorded_words(ready_ns)}",
                                 str(TESTBENCH), *map(str, rtl)], capture_output=True, text=True, timeout=BUILD_SECONDS)
         (folder / "iverilog.log").write_text(built.stdout + built.stderr)
         if built.returncode != 0:

@@ -1,7 +1,9 @@
 // Wake of hs_logic from idle on a scripted lane, timed from the wake command to the first correct word.
 `timescale 1ps / 1ps
 
-module tb_hs_wake;
+module tb_hs_wake #(
+    parameter int WORDS = 48   // words recorded after each wake
+);
 
     // BENCH SETTINGS
     // Training waits and windows are cut short to reach RUN quickly. Every
@@ -21,7 +23,6 @@ module tb_hs_wake;
     localparam real    MAIN          = 10.0;  // main cursor in codes
     localparam real    POST          = 3.0;   // first post-cursor in codes
     localparam int     WAKES         = 8;
-    localparam int     WORDS         = 48;    // words recorded after each wake
     localparam int     CHECKED_WORDS = 16;    // a good start is followed by this many good words
     localparam int     LOCK_CYCLES   = 40000; // CKC watchdog of the first training
 

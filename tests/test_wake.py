@@ -251,3 +251,19 @@ def test_settling_beyond_the_wait_delays_the_first_correct_word(tmp_path):
     assert found["wake_cycles"] * found["ckc_period_ns"] < 700.0
     assert 700.0 <= found["en_to_data_ns"] < 800.0
     assert found["command_to_data_ns"] > found["en_to_data_ns"]
+
+
+def test_recorded_words_cover_a_late_ready_time():
+    assert wake.recorded_words(205.3) == 48
+    assert wake.recorded_words(520.0) == 48
+    assert wake.recorded_words(520.0 + 10 * 12.8) == 58
+    assert wake.recorded_words(520.0 + 10.5 * 12.8) == 59
+    for bad in (-1.0, float("nan")):
+        with pytest.raises(wake.WakeError):
+            wake.recorded_words(bad)
+
+
+def test_an_unsettled_error_is_told_apart():
+    time = np.linspace(0, 800e-9, 801)
+    with pytest.raises(wake.NotSettled):
+        wake.settle_time(time, 5.0 * np.exp(-time / 2e-6), 0.0)
