@@ -32,7 +32,7 @@ IDLE_CODES = 1.0          # a DAC output further from zero than this at the star
 EN_RISE = 5e-9
 EN_EDGE = 100e-12
 RUN_AFTER_EN = 800e-9
-LONG_RUN_AFTER_EN = 3.2e-6  # once, for a wake not settled by the end of the first run
+LONG_RUN_AFTER_EN = 1.2e-6  # once, for a wake not settled by the end of the first run
 MAX_STEP = 2e-9
 
 TESTBENCH = ROOT / "tb" / "tb_hs_wake.sv"
@@ -188,10 +188,11 @@ def common_mode_gap(values, k):
     return auxiliary - 0.5 * (values["v(xlane.fp)"] + values["v(xlane.fn)"])
 
 
-def wake_figures(time, waves, trained, vdd):
+def wake_figures(time, waves, trained, vdd, bound=False):
     """Settling of every slicer's DAC after EN rises, input referred, with the auxiliary common
     mode, the supply current and the pad common mode. `trained` holds the operating point with EN
-    high, under the same names."""
+    high, under the same names. With `bound`, an error still outside its band at the end of the
+    run gives the run's length, a lower bound, and wake_settled = 0."""
     missing = [name for name in ["v(en)", *measured_nets()] if name not in waves]
     missing += [name for name in measured_nets() if name not in trained]
     if missing:
@@ -210,9 +211,10 @@ def wake_figures(time, waves, trained, vdd):
         if abs(output[0]) > IDLE_CODES * volts_per_code:
             raise WakeError(f"slicer {k} starts {1e3 * output[0]:.3g} mV from zero, so the run does not start "
                             "from idle, where every DAC unit is off")
-        settles.append(settle_time(time, input_referred_mv(output, settled[k], volts_per_code), en_rise))
+        settles.append(bounded(settle_time, bound, time, en_rise,
+                               input_referred_mv(output, settled[k], volts_per_code)))
         gap_error = 1e3 * (common_mode_gap(waves, k) - common_mode_gap(trained, k))
-        gaps.append(settle_time(time, gap_error, en_rise))
+        gaps.append(bounded(settle_time, bound, time, en_rise, gap_error))
     worst = int(np.argmax(settles))
 
     # The operating point holds the six latches whose clock sits high at their balanced point, which
@@ -225,13 +227,24 @@ def wake_figures(time, waves, trained, vdd):
         "settle_worst_code": CODES[worst],
         "settle_code0_ns": 1e9 * settles[CODES.index(0)],
         "aux_cm_settle_ns": 1e9 * max(gaps),
-        "supply_settle_ns": 1e9 * settle_time(time, supply_error, en_rise, SUPPLY_BAND_PCT),
+        "supply_settle_ns": 1e9 * bounded(settle_time, bound, time, en_rise, supply_error, SUPPLY_BAND_PCT),
         "supply_run_ma": -1e3 * supply[-1],
         "dac_mv_per_code": 1e3 * volts_per_code,
         "pad_cm_idle_mv": 1e3 * pad[0],
         "pad_cm_run_mv": 1e3 * pad[-1],
         "pad_cm_excursion_mv": 1e3 * np.max(np.abs(pad - pad[0])),
+        "wake_settled": int(max(settles + gaps) < time[-1] - en_rise),
     }
+
+
+def bounded(measure, bound, time, start, error, *band):
+    """settle_time, or with `bound` the run's length after `start` when the error never settles."""
+    try:
+        return measure(time, error, start, *band)
+    except NotSettled:
+        if not bound:
+            raise
+        return float(time[-1] - start)
 
 
 # RUNS
@@ -250,8 +263,8 @@ def wake_run(header, netlist, vdd, folder, run_after_en=RUN_AFTER_EN):
 
 def transistor_wake(header, netlist, vdd, folder):
     """Both decks side by side, one ngspice thread each, and the figures of bench wake. A wake that
-    has not settled by the end of its run is run once more, four times as long, so that a slow wake
-    is measured rather than only failed."""
+    has not settled by the end of its run is run once more, 1.5 times as long. One that has not
+    settled then either is printed with the run's length, beyond both wake rows' limits."""
     folder = Path(folder)
     with ThreadPoolExecutor(2) as pool:
         trained_job = pool.submit(trained_state, header, netlist, vdd, folder / "trained")
@@ -262,7 +275,7 @@ def transistor_wake(header, netlist, vdd, folder):
         return wake_figures(time, waves, trained, vdd)
     except NotSettled:
         time, waves = wake_run(header, netlist, vdd, folder / "wake_long", LONG_RUN_AFTER_EN)
-        return wake_figures(time, waves, trained, vdd)
+        return wake_figures(time, waves, trained, vdd, bound=True)
 
 
 # LOGIC
@@ -357,7 +370,9 @@ def resume(header, netlist, vdd, folder):
     """Bench model's wake: this corner's transistor settling, then the logic's wake on it."""
     found = transistor_wake(header, netlist, vdd, folder)
     ready_ns = max(found["settle_ns"], found["aux_cm_settle_ns"])
-    return resume_figures(found["settle_ns"], ready_ns, logic_wake(Path(folder) / "logic", ready_ns))
+    figures = resume_figures(found["settle_ns"], ready_ns, logic_wake(Path(folder) / "logic", ready_ns))
+    figures["wake_settled"] = found["wake_settled"]
+    return figures
 
 
 def main():

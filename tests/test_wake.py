@@ -174,6 +174,17 @@ def test_a_slicer_that_settles_elsewhere_fails():
         wake.wake_figures(time, waves, trained, VDD)
 
 
+def test_a_slicer_that_settles_elsewhere_gives_the_bound_on_the_long_run():
+    time, waves, trained = synthetic([20e-9] * len(wake.CODES))
+    trained["v(xlane.xslicer3.auxn)"] += 0.002
+    figures = wake.wake_figures(time, waves, trained, VDD, bound=True)
+    assert figures["settle_ns"] == pytest.approx(1e9 * (time[-1] - START), rel=1e-3)
+    assert figures["settle_worst_code"] == wake.CODES[3]
+    assert figures["wake_settled"] == 0
+    settled = wake.wake_figures(*synthetic([20e-9] * len(wake.CODES)), VDD, bound=True)
+    assert settled["wake_settled"] == 1
+
+
 def test_garbled_waveform_file_fails(tmp_path):
     path = tmp_path / "result.txt"
     path.write_text("0 0.1 0\n1e-9 0.2\n")
