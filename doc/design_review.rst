@@ -323,6 +323,10 @@ Held when the extracted slicer was first simulated.
        trim (12.4 mV worst of 12 with the schematic slicer): it trimmed to code -3 where its offset
        in data (+4.5 mV at a 3.48 mV step) wants about -1.
      - high
-     - Open; the cause is not established (``doc/notes/layout.md``). The calibration rule is not to
-       be bent round it.
-     - Bench ``mismatch`` (row threshold_error), listed in ``signoff/pending`` with the figure.
+     - The search kept a bit only on more than 32 ones, so it ended on the last code below the
+       half-ones point (25 of 64 ones at -2). hs_calibrate now rounds to u + 1 when the counts of
+       its last kept and last cleared trials add up to more than 64; the bench's deck and the
+       model's calibration follow it (``doc/notes/layout.md``).
+     - ``tb_hs_calibrate`` (a split count above the trim rounds up, one below it stays), the search
+       tests of ``tests/test_mismatch.py`` and ``tests/test_samples.py``, and bench ``mismatch`` (row
+       threshold_error): 16.0 mV at sample 10, worst of 12, in a run of the bench on commit 4c0abd0.
