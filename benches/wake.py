@@ -34,6 +34,7 @@ EN_EDGE = 100e-12
 RUN_AFTER_EN = 800e-9
 LONG_RUN_AFTER_EN = 1.2e-6  # once, for a wake not settled by the end of the first run
 MAX_STEP = 2e-9
+LONG_MAX_STEP = 5e-9      # the long run only follows a slow settling
 
 TESTBENCH = ROOT / "tb" / "tb_hs_wake.sv"
 LOGIC_FIGURES = ("wake_cycles", "ckc_period_ns", "wakes", "wakes_without_data", "wakes_retrained",
@@ -144,6 +145,7 @@ def wake_deck(header, netlist, vdd, folder, trained=False, run_after_en=RUN_AFTE
     static. The transient starts from the idle operating point (EN low) and EN rises at EN_RISE.
     The trained deck is the operating point with EN high, the state in which the codes were found."""
     stop = EN_RISE + run_after_en
+    max_step = MAX_STEP if run_after_en == RUN_AFTER_EN else LONG_MAX_STEP
     saves = measured_nets() if trained else ["v(en)", *measured_nets()]
     deck = lane_run.lane_deck("lane wake from idle", header, netlist, vdd, [-1], -1, CODES,
                               {"a": None, "b": None}, stop, saves, op=trained)
@@ -156,7 +158,7 @@ def wake_deck(header, netlist, vdd, folder, trained=False, run_after_en=RUN_AFTE
         deck = power.replace_once(deck, f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})",
                                   f"ven en_s 0 PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + EN_EDGE:.6e} {vdd})")
         deck = power.replace_once(deck, f"tran {lane_run.MAX_STEP} {stop:.6e} 0 {lane_run.MAX_STEP}",
-                                  f"tran 100p {stop:.6e} 0 {MAX_STEP:.6e}")
+                                  f"tran 100p {stop:.6e} 0 {max_step:.6e}")
     return deck
 
 
