@@ -96,3 +96,8 @@ bench's deck and the model's calibration follow the same rule. Sample 10 rerun w
 (/tmp/lead/s10b, commit 4c0abd0) trimmed to -2, left -0.09 mV at its trim and 16.0 mV worst over
 +-120 mV. In a noiseless run a count that does not split gives the old result, so only slicers
 whose input falls within the residual of a threshold move.
+
+Bench mismatch with the fix, all 12 samples (`signoff sim signoff/hogslice.toml mismatch --corner
+typical --samples 12` on commit 4c0abd0, run folder /tmp/lead/mm2_run), left 4.5 to 16.0 mV after
+trim, worst at sample 10, so the row is met. The trimmed range was 160.7 mV or more, the error
+before trim 6.9 to 49.3 mV, and the reference step of the nominal netlist 3.2250 mV.
