@@ -26,10 +26,11 @@ PHASE_OFFSET = 100e-12      # phase B after phase A
 CLOCK_START = lane_run.DATA_START
 POINTS_PER_PERIOD = 8       # fewest simulator points a measured clock period may hold
 
-# rate, bench clock period, PRBS7 bit length, HALF, and the clock periods left to settle and then averaged
+# rate, bench clock period, PRBS7 bit length, HALF, and the clock periods left to settle and then averaged;
+# at 625 MBd the clocks stay at 625 MHz and each symbol lasts two UIs
 MODES = {
     "full": {"bit_rate": 1 / UI, "period": 2 * UI, "repeat": 1, "half": False, "settle": 2, "measured": 6},
-    "half": {"bit_rate": 1 / (2 * UI), "period": 4 * UI, "repeat": 2, "half": True, "settle": 2, "measured": 3},
+    "half": {"bit_rate": 1 / (2 * UI), "period": 2 * UI, "repeat": 2, "half": True, "settle": 2, "measured": 6},
     "idle": {"period": 2 * UI, "settle": 1, "measured": 2},
 }
 

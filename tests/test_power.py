@@ -128,7 +128,7 @@ def clock_line(deck, name):
     return [float(value) for value in found[0].split()]
 
 
-def test_half_speed_deck_has_slow_clocks_and_half_high(corner_files):
+def test_deck_follows_its_clock_period_with_half_high(corner_files):
     deck = power.power_deck("t", *corner_files, [1, -1, 1], 3.2e-9, 30e-9, half=True)
     low, high, delay, rise, fall, width, period = clock_line(deck, "cka")
     assert (low, high, period) == (0, VDD, pytest.approx(3.2e-9))
@@ -188,3 +188,11 @@ def test_bench_exits_non_zero_when_the_simulator_cannot_run(corner_files, tmp_pa
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "idle_mw" not in done.stdout
+
+
+def test_half_speed_keeps_the_clocks_and_doubles_the_symbol():
+    half, full = power.MODES["half"], power.MODES["full"]
+    assert half["period"] == full["period"] == pytest.approx(1.6e-9)
+    assert half["repeat"] == 2 and full["repeat"] == 1
+    assert half["bit_rate"] == pytest.approx(625e6)
+    assert half["half"] and not full["half"]
