@@ -48,6 +48,7 @@ COUNTED_UI = 128
 RUN_UI = 340
 PULSE_SPAN_UI = 60
 PULSE_LEAD_UI = 5
+PULSE_LINE_CUT_UI = 100   # line delay left out of the pulse decks
 CLOCK_START_UI = 32
 MAX_STEP = 50e-12
 CHAR_CODES = (-32, 0, 31)
@@ -160,12 +161,42 @@ def frontend_subcircuit(lane=LANE):
     return lines
 
 
-def pulse_deck(title, header, netlist, vdd, symbols, stop, half=False, op=False):
+def short_channel(folder, cut_ui=None):
+    """The channel with cut_ui UI taken off each leg's T line. The line is a pure delay between
+    the fitted sections, so a pulse through it arrives exactly that much earlier."""
+    cut_ui = PULSE_LINE_CUT_UI if cut_ui is None else cut_ui
+    text = CHANNEL.read_text()
+    lines = re.findall(r"(?im)^t\S+\s.*\btd=([-+0-9.eE]+)", text)
+    if len(lines) != 2:
+        raise RuntimeError(f"{CHANNEL}: expected a T line in each leg, found {len(lines)}")
+    delay = float(lines[0]) - cut_ui * UI
+    # an echo of the pulse between the line's ends comes back after twice its delay
+    if float(lines[1]) != float(lines[0]) or 2 * delay < (PULSE_LEAD_UI + PULSE_SPAN_UI + 5) * UI:
+        raise RuntimeError(f"{CHANNEL}: T lines too short or unequal to leave {cut_ui} UI out")
+    text = re.sub(r"(?im)^(t\S+\s.*\btd=)[-+0-9.eE]+", lambda match: f"{match.group(1)}{delay:.9e}", text)
+    path = Path(folder) / "channel_short.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def pulse_deck(title, header, netlist, vdd, symbols, stop, half=False, op=False, channel=None, awake=False):
     """lane_deck with codes 0 and the clocks stopped, its lane swapped for the front end and the
-    twelve slicers, each slicer clock held at its stopped level through the bench clock source."""
+    twelve slicers, each slicer clock held at its stopped level through the bench clock source.
+    channel replaces the lane's channel, and awake holds EN high from the operating point on."""
     saves = ["v(xlane.fp)", "v(xlane.fn)"]
     lane = lane_deck(title, header, netlist, vdd, symbols, -1, [0] * 12, {"a": None, "b": None}, stop, saves,
                      op=op)
+    if awake:
+        waking = f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})"
+        if lane.count(waking) != 1:
+            raise RuntimeError("the lane deck has no single EN wake to replace")
+        lane = lane.replace(waking, f"ven en_s 0 {vdd}")
+    if channel is not None:
+        included = f".include {CHANNEL.resolve()}"
+        if lane.count(included) != 1:
+            raise RuntimeError("the lane deck does not include the channel once")
+        lane = lane.replace(included, f".include {Path(channel).resolve()}")
     blocks = lane.split("\n\n")
     names = [block.splitlines()[0] for block in blocks]
     if names.count("* CLOCKS") != 1 or names.count("* LANE") != 1:
@@ -202,15 +233,21 @@ def slicer_common_mode(header, netlist, vdd, folder):
 
 
 def pulse_response(header, netlist, vdd, folder):
-    """h at the slicer inputs for a lone +1 symbol in a -1 stream, with the slicer clocks stopped."""
+    """h at the slicer inputs for a lone +1 symbol in a -1 stream, with the slicer clocks stopped.
+
+    The deck starts awake and with PULSE_LINE_CUT_UI left out of the line, which is added back to
+    the start of h. Woken 2 ns into the deck, the front end's gain was still 2% low when a pulse
+    through the shortened line arrived, and the full line only delays a settled, quiet input."""
     launch_index = 10
-    symbols = -np.ones(launch_index + 150 + PULSE_SPAN_UI, dtype=int)
+    symbols = -np.ones(launch_index + 150 - PULSE_LINE_CUT_UI + PULSE_SPAN_UI, dtype=int)
     symbols[launch_index] = 1
     stop = DATA_START + len(symbols) * UI
-    deck = pulse_deck("pulse response through the channel", header, netlist, vdd, symbols, stop)
+    deck = pulse_deck("pulse response through the channel", header, netlist, vdd, symbols, stop,
+                      channel=short_channel(folder), awake=True)
     spice.run(deck, folder, "pulse")
     time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
-    return extract_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
+    h, start, base = extract_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
+    return h, start + PULSE_LINE_CUT_UI * UI, base
 
 
 def extract_pulse(time, differential, launch, end):
@@ -257,8 +294,8 @@ SETTLED_WINDOW_UI = (20, 10)   # before the peak, where the settled level is rea
 
 def settled_pulse(time, differential, launch, end):
     """h = (y - y_settled) / 2 like extract_pulse, with the settled level read just ahead of the
-    pulse's arrival. The lane wakes 2 ns into the deck, and with mismatch its front-end offset
-    takes tens of nanoseconds to settle, so the level at the launch is not yet the offset."""
+    pulse's arrival. In a deck that wakes the lane, the front-end offset takes tens of
+    nanoseconds to settle with mismatch, so the level at the launch is not yet the offset."""
     grid, y = waveform.resample(time, differential, STEP, launch, end)
     peak = int(np.argmax(np.abs(y - np.median(y))))
     first, last = (peak - int(round(ui * UI / STEP)) for ui in SETTLED_WINDOW_UI)
@@ -276,15 +313,18 @@ def settled_pulse(time, differential, launch, end):
 
 def model_pulse(header, netlist, vdd, folder, half=False):
     """h at the slicer inputs for a lone +1 symbol in a -1 stream, clocks stopped; at 625 MBd
-    with HALF high, a symbol is two 1.25 GBd bits."""
+    with HALF high, a symbol is two 1.25 GBd bits. The deck is pulse_response's, awake and on
+    the shortened line."""
     launch_index = 10
-    symbols = -np.ones(launch_index + 150 + PULSE_SPAN_UI, dtype=int)
+    symbols = -np.ones(launch_index + 150 - PULSE_LINE_CUT_UI + PULSE_SPAN_UI, dtype=int)
     symbols[launch_index:launch_index + (2 if half else 1)] = 1
     stop = DATA_START + len(symbols) * UI
-    deck = pulse_deck("pulse response through the channel", header, netlist, vdd, symbols, stop, half)
+    deck = pulse_deck("pulse response through the channel", header, netlist, vdd, symbols, stop, half,
+                      channel=short_channel(folder), awake=True)
     spice.run(deck, folder, "pulse_half" if half else "pulse")
     time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
-    return settled_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
+    h, start, base = settled_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
+    return h, start + PULSE_LINE_CUT_UI * UI, base
 
 
 def nominal_header(header, folder):
