@@ -52,7 +52,7 @@ def staircase_deck(header, netlist, codes, sweeps, table, common_mode):
                   f"Cq{index} q{index} 0 {LOAD}", f"Cqb{index} qb{index} 0 {LOAD}"]
     stop = slicer_char.edge_time(WARM + max(len(levels) for levels in sweeps)) + 0.1e-9
     vectors = ["v(vdda)"] + [f"v(q{index})" for index in range(len(codes))]
-    lines += slicer_char.control_lines(stop, vectors, table)
+    lines += slicer_char.control_lines(stop, vectors, table, step=slicer_char.STAIRCASE_STEP)
     return "\n".join(lines) + "\n"
 
 

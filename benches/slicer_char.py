@@ -35,6 +35,7 @@ SEARCH_RESOLUTION = 1.1e-3
 SEARCH_ROUNDS_MAX = 6
 COARSE_MARGIN = 0.03
 STEP_BOUNDS = (1.5e-3, 5.5e-3)
+STAIRCASE_STEP = 25e-12    # longest time step of a staircase; delay and resolve decks keep 10 ps
 
 STEP_AMPLITUDE = 0.05
 SEARCH_START = (-0.2e-9, 1.0e-9)
@@ -246,7 +247,7 @@ def sweep_deck(header, netlist, codes, sweeps, table, common_mode=COMMON_MODE):
         lines += slicer_lines(index, code, clock_net(index), positive, negative, demux=False)
     stop = edge_time(WARM_CYCLES + max(len(levels) for levels in sweeps)) + 0.1e-9
     vectors = ["v(vdda)"] + [f"v(q{index})" for index in range(len(codes))]
-    lines += control_lines(stop, vectors, table)
+    lines += control_lines(stop, vectors, table, step=STAIRCASE_STEP)
     return "\n".join(lines) + "\n"
 
 
