@@ -208,8 +208,10 @@ def calibration_lines(vdd, step_reference):
               "* its threshold. Only a trial whose threshold lies within the residual of the input can split its",
               "* count, and either outcome moves the trim by one code at most, as the 64-decision count can.",
               "* A residual under a quarter of a step therefore gets three decisions a step, and a larger one the",
-              "* hardware's 64. The residual taken is the peak of the fan-out signal after settling, which holds",
-              "* this slicer's own kickback besides the leak of PRBS7, so it bounds the leak from above.",
+              "* hardware's 64. The residual taken is the largest deviation of the fan-out signal from its CAL",
+              "* offset at the first trial's sampling instants: the leak of PRBS7 plus what is left of the slicer's",
+              "* own kickback at the next edge, which an opposite decision would mirror. The peak of the signal,",
+              "* mostly kickback while the slicer regenerates after its sampling instant, is printed beside it.",
               "let u = 0"]
     first_count = int((RESIDUAL_SPAN - READ_AFTER - edge(SAR_FIRST_EDGE)) / PERIOD) + 1
     for bit in range(6, -1, -1):
@@ -235,9 +237,12 @@ def calibration_lines(vdd, step_reference):
                       "end",
                       "let leak = (highest - lowest) / 2",
                       "echo cal_leak_v = $&leak",
+                      "let sampled = abs(highest)",
+                      "if abs(lowest) > sampled", "  let sampled = abs(lowest)", "end",
+                      "echo cal_sampled_v = $&sampled",
                       f"let decisions = {first_count}"]
             lines += count_ones(SAR_FIRST_EDGE, "decisions", vdd)
-            lines += [f"if residual < {SPLIT_SHARE * step_reference:.6e}",
+            lines += [f"if sampled < {SPLIT_SHARE * step_reference:.6e}",
                       f"  let kdec = {FEW_DECISIONS}",
                       "else",
                       f"  let kdec = {HARDWARE_DECISIONS}",
@@ -460,7 +465,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 def parse_log(text):
     """Trim steps, scalars and thresholds that the deck echoed; anything missing or garbled fails."""
     scalars = {}
-    for name in ("offset_cal_v", "cal_residual_v", "cal_leak_v", "decisions_per_step", "trim_code",
+    for name in ("offset_cal_v", "cal_residual_v", "cal_leak_v", "cal_sampled_v", "decisions_per_step", "trim_code",
                  "inconsistent_decisions"):
         found = re.findall(rf"(?m)^\s*{name} = (\S+)\s*$", text)
         if len(found) != 1:
@@ -565,6 +570,7 @@ def figures(scalars, steps, measured, dac_volts, step_reference=STEP_REFERENCE):
         "offset_mv": 1e3 * thresholds[0],
         "cal_residual_mv": 1e3 * scalars["cal_residual_v"],
         "cal_leak_mv": 1e3 * scalars["cal_leak_v"],
+        "cal_sampled_mv": 1e3 * scalars["cal_sampled_v"],
         "decisions_per_step": scalars["decisions_per_step"],
         "inconsistent_decisions": scalars["inconsistent_decisions"],
         "step_mv": 1e3 * step,

@@ -40,7 +40,7 @@ def make_log(threshold, volts, codes=None, width=0.5e-3):
     codes = codes if codes is not None else sorted({-64, 63, trim,
                                                      mm.saturate(trim - reach), mm.saturate(trim + reach)})
     lines = ["offset_cal_v = 1.2E-04", "cal_residual_v = 0.000254703", "cal_leak_v = 3.18276E-06",
-             "decisions_per_step = 3"] + steps
+             "cal_sampled_v = 4.1E-05", "decisions_per_step = 3"] + steps
     lines += [f"trim_code = {trim}", "inconsistent_decisions = 0"]
     for code in codes:
         middle = threshold(code)

@@ -1,0 +1,34 @@
+import re
+
+import pytest
+
+import mismatch as mm
+from test_mismatch import dac_volts, make_log, threshold_of
+
+
+def test_count_follows_the_sampled_deviation_and_not_the_peak():
+    text = "\n".join(mm.calibration_lines(1.2, 3.2e-3))
+    limit = mm.SPLIT_SHARE * 3.2e-3
+    assert re.search(rf"(?m)^if sampled < {limit:.6e}$", text)
+    assert not re.search(r"(?m)^if residual <", text)
+    # the deviation is taken on both sides of the CAL offset, after the leak is known
+    order = [text.index(line) for line in ("let leak = (highest - lowest) / 2", "let sampled = abs(highest)",
+                                           "if abs(lowest) > sampled", "echo cal_sampled_v", "if sampled <")]
+    assert order == sorted(order)
+
+
+def test_missing_sampled_deviation_fails():
+    volts = dac_volts()
+    text, _ = make_log(threshold_of(volts, 2e-3), volts)
+    assert "cal_sampled_v = " in text
+    with pytest.raises(mm.BenchError):
+        mm.parse_log(text.replace("cal_sampled_v = 4.1E-05\n", ""))
+
+
+def test_sampled_deviation_is_printed_in_millivolts():
+    volts = dac_volts()
+    text, _ = make_log(threshold_of(volts, 2e-3), volts)
+    scalars, steps, measured = mm.parse_log(text)
+    found = mm.figures(scalars, steps, measured, mm.dac.parse_log(text), 3e-3)
+    assert found["cal_sampled_mv"] == pytest.approx(0.041)
+    assert found["cal_residual_mv"] == pytest.approx(0.254703)
