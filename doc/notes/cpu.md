@@ -1,6 +1,6 @@
-# CPU time of benches lane, model and slicer
+# CPU time of the sign-off benches
 
-## How it was measured
+## Second attempt: how it was measured
 
 Every figure below is the user and system time of one process, taken by running each ngspice,
 Verilator, Icarus and vvp call of a bench under `/usr/bin/time` (a wrapper placed ahead of the tools
@@ -11,7 +11,7 @@ runs at once. Other jobs shared the eight cores, with a load of 2 to 10, and the
 25% more CPU on a busier machine (the typical pulse deck took 107, 112 and 118 s in three runs).
 Bench lane also ran once before and once after the changes side by side, so that both saw the same load.
 
-## Where the time went
+## Second attempt: where the time went
 
 Bench lane at typical took 1,484 CPU s (/tmp/cpu/clone1, 15:56):
 
@@ -40,7 +40,7 @@ Python about 108 s. Profiled again from that sample's model.npz of the CI run of
 Bench slicer at typical took 930 CPU s for its two runs (typical and typical at -40 C, /tmp/cpu/clone4, 15:37),
 465 s a run: 426 s in the three staircase decks of twelve slicers, 27 s resolve and 13 s operating point.
 
-## What was changed
+## Second attempt: what was changed
 
 - A run of bench model without a mismatch sample serves no row, because the error-rate rows are judged
   on the slow samples and wake_resume is not printed yet. It now takes the pulse response and places
@@ -78,7 +78,7 @@ A wider narrowing (16 levels, the middle 8) for the slow samples' staircases was
 it left the samples' CPU time unchanged within the load's spread and coarsened the search from
 1.6 to 2.8 mV, which moved the worst threshold error of sample 1 from 4.32 to 3.84 mV.
 
-## Results
+## Second attempt: results
 
 Bench lane at typical before the changes ran twice, alone (/tmp/cpu/clone1, 15:56) and side by side
 with a changed copy (/tmp/cpu/clone5, 16:49), and printed the same figures both times. The run with
@@ -125,10 +125,238 @@ operating point) and the Python about 30 s less. The slicer runs were timed at a
 well. In the lane run as committed, the characterisation took 234 s against 378 s in the run side by
 side, and the transient 1,004 s against 1,027 s alone and 1,128 s side by side.
 
-## Not met
+## Second attempt: not met
 
 - Bench lane stays near 22 CPU minutes a corner against 12. The whole-lane transient alone is about
   1,000 CPU s, and none of the settings tried on it gave a saving worth its change of figures.
 - A slow sample of bench model stays near 14 CPU minutes against 6. Its twelve slicers' staircases
   (about 440 s) and the two pulse decks (about 160 s) are the bulk, and neither was cut here.
 - Bench slicer stays about 2 minutes a run above its target of 4.
+
+## Third attempt: how it was measured
+
+Each bench ran alone with `signoff sim signoff/hogslice.toml BENCH --corner CORNER -j 1 --out
+/tmp/cpu9/runs/TAG` under `/usr/bin/time`, which gives the user and system time of the sign-off
+process and all it waited for. A wrapper placed ahead of ngspice on the path (never committed)
+timed each deck on its own. The runs before the changes are on the tree of commit d58517d, in the
+clones /tmp/cpu9/base and /tmp/cpu9/repo. Other jobs shared the eight cores with a load of 7 to 12
+during the runs before the changes and 18 to 22 during most runs after them, and the same deck
+took up to twice the CPU time under the heavier load (the slow pulse deck took 80 to 104 s in the
+second attempt and 151 to 202 s here). The number of time points that a deck writes does not
+depend on the load, so it is given beside the CPU time where a deck changed. Rows with `samples`
+can only be run with two samples or more, so samples 1 and 2 ran each time.
+
+## Third attempt: every bench before the changes
+
+| Bench | Run | CPU s | Runs in CI | CI estimate, CPU s | Folder under /tmp/cpu9/runs |
+|---|---|---|---|---|---|
+| lane | typical | 1,905 | 3 corners | 5,715 | lane_typ |
+| model | without a sample, typical and slow | 159, 165 | 3 corners | 490 | model_typ, model_slow_before |
+| model | slow samples 1 and 2 | 1,050, 1,098 | 6 samples | 6,444 | model_slow_before |
+| slicer | typical, typical at -40 C | 876 for the two | 4 | 1,752 | slicer_typ |
+| mismatch | without a sample, samples 1 and 2 | 1,720 for the three (542 for sample 2) | 13 | 7,450 | mismatch2 |
+| dac | samples 1 and 2, typical | 93 for the two | 36 | 1,670 | dac2 |
+| clocks | typical | 190 | 3 | 570 | clocks_typ |
+| frontend | typical | 13 | 3 | 40 | frontend_typ |
+| demux | slow | 72 | 1 | 72 | demux_slow |
+| logic | | 105 | 2, with the fault's rerun | 210 | logic |
+| power | every corner | 464 | 1 | 464 | power_all |
+| resolve (hs_slicer.toml) | slow, after the changes | 161 | 1 | 161 | resolve_slow |
+
+The lane at slow and fast and the slicer at slow and fast were not run here, so the typical run
+stands for each. The extraction, DRC and LVS of `signoff/hs_slicer.toml` and its layout fault
+were not run, because they belong to a whole `signoff run`. The mismatch samples and the lane
+were the largest items, ahead of the slow samples of bench model.
+
+In a slow sample of bench model, the ngspice decks of sample 1 took 987 s: 533 s the twelve
+slicers' staircases, 339 s the two pulse decks, 64 s the sampling delay, 42 s the noise runs and
+9 s the operating point. A mismatch sample spends most of its transient in the calibration, whose
+six later trials each ran 64 decisions.
+
+## Third attempt: what was changed
+
+- The pulse decks start awake, with EN high from the operating point on, and their channel has
+  100 UI taken off the delay of each leg's T line. The line only delays the pulse, so the cut is
+  added back to the start of h. The deck is 97 ns long in place of 177 ns, and it writes 1,996
+  time points in place of 3,602. The echo of the pulse between the line's ends now comes back 75 UI
+  after the arrival, after the 65 UI of h that are kept. A deck woken 2 ns in, on the shortened
+  line, gave a 2% smaller main cursor at typical (161.78 against 165.18 mV), because the front end
+  had not settled by the arrival, so the awake start is what makes the cut possible.
+- The staircases of bench slicer, of bench lane's DAC scale and of the mismatch samples of bench
+  model step at up to 25 ps in place of 10 ps (the mismatch bench already used 25 ps). The
+  sampling-delay and resolve decks keep 10 ps. The staircases of slow sample 1 wrote 4,324 time
+  points in place of 9,222.
+- Bench mismatch sets its decisions a step from the largest deviation of the fan-out signal from
+  its CAL offset at the sampling instants of the first trial, in place of the signal's peak. The
+  peak, about 2.5 mV, is the slicer's own kickback while it regenerates, after the instant that it
+  decided on. The deviation at the instants holds the leak of PRBS7 and what is left of the
+  kickback at the next edge, which an opposite decision would mirror, so it bounds what a decision
+  sees. Sample 2 gave 0.153 mV, under a quarter of the reference step (0.809 mV), so it now runs
+  three decisions a step. In the run with 64 decisions every count of its six later trials was
+  0 or 64.
+
+Tried and not taken:
+
+- A deck woken 2 ns in on the shortened line (above).
+- Four kept levels in place of six in the narrowing rounds of the sample staircases. In every
+  narrowing round of slow sample 1 the threshold lay between the inner four levels, but the
+  staircases of bench slicer at typical put thresholds on the outer levels of their rounds, so
+  the outer levels are kept as margin.
+- A whole-lane deck awake on the shortened line was not tried. Its latches, demultiplexers and
+  clock control would start from an operating point with EN high, where a flip-flop can settle
+  anywhere, and the check would take a whole lane run at each setting.
+
+## Third attempt: results
+
+The pulse deck at typical, on bench lane's header and cells (/tmp/cpu9/exp/typ/awake100), gave an
+h that agrees with the full-line deck of lane_typ within 0.016 mV at every point, in 89 CPU s.
+Read as bench model reads it, the main cursor is 165.087 against 165.176 mV, and the settled
+level 0.000 against 0.032 mV.
+
+Staircases of slow sample 1 alone (header of our own with seed 3, common mode 0.7318 V), the
+search of bench model at 10 and 25 ps (/tmp/cpu9/exp/slow/t10 and t25):
+
+| Step | CPU s | Time points | Thresholds that moved |
+|---|---|---|---|
+| 10 ps | 477 | 9,222 | |
+| 25 ps | 300 | 4,324 | 1 of 24, by one grid spacing (1.08 mV) |
+
+The threshold that moved (slicer 7 at code -32) was read again with a staircase of twelve 0.2 mV
+levels around every slicer's threshold, at both steps. All twelve came out at the same level, or
+one level apart (0.2 mV) for two slicers, and slicer 7 at -113.70 mV at both steps. The search had
+put it on either side of a grid level at -113.44 mV because the level sequence before it differed.
+
+Bench model, slow samples 1 and 2 (before: model_slow_before, load 8; after: model_slow_after,
+load 18 to 20):
+
+| Figure | Sample 1 before | Sample 1 after | Sample 2 before | Sample 2 after |
+|---|---|---|---|---|
+| CPU s | 1,050 | 769 | 1,098 | 822 |
+| main cursor, mV | 163.318 | 163.325 | 174.839 | 174.566 |
+| front-end offset (residual), mV | -6.283 | -6.322 | 6.050 | 6.012 |
+| step, offset, mV | 2.9957, -7.2195 | 2.9999, -7.2207 | 3.1300, -0.9802 | 3.1286, -1.0676 |
+| trims | -10 to 4 | same codes | -9 to 11 | same codes |
+| log10 BER six, half, four, flash | -300 each | -97.8, -300, -300, -300 | -300 each | -300 each |
+| noise margin six / four / flash, mV | 23.868 / 21.890 / 20.943 | 23.435 / 21.914 / 20.674 | 25.228 / 23.421 / 21.654 | 25.000 / 23.221 / 21.783 |
+| worst threshold error, mV | 6.525 | 10.327 | 3.179 | 3.142 |
+| phase offset, ps | 25 | 200 | 25 | 25 |
+
+Every ber row stays far below its limit of -12. The staircases moved 3 and 2 of the 24
+thresholds by one grid spacing, and the trims are the same codes. The full-rate pulse of sample 1
+agrees within 0.045 mV. That of sample 2 starts one 5 ps sample later and agrees within 0.31 mV
+once aligned, its main cursor 0.16% lower. The half-speed pulse has a 0.7% lower peak in both
+samples (145.93 against 146.97 mV and 156.93 against 158.01 mV). Woken 2 ns in, the front end
+with HALF high had not settled in the 110 ns before the arrival, and the awake deck gives the
+settled response.
+
+The six-slicer placement of sample 1 moved from 25 to 200 ps, and with it the codes whose errors
+make the worst threshold error. Placed on the two pulses, the pair at 25 ps scores -79.35 before and
+-78.77 after on the coarse scan, but the pair at (4,635, 4,835) ps went from -60.39 to -71.75,
+because a greedy threshold choice on the coarse threshold grid flipped. The local search then
+started from that pair and never came back to 25 ps. The placement jumps on a change of h of
+0.045 mV, so this is the placement's own spread, and scaling h by 1.0003 or shifting it by
+0.02 mV did not move it.
+
+Bench mismatch at typical (before: mismatch2, after: mismatch_after):
+
+| Figure | Without a sample, before / after | Sample 1, before / after | Sample 2, before / after |
+|---|---|---|---|
+| decisions a step | 64 / 3 | 64 / 3 | 64 / 3 |
+| deviation at the sampling instants, mV | not printed / 0.118 | not printed / 0.168 | not printed / 0.153 |
+| trim code | 1 / 1 | 5 / 5 | 5 / 5 |
+| threshold error, mV | 5.4014 / same | 6.8214 / same | 11.4636 / same |
+| range after trim, untrimmed error, mV | 201.26, 8.589 / same | 186.102, 22.095 / same | 198.626, 28.914 / same |
+| nominal step, mV | 3.22501 / same | | |
+| ngspice CPU s | 602 / 237 | 568 / 279 | 542 / 272 |
+
+Before the change, all 18 later trials of the three runs counted 0 or 64 ones. Samples 3 to 12
+were not run here, sample 10 among them, whose trim is two codes off in the CI run (a row of
+the pending list).
+
+Bench slicer at typical (before: slicer_typ, load 8 to 9; after: slicer_after, load 7 to 15):
+
+| Figure | Typical, before / after | Typical at -40 C, before / after |
+|---|---|---|
+| step, mV | 3.413 / 3.413 | 3.400 / 3.393 |
+| range, mV | 208.8 / 208.8 | 208.8 / 207.9 |
+| steps not rising | 0 / 0 | 0 / 0 |
+| offset (code 0), mV | -5.455 / -5.455 | -4.364 / -5.455 |
+| resolve, ps | 456.4 / 456.4 | 474.4 / 471.2 |
+| staircase time points | 6,705 / 3,153 | |
+| staircase decks, CPU s | 370 / 268 | 425 / 298 |
+| the run, CPU s | 876 / 676 for the two runs | |
+
+At typical all twelve thresholds came out the same to 0.01 mV. At -40 C two of them moved by one
+grid spacing, code 0 by 1.09 mV and code 63 by 0.86 mV, and the resolve bench centres its 20 mV
+overdrive on the code-0 threshold, which moved its figure by 3 ps. The resolve deck itself is
+unchanged, and it took 24 s before and 42 s after at typical, which shows how much of the
+difference in CPU time the load hides.
+
+Bench lane at typical (before: lane_typ, load 8 to 12; after: lane_after, load 5 to 20):
+
+| Figure | Before | After |
+|---|---|---|
+| PRBS7 errors, bits counted | 0, 144 | 0, 144 |
+| main cursor of the pulse, mV | 165.192 | 165.087 |
+| DAC step, offset, mV | 3.40539, -5.66063 | same |
+| phase offset of the placement, ps | 25 | 50 |
+| trained codes of group a0 | -22, 2, 24 | -21, 3, 25 |
+| sampling margin, transistors / model, mV | 138.074 / 135.217 | 125.322 / 134.883 |
+| margin error | 2.069% | 7.629% |
+| capture setup, hold, ps | 956.4, 1350.1 | 934.3, 1348.0 |
+| order bits, undecided samples | 4, 0 | 4, 0 |
+| time points of the whole-lane transient | 12,151 | 12,586 |
+| characterisation decks, CPU s | not timed alone | 270 |
+| whole-lane transient, CPU s | not timed alone | 1,838 |
+| the bench, CPU s | 1,905 | 2,212 |
+
+The staircases gave the same DAC scale to the last digit. The placement on the new pulse put
+phase B 50 ps after A in place of 25 ps. Placed again with 0.01 mV added to or taken off the
+pulse, or the pulse scaled by 1.0001 and 0.9999, the old pulse gave 25 ps every time and the new
+one 25, 50 and 75 ps, so the new pulse sits where the placement's choice of phase is a tie. At
+50 ps the group a0 codes moved by one and the transistor lane's margin came out 7.6% below the
+model's, against 2.1% at 25 ps and the limit of 20%. The lane's CPU time did not come down here:
+the changed decks save about a minute of its characterisation, which the load hides.
+
+## Third attempt: where it stands
+
+The estimate of a whole CI run counts each bench's runs as in the first table, at the CPU time of
+its run before and after the changes. Flow (15 minutes), bench wake (2 minutes at each of three
+corners) and two circuit faults (15 minutes in all) are not built yet and are added at their
+targets. The lane and the slicer at slow and fast are taken at their typical figure.
+
+| Bench | Runs | Before, CPU s | After, CPU s | Target, CPU s |
+|---|---|---|---|---|
+| lane | 3 | 5,715 | 6,636 | 2,160 |
+| model without a sample | 3 | 490 | 361 | 720 |
+| model, slow samples | 6 | 6,444 | 4,773 | 2,160 |
+| slicer | 4 | 1,752 | 1,352 | 960 |
+| mismatch | 13 | 7,450 | 3,460 | 2,160 |
+| dac | 36 | 1,670 | 1,670 | 650 |
+| clocks | 3 | 570 | 570 | 720 |
+| frontend | 3 | 40 | 40 | |
+| demux | 1 | 72 | 72 | |
+| power | 1 | 464 | 464 | 240 |
+| logic, and its fault's rerun | 2 | 210 | 210 | 300 |
+| resolve, run after the changes only | 1 | 161 | 161 | |
+| flow, wake, two circuit faults | | 2,160 | 2,160 | 2,160 |
+| total | | 27,198 | 21,929 | 12,000 |
+
+Most runs of the after column ran at a load about twice that of the before column, so it
+overstates the after figures against the before ones. Without the items added at their targets,
+the runs before the changes add up to 25,038 CPU s, 17% more than the 21,478 CPU s of the last CI
+run.
+
+Still over, with the reason:
+
+- Bench lane, about 32 to 37 CPU minutes a corner against 12. The whole-lane transient is 1,838 CPU s
+  of it, and the clocked part of the lane costs about 6 CPU s a nanosecond. The 110 ns ahead of the
+  data's arrival could go the way of the pulse decks, but only with the lane awake from its
+  operating point, which was not tried (above).
+- A slow sample of bench model, about 13 CPU minutes against 6. The staircases (300 to 370 s)
+  and the two pulse decks (about 200 s) are still the bulk.
+- Bench mismatch, about 4.5 CPU minutes a sample against 3. After the change the threshold
+  search that follows the trim is the larger part of its transient (about 160 of 245 ns).
+- Bench dac, 46 CPU s a sample against 18, at a load of 22. It was not looked into.
+- Bench slicer, about 5.6 CPU minutes a run against 4.
+
