@@ -195,11 +195,12 @@ six later trials each ran 64 decisions.
   three decisions a step. In the run with 64 decisions every count of its six later trials was
   0 or 64.
 
-Tried and not taken:
+Looked at and not taken:
 
 - A deck woken 2 ns in on the shortened line (above).
-- Four kept levels in place of six in the narrowing rounds of the sample staircases. In every
-  narrowing round of slow sample 1 the threshold lay between the inner four levels, but the
+- Four kept levels in place of six in the narrowing rounds of the sample staircases, read from
+  the decisions already simulated and not run. In every narrowing round of the slow staircases
+  at seed 3 (/tmp/cpu9/exp/slow) the threshold lay between the inner four levels, but the
   staircases of bench slicer at typical put thresholds on the outer levels of their rounds, so
   the outer levels are kept as margin.
 - A whole-lane deck awake on the shortened line was not tried. Its latches, demultiplexers and
