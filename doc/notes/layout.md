@@ -79,8 +79,10 @@ schematic slicer left 12.4 mV worst of 12. We first looked at the slicer:
 
 - the drawn slicer shows no decision band at typical: a rising and a falling staircase of 0.5 mV
   steps, run by hand on the extracted netlist, both change at -5.25 mV;
-- the peak of the slicer's own kickback at the fan-out, which the bench takes as the CAL residual,
-  is now 2.2 to 2.6 mV, so the bench runs the hardware's 64 decisions a step where it ran three.
+- the peak of the slicer's own kickback at the fan-out, which the bench then took as the CAL
+  residual, is now 2.2 to 2.6 mV, so the bench ran the hardware's 64 decisions a step where it had
+  run three. The bench now reads the residual at the sampling instants (0.12 to 0.17 mV) and runs
+  three again (CPU note, third attempt).
 
 Sample 10 rerun by hand (seed 10, the bench's own deck, /tmp/lead/s10) gave the same 20.54 mV and
 showed the cause in its trim steps. The count at code -2 was 25 of 64, so the half-ones point lay
@@ -101,3 +103,6 @@ Bench mismatch with the fix, all 12 samples (`signoff sim signoff/hogslice.toml 
 typical --samples 12` on commit 4c0abd0, run folder /tmp/lead/mm2_run), left 4.5 to 16.0 mV after
 trim, worst at sample 10, so the row is met. The trimmed range was 160.7 mV or more, the error
 before trim 6.9 to 49.3 mV, and the reference step of the nominal netlist 3.2250 mV.
+
+With three decisions a step, sample 10 rerun by hand on the tree after that change (/tmp/lead/s10c)
+counted 1 of 3 ones at code -2, rounded to -2 and left the same 16.0 mV.
