@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hogslice.toml
 
-.PHONY: all channel rtl layout extract plots test lane model logic crossed signoff clean
+.PHONY: all channel rtl layout extract plots test lane lane-half model logic crossed signoff clean
 
 all: channel rtl layout extract
 
@@ -43,6 +43,19 @@ lane: channel
 
 model: channel
 	signoff sim $(CONFIG) model --corner typical
+
+# The lane at 625 MBd, run by hand and never by CI; its results are in doc/notes/half_speed.md. The
+# bench entry goes only into a copy of the configuration under build/, because CI runs every bench
+# of the configurations in signoff/.
+HALF_CONFIG := build/lane_half/half.toml
+
+lane-half: channel rtl
+	mkdir -p build/lane_half
+	cp $(CONFIG) $(HALF_CONFIG)
+	printf '%s\n' '' '[[bench]]' 'name = "lane_half"' 'command = "python3 benches/lane_half.py"' \
+	  'cell = ["hs_term", "hs_ctle", "hs_fanout", "hs_slicer", "hs_srlatch", "hs_demux",' \
+	  '        "hs_clkbuf", "hs_clkctl", "hs_div2", "hs_bias"]' 'minutes = 150' >> $(HALF_CONFIG)
+	signoff sim $(HALF_CONFIG) lane_half --corner typical
 
 logic: all
 	signoff sim $(CONFIG) logic --corner typical

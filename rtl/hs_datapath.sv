@@ -10,6 +10,7 @@ module hs_datapath #(
     input  logic [3:0]   ORDER,       // per group, swaps its QE and QO ahead of capture
     input  logic [255:0] SIGNS,       // detector decision table from hs_signs
     input  logic         RUN,         // low holds the detector
+    input  logic         HALF,        // 625 MBd, static while the detector runs
     input  logic [15:0]  COUNT_FROM,  // first counted word after reset
     input  logic [15:0]  COUNT_WORDS, // words to count, 0 for no limit
     output logic [15:0]  WORD,
@@ -127,6 +128,7 @@ module hs_datapath #(
     hs_gearbox gearbox (
         .CKL             (CKL),
         .RSTN            (reset_n),
+        .HALF            (HALF),
         .DECISIONS       (decisions),
         .DECISIONS_VALID (decisions_valid),
         .WORD            (WORD),

@@ -225,6 +225,7 @@ module hs_logic #(
         .CKC             (CKC),
         .RSTN            (RSTN),
         .START           (train_start),
+        .HALF            (HALF),
         .BUSY            (),
         .DONE            (train_done),
         .FAILED          (train_failed),
@@ -258,6 +259,7 @@ module hs_logic #(
         .LLR     (tables),
         .CHANGED (tables_changed),
         .HOLD    (held),
+        .HALF    (HALF),
         .SIGNS   (signs),
         .READY   (signs_ready)
     );
@@ -282,7 +284,8 @@ module hs_logic #(
 
     // CKL DOMAIN
     // Its reset is asserted at once by the sequencer's hold and released on
-    // CKL inside hs_datapath.
+    // CKL inside hs_datapath. HALF enters unsynchronised like the codes and
+    // tables, so it must only be written before training or in idle.
     assign ckl_reset_n = RSTN && !ckl_hold;
 
     hs_datapath #(
@@ -294,6 +297,7 @@ module hs_logic #(
         .ORDER        (order),
         .SIGNS        (signs),
         .RUN          (run),
+        .HALF         (HALF),
         .COUNT_FROM   (16'd2),
         .COUNT_WORDS  (16'd0),
         .WORD         (WORD),
@@ -312,6 +316,7 @@ module hs_logic #(
         .CKL         (CKL),
         .RSTN        (ckl_domain_reset_n),
         .SLICER_BITS (slicer_bits),
+        .HALF        (HALF),
         .REQUEST     (measure_request),
         .MODE        (measure_mode),
         .GROUP       (train_group),

@@ -8,6 +8,7 @@ module hs_measure #(
     input  logic                      CKL,
     input  logic                      RSTN,         // synchronised reset of the CKL domain
     input  logic [23:0]               SLICER_BITS,  // [2k] even and [2k+1] odd decision of slicer k
+    input  logic                      HALF,         // static, changed only while no count runs
     input  logic                      REQUEST,      // from CKC, held until ACKNOWLEDGE
     input  logic [1:0]                MODE,         // 0 ones, 1 seed, 2 agreement, 3 joint
     input  logic [1:0]                GROUP,        // group of a joint count
@@ -43,6 +44,9 @@ module hs_measure #(
     // tracks the even UIs from group 0's best slicer, and a second one runs
     // 64 steps ahead of it for the odd UIs. The second state is brought
     // ahead by stepping it twice as fast for JUMP_CYCLES after a seed.
+    // At half speed a symbol spans two UIs and group 0 sees each symbol
+    // once, so the odd UIs expect the symbol of the even UI before them and
+    // the second state stays with the first.
     logic [4:0] history;       // the five newest bits
     logic [6:0] history_next;
     logic [6:0] even_state;
@@ -146,7 +150,7 @@ module hs_measure #(
                     if (request_sync) begin
                         state       <= FLUSH;
                         cycle_count <= (MODE == SEED) ? 16'(JUMP_CYCLES + FLUSH_CYCLES) : 16'(FLUSH_CYCLES);
-                        jumping     <= MODE == SEED;
+                        jumping     <= MODE == SEED && !HALF;
                     end
                 FLUSH: begin
                     cycle_count <= cycle_count - 16'd1;

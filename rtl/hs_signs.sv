@@ -7,6 +7,7 @@ module hs_signs (
     input  logic [383:0] LLR,      // entry k*4 + prev*2 + out, signed
     input  logic         CHANGED,  // a table entry was written
     input  logic         HOLD,     // the detector is held, so SIGNS may change
+    input  logic         HALF,     // half speed: the odd pair repeats the previous decision
     output logic [255:0] SIGNS,    // bit {pair, prev, phase B bits, phase A bits}
     output logic         READY     // SIGNS follows LLR
 );
@@ -21,10 +22,13 @@ module hs_signs (
     logic       pair;
     logic       previous;
     logic [5:0] pattern;
+    logic       half_formed; // HALF that SIGNS was formed with
+    logic       half_changed;
 
-    assign pair     = index[7];
-    assign previous = index[6];
-    assign pattern  = index[5:0];
+    assign half_changed = HALF != half_formed;
+    assign pair         = index[7];
+    assign previous     = index[6];
+    assign pattern      = index[5:0];
 
     always_comb begin
         logic signed [10:0] sum;
@@ -37,24 +41,26 @@ module hs_signs (
                 entry  = 4 * slicer + 2 * previous + pattern[3 * phase + level];
                 sum    = sum + 11'($signed(LLR[8 * entry +: 8]));
             end
-        decision = sum > 0;
+        decision = (HALF && pair) ? previous : sum > 0;
     end
 
     always_ff @(posedge CLK or negedge RSTN) begin
         if (!RSTN) begin
-            dirty <= 1'b0;
-            busy  <= 1'b0;
-            index <= '0;
-            SIGNS <= '0;
+            dirty       <= 1'b0;
+            busy        <= 1'b0;
+            index       <= '0;
+            SIGNS       <= '0;
+            half_formed <= 1'b0;
         end else begin
             if (busy) begin
                 SIGNS[index] <= decision;
                 index        <= index + 8'd1;
                 if (index == 8'hFF)
                     busy <= 1'b0;
-            end else if (dirty && HOLD) begin
-                busy  <= 1'b1;
-                index <= '0;
+            end else if ((dirty || half_changed) && HOLD) begin
+                busy        <= 1'b1;
+                index       <= '0;
+                half_formed <= HALF;
             end
             if (CHANGED)
                 dirty <= 1'b1;
@@ -63,6 +69,6 @@ module hs_signs (
         end
     end
 
-    assign READY = !dirty && !busy;
+    assign READY = !dirty && !busy && !half_changed;
 
 endmodule

@@ -15,6 +15,7 @@ module hs_train #(
     input  logic                      CKC,
     input  logic                      RSTN,
     input  logic                      START,
+    input  logic                      HALF,         // train groups 0 and 2 alone
     output logic                      BUSY,
     output logic                      DONE,         // one cycle, tables and thresholds written
     output logic                      FAILED,       // one cycle, with REASON
@@ -96,6 +97,9 @@ module hs_train #(
     end
 
     // ORDER
+    // At half speed the odd groups sample 800 ps after the even ones, which
+    // can be on a symbol edge, so they are not trained and their order bits
+    // are left plain.
     logic [COUNT_WIDTH-1:0] plain_agreement [4];
     logic [3:0]             order_found;
     logic                   order_weak;
@@ -103,8 +107,9 @@ module hs_train #(
     always_comb begin
         order_weak = 1'b0;
         for (int group = 0; group < 4; group++) begin
-            order_found[group] = count(COUNTS, group) > plain_agreement[group];
-            if ((order_found[group] ? count(COUNTS, group) : plain_agreement[group]) < COUNT_WIDTH'(AGREE_MIN))
+            order_found[group] = count(COUNTS, group) > plain_agreement[group] && !(HALF && group % 2 == 1);
+            if ((order_found[group] ? count(COUNTS, group) : plain_agreement[group]) < COUNT_WIDTH'(AGREE_MIN)
+                && !(HALF && group % 2 == 1))
                 order_weak = 1'b1;
         end
     end
@@ -160,7 +165,10 @@ module hs_train #(
     logic signed [LOG_WIDTH+10:0] scaled;
     logic signed [LOG_WIDTH+10:0] rounded;
 
+    logic [3:0]                   next_slicer;
+
     assign table_level = 2'(table_slicer % 3);
+    assign next_slicer = (HALF && table_slicer == 4'd2) ? 4'd6 : table_slicer + 4'd1;
 
     always_comb begin
         logic                   b0;
@@ -362,8 +370,8 @@ module hs_train #(
                     if (place_step == 2'd2) begin
                         place_step  <= '0;
                         placed      <= '0;
-                        place_group <= place_group + 2'd1;
-                        if (place_group == 2'd3)
+                        place_group <= place_group + (HALF ? 2'd2 : 2'd1);
+                        if (place_group == (HALF ? 2'd2 : 2'd3))
                             state <= TABLE_START;
                     end else begin
                         place_step <= place_step + 2'd1;
@@ -403,13 +411,13 @@ module hs_train #(
                 end
 
                 TABLE_NEXT:
-                    if (table_slicer == 4'd11) begin
+                    if (table_slicer == (HALF ? 4'd8 : 4'd11)) begin
                         state <= FINISH;
                     end else begin
                         state        <= COUNT;
-                        table_slicer <= table_slicer + 4'd1;
-                        GROUP        <= 2'((table_slicer + 4'd1) / 4'd3);
-                        LEVELS       <= 3'(1 << ((table_slicer + 4'd1) % 4'd3));
+                        table_slicer <= next_slicer;
+                        GROUP        <= 2'(next_slicer / 4'd3);
+                        LEVELS       <= 3'(1 << (next_slicer % 4'd3));
                     end
 
                 default: begin

@@ -2,12 +2,12 @@
 `timescale 1ps / 1ps
 
 module hs_lane_model #(
-    parameter int PERIOD = 127                // UIs of the repeating pattern
+    parameter int MAX_PERIOD = 254            // UIs of the longest repeating pattern
 ) (
     input  logic [83:0] D,
     input  logic        EN,
     input  logic        CAL,
-    input  logic        HALF,   // full speed only
+    input  logic        HALF,   // the lane file holds the half-speed samples
     input  logic        BSEL,   // B dividers always release after A
     output logic [23:0] Q,
     output logic        CKL
@@ -22,9 +22,10 @@ module hs_lane_model #(
     // CASE SETTINGS
     // The bench loads these before EN first rises and may change the
     // switches between cases.
-    real    value     [4][PERIOD];            // V, noiseless sample of each group at each UI of the pattern
-    real    slope     [4][PERIOD];            // V/ps
-    logic   pattern   [PERIOD];
+    int     period    = 127;                  // UIs of the pattern, 254 at half speed
+    real    value     [4][MAX_PERIOD];        // V, noiseless sample of each group at each UI of the pattern
+    real    slope     [4][MAX_PERIOD];        // V/ps
+    logic   pattern   [MAX_PERIOD];
     real    offset    [12];                   // V, slicer threshold at code 0
     real    step      [12];                   // V/code
     real    sigma_front    = 0.0;             // V rms, common to the slicers of one instant
@@ -49,6 +50,10 @@ module hs_lane_model #(
     real    dac [12];                         // V, each DAC's input-referred output
     real    threshold [12];                   // V, each slicer's threshold now
     logic   decision [4][12];                 // [UI of the cycle][slicer]
+    logic   calibrated    = 1'b0;             // CAL has been high
+
+    always @(posedge CAL)
+        calibrated = 1'b1;
 
     assign CKL = clock_running & EN;
 
@@ -67,9 +72,10 @@ module hs_lane_model #(
         if (file == 0)
             $fatal(1, "cannot open lane file '%s'", name);
         found = $fscanf(file, "%s %d\n", key, count);
-        if (found != 2 || key != "hs_lane" || count != PERIOD)
-            $fatal(1, "%s: expected 'hs_lane %0d' first", name, PERIOD);
-        for (int n = 0; n < PERIOD; n++) begin
+        if (found != 2 || key != "hs_lane" || (count != 127 && count != 254) || count > MAX_PERIOD)
+            $fatal(1, "%s: expected 'hs_lane 127' or 'hs_lane 254' first", name);
+        period = count;
+        for (int n = 0; n < period; n++) begin
             found = $fscanf(file, "%d %f %f %f %f %f %f %f %f\n", bit_value,
                             read[0], read[1], read[2], read[3], read[4], read[5], read[6], read[7]);
             if (found != 9 || (bit_value != 0 && bit_value != 1))
@@ -151,9 +157,13 @@ module hs_lane_model #(
         int  group;
         int  k;
 
+        // HALF is judged only once calibration has run, because the logic may set it
+        // while the bias starts.
+        if (calibrated && !CAL && HALF !== (period == 254))
+            $fatal(1, "HALF is %b with a lane file of %0d UIs", HALF, period);
         update_thresholds();
         for (int ui = 0; ui < 4; ui++) begin
-            position = int'((first + ui) % PERIOD);
+            position = int'((first + ui) % period);
             draw();
             for (int phase = 0; phase < 2; phase++) begin
                 group = 2 * phase + ui % 2;

@@ -16,6 +16,7 @@ module hs_playback;
     logic [383:0] LLR;
     logic [255:0] SIGNS;
     logic         RUN = 1'b0;
+    logic         HALF = 1'b0;
     logic [15:0]  COUNT_FROM;
     logic [15:0]  COUNT_WORDS;
     logic [15:0]  WORD;
@@ -44,6 +45,7 @@ module hs_playback;
         .LLR     (LLR),
         .CHANGED (table_changed),
         .HOLD    (1'b1),
+        .HALF    (HALF),
         .SIGNS   (SIGNS),
         .READY   (table_ready)
     );
@@ -223,16 +225,19 @@ module hs_playback;
         if (count_value > 65535)
             $fatal(1, "+count_from=%s is out of range", count_text);
 
+        if ($test$plusargs("half"))
+            HALF = 1'b1;
+
         read_cycles(cycles_name);
         read_tables(llr_name);
 
-        // Word w holds cycles 4w to 4w+3, and counting stops at the last
+        // Word w holds cycles 4w to 4w+3 (8w to 8w+7 at half speed), and counting stops at the last
         // whole word so that the flush cycles after the file are never counted.
         // The checker seeds from the word before the first counted one, so
         // counting starts at word 1 at the earliest. A start past the file is
         // moved to the last index, because COUNT_WORDS of 0 would otherwise
         // count the flush words.
-        whole_words = cycle_count / 4;
+        whole_words = cycle_count / (HALF ? 8 : 4);
         first_word  = (count_value == 0) ? 1 : count_value;
         ORDER       = order_value[3:0];
         if (whole_words > first_word) begin

@@ -12,6 +12,7 @@ module tb_hs_detector;
     logic [383:0] LLR = '0;
     logic [255:0] SIGNS;
     logic         RUN = 1'b0;
+    logic         HALF = 1'b0;
     logic         RUNNING;
     logic [3:0]   DECISIONS;
     logic         DECISIONS_VALID;
@@ -32,6 +33,7 @@ module tb_hs_detector;
         .LLR     (LLR),
         .CHANGED (table_changed),
         .HOLD    (!RUN),
+        .HALF    (HALF),
         .SIGNS   (SIGNS),
         .READY   (table_ready)
     );
@@ -68,6 +70,14 @@ module tb_hs_detector;
             $fatal(1, "decision table not ready after 300 cycles");
     endtask
 
+    task automatic set_half(input logic value);
+        RUN  = 1'b0;
+        HALF = value;
+        @(negedge table_clock);
+        for (int tick = 0; tick < 300 && table_ready !== 1'b1; tick++)
+            @(negedge table_clock);
+    endtask
+
     task automatic release_detector();
         RUN = 1'b1;
         for (int cycle = 0; cycle < 16 && RUNNING !== 1'b1; cycle++)
@@ -80,6 +90,10 @@ module tb_hs_detector;
         logic [3:0] decided;
         for (int ui = 0; ui < 4; ui++) begin
             int sum [2];
+            if (HALF && ui % 2 == 1) begin
+                decided[ui] = reference_previous;
+                continue;
+            end
             sum = '{0, 0};
             for (int group = ui % 2; group < 4; group += 2)
                 for (int level = 0; level < 3; level++) begin
@@ -203,6 +217,23 @@ module tb_hs_detector;
             run_case($sformatf("random tables %0d, continuous", trial), 1000, 0, 0, 1'b1);
             run_case($sformatf("random tables %0d, with gaps", trial), 1000, 30, 0, 1'b1);
         end
+
+        // half speed: UIs 1 and 3 repeat the decision before them, and UI 0 and 2 feed back from it
+        // A change of HALF alone must rebuild the decision table.
+        set_half(1'b1);
+        if (table_ready === 1'b1 && SIGNS[{1'b1, 1'b1, 6'd0}] === 1'b1 && SIGNS[{1'b1, 1'b0, 6'd63}] === 1'b0) begin
+            passed++;
+            $display("pass: HALF alone rebuilds the decision table");
+        end else begin
+            failed++;
+            $display("FAIL: decision table after HALF alone (ready %b)", table_ready);
+        end
+        for (int trial = 0; trial < 2; trial++) begin
+            foreach (table_value[i])
+                table_value[i] = int'($urandom % 256) - 128;
+            run_case($sformatf("half speed, random tables %0d", trial), 1000, 30, 0, 1'b1);
+        end
+        set_half(1'b0);
 
         // extreme entries
         foreach (table_value[i])

@@ -7,6 +7,7 @@ module tb_hs_gearbox;
 
     logic        CKL = 1'b0;
     logic        RSTN = 1'b0;
+    logic        HALF = 1'b0;
     logic [3:0]  DECISIONS = '0;
     logic        DECISIONS_VALID = 1'b0;
     logic [15:0] WORD;
@@ -108,6 +109,49 @@ module tb_hs_gearbox;
             if (ok && words[i] !== sent[i])
                 ok = 0;
         report("random words through input gaps", ok);
+
+        // half speed: UIs 0 and 2 carry the symbols, UIs 1 and 3 are noise
+        HALF = 1'b1;
+        restart();
+        sent.delete();
+        for (int w = 0; w < 100; w++) begin
+            word = $urandom;
+            sent.push_back(word);
+            for (int slot = 0; slot < 8; slot++) begin
+                @(negedge CKL);
+                while ($urandom % 4 == 0) begin
+                    DECISIONS_VALID = 1'b0;
+                    DECISIONS = $urandom;
+                    @(negedge CKL);
+                end
+                DECISIONS_VALID = 1'b1;
+                DECISIONS = {1'($urandom), word[2 * slot + 1], 1'($urandom), word[2 * slot]};
+            end
+        end
+        @(negedge CKL);
+        DECISIONS_VALID = 1'b0;
+        repeat (3) @(negedge CKL);
+        ok = words.size() == sent.size();
+        foreach (sent[i])
+            if (ok && words[i] !== sent[i])
+                ok = 0;
+        report("half speed keeps UIs 0 and 2, first symbol in WORD[0]", ok);
+
+        // half speed strobe one cycle in eight
+        restart();
+        for (int cycle = 0; cycle < 64; cycle++) begin
+            @(negedge CKL);
+            DECISIONS_VALID = 1'b1;
+            DECISIONS = $urandom;
+        end
+        @(negedge CKL);
+        DECISIONS_VALID = 1'b0;
+        repeat (3) @(negedge CKL);
+        ok = strobe_cycles.size() == 8;
+        for (int i = 1; i < strobe_cycles.size() && ok; i++)
+            ok = strobe_cycles[i] - strobe_cycles[i - 1] == 8;
+        report("half speed WORD_VALID one cycle in eight", ok);
+        HALF = 1'b0;
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

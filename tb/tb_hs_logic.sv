@@ -209,6 +209,9 @@ module tb_hs_logic;
         locked = value[8];
     endtask
 
+    // HALF is written while the bias starts, well before training.
+    bit half_speed = 1'b0;
+
     task automatic reset_device();
         unknown_inputs = 1'b0;
         ADDR  = '0;
@@ -217,6 +220,8 @@ module tb_hs_logic;
         RSTN  = 1'b0;
         repeat (4) @(posedge CKC);
         #(1000) RSTN = 1'b1;
+        if (half_speed)
+            write_register(8'h00, 16'h000C);
     endtask
 
     // Waits for LOCKED or a fault; returns the CKC cycles it took, -1 on the watchdog.
@@ -264,7 +269,7 @@ module tb_hs_logic;
         read_register(8'h04, errors);
         read_register(8'h05, bits);
         monitor_clear();
-        repeat (4 * words) @(posedge CKL);
+        repeat ((half_speed ? 8 : 4) * words) @(posedge CKL);
         repeat (4) @(posedge CKC);
         read_register(8'h04, errors_after);
         read_register(8'h05, bits_after);
@@ -314,11 +319,11 @@ module tb_hs_logic;
     endtask
 
     task automatic sleep();
-        write_register(8'h00, 16'h0009);
+        write_register(8'h00, half_speed ? 16'h000D : 16'h0009);
     endtask
 
     task automatic wake();
-        write_register(8'h00, 16'h0008);
+        write_register(8'h00, half_speed ? 16'h000C : 16'h0008);
     endtask
 
     // CASE: RESET WITH EVERY INPUT UNKNOWN
@@ -365,7 +370,10 @@ module tb_hs_logic;
         if (cycles <= 0)
             return;
         read_register(8'h02, value);
-        check(value[3:0] == expected_order, "order", $sformatf("ORDER %h, lane swapped %h", value[3:0], expected_order));
+        if (half_speed)
+            check(value[3:0] == (expected_order & 4'b0101), "order", $sformatf("ORDER %h, lane swapped %h", value[3:0], expected_order));
+        else
+            check(value[3:0] == expected_order, "order", $sformatf("ORDER %h, lane swapped %h", value[3:0], expected_order));
         report_training();
         check_data("data", words);
     endtask
@@ -457,17 +465,17 @@ module tb_hs_logic;
         // gearbox slot: one word every four CKL cycles from the first
         slot_errors = 0;
         last_valid  = -1;
-        repeat (64 * 4) begin
+        repeat (64 * (half_speed ? 8 : 4)) begin
             @(posedge CKL);
             if (WORD_VALID === 1'b1) begin
                 if (last_valid >= 0) begin
                     gap = ($time - last_valid + 1600) / 3200;
-                    slot_errors += gap != 4;
+                    slot_errors += gap != (half_speed ? 8 : 4);
                 end
                 last_valid = $time;
             end
         end
-        check(slot_errors == 0 && last_valid >= 0, "gearbox_slot", $sformatf("%0d word gaps not four cycles", slot_errors));
+        check(slot_errors == 0 && last_valid >= 0, "gearbox_slot", $sformatf("%0d word gaps of the wrong length", slot_errors));
         check_data("data", words);
     endtask
 
@@ -591,6 +599,7 @@ module tb_hs_logic;
         if (!$value$plusargs("seed=%d", lane.seed))
             lane.seed = 1;
         void'($value$plusargs("cal_residual=%f", lane.cal_residual));
+        half_speed = $test$plusargs("half");
         lane.load(lane_name);
         lane.swapped = order_value[3:0];
 
