@@ -61,10 +61,11 @@ module hs_playback;
         table_changed = 1'b1;
         table_tick();
         table_changed = 1'b0;
-        for (int tick = 0; tick < 300 && table_ready !== 1'b1; tick++)
+        // With HALF set the table is formed twice, once for HALF and once for the tables.
+        for (int tick = 0; tick < 600 && table_ready !== 1'b1; tick++)
             table_tick();
         if (table_ready !== 1'b1)
-            $fatal(1, "decision table not ready after 300 cycles");
+            $fatal(1, "decision table not ready after 600 cycles");
     endtask
 
     logic [23:0] even_samples [MAX_CYCLES];
