@@ -1,0 +1,119 @@
+# Half speed
+
+At 625 MBd the lane keeps its 625 MHz half-rate clocks and CKL at 312.5 MHz, and HALF lowers the
+CTLE peaking. A symbol then lasts two UIs of 800 ps. The even groups (A even and B even, on the
+rising edges) see each symbol once at the instants that the model chose inside the 1.6 ns symbol,
+and the odd groups see it again 800 ps later, where the sample may fall on a symbol edge. The logic
+therefore takes its decisions from the even groups alone, which makes it the six-slicer detector of
+the full-speed lane with one UI of 1.6 ns, and it leaves the odd groups idle.
+
+We kept the word 16 bits wide and halved the word rate, which is what a SerDes user expects of a
+rate mode. WORD carries 16 symbols, first in WORD[0], and WORD_VALID is high one CKL cycle in eight
+(39.0625 MHz). Words half filled with repeated bits would have left every user to drop the copies.
+The PRBS7 checker is unchanged, because it works on whole words.
+
+Note that bench power measures its energy per bit at 625 MBd with the bench clocks halved to
+312.5 MHz. With halved clocks every UI is one symbol and the logic needs no change, but that is not
+the mode described here, and its energy figure does not include clocks and slicers running at
+625 MHz.
+
+## What HALF changes in the logic
+
+Every change is a select on HALF, and with HALF low the full-speed behaviour is the same as before.
+
+| Module | With HALF high |
+|---|---|
+| hs_signs | entries of the odd UI pair decide the previous decision, so UI 1 repeats UI 0 and UI 3 repeats UI 2, and UI 2 and the next UI 0 feed back from the symbol before them |
+| hs_gearbox | keeps UIs 0 and 2 of each cycle, eight cycles a word |
+| hs_measure | the odd UIs expect the symbol of the even UI before them, so the second PRBS7 state is not jumped ahead after a seed |
+| hs_train | the order check and the order bits use groups 0 and 2 alone (the odd bits stay 0), and placement and tables skip groups 1 and 3, whose codes stay at their trims and whose tables are left as they were |
+| hs_lane_model (testbench) | reads a 254-UI pattern file, and stops when HALF does not match the file once calibration has run |
+
+The detector's data path is untouched, because the forced entries live in the decision table that
+hs_signs forms while the detector is held. A change of HALF alone marks that table out of date, so
+the sequencer waits for it before RUN rises. HALF reaches the CKL domain unsynchronised, like the
+codes and tables, so it must be written before training starts (while the bias starts after reset)
+or in idle, and a change of speed needs a new training because the tables of one speed do not serve
+the other. Only the write after reset has been simulated. The retrain path with a change of HALF has
+not.
+
+The unit benches cover the gearbox at half speed (words through input gaps, one strobe in eight) and
+the detector with its decision table (UIs 1 and 3 repeat, feedback from the previous symbol, and a
+rebuild on a change of HALF alone). The count engine and the trainer at half speed are exercised
+only by the closed-loop training of `make lane-half`, not in CI.
+
+## The run
+
+`make lane-half` copies the configuration to `build/lane_half/half.toml`, adds a bench `lane_half`
+there and runs `signoff sim build/lane_half/half.toml lane_half --corner typical`. The bench entry is
+kept out of `signoff/`, because CI runs every bench of the configurations there, and this run takes
+far more CPU time than the CI budget allows.
+
+`benches/lane_half.py` takes the operating point, the half-speed pulse response, the sampling delay
+and the DAC scale at the corner with HALF high, places the phase pair and the thresholds on the
+half-speed pulse (UI of 1.6 ns), and reads the group order bits from one wake of the clock path. The
+real logic then calibrates and trains with HALF set, in Verilator, on the lane model built from that
+pulse. The whole transistor lane runs 262 PRBS7 symbols (419 ns) with HALF high and the logic's
+codes, its outputs are sampled at the logic's capture edges and played into the RTL with HALF set,
+and the sampling margin of A even and B even over the 128 counted symbols is compared with the
+model's superposition of the same symbols. The fill is 24 symbols, the same 38 ns as at full speed.
+
+## Results
+
+The figures come from the second run of `make lane-half`, on commit 36e7ea6 at the typical corner,
+in run folder `build/signoff/half.sim.lane_half/spec/lane_half/typical` of the clone under
+`/tmp/half/repo` (kept as `/tmp/half/run2` once the next run had emptied it). That run went through
+characterisation, placement, training and the whole transistor lane, and then stopped in the
+playback (see below). The capture, playback and margin were then taken from its saved transient by
+a separate Python run of the same functions of commit d8fd45c. All figures are transistor-level
+unless marked.
+
+| Figure | Value |
+|---|---|
+| PRBS7 errors, pad to word, 625 MBd with HALF set | 0 |
+| PRBS7 bits counted after the fill (9 words) | 144 |
+| Sampling margin at A and B even, transistors | 105.1 mV |
+| Sampling margin, model (superposed half-speed pulse) | 103.8 mV |
+| Sampling margin, model against transistors | 1.3% |
+| Main cursor and first post-cursor of the half-speed pulse at the slicers | 151.0 mV, 27.9 mV |
+| Phase B after phase A, model placement | 50 ps |
+| Order bits from the clock path, the logic's training and the capture | 4, 4, 4 |
+| Least capture setup / hold at the logic's edges | 938 / 1354 ps |
+| Trims of the twelve slicers (*logic*) | 1 |
+| Trained codes, A even and B even, low, middle, high (*logic*) | -22, 2, 24 and -22, 1, 24 |
+| Thresholds that the codes give, A even and B even | -80.6, 1.2, 76.1 and -80.6, -2.3, 76.1 mV |
+| Thresholds that the model placed, A and B | -84, 0, 108 and -45, 0, 43 mV |
+| Data check after training on the model (*logic*) | 0 errors in 16,537 bits |
+| Estimated BER on the logic's codes and tables, 1.5 mV rms and 8 ps rms (*model*) | 1e-247.8 |
+| CPU time of the lane transient | between 2,350 and 2,830 s |
+
+The transient's CPU time is bounded from the process table: ngspice had used 2,347 s at 22:21 and
+had finished by 22:29, on a machine with a load of 15 to 18 on eight cores. A clean run to the end of
+`make lane-half` on commit d8fd45c was started at 22:29 and had not finished when this note was
+written.
+
+The bench counts 144 bits, so it shows that the lane carries data at 625 MBd, not a low error rate.
+
+## Failures on the way
+
+- The first run stopped in training with "HALF is 0 with a lane file of 254 UIs". The lane model
+  checked HALF against its pattern from the first decision, but CKL starts while the bias settles,
+  before the testbench has written HALF. The check now starts once CAL has been high.
+- A unit test of the half-speed lane file found the last odd-group sample of the pattern at zero.
+  The superposed symbols ended one symbol short of an odd group whose instant falls in the next
+  symbol. One more period is superposed now.
+- Setting HALF and writing a table in the detector bench took two passes of the decision table (512
+  CKC cycles), longer than the bench's 300. The bench now waits for the table after HALF changes,
+  which also tests a rebuild on HALF alone.
+- The second run (commit 36e7ea6) finished its lane transient and then stopped in the playback with
+  "decision table not ready after 300 cycles", for the same reason. The playback now allows 600,
+  and the results above were taken from that run's saved transient.
+
+## Not done
+
+- The lane at 625 MBd ran at typical only. Slow and fast were not run.
+- The supply power of the lane with 625 MHz clocks at 625 MBd was not measured.
+- A change of HALF followed by RETRAIN was not simulated.
+- The logic bench has no case at half speed, so CI does not train the logic with HALF set.
+- The changed logic was synthesised by Yosys in `make rtl` (15,763 cells for hs_logic), but no
+  timing run was made, so the slack of the gearbox's new select is not known.
