@@ -60,13 +60,9 @@ model's superposition of the same symbols. The fill is 24 symbols, the same 38 n
 
 ## Results
 
-The figures come from the second run of `make lane-half`, on commit 36e7ea6 at the typical corner,
-in run folder `build/signoff/half.sim.lane_half/spec/lane_half/typical` of the clone under
-`/tmp/half/repo` (kept as `/tmp/half/run2` once the next run had emptied it). That run went through
-characterisation, placement, training and the whole transistor lane, and then stopped in the
-playback (see below). The capture, playback and margin were then taken from its saved transient by
-a separate Python run of the same functions of commit d8fd45c. All figures are transistor-level
-unless marked.
+The figures come from `make lane-half` on commit d8fd45c at the typical corner, run folder
+`build/signoff/half.sim.lane_half/spec/lane_half/typical` of the clone under `/tmp/half/repo`, which
+ran to the end from 22:29 to 23:40 on 20 Dec 2026. All figures are transistor-level unless marked.
 
 | Figure | Value |
 |---|---|
@@ -75,24 +71,23 @@ unless marked.
 | Sampling margin at A and B even, transistors | 105.1 mV |
 | Sampling margin, model (superposed half-speed pulse) | 103.8 mV |
 | Sampling margin, model against transistors | 1.3% |
-| Main cursor and first post-cursor of the half-speed pulse at the slicers | 151.0 mV, 27.9 mV |
+| Main cursor and first post-cursor (1.6 ns later) of the half-speed pulse at the slicers | 151.0 mV, 27.9 mV |
 | Phase B after phase A, model placement | 50 ps |
 | Order bits from the clock path, the logic's training and the capture | 4, 4, 4 |
 | Least capture setup / hold at the logic's edges | 938 / 1354 ps |
 | Trims of the twelve slicers (*logic*) | 1 |
 | Trained codes, A even and B even, low, middle, high (*logic*) | -22, 2, 24 and -22, 1, 24 |
-| Thresholds that the codes give, A even and B even | -80.6, 1.2, 76.1 and -80.6, -2.3, 76.1 mV |
+| Thresholds that the codes give on the corner's DAC scale, A even and B even | -80.6, 1.2, 76.1 and -80.6, -2.3, 76.1 mV |
 | Thresholds that the model placed, A and B | -84, 0, 108 and -45, 0, 43 mV |
 | Data check after training on the model (*logic*) | 0 errors in 16,537 bits |
 | Estimated BER on the logic's codes and tables, 1.5 mV rms and 8 ps rms (*model*) | 1e-247.8 |
-| CPU time of the lane transient | between 2,350 and 2,830 s |
+| CPU time of the bench, ngspice, Verilator, Icarus and Python (`bench_cpu_s`) | 3,173 s |
+| CPU time of the lane transient alone | between 2,571 and 2,750 s |
 
-The transient's CPU time is bounded from the process table: ngspice had used 2,347 s at 22:21 and
-had finished by 22:29, on a machine with a load of 15 to 18 on eight cores. A clean run to the end of
-`make lane-half` on commit d8fd45c was started at 22:29 and had not finished when this note was
-written.
-
-The bench counts 144 bits, so it shows that the lane carries data at 625 MBd, not a low error rate.
+The transient's own CPU time is bounded from the process table (2,571 s at 23:37, finished by 23:40),
+on a machine with a load of 6 to 18 on eight cores. The bench counts 144 bits, so it shows that the
+lane carries data at 625 MBd, not a low error rate. The post-cursor is read from the run's pulse
+response by a separate Python run, since the bench prints the main cursor alone.
 
 ## Failures on the way
 
@@ -106,8 +101,9 @@ The bench counts 144 bits, so it shows that the lane carries data at 625 MBd, no
   CKC cycles), longer than the bench's 300. The bench now waits for the table after HALF changes,
   which also tests a rebuild on HALF alone.
 - The second run (commit 36e7ea6) finished its lane transient and then stopped in the playback with
-  "decision table not ready after 300 cycles", for the same reason. The playback now allows 600,
-  and the results above were taken from that run's saved transient.
+  "decision table not ready after 300 cycles", for the same reason. The playback now allows 600.
+  A separate Python run of the capture, playback and margin of commit d8fd45c on its saved
+  transient gave the same figures as the run above.
 
 ## Not done
 
