@@ -66,7 +66,7 @@ Counts are in cycles of the clock named. The product values are the defaults of 
 | SETTLE_CYCLES | CKC | 13 | the same settling after every code change in calibration and training |
 | START_TIMEOUT | CKC | 64 | |
 | SIGNS_TIMEOUT | CKC | 1024 | the table takes 256 cycles |
-| COUNT_TIMEOUT | CKC | 1024 | 41 us, above the longest count at half speed (2048 CKL cycles of 6.4 ns) |
+| COUNT_TIMEOUT | CKC | 1024 | 41 us, above the longest count (2048 CKL cycles of 3.2 ns, at either speed) |
 | ALIGN_CYCLES | CKL | 128 | 256 bits a group, minimum agreement 7/8 |
 | PLACE_CYCLES | CKL | 512 | W = 1024 bits a group |
 | TABLE_CYCLES | CKL | 2048 | W_T = 4096 bits a group |
@@ -85,7 +85,7 @@ With the defaults a placement candidate takes about 2.6 us (settling, handshake 
 | Bench | Checks |
 |---|---|
 | tb_hs_detector | decisions against a plain sum, select and decide, with the decision table from hs_signs; no output while held, release exactly 2 + DETECTOR_SETTLE cycles after RUN |
-| tb_hs_calibrate | trims and flags on scripted slicers, saturation at -64 and 63, the strict half rule, a stalled count |
+| tb_hs_calibrate | trims and flags on scripted slicers, saturation at -64 and 63, the strict half rule, rounding to the nearer end by the last two counts, a stalled count |
 | tb_hs_place | the tie rule on scripted errors |
 | tb_hs_log2 | every count from 1 to 8191 |
 | tb_hs_sequence | hs_logic on a scripted lane: trims, flags, order bit, placement, the MAP error of every candidate against its counts, tables, error-free PRBS7, the CKL reset ahead of EN, idle and wake, dropped writes, every status code from 1 to 7 |
