@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hogslice.toml
 
-.PHONY: all channel rtl layout extract plots test lane model logic crossed signoff clean
+.PHONY: all channel rtl layout extract plots test lane model logic flow crossed signoff clean
 
 all: channel rtl layout extract
 
@@ -46,6 +46,10 @@ model: channel
 
 logic: all
 	signoff sim $(CONFIG) logic --corner typical
+
+# the logic through OpenROAD-flow-scripts, run as its bench; outputs under the bench's folder in build/
+flow:
+	signoff sim $(CONFIG) flow
 
 # Crossed corners, run by hand and never by CI; the results are in doc/notes/corners.md.
 CROSSED := benches/crossed.toml

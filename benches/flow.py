@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+SDC = FLOW / "constraint.sdc"
+RESULTS = Path("results/ihp-sg13g2/hs_logic/base")
+LOGS = Path("logs/ihp-sg13g2/hs_logic/base")
+LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+           "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+FLOW_SECONDS = 6600         # wall-clock guard on the whole flow
+STA_SECONDS = 900
+
+
+# REPORTS
+
+SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
+NUMBER = re.compile(r"^-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+ANNOTATION = re.compile(r"^Found (\d+) unannotated drivers\.$")
+TOOL_ERROR = re.compile(r"^\[ERROR [A-Z]+-\d+\]|^Error:|^Error ")
+
+
+def tool_errors(text):
+    """Raise on any error line that OpenROAD or OpenSTA wrote into a log."""
+    found = [line.strip() for line in text.splitlines() if TOOL_ERROR.match(line.strip())]
+    if found:
+        raise ValueError("tool reported: " + "; ".join(found[:3]))
+
+
+def parse_slack(text):
+    """Worst setup and hold slack in ns of one corner's timing log."""
+    tool_errors(text)
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("worst slack"):
+            continue
+        match = SLACK.match(line)
+        if not match or not NUMBER.match(match.group(2)):
+            raise ValueError(f"slack line not understood: {line!r}")
+        if match.group(1) in found:
+            raise ValueError(f"worst {match.group(1)} slack printed twice")
+        found[match.group(1)] = float(match.group(2))
+    missing = [kind for kind in ("max", "min") if kind not in found]
+    if missing:
+        raise ValueError(f"no worst {' or '.join(missing)} slack in the timing log")
+    return found["max"], found["min"]
+
+
+def parse_annotation(text):
+    """Drivers that the parasitics left unannotated; the log must say so exactly once."""
+    counts = []
+    for line in text.splitlines():
+        line = line.strip()
+        if "unannotated drivers" in line and "partially" not in line:
+            match = ANNOTATION.match(line)
+            if not match:
+                raise ValueError(f"annotation line not understood: {line!r}")
+            counts.append(int(match.group(1)))
+    if len(counts) != 1:
+        raise ValueError(f"{len(counts)} annotation summaries in the timing log, expected one")
+    return counts[0]
+
+
+def parse_route(text):
+    """Violations left by the detailed router, from its metrics file."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"route metrics are not JSON: {error}") from error
+    value = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise ValueError(f"route metrics hold no violation count (found {value!r})")
+    return value
+
+
+def parse_cells(text):
+    """Standard cells in the final layout, from the flow's final metrics."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"final metrics are not JSON: {error}") from error
+    value = metrics.get("finish__design__instance__count__stdcell") if isinstance(metrics, dict) else None
+    if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+        raise ValueError(f"final metrics hold no cell count (found {value!r})")
+    return value
+
+
+# TOOLS
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise RuntimeError(f"{name} is not on PATH")
+    return path
+
+
+def run_flow(work):
+    # a previous run's results would let make skip steps, so every run starts empty
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    environment = dict(os.environ, FLOW_WORK=str(work))
+    with open(work / "flow.log", "w") as log:
+        try:
+            done = subprocess.run([str(FLOW / "run.sh"), "finish"], stdout=log, stderr=subprocess.STDOUT,
+                                  env=environment, timeout=FLOW_SECONDS)
+        except subprocess.TimeoutExpired as error:
+            raise RuntimeError(f"the flow ran past {FLOW_SECONDS} s") from error
+    if done.returncode != 0:
+        tail = (work / "flow.log").read_text()[-2000:]
+        raise RuntimeError(f"the flow exited {done.returncode}:\n{tail}")
+
+
+def corner_timing(work, corner):
+    platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib"
+    liberty = platform / LIBERTY[corner]
+    for path in (liberty, work / RESULTS / "6_final.odb", work / RESULTS / "6_final.spef"):
+        if not path.is_file():
+            raise RuntimeError(f"missing {path}")
+    environment = dict(os.environ, HS_FLOW_RESULTS=str(work / RESULTS), HS_LIBERTY=str(liberty),
+                       HS_LOGIC_SDC=str(SDC))
+    try:
+        done = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-threads", "1", "-exit",
+                               str(FLOW / "sta.tcl")], cwd=work, env=environment, capture_output=True,
+                              text=True, timeout=STA_SECONDS)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"timing at {corner} ran past {STA_SECONDS} s") from error
+    text = done.stdout + done.stderr
+    (work / f"timing_{corner}.log").write_text(text)
+    if done.returncode != 0:
+        raise RuntimeError(f"timing at {corner} exited {done.returncode}:\n{text[-1500:]}")
+    if parse_annotation(text) != 0:
+        raise RuntimeError(f"timing at {corner} left drivers without parasitics")
+    return parse_slack(text)
+
+
+# BENCH
+
+def main():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if path:
+            Path(path).read_text()
+    if not os.environ.get("FLOW_HOME"):
+        raise RuntimeError("FLOW_HOME is not set")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow_bench")
+    work = folder / "flow"
+
+    run_flow(work)
+    flow_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    figures = {"route_violations": parse_route((work / LOGS / "5_2_route.json").read_text()),
+               "cells": parse_cells((work / LOGS / "6_report.json").read_text())}
+    for corner in ("slow", "fast"):
+        setup, hold = corner_timing(work, corner)
+        figures[f"setup_slack_{corner}_ns"] = setup
+        figures[f"hold_slack_{corner}_ns"] = hold
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["flow_cpu_seconds"] = flow_usage.ru_utime + flow_usage.ru_stime
+    figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,46 @@
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+# DESIGN
+export DESIGN_NAME     = hs_logic
+export DESIGN_NICKNAME = hs_logic
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+
+# ABC maps against the slow library, so that it sees the corner where CKL paths are tightest.
+export LIB_FILES = $(SLOW_LIB_FILES)
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# The flow unsets SDC_FILE before POST_CTS_TCL runs, so the SDC is passed again under this name.
+export HS_LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
+
+# CORNERS
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION  = 65
+export PLACE_DENSITY     = 0.72
+export REMOVE_ABC_BUFFERS = 1
+export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
+
+# TIMING REPAIR
+export TNS_END_PERCENT    = 100
+export SETUP_SLACK_MARGIN = 0.02
+export HOLD_SLACK_MARGIN  = 0.05
+
+# CLOCK TREE
+# Liberty limits every pin to a fanout of 8, the tree's leaves included.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# ROUTING
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Fill without decap cells.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

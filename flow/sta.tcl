@@ -1,0 +1,17 @@
+# ONE CORNER
+# Environment: HS_FLOW_RESULTS (the flow's results folder), HS_LIBERTY, HS_LOGIC_SDC.
+read_db $::env(HS_FLOW_RESULTS)/6_final.odb
+read_liberty $::env(HS_LIBERTY)
+read_spef $::env(HS_FLOW_RESULTS)/6_final.spef
+
+set ::clock_tree_built 1
+source $::env(HS_LOGIC_SDC)
+
+report_parasitic_annotation
+check_setup -verbose
+report_checks -path_delay max -format end -group_path_count 1
+report_checks -path_delay min -format end -group_path_count 1
+report_checks -path_delay max -fields {slew cap fanout}
+report_checks -path_delay min -fields {slew cap fanout}
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
