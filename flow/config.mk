@@ -8,13 +8,13 @@ export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
-
-# ABC maps against the slow library, so that it sees the corner where CKL paths are tightest.
-export LIB_FILES = $(SLOW_LIB_FILES)
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # The flow unsets SDC_FILE before POST_CTS_TCL runs, so the SDC is passed again under this name.
 export HS_LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
+
+# ABC maps against the slow library, where the CKL paths are tightest.
+export LIB_FILES = $(SLOW_LIB_FILES)
 
 # CORNERS
 export CORNERS        = slow fast
@@ -22,10 +22,10 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION  = 65
-export PLACE_DENSITY     = 0.72
+export CORE_UTILIZATION   = 65
+export PLACE_DENSITY      = 0.72
 export REMOVE_ABC_BUFFERS = 1
-export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
+export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 
 # TIMING REPAIR
 export TNS_END_PERCENT    = 100
