@@ -78,7 +78,7 @@ In the first run (ABC at typical) the resizer left a worst slack of -0.416 ns af
 
 Neither change has been made or simulated.
 
-**Detailed routing does not finish.** In the run of the bench at commit 30ddf16 (`signoff sim signoff/hogslice.toml flow`, folder `build/signoff/hogslice.sim.flow`), pin access took 11.8 CPU minutes and the first iteration of the detailed router took 65 CPU minutes and left 9,220 violations. The run was stopped in the second iteration, so it printed no figures. The cause of the violations has not been established. The candidates are the denser core (65% and a placement density of 0.72 against 30% of every layer held back) and the tracks, which differ from the platform's own on Metal1, Metal2 and Metal5.
+**Detailed routing does not finish.** In the run of the bench at commit 30ddf16 (`signoff sim signoff/hogslice.toml flow`, folder `build/signoff/hogslice.sim.flow`), pin access took 11.8 CPU minutes and the first iteration of the detailed router took 65 CPU minutes and left 9,220 violations. Most of them were on Metal2 (3,772 shorts and 2,457 spacing violations, against 503 shorts on Metal3). The second iteration took 42 CPU minutes and brought them down to 4,429. The run was stopped early in the third iteration, so it printed no figures. The cause of the violations has not been established. The candidates are the denser core (65% and a placement density of 0.72 against 30% of every layer held back) and the tracks, which differ from the platform's own on Metal1, Metal2 and Metal5.
 
 ## Results
 
@@ -92,7 +92,7 @@ The bench has not yet completed a run, so none of its rows has a figure. What th
 | Wire length after global routing | 1.11 m |
 | Worst setup slack after global routing | -0.484 ns (`measure.zero_smaller`), 15 endpoints failing |
 | Worst hold slack after global routing | +0.092 ns |
-| Violations after the first detailed-routing iteration | 9,220 |
+| Violations after the first and second detailed-routing iterations | 9,220 and 4,429 |
 
 ## CPU time
 
@@ -107,3 +107,4 @@ The CPU time of each step of the same run, from the flow's logs, is given below.
 | Global routing (pin access included) | 968 |
 | Detailed routing, pin access | 710 |
 | Detailed routing, first iteration | 3,899 |
+| Detailed routing, second iteration | 2,535 |
