@@ -166,8 +166,10 @@ worked the remaining plan against its limits and its CPU budget (R18 to R22).
      - A 256-bit decision table is formed from the tables on CKC while the detector is held
        (hs_signs); the data path is a registered select of it and the four-deep select chain.
      - ``tb_hs_detector`` and the playback cases (``tests/test_rtl.py``), the logic bench's error-free
-       words. The slack at the slow library is judged by the flow bench, which is not built yet
-       (pending).
+       words. The slack at the slow library is judged by bench ``flow`` (``make flow``, outside CI
+       for its CPU time). Its one run was stopped in detailed routing; after global routing the PRBS
+       error counter and the count engine's comparison missed 3.2 ns by up to 0.484 ns at the slow
+       library, so the data path of this finding met but two other CKL paths did not (pending).
    * - R11
      - The table adders closed only as a false path, with nothing holding the detector during a
        table write and the tables crossing from CKC unsynchronised.
@@ -211,8 +213,8 @@ worked the remaining plan against its limits and its CPU budget (R18 to R22).
        clocks, a pulse deck of the front end and the slicers alone, trimmed staircase rounds in the
        model's samples, a nominal run of bench model that characterises only, and .ci/run printing the
        sign-off run's CPU seconds.
-     - The CPU seconds that .ci/run prints: 16,654 s (278 minutes) for the run of commit cb64caf, with
-       the figures per bench in the README. The 200-minute budget is not met and stands in
+     - The CPU seconds that .ci/run prints (the README gives the latest run's). The 200-minute
+       budget is not met after three recorded attempts (``doc/notes/cpu.md``) and stands in
        signoff/pending (cpu_budget).
    * - R16
      - ``flash_thresholds`` returned thresholds beyond the +-120 mV that every other placement
@@ -320,8 +322,8 @@ Held when the extracted slicer was first simulated.
        slow part is the bias loop's slew and each slicer's DAC gate node (``doc/notes/wake.md``).
    * - R26
      - With the drawn slicer, mismatch sample 10 was left 20.5 mV from its ideal thresholds after
-       trim (12.4 mV worst of 12 with the schematic slicer): it trimmed to code -3 where its offset
-       in data (+4.5 mV at a 3.48 mV step) wants about -1.
+       trim (12.4 mV worst of 12 with the schematic slicer): it trimmed to code -3, where its threshold
+       in data sat at -4.0 mV, while code -2 leaves -0.5 mV.
      - high
      - The search kept a bit only on more than 32 ones, so it ended on the last code below the
        half-ones point (25 of 64 ones at -2). hs_calibrate now rounds to u + 1 when the counts of
@@ -330,3 +332,21 @@ Held when the extracted slicer was first simulated.
      - ``tb_hs_calibrate`` (a split count above the trim rounds up, one below it stays), the search
        tests of ``tests/test_mismatch.py`` and ``tests/test_samples.py``, and bench ``mismatch`` (row
        threshold_error): 16.0 mV at sample 10, worst of 12, in a run of the bench on commit 4c0abd0.
+   * - R27
+     - The half-speed mode keeps the 625 MHz clocks and decides from the even groups, but bench
+       ``power`` measured its 625 MBd energy with the bench clocks halved to 312.5 MHz, a mode that
+       the lane does not have (12.59 pJ/bit, where the plan's budget assumed the clocks' power halves).
+     - medium
+     - Bench ``power`` runs 625 MBd with the 625 MHz clocks and each symbol two UIs; the plan's
+       estimate of about 11 mW at half speed does not hold for this mode.
+     - ``test_half_speed_keeps_the_clocks_and_doubles_the_symbol`` (``tests/test_power.py``) and bench
+       ``power`` (row energy_half_speed, stretch): 15.54 pJ/bit at typical in a run of the bench on
+       commit 495d688.
+   * - R28
+     - A wake that had not settled 800 ns after EN stopped bench wake and bench model with an error,
+       so a slow wake gave no figure and a planted slow wake was a crash, not a miss.
+     - medium
+     - Such a wake runs once more for 1.2 us; one still unsettled prints that run's length, a lower
+       bound beyond both wake rows' limits, and wake_settled = 0.
+     - ``tests/test_wake.py`` and the planted fault ``long_bias_tail`` (row wake_resume): 1,271.9 ns
+       at slow in a run of bench model with the patch applied, on commit c737dc2 and later.
