@@ -349,4 +349,4 @@ Held when the extracted slicer was first simulated.
      - Such a wake runs once more for 1.2 us; one still unsettled prints that run's length, a lower
        bound beyond both wake rows' limits, and wake_settled = 0.
      - ``tests/test_wake.py`` and the planted fault ``long_bias_tail`` (row wake_resume): 1,271.9 ns
-       at slow in a run of bench model with the patch applied, on commit c737dc2 and later.
+       at slow in a run of bench model with the patch applied, on commit 0d8d216 (long run then at 2 ns steps).
