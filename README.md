@@ -23,10 +23,10 @@ DAC on an auxiliary input pair, which also trims the slicer's offset.
 ## Results
 
 All figures come from transistor-level ngspice runs unless they say *model* or *logic*. The slicer is
-drawn: every bench that holds a slicer (lane, model, slicer, mismatch, dac, power) simulates its
+drawn: every bench that holds a slicer (lane, model, slicer, mismatch, dac, power, wake) simulates its
 extracted layout, capacitance only, with its parallel fingers merged. The other blocks are schematics
 with junction areas, and the wires between blocks carry estimated loads. The figures are those of the
-whole `.ci/run` on a clean clone of commit 866c9c4, each from the bench named in the last column; the
+whole `.ci/run` on a clean clone of commit e8c07e3, each from the bench named in the last column; the
 drawn slicer's own figures come from `signoff run signoff/hs_slicer.toml` in the same run. The lane
 ran on the codes, tables and order bits that the logic found by its own calibration and training on
 that corner's model.
@@ -35,34 +35,41 @@ that corner's model.
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word, through the channel | 0 | 0 | 0 | 0 | bench lane |
 | PRBS7 bits counted after the fill | 144 | 144 | 144 | 127 or more | bench lane |
-| Sampling margin at the slicers, transistors | 138.1 mV | 145.2 mV | 121.5 mV | | bench lane |
-| Sampling margin, model against transistors | 2.1% | 4.2% | 3.3% | 20% at most | bench lane |
-| Main cursor at the slicers | 165.2 mV | 168.9 mV | 158.6 mV | | bench lane |
+| Sampling margin at the slicers, transistors | 139.2 mV | 145.8 mV | 120.3 mV | | bench lane |
+| Sampling margin, model against transistors | 3.1% | 3.9% | 1.7% | 20% at most | bench lane |
+| Main cursor at the slicers | 165.1 mV | 169.1 mV | 158.3 mV | | bench lane |
+| Phase B after phase A, chosen by the model | 50 ps | 25 ps | 25 ps | | bench lane |
 | Order bits from the clock path, the logic's training and the capture | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | all equal | bench lane |
-| Least capture setup / hold at the logic's edges | 956 / 1350 ps | 979 / 1312 ps | 917 / 1377 ps | positive | bench lane |
-| Estimated BER on the logic's codes and tables (*model*) | below 1e-300 | below 1e-300 | below 1e-300 | | bench lane |
+| Least capture setup / hold at the logic's edges | 932 / 1350 ps | 980 / 1312 ps | 947 / 1377 ps | positive | bench lane |
+| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 966 / 1323 ps | 938 / 1384 ps | positive | bench lane |
+| Estimated BER on the logic's codes and tables (*model*) | below 1e-300 | below 1e-300 | 1e-267 | | bench lane |
 | Threshold step | 3.41 mV | 3.06 mV | 3.83 mV | 2.7 to 4.0 mV | bench slicer |
 | Threshold step at slow and -40 C | | 2.98 mV | | 2.7 to 4.0 mV | bench slicer |
 | Code steps that do not rise, of 12 codes with every major carry | 0 | 0 | 0 | 0 | bench slicer |
 | Threshold range, smaller side | 208.8 mV | 187.4 mV | 235.3 mV | 120 mV or more | bench slicer |
-| 20 mV resolved, loaded by the demux | 456 ps | 619 ps | 335 ps | 700 ps at slow | bench slicer |
-| Offset of the extracted slicer, code 0 | -5.5 mV | -4.4 mV | -5.5 mV | | bench slicer |
+| 20 mV resolved, loaded by the demux | 456 ps | 615 ps | 337 ps | 700 ps at slow | bench slicer |
+| Offset of the extracted slicer, code 0 | -5.5 mV | -5.5 mV | -4.4 mV | | bench slicer |
 | Demux setup margin after a 700 ps decision | | 291 ps | | positive | bench demux |
 | DAC code steps that do not rise, 12 samples | 0 | 0 | 0 | 0 | bench dac |
-| Threshold error after trim, worst of 12 samples | 20.5 mV | | | 20 mV at most, **not met** | bench mismatch |
+| Threshold error after trim, worst of 12 samples | 16.0 mV | | | 20 mV at most | bench mismatch |
 | Threshold error before trim, worst of 12 samples | 49.3 mV | | | printed | bench mismatch |
 | Trimmed range, smaller side, least of 12 samples | 160.7 mV | | | 120 mV or more | bench mismatch |
 | Reference step, nominal netlist | 3.2250 mV | | | 3.2343 mV within 1% | bench mismatch |
-| Energy per bit at 1.25 GBd | 7.83 pJ/bit | | | 20 pJ/bit at most | bench power |
-| Energy per bit at 625 MBd, HALF set | 12.59 pJ/bit | | | 28 pJ/bit (stretch) | bench power |
+| Energy per bit at 1.25 GBd | 7.83 pJ/bit (9.79 mW) | | | 20 pJ/bit at most | bench power |
+| Energy per bit at 625 MBd, HALF set, 625 MHz clocks | 15.54 pJ/bit (9.71 mW) | | | 28 pJ/bit (stretch) | bench power |
 | Idle power, EN low, codes held, clocks running | 0.165 mW | 0.148 mW | 0.196 mW | 1 mW at most | bench power |
-| Estimated BER, six slicers, full and half speed, 6 samples (*model*) | | below 1e-300 | | 1e-12 at most | bench model |
-| Noise for 1e-12: six slicers, four, 4-bit flash, least of 6 samples (*model*) | | 23.7, 21.8, 20.6 mV rms | | | bench model |
+| DAC currents within 2 mV of their trained thresholds after EN, input referred | 205 ns | 276 ns | 154 ns | 500 ns | bench wake |
+| Auxiliary common mode within 2 mV of its trained level after EN | 220 ns | 317 ns | 171 ns | | bench wake |
+| Pad common mode in idle and after wake, largest excursion | 899.3 mV, 1.3 mV | 854.8 mV, 0.7 mV | 943.6 mV, 2.1 mV | | bench wake |
+| Data resumes after the SLEEP-clear write, worst of 8 wakes (*model*, *logic*) | 657.5 ns | 657.5 ns | 657.5 ns | 1000 ns | bench model |
+| Estimated BER, six slicers, full and half speed, 6 samples (*model*) | | 1e-97.8 and below 1e-300 | | 1e-12 at most | bench model |
+| Noise for 1e-12: six slicers, four, 4-bit flash, least of 6 samples (*model*) | | 23.1, 21.5, 20.4 mV rms | | | bench model |
 | Differential return loss to 625 MHz | 33.3 dB | 26.4 dB | 26.1 dB | 14 dB or better | bench frontend |
 | Wakes with a divider in another phase, of 24 | 0 | 0 | 0 | 0 | bench clocks |
 | Logic bench checks failed (*logic*) | 0 | | | 0 | bench logic |
 | Slicers flagged with an offset beyond the trim (*logic*) | 1 | | | 1 or more | bench logic |
 | Outputs unknown after reset, Icarus (*logic*) | 0 | | | 0 | bench logic |
+| Routed logic: violations, setup and hold slack at slow and fast (*logic*) | not run in CI | | | none, 0 ns or more | `make flow`, **not met** |
 | Channel loss at 625 MHz (*model*) | 16.0 dB | | | | `make channel` |
 
 The drawn slicer, from `signoff run signoff/hs_slicer.toml`:
@@ -73,17 +80,29 @@ The drawn slicer, from `signoff run signoff/hs_slicer.toml`:
 | LVS against `cells/hs_slicer.spice` | 78 devices and 16 ports match | match |
 | Area | 19,549 um2 (74.5 by 262 um) | |
 | Extracted wiring capacitance | 914 fF | |
-| 20 mV resolved at slow, extracted slicer alone, loaded by its SR latch and demux | 556.7 ps | 700 ps |
+| 20 mV resolved at slow, extracted slicer alone, loaded by its SR latch and demux | 554.4 ps | 700 ps |
 | Planted layout fault (two input-row gates swapped) | caught by LVS | caught |
+
+Four planted faults are caught in the same run: the logic's placement taking the first candidate of
+its run (row logic_bench), the slicer layout's swapped gates (LVS), termination legs sized for
+100 ohm each (row return_loss, 9.3 to 11.9 dB), and the bias loop's tail lengthened at the same
+width (row wake_resume, 1,271.9 ns at slow when it was tried by hand on commit 0d8d216).
+
+The lane at 625 MBd ran by `make lane-half` at typical, on commit d8fd45c, with HALF set and the
+codes and tables that the logic trained with HALF set on the half-speed model: 0 PRBS7 errors in 144
+symbols counted, a sampling margin of 105.1 mV against the model's 103.8 mV (1.3%), and capture setup
+and hold of 938 and 1354 ps. It took about 53 CPU minutes and is not part of CI. Slow and fast were
+not run.
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. The error rate is the model's estimate at slow over six mismatch samples, each with its own
 slicers' threshold errors after the calibration search, 1.5 mV rms of noise split in the ratio that
 `.noise` gives for the front end and one slicer, and 8 ps rms of jitter common to both phases. At
-this channel every arrangement sits at the model's floor, so the noise at which the estimate reaches
-1e-12 is the figure that compares six slicers, four slicers and the flash. The threshold error after
-trim is not met with the drawn slicer: one sample trims two codes off, for a reason not yet found
-(`doc/notes/layout.md`). Every open row is listed in `signoff/pending` with its reason.
+this channel most arrangements sit at the model's floor, so the noise at which the estimate reaches
+1e-12 is the figure that compares six slicers, four slicers and the flash. The logic has not been
+taken through the OpenROAD flow to the end: its one run was stopped in detailed routing, and two CKL
+paths missed 3.2 ns at the slow library after global routing (`doc/notes/flow.md`). Every open row
+is listed in `signoff/pending` with its reason.
 
 Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (the first lane's
 runs, by `benches/plot_eye.py`), `doc/plots/training_trace.png` (each slicer's code against training
@@ -94,15 +113,13 @@ plots`).
 
 ### CPU time
 
-The budget of 200 CPU minutes for the whole sign-off is not met and stands in `signoff/pending`.
-In the same run, bench model's own CPU time (`bench_cpu_s`) was 2.3 to 2.4 minutes a nominal run and
-16.4 to 18.3 minutes a slow sample (112 minutes in all), and bench power's 4.1 minutes at typical and
-under a minute at slow and fast. The second attempt at the budget (`doc/notes/cpu.md`) cut the lane,
-model and slicer characterisation on the schematic slicer, from 1,484 to 1,298 CPU s for a lane
-corner and from 380 to 111 s for a nominal model run when measured alone; the slow samples, whose
-staircases and pulse decks were not cut, and the lane transient are still the largest parts.
-The whole run used 21,478 CPU s (358 minutes) in its sign-off runs and 3,208 s of wall time on
-eight cores, so a two-core machine would not finish CI in 120 minutes.
+The budget of 200 CPU minutes for the whole sign-off is not met after three recorded attempts
+(`doc/notes/cpu.md`) and stands in `signoff/pending`. The run of commit e8c07e3 used 17,175 CPU s
+(286 minutes) in its sign-off runs and 2,752 s of wall time on eight cores, against 21,478 s for the
+run of commit 866c9c4 before the third attempt. In that run bench model took 3.8 to 4.1 CPU minutes a
+nominal run (with the wake decks and the logic's wake) and 10.8 to 14.1 minutes a slow sample, and
+bench power 6.4 minutes at typical. The whole-lane transient and the six slow model samples are still
+the largest parts.
 
 ## Running it
 
@@ -121,14 +138,16 @@ make test
 
 `make logic` runs the logic bench, `make crossed` runs the shortest benches at the crossed corners
 (by hand, never in CI; results in `doc/notes/corners.md`), and `make signoff` runs the whole sign-off,
-as CI does (`.ci/run`). `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make
+as CI does (`.ci/run`). `make lane-half` runs the lane at 625 MBd at typical and `make flow` takes the
+logic through the OpenROAD flow; both run far longer than the CI budget allows, so each adds its
+bench to a copy of the configuration under `build/` and CI does not run them. `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make
 extract` has signoff extract it and merges its parallel fingers for the lane benches, and `make plots`
 renders the layout plot.
 
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, KLayout 0.30
-with the kit's PCells, the SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
+with the kit's PCells, OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME` (for `make flow`), the SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
 `requirements.txt`, and the sign-off command `signoff`. `signoff run signoff/hogslice.toml` judges
 every figure of the lane against the specification's limits, which are locked in
 `signoff/hogslice.limits.toml`; `signoff run signoff/hs_slicer.toml` judges the drawn slicer's DRC,
@@ -147,6 +166,7 @@ printed by CI.
 | `benches/` | ngspice decks, command benches and their measurement code (ngspice runs, waveform reading, characterisation, capture, the lane bench), and the generated channel netlist |
 | `model/` | the channel and the statistical model: eye, detector tables, placement and superposed waveforms |
 | `rtl/`, `tb/` | logic and its self-checking benches |
+| `flow/` | the logic's OpenROAD flow: script, configuration and constraints |
 | `signoff/` | configurations of the lane and the drawn slicer, locked limits and the pending list |
 | `doc/` | datasheet, design review table, notes and plots |
 | `tests/` | short tests of the measurement code, with `tests/cases/` |

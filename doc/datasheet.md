@@ -3,11 +3,29 @@
 hogslice receives 1.25 GBd NRZ data from 25 m of 28 AWG twinax and delivers 16-bit words at
 78.125 MHz. The lane equalises the line with one CTLE stage, fans the signal out to twelve half-rate
 StrongARM slicers, and lets a decision-feedback per-bit MAP detector in the logic combine six slicer
-bits per UI, taken at two sampling phases and three thresholds each. The logic calibrates every
-slicer's offset with the line isolated, trains the thresholds and the detector's tables on PRBS7 from
-the far end, and finds each group's order bit. The slicer, with its auxiliary pair and DAC, is drawn
-and every figure below that involves a slicer comes from its extracted layout; the other blocks are
-transistor schematics. Everything runs at the typical, slow and fast corners.
+bits per UI, taken at two sampling phases and three thresholds each. Each slicer's threshold is set
+by its own 7-bit signed current DAC on an auxiliary input pair, which also trims the slicer's offset.
+The logic calibrates every offset with the line isolated, trains the thresholds and the detector's
+tables on PRBS7 from the far end, and finds each group's order bit. A half-speed mode at 625 MBd and
+an idle state that keeps the trained codes complete the lane.
+
+## Design
+
+| Block | Function | Built as |
+|---|---|---|
+| hs_term | pads with ESD and 100 fF estimates, 100 ohm rppd termination to VCM, series switches opened by CAL | schematic |
+| hs_ctle | NMOS pair with rppd loads and source degeneration, lower peaking with HALF | schematic |
+| hs_fanout | resistively loaded buffer that drives the twelve slicer inputs | schematic |
+| hs_slicer | StrongARM with auxiliary pair and 7-bit signed current DAC | drawn, extracted |
+| hs_srlatch | NAND SR latch that holds each decision for a half-rate period | schematic |
+| hs_demux | two static flops, 1:2 on the divided clock | schematic |
+| hs_clkbuf, hs_clkctl, hs_div2 | clock receivers, divider release sequencing with BSEL, dividers by two | schematic |
+| hs_bias | IREF mirror and the DAC reference loop | schematic |
+| hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL; the stock OpenROAD flow has not finished (see Logic) |
+
+Slicer k belongs to group k / 3 (0: phase A even, 1: phase A odd, 2: phase B even, 3: phase B odd)
+at level k mod 3 (low, middle, high threshold). Each phase's two groups take alternate UIs from the
+625 MHz half-rate clocks, and phase B follows phase A by the offset that the model chooses.
 
 ## Pins
 
@@ -25,9 +43,6 @@ transistor schematics. Everything runs at the typical, slow and fast corners.
 | CKL | out | 312.5 MHz logic clock from the phase-A even divider |
 | VDDA, VSSA | supply | 1.2 V lane supply |
 
-Slicer k belongs to group k / 3 (0: phase A even, 1: phase A odd, 2: phase B even, 3: phase B odd)
-at level k mod 3 (low, middle, high threshold).
-
 ## Operating conditions
 
 | Parameter | Value |
@@ -37,75 +52,164 @@ at level k mod 3 (low, middle, high threshold).
 | Line | 25 m of 28 AWG twinax with two paddle cards, 16 dB at 625 MHz (our channel model) |
 | Source | 100 ohm differential, 800 mVppd into the line, 80 ps edges |
 | Input common mode | 0.75 of VDDA from the termination's centre tap |
+| Corners simulated | typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives) |
 
-## Performance
+## Normal operation
 
-Transistor-level ngspice runs from the `signoff run` of `.ci/run` on a clean clone of commit 866c9c4,
-each named by its bench. The slicer is simulated from its extracted layout (capacitance only), the
-other blocks as schematics with junction areas and estimated wire loads between blocks. Figures
-marked *model* are estimates of the statistical model. The lane runs on the codes, tables and order
-bits of the logic's own training on the corner's model.
+After reset the sequencer powers the lane up, calibrates, trains and runs without a register write.
+Calibration isolates the line (CAL) and searches each slicer's code for half ones over 64 decisions,
+then rounds to the nearer end of the search by the counts of its last two trials. A slicer whose
+trim leaves fewer codes than +-120 mV needs on either side is flagged in CAL_FLAG. Training aligns a
+local PRBS7 on each group's best unflagged slicer, finds the order bits, places the thresholds group
+by group by the least error of the slicers' joint counts, and writes the tables from hit counts
+floored at one. Every wait ends in a status code on a time-out.
 
-| Parameter | Typical | Slow | Fast | Limit | Run |
-|---|---|---|---|---|---|
-| PRBS7 through the channel, pad to word | 0 errors in 144 bits | 0 in 144 | 0 in 144 | 0 in 127 or more | bench lane |
-| Sampling margin at the slicers | 138.1 mV | 145.2 mV | 121.5 mV | | bench lane |
-| Model against transistors on that margin | 2.1% | 4.2% | 3.3% | 20% at most | bench lane |
-| Main cursor at the slicers, +-400 mV launch | 165.2 mV | 168.9 mV | 158.6 mV | | bench lane |
-| Clock pin to sampling instant, even and odd groups | 283, 292 ps | 386, 405 ps | 208, 217 ps | | bench lane |
-| Phase B after phase A, chosen by the model | 25 ps | 25 ps | 25 ps | | bench lane |
-| Threshold step | 3.41 mV | 3.06 mV | 3.83 mV | 2.7 to 4.0 mV | bench slicer |
-| Threshold range, smaller side | 208.8 mV | 187.4 mV | 235.3 mV | 120 mV or more | bench slicer |
-| Resolve time, 20 mV overdrive, demux load | 456 ps | 619 ps | 335 ps | 700 ps at slow | bench slicer |
-| Threshold error after trim, worst of 12 mismatch samples | 20.5 mV | | | 20 mV at most, **not met** | bench mismatch |
-| Differential return loss, 10 to 625 MHz | 33.3 dB | 26.4 dB | 26.1 dB | 14 dB or better | bench frontend |
-| Estimated BER, six slicers, 1.5 mV rms, 8 ps rms, 6 mismatch samples (*model*) | | below 1e-300 | | 1e-12 at most | bench model |
-| Noise for an estimated BER of 1e-12, least of 6 samples (*model*) | | 23.7 mV rms | | | bench model |
-| Energy per bit, 1.25 GBd, clock buffers and bias included, logic excluded | 7.83 pJ/bit (9.79 mW) | | | 20 pJ/bit at most | bench power |
+The logic captures the even demux outputs on the falling edge of CKL and the odd ones on the rising
+edge, after a per-group order bit has swapped QE and QO where that group's divider started in the
+other phase. The detector holds only selects in its data path: a decision table for every pattern
+of the six slicer bits and both previous decisions is formed from the log-likelihood tables while
+the detector is held.
+
+![Training trace](plots/training_trace.png)
+
+### Results at 1.25 GBd
+
+Figures come from the `signoff run` of `.ci/run` on a clean clone of commit e8c07e3, each from the
+bench named in the last column. The Source column says what was simulated: the extracted layout of
+the slicer with the other blocks as schematics (*extracted*), schematics alone (*schematic*), the
+statistical model (*model*), or the RTL (*logic*). The lane runs on the codes, tables and order bits
+of the logic's own training on the corner's model.
+
+| Parameter | Typical | Slow | Fast | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| PRBS7 through the channel, pad to word | 0 errors in 144 bits | 0 in 144 | 0 in 144 | 0 in 127 or more | extracted | bench lane |
+| Sampling margin at the slicers | 139.2 mV | 145.8 mV | 120.3 mV | | extracted | bench lane |
+| Model against transistors on that margin | 3.1% | 3.9% | 1.7% | 20% at most | model, extracted | bench lane |
+| Main cursor at the slicers, +-400 mV launch | 165.1 mV | 169.1 mV | 158.3 mV | | extracted | bench lane |
+| Clock pin to sampling instant, even and odd groups | 283, 292 ps | 386, 405 ps | 208, 217 ps | | extracted | bench lane |
+| Phase B after phase A, chosen by the model | 50 ps | 25 ps | 25 ps | | model | bench lane |
+| Least capture setup / hold at the logic's edges | 932 / 1350 ps | 980 / 1312 ps | 947 / 1377 ps | positive | extracted | bench lane |
+| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 966 / 1323 ps | 938 / 1384 ps | positive | extracted | bench lane |
+| Threshold step | 3.41 mV | 3.06 mV | 3.83 mV | 2.7 to 4.0 mV | extracted | bench slicer |
+| Threshold range, smaller side | 208.8 mV | 187.4 mV | 235.3 mV | 120 mV or more | extracted | bench slicer |
+| Resolve time, 20 mV overdrive, demux load | 456 ps | 615 ps | 337 ps | 700 ps at slow | extracted | bench slicer |
+| Demux setup margin after a 700 ps decision | | 291 ps | | positive | schematic | bench demux |
+| Threshold error after trim, worst of 12 mismatch samples | 16.0 mV | | | 20 mV at most | extracted | bench mismatch |
+| Differential return loss, 10 to 625 MHz | 33.3 dB | 26.4 dB | 26.1 dB | 14 dB or better | schematic | bench frontend |
+| Energy per bit, clock buffers and bias included, logic excluded | 7.83 pJ/bit (9.79 mW) | | | 20 pJ/bit at most | extracted | bench power |
+| Estimated BER, six slicers, 1.5 mV rms, 8 ps rms, 6 mismatch samples | | 1e-97.8 worst | | 1e-12 at most | model | bench model |
+| Noise for an estimated BER of 1e-12, least of 6 samples | | 23.1 mV rms | | | model | bench model |
+
+The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
+rate. The error rate is the model's estimate, with 1.5 mV rms of noise split between the front end
+and each slicer as `.noise` gives it and 8 ps rms of jitter common to both phases.
+
+![Channel loss](plots/channel_loss.png)
+
+![Eye at the slicers, typical](plots/lane_eye_typical.png)
+
+![Margin scan at slow](plots/margin_scan_slow.png)
+
+The channel loss comes from our channel model (`make channel`). The eye and the margin scan were
+made from earlier runs and not remade for this one: the eye from the first lane run at typical,
+before the slicer was drawn (`benches/plot_eye.py`), and the margin scan from the model's estimate
+at slow with three samples' threshold errors (`benches/plot_margin.py`). The training trace shows
+each slicer's code against the training step in the logic bench (`benches/plot_training.py`).
+
+### Logic
+
+The logic is taken through the kit's stock OpenROAD flow by `flow/run.sh` with `flow/config.mk` and
+one SDC (`flow/constraint.sdc`): CKL at 3.2 ns and CKC at 40 ns as asynchronous clocks, a 5% derate
+at the slow and fast libraries, and the demux outputs constrained to the capture windows that bench
+lane measured. The flow's rows are not met. Its one run was stopped in detailed routing, so it
+printed no figure (`doc/notes/flow.md`).
+
+| Figure | Value | Limit |
+|---|---|---|
+| Cells after synthesis, flip-flops | 17,252, 2,060 | |
+| Core area | 0.419 mm2 | |
+| Worst setup slack after global routing, slow library | -0.484 ns (count engine comparison, PRBS error counter) | 0 or more after routing, **not met** |
+| Worst hold slack after global routing | +0.092 ns | 0 or more after routing |
+| Routing violations after two detailed-routing iterations | 4,429 (run stopped) | 0, **not met** |
+
+These figures come from the flow's own logs of the bench run on commit 30ddf16, before the calibration's
+rounding and the half-speed mode were added to the RTL.
 
 ## Slicer layout
 
 The slicer is drawn by `layout/hs_slicer.py` from the kit's PCells. Devices sit in rows, each in its
-own guard ring; the main and auxiliary pairs are interdigitated about the centre with dummies, the
+own guard ring. The main and auxiliary pairs are interdigitated about the centre with dummies, the
 140 DAC units form a common-centroid array of ten rows, and the latch, buffers and every differential
-pair's wiring are mirrored about the cell's axis. `doc/plots/slicer_layout.png` shows the built
-cell. From `signoff run signoff/hs_slicer.toml` in the same CI run:
+pair's wiring are mirrored about the cell's axis. Every lane bench simulates signoff's extraction of
+this layout (capacitance only) for all twelve instances.
 
 | Parameter | Value | Limit |
 |---|---|---|
 | DRC (kit's KLayout deck) and LVS | clean, 78 devices and 16 ports match | clean |
 | Area | 19,549 um2, 74.5 by 262 um | |
-| Extracted wiring capacitance | 914 fF, of it 16 to 17 fF on each latch node | |
-| Resolve time, 20 mV, slow, extracted slicer alone | 556.7 ps | 700 ps |
-| Offset of the extracted slicer at code 0, slow | -5.5 mV (wiring; trimmed by the calibration) | |
+| Extracted wiring capacitance | 914 fF | |
+| Resolve time, 20 mV, slow, extracted slicer alone | 554.4 ps | 700 ps |
+| Offset of the extracted slicer at code 0, slow | -6.5 mV (wiring; trimmed by the calibration) | |
 
-## Half-speed mode and idle
+These come from `signoff run signoff/hs_slicer.toml` in the same CI run.
 
-| Parameter | Typical | Slow | Fast | Limit | Run |
-|---|---|---|---|---|---|
-| Energy per bit at 625 MBd, HALF set | 12.59 pJ/bit | | | 28 pJ/bit (stretch) | bench power |
-| Idle power, EN low, codes held, bench clocks running | 0.165 mW | 0.148 mW | 0.196 mW | 1 mW at most | bench power |
+![Slicer layout](plots/slicer_layout.png)
 
-In idle the VCM divider stays on, so the DC blocks keep their charge, and the clock pin inverters
-still toggle with the bench clocks. The half-speed mode has not run on the transistor lane yet.
+## Half-speed mode
 
-## Logic interface
+The half-speed mode carries 625 MBd with the same 625 MHz clocks, so every symbol lasts two UIs
+of 800 ps. HALF lowers the CTLE peaking, and the logic decides from the even groups alone (A even
+and B even), which is the six-slicer detector with a symbol of 1.6 ns. The odd groups sample 800 ps
+later, where a sample can fall on a symbol edge, and are not used. WORD carries 16 symbols, the first
+in WORD[0], and WORD_VALID is high one CKL cycle in eight (39.0625 MHz). HALF is written in CONTROL
+before training or in idle, and a change of speed needs a new training, because the tables of one
+speed do not serve the other.
 
-The logic captures the even demux outputs on the falling edge of CKL and the odd ones on the rising
-edge, after a per-group order bit has swapped QE and QO where that group's divider started in the
-other phase. With BSEL high the B-even divider starts reversed at every corner, and training sets its
-order bit. The detector holds only selects in its data path: a decision table for every pattern of
-the six slicer bits and both previous decisions is formed from the log-likelihood tables while the
-detector is held.
+| Parameter | Typical | Limit | Source | Run |
+|---|---|---|---|---|
+| PRBS7 through the channel at 625 MBd, pad to word, HALF set | 0 errors in 144 symbols | | extracted | `make lane-half`, commit d8fd45c |
+| Sampling margin at the even groups, transistors and model | 105.1 mV and 103.8 mV (1.3%) | | extracted, model | `make lane-half`, commit d8fd45c |
+| Least capture setup / hold | 938 / 1354 ps | positive | extracted | `make lane-half`, commit d8fd45c |
+| Energy per bit at 625 MBd, 625 MHz clocks | 15.54 pJ/bit (9.71 mW) | 28 pJ/bit (stretch) | extracted | bench power, CI run |
+| Estimated BER at slow, 6 mismatch samples | below 1e-300 | 1e-12 at most | model | bench model, CI run |
 
-After reset the sequencer powers the lane up, calibrates, trains and runs without a register write.
-Calibration isolates the line (CAL) and searches each slicer's code for half ones over 64 decisions.
-A slicer whose trim leaves fewer codes than +-120 mV needs on either side is flagged in CAL_FLAG.
-Training aligns a local PRBS7 on each group's best unflagged slicer, finds the order bits, places the
-thresholds group by group by the least error of the slicers' joint counts, and writes the tables from
-hit counts floored at one. In idle (CONTROL.SLEEP) the codes, tables and order bits are held, and a
-wake resumes data without retraining (616.7 ns from EN rising to data in the logic bench, DAC
-settling not included). Every wait ends in a status code on a time-out.
+The lane at 625 MBd is `make lane-half` (about 53 CPU minutes), which runs outside CI for its CPU
+time. It ran at typical only. The logic bench has no half-speed case, so CI never trains the logic
+with HALF set, and a change of HALF followed by RETRAIN has not been simulated (`doc/notes/half_speed.md`).
+
+## Idle and wake
+
+Writing CONTROL.SLEEP moves the sequencer to idle. It asserts the CKL-domain reset one CKC cycle
+before EN falls, then EN low turns the bias, VCM of the CTLE and every DAC source off, gates the
+clocks and holds the dividers in reset. The trims, codes, tables and order bits stay in their CKC
+registers. The VCM divider of the termination stays on, so the external DC blocks keep their charge.
+Clearing SLEEP raises EN one CKC cycle later. The sequencer then waits WAKE_CYCLES (13 CKC cycles,
+520 ns) for the DAC currents, checks CKL by two round trips, and releases the detector with the held
+codes, tables and order bits. The group order is not checked again after a wake, because hs_clkctl
+starts every divider in the same phase after every wake (row group_order).
+
+| Parameter | Typical | Slow | Fast | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Idle power, EN low, codes held, bench clocks running | 0.165 mW | 0.148 mW | 0.196 mW | 1 mW at most | extracted | bench power |
+| DAC currents within 2 mV of the trained thresholds after EN, input referred | 205 ns | 276 ns | 154 ns | 500 ns | extracted | bench wake |
+| Auxiliary common mode within 2 mV of its trained level after EN | 220 ns | 317 ns | 171 ns | | extracted | bench wake |
+| Supply current within 1% after EN | 171 ns | 223 ns | 128 ns | | extracted | bench wake |
+| Pad common mode in idle and after wake | 899.3 mV | 854.8 mV | 943.6 mV | | extracted | bench wake |
+| Largest pad common-mode excursion during the wake | 1.3 mV | 0.7 mV | 2.1 mV | | extracted | bench wake |
+| Data resumes after the SLEEP-clear write, worst of 8 wakes | 657.5 ns | 657.5 ns | 657.5 ns | 1000 ns | model, logic | bench model |
+
+In idle the clock pin inverters still toggle with the bench clocks. The resume time is the same at
+every corner because the DACs are ready inside the logic's 520 ns wait everywhere. The figures are
+from the same CI run.
+
+Wake settling is measured on bench lane's own deck with its channel and DC blocks, from the
+operating point with EN low, and the DAC error is taken to the input at 4.0 mV a code, the upper
+limit of the threshold step. The slow part is the bias loop's slew and then each slicer's DAC gate
+node, which charges with 10 uA into the 140 unit gates (`doc/notes/wake.md`). The resume time comes
+from the logic's own wake in Icarus (`tb/tb_hs_wake.sv`) with the slicers giving random bits until
+the later of the DAC and the auxiliary common mode has settled at that corner.
+
+## Registers
 
 | Address | Register | Access | Contents |
 |---|---|---|---|
@@ -121,8 +225,9 @@ settling not included). Every wait ends in a status code on a time-out.
 
 The states, status codes and parameters are in `doc/notes/rtl.md`.
 
-## Not characterised yet
+## Open items
 
-Wake settling on transistors, the half-speed mode on the lane and the capture windows with BSEL low
-are not measured yet, and the threshold error after trim is not met with the drawn slicer.
-`signoff/pending` lists each with its reason.
+The logic has not been taken through the OpenROAD flow to the end. Its one run was stopped in
+detailed routing with 4,429 violations left, and after global routing the PRBS error counter and
+the count engine's comparison missed 3.2 ns by up to 0.484 ns at the slow library. The CI run takes
+286 CPU minutes against a budget of 200. `signoff/pending` lists each with its reason.

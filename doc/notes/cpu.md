@@ -361,3 +361,15 @@ Still over, with the reason:
 - Bench dac, 46 CPU s a sample against 18, at a load of 22. It was not looked into.
 - Bench slicer, about 5.6 CPU minutes a run against 4.
 
+
+## Whole run after the third attempt
+
+The `.ci/run` of commit e8c07e3 on a clean clone, with the wake bench, the resume time in bench model
+and the two circuit faults added and the flow left out of CI, used 17,175 CPU s (286 minutes) in its
+sign-off runs and took 2,752 s on eight cores, against 21,478 CPU s for commit 866c9c4. The estimate
+above overstated the run because of the load it was measured at. In that run bench model took 231
+to 248 CPU s a nominal run and 649 to 848 s a slow sample, bench power 384 s at typical and bench wake
+92 to 100 s a corner, and the three planted faults of the lane's configuration took 322 s of wall
+time in all. The budget of 200 minutes is not met after three attempts. Meeting it would take a
+shorter whole-lane transient (the lane awake from its operating point ahead of the data's arrival)
+and cheaper slow samples, and stays listed in `signoff/pending`.
