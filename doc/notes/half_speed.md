@@ -12,10 +12,11 @@ rate mode. WORD carries 16 symbols, first in WORD[0], and WORD_VALID is high one
 (39.0625 MHz). Words half filled with repeated bits would have left every user to drop the copies.
 The PRBS7 checker is unchanged, because it works on whole words.
 
-Note that bench power measures its energy per bit at 625 MBd with the bench clocks halved to
-312.5 MHz. With halved clocks every UI is one symbol and the logic needs no change, but that is not
-the mode described here, and its energy figure does not include clocks and slicers running at
-625 MHz.
+Bench power first measured its energy per bit at 625 MBd with the bench clocks halved to
+312.5 MHz, a mode that the lane does not have. It now runs 625 MBd with the 625 MHz clocks and each
+symbol two UIs, and gave 15.54 pJ/bit (9.71 mW) at typical in the CI run of commit e8c07e3, against
+the stretch limit of 28 pJ/bit. The clocks and all twelve slicers run as at full speed, so the power
+stays near the full-speed 9.79 mW.
 
 ## What HALF changes in the logic
 
@@ -108,7 +109,6 @@ response by a separate Python run, since the bench prints the main cursor alone.
 ## Not done
 
 - The lane at 625 MBd ran at typical only. Slow and fast were not run.
-- The supply power of the lane with 625 MHz clocks at 625 MBd was not measured.
 - A change of HALF followed by RETRAIN was not simulated.
 - The logic bench has no case at half speed, so CI does not train the logic with HALF set.
 - The changed logic was synthesised by Yosys in `make rtl` (15,763 cells for hs_logic), but no
