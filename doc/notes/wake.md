@@ -16,7 +16,7 @@ The twelve slicers hold codes -64, -45, -27, -12, -4, 0, 3, 10, 22, 36, 50 and 6
 
 ### From the DAC current to the input
 
-The DAC output of a slicer is v(auxn) - v(auxp). The two DAC loads are a matched rppd pair, so this difference is the differential DAC current times the load. We divide its error by the volts per code, which a least-squares line through the twelve settled outputs of the same deck gives at the corner, and the load drops out. The error in codes is then taken to the input at 4.0 mV a code. That is the upper limit of the threshold_step row at every corner, so the figure is an upper bound wherever that row is met. A slicer settles at the last instant its error is outside 2 mV, counted from EN crossing half the supply. A slicer still outside the band at the end of the 800 ns run fails the bench.
+The DAC output of a slicer is v(auxn) - v(auxp). The two DAC loads are a matched rppd pair, so this difference is the differential DAC current times the load. We divide its error by the volts per code, which a least-squares line through the twelve settled outputs of the same deck gives at the corner, and the load drops out. The error in codes is then taken to the input at 4.0 mV a code. That is the upper limit of the threshold_step row at every corner, so the figure is an upper bound wherever that row is met. A slicer settles at the last instant its error is outside 2 mV, counted from EN crossing half the supply. A wake still outside the band at the end of the 800 ns run is run once more for 1.2 us with 5 ns steps. If it has not settled then either, the bench prints that run's length, a lower bound beyond the limits of both wake rows, with wake_settled = 0, so that a slow wake is a miss and not a crash (the planted fault long_bias_tail is caught that way).
 
 ### Clocks
 
