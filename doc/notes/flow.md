@@ -76,7 +76,11 @@ In the first run (ABC at typical) the resizer left a worst slack of -0.416 ns af
 - hs_prbs can register the sum in the cycle after `word_errors_valid` and saturate it in the next, because the gearbox delivers a word at most once in four CKL cycles;
 - hs_measure can compare the registered `zero_compared` and `one_compared` one cycle later, at the cost of one more stage in its SUM loop.
 
-Neither change has been made or simulated.
+Neither change has been made or simulated. The report after global routing of the bench run
+(`5_global_route.rpt`) shows why the comparison is slow: it was mapped as a ripple chain of 22
+gates from `measure.one_count[0]` to `measure.zero_smaller`, 3.11 ns of logic at the slow library
+after a clock-to-output of 0.30 ns, where 2.62 ns were left. A comparison split into two halves
+whose results are registered, or a carry-lookahead form, would each take about half the levels.
 
 **Detailed routing does not finish.** In the run of the bench at commit 30ddf16 (`signoff sim signoff/hogslice.toml flow` with the bench then in the configuration, folder `build/signoff/hogslice.sim.flow`), pin access took 11.8 CPU minutes and the first iteration of the detailed router took 65 CPU minutes and left 9,220 violations. Most of them were on Metal2 (3,772 shorts and 2,457 spacing violations, against 503 shorts on Metal3). The second iteration took 42 CPU minutes and brought them down to 4,429. The run was stopped early in the third iteration, so it printed no figures. The cause of the violations has not been established. The candidates are the denser core (65% and a placement density of 0.72 against 30% of every layer held back) and the tracks, which differ from the platform's own on Metal1, Metal2 and Metal5.
 
