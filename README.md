@@ -104,8 +104,8 @@ taken through the OpenROAD flow to the end: its one run was stopped in detailed 
 paths missed 3.2 ns at the slow library after global routing (`doc/notes/flow.md`). Every open row
 is listed in `signoff/pending` with its reason.
 
-Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (the first lane's
-runs, by `benches/plot_eye.py`), `doc/plots/training_trace.png` (each slicer's code against training
+Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (bench lane's
+transients in the CI run of commit e8c07e3, by `benches/plot_eye.py`), `doc/plots/training_trace.png` (each slicer's code against training
 step in the logic bench, by `benches/plot_training.py`), `doc/plots/margin_scan_slow.png` (the
 model's estimate at slow against a shift of both sampling instants, with three samples' threshold
 errors, by `benches/plot_margin.py`) and `doc/plots/slicer_layout.png` (the built GDS, by `make
