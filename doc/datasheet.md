@@ -112,9 +112,9 @@ and each slicer as `.noise` gives it and 8 ps rms of jitter common to both phase
 
 The channel loss comes from our channel model (`make channel`). The eye is bench lane's transient at
 typical in the same CI run, with the even groups' sampling instants and placed thresholds
-(`benches/plot_eye.py`; slow and fast are in `doc/plots/`). The margin scan was made from an earlier
-run and not remade for this one: the model's estimate at slow against a shift of both sampling
-instants, with three samples' threshold errors (`benches/plot_margin.py`). The training trace shows
+(`benches/plot_eye.py`; slow and fast are in `doc/plots/`). The margin scan is the model's estimate at
+slow against a shift of both sampling instants, for slow samples 1 to 3 of bench model in the same
+run, each with its own threshold errors (`benches/plot_margin.py`). The training trace shows
 each slicer's code against the training step in the logic bench (`benches/plot_training.py`).
 
 ### Logic
