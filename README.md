@@ -105,11 +105,11 @@ paths missed 3.2 ns at the slow library after global routing (`doc/notes/flow.md
 is listed in `signoff/pending` with its reason.
 
 Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (bench lane's
-transients in the CI run of commit e8c07e3, by `benches/plot_eye.py`), `doc/plots/training_trace.png` (each slicer's code against training
-step in the logic bench, by `benches/plot_training.py`), `doc/plots/margin_scan_slow.png` (the
-model's estimate at slow against a shift of both sampling instants, for slow samples 1 to 3 of
-bench model in the same CI run, by `benches/plot_margin.py`) and `doc/plots/slicer_layout.png` (the built GDS, by `make
-plots`).
+transients in the CI run of commit e8c07e3, by `benches/plot_eye.py`), `doc/plots/training_trace.png`
+(each slicer's code against training step in bench logic of the same run, by
+`benches/plot_training.py`), `doc/plots/margin_scan_slow.png` (the model's estimate at slow against a
+shift of both sampling instants, for slow samples 1 to 3 of bench model in the same run, by
+`benches/plot_margin.py`) and `doc/plots/slicer_layout.png` (the built GDS, by `make plots`).
 
 ### CPU time
 

@@ -115,7 +115,7 @@ typical in the same CI run, with the even groups' sampling instants and placed t
 (`benches/plot_eye.py`; slow and fast are in `doc/plots/`). The margin scan is the model's estimate at
 slow against a shift of both sampling instants, for slow samples 1 to 3 of bench model in the same
 run, each with its own threshold errors (`benches/plot_margin.py`). The training trace shows
-each slicer's code against the training step in the logic bench (`benches/plot_training.py`).
+each slicer's code against the training step in bench logic of the same run (`benches/plot_training.py`).
 
 ### Logic
 
