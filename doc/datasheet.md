@@ -166,9 +166,9 @@ in WORD[0], and WORD_VALID is high one CKL cycle in eight (39.0625 MHz). HALF is
 before training or in idle, and a change of speed needs a new training, because the tables of one
 speed do not serve the other.
 
-| Parameter | Typical | Limit | Source | Run |
+| Parameter | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 through the channel at 625 MBd, pad to word, HALF set | 0 errors in 144 symbols | | extracted | `make lane-half`, commit d8fd45c |
+| PRBS7 through the channel at 625 MBd, pad to word, HALF set, typical | 0 errors in 144 symbols | | extracted | `make lane-half`, commit d8fd45c |
 | Sampling margin at the even groups, transistors and model | 105.1 mV and 103.8 mV (1.3%) | | extracted, model | `make lane-half`, commit d8fd45c |
 | Least capture setup / hold | 938 / 1354 ps | positive | extracted | `make lane-half`, commit d8fd45c |
 | Energy per bit at 625 MBd, 625 MHz clocks | 15.54 pJ/bit (9.71 mW) | 28 pJ/bit (stretch) | extracted | bench power, CI run |
