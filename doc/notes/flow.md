@@ -84,6 +84,24 @@ whose results are registered, or a carry-lookahead form, would each take about h
 
 **Detailed routing does not finish.** In the run of the bench at commit 30ddf16 (`signoff sim signoff/hogslice.toml flow` with the bench then in the configuration, folder `build/signoff/hogslice.sim.flow`), pin access took 11.8 CPU minutes and the first iteration of the detailed router took 65 CPU minutes and left 9,220 violations. Most of them were on Metal2 (3,772 shorts and 2,457 spacing violations, against 503 shorts on Metal3). The second iteration took 42 CPU minutes and brought them down to 4,429. The run was stopped early in the third iteration, so it printed no figures. The cause of the violations has not been established. The candidates are the denser core (65% and a placement density of 0.72 against 30% of every layer held back) and the tracks, which differ from the platform's own on Metal1, Metal2 and Metal5.
 
+## Second run, with eight threads
+
+`make flow` with `FLOW_CORES=8` on commit a11f972 (the RTL with the calibration's rounding and the
+half-speed mode; clone /tmp/lead/fl, folder build/signoff/flow.sim.flow) ran the whole flow in 47
+minutes of wall time and 15,104 CPU s by the flow's own logs, 13,316 s of them in detailed routing.
+The settings were those above. Detailed routing converged this time: 9,641 violations after the first
+iteration, 5,035, 4,795, then 277 after the fourth, and none after the last, so the flow's DRC report
+(`5_route_drc.rpt`) is empty. The flow's own final report (`6_finish.rpt`, both corners loaded in
+one session) gives a worst setup slack of -0.16 ns and a total of -0.45 ns, at
+`measure.zero_smaller` at the slow library, and every hold path met. It also reports two pins over
+the fanout limit of 8, one of them `registers.ORDER[0]`.
+
+The bench then failed in its own timing step, one corner a session on `6_final.odb` with its
+parasitics, with "timing at slow left drivers without parasitics". So it printed no figure, and the
+five rows stay open. Why drivers were left without parasitics has not been established. The run is
+the second attempt at these rows. It shows that routing closes given the threads, and that the
+comparison in hs_measure is still the one path to fix in the RTL.
+
 ## Results
 
 The bench has not yet completed a run, so none of its rows has a figure. What the flow's own logs of the run above give, up to global routing, is listed here (the resizer's session, both corners loaded at once).
