@@ -69,7 +69,7 @@ that corner's model.
 | Logic bench checks failed (*logic*) | 0 | | | 0 | bench logic |
 | Slicers flagged with an offset beyond the trim (*logic*) | 1 | | | 1 or more | bench logic |
 | Outputs unknown after reset, Icarus (*logic*) | 0 | | | 0 | bench logic |
-| Routed logic: violations, setup and hold slack at slow and fast (*logic*) | not run in CI | | | none, 0 ns or more | `make flow`, **not met** |
+| Routed logic: violations, setup and hold slack at slow and fast (*logic*) | not run in CI; 0 violations and -0.16 ns setup at slow in the flow's own reports | | | none, 0 ns or more | `make flow` on commit a11f972, **not met** |
 | Channel loss at 625 MHz (*model*) | 16.0 dB | | | | `make channel` |
 
 The drawn slicer, from `signoff run signoff/hs_slicer.toml`:
@@ -99,9 +99,9 @@ rate. The error rate is the model's estimate at slow over six mismatch samples, 
 slicers' threshold errors after the calibration search, 1.5 mV rms of noise split in the ratio that
 `.noise` gives for the front end and one slicer, and 8 ps rms of jitter common to both phases. At
 this channel most arrangements sit at the model's floor, so the noise at which the estimate reaches
-1e-12 is the figure that compares six slicers, four slicers and the flash. The logic has not been
-taken through the OpenROAD flow to the end: its one run was stopped in detailed routing, and two CKL
-paths missed 3.2 ns at the slow library after global routing (`doc/notes/flow.md`). Every open row
+1e-12 is the figure that compares six slicers, four slicers and the flash. The logic routes with no
+violation in the OpenROAD flow, but one CKL path misses 3.2 ns at the slow library by 0.16 ns in
+the flow's own report, and the flow bench's timing step failed on that run (`doc/notes/flow.md`). Every open row
 is listed in `signoff/pending` with its reason.
 
 Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (bench lane's

@@ -21,7 +21,7 @@ an idle state that keeps the trained codes complete the lane.
 | hs_demux | two static flops, 1:2 on the divided clock | schematic |
 | hs_clkbuf, hs_clkctl, hs_div2 | clock receivers, divider release sequencing with BSEL, dividers by two | schematic |
 | hs_bias | IREF mirror and the DAC reference loop | schematic |
-| hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL; the stock OpenROAD flow has not finished (see Logic) |
+| hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL, routed by the stock OpenROAD flow with one path short (see Logic) |
 
 Slicer k belongs to group k / 3 (0: phase A even, 1: phase A odd, 2: phase B even, 3: phase B odd)
 at level k mod 3 (low, middle, high threshold). Each phase's two groups take alternate UIs from the
@@ -122,19 +122,21 @@ each slicer's code against the training step in bench logic of the same run (`be
 The logic is taken through the kit's stock OpenROAD flow by `flow/run.sh` with `flow/config.mk` and
 one SDC (`flow/constraint.sdc`): CKL at 3.2 ns and CKC at 40 ns as asynchronous clocks, a 5% derate
 at the slow and fast libraries, and the demux outputs constrained to the capture windows that bench
-lane measured. The flow's rows are not met. Its one run was stopped in detailed routing, so it
-printed no figure (`doc/notes/flow.md`).
+lane measured. The flow's rows are not met. Its second run (`make flow` with eight threads, commit
+a11f972) routed with no violation, and the flow's own final report, with both libraries loaded in one
+session, leaves one path short at the slow library. The bench's own timing step, one corner a
+session, failed on that run, so it printed no figure (`doc/notes/flow.md`).
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cells after synthesis, flip-flops | 17,252, 2,060 | |
+| Cells after synthesis, flip-flops (first run, commit 30ddf16) | 17,252, 2,060 | |
 | Core area | 0.419 mm2 | |
-| Worst setup slack after global routing, slow library | -0.484 ns (count engine comparison, PRBS error counter) | 0 or more after routing, **not met** |
-| Worst hold slack after global routing | +0.092 ns | 0 or more after routing |
-| Routing violations after two detailed-routing iterations | 4,429 (run stopped) | 0, **not met** |
+| Routing violations, flow's DRC report | 0 | 0 |
+| Worst setup slack, flow's final report | -0.16 ns at the slow library (13-bit comparison in hs_measure) | 0 or more, **not met** |
+| Hold paths, flow's final report | all met | 0 or more |
+| CPU time of one flow run | 15,104 s (47 minutes on eight cores) | |
 
-These figures come from the flow's own logs of the bench run on commit 30ddf16, before the calibration's
-rounding and the half-speed mode were added to the RTL.
+The rows themselves stay open, because bench flow printed no figure and is not run in CI.
 
 ## Slicer layout
 
@@ -228,7 +230,6 @@ The states, status codes and parameters are in `doc/notes/rtl.md`.
 
 ## Open items
 
-The logic has not been taken through the OpenROAD flow to the end. Its one run was stopped in
-detailed routing with 4,429 violations left, and after global routing the PRBS error counter and
-the count engine's comparison missed 3.2 ns by up to 0.484 ns at the slow library. The CI run takes
+The logic's flow rows are open. The flow's second run routed with no violation but left -0.16 ns of
+setup at the slow library in a 13-bit comparison, and the bench's own timing step failed on it. The CI run takes
 286 CPU minutes against a budget of 200. `signoff/pending` lists each with its reason.
