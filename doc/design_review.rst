@@ -167,9 +167,9 @@ worked the remaining plan against its limits and its CPU budget (R18 to R22).
        (hs_signs); the data path is a registered select of it and the four-deep select chain.
      - ``tb_hs_detector`` and the playback cases (``tests/test_rtl.py``), the logic bench's error-free
        words. The slack at the slow library is judged by bench ``flow`` (``make flow``, outside CI
-       for its CPU time). Its one run was stopped in detailed routing; after global routing the PRBS
-       error counter and the count engine's comparison missed 3.2 ns by up to 0.484 ns at the slow
-       library, so the data path of this finding met but two other CKL paths did not (pending).
+       for its CPU time). In its second run the flow's own final report met every detector path and
+       left -0.16 ns at the count engine's 13-bit comparison, and the bench's timing step failed
+       (pending).
    * - R11
      - The table adders closed only as a false path, with nothing holding the detector during a
        table write and the tables crossing from CKC unsynchronised.
