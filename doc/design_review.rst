@@ -167,9 +167,9 @@ worked the remaining plan against its limits and its CPU budget (R18 to R22).
        (hs_signs); the data path is a registered select of it and the four-deep select chain.
      - ``tb_hs_detector`` and the playback cases (``tests/test_rtl.py``), the logic bench's error-free
        words. The slack at the slow library is judged by bench ``flow`` (``make flow``, outside CI
-       for its CPU time). In its second run the flow's own final report met every detector path and
-       left -0.16 ns at the count engine's 13-bit comparison, and the bench's timing step failed
-       (pending).
+       for its CPU time). In its second run the flow's own final report gave a worst setup slack of
+       -0.16 ns (-0.45 ns in all), at the count engine's 13-bit comparison, and the bench's timing
+       step failed, so the detector's own slack is not judged yet (pending).
    * - R11
      - The table adders closed only as a false path, with nothing holding the detector during a
        table write and the tables crossing from CKC unsynchronised.
