@@ -100,7 +100,8 @@ The bench then failed in its own timing step, one corner a session on `6_final.o
 parasitics, with "timing at slow left drivers without parasitics". So it printed no figure, and the
 five rows stay open. Why drivers were left without parasitics has not been established. The run is
 the second attempt at these rows. It shows that routing closes given the threads, and that the
-comparison in hs_measure is still the one path to fix in the RTL.
+comparison in hs_measure is still the worst path. The total of -0.45 ns means that other endpoints
+fail as well, and the report does not list them.
 
 ## Results
 
