@@ -100,7 +100,7 @@ slicers' threshold errors after the calibration search, 1.5 mV rms of noise spli
 `.noise` gives for the front end and one slicer, and 8 ps rms of jitter common to both phases. At
 this channel most arrangements sit at the model's floor, so the noise at which the estimate reaches
 1e-12 is the figure that compares six slicers, four slicers and the flash. The logic routes with no
-violation in the OpenROAD flow, but one CKL path misses 3.2 ns at the slow library by 0.16 ns in
+violation in the OpenROAD flow, but CKL paths miss 3.2 ns at the slow library, by 0.16 ns at worst in
 the flow's own report, and the flow bench's timing step failed on that run (`doc/notes/flow.md`). Every open row
 is listed in `signoff/pending` with its reason.
 

@@ -21,7 +21,7 @@ an idle state that keeps the trained codes complete the lane.
 | hs_demux | two static flops, 1:2 on the divided clock | schematic |
 | hs_clkbuf, hs_clkctl, hs_div2 | clock receivers, divider release sequencing with BSEL, dividers by two | schematic |
 | hs_bias | IREF mirror and the DAC reference loop | schematic |
-| hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL, routed by the stock OpenROAD flow with one path short (see Logic) |
+| hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL, routed by the stock OpenROAD flow, setup short at slow (see Logic) |
 
 Slicer k belongs to group k / 3 (0: phase A even, 1: phase A odd, 2: phase B even, 3: phase B odd)
 at level k mod 3 (low, middle, high threshold). Each phase's two groups take alternate UIs from the
@@ -124,7 +124,7 @@ one SDC (`flow/constraint.sdc`): CKL at 3.2 ns and CKC at 40 ns as asynchronous 
 at the slow and fast libraries, and the demux outputs constrained to the capture windows that bench
 lane measured. The flow's rows are not met. Its second run (`make flow` with eight threads, commit
 a11f972) routed with no violation, and the flow's own final report, with both libraries loaded in one
-session, leaves one path short at the slow library. The bench's own timing step, one corner a
+session, leaves setup short at the slow library, by 0.16 ns at worst. The bench's own timing step, one corner a
 session, failed on that run, so it printed no figure (`doc/notes/flow.md`).
 
 | Figure | Value | Limit |
