@@ -5,6 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import mismatch  # noqa: E402
 import placement as placing  # noqa: E402
 import slicer_char  # noqa: E402
 from codes import CODE_MAX, CODE_MIN, ThresholdScale  # noqa: E402
@@ -107,28 +108,14 @@ def ones_over(threshold, residual, sigma, generator, decisions=DECISIONS):
 
 
 def calibrate(transfer, residual, sigma, seed=CALIBRATION_SEED, decisions=DECISIONS):
-    """Trimmed code of one slicer by the binary search of the calibration loop.
-
-    transfer(code) is the slicer's threshold (V). The search works in offset binary u = code + 64
-    from u = 0: each bit from 6 down to 0 is tried, and kept when more than half of the
-    decisions read 1. It ends on u + 1 when the counts of the last kept trial (u) and the last
-    cleared one (u + 1) add up to more than the decisions, as hs_calibrate does.
-    """
+    """Trimmed code of one slicer by hs_calibrate's search (mismatch.sar_search), each trial
+    counting `decisions` samples of the residual plus noise against transfer(code), the
+    slicer's threshold (V)."""
     if not callable(transfer):
         raise SampleError("transfer must be callable")
     generator = np.random.default_rng(seed)
-    word = 0
-    kept, cleared = None, None
-    for bit in range(6, -1, -1):
-        trial = word | (1 << bit)
-        ones = ones_over(float(transfer(trial - 64)), residual, sigma, generator, decisions)
-        if ones > decisions // 2:
-            word, kept = trial, ones
-        else:
-            cleared = ones
-    if kept is not None and cleared is not None and kept + cleared > decisions:
-        word += 1
-    return word - 64
+    return mismatch.sar_search(
+        lambda code: ones_over(float(transfer(code)), residual, sigma, generator, decisions), decisions)
 
 
 def saturate(code):
