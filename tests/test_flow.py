@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -88,3 +89,98 @@ def test_cells_reads_standard_cells_only():
 def test_cells_refuses_missing(metrics):
     with pytest.raises(ValueError):
         flow.parse_cells(metrics)
+
+
+# MEASURING A RUN
+
+def load_measure():
+    path = Path(__file__).resolve().parents[1] / "flow" / "measure.py"
+    spec = importlib.util.spec_from_file_location("flow_measure", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+measure = load_measure()
+
+
+def test_step_cpu_adds_user_and_system():
+    assert measure.step_cpu(text("step_finished.log")) == pytest.approx(121.75)
+
+
+@pytest.mark.parametrize("log", [
+    text("step_stopped.log"),                                                    # step cut off
+    "Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1.0x sys 0.1 (90%).\n",    # garbled
+    "Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1.0 sys 0.1 (90%).\n" * 2,
+    "",
+])
+def test_step_cpu_refuses_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        measure.step_cpu(log)
+
+
+def test_router_iterations_in_order():
+    iterations = measure.detailed_route(text("route_iterations.log"))
+    assert [iteration["violations"] for iteration in iterations] == [3120, 41, 7]
+    assert [iteration["cpu"] for iteration in iterations] == [3723, 300, 45]
+    assert iterations[0]["layers"]["Metal2"] == pytest.approx(300000)
+    assert iterations[-1]["layers"]["Metal4"] == pytest.approx(76000)
+    assert len(iterations[-1]["layers"]) == 5
+
+
+def test_router_first_count_is_not_the_largest():
+    log = ("[INFO DRT-0195] Start 0th optimization iteration.\n"
+           "[INFO DRT-0199]   Number of violations = 5.\n"
+           "[INFO DRT-0195] Start 1st optimization iteration.\n"
+           "[INFO DRT-0199]   Number of violations = 90.\n")
+    iterations = measure.detailed_route(log)
+    assert (iterations[0]["violations"], iterations[-1]["violations"]) == (5, 90)
+
+
+def test_pin_access_of_both_routing_steps():
+    assert measure.pin_access_cpu(text("route_iterations.log")) == 725
+    assert measure.pin_access_cpu(text("global_route.log")) == 200
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "[INFO DRT-0195] Start 0th optimization iteration.\n[INFO DRT-0199]   Number of violations = many.\n",
+    "[INFO DRT-0195] Start 0th optimization iteration.\n[INFO DRT-0267] cpu time = 3 minutes\n",
+    text("route_iterations.log") + "[ERROR DRT-0305] Net n1 of signal type SIGNAL is not routable.\n",
+])
+def test_router_refuses_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        measure.detailed_route(log)
+
+
+def test_global_route_demand_per_layer():
+    layers, wire = measure.global_route(text("global_route.log"))
+    assert wire == pytest.approx(812345)
+    assert [layers[name]["demand"] for name in ("Metal2", "Metal3", "Metal4", "Metal5")] == \
+        [120000, 60000, 15000, 5000]
+    assert (layers["Metal2"]["overflow"], layers["Metal3"]["overflow"]) == (5, 2)
+    shares = measure.shares({name: values["demand"] for name, values in layers.items()})
+    assert shares["Metal2"] == pytest.approx(60.0)
+    assert shares["Metal5"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    text("global_route.log").replace("Metal3          190000", "Metal3          19O000"),
+    text("global_route.log").replace("[INFO GRT-0018] Total wirelength: 812345 um\n", ""),
+    text("global_route.log").split("Total           770000")[0],
+    "[ERROR GRT-0116] Global routing finished with congestion.\n" + text("global_route.log"),
+])
+def test_global_route_refuses_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        measure.global_route(log)
+
+
+def test_unfinished_run_is_not_a_total(tmp_path, capsys):
+    (tmp_path / "3_5_place_dp.log").write_text(text("step_finished.log"))
+    (tmp_path / "5_2_route.tmp.log").write_text(text("step_stopped.log"))
+    assert not measure.measure(tmp_path)
+    printed = capsys.readouterr().out
+    assert "3_5_place_dp" in printed and "121.8" in printed
+    assert "did not finish" in printed and "\ntotal" not in printed
+    assert "5_2_route: no finished pin access" in printed
