@@ -23,7 +23,7 @@ STA_SECONDS = 900
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
 NUMBER = re.compile(r"^-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
-ANNOTATION = re.compile(r"^Found (\d+) unannotated drivers\.$")
+ANNOTATION = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.$")
 TOOL_ERROR = re.compile(r"^\[ERROR [A-Z]+-\d+\]|^Error:|^Error ")
 
 
@@ -55,18 +55,41 @@ def parse_slack(text):
 
 
 def parse_annotation(text):
-    """Drivers that the parasitics left unannotated; the log must say so exactly once."""
-    counts = []
+    """Drivers on a net that the parasitics left out, fully or in part, from one timing log.
+
+    An output with no net (the clock tree's dummy loads) has nothing to annotate, and the timing
+    script prints each one, so only unannotated drivers that it does not name are returned.
+    """
+    found = {}
+    without_net = set()
+    listing = None
     for line in text.splitlines():
-        line = line.strip()
-        if "unannotated drivers" in line and "partially" not in line:
-            match = ANNOTATION.match(line)
+        if line.startswith("Output without a net: "):
+            without_net.add(line[len("Output without a net: "):].strip())
+            listing = None
+        elif "unannotated drivers" in line:
+            match = ANNOTATION.match(line.strip())
             if not match:
-                raise ValueError(f"annotation line not understood: {line!r}")
-            counts.append(int(match.group(1)))
-    if len(counts) != 1:
-        raise ValueError(f"{len(counts)} annotation summaries in the timing log, expected one")
-    return counts[0]
+                raise ValueError(f"annotation line not understood: {line.strip()!r}")
+            kind = "partially" if match.group(2) else "whole"
+            if kind in found:
+                raise ValueError(f"{kind} annotation summary printed twice")
+            found[kind] = (int(match.group(1)), [])
+            listing = found[kind][1]
+        elif listing is not None and line.startswith("  ") and line.strip():
+            continue  # a load that a partially annotated driver's parasitics miss
+        elif listing is not None and line.startswith(" ") and line.strip():
+            listing.append(line.strip())
+        else:
+            listing = None
+    for kind in ("whole", "partially"):
+        if kind not in found:
+            raise ValueError(f"no {kind} annotation summary in the timing log")
+        count, pins = found[kind]
+        if len(pins) != count:
+            raise ValueError(f"{count} {kind} unannotated drivers counted, {len(pins)} listed")
+    unannotated = [pin for pin in found["whole"][1] if pin not in without_net]
+    return unannotated + found["partially"][1]
 
 
 def parse_route(text):
@@ -137,8 +160,10 @@ def corner_timing(work, corner):
     (work / f"timing_{corner}.log").write_text(text)
     if done.returncode != 0:
         raise RuntimeError(f"timing at {corner} exited {done.returncode}:\n{text[-1500:]}")
-    if parse_annotation(text) != 0:
-        raise RuntimeError(f"timing at {corner} left drivers without parasitics")
+    missing = parse_annotation(text)
+    if missing:
+        raise RuntimeError(f"timing at {corner} left {len(missing)} drivers on a net without parasitics, "
+                           f"first {', '.join(missing[:5])}")
     return parse_slack(text)
 
 

@@ -47,15 +47,29 @@ def test_slack_refuses_bad_logs(log):
 
 # PARASITICS
 
-def test_annotation_counts_unannotated_drivers():
-    assert flow.parse_annotation(text("timing_met.log")) == 0
-    assert flow.parse_annotation(text("timing_unannotated.log")) == 14
+def test_annotation_lets_through_outputs_without_a_net():
+    assert flow.parse_annotation(text("timing_met.log")) == []
+
+
+def test_annotation_returns_drivers_on_a_net_and_partial_ones():
+    assert flow.parse_annotation(text("timing_unannotated.log")) == [
+        "_30412_/X", "measure.zero_smaller$_DFF_PN0_/Q", "registers.ORDER\\[0\\]$_DFFE_PN0P_/Q"]
+    assert flow.parse_annotation(text("timing_violated.log")) == ["_4410_/X", "_4411_/Y"]
+
+
+def test_annotation_needs_the_netless_line_for_every_dummy_load():
+    log = text("timing_met.log").replace("Output without a net: clkload1/Y\n", "")
+    assert flow.parse_annotation(log) == ["clkload1/Y"]
 
 
 @pytest.mark.parametrize("log", [
     "worst slack max 0.1\nworst slack min 0.1\n",
-    "Found some unannotated drivers.\n",
-    "Found 0 unannotated drivers.\nFound 0 unannotated drivers.\n",
+    "Found some unannotated drivers.\nFound 0 partially unannotated drivers.\n",
+    "Found 0 unannotated drivers.\nFound 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n",
+    "Found 0 unannotated drivers.\n",                                              # partial summary missing
+    "Found 2 unannotated drivers.\n clkload0/Y\nFound 0 partially unannotated drivers.\n"
+    "Output without a net: clkload0/Y\n",                                          # list cut short
+    "Found 0 unannotated drivers.\nFound 1 partially unannotated drivers.\n",      # partial list missing
 ])
 def test_annotation_refuses_missing_or_garbled(log):
     with pytest.raises(ValueError):
