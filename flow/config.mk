@@ -40,7 +40,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
 # ROUTING
-export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export FASTROUTE_TCL           = $(FLOW_DIR)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL   = $(FLOW_DIR)/global_route_wire.tcl
 
 # Fill without decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

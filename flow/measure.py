@@ -18,6 +18,7 @@ DRT_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\
 DRT_LAYER = re.compile(r"^Total wire length on LAYER (\S+) = (\d+(?:\.\d*)?) um\.$")
 GRT_ROW = re.compile(r"^(\S+)\s+(\d+)\s+(\d+)\s+(\d+(?:\.\d*)?)%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)$")
 GRT_WIRE = re.compile(r"^\[INFO GRT-0018\] Total wirelength: (\d+(?:\.\d*)?) um$")
+GRT_LAYER = re.compile(r"^(\S+)\s+(\d+(?:\.\d*)?)um\s+(\d+)%$")
 
 
 # STEP CPU
@@ -122,6 +123,33 @@ def global_route(text):
     return layers, wires[-1]
 
 
+def global_route_layers(text):
+    """Wire on each layer in um after global routing, from report_wire_length -summary."""
+    lines = [line.strip() for line in text.splitlines()]
+    starts = [index for index, line in enumerate(lines) if line.startswith("[INFO GRT-0278]")]
+    if not starts:
+        raise ValueError("no wire per layer after global routing in the log")
+    layers = {}
+    rules = 0
+    for line in lines[starts[-1] + 1:]:
+        if line.startswith("Layer"):
+            continue
+        if line and set(line) == {"-"}:
+            rules += 1
+            if rules == 2:
+                break
+            continue
+        match = GRT_LAYER.match(line)
+        if not match:
+            raise ValueError(f"wire row not understood: {line!r}")
+        layers[match.group(1)] = float(match.group(2))
+    else:
+        raise ValueError("wire per layer ends without its closing rule")
+    if not layers:
+        raise ValueError("wire per layer lists no layer")
+    return layers
+
+
 TOOL_ERROR = re.compile(r"^\[ERROR [A-Z]+-\d+\]")
 
 
@@ -156,6 +184,10 @@ def print_global_route(text):
     for name, values in layers.items():
         print(f"{name:9s} {values['resource']:9d} {values['demand']:9d} {demand[name]:8.1f} "
               f"{values['overflow']:9d}")
+    wire = global_route_layers(text)
+    print("layer       wire um  share %")
+    for name, share in shares(wire).items():
+        print(f"{name:9s} {wire[name]:9.0f} {share:8.1f}")
 
 
 def print_detailed_route(text):

@@ -198,3 +198,19 @@ def test_unfinished_run_is_not_a_total(tmp_path, capsys):
     assert "3_5_place_dp" in printed and "121.8" in printed
     assert "did not finish" in printed and "\ntotal" not in printed
     assert "5_2_route: no finished pin access" in printed
+
+
+def test_global_route_wire_per_layer():
+    wire = measure.global_route_layers(text("global_route.log"))
+    assert wire == {"Metal2": 250000, "Metal3": 150000, "Metal4": 75000, "Metal5": 25000}
+    assert measure.shares(wire)["Metal4"] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("log", [
+    text("global_route.log").split("report_wire_length")[0],
+    text("global_route.log").replace("Metal4  75000.00um", "Metal4  75000.00 um"),
+    text("global_route.log").rstrip("-\n"),
+])
+def test_global_route_wire_refuses_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        measure.global_route_layers(log)
