@@ -126,6 +126,7 @@ def main():
     print(f"phase_spread_ps = {spread * 1e12:.1f}")
     print(f"start_spread_ps = {start_spread * 1e12:.1f}")
     print(f"order_errors = {errors}")
+    print(f"bench_cpu_s = {spice.bench_cpu_seconds():.6g}")
 
 
 if __name__ == "__main__":

@@ -125,6 +125,7 @@ def main():
     log = spice.run(deck(header, netlist, spice.corner_vdd(header)), folder, "dac")
     for name, value in figures(parse_log(log)).items():
         print(f"{name} = {value:.6g}")
+    print(f"bench_cpu_s = {spice.bench_cpu_seconds():.6g}")
 
 
 if __name__ == "__main__":

@@ -335,6 +335,7 @@ def main():
     print(f"clock_to_output_min_ps = {min(references) * 1e12:.1f}")
     print(f"clock_to_output_ps = {max(references) * 1e12:.1f}")
     print(f"setup_margin_ps = {min(margins) * 1e12:.1f}")
+    print(f"bench_cpu_s = {spice.bench_cpu_seconds():.6g}")
 
 
 if __name__ == "__main__":

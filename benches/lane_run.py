@@ -2,7 +2,6 @@
 import json
 import os
 import re
-import resource
 from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
@@ -603,9 +602,7 @@ def main(kind):
         figures.update(found)
         figures.update(run_lane(header, netlist, vdd, folder, h, start, instants, plan, trained["codes"],
                                 np.asarray(trained["tables"]), trained["order"]))
-    if kind == "model":
-        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-        figures["bench_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    figures["bench_cpu_s"] = spice.bench_cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 

@@ -612,6 +612,7 @@ def main():
         print(f"threshold_{name}_mv = {1e3 * measured[code]:.4f}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"bench_cpu_s = {spice.bench_cpu_seconds():.6g}")
 
 
 if __name__ == "__main__":

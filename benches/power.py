@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -189,8 +188,7 @@ def main():
                 figures[f"energy{suffix}_spread_pct"] = spread_pct(powers)
         figures["idle_mw"] = 1e3 * np.mean(idle.result())
 
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures["bench_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    figures["bench_cpu_s"] = spice.bench_cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 

@@ -38,6 +38,7 @@ def main():
     result["resolve_ps"] = 1e12 * resolve
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
+    print(f"bench_cpu_s = {spice.bench_cpu_seconds():.6g}")
 
 
 if __name__ == "__main__":

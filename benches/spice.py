@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -72,3 +73,9 @@ def corner_vdd(header):
     if len(found) != 1:
         raise SimulationError(f"{header}: expected one '.param vdd=' line, found {len(found)}")
     return float(found[0])
+
+
+def bench_cpu_seconds():
+    """User and system CPU of this process and every child it has waited for, ngspice runs included."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -389,8 +388,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     figures = transistor_wake(header, netlist, spice.corner_vdd(header), folder)
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures["bench_cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in used)
+    figures["bench_cpu_s"] = spice.bench_cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 
