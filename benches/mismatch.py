@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -74,21 +75,22 @@ def saturate(code):
 
 
 def sar_search(decide, decisions=HARDWARE_DECISIONS):
-    """hs_calibrate's search: offset binary u, bits 6 down to 0, a bit kept when ones > N/2, then
-    u + 1 when the counts of the last kept trial (u) and the last cleared one (u + 1) add up to
-    more than N, which puts the half-ones point nearer to u + 1."""
+    """hs_calibrate's search: offset binary u, bits 6 down to 0, a bit kept when ones > N/2. The
+    slicer is then counted again at u and at high = min(u + 1, 127), and the code is high when the
+    two counts add up to more than N, else high - 1, which leaves the half-ones point nearer to it.
+
+    decide(code) gives the ones of one count, scaled to N decisions, and is called nine times in
+    that order."""
     u = 0
-    kept, cleared = None, None
     for bit in range(6, -1, -1):
         trial = u | (1 << bit)
-        ones = decide(trial - 64)
-        if ones > decisions / 2:
-            u, kept = trial, ones
-        else:
-            cleared = ones
-    if kept is not None and cleared is not None and kept + cleared > decisions:
-        u += 1
-    return u - 64
+        if decide(trial - 64) > decisions / 2:
+            u = trial
+
+    high = min(u + 1, 127)
+    total = decide(u - 64)
+    total += decide(high - 64)
+    return (high if total > decisions else high - 1) - 64
 
 
 # SOURCES
@@ -198,11 +200,18 @@ def count_ones(first_edge, count_vector, vdd):
             "end"]
 
 
+def later_trial(vdd):
+    """One count of kdec decisions at the code already set."""
+    lines = [f"let stop = {edge(SAR_FIRST_EDGE) + READ_AFTER + 0.1e-9:.6e} + (kdec - 1) * {PERIOD:.6e}",
+             f"tran 10p $&stop 0 {MAX_STEP:g}",
+             "let decisions = kdec"]
+    return lines + count_ones(SAR_FIRST_EDGE, "decisions", vdd)
+
+
 def calibration_lines(vdd, step_reference):
     # results kept across runs live in the constant plot, since destroy removes every other
     lines = ["", "setplot const", "let offset = 0", "let residual = 0", "let kdec = 0", "let u = 0",
-             "let trim = 0", "let kept = -1", "let cleared = -1",
-             "let dac = vector(128)"]
+             "let trim = 0", "let dac = vector(128)"]
     lines += ["", "* DAC AT EVERY CODE", "dc vsweep 0 127 1",
               "let swept = v(xslicer.auxn) - v(xslicer.auxp)",
               "let k = 0", "while k < 128", "  let dac[k] = swept[k]", "  let k = k + 1", "end",
@@ -256,16 +265,23 @@ def calibration_lines(vdd, step_reference):
                       "end",
                       "echo decisions_per_step = $&kdec"]
         else:
-            lines += [f"let stop = {edge(SAR_FIRST_EDGE) + READ_AFTER + 0.1e-9:.6e} + (kdec - 1) * {PERIOD:.6e}",
-                      f"tran 10p $&stop 0 {MAX_STEP:g}",
-                      "let decisions = kdec"]
-            lines += count_ones(SAR_FIRST_EDGE, "decisions", vdd)
-        lines += ["if ones * 2 > decisions", "  let u = trial", "  let kept = ones * 64 / decisions",
-                  "else", "  let cleared = ones * 64 / decisions", "end",
+            lines += later_trial(vdd)
+        lines += ["if ones * 2 > decisions", "  let u = trial", "end",
                   f"echo trim_step bit={bit} trial=$&trial ones=$&ones decisions=$&decisions",
                   "destroy all"]
-    lines += ["", "* rounding to the nearer end, as hs_calibrate does",
-              "if (kept ge 0) & (cleared ge 0)", "  if kept + cleared > 64", "    let u = u + 1", "  end", "end",
+
+    lines += ["", "* ROUNDING",
+              "* As in hs_calibrate, u and the code above it are counted again into one sum. The ones are",
+              "* summed before they are scaled to 64, so that a sum of exactly half the decisions gives 64",
+              "* and not a rounding error of 64/3 beside it.",
+              "let upper = u + 1", "if upper > 127", "  let upper = 127", "end", "let summed = 0"]
+    for name in ("u", "upper"):
+        lines += ["", f"let trial = {name}"] + set_code(vdd, "trial") + later_trial(vdd)
+        lines += ["let summed = summed + ones",
+                  "echo trim_recount trial=$&trial ones=$&ones decisions=$&decisions",
+                  "destroy all"]
+    lines += ["let total = summed * 64 / kdec",
+              "if total > 64", "  let u = upper", "else", "  let u = upper - 1", "end",
               "let trim = u - 64", "echo trim_code = $&trim"]
     return lines
 
@@ -472,8 +488,16 @@ def deck(header, netlist, vdd, step_reference=STEP_REFERENCE):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def count_fields(match, names):
+    fields = dict(re.findall(rf"(\w+)=({NUMBER})", match.group(1)))
+    if set(fields) != names:
+        raise BenchError(f"garbled count: {match.group(0).strip()!r}")
+    return {key: int(float(value)) for key, value in fields.items()}
+
+
 def parse_log(text):
-    """Trim steps, scalars and thresholds that the deck echoed; anything missing or garbled fails."""
+    """Scalars, search steps, the two recounts and thresholds that the deck echoed; anything missing or
+    garbled fails."""
     scalars = {}
     for name in ("offset_cal_v", "cal_residual_v", "cal_leak_v", "cal_sampled_v", "decisions_per_step", "trim_code",
                  "inconsistent_decisions"):
@@ -487,14 +511,14 @@ def parse_log(text):
     if re.search(r"(?m)^\s*search_unfinished = ", text):
         raise BenchError(f"the threshold search did not close every bracket in {MAX_ROUNDS} rounds")
 
-    steps = []
-    for match in re.finditer(r"(?m)^\s*trim_step (.*)$", text):
-        fields = dict(re.findall(rf"(\w+)=({NUMBER})", match.group(1)))
-        if set(fields) != {"bit", "trial", "ones", "decisions"}:
-            raise BenchError(f"garbled trim step: {match.group(0).strip()!r}")
-        steps.append({key: int(float(value)) for key, value in fields.items()})
+    steps = [count_fields(match, {"bit", "trial", "ones", "decisions"})
+             for match in re.finditer(r"(?m)^\s*trim_step (.*)$", text)]
     if [step["bit"] for step in steps] != list(range(6, -1, -1)):
         raise BenchError("the log does not hold the seven trim steps in order")
+    recounts = [count_fields(match, {"trial", "ones", "decisions"})
+                for match in re.finditer(r"(?m)^\s*trim_recount (.*)$", text)]
+    if len(recounts) != 2:
+        raise BenchError(f"the log holds {len(recounts)} recounts, expected two")
 
     thresholds = {}
     for match in re.finditer(r"(?m)^\s*threshold (.*)$", text):
@@ -510,21 +534,24 @@ def parse_log(text):
         thresholds[code] = (low + high) / 2
     if not thresholds:
         raise BenchError("the log holds no thresholds")
-    return scalars, steps, thresholds
+    return scalars, steps, recounts, thresholds
 
 
-def check_trim(steps, trim, decisions):
-    """The code that the echoed steps give, by the search's own rule, must be the one the deck reports."""
-    by_trial = {step["trial"] - 64: step for step in steps}
+def check_trim(steps, recounts, trim, decisions):
+    """The counts that the deck echoed, fed in their order to the search's own rule, must ask for the
+    codes that the deck counted and give the code that it reports."""
+    counts = iter(steps + recounts)
 
     def decide(code):
-        if code not in by_trial:
-            raise BenchError(f"trial code {code} was not simulated")
-        step = by_trial[code]
-        return step["ones"] * decisions / step["decisions"]
+        count = next(counts, None)
+        if count is None or count["trial"] - 64 != code:
+            raise BenchError(f"the search asks for code {code}, which the deck did not count there")
+        if not 0 <= count["ones"] <= count["decisions"] or count["decisions"] < 1:
+            raise BenchError(f"impossible count at code {code}: {count['ones']} of {count['decisions']}")
+        return Fraction(count["ones"] * decisions, count["decisions"])
     found = sar_search(decide, decisions)
     if found != trim:
-        raise BenchError(f"trim steps give code {found}, the deck reported {trim}")
+        raise BenchError(f"the deck's counts give code {found}, the deck reported {trim}")
 
 
 def threshold_map(measured, dac_volts):
@@ -560,11 +587,11 @@ def worst_error(thresholds, base, offsets, step_reference):
     return max(abs(thresholds[saturate(base + c)] - c * step_reference) for c in offsets)
 
 
-def figures(scalars, steps, measured, dac_volts, step_reference=STEP_REFERENCE):
+def figures(scalars, steps, recounts, measured, dac_volts, step_reference=STEP_REFERENCE):
     trim = int(scalars["trim_code"])
     if not -64 <= trim <= 63:
         raise BenchError(f"trim code {trim} is outside -64..63")
-    check_trim(steps, trim, HARDWARE_DECISIONS)
+    check_trim(steps, recounts, trim, HARDWARE_DECISIONS)
     for code in (-64, 63, trim):
         if code not in measured:
             raise BenchError(f"no threshold measured at code {code}")
@@ -577,6 +604,7 @@ def figures(scalars, steps, measured, dac_volts, step_reference=STEP_REFERENCE):
         "trimmed_range_mv": 1e3 * min(thresholds[63] - zero, zero - thresholds[-64]),
         "untrimmed_error_mv": 1e3 * worst_error(thresholds, 0, offsets, step_reference),
         "trim_code": trim,
+        "search_code": recounts[0]["trial"] - 64,
         "offset_mv": 1e3 * thresholds[0],
         "cal_residual_mv": 1e3 * scalars["cal_residual_v"],
         "cal_leak_mv": 1e3 * scalars["cal_leak_v"],
@@ -597,12 +625,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "mismatch")
     vdd = spice.corner_vdd(header)
     log = spice.run(deck(header, netlist, vdd), folder, "mismatch", timeout=3000)
-    scalars, steps, measured = parse_log(log)
+    scalars, steps, recounts, measured = parse_log(log)
     try:
         dac_volts = dac.parse_log(log)
     except dac.BenchError as error:
         raise BenchError(str(error)) from None
-    result = figures(scalars, steps, measured, dac_volts)
+    result = figures(scalars, steps, recounts, measured, dac_volts)
     trim, reach = int(scalars["trim_code"]), max(span_codes())
     named = {"code_m64": -64, "span_low": saturate(trim - reach), "trimmed": trim,
              "span_high": saturate(trim + reach), "code_p63": 63}

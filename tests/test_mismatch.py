@@ -21,17 +21,25 @@ def threshold_of(volts, offset, transfer=TRANSFER):
 
 # SYNTHETIC LOGS
 
-def trim_lines(threshold, decisions=3, first=8):
-    """Trim steps of a noiseless slicer whose input sits at 0 V."""
+def count_lines(ones_at, decisions=3, first=8):
+    """The search's seven steps and two recounts, with ones_at(code, count) ones in each count."""
     lines = []
 
     def decide(code):
         count = first if not lines else decisions
-        ones = count if 0 > threshold(code) else 0
-        lines.append(f"trim_step bit={6 - len(lines)} trial={code + 64} ones={ones} decisions={count}")
+        ones = ones_at(code, count)
+        if len(lines) < 7:
+            lines.append(f"trim_step bit={6 - len(lines)} trial={code + 64} ones={ones} decisions={count}")
+        else:
+            lines.append(f"trim_recount trial={code + 64} ones={ones} decisions={count}")
         return ones * mm.HARDWARE_DECISIONS / count
     trim = mm.sar_search(decide)
     return trim, lines
+
+
+def trim_lines(threshold, decisions=3, first=8):
+    """Counts of a noiseless slicer whose input sits at 0 V."""
+    return count_lines(lambda code, count: count if 0 > threshold(code) else 0, decisions, first)
 
 
 def make_log(threshold, volts, codes=None, width=0.5e-3):
@@ -51,8 +59,22 @@ def make_log(threshold, volts, codes=None, width=0.5e-3):
 
 
 def run_figures(text, reference=REFERENCE):
-    scalars, steps, measured = mm.parse_log(text)
-    return mm.figures(scalars, steps, measured, mm.dac.parse_log(text), reference)
+    scalars, steps, recounts, measured = mm.parse_log(text)
+    return mm.figures(scalars, steps, recounts, measured, mm.dac.parse_log(text), reference)
+
+
+def queued(counts, below, above):
+    """decide() with ones of 64 from a queue at the codes in counts, `below` under them and `above` over
+    them; it records the codes that it was asked for."""
+    queues = {code: list(values) for code, values in counts.items()}
+    asked = []
+
+    def decide(code):
+        asked.append(code)
+        if code in queues:
+            return queues[code].pop(0)
+        return below if code < min(queues) else above
+    return decide, asked
 
 
 # CODES AND SEARCH
@@ -90,6 +112,47 @@ def test_search_rounding_needs_more_than_the_decisions():
     def decide(code):
         return 64 if code < 7 else 40 if code == 7 else 24 if code == 8 else 0
     assert mm.sar_search(decide) == 7
+
+
+@pytest.mark.parametrize("at_minus_3, at_minus_2, trim", [
+    ((40, 50), (20, 30), -2),    # the search's own pair, 40 + 20, would stay at -3
+    ((64, 50), (25, 10), -3),    # the search's own pair, 64 + 25, would round to -2
+])
+def test_search_rounds_on_the_recounts_and_not_on_its_own_counts(at_minus_3, at_minus_2, trim):
+    decide, asked = queued({-3: at_minus_3, -2: at_minus_2}, 64, 0)
+    assert mm.sar_search(decide) == trim
+    # u = 61 (code -3): bits 6 and 1 cleared, the rest kept; then u and u + 1 again
+    assert asked == [0, -32, -16, -8, -4, -2, -3, -3, -2]
+
+
+@pytest.mark.parametrize("recounts, trim", [((33, 32), 63), ((33, 31), 62), ((20, 10), 62)])
+def test_search_at_the_top_counts_code_63_twice(recounts, trim):
+    decide, asked = queued({63: (33,) + recounts}, 64, 0)
+    assert mm.sar_search(decide) == trim
+    assert asked[-3:] == [63, 63, 63]
+
+
+@pytest.mark.parametrize("bottom, trim", [(64, -63), (50, -64), (40, -64)])
+def test_search_at_the_bottom_counts_code_minus_64_first(bottom, trim):
+    # every trial is cleared, with 14 ones at code -63; code -64 is counted only in the rounding,
+    # where 64 + 14 rounds up, 50 + 14 is exactly 64 and stays, and 40 + 14 stays
+    decide, asked = queued({-64: (bottom,), -63: (14, 14)}, 0, 0)
+    assert mm.sar_search(decide) == trim
+    assert asked == [0, -32, -48, -56, -60, -62, -63, -64, -63]
+
+
+SEARCH_TO_CODE_3 = [(6, 64, 8, 8), (5, 96, 0, 3), (4, 80, 0, 3), (3, 72, 0, 3), (2, 68, 0, 3), (1, 66, 3, 3),
+                    (0, 67, 2, 3)]
+
+
+@pytest.mark.parametrize("ones_above, trim", [(1, 3), (2, 4)])
+def test_deck_recounts_of_three_decisions_round_only_above_half(ones_above, trim):
+    # 2 and 1 of 3 are 64 of 64 exactly, which stays at code 3; 2 and 2 of 3 round up
+    steps = [dict(bit=bit, trial=trial, ones=ones, decisions=count) for bit, trial, ones, count in SEARCH_TO_CODE_3]
+    recounts = [dict(trial=67, ones=2, decisions=3), dict(trial=68, ones=ones_above, decisions=3)]
+    mm.check_trim(steps, recounts, trim, mm.HARDWARE_DECISIONS)
+    with pytest.raises(mm.BenchError):
+        mm.check_trim(steps, recounts, 7 - trim, mm.HARDWARE_DECISIONS)
 
 
 def test_data_source_swings_both_ways_with_real_edges():
@@ -210,6 +273,10 @@ def good_log():
     ("finished=1", "finished=0"),
     ("trim_step bit=6", "trim_step bit=5"),
     ("dac code=17 volts", "dac code=17 volt"),
+    ("trim_recount trial=68", "trim_recount trial=69"),
+    ("trim_recount trial=68 ones=0", "trim_recount trial=68 ones=4"),
+    ("trim_recount trial=67 ones=3", "trim_recount trial=67 ones=x"),
+    ("trim_recount trial=68 ones=0 decisions=3\n", ""),
 ])
 def test_garbled_or_missing_lines_fail(old, new):
     text = good_log()

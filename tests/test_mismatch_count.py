@@ -28,7 +28,21 @@ def test_missing_sampled_deviation_fails():
 def test_sampled_deviation_is_printed_in_millivolts():
     volts = dac_volts()
     text, _ = make_log(threshold_of(volts, 2e-3), volts)
-    scalars, steps, measured = mm.parse_log(text)
-    found = mm.figures(scalars, steps, measured, mm.dac.parse_log(text), 3e-3)
+    scalars, steps, recounts, measured = mm.parse_log(text)
+    found = mm.figures(scalars, steps, recounts, measured, mm.dac.parse_log(text), 3e-3)
     assert found["cal_sampled_mv"] == pytest.approx(0.041)
     assert found["cal_residual_mv"] == pytest.approx(0.254703)
+
+
+def test_recounts_follow_the_search_with_its_decisions_a_step():
+    text = "\n".join(mm.calibration_lines(1.2, 3.2e-3))
+    search_end = text.rindex("echo trim_step")
+    recounts = [m.start() for m in re.finditer(r"(?m)^echo trim_recount ", text)]
+    assert len(recounts) == 2 and search_end < recounts[0]
+    rounding = text[search_end:]
+    assert rounding.count("let decisions = kdec") == 2
+    assert rounding.index("let trial = u\n") < rounding.index("let trial = upper\n") < recounts[1] - search_end
+    # the sum is scaled once, after both counts, and compared with 64 strictly
+    order = [rounding.index(line) for line in ("let total = summed * 64 / kdec", "if total > 64",
+                                               "  let u = upper", "  let u = upper - 1", "echo trim_code")]
+    assert order == sorted(order)

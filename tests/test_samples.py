@@ -37,15 +37,15 @@ def test_calibration_saturates_at_both_ends():
     assert samples.calibrate(linear(-0.3, 3e-3), 0.0, 1e-3) == 63
 
 
-def test_calibration_tries_each_bit_once_from_the_top():
+def test_calibration_tries_each_bit_once_from_the_top_then_counts_the_last_two_codes_again():
     tried = []
 
     def transfer(code):
         tried.append(code)
         return 1e-3 * code
-    samples.calibrate(transfer, 0.0215, 1e-6)
-    # u = 64 + 21 = 85 = 0b1010101, tried from u = 64 downwards bit by bit
-    assert tried == [0, 32, 16, 24, 20, 22, 21]
+    assert samples.calibrate(transfer, 0.0215, 1e-6) == 21
+    # u = 64 + 21 = 85 = 0b1010101, tried from u = 64 downwards bit by bit, then u and u + 1
+    assert tried == [0, 32, 16, 24, 20, 22, 21, 21, 22]
 
 
 def test_ones_over_counts_noisy_decisions():
