@@ -106,3 +106,8 @@ before trim 6.9 to 49.3 mV, and the reference step of the nominal netlist 3.2250
 
 With three decisions a step, sample 10 rerun by hand on the tree after that change (/tmp/lead/s10c)
 counted 1 of 3 ones at code -2, rounded to -2 and left the same 16.0 mV.
+
+The calibration later dropped its copies of the two counts. It now counts u and min(u + 1, 127)
+again after the search and rounds on their sum, which adds two counts a slicer. Sample 10 counted 1
+of 3 at code -2 again and kept its trim and its 16.0 mV (the mismatch note, section on rounding by a
+second count).

@@ -26,3 +26,27 @@ We split the step into the DAC's own step at the auxiliary gates, which the benc
 ## Fix
 
 The slicer's auxiliary pair is now a copy of the main pair, and a small loop holds the auxiliary gates at the inputs' common mode. Over the same twelve samples the step's sigma fell from 10% to 5.1% and the worst threshold error after trim from 20.50 mV to 12.34 mV (the slicer note, section on the threshold error and the crossed corners, has the runs). The bench's reference step and its DAC gain guess were set for the new cell.
+
+## Rounding by a second count
+
+hs_calibrate no longer keeps the counts of its last kept and last cleared trials in registers. When the seven steps of the search have ended on u, it counts the slicer again at u and at high = min(u + 1, 127), both counts into the same bin, and the trim is high when the sum holds more than 64 ones (the decisions of one count), else high - 1. The bench's deck does the same with two more trials of kdec decisions each, the number that its later search steps use, and it sums the ones before scaling them to 64 so that a sum of exactly half stays at u. When counts do not split and fall with the code, this gives the earlier rule, which rounded up when the last kept and last cleared counts added up to more than 64. With noise the two recounts are new measurements. At u = 0 code -64 is counted for the first time, so a slicer whose half-ones point lies nearer -63 now trims there.
+
+We ran the bench at typical with its twelve samples and the nominal run (`signoff sim signoff/hogslice.toml mismatch --corner typical -j 2` on commit 2262010, run folder build/signoff/mismatch). Every run took three decisions a step. Each recount matched the search's own count at that code, and every trim is the code that the earlier rule gives on the same counts. The row figures therefore equal those of the CI run of commit e8c07e3 to the digits that it reported.
+
+| Run | Search ended on | Ones at u and high, of 3 | Trim code | Error after trim (mV) |
+|---|---|---|---|---|
+| nominal | 1 | 3, 0 | 1 | 5.40 |
+| 1 | 5 | 3, 0 | 5 | 6.82 |
+| 2 | 5 | 3, 0 | 5 | 11.46 |
+| 3 | 13 | 3, 0 | 13 | 4.49 |
+| 4 | 3 | 3, 0 | 3 | 11.81 |
+| 5 | 1 | 3, 0 | 1 | 9.70 |
+| 6 | 0 | 3, 0 | 0 | 6.95 |
+| 7 | 3 | 3, 0 | 3 | 9.80 |
+| 8 | -4 | 3, 0 | -4 | 15.08 |
+| 9 | 2 | 3, 0 | 2 | 12.67 |
+| 10 | -3 | 3, 1 | -2 | 16.03 |
+| 11 | 3 | 3, 0 | 3 | 11.62 |
+| 12 | 2 | 3, 0 | 2 | 12.07 |
+
+Over the twelve samples the error after trim was 16.03 mV at worst (sample 10, limit 20 mV), the trimmed range 160.7 mV at least (sample 3, limit 120 mV) and the error before trim 49.3 mV at worst (sample 3). The nominal step was 3.2250 mV. The thirteen runs used 3,652 CPU s on two cores, about 280 s a run, in 2,143 s of wall time. The recounts add two transients of the later steps' length, 10.6 ns each at three decisions a step and 108.2 ns at 64. Two copies of sample 10's deck, cut after the trim and cut before the recounts and run by ngspice in build/scratch/cpu10, took 145 and 124 CPU s, so the recounts cost about 21 CPU s a run at three decisions a step.

@@ -45,7 +45,7 @@ Note that the measured total (1.70 mV at typical, 1.83 mV at slow) is above the 
 Each slow sample finds its own threshold errors without a closed-loop transient:
 
 - One deck holds the sample's twelve slicers, each with its SR latch (its Q and QB loaded by 2 fF in place of the demux, which does not act on the threshold). Its devices are the same whatever the codes and levels, so every run at one seed draws the same mismatch. Staircases find each slicer's threshold at codes 31 and -32 to 1 mV (levels 1 mV apart in the last round). The second code is searched around the first result moved by 63 reference steps.
-- The calibration search of hs_calibrate is applied to that transfer in the model: offset binary u = code + 64 from u = 0, each bit from 6 down to 0 tried and kept when more than 32 of 64 decisions read 1. A decision reads 1 when the residual plus noise (the assumed 1.5 mV, a fixed seed for each slicer) is above the slicer's threshold at the trial code.
+- The calibration search of hs_calibrate is applied to that transfer in the model: offset binary u = code + 64 from u = 0, each bit from 6 down to 0 tried and kept when more than 32 of 64 decisions read 1. The slicer is then counted again at u and at high = min(u + 1, 127), and the trim is high when the two counts hold more than 64 ones together, else high - 1. A decision reads 1 when the residual plus noise (the assumed 1.5 mV, a fixed seed for each slicer) is above the slicer's threshold at the trial code.
 - The residual is the front end's offset at the slicer inputs, the settled level of the pulse deck of the same sample. The feedthrough of the line into the isolated CTLE input, which bench frontend reads as 0.019 mV at the termination at typical, is left out.
 - The threshold error of a slicer is its threshold at its trimmed code plus the placement's code, less the residual, less the placement's code times the reference step (2.97085 mV, the nominal step at typical). The code sum saturates at -64 and 63, as in the logic.
 
