@@ -84,7 +84,7 @@ schematic slicer left 12.4 mV worst of 12. We first looked at the slicer:
   run three. The bench now reads the residual at the sampling instants (0.12 to 0.17 mV) and runs
   three again (CPU note, third attempt).
 
-Sample 10 rerun by hand (seed 10, the bench's own deck, /tmp/lead/s10) gave the same 20.54 mV and
+Sample 10 rerun by hand (seed 10, the bench's own deck, in a scratch folder outside the repository) gave the same 20.54 mV and
 showed the cause in its trim steps. The count at code -2 was 25 of 64, so the half-ones point lay
 just below -2, and the search, which keeps a bit only on more than 32 ones, ended on -3. At -3 the
 threshold in data sat at -4.0 mV. The search truncates to the last code with more than half ones,
@@ -95,16 +95,16 @@ The fix is in the calibration, not the slicer. The last kept trial of the search
 u and its last cleared trial counted u + 1, so hs_calibrate now rounds to u + 1 when the two counts
 add up to more than 64, which puts the half-ones point nearer to u + 1. No decision is added. The
 bench's deck and the model's calibration follow the same rule. Sample 10 rerun with the fix
-(/tmp/lead/s10b, commit 4c0abd0) trimmed to -2, left -0.09 mV at its trim and 16.0 mV worst over
+(commit 4c0abd0, a scratch folder outside the repository) trimmed to -2, left -0.09 mV at its trim and 16.0 mV worst over
 +-120 mV. In a noiseless run a count that does not split gives the old result, so only slicers
 whose input falls within the residual of a threshold move.
 
 Bench mismatch with the fix, all 12 samples (`signoff sim signoff/hogslice.toml mismatch --corner
-typical --samples 12` on commit 4c0abd0, run folder /tmp/lead/mm2_run), left 4.5 to 16.0 mV after
+typical --samples 12` on commit 4c0abd0), left 4.5 to 16.0 mV after
 trim, worst at sample 10, so the row is met. The trimmed range was 160.7 mV or more, the error
 before trim 6.9 to 49.3 mV, and the reference step of the nominal netlist 3.2250 mV.
 
-With three decisions a step, sample 10 rerun by hand on the tree after that change (/tmp/lead/s10c)
+With three decisions a step, sample 10 rerun by hand on the tree after that change
 counted 1 of 3 ones at code -2, rounded to -2 and left the same 16.0 mV.
 
 The calibration later dropped its copies of the two counts. It now counts u and min(u + 1, 127)
