@@ -51,9 +51,10 @@ module hs_prbs #(
     // is counted once and never resynchronises the prediction. An all-zero
     // seed is replaced by all ones, because the zero state would predict
     // zeros forever and pass a dead lane.
-    logic [15:0] word_index;
+    logic [15:0] word_index;      // stops at COUNT_FROM
     logic [15:0] seed_index;
     logic [15:0] counted_words;
+    logic        index_reached;
     logic        seeded;
     logic        seed_due;
     logic        count_due;
@@ -69,39 +70,60 @@ module hs_prbs #(
     assign seed_now     = WORD_VALID && seed_due;
     assign count_now    = WORD_VALID && seeded && count_due;
 
-    // The counters step a cycle after the strobe and their compares are
-    // registered ahead of the next one, to keep both off the word path.
-    // WORD_VALID therefore needs at least two idle cycles between strobes
-    // (the gearbox gives three).
+    // The two word counters step in halves, the low half with the word and
+    // the high half with its carry a cycle later, because a 16-bit increment
+    // in one cycle missed 3.2 ns at the slow library. Their compares are
+    // registered a cycle after that, so WORD_VALID needs at least two idle
+    // cycles between strobes (the gearbox gives three), and a compare made
+    // while a carry is pending is replaced before the next strobe.
+    logic index_carry;
+    logic counted_carry;
+
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
-            seed_due  <= 1'b0;
-            count_due <= 1'b0;
+            index_reached <= 1'b0;
+            seed_due      <= 1'b0;
+            count_due     <= 1'b0;
         end else begin
-            seed_due  <= !seeded && !seed_now && word_index == seed_index;
-            count_due <= word_index >= COUNT_FROM && (COUNT_WORDS == 16'd0 || counted_words < COUNT_WORDS);
+            index_reached <= word_index == COUNT_FROM;
+            seed_due      <= !seeded && !seed_now && word_index == seed_index;
+            count_due     <= word_index == COUNT_FROM && (COUNT_WORDS == 16'd0 || counted_words < COUNT_WORDS);
+        end
+    end
+
+    always_ff @(posedge CKL or negedge RSTN) begin
+        if (!RSTN) begin
+            word_index    <= '0;
+            index_carry   <= 1'b0;
+            counted_words <= '0;
+            counted_carry <= 1'b0;
+        end else begin
+            index_carry <= 1'b0;
+            if (WORD_VALID && !index_reached)
+                {index_carry, word_index[7:0]} <= {1'b0, word_index[7:0]} + 9'd1;
+            if (index_carry)
+                word_index[15:8] <= word_index[15:8] + 8'd1;
+
+            counted_carry <= 1'b0;
+            if (count_now)
+                {counted_carry, counted_words[7:0]} <= {1'b0, counted_words[7:0]} + 9'd1;
+            if (counted_carry)
+                counted_words[15:8] <= counted_words[15:8] + 8'd1;
         end
     end
 
     // COMPARE
     logic [15:0] mismatch;
     logic        mismatch_valid;
-    logic        word_strobe;
 
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
-            word_index      <= '0;
-            counted_words   <= '0;
             seeded          <= 1'b0;
             checker_history <= '0;
             mismatch        <= '0;
             mismatch_valid  <= 1'b0;
-            word_strobe     <= 1'b0;
         end else begin
             mismatch_valid <= count_now;
-            word_strobe    <= WORD_VALID;
-            if (word_strobe && word_index != 16'hFFFF)
-                word_index <= word_index + 16'd1;
             if (seed_now) begin
                 seeded          <= 1'b1;
                 checker_history <= (WORD[15:9] == 7'd0) ? 7'h7F : WORD[15:9];
@@ -109,8 +131,6 @@ module hs_prbs #(
                 checker_history <= checker_next[22:16];
                 mismatch        <= WORD ^ checker_next[22:7];
             end
-            if (mismatch_valid)
-                counted_words <= counted_words + 16'd1;
         end
     end
 
@@ -141,19 +161,48 @@ module hs_prbs #(
     end
 
     // SATURATING COUNTERS
-    logic [COUNTER_WIDTH:0] errors_sum;
-    logic [COUNTER_WIDTH:0] bits_sum;
+    // A count is added over two cycles, the low half with a note of whether
+    // the high half is full, then the high half with the carry, because the
+    // 16-bit sum and saturation in one cycle missed 3.2 ns at the slow
+    // library. A word comes at most once in four cycles, so both halves are
+    // current when the next count arrives. ERRORS and BITS change together.
+    localparam int LOW_WIDTH = COUNTER_WIDTH / 2 > 5 ? COUNTER_WIDTH / 2 : 5; // carries at most one
 
-    assign errors_sum = {1'b0, ERRORS} + (COUNTER_WIDTH + 1)'(word_errors);
-    assign bits_sum   = {1'b0, BITS} + 16;
+    logic [LOW_WIDTH:0] errors_low;
+    logic [LOW_WIDTH:0] bits_low;
+    logic               errors_full;
+    logic               bits_full;
+    logic               low_valid;
 
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
-            ERRORS <= '0;
-            BITS   <= '0;
-        end else if (word_errors_valid) begin
-            ERRORS <= errors_sum[COUNTER_WIDTH] ? '1 : errors_sum[COUNTER_WIDTH-1:0];
-            BITS   <= bits_sum[COUNTER_WIDTH] ? '1 : bits_sum[COUNTER_WIDTH-1:0];
+            errors_low  <= '0;
+            bits_low    <= '0;
+            errors_full <= 1'b0;
+            bits_full   <= 1'b0;
+            low_valid   <= 1'b0;
+            ERRORS      <= '0;
+            BITS        <= '0;
+        end else begin
+            low_valid <= word_errors_valid;
+            if (word_errors_valid) begin
+                errors_low  <= {1'b0, ERRORS[LOW_WIDTH-1:0]} + (LOW_WIDTH + 1)'(word_errors);
+                bits_low    <= {1'b0, BITS[LOW_WIDTH-1:0]} + (LOW_WIDTH + 1)'(16);
+                errors_full <= &ERRORS[COUNTER_WIDTH-1:LOW_WIDTH];
+                bits_full   <= &BITS[COUNTER_WIDTH-1:LOW_WIDTH];
+            end
+            if (low_valid) begin
+                if (errors_low[LOW_WIDTH] && errors_full)
+                    ERRORS <= '1;
+                else
+                    ERRORS <= {ERRORS[COUNTER_WIDTH-1:LOW_WIDTH] + (COUNTER_WIDTH - LOW_WIDTH)'(errors_low[LOW_WIDTH]),
+                               errors_low[LOW_WIDTH-1:0]};
+                if (bits_low[LOW_WIDTH] && bits_full)
+                    BITS <= '1;
+                else
+                    BITS <= {BITS[COUNTER_WIDTH-1:LOW_WIDTH] + (COUNTER_WIDTH - LOW_WIDTH)'(bits_low[LOW_WIDTH]),
+                             bits_low[LOW_WIDTH-1:0]};
+            end
         end
     end
 

@@ -50,17 +50,19 @@ module tb_hs_prbs;
             reference[n] = reference[n - 6] ^ reference[n - 7];
     end
 
+    // The reference repeats every 127 bits (checked below), so long runs wrap into it.
     function automatic logic [15:0] reference_word(input int start);
         logic [15:0] word;
         for (int i = 0; i < 16; i++)
-            word[i] = reference[start + i];
+            word[i] = reference[(start + i) % 127];
         return word;
     endfunction
 
     // CHECKER DRIVE
     // Word w of a run is the reference from bit offset + 16w, XOR the
-    // error mask for that word. The strobe comes one cycle in four.
-    localparam int MAX_WORDS = 64;
+    // error mask for that word. The strobe comes one cycle in four unless
+    // a run asks for fewer idle cycles.
+    localparam int MAX_WORDS = 320;
 
     logic [15:0] error_mask [MAX_WORDS];
 
@@ -76,7 +78,7 @@ module tb_hs_prbs;
         @(negedge CKL);
     endtask
 
-    task automatic send_words(input int offset, input int words, input int slip_word = -1);
+    task automatic send_words(input int offset, input int words, input int slip_word = -1, input int idle = 3);
         for (int w = 0; w < words; w++) begin
             int start;
             start = offset + 16 * w + ((slip_word >= 0 && w >= slip_word) ? 1 : 0);
@@ -85,6 +87,18 @@ module tb_hs_prbs;
             @(negedge CKL);
             WORD_VALID = 1'b0;
             WORD = $urandom;
+            repeat (idle) @(negedge CKL);
+        end
+        repeat (6) @(negedge CKL);
+    endtask
+
+    // Words of the reference from bit offset, every bit of each inverted.
+    task automatic send_inverted(input int offset, input int words);
+        for (int w = 0; w < words; w++) begin
+            WORD = ~reference_word(offset + 16 * w);
+            WORD_VALID = 1'b1;
+            @(negedge CKL);
+            WORD_VALID = 1'b0;
             repeat (3) @(negedge CKL);
         end
         repeat (6) @(negedge CKL);
@@ -104,6 +118,42 @@ module tb_hs_prbs;
     function automatic void flip(input int word, input int bit_index);
         error_mask[word][bit_index] = ~error_mask[word][bit_index];
     endfunction
+
+    // COUNTER STEPS
+    // A count added over two cycles must never be seen half done: between
+    // two CKL edges ERRORS and BITS only rise, together, by at most one
+    // word's 16, or they stay at all ones.
+    logic [15:0] errors_before;
+    logic [15:0] bits_before;
+    logic [5:0]  narrow_errors_before;
+    logic [5:0]  narrow_bits_before;
+    int          bad_steps = 0;
+    int          carries   = 0;  // steps that carried into the high half of ERRORS
+
+    function automatic bit good_step(input int errors_old, input int errors_new, input int bits_old,
+                                     input int bits_new, input int full);
+        if (errors_new == errors_old)
+            return bits_new == bits_old || bits_new == bits_old + 16 || (bits_new == full && bits_new - bits_old < 16);
+        if (errors_new < errors_old || errors_new - errors_old > 16)
+            return 1'b0;
+        return bits_new == bits_old + 16 || (bits_new == full && bits_new - bits_old <= 16);
+    endfunction
+
+    always @(posedge CKL) begin
+        #(1);
+        if (RSTN === 1'b1) begin
+            if (!good_step(errors_before, ERRORS, bits_before, BITS, 16'hFFFF))
+                bad_steps++;
+            if (!good_step(narrow_errors_before, narrow_errors, narrow_bits_before, narrow_bits, 6'h3F))
+                bad_steps++;
+            if (ERRORS[15:8] != errors_before[15:8])
+                carries++;
+        end
+        errors_before        = ERRORS;
+        bits_before          = BITS;
+        narrow_errors_before = narrow_errors;
+        narrow_bits_before   = narrow_bits;
+    end
 
     // CASES
     int seed = 7;
@@ -227,6 +277,44 @@ module tb_hs_prbs;
         report("counters saturate", narrow_errors == 6'h3F && narrow_bits == 6'h3F
                && ERRORS == 16 * 9 && BITS == 16 * 9,
                $sformatf("(%0d and %0d of 63, %0d and %0d)", narrow_errors, narrow_bits, ERRORS, BITS));
+
+        // the word index stops at COUNT_FROM
+        report("word index stopped at COUNT_FROM", prbs.word_index == 16'd1 && narrow_prbs.word_index == 16'd1,
+               $sformatf("(%0d after 10 words)", prbs.word_index));
+
+        restart(300, 0);
+        flip(298, 4);
+        flip(299, 0);   // seed word, outside the seven bits that seed
+        flip(300, 9);
+        flip(306, 2);
+        flip(306, 13);
+        send_words(17, 310);
+        report("counting from word 300 past the index's low half", ERRORS == 3 && BITS == 16 * 10
+               && prbs.word_index == 16'd300,
+               $sformatf("(%0d errors, %0d bits, index %0d)", ERRORS, BITS, prbs.word_index));
+
+        // two-cycle count at the closest strobes, across carries into the high half
+        restart(3, 0);
+        for (int w = 3; w < 40; w++)
+            error_mask[w] = 16'hFFFF;
+        flip(20, 6);
+        send_words(51, 40, -1, 2);
+        report("whole-word errors counted exactly with strobes one cycle in three", ERRORS == 16 * 37 - 1
+               && BITS == 16 * 37, $sformatf("(%0d errors, %0d bits)", ERRORS, BITS));
+
+        // saturation of the 16-bit counters
+        restart(1, 0);
+        send_words(0, 1);
+        send_inverted(16, 4095);
+        ok = ERRORS == 16'd65520 && BITS == 16'd65520;
+        send_inverted(16 * 4096, 1);
+        ok = ok && ERRORS == 16'hFFFF && BITS == 16'hFFFF;
+        send_inverted(16 * 4097, 3);
+        report("16-bit counters reach 65520 exactly, then saturate and stay", ok && ERRORS == 16'hFFFF && BITS == 16'hFFFF,
+               $sformatf("(%0d errors, %0d bits)", ERRORS, BITS));
+
+        report("ERRORS and BITS step together and never half done", bad_steps == 0 && carries > 250,
+               $sformatf("(%0d bad steps, %0d carries into the high half)", bad_steps, carries));
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
