@@ -43,6 +43,7 @@ module hs_logic #(
     // CKC NETS
     logic         sleep;
     logic         retrain;
+    logic         mode_changed;
     logic         held;
     logic [3:0]   state;
     logic [3:0]   status_code;
@@ -122,6 +123,8 @@ module hs_logic #(
         .RETRAIN         (retrain),
         .HALF            (HALF),
         .BSEL            (BSEL),
+        .EN              (EN),
+        .MODE_CHANGED    (mode_changed),
         .STATE           (state),
         .STATUS_CODE     (status_code),
         .LOCKED          (LOCKED),
@@ -164,6 +167,7 @@ module hs_logic #(
         .RSTN          (RSTN),
         .SLEEP         (sleep),
         .RETRAIN       (retrain),
+        .MODE_CHANGED  (mode_changed),
         .EN            (EN),
         .CAL           (CAL),
         .CKL_HOLD      (ckl_hold),
@@ -284,8 +288,9 @@ module hs_logic #(
 
     // CKL DOMAIN
     // Its reset is asserted at once by the sequencer's hold and released on
-    // CKL inside hs_datapath. HALF enters unsynchronised like the codes and
-    // tables, so it must only be written before training or in idle.
+    // CKL inside hs_datapath. HALF enters without a synchroniser, because it
+    // changes only while EN is low, when CKL is stopped and this domain is
+    // held in reset.
     assign ckl_reset_n = RSTN && !ckl_hold;
 
     hs_datapath #(

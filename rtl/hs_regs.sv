@@ -17,6 +17,8 @@ module hs_regs (
     output logic         RETRAIN,        // one cycle
     output logic         HALF,
     output logic         BSEL,
+    input  logic         EN,
+    output logic         MODE_CHANGED,   // one cycle after a write that changed HALF or BSEL
     input  logic [3:0]   STATE,
     input  logic [3:0]   STATUS_CODE,
     input  logic         LOCKED,
@@ -81,20 +83,37 @@ module hs_regs (
     assign host_table     = WRITE && HELD && ADDR[7:6] == 2'b01;
 
     // CONTROL
+    // HALF and BSEL are written only with their own enable bits, and taken
+    // only in idle with SLEEP still set and no RETRAIN pending, so EN is low
+    // before and after the edge that takes them.
+    logic control_write;
+    logic mode_open;
+    logic half_write;
+    logic bsel_write;
+
+    assign control_write = WRITE && ADDR == CONTROL_ADDRESS;
+    assign mode_open     = !EN && SLEEP && !RETRAIN;
+    assign half_write    = control_write && mode_open && WDATA[4];
+    assign bsel_write    = control_write && mode_open && WDATA[5];
+
     always_ff @(posedge CKC or negedge RSTN) begin
         if (!RSTN) begin
-            SLEEP   <= 1'b0;
-            RETRAIN <= 1'b0;
-            HALF    <= 1'b0;
-            BSEL    <= 1'b1;
+            SLEEP        <= 1'b0;
+            RETRAIN      <= 1'b0;
+            HALF         <= 1'b0;
+            BSEL         <= 1'b1;
+            MODE_CHANGED <= 1'b0;
         end else begin
-            RETRAIN <= 1'b0;
-            if (WRITE && ADDR == CONTROL_ADDRESS) begin
+            RETRAIN      <= 1'b0;
+            MODE_CHANGED <= half_write && WDATA[2] != HALF || bsel_write && WDATA[3] != BSEL;
+            if (control_write) begin
                 SLEEP   <= WDATA[0];
                 RETRAIN <= WDATA[1];
-                HALF    <= WDATA[2];
-                BSEL    <= WDATA[3];
             end
+            if (half_write)
+                HALF <= WDATA[2];
+            if (bsel_write)
+                BSEL <= WDATA[3];
         end
     end
 

@@ -13,6 +13,7 @@ module hs_sequencer #(
 
     input  logic       SLEEP,
     input  logic       RETRAIN,
+    input  logic       MODE_CHANGED,  // HALF or BSEL changed, the lane must train again
 
     output logic       EN,
     output logic       CAL,
@@ -68,8 +69,13 @@ module hs_sequencer #(
     logic                  clock_seen;
     logic                  trained;
     logic                  run_before;
+    logic                  wake_ready;
 
     assign clock_seen = round_trips == 2'(ROUND_TRIPS);
+
+    // A wake ends only when the decision table follows the tables, because
+    // the host may write a table while the detector is held in WAKE.
+    assign wake_ready = clock_seen && wait_count >= WAIT_WIDTH'(WAKE_CYCLES) && SIGNS_READY;
 
     always_ff @(posedge CKC or negedge RSTN) begin
         if (!RSTN) begin
@@ -87,6 +93,8 @@ module hs_sequencer #(
         end else begin
             run_before <= RUN;
             wait_count <= wait_count + 1'b1;
+            if (MODE_CHANGED)
+                trained <= 1'b0;
 
             // CKL answers: count round trips of PING
             if (!clock_seen && PING_ECHO == PING) begin
@@ -95,15 +103,21 @@ module hs_sequencer #(
             end
 
             case (STATE)
+                // SLEEP here lets a host reach idle before the first
+                // calibration, to set HALF or BSEL there
                 POWER_UP:
-                    if (wait_count == WAIT_WIDTH'(BIAS_CYCLES)) begin
+                    if (SLEEP) begin
+                        STATE <= SLEEP_ENTER;
+                    end else if (wait_count == WAIT_WIDTH'(BIAS_CYCLES)) begin
                         STATE       <= CLOCK_WAIT;
                         wait_count  <= '0;
                         round_trips <= '0;
                     end
 
                 CLOCK_WAIT:
-                    if (clock_seen) begin
+                    if (SLEEP) begin
+                        STATE <= SLEEP_ENTER;
+                    end else if (clock_seen) begin
                         STATE    <= CALIBRATE;
                         CKL_HOLD <= 1'b0;
                         CAL      <= 1'b1;
@@ -187,7 +201,7 @@ module hs_sequencer #(
                     end
 
                 WAKE:
-                    if (clock_seen && wait_count >= WAIT_WIDTH'(WAKE_CYCLES)) begin
+                    if (wake_ready) begin
                         CKL_HOLD   <= 1'b0;
                         wait_count <= '0;
                         if (trained) begin
@@ -200,6 +214,9 @@ module hs_sequencer #(
                     end else if (!clock_seen && wait_count == WAIT_WIDTH'(CLOCK_TIMEOUT)) begin
                         STATE       <= FAULT;
                         STATUS_CODE <= NO_WAKE_CLOCK;
+                    end else if (clock_seen && wait_count >= WAIT_WIDTH'(WAKE_CYCLES + SIGNS_TIMEOUT)) begin
+                        STATE       <= FAULT;
+                        STATUS_CODE <= SIGNS_NOT_READY;
                     end
 
                 default: begin
@@ -220,7 +237,7 @@ module hs_sequencer #(
 
     assign HELD        = !RUN && !run_before;
     assign LOCKED      = STATE == RUN_STATE;
-    assign CAL_START   = STATE == CLOCK_WAIT && clock_seen || STATE == WAKE && !trained && clock_seen && wait_count >= WAIT_WIDTH'(WAKE_CYCLES);
+    assign CAL_START   = STATE == CLOCK_WAIT && clock_seen && !SLEEP || STATE == WAKE && !trained && wake_ready;
     assign TRAIN_START = STATE == CALIBRATE && CAL_DONE;
     assign TRAINING    = STATE == TRAIN;
 

@@ -138,6 +138,19 @@ module tb_hs_sequence;
         data = RDATA;
     endtask
 
+    task automatic wait_state(input logic [3:0] wanted, input int limit_us, output bit reached);
+        reached = 1'b0;
+        for (int i = 0; i < limit_us * 25 && !reached; i++) begin
+            @(posedge CKC);
+            reached = lane_logic.sequencer.STATE == wanted;
+        end
+    endtask
+
+    // CONTROL as read back, SLEEP at [0], HALF at [2] and BSEL at [3]
+    function automatic string control_detail(input logic [15:0] value);
+        return $sformatf("(CONTROL %04h, HALF %b, BSEL %b)", value, HALF, BSEL);
+    endfunction
+
     task automatic wait_locked(input int limit_us, output bit locked);
         locked = 1'b0;
         for (int i = 0; i < limit_us * 25 && !locked; i++) begin
@@ -206,6 +219,25 @@ module tb_hs_sequence;
             early_en_falls++;
     end
 
+    // DECISION TABLE UNDER THE DETECTOR
+    // The decision table must never be rebuilt while RUN is high.
+    int rebuilt_while_running;
+
+    always @(posedge CKC)
+        if (lane_logic.run === 1'b1 && lane_logic.sign_table.busy === 1'b1)
+            rebuilt_while_running++;
+
+    // CALIBRATION AND TRAINING SEEN
+    bit cal_seen;
+    bit train_seen;
+
+    always @(posedge CKC) begin
+        if (CAL === 1'b1)
+            cal_seen = 1'b1;
+        if (lane_logic.sequencer.STATE == 4'd3)
+            train_seen = 1'b1;
+    end
+
     // WORD CHECK
     // Each word must continue PRBS7 from the word before it.
     int   words_seen;
@@ -237,6 +269,7 @@ module tb_hs_sequence;
         int          middle [4];
         time         en_rise;
         time         first_word;
+        time         table_written;
 
         void'($urandom(seed));
         #(100000) RSTN = 1'b1;
@@ -320,6 +353,85 @@ module tb_hs_sequence;
         // writes while running are dropped
         write_register(8'h21, 16'h0011);
         report("threshold write while running dropped", $signed(lane_logic.registers.THRESHOLD[7 +: 7]) != 17);
+
+        // a table write during WAKE: RUN waits for the rebuilt decision table
+        write_register(8'h00, 16'h0009);
+        #(2us);
+        write_register(8'h00, 16'h0008);
+        wait (lane_logic.sequencer.STATE == 4'd9);
+        value = {{8{lane_logic.registers.TABLE[8 * 5 + 7]}}, lane_logic.registers.TABLE[8 * 5 +: 8]};
+        write_register(8'h45, value);
+        table_written = $time;
+        fork : rebuild_wait
+            @(posedge lane_logic.run);
+            #(50us);
+        join_any
+        disable rebuild_wait;
+        report("a table write in WAKE holds RUN until the decision table is rebuilt",
+               lane_logic.run === 1'b1 && lane_logic.sign_table.READY === 1'b1 && $time - table_written > 256 * 2 * CKC_HALF,
+               $sformatf("(RUN %0d ns after the write)", ($time - table_written) / 1000));
+        wait_locked(10, locked);
+        words_seen = 0;
+        word_errors = 0;
+        history_known = 1'b0;
+        #(10us);
+        report("locked after that wake, PRBS7 words without error", locked && words_seen > 500 && word_errors == 0,
+               $sformatf("(%0d words, %0d errors)", words_seen, word_errors));
+        report("decision table never rebuilt while RUN is high", rebuilt_while_running == 0,
+               $sformatf("(%0d CKC cycles)", rebuilt_while_running));
+
+        // HALF and BSEL are not taken while EN is high
+        write_register(8'h00, 16'h0034);
+        read_register(8'h00, value);
+        report("HALF and BSEL written while running are not taken",
+               HALF === 1'b0 && BSEL === 1'b1 && value[3:0] == 4'b1000 && LOCKED === 1'b1 && lane_logic.sequencer.trained,
+               control_detail(value));
+        write_register(8'h00, 16'h0035);
+        #(2us);
+        read_register(8'h00, value);
+        report("a sleep write from RUN does not take HALF or BSEL",
+               EN === 1'b0 && HALF === 1'b0 && BSEL === 1'b1 && value[3:0] == 4'b1001 && lane_logic.sequencer.trained,
+               control_detail(value));
+
+        // each field alone keeps the other, and a change clears the trained state
+        write_register(8'h00, 16'h0021);
+        read_register(8'h00, value);
+        report("BSEL written in idle is taken and clears the trained state",
+               HALF === 1'b0 && BSEL === 1'b0 && value[3:0] == 4'b0001 && !lane_logic.sequencer.trained,
+               control_detail(value));
+        write_register(8'h00, 16'h001D);
+        read_register(8'h00, value);
+        report("HALF written alone keeps BSEL", HALF === 1'b1 && BSEL === 1'b0 && value[3:0] == 4'b0101,
+               control_detail(value));
+        write_register(8'h00, 16'h0011);
+        write_register(8'h00, 16'h002D);
+        read_register(8'h00, value);
+        report("BSEL written alone keeps HALF", HALF === 1'b0 && BSEL === 1'b1 && value[3:0] == 4'b1001,
+               control_detail(value));
+
+        // The wake after the change must calibrate and train. The training
+        // is cut short by a reset, because the logic bench trains to the end.
+        cal_seen = 1'b0;
+        train_seen = 1'b0;
+        write_register(8'h00, 16'h0000);
+        wait_state(4'd3, 3000, ok);
+        report("the wake after a change calibrates and trains", ok && cal_seen && train_seen,
+               $sformatf("(state %0d)", lane_logic.sequencer.STATE));
+
+        // bring-up at half speed from reset: SLEEP in POWER_UP, then HALF in idle
+        cal_seen = 1'b0;
+        RSTN = 1'b0;
+        #(100000) RSTN = 1'b1;
+        write_register(8'h00, 16'h0015);
+        wait_state(4'd8, 5, ok);
+        report("SLEEP in POWER_UP reaches idle before calibration, HALF not taken there",
+               ok && EN === 1'b0 && !cal_seen && HALF === 1'b0 && BSEL === 1'b1, $sformatf("(state %0d)", lane_logic.sequencer.STATE));
+        write_register(8'h00, 16'h0015);
+        report("HALF taken in idle after that", HALF === 1'b1 && BSEL === 1'b1);
+        write_register(8'h00, 16'h0011);
+        wait (lane_logic.sign_table.READY === 1'b1);
+        report("CKL domain in reset a CKC cycle before every EN fall", en_falls == 4 && early_en_falls == 0,
+               $sformatf("(%0d falls)", en_falls));
 
         // CKL absent on wake
         write_register(8'h00, 16'h0009);
