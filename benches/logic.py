@@ -27,6 +27,7 @@ OFFSET_SEED = 11
 FLAGGED_SLICER = 1          # A-even middle, the slicer that aligns the local PRBS7
 FLAGGED_OFFSET = 0.100      # V, leaves fewer codes than 120 mV needs below the trim
 SWAPPED = 0b0010            # A-odd divider one half-rate edge late
+HALF_SWAPPED = 0b0100       # B-even divider late, a group that half speed uses
 CAL_RESIDUAL = 1e-3         # V at the slicers, following the line pattern
 WORDS = 1024
 # A 128-bit count moves each end of a zero-error run by about a code where the expected
@@ -47,9 +48,11 @@ RUNS = {
     "calibration": {"corner": "typical", "run": "calibration", "residual": CAL_RESIDUAL},
     "swapped": {"corner": "typical", "run": "train", "order": SWAPPED},
     "timeouts": {"corner": "typical", "run": "timeouts"},
+    "half": {"corner": "typical", "run": "half", "order": HALF_SWAPPED},
 }
 TRAINED = ("typical", "slow", "flagged", "swapped")
-CASE_NAMES = ("reset", "typical", "slow", "flagged", "calibration", "swapped", "idle_wake", "runt", "timeout")
+CASE_NAMES = ("reset", "typical", "slow", "flagged", "calibration", "swapped", "idle_wake", "runt", "timeout",
+              "half", "half_change")
 
 
 # OUTPUT OF THE TESTBENCH
@@ -173,10 +176,34 @@ def lane_file(folder, name, corner, extra=None):
     return path, slicers
 
 
+def half_lane_file(folder, name, corner):
+    """The same slicers at 625 MBd: PRBS7 symbols of two UIs through the corner's own pulse.
+    The pulse keeps the full-speed CTLE, which the logic cannot tell from the half-speed one."""
+    import lane_half
+    slicers = training.transfer(corner, training.slicer_offsets(OFFSET_SEED))
+    bits, values, slopes = lane_half.pattern_samples(corner)
+    path = folder / f"lane_{name}_625mbd.txt"
+    lane_half.write_lane(path, bits, values, slopes, slicers, training.noise_split(corner))
+    return path, slicers
+
+
 # JUDGING A TRAINING
 
 def flags_of(trims, limit):
     return sum(1 << k for k, t in enumerate(trims) if t + limit > 63 or t - limit < -64)
+
+
+def model_flags(slicers, limit):
+    """Slicers that calibration must flag, from the trim that zeroes each one's offset. A trim
+    within a code of the flag boundary cannot be judged, so it is refused."""
+    flags = 0
+    for k, (offset, step) in enumerate(slicers):
+        trim = -offset / step
+        margin = min(63 - limit - trim, trim - limit + 64)
+        if abs(margin) < 1:
+            raise ValueError(f"slicer {k} needs a trim of {trim:.2f}, within a code of the flag boundary")
+        flags |= int(margin < 0) << k
+    return flags
 
 
 def judge_trims(trims, slicers, flags):
@@ -224,6 +251,28 @@ def judge_training(name, corner, slicers, trained, limit, window, expected_flags
     return failed, printed
 
 
+def judge_half(corner, slicers, found, limit, window, table_cycles, scale):
+    """The half-speed training: its flags and the model's error rate at 625 MBd on its codes and
+    tables; then the full-speed training after HALF was cleared, judged as any other."""
+    import lane_half
+    failed, printed = [], {}
+    if "half.trim_0" in found:
+        half = training_figures(found, "half")
+        expected = model_flags(slicers, limit)
+        if half["flags"] != expected:
+            failed.append(f"half.flags {half['flags']:03x}, the model's offsets give {expected:03x}")
+        ber = lane_half.log10_ber(corner, training.realised(slicers, half["codes"]), half["tables"])
+        printed["log10_ber_rtl_half"] = ber
+        if not ber <= BER_LIMIT:
+            failed.append(f"half.model error rate 1e{ber:.1f} at 625 MBd on the trained codes and tables")
+    if "half_change.trim_0" in found:
+        more, figures = judge_training("half_change", corner, slicers, training_figures(found, "half_change"),
+                                       limit, window, model_flags(slicers, limit), 2 * table_cycles, scale)
+        failed += [f"half_change.{line}" for line in more]
+        printed.update(figures)
+    return failed, printed
+
+
 # BENCH
 
 def main():
@@ -257,6 +306,10 @@ def main():
         required = ["failures", "place_cycles", "range_codes", "table_cycles", "table_scale"]
         if case["run"] == "typical":
             required.append("resume_logic_ns")
+        if case["run"] == "half":
+            half_lane, _ = half_lane_file(folder, name, corner)
+            plusargs[0] = f"+lane={half_lane}"
+            plusargs += ["+half", f"+full_lane={lane}"]
         found, failed = parse(simulate(verilator, plusargs, folder / f"{name}.log"), required)
         limit = int(found["range_codes"])
         window = 2 * int(found["place_cycles"])
@@ -275,9 +328,18 @@ def main():
         if case["run"] == "calibration":
             trims = [int(found[f"{name}.trim_{k}"]) for k in range(12)]
             failed += [f"{name}.{line}" for line in judge_trims(trims, slicers, int(found[f"{name}.flags"]))]
-        for key in ("data_errors", "data_bits"):
-            if f"{name}.{key}" in found:
-                figures[f"{name}_{key}"] = found[f"{name}.{key}"]
+            expected = model_flags(slicers, limit)
+            if int(found[f"{name}.flags"]) != expected:
+                failed.append(f"{name}.flags {int(found[f'{name}.flags']):03x}, the model's offsets give {expected:03x}")
+        if case["run"] == "half":
+            more, printed = judge_half(corner, slicers, found, limit, window, int(found["table_cycles"]),
+                                       int(found["table_scale"]))
+            failed += more
+            figures.update(printed)
+        for case_name in (name, "half_change"):
+            for key in ("data_errors", "data_bits"):
+                if f"{case_name}.{key}" in found:
+                    figures[f"{case_name}_{key}"] = found[f"{case_name}.{key}"]
         missed += failed
 
     # every failed check, counted against its case

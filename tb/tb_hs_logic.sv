@@ -186,6 +186,16 @@ module tb_hs_logic;
         end
     end
 
+    // CKL EDGES AND CALIBRATIONS
+    int ckl_edges = 0;
+    int cal_rises = 0;
+
+    always @(posedge lane_ckl)
+        ckl_edges++;
+
+    always @(posedge CAL)
+        cal_rises++;
+
     // TRACE OF CODES
     int     trace_file = 0;
     int     trace_step = 0;
@@ -209,7 +219,8 @@ module tb_hs_logic;
         locked = value[8];
     endtask
 
-    // HALF is written while the bias starts, well before training.
+    // HALF is taken only in idle, so at half speed the host sleeps at once,
+    // sets HALF alone and wakes into calibration.
     bit half_speed = 1'b0;
 
     task automatic reset_device();
@@ -221,7 +232,7 @@ module tb_hs_logic;
         repeat (4) @(posedge CKC);
         #(1000) RSTN = 1'b1;
         if (half_speed)
-            write_register(8'h00, 16'h000C);
+            bring_up_half();
     endtask
 
     // Waits for LOCKED or a fault; returns the CKC cycles it took, -1 on the watchdog.
@@ -318,12 +329,25 @@ module tb_hs_logic;
         read_register(8'h02, order);
     endtask
 
+    // SLEEP alone; HALF and BSEL keep their values without their enable bits.
     task automatic sleep();
-        write_register(8'h00, half_speed ? 16'h000D : 16'h0009);
+        write_register(8'h00, 16'h0001);
     endtask
 
     task automatic wake();
-        write_register(8'h00, half_speed ? 16'h000C : 16'h0008);
+        write_register(8'h00, 16'h0000);
+    endtask
+
+    task automatic bring_up_half();
+        bit          reached;
+        logic [15:0] value;
+        write_register(8'h00, 16'h0001);
+        wait_state(IDLE, STATUS_TIMEOUT, reached);
+        write_register(8'h00, 16'h0015);
+        read_register(8'h00, value);
+        check(reached && EN === 1'b0 && CAL === 1'b0 && HALF === 1'b1 && BSEL === 1'b1 && value[3:0] == 4'b1101,
+              "half_bring_up", $sformatf("idle %b, CONTROL %04h", reached, value));
+        wake();
     endtask
 
     // CASE: RESET WITH EVERY INPUT UNKNOWN
@@ -405,12 +429,14 @@ module tb_hs_logic;
         longint       en_rise;
         int           cycles;
         bit           cal_seen;
+        int           edges_before;
         case_name = "idle_wake";
         snapshot(codes_before, tables_before, order_before);
         sleep();
         wait (EN === 1'b0);
-        check(lane_ckl === 1'b0, "clock_stopped");
+        edges_before = ckl_edges;
         repeat (50) @(posedge CKC);
+        check(ckl_edges == edges_before, "clock_stopped", $sformatf("%0d CKL edges in 2 us of idle", ckl_edges - edges_before));
         check(EN === 1'b0 && LOCKED === 1'b0, "idle");
         monitor_clear();
         cal_seen = 1'b0;
@@ -439,6 +465,36 @@ module tb_hs_logic;
         check(codes_after == codes_before, "codes_held");
         check(tables_after == tables_before, "tables_held");
         check(order_after == order_before, "order_held");
+        check_data("data", words);
+    endtask
+
+    // CASE: HALF CLEARED IN IDLE AFTER A HALF-SPEED TRAINING
+    // The lane model takes the full-speed lane while EN is low, and the wake
+    // must calibrate and train again before the lane runs.
+    task automatic case_half_change(input string full_lane, input logic [3:0] expected_order, input int words);
+        logic [15:0] value;
+        int          cycles;
+        int          cal_before;
+        case_name = "half_change";
+        sleep();
+        wait (EN === 1'b0);
+        repeat (4) @(posedge CKC);
+        write_register(8'h00, 16'h0011);
+        read_register(8'h00, value);
+        check(HALF === 1'b0 && BSEL === 1'b1 && value[3:0] == 4'b1001, "half_cleared", $sformatf("CONTROL %04h", value));
+        lane.load(full_lane);
+        half_speed = 1'b0;
+        cal_before = cal_rises;
+        wake();
+        wait_locked(LOCK_TIMEOUT, cycles);
+        check(cal_rises > cal_before, "calibrated", "no calibration after HALF changed");
+        check(cycles > 0, "locked", "no lock after HALF changed");
+        figure("lock_us", $time / 1.0e6);
+        if (cycles <= 0)
+            return;
+        read_register(8'h02, value);
+        check(value[3:0] == expected_order, "order", $sformatf("ORDER %h, lane swapped %h", value[3:0], expected_order));
+        report_training();
         check_data("data", words);
     endtask
 
@@ -577,6 +633,7 @@ module tb_hs_logic;
     // RUN
     initial begin
         string lane_name;
+        string full_lane;
         string trace_name;
         string run;
         string name;
@@ -624,6 +681,11 @@ module tb_hs_logic;
             case_wake_timeouts(words / 4);
         end else if (run == "train") begin
             case_train(name, order_value[3:0], words);
+        end else if (run == "half") begin
+            if (!half_speed || !$value$plusargs("full_lane=%s", full_lane))
+                $fatal(1, "run half needs +half and +full_lane=FILE");
+            case_train("half", order_value[3:0], words);
+            case_half_change(full_lane, order_value[3:0], words);
         end else if (run == "calibration") begin
             case_calibration(name);
         end else if (run == "timeouts") begin

@@ -66,6 +66,35 @@ def test_flags_follow_the_range_on_either_side():
     assert logic.flags_of(trims, 45) == 0
 
 
+def test_model_flags_follow_the_offsets_on_either_side():
+    slicers = [(0.0, 3e-3)] * 12
+    slicers[2] = (0.060, 3e-3)     # trim -20 leaves -65 below the range
+    slicers[9] = (-0.057, 3e-3)    # trim 19 leaves 64 above it
+    assert logic.model_flags(slicers, 45) == (1 << 2) | (1 << 9)
+    slicers[2] = (0.054, 3e-3)     # trim -18
+    slicers[9] = (-0.051, 3e-3)    # trim 17
+    assert logic.model_flags(slicers, 45) == 0
+
+
+@pytest.mark.parametrize("offset", [0.0561, -0.0555])
+def test_model_flags_refuse_a_trim_at_the_boundary(offset):
+    slicers = [(0.0, 3e-3)] * 12
+    slicers[4] = (offset, 3e-3)    # trims of -18.7 and 18.5, within a code of -19 and 18
+    with pytest.raises(ValueError):
+        logic.model_flags(slicers, 45)
+
+
+def test_half_speed_lane_has_the_long_pattern(tmp_path):
+    path, slicers = logic.half_lane_file(tmp_path, "half", logic.load("typical"))
+    lines = path.read_text().splitlines()
+    assert lines[0] == "hs_lane 254"
+    assert len(slicers) == 12
+    assert lines[255] == "slicers 12"
+    # symbol j fills UIs 2j and 2j + 1
+    bits = [line.split()[0] for line in lines[1:255]]
+    assert bits[0::2] == bits[1::2]
+
+
 def test_trims_are_judged_against_one_step():
     slicers = [(0.010, 0.003)] * 12
     trims = [-3] * 12          # 10 - 9 = 1 mV left: inside a step
