@@ -32,16 +32,17 @@ Every change is a select on HALF, and with HALF low the full-speed behaviour is 
 
 The detector's data path is untouched, because the forced entries live in the decision table that
 hs_signs forms while the detector is held. A change of HALF alone marks that table out of date, so
-the sequencer waits for it before RUN rises. HALF reaches the CKL domain unsynchronised, like the
-codes and tables, so it must be written before training starts (while the bias starts after reset)
-or in idle, and a change of speed needs a new training because the tables of one speed do not serve
-the other. Only the write after reset has been simulated. The retrain path with a change of HALF has
-not.
+the sequencer waits for it before RUN rises. HALF is taken only in idle, with its own enable bit in
+CONTROL, and a change clears the trained state, because the tables of one speed do not serve the
+other. A host brings the lane up at half speed by writing SLEEP at once after reset, setting HALF in
+idle and waking into calibration (`doc/notes/rtl.md`, HALF and BSEL).
 
 The unit benches cover the gearbox at half speed (words through input gaps, one strobe in eight) and
 the detector with its decision table (UIs 1 and 3 repeat, feedback from the previous symbol, and a
-rebuild on a change of HALF alone). The count engine and the trainer at half speed are exercised
-only by the closed-loop training of `make lane-half`, not in CI.
+rebuild on a change of HALF alone). The logic bench in CI brings the lane up at half speed, trains
+with HALF set on a lane model of symbols of two UIs through the typical corner's stored full-speed
+pulse, runs data, then clears HALF in idle and trains again at full speed. The closed-loop training
+of `make lane-half` uses the half-speed pulse of the lane itself.
 
 ## The run
 
@@ -109,7 +110,11 @@ response by a separate Python run, since the bench prints the main cursor alone.
 ## Not done
 
 - The lane at 625 MBd ran at typical only. Slow and fast were not run.
-- A change of HALF followed by RETRAIN was not simulated.
-- The logic bench has no case at half speed, so CI does not train the logic with HALF set.
+- `make lane-half` has not been run again since HALF became a write taken only in idle. Its training
+  step alone (`lane_half.train` called from Python on the typical corner's stored full-speed pulse,
+  commit 33a66c0) brought the lane up through idle, locked with order bits 4 and ran 16,553 bits
+  without error.
+- A change of HALF followed by RETRAIN was not simulated. A change of HALF in idle followed by a wake,
+  which calibrates and trains, is a case of the logic bench.
 - The changed logic was synthesised by Yosys in `make rtl` (15,763 cells for hs_logic), but no
   timing run was made, so the slack of the gearbox's new select is not known.

@@ -18,7 +18,7 @@ The ports are unchanged from the logic top of the hogslice architecture (Leaf bl
 
 | Address | Register | Notes |
 |---|---|---|
-| 0x00 | CONTROL | a write sets all four bits; RETRAIN is taken in RUN, FAULT and IDLE, SLEEP in RUN and FAULT (it waits otherwise) |
+| 0x00 | CONTROL | bits below; a write always sets SLEEP and RETRAIN, and sets HALF or BSEL only with its enable bit and only in idle |
 | 0x01 | STATUS | state and status code from the tables below |
 | 0x04, 0x05 | ERRORS, BITS | CKC copies of the checker's counters, refreshed about every 0.25 us while the CKL domain runs; they restart at zero at every release of the CKL reset |
 | 0x20 + k | THRESHOLD | a write saturates to -64..63 and is taken as for TABLE |
@@ -26,10 +26,21 @@ The ports are unchanged from the logic top of the hogslice architecture (Leaf bl
 
 The ERRORS port is the same CKC copy. The checker seeds on word 1 after each release and counts from word 2.
 
+| CONTROL bit | Name | Write | Read |
+|---|---|---|---|
+| 0 | SLEEP | taken in POWER_UP, CLOCK_WAIT, RUN and FAULT, and held until then in the other states | value |
+| 1 | RETRAIN | one-cycle pulse, taken in RUN, FAULT and IDLE | 0 |
+| 2 | HALF | 625 MBd, reset 0 | value |
+| 3 | BSEL | CKB edge that releases the B dividers (1: falling), reset 1 | value |
+| 4 | HALF_WRITE | HALF is written only when this bit is set | 0 |
+| 5 | BSEL_WRITE | BSEL is written only when this bit is set | 0 |
+
+A write of 0x0001 therefore sleeps and keeps HALF and BSEL, and 0x0015 sets HALF alone.
+
 | STATE | Name | Leaves for |
 |---|---|---|
-| 0 | POWER_UP | CLOCK_WAIT after BIAS_CYCLES |
-| 1 | CLOCK_WAIT | CALIBRATE after two round trips of a toggle through CKL |
+| 0 | POWER_UP | CLOCK_WAIT after BIAS_CYCLES, SLEEP_ENTER on SLEEP |
+| 1 | CLOCK_WAIT | CALIBRATE after two round trips of a toggle through CKL, SLEEP_ENTER on SLEEP |
 | 2 | CALIBRATE | TRAIN (CAL high here only) |
 | 3 | TRAIN | SIGNS |
 | 4 | SIGNS | START when the decision table follows the tables, RUN rises |
@@ -37,10 +48,10 @@ The ERRORS port is the same CKC copy. The checker seeds on word 1 after each rel
 | 6 | RUN | LOCKED high |
 | 7 | SLEEP_ENTER | IDLE one CKC cycle after the CKL reset is asserted, EN falls |
 | 8 | IDLE | WAKE when SLEEP is cleared and the decision table is current |
-| 9 | WAKE | START (trained) or CALIBRATE after WAKE_CYCLES and two round trips |
+| 9 | WAKE | START (trained) or CALIBRATE after WAKE_CYCLES, two round trips and with the decision table current |
 | 10 | FAULT | POWER_UP on RETRAIN, SLEEP_ENTER on SLEEP |
 
-In FAULT the detector is held, the CKL domain is in reset, EN stays high and CAL low. Two round trips prove CKL, because a runt pulse when EN fell can leave the echo flop at either value.
+In FAULT the detector is held, the CKL domain is in reset, EN stays high and CAL low. Two round trips prove CKL, because a runt pulse when EN fell can leave the echo flop at either value. A table write while the detector is held in WAKE starts a rebuild of the decision table, and WAKE ends only once it is done, so the detector never runs on a table being rewritten. Such a write delays the resume by the rebuild.
 
 | STATUS[7:4] | Cause |
 |---|---|
@@ -52,7 +63,19 @@ In FAULT the detector is held, the CKL domain is in reset, EN stays high and CAL
 | 6 | a group below the minimum agreement in both orders |
 | 7 | no CKL within CLOCK_TIMEOUT on wake |
 | 8 | the detector not running within START_TIMEOUT |
-| 9 | the decision table not current within SIGNS_TIMEOUT |
+| 9 | the decision table not current within SIGNS_TIMEOUT in SIGNS, or within WAKE_CYCLES + SIGNS_TIMEOUT in WAKE |
+
+## HALF and BSEL
+
+HALF and BSEL are taken only when EN is low, SLEEP is set and no RETRAIN is pending, that is in IDLE, which the sequencer cannot leave at the edge that takes them. EN therefore stays low across that edge, and the dividers are released again with the new BSEL when the lane wakes. A write at any other time leaves both unchanged, and reading CONTROL back shows what was taken. A write that changes either value clears the sequencer's trained state, so the next wake calibrates and trains before RUN rises. A change of HALF also marks the decision table out of date, and IDLE waits for its rebuild (256 CKC cycles) before it wakes.
+
+To bring the lane up at half speed, a host writes SLEEP at once after reset, while the sequencer is still in POWER_UP (BIAS_CYCLES, 10 us) or CLOCK_WAIT. The sequencer then goes to IDLE without calibrating. The host writes 0x0015 (HALF with its enable, SLEEP kept) and then 0x0000, and the wake calibrates and trains at half speed. A host that misses POWER_UP gets a full-speed training first, and sleeps, sets HALF and wakes as above.
+
+HALF reaches CKL registers with no synchroniser: the gearbox's slot and word registers and the count engine's `jumping`. BSEL reaches no CKL register and drives hs_clkctl in the lane. Both change only while EN is low, when CKL is stopped and the CKL domain is held in reset, and they are static by the time that reset is released on CKL after the wake. That is why neither needs a synchroniser.
+
+## Order after wake
+
+We keep no order check after a wake. The logic relies on two facts instead. hs_clkctl restarts every divider in the same phase after every wake (the specification's row group_order, measured by bench clocks), and BSEL cannot change under trained codes, because a change is taken only in idle and clears the trained state. The order bits found in training therefore hold through idle. A check after wake would add counts and reads from CKC to a resume that must stay under 1 us.
 
 ## Parameters
 
@@ -88,14 +111,72 @@ With the defaults a placement candidate takes about 2.6 us (settling, handshake 
 | tb_hs_calibrate | trims and flags on scripted slicers, saturation at -64 and 63, the strict half rule, rounding to the nearer end by the last two counts, a stalled count |
 | tb_hs_place | the tie rule on scripted errors |
 | tb_hs_log2 | every count from 1 to 8191 |
-| tb_hs_sequence | hs_logic on a scripted lane: trims, flags, order bit, placement, the MAP error of every candidate against its counts, tables, error-free PRBS7, the CKL reset ahead of EN, idle and wake, dropped writes, every status code from 1 to 7 |
+| tb_hs_prbs | generator and checker against a bit-serial reference, exact error counts, COUNT_FROM and COUNT_WORDS, no resynchronisation, stuck streams, saturation at 6 and 16 bits, the word index stopped at COUNT_FROM (also past 256), whole-word errors at strobes one cycle in three, and ERRORS and BITS never seen half added |
+| tb_hs_sequence | hs_logic on a scripted lane: trims, flags, order bit, placement, the MAP error of every candidate against its counts, tables, error-free PRBS7, the CKL reset ahead of every EN fall, idle and wake, dropped writes, a table write in WAKE (RUN waits for the rebuilt decision table, which is never rebuilt under RUN), HALF and BSEL not taken with EN high, a change in idle clearing the trained state and the wake calibrating and training, each field written alone, SLEEP in POWER_UP after a reset, every status code from 1 to 7 |
 | hs_playback | the cases in tests/cases, through tests/test_rtl.py |
 
 On the scripted lane (`make rtl`, build/rtl/tb_hs_sequence.log) data resumed 612 ns after EN rose, with WAKE_CYCLES at 13 and CKC at 25 MHz. Status codes 8 and 9 have no case, because a working CKL domain and a quiet register port cannot produce them.
 
 The late reset checks of tb_hs_gearbox and tb_hs_prbs are removed. They ran after earlier cases, so they could not fail, and the reset test of the logic bench, which holds every input at X and fails on any unknown output, replaces them. hs_playback keeps its check in reset, which runs before any case.
 
-`make rtl` also lints the design with Verilator (`-Wall` without the empty-pin warning) and synthesises hs_logic and hs_detector in Yosys. On this revision the counts were 15500 cells for hs_logic and 1011 for hs_detector (build/rtl/synth_hs_logic.log and synth_hs_detector.log).
+`make rtl` also lints the design with Verilator (`-Wall` without the empty-pin warning) and synthesises hs_logic and hs_detector in Yosys. On commit 33a66c0 it printed 17,718 cells for hs_logic and 1,011 for hs_detector (build/rtl/synth_hs_logic.log and synth_hs_detector.log), against 16,862 and 1,011 on commit 53d3ea1. A synthesis of the same two commits that kept the hierarchy (`read_slang --keep-hierarchy`) gave 17,998 against 17,849 cells in all, with hs_prbs at 704 against 691, hs_regs at 3,816 against 3,782 and hs_sequencer at 271 against 250. The flat count rose by more than that, and we did not trace where.
+
+The logic bench (`benches/logic.py`, bench logic) trains the logic in closed loop on the lane model. Its run `half` brings the lane up from reset at half speed as described above, trains with HALF set on a 625 MBd lane (PRBS7 symbols of two UIs through the typical corner's stored pulse, with B even swapped), and checks the order bit, the flags against the model's, the model's error rate on the trained codes and tables, and 1,024 words of data (case `half`). It then sleeps, clears HALF in idle, gives the model the full-speed lane, wakes, and checks that calibration and training run again and that the result is judged as the other full-speed trainings are (case `half_change`). The half-speed pulse of the lane itself, with its lower CTLE peaking, is only in `make lane-half`.
+
+## Planted checks
+
+Two checks of the logic bench were strengthened so that they can fail: the stopped clock in idle is counted as CKL edges over 2 us instead of reading CKL once when EN falls, and the calibration case compares the flagged slicers with the set that the model's offsets give. Each was shown to fail once on a copy of the project's rtl, tb, benches, model and tests/cases under build/, with a deliberate test bug applied by `patch -p1`, and the bench run there as `SIGNOFF_DIR=$PWD/run python3 benches/logic.py`. The same patches applied to copies that held the bench as it was before (tb_hs_logic.sv and logic.py of commit 53d3ea1) gave `failures = 0`.
+
+The clock patch raises EN for one CKC cycle in every 32 in IDLE, which the CKL domain, held in reset, cannot notice:
+
+```
+Deliberate test bug, for a copy only: EN rises for one CKC cycle in every 32 while the
+sequencer is in IDLE, so CKL runs for a few cycles in idle.
+--- a/rtl/hs_sequencer.sv
++++ b/rtl/hs_sequencer.sv
+@@ -198,6 +198,8 @@
+                         EN          <= 1'b1;
+                         wait_count  <= '0;
+                         round_trips <= '0;
++                    end else begin
++                        EN <= wait_count[4:0] == 5'd20;
+                     end
+ 
+                 WAKE:
+```
+
+The bench printed `fail: idle_wake.clock_stopped 11 CKL edges in 2 us of idle`, `idle_wake_failures = 1` and `failures = 1`, with every other case passing.
+
+The flag patch makes calibration flag every slicer. Every training then ends in status 4, so the patch also limits the copy of the bench to its reset and calibration cases:
+
+```
+Deliberate test bug, for a copy only: calibration flags every slicer whatever its trim. Every
+training then ends in status 4, so the bench copy runs the reset and calibration cases alone.
+--- a/rtl/hs_calibrate.sv
++++ b/rtl/hs_calibrate.sv
+@@ -76,7 +76,7 @@
+         logic signed [7:0] code;
+         for (int k = 0; k < 12; k++) begin
+             code     = 8'(signed'(TRIM[7 * k +: 7]));
+-            FLAGS[k] = code > 8'sd63 - 8'(RANGE_CODES) || code < 8'(RANGE_CODES) - 8'sd64;
++            FLAGS[k] = 1'b1;
+         end
+     end
+ 
+--- a/benches/logic.py
++++ b/benches/logic.py
+@@ -296,7 +296,7 @@
+     figures["reset_unknowns"] = found["reset_unknowns"]
+     missed = list(failed)
+ 
+-    for name, case in RUNS.items():
++    for name, case in [("calibration", RUNS["calibration"])]:
+         corner = corners[case["corner"]]
+         lane, slicers = lane_file(folder, name, corner, case.get("extra"))
+         plusargs = [f"+lane={lane}", f"+run={case['run']}", f"+name={name}", f"+order={case.get('order', 0):x}",
+```
+
+The bench printed `fail: calibration.flags fff, the model's offsets give 000`, `calibration_failures = 1` and `failures = 1`. The model's set is found from the trim that zeroes each slicer's offset, and a slicer within a code of the flag boundary makes the bench fail rather than guess.
 
 ## A dead lane read as error-free
 
@@ -119,6 +200,8 @@ A first synthesis of hs_datapath, timed in OpenSTA at the kit's slow library (1.
 That version still added the two phase sums and compared them in one cycle, 13 cells deep, which missed 312.5 MHz at the slow library with a 5% derate by 0.19 ns. The decision table now moves all of that arithmetic ahead of the data.
 
 The count engine met the same limit. For a quick look we mapped hs_logic in Yosys to the slow library (`abc -D 3200`), buffered and resized it in OpenROAD (`repair_design`, `repair_timing`) on an unplaced floorplan, and timed it in OpenSTA with ideal clocks, no wire load and CKL at 3.04 ns (3.2 ns less 5%). The first count engine selected a pair of counts, compared them and added the smaller one into the error in one cycle, and its worst CKL slack was -0.72 ns at 3.2 ns. The engine now registers its increments and controls ahead of the counters, selects, compares and adds a pair in three cycles, and keeps the error in carry-save form, which CKC adds while the counts are static. The worst CKL path is then the carry of a 13-bit count, with a slack of 0.00 ns at 3.04 ns after repair. These scripts are not part of the project, and the flow bench is the figure that counts.
+
+The PRBS checker met it too. Its 16-bit saturating error count, and its word index running to 0xFFFF, each took one cycle. We timed hs_prbs alone: Yosys mapped it to the slow library (`abc -D 3200`), OpenROAD placed it (`global_placement` at a density of 0.6) and estimated its wires from the placement with the platform's layer RC, and OpenSTA timed it with CKL at 3.2 ns, 50 ps of setup uncertainty and a late derate of 1.05, after `repair_design`. The inputs were taken as flop outputs at the CKL edge and COUNT_FROM and COUNT_WORDS as static. The checker of commit 53d3ea1 had a worst slack of -0.581 ns at `ERRORS[12]`, with 26 failing endpoints (ERRORS, word_index and counted_words). The checker now adds each count over two cycles, the low byte with a flag of a full high byte and then the high byte with the carry, and steps both word counters in bytes, the high byte a cycle after the low one. The word index stops at COUNT_FROM. The checker of commit 619a910 then had a worst slack of +0.508 ns, at the low byte's carry, with no endpoint below zero. Before `repair_design` the two gave -1.050 and -0.143 ns, the latter at one unbuffered register with 40 loads. `repair_timing` after `repair_design` brought the old checker to +0.003 ns and did not change the new one. A word comes at most once in four CKL cycles (eight at half speed), and the checker needs two idle cycles between strobes.
 
 ## Playback cases that could not tell the edges apart
 
