@@ -51,7 +51,7 @@ A write of 0x0001 therefore sleeps and keeps HALF and BSEL, and 0x0015 sets HALF
 | 9 | WAKE | START (trained) or CALIBRATE after WAKE_CYCLES, two round trips and with the decision table current |
 | 10 | FAULT | POWER_UP on RETRAIN, SLEEP_ENTER on SLEEP |
 
-In FAULT the detector is held, the CKL domain is in reset, EN stays high and CAL low. Two round trips prove CKL, because a runt pulse when EN fell can leave the echo flop at either value. A table write while the detector is held in WAKE starts a rebuild of the decision table, and WAKE ends only once it is done, so the detector never runs on a table being rewritten. Such a write delays the resume by the rebuild.
+In FAULT the detector is held, the CKL domain is in reset, EN stays high and CAL low. Two round trips prove CKL, because a runt pulse when EN fell can leave the echo flop at either value. A table write while the detector is held in WAKE starts a rebuild of the decision table, and WAKE ends only once it is done, so the detector never runs on a table being rewritten. Such a write delays the resume by the rebuild. A write in the last two CKC cycles of WAKE comes too late for SIGNS_READY to fall before RUN rises. The detector then runs on the decision table of the earlier tables, which is not rebuilt while RUN is high, and the new entry reaches it at the next hold.
 
 | STATUS[7:4] | Cause |
 |---|---|
