@@ -14,7 +14,9 @@ module hs_signs (
 
     // Entry i decides 1 when the six entries that its pattern selects sum
     // above zero, so a sum of exactly zero decides 0. The tables reset to
-    // zero, which matches the reset value of SIGNS.
+    // zero, which matches the reset value of SIGNS. The entries are formed
+    // in ascending order and shifted in from the top, so entry i reaches
+    // bit i with the last one.
     logic       dirty;
     logic       busy;
     logic [7:0] index;
@@ -53,8 +55,8 @@ module hs_signs (
             half_formed <= 1'b0;
         end else begin
             if (busy) begin
-                SIGNS[index] <= decision;
-                index        <= index + 8'd1;
+                SIGNS <= {decision, SIGNS[255:1]};
+                index <= index + 8'd1;
                 if (index == 8'hFF)
                     busy <= 1'b0;
             end else if ((dirty || half_changed) && HOLD) begin
