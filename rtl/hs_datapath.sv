@@ -80,31 +80,13 @@ module hs_datapath #(
         end
     end
 
-    // REREGISTER
-    logic [23:0] captured;
-    logic [23:0] slicer_bits;
-    logic        slicer_valid;
-    logic        slicer_run;
-
+    // CAPTURED BITS
     for (genvar k = 0; k < 12; k++) begin : interleave
-        assign captured[2 * k]     = even_retimed[k];
-        assign captured[2 * k + 1] = odd_capture[k];
+        assign SLICER_BITS[2 * k]     = even_retimed[k];
+        assign SLICER_BITS[2 * k + 1] = odd_capture[k];
     end
 
-    always_ff @(posedge CKL or negedge reset_n) begin
-        if (!reset_n) begin
-            slicer_bits  <= '0;
-            slicer_valid <= 1'b0;
-            slicer_run   <= 1'b0;
-        end else begin
-            slicer_bits  <= captured;
-            slicer_valid <= capture_valid;
-            slicer_run   <= capture_run;
-        end
-    end
-
-    assign SLICER_BITS  = slicer_bits;
-    assign SLICER_VALID = slicer_valid;
+    assign SLICER_VALID = capture_valid;
 
     // DETECTOR
     logic [3:0] decisions;
@@ -115,8 +97,8 @@ module hs_datapath #(
     ) detector (
         .CKL             (CKL),
         .RSTN            (reset_n),
-        .SLICER_BITS     (slicer_bits),
-        .SLICER_VALID    (slicer_run),
+        .SLICER_BITS     (SLICER_BITS),
+        .SLICER_VALID    (capture_run),
         .SIGNS           (SIGNS),
         .RUN             (RUN),
         .RUNNING         (RUNNING),
