@@ -191,7 +191,7 @@ def judge_trims(trims, slicers, flags):
     return failed
 
 
-def judge_training(name, corner, slicers, trained, limit, window, expected_flags, table_bits, scale):
+def judge_training(name, corner, slicers, trained, limit, window, expected_flags, table_cycles, scale):
     """Checks and figures of one training against the model: flags, trims, codes and tables
     near the reference and the model's error rate on the trained thresholds and tables."""
     failed, printed = [], {}
@@ -211,7 +211,7 @@ def judge_training(name, corner, slicers, trained, limit, window, expected_flags
             failed.append(f"code_{k} is {trained['codes'][k]}, reference {codes[k]}")
 
     # tables by the same rule from the model's probabilities at the trained thresholds
-    tables = training.tables_at(corner, realised, table_bits, scale)
+    tables = training.tables_at(corner, realised, table_cycles, scale)
     difference = np.abs(np.asarray(trained["tables"]) - tables)
     printed[f"{name}_table_difference_max"] = difference.max()
     for k in np.flatnonzero(difference.max(axis=(1, 2)) > TABLE_TOLERANCE):
@@ -264,7 +264,7 @@ def main():
         if name in TRAINED:
             expected = sum(1 << k for k, value in (case.get("extra") or {}).items())
             more, printed = judge_training(name, corner, slicers, training_figures(found, name),
-                                           limit, window, expected, 2 * int(found["table_cycles"]),
+                                           limit, window, expected, int(found["table_cycles"]),
                                            int(found["table_scale"]))
             failed += [f"{name}.{line}" for line in more]
             figures.update(printed)

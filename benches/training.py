@@ -147,13 +147,14 @@ def reference(corner, slicers, trims, window, limit):
     return codes, thresholds
 
 
-def tables_at(corner, thresholds, bits, scale):
-    """Tables [slicer][prev][out] by the training rule from the model's probabilities at these thresholds."""
+def tables_at(corner, thresholds, cycles, scale):
+    """Tables [slicer][prev][out] by the training rule from the model's probabilities at these
+    thresholds, for a table count of `cycles` CKL cycles (whole PRBS7 periods)."""
     tables = np.zeros((12, 2, 2), dtype=int)
     for g, name in enumerate(GROUPS):
         model_eye = eye.statistical_eye(corner["h"], corner["dt"], corner["instants"][name], corner["ui"])
         tables[3 * g:3 * g + 3] = rule.reference_tables(model_eye, np.asarray(thresholds)[3 * g:3 * g + 3],
-                                                        bits, scale)
+                                                        cycles, scale)
     return tables
 
 
@@ -212,7 +213,7 @@ def train(corner, folder, seed=1, order=(0, 0, 0, 0), offsets=None, binary=None)
             "tables": trained["tables"].tolist(), "flags": trained["flags"],
             "thresholds_v": thresholds.tolist(), "reference_v": list(map(float, reference_v)),
             "reference_codes": codes,
-            "reference_tables": tables_at(corner, thresholds, 2 * int(found["table_cycles"]),
+            "reference_tables": tables_at(corner, thresholds, int(found["table_cycles"]),
                                           int(found["table_scale"])).tolist(),
             "log10_ber": log10_ber(corner, thresholds, trained["tables"]),
             "data_errors": int(found["train.data_errors"]), "data_bits": int(found["train.data_bits"]),

@@ -1,5 +1,7 @@
 import numpy as np
 
+from prbs import prbs7
+
 LEVEL_ORDER = (1, 0, 2)     # middle, low, high
 CODE_MIN, CODE_MAX = -64, 63
 TABLE_LIMIT = 127
@@ -127,10 +129,27 @@ def table_entries(hits, totals, scale):
     return np.clip(np.rint(scale * entries), -TABLE_LIMIT, TABLE_LIMIT).astype(int)
 
 
-def reference_tables(eye, thresholds, bits, scale):
-    """Entries [level][prev][out] of one group from the model's probability of a one at each threshold."""
+def condition_counts(cycles, period=127):
+    """UIs N[b0][b1] that one group sees in a table count of `cycles` CKL cycles.
+
+    A group sees two UIs a cycle, and over a whole number of PRBS7 periods every
+    position of the pattern is seen equally often, so N is exact whatever the
+    count's start: 32 times a period for each pair but (0, 0), which has 31.
+    """
+    cycles = int(cycles)
+    if cycles <= 0 or cycles % period:
+        raise ValueError(f"a table count of {cycles} cycles is not a whole number of {period}-cycle periods")
+    bits = prbs7(period)
+    sent, previous = bits, np.roll(bits, 1)
+    pairs = np.array([[np.sum((sent == b0) & (previous == b1)) for b1 in (0, 1)] for b0 in (0, 1)])
+    return pairs * (2 * cycles // period)
+
+
+def reference_tables(eye, thresholds, cycles, scale):
+    """Entries [level][prev][out] of one group from the model's probability of a one at each
+    threshold, with the exact condition counts of a table count of `cycles` CKL cycles."""
     above = eye.above(np.asarray(thresholds, dtype=float))
-    totals = np.full((2, 2), bits / 4.0)
+    totals = condition_counts(cycles).astype(float)
     return np.array([table_entries(np.rint(above[:, :, i] * totals), totals, scale)
                      for i in range(len(thresholds))])
 

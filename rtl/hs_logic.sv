@@ -11,7 +11,7 @@ module hs_logic #(
     parameter int COUNT_TIMEOUT   = 1024, // CKC, each step of the count handshake
     parameter int ALIGN_CYCLES    = 128,  // CKL
     parameter int PLACE_CYCLES    = 512,  // CKL
-    parameter int TABLE_CYCLES    = 2048, // CKL
+    parameter int TABLE_CYCLES    = 2032, // CKL, 16 PRBS7 periods
     parameter int SEED_TRIES      = 4,
     parameter int RANGE_CODES     = 45,
     parameter int DETECTOR_SETTLE = 4     // CKL
@@ -36,10 +36,6 @@ module hs_logic #(
     output logic [15:0] ERRORS
 );
 
-    localparam int LONGEST_COUNT = (TABLE_CYCLES > PLACE_CYCLES ? TABLE_CYCLES : PLACE_CYCLES) > ALIGN_CYCLES
-                                   ? (TABLE_CYCLES > PLACE_CYCLES ? TABLE_CYCLES : PLACE_CYCLES) : ALIGN_CYCLES;
-    localparam int COUNT_WIDTH   = $clog2(2 * (LONGEST_COUNT > 32 ? LONGEST_COUNT : 32) + 1);
-
     // CKC NETS
     logic         sleep;
     logic         retrain;
@@ -56,12 +52,16 @@ module hs_logic #(
     logic         cal_start;
     logic         cal_done;
     logic         cal_timed_out;
-    logic         trim_load;
-    logic [83:0]  trim_next;
-    logic         flag_load;
-    logic [11:0]  flags;
+    logic         trim_clear;
+    logic         trim_write;
+    logic [3:0]   trim_index;
+    logic [6:0]   trim_value;
+    logic         flag_write;
+    logic         flag_value;
     logic [83:0]  trim;
     logic         cal_request;
+    logic         cal_clear;
+    logic [3:0]   cal_address;
 
     logic         train_start;
     logic         train_done;
@@ -84,10 +84,12 @@ module hs_logic #(
     logic         signs_ready;
 
     logic         train_request;
-    logic [1:0]   train_mode;
+    logic [2:0]   train_mode;
+    logic         train_clear;
     logic [1:0]   train_group;
     logic [2:0]   train_levels;
-    logic [15:0]  train_cycles;
+    logic [11:0]  train_cycles;
+    logic [3:0]   train_address;
     logic [7:0]   best;
 
     logic         counters_load;
@@ -95,19 +97,20 @@ module hs_logic #(
     logic [15:0]  bits_snapshot;
 
     // CKL NETS
-    logic                      ckl_reset_n;
-    logic                      ckl_domain_reset_n;
-    logic                      detector_running;
-    logic [23:0]               slicer_bits;
-    logic [15:0]               checker_errors;
-    logic [15:0]               checker_bits;
-    logic                      measure_request;
-    logic                      measure_acknowledge;
-    logic [1:0]                measure_mode;
-    logic [2:0]                measure_levels;
-    logic [15:0]               measure_cycles;
-    logic [32*COUNT_WIDTH-1:0] counts;
-    logic [COUNT_WIDTH:0]      joint_error;
+    logic               ckl_reset_n;
+    logic               ckl_domain_reset_n;
+    logic               detector_running;
+    logic [23:0]        slicer_bits;
+    logic [15:0]        checker_errors;
+    logic [15:0]        checker_bits;
+    logic               measure_request;
+    logic               measure_acknowledge;
+    logic [2:0]         measure_mode;
+    logic               measure_clear;
+    logic [2:0]         measure_levels;
+    logic [11:0]        measure_cycles;
+    logic [3:0]         measure_address;
+    logic signed [11:0] bin;
 
     // REGISTERS
     hs_regs registers (
@@ -125,10 +128,12 @@ module hs_logic #(
         .STATE           (state),
         .STATUS_CODE     (status_code),
         .LOCKED          (LOCKED),
-        .TRIM_LOAD       (trim_load),
-        .TRIM_IN         (trim_next),
-        .FLAG_LOAD       (flag_load),
-        .FLAG_IN         (flags),
+        .TRIM_CLEAR      (trim_clear),
+        .TRIM_WRITE      (trim_write),
+        .TRIM_INDEX      (trim_index),
+        .TRIM_IN         (trim_value),
+        .FLAG_WRITE      (flag_write),
+        .FLAG_IN         (flag_value),
         .TRIM            (trim),
         .CAL_FLAG        (CAL_FLAG),
         .THRESHOLD_CLEAR (threshold_clear || cal_start),
@@ -192,8 +197,7 @@ module hs_logic #(
     hs_calibrate #(
         .RANGE_CODES    (RANGE_CODES),
         .SETTLE_CYCLES  (SETTLE_CYCLES),
-        .TIMEOUT_CYCLES (COUNT_TIMEOUT),
-        .COUNT_WIDTH    (COUNT_WIDTH)
+        .TIMEOUT_CYCLES (COUNT_TIMEOUT)
     ) calibration (
         .CKC         (CKC),
         .RSTN        (RSTN),
@@ -202,13 +206,17 @@ module hs_logic #(
         .DONE        (cal_done),
         .TIMED_OUT   (cal_timed_out),
         .TRIM        (trim),
-        .TRIM_LOAD   (trim_load),
-        .TRIM_NEXT   (trim_next),
-        .FLAG_LOAD   (flag_load),
-        .FLAGS       (flags),
+        .TRIM_CLEAR  (trim_clear),
+        .TRIM_WRITE  (trim_write),
+        .TRIM_INDEX  (trim_index),
+        .TRIM_VALUE  (trim_value),
+        .FLAG_WRITE  (flag_write),
+        .FLAG_VALUE  (flag_value),
         .REQUEST     (cal_request),
+        .CLEAR       (cal_clear),
+        .ADDRESS     (cal_address),
         .ACKNOWLEDGE (acknowledge_sync && !training),
-        .COUNTS      (counts)
+        .BIN         (bin)
     );
 
     // TRAINING
@@ -219,8 +227,7 @@ module hs_logic #(
         .ALIGN_CYCLES   (ALIGN_CYCLES),
         .PLACE_CYCLES   (PLACE_CYCLES),
         .TABLE_CYCLES   (TABLE_CYCLES),
-        .SEED_TRIES     (SEED_TRIES),
-        .COUNT_WIDTH    (COUNT_WIDTH)
+        .SEED_TRIES     (SEED_TRIES)
     ) trainer (
         .CKC             (CKC),
         .RSTN            (RSTN),
@@ -244,12 +251,13 @@ module hs_logic #(
         .BEST            (best),
         .REQUEST         (train_request),
         .MODE            (train_mode),
+        .CLEAR           (train_clear),
         .GROUP           (train_group),
         .LEVELS          (train_levels),
         .CYCLES          (train_cycles),
+        .ADDRESS         (train_address),
         .ACKNOWLEDGE     (acknowledge_sync && training),
-        .COUNTS          (counts),
-        .ERROR           (joint_error)
+        .BIN             (bin)
     );
 
     // DECISION TABLE
@@ -265,12 +273,17 @@ module hs_logic #(
     );
 
     // COUNT PORT
-    // The count engine sees its command fields only while REQUEST is high,
-    // and they are set at least a CKC cycle before it rises.
+    // The command fields and the bin address are CKC registers of the loop
+    // that owns the port, the trainer while TRAINING and calibration
+    // otherwise. The bank sees the fields only while REQUEST is high, and
+    // they are set at least a CKC cycle before it rises. CKC reads a bin
+    // only while ACKNOWLEDGE holds the bank static.
     assign measure_request = training ? train_request : cal_request;
-    assign measure_mode    = training ? train_mode : 2'd0;
+    assign measure_mode    = training ? train_mode : 3'd0;
+    assign measure_clear   = training ? train_clear : cal_clear;
     assign measure_levels  = training ? train_levels : 3'b000;
-    assign measure_cycles  = training ? train_cycles : 16'd32;
+    assign measure_cycles  = training ? train_cycles : 12'd32;
+    assign measure_address = training ? train_address : cal_address;
 
     hs_sync acknowledge_synchroniser (.CLK(CKC), .RSTN(RSTN), .D(measure_acknowledge), .Q(acknowledge_sync));
     hs_sync running_synchroniser (.CLK(CKC), .RSTN(RSTN), .D(detector_running), .Q(running));
@@ -310,22 +323,21 @@ module hs_logic #(
         .RESET_N      (ckl_domain_reset_n)
     );
 
-    hs_measure #(
-        .COUNT_WIDTH (COUNT_WIDTH)
-    ) measure (
+    hs_measure measure (
         .CKL         (CKL),
         .RSTN        (ckl_domain_reset_n),
         .SLICER_BITS (slicer_bits),
         .HALF        (HALF),
         .REQUEST     (measure_request),
         .MODE        (measure_mode),
+        .CLEAR       (measure_clear),
         .GROUP       (train_group),
         .LEVELS      (measure_levels),
         .BEST        (best),
         .CYCLES      (measure_cycles),
         .ACKNOWLEDGE (measure_acknowledge),
-        .COUNTS      (counts),
-        .ERROR       (joint_error)
+        .ADDRESS     (measure_address),
+        .BIN         (bin)
     );
 
     // CHECKER COUNTS

@@ -1,30 +1,34 @@
-// Counts of slicer bits against the local PRBS7 for calibration and training, next to the slicer bits.
+// One bank of sixteen signed bins that counts slicer bits against the local PRBS7, next to the slicer bits.
 `timescale 1ps / 1ps
 
 module hs_measure #(
-    parameter int COUNT_WIDTH  = 13,
     parameter int FLUSH_CYCLES = 4    // cycles between a request and counting
 ) (
-    input  logic                      CKL,
-    input  logic                      RSTN,         // synchronised reset of the CKL domain
-    input  logic [23:0]               SLICER_BITS,  // [2k] even and [2k+1] odd decision of slicer k
-    input  logic                      HALF,         // static, changed only while no count runs
-    input  logic                      REQUEST,      // from CKC, held until ACKNOWLEDGE
-    input  logic [1:0]                MODE,         // 0 ones, 1 seed, 2 agreement, 3 joint
-    input  logic [1:0]                GROUP,        // group of a joint count
-    input  logic [2:0]                LEVELS,       // slicers of GROUP in a joint count
-    input  logic [7:0]                BEST,         // [2g+1:2g] level of group g's best slicer
-    input  logic [15:0]               CYCLES,       // CKL cycles counted
-    output logic                      ACKNOWLEDGE,  // counts final, held until REQUEST falls
-    output logic [32*COUNT_WIDTH-1:0] COUNTS,
-    output logic [COUNT_WIDTH:0]      ERROR         // sum over b1, p of min(n[0][b1][p], n[1][b1][p]), read on CKC
+    input  logic               CKL,
+    input  logic               RSTN,         // synchronised reset of the CKL domain
+    input  logic [23:0]        SLICER_BITS,  // [2k] even and [2k+1] odd decision of slicer k
+    input  logic               HALF,         // static, changed only while no count runs
+    input  logic               REQUEST,      // from CKC, held until ACKNOWLEDGE
+    input  logic [2:0]         MODE,         // 0 ones, 1 seed, 2 agreement, 3 joint, 4 hits
+    input  logic               CLEAR,        // clear the bins at the request, else add to them
+    input  logic [1:0]         GROUP,        // group of a joint or hits count
+    input  logic [2:0]         LEVELS,       // slicers of GROUP in a joint count
+    input  logic [7:0]         BEST,         // [2g+1:2g] level of group g's best slicer
+    input  logic [11:0]        CYCLES,       // CKL cycles counted
+    output logic               ACKNOWLEDGE,  // bins final, held until REQUEST falls
+    input  logic [3:0]         ADDRESS,      // bin read on CKC
+    output logic signed [11:0] BIN
 );
 
-    // Every command field is set in CKC before REQUEST rises and held until
-    // ACKNOWLEDGE is seen, so it reaches this domain as a static value.
-    localparam logic [1:0] ONES  = 2'd0;
-    localparam logic [1:0] SEED  = 2'd1;
-    localparam logic [1:0] JOINT = 2'd3;
+    // The command fields and ADDRESS are CKC registers. The fields are set
+    // a CKC cycle before REQUEST rises and held until ACKNOWLEDGE falls, so
+    // they reach this domain as static values, and CKC reads BIN only while
+    // ACKNOWLEDGE holds the bins static.
+    localparam logic [2:0] ONES  = 3'd0;
+    localparam logic [2:0] SEED  = 3'd1;
+    localparam logic [2:0] AGREE = 3'd2;
+    localparam logic [2:0] JOINT = 3'd3;
+    localparam logic [2:0] HITS  = 3'd4;
 
     localparam int JUMP_CYCLES = 32;
 
@@ -84,64 +88,118 @@ module hs_measure #(
         end
     end
 
-    // INCREMENTS
-    // Joint counts index a counter by 16 b0 + 8 b1 + p, with b0 the sent bit
-    // of the UI, b1 the one before and p the group's masked slicer bits.
-    logic [2:0] even_bits;
-    logic [2:0] odd_bits;
-    logic [4:0] first_index;
-    logic [4:0] second_index;
+    // UIS OF GROUP
+    // The first UI of a cycle is the even decision of GROUP and the second
+    // the odd one, each with its sent bit b0 and the bit b1 before it. They
+    // are registered, so joint and hits counts see each cycle one cycle
+    // later than the other modes, which is the same window of a stream.
+    logic [2:0] first_group;
+    logic [2:0] second_group;
+    logic [2:0] first_bits;
+    logic [2:0] second_bits;
+    logic [1:0] first_condition;   // {b0, b1}
+    logic [1:0] second_condition;
 
-    for (genvar level = 0; level < 3; level++) begin : joint_bits
-        assign even_bits[level] = SLICER_BITS[2 * (3 * GROUP + level)] && LEVELS[level];
-        assign odd_bits[level]  = SLICER_BITS[2 * (3 * GROUP + level) + 1] && LEVELS[level];
+    for (genvar level = 0; level < 3; level++) begin : group_bits
+        assign first_group[level]  = SLICER_BITS[2 * (3 * GROUP + level)];
+        assign second_group[level] = SLICER_BITS[2 * (3 * GROUP + level) + 1];
     end
 
-    assign first_index  = GROUP[0] ? {expected[1], expected[0], even_bits} : {expected[0], last_expected, even_bits};
-    assign second_index = GROUP[0] ? {expected[3], expected[2], odd_bits} : {expected[2], expected[1], odd_bits};
+    always_ff @(posedge CKL or negedge RSTN) begin
+        if (!RSTN) begin
+            first_bits       <= '0;
+            second_bits      <= '0;
+            first_condition  <= '0;
+            second_condition <= '0;
+        end else begin
+            first_bits       <= first_group;
+            second_bits      <= second_group;
+            first_condition  <= GROUP[0] ? {expected[1], expected[0]} : {expected[0], last_expected};
+            second_condition <= GROUP[0] ? {expected[3], expected[2]} : {expected[2], expected[1]};
+        end
+    end
 
-    logic [1:0] increment [32];
+    // Joint counts use bin {b1, p}, with p the group's bits under LEVELS.
+    logic [3:0] first_joint;
+    logic [3:0] second_joint;
 
-    for (genvar i = 0; i < 32; i++) begin : counter_inputs
-        logic [1:0] ones;
+    assign first_joint  = {first_condition[0], first_bits & LEVELS};
+    assign second_joint = {second_condition[0], second_bits & LEVELS};
+
+    // INCREMENTS
+    // Each UI gives a bin a vote of +1, -1 (joint count, sent 0) or none, and
+    // the two votes of a cycle are summed into a 3-bit increment.
+    logic [47:0] increment;
+
+    for (genvar i = 0; i < 16; i++) begin : votes
+        logic [1:0] ones;       // first and second UI
         logic [1:0] agreements;
         logic [1:0] hits;
+        logic [1:0] joint;
+        logic [1:0] vote;
+        logic [1:0] down;
 
         if (i < 12) begin : slicer
-            assign ones = 2'(SLICER_BITS[2 * i]) + 2'(SLICER_BITS[2 * i + 1]);
-        end else begin : no_slicer
-            assign ones = '0;
+            assign ones = {SLICER_BITS[2 * i + 1], SLICER_BITS[2 * i]};
+            assign hits = {second_condition == 2'(i % 4) && second_bits[i / 4],
+                           first_condition == 2'(i % 4) && first_bits[i / 4]};
+        end else begin : condition
+            assign ones = 2'b00;
+            assign hits = {second_condition == 2'(i % 4), first_condition == 2'(i % 4)};
         end
 
-        if (i < 4) begin : group
+        if (i < 8) begin : group
             logic [1:0] level;
-            assign level      = BEST[2 * i +: 2];
-            assign agreements = 2'(SLICER_BITS[2 * (3 * i + level)] == expected[i % 2])
-                                + 2'(SLICER_BITS[2 * (3 * i + level) + 1] == expected[i % 2 + 2]);
+            assign level      = BEST[2 * (i % 4) +: 2];
+            assign agreements = {SLICER_BITS[2 * (3 * (i % 4) + level) + 1] == expected[i % 2 + 2],
+                                 SLICER_BITS[2 * (3 * (i % 4) + level)] == expected[i % 2]};
         end else begin : no_group
-            assign agreements = '0;
+            assign agreements = 2'b00;
         end
 
-        assign hits         = 2'(first_index == 5'(i)) + 2'(second_index == 5'(i));
-        assign increment[i] = (MODE == ONES) ? ones : (MODE == JOINT) ? hits : agreements;
+        assign joint = {second_joint == 4'(i), first_joint == 4'(i)};
+
+        always_comb begin
+            case (MODE)
+                ONES:    vote = ones;
+                SEED:    vote = (i < 4) ? agreements : 2'b00;
+                AGREE:   vote = (i >= 4) ? agreements : 2'b00;
+                JOINT:   vote = joint;
+                HITS:    vote = hits;
+                default: vote = 2'b00;
+            endcase
+        end
+
+        assign down = (MODE == JOINT) ? ~{second_condition[1], first_condition[1]} : 2'b00;
+        assign increment[3 * i +: 3] = (vote[0] ? (down[0] ? 3'b111 : 3'b001) : 3'b000)
+                                       + (vote[1] ? (down[1] ? 3'b111 : 3'b001) : 3'b000);
     end
 
     // SEQUENCE
-    typedef enum logic [2:0] {IDLE, FLUSH, COUNT, DRAIN, SUM, DONE} state_t;
+    // The cycle count is two 6-bit halves, and the high half steps in the
+    // cycle after the low one has reached zero, which a register holds. The
+    // end of a count is a registered test. ADD takes the last increment into
+    // the low parts of the bins and CARRY the last carries into the high
+    // parts.
+    typedef enum logic [2:0] {IDLE, FLUSH, COUNT, ADD, CARRY, DONE} state_t;
 
     state_t      state;
-    logic [15:0] cycle_count;
-    logic [4:0]  pair;
+    logic [11:0] cycle_count;
+    logic [11:0] cycle_next;
+    logic        low_zero;     // cycle_count[5:0] is zero
+    logic        last_cycle;
     logic        counting;
 
     assign seed_now = state == IDLE && request_sync && MODE == SEED;
     assign counting = state == COUNT;
+    assign cycle_next = {low_zero ? cycle_count[11:6] - 6'd1 : cycle_count[11:6], cycle_count[5:0] - 6'd1};
 
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
             state       <= IDLE;
             cycle_count <= '0;
-            pair        <= '0;
+            low_zero    <= 1'b1;
+            last_cycle  <= 1'b0;
             jumping     <= 1'b0;
             ACKNOWLEDGE <= 1'b0;
         end else begin
@@ -149,33 +207,35 @@ module hs_measure #(
                 IDLE:
                     if (request_sync) begin
                         state       <= FLUSH;
-                        cycle_count <= (MODE == SEED) ? 16'(JUMP_CYCLES + FLUSH_CYCLES) : 16'(FLUSH_CYCLES);
+                        cycle_count <= (MODE == SEED) ? 12'(JUMP_CYCLES + FLUSH_CYCLES) : 12'(FLUSH_CYCLES);
+                        low_zero    <= 1'b0;
+                        last_cycle  <= 1'b0;
                         jumping     <= MODE == SEED && !HALF;
                     end
                 FLUSH: begin
-                    cycle_count <= cycle_count - 16'd1;
-                    if (cycle_count == 16'(FLUSH_CYCLES + 1))
+                    cycle_count <= cycle_next;
+                    low_zero    <= cycle_count[5:0] == 6'd1;
+                    if (cycle_count == 12'(FLUSH_CYCLES + 1))
                         jumping <= 1'b0;
-                    if (cycle_count == 16'd1) begin
+                    if (cycle_count == 12'd1) begin
                         state       <= COUNT;
                         cycle_count <= CYCLES;
+                        low_zero    <= CYCLES[5:0] == 6'd0;
+                        last_cycle  <= CYCLES <= 12'd1;
                     end
                 end
                 COUNT: begin
-                    cycle_count <= cycle_count - 16'd1;
-                    if (cycle_count <= 16'd1)
-                        state <= DRAIN;
+                    cycle_count <= cycle_next;
+                    low_zero    <= cycle_count[5:0] == 6'd1;
+                    last_cycle  <= cycle_count == 12'd2;
+                    if (last_cycle)
+                        state <= ADD;
                 end
-                DRAIN: begin
-                    state <= SUM;
-                    pair  <= '0;
-                end
-                SUM: begin
-                    pair <= pair + 5'd1;
-                    if (pair == 5'd17) begin
-                        state       <= DONE;
-                        ACKNOWLEDGE <= 1'b1;
-                    end
+                ADD:
+                    state <= CARRY;
+                CARRY: begin
+                    state       <= DONE;
+                    ACKNOWLEDGE <= 1'b1;
                 end
                 default:
                     if (!request_sync) begin
@@ -186,87 +246,51 @@ module hs_measure #(
         end
     end
 
-    // ERROR OF A MAP DECISION ON THE COUNTS
-    // Counter 16 b0 + 8 b1 + p holds n[b0][b1][p]. Pair i is selected in
-    // cycle i of SUM, compared in the next and its smaller count added in
-    // the one after. The sum is kept in carry-save form, so a cycle holds
-    // one full adder, and its two halves are added only for the reader on
-    // CKC, which takes them while ACKNOWLEDGE holds them static.
-    logic [COUNT_WIDTH-1:0] zero_count;
-    logic [COUNT_WIDTH-1:0] one_count;
-    logic [COUNT_WIDTH-1:0] zero_compared;
-    logic [COUNT_WIDTH-1:0] one_compared;
-    logic                   zero_smaller;
-    logic [COUNT_WIDTH:0]   addend;
-    logic [COUNT_WIDTH:0]   error_sum;
-    logic [COUNT_WIDTH:0]   error_carry;
+    // BINS
+    // A bin is a 6-bit low part and a signed 6-bit high part. The low part
+    // takes the registered increment and leaves its carry or borrow in a
+    // register, which the high part takes in the next cycle, so that no
+    // cycle holds more than a 6-bit sum.
+    logic [47:0] increments;
+    logic        clearing;
+    logic [95:0] low;
+    logic [95:0] high;
+    logic [15:0] carry_up;
+    logic [15:0] carry_down;
+    logic [95:0] low_next;
+    logic [95:0] high_next;
+    logic [15:0] up_next;
+    logic [15:0] down_next;
 
-    assign addend = (COUNT_WIDTH + 1)'(zero_smaller ? zero_compared : one_compared);
-    assign ERROR  = error_sum + error_carry;
-
-    always_ff @(posedge CKL or negedge RSTN) begin
-        if (!RSTN) begin
-            zero_count    <= '0;
-            one_count     <= '0;
-            zero_compared <= '0;
-            one_compared  <= '0;
-            zero_smaller  <= 1'b0;
-            error_sum     <= '0;
-            error_carry   <= '0;
-        end else if (state == SUM) begin
-            zero_count    <= COUNTS[COUNT_WIDTH * {1'b0, pair[3:0]} +: COUNT_WIDTH];
-            one_count     <= COUNTS[COUNT_WIDTH * {1'b1, pair[3:0]} +: COUNT_WIDTH];
-            zero_compared <= zero_count;
-            one_compared  <= one_count;
-            zero_smaller  <= zero_count < one_count;
-            if (pair >= 5'd2) begin
-                error_sum   <= error_sum ^ error_carry ^ addend;
-                error_carry <= {(error_sum[COUNT_WIDTH-1:0] & error_carry[COUNT_WIDTH-1:0])
-                                | (error_sum[COUNT_WIDTH-1:0] & addend[COUNT_WIDTH-1:0])
-                                | (error_carry[COUNT_WIDTH-1:0] & addend[COUNT_WIDTH-1:0]), 1'b0};
-            end
-        end else if (state == IDLE) begin
-            error_sum   <= '0;
-            error_carry <= '0;
-        end
+    for (genvar i = 0; i < 16; i++) begin : bank
+        logic [7:0] sum;
+        assign sum          = {2'b00, low[6 * i +: 6]} + {{5{increments[3 * i + 2]}}, increments[3 * i +: 3]};
+        assign low_next[6 * i +: 6]  = clearing ? 6'd0 : sum[5:0];
+        assign up_next[i]            = !clearing && sum[7:6] == 2'b01;
+        assign down_next[i]          = !clearing && sum[7];
+        assign high_next[6 * i +: 6] = clearing ? 6'd0
+                                       : high[6 * i +: 6] + {{5{carry_down[i]}}, carry_up[i] | carry_down[i]};
     end
-
-    // COUNTERS
-    // The increments and both controls are registered ahead of the adders,
-    // so that a cycle holds only the carry of a count. The last increment
-    // is added in DRAIN, and the clear comes a cycle after the request,
-    // well before FLUSH ends.
-    logic [32*COUNT_WIDTH-1:0] counts_next;
-    logic [63:0]               increments;
-    logic                      adding;
-    logic                      clearing;
 
     always_ff @(posedge CKL or negedge RSTN) begin
         if (!RSTN) begin
             increments <= '0;
-            adding     <= 1'b0;
             clearing   <= 1'b0;
+            low        <= '0;
+            high       <= '0;
+            carry_up   <= '0;
+            carry_down <= '0;
         end else begin
-            for (int i = 0; i < 32; i++)
-                increments[2 * i +: 2] <= increment[i];
-            adding   <= counting;
-            clearing <= state == IDLE && request_sync;
+            increments <= counting ? increment : '0;
+            clearing   <= state == IDLE && request_sync && CLEAR;
+            low        <= low_next;
+            high       <= high_next;
+            carry_up   <= up_next;
+            carry_down <= down_next;
         end
     end
 
-    for (genvar i = 0; i < 32; i++) begin : counters
-        logic [COUNT_WIDTH-1:0] value;
-        assign value = COUNTS[COUNT_WIDTH * i +: COUNT_WIDTH];
-        assign counts_next[COUNT_WIDTH * i +: COUNT_WIDTH] = clearing ? '0
-                                                             : adding ? value + COUNT_WIDTH'(increments[2 * i +: 2])
-                                                             : value;
-    end
-
-    always_ff @(posedge CKL or negedge RSTN) begin
-        if (!RSTN)
-            COUNTS <= '0;
-        else
-            COUNTS <= counts_next;
-    end
+    // READ PORT
+    assign BIN = {high[6 * ADDRESS +: 6], low[6 * ADDRESS +: 6]};
 
 endmodule

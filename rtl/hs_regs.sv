@@ -21,11 +21,13 @@ module hs_regs (
     input  logic [3:0]   STATUS_CODE,
     input  logic         LOCKED,
 
-    // calibration
-    input  logic         TRIM_LOAD,
-    input  logic [83:0]  TRIM_IN,
-    input  logic         FLAG_LOAD,
-    input  logic [11:0]  FLAG_IN,
+    // calibration, one slicer a write
+    input  logic         TRIM_CLEAR,
+    input  logic         TRIM_WRITE,
+    input  logic [3:0]   TRIM_INDEX,
+    input  logic [6:0]   TRIM_IN,
+    input  logic         FLAG_WRITE,     // flag of slicer TRIM_INDEX
+    input  logic         FLAG_IN,
     output logic [83:0]  TRIM,           // 7-bit signed code of slicer k at [7k+6:7k]
     output logic [11:0]  CAL_FLAG,
 
@@ -45,7 +47,7 @@ module hs_regs (
     output logic [3:0]   ORDER,
 
     // lane codes and counters
-    output logic [83:0]  CODE,           // saturate(TRIM + THRESHOLD), registered
+    output logic [83:0]  CODE,           // saturate(TRIM + THRESHOLD)
     input  logic         COUNTERS_LOAD,
     input  logic [15:0]  ERRORS_IN,
     input  logic [15:0]  BITS_IN,
@@ -99,19 +101,27 @@ module hs_regs (
     end
 
     // TRIMS, FLAGS AND ORDER
-    always_ff @(posedge CKC or negedge RSTN) begin
-        if (!RSTN) begin
-            TRIM     <= '0;
-            CAL_FLAG <= '0;
-            ORDER    <= '0;
-        end else begin
-            if (TRIM_LOAD)
-                TRIM <= TRIM_IN;
-            if (FLAG_LOAD)
-                CAL_FLAG <= FLAG_IN;
-            if (ORDER_LOAD)
-                ORDER <= ORDER_IN;
+    for (genvar k = 0; k < 12; k++) begin : trims
+        always_ff @(posedge CKC or negedge RSTN) begin
+            if (!RSTN) begin
+                TRIM[7 * k +: 7] <= '0;
+                CAL_FLAG[k]      <= 1'b0;
+            end else begin
+                if (TRIM_CLEAR)
+                    TRIM[7 * k +: 7] <= '0;
+                else if (TRIM_WRITE && TRIM_INDEX == 4'(k))
+                    TRIM[7 * k +: 7] <= TRIM_IN;
+                if (FLAG_WRITE && TRIM_INDEX == 4'(k))
+                    CAL_FLAG[k] <= FLAG_IN;
+            end
         end
+    end
+
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN)
+            ORDER <= '0;
+        else if (ORDER_LOAD)
+            ORDER <= ORDER_IN;
     end
 
     // THRESHOLDS AND TABLES
@@ -131,43 +141,42 @@ module hs_regs (
     assign table_index      = TABLE_WRITE ? TABLE_INDEX : ADDR[5:0];
     assign table_value      = TABLE_WRITE ? TABLE_IN : WDATA[7:0];
 
-    always_ff @(posedge CKC or negedge RSTN) begin
-        if (!RSTN) begin
-            THRESHOLD     <= '0;
-            TABLE         <= '0;
-            TABLE_CHANGED <= 1'b0;
-        end else begin
-            TABLE_CHANGED <= table_enable;
-            if (THRESHOLD_CLEAR)
-                THRESHOLD <= '0;
-            else if (threshold_enable)
-                THRESHOLD[7 * threshold_index +: 7] <= threshold_value;
-            if (table_enable)
-                TABLE[8 * table_index +: 8] <= table_value;
+    for (genvar k = 0; k < 12; k++) begin : thresholds
+        always_ff @(posedge CKC or negedge RSTN) begin
+            if (!RSTN)
+                THRESHOLD[7 * k +: 7] <= '0;
+            else if (THRESHOLD_CLEAR)
+                THRESHOLD[7 * k +: 7] <= '0;
+            else if (threshold_enable && threshold_index == 4'(k))
+                THRESHOLD[7 * k +: 7] <= threshold_value;
         end
     end
 
-    // CODES
-    logic [83:0] code_next;
-
-    always_comb begin
-        logic signed [7:0] sum;
-        for (int k = 0; k < 12; k++) begin
-            sum = 8'(signed'(TRIM[7 * k +: 7])) + 8'(signed'(THRESHOLD[7 * k +: 7]));
-            if (sum > 8'sd63)
-                code_next[7 * k +: 7] = 7'h3F;
-            else if (sum < -8'sd64)
-                code_next[7 * k +: 7] = 7'h40;
-            else
-                code_next[7 * k +: 7] = sum[6:0];
+    for (genvar entry = 0; entry < 48; entry++) begin : tables
+        always_ff @(posedge CKC or negedge RSTN) begin
+            if (!RSTN)
+                TABLE[8 * entry +: 8] <= '0;
+            else if (table_enable && table_index == 6'(entry))
+                TABLE[8 * entry +: 8] <= table_value;
         end
     end
 
     always_ff @(posedge CKC or negedge RSTN) begin
         if (!RSTN)
-            CODE <= '0;
+            TABLE_CHANGED <= 1'b0;
         else
-            CODE <= code_next;
+            TABLE_CHANGED <= table_enable;
+    end
+
+    // CODES
+    // The sums drive D without a register of their own, because TRIM and
+    // THRESHOLD change only between counts, each change followed by the
+    // DAC settling time, and stay static while the detector runs.
+    // A sum outside -64..63 is one whose two top bits differ.
+    for (genvar k = 0; k < 12; k++) begin : codes
+        logic [7:0] sum;
+        assign sum = {TRIM[7 * k + 6], TRIM[7 * k +: 7]} + {THRESHOLD[7 * k + 6], THRESHOLD[7 * k +: 7]};
+        assign CODE[7 * k +: 7] = (sum[7] == sum[6]) ? sum[6:0] : {sum[7], {6{!sum[7]}}};
     end
 
     // COUNTERS

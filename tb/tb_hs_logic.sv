@@ -13,7 +13,7 @@ module tb_hs_logic;
     localparam int COUNT_TIMEOUT = 256;
     localparam int ALIGN_CYCLES  = 128;
     localparam int PLACE_CYCLES  = 64;
-    localparam int TABLE_CYCLES  = 256;
+    localparam int TABLE_CYCLES  = 254;   // two PRBS7 periods
     localparam int RANGE_CODES   = 45;
 
     localparam longint CKC_HALF       = 20000;

@@ -164,29 +164,25 @@ module tb_hs_sequence;
     endtask
 
     // PLACEMENT COUNTS
-    // At each candidate the error from the count engine must be the MAP
-    // error of its own counts, and the counts must add up to the window.
-    localparam int COUNT_WIDTH = 10;  // of hs_logic with TABLE_CYCLES at 256
+    // At each candidate the trainer's error must be 2 PLACE_CYCLES less the
+    // sum of |bin| over the whole bank, and the bins must fit the window:
+    // their magnitudes add up to at most its 64 UIs, with the same parity.
+    localparam int PLACE_UIS = 2 * 32;
 
     int candidates;
     int count_mismatches;
 
     always @(posedge CKC) begin
         if (lane_logic.trainer.state == lane_logic.trainer.TRACK) begin
-            int error;
-            int total;
-            int zero_count;
-            int one_count;
-            error = 0;
-            total = 0;
+            int magnitudes;
+            int value;
+            magnitudes = 0;
             for (int i = 0; i < 16; i++) begin
-                zero_count = (lane_logic.measure.COUNTS >> (COUNT_WIDTH * i)) & ((1 << COUNT_WIDTH) - 1);
-                one_count  = (lane_logic.measure.COUNTS >> (COUNT_WIDTH * (16 + i))) & ((1 << COUNT_WIDTH) - 1);
-                error += (zero_count < one_count) ? zero_count : one_count;
-                total += zero_count + one_count;
+                value = $signed({lane_logic.measure.high[6 * i +: 6], lane_logic.measure.low[6 * i +: 6]});
+                magnitudes += (value < 0) ? -value : value;
             end
             candidates++;
-            if (error != lane_logic.joint_error || total != 2 * 32)
+            if (lane_logic.trainer.operand != PLACE_UIS - magnitudes || magnitudes > PLACE_UIS || magnitudes % 2 != 0)
                 count_mismatches++;
         end
     end
@@ -271,7 +267,7 @@ module tb_hs_sequence;
                 ok = 1'b0;
         end
         report("middle thresholds at the centre of the open eye", ok);
-        report("MAP error of every candidate from its own counts", candidates == 12 * (2 * RANGE + 1) - 12 && count_mismatches == 0,
+        report("MAP error of every candidate from its own bins", candidates == 12 * (2 * RANGE + 1) - 12 && count_mismatches == 0,
                $sformatf("(%0d candidates, %0d mismatches)", candidates, count_mismatches));
 
         // a middle slicer in an open eye: output 1 speaks for a 1, output 0 for a 0

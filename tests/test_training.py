@@ -7,7 +7,7 @@ import pytest
 import eye
 import training as bench
 import training_rule as rule
-from prbs import follows_prbs7
+from prbs import follows_prbs7, prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -145,6 +145,43 @@ def test_table_entries_follow_the_previous_bit():
     entries = rule.table_entries(hits, totals, scale=16)
     assert entries[0, 1] == round(16 * np.log2(64 / 16))
     assert entries[1, 1] == round(16 * np.log2(32 / 1))
+
+
+@pytest.mark.parametrize("start", [0, 5, 93])
+def test_condition_counts_match_the_pattern_from_any_start(start):
+    # group 0 sees line UIs 4c and 4c + 2 of cycle c, each with the line bit before it
+    cycles = 2032
+    line = prbs7(4 * cycles + 127 + 1)[start:start + 4 * cycles + 1]
+    counted = np.zeros((2, 2), dtype=int)
+    for n in range(1, 4 * cycles + 1, 2):
+        counted[line[n], line[n - 1]] += 1
+    assert counted.tolist() == [[992, 1024], [1024, 1024]]
+    assert rule.condition_counts(cycles).tolist() == counted.tolist()
+
+
+@pytest.mark.parametrize("cycles", [0, 2048, 256])
+def test_condition_counts_refuse_a_partial_period(cycles):
+    with pytest.raises(ValueError):
+        rule.condition_counts(cycles)
+
+
+class StepEye:
+    """A sample at +-1 V by the sent bit alone, as eye.statistical_eye would give it without noise."""
+
+    def above(self, thresholds):
+        result = np.zeros((2, 2, len(thresholds)))
+        for i, t in enumerate(thresholds):
+            result[1, :, i] = float(t < 1.0)
+            result[0, :, i] = float(t < -1.0)
+        return result
+
+
+def test_reference_tables_use_the_exact_condition_counts():
+    # an open eye: hits are N for b0 = 1 and none for b0 = 0, so output 1 after prev reads
+    # S log2 N[0][prev] and output 0 reads -S log2 N[1][prev]; at S = 12 the 992 UIs of
+    # (0, 0) give 119 where 1024 give 120
+    tables = rule.reference_tables(StepEye(), [0.0], cycles=2032, scale=12)
+    assert tables[0].tolist() == [[-120, 119], [-120, 120]]
 
 
 def test_table_entries_refuse_impossible_counts():
