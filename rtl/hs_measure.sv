@@ -215,9 +215,10 @@ module hs_measure #(
                 FLUSH: begin
                     cycle_count <= cycle_next;
                     low_zero    <= cycle_count[5:0] == 6'd1;
+                    last_cycle  <= cycle_count == 12'd2;
                     if (cycle_count == 12'(FLUSH_CYCLES + 1))
                         jumping <= 1'b0;
-                    if (cycle_count == 12'd1) begin
+                    if (last_cycle) begin
                         state       <= COUNT;
                         cycle_count <= CYCLES;
                         low_zero    <= CYCLES[5:0] == 6'd0;

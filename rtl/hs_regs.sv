@@ -191,7 +191,18 @@ module hs_regs (
     end
 
     // READ
+    // A code is read through one adder of its own, because a multiplexer
+    // behind the twelve sums of D costs more than the sum.
     logic [15:0] read_value;
+    logic [6:0]  trim_read;
+    logic [6:0]  threshold_read;
+    logic [7:0]  read_sum;
+    logic [6:0]  code_read;
+
+    assign trim_read      = TRIM[7 * ADDR[3:0] +: 7];
+    assign threshold_read = THRESHOLD[7 * ADDR[3:0] +: 7];
+    assign read_sum       = {trim_read[6], trim_read} + {threshold_read[6], threshold_read};
+    assign code_read      = (read_sum[7] == read_sum[6]) ? read_sum[6:0] : {read_sum[7], {6{!read_sum[7]}}};
 
     always_comb begin
         read_value = '0;
@@ -206,9 +217,9 @@ module hs_regs (
                     BITS_ADDRESS:    read_value = BITS;
                     default:         read_value = '0;
                 endcase
-            4'h1: if (ADDR[3:0] < 4'd12) read_value = extend7(TRIM[7 * ADDR[3:0] +: 7]);
-            4'h2: if (ADDR[3:0] < 4'd12) read_value = extend7(THRESHOLD[7 * ADDR[3:0] +: 7]);
-            4'h3: if (ADDR[3:0] < 4'd12) read_value = extend7(CODE[7 * ADDR[3:0] +: 7]);
+            4'h1: if (ADDR[3:0] < 4'd12) read_value = extend7(trim_read);
+            4'h2: if (ADDR[3:0] < 4'd12) read_value = extend7(threshold_read);
+            4'h3: if (ADDR[3:0] < 4'd12) read_value = extend7(code_read);
             4'h4, 4'h5, 4'h6, 4'h7: read_value = {{8{TABLE[8 * ADDR[5:0] + 7]}}, TABLE[8 * ADDR[5:0] +: 8]};
             default: read_value = '0;
         endcase

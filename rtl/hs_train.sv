@@ -204,10 +204,8 @@ module hs_train #(
 
     always_comb begin
         scaled = (LOG_WIDTH + 11)'(log_sum) * (LOG_WIDTH + 11)'(TABLE_SCALE);
-        if (scaled < 0)
-            rounded = -((-scaled + 16) >>> 5);
-        else
-            rounded = (scaled + 16) >>> 5;
+        // halves away from zero: -((16 - x) >> 5) is (x + 15) >> 5
+        rounded = (scaled + ((scaled < 0) ? 15 : 16)) >>> 5;
         if (rounded > 127)
             TABLE_VALUE = 8'sd127;
         else if (rounded < -127)
