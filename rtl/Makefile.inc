@@ -5,7 +5,7 @@ VERILATOR ?= verilator
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_BUILD := build/rtl
-RTL_BENCHES := tb_hs_detector tb_hs_gearbox tb_hs_prbs tb_hs_log2 tb_hs_place tb_hs_calibrate tb_hs_sequence
+RTL_BENCHES := tb_hs_detector tb_hs_gearbox tb_hs_prbs tb_hs_log2 tb_hs_place tb_hs_calibrate tb_hs_measure tb_hs_sequence
 RTL_LOGS := $(RTL_BENCHES:%=$(RTL_BUILD)/%.log)
 RTL_SYNTH := $(RTL_BUILD)/synth_hs_logic.log $(RTL_BUILD)/synth_hs_detector.log
 

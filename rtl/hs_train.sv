@@ -7,7 +7,7 @@ module hs_train #(
     parameter int TIMEOUT_CYCLES = 1024, // CKC cycles for each step of the count handshake
     parameter int ALIGN_CYCLES   = 128,  // CKL cycles of an alignment count, at most 1023
     parameter int PLACE_CYCLES   = 512,  // CKL cycles of a placement count, at most 1023
-    parameter int TABLE_CYCLES   = 2032, // CKL cycles of a table count, whole PRBS7 periods, at most 4064
+    parameter int TABLE_CYCLES   = 2032, // CKL cycles of a table count, whole PRBS7 periods, at most 3937
     parameter int SEED_TRIES     = 4,
     parameter int TABLE_SCALE    = 127 / $clog2(2 * TABLE_CYCLES) // table units per bit of log2
 ) (
