@@ -90,9 +90,12 @@ module hs_measure #(
 
     // UIS OF GROUP
     // The first UI of a cycle is the even decision of GROUP and the second
-    // the odd one, each with its sent bit b0 and the bit b1 before it. They
-    // are registered, so joint and hits counts see each cycle one cycle
-    // later than the other modes, which is the same window of a stream.
+    // the odd one, each with its sent bit b0 and the bit b1 before it. The
+    // capture flops also drive the detector's select trees and arrive late
+    // through their buffers, so these bits and the agreements of every group
+    // are registered before any vote is formed. Every count but a ones count
+    // then sees its window a cycle later, which is the same window of the
+    // stream.
     logic [2:0] first_group;
     logic [2:0] second_group;
     logic [2:0] first_bits;
@@ -117,6 +120,25 @@ module hs_measure #(
             first_condition  <= GROUP[0] ? {expected[1], expected[0]} : {expected[0], last_expected};
             second_condition <= GROUP[0] ? {expected[3], expected[2]} : {expected[2], expected[1]};
         end
+    end
+
+    // AGREEMENTS
+    // Bits {odd, even} of group g agree with the local PRBS7 at [2g+1:2g].
+    logic [7:0] agreement_next;
+    logic [7:0] agreed;
+
+    for (genvar group = 0; group < 4; group++) begin : agreement
+        logic [1:0] level;
+        assign level = BEST[2 * group +: 2];
+        assign agreement_next[2 * group]     = SLICER_BITS[2 * (3 * group + level)] == expected[group % 2];
+        assign agreement_next[2 * group + 1] = SLICER_BITS[2 * (3 * group + level) + 1] == expected[group % 2 + 2];
+    end
+
+    always_ff @(posedge CKL or negedge RSTN) begin
+        if (!RSTN)
+            agreed <= '0;
+        else
+            agreed <= agreement_next;
     end
 
     // Joint counts use bin {b1, p}, with p the group's bits under LEVELS.
@@ -149,10 +171,7 @@ module hs_measure #(
         end
 
         if (i < 8) begin : group
-            logic [1:0] level;
-            assign level      = BEST[2 * (i % 4) +: 2];
-            assign agreements = {SLICER_BITS[2 * (3 * (i % 4) + level) + 1] == expected[i % 2 + 2],
-                                 SLICER_BITS[2 * (3 * (i % 4) + level)] == expected[i % 2]};
+            assign agreements = agreed[2 * (i % 4) +: 2];
         end else begin : no_group
             assign agreements = 2'b00;
         end
