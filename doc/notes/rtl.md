@@ -1,16 +1,34 @@
 # Logic
 
-The logic has two clock domains. On CKC (25 MHz, always running) sit the sequencer, the calibration and training loops, the register block and the builder of the detector's decision table. On CKL (312.5 MHz, the lane's phase-A divider) sit the capture flops with their order swap, the detector, the gearbox, the PRBS7 checker and a count engine beside the captured slicer bits. The two clocks are asynchronous, and every path between them is either a synchroniser input or a value that a protocol holds static while the other side uses it.
+The logic has two clock domains. On CKC (25 MHz, always running) sit the sequencer, the calibration and training loops, the register block and the builder of the detector's decision table. On CKL (312.5 MHz, the lane's phase-A divider) sit the capture flops with their order swap, the detector, the gearbox, the PRBS7 checker and a bank of count bins beside the captured slicer bits. The two clocks are asynchronous, and every path between them is either a synchroniser input or a value that a protocol holds static while the other side uses it.
 
 ## Where the loops run
 
-The search loops run on CKC, in hs_calibrate and hs_train, and only the counting runs on CKL, in hs_measure. We chose this split because the trims, thresholds, tables and order bits must be CKC registers anyway to survive idle, so a loop on CKC writes them directly and no code is ever handed across the boundary while it moves. The CKL side keeps only what has to see every decision: the counters, the local PRBS7 and the sum of the MAP error over the joint counts. A count is a four-phase handshake: the CKC loop sets the command fields, raises the request, waits for the synchronised acknowledge, reads the counts while the acknowledge is high (when they cannot change), and then drops the request. Every wait of the handshake has a time-out.
+The search loops run on CKC, in hs_calibrate and hs_train, and only the counting runs on CKL, in hs_measure. We chose this split because the trims, thresholds, tables and order bits must be CKC registers anyway to survive idle, so a loop on CKC writes them directly and no code is ever handed across the boundary while it moves. The CKL side keeps only what has to see every decision: sixteen signed bins and the local PRBS7. A count is a four-phase handshake: the CKC loop sets the command fields, raises the request, waits for the synchronised acknowledge, reads the bins one at a time while the acknowledge is high (when they cannot change), and then drops the request. Every wait of the handshake has a time-out. The loops run at 25 MHz and the lane trains once, so every sum, comparison and table term is formed on CKC from one bin a cycle.
+
+## Count bank
+
+Each bin is 12 bits, signed. The command fields (MODE, CLEAR, GROUP, LEVELS, CYCLES) and the bin address are CKC registers of the loop that owns the port, set a CKC cycle before the request and held until the acknowledge falls. With CLEAR low a count adds to the bins that the last one left. Two UIs of a group are counted each cycle: the even decision and the odd one, each with its sent bit b0 and the line bit b1 before it.
+
+| MODE | Bins | Use |
+|---|---|---|
+| 0 ones | bin k counts the ones of slicer k, k < 12 | calibration, 32 cycles |
+| 1 seed | bin g counts group g's agreements with the local PRBS7, seeded first | alignment |
+| 2 agreement | bin 4 + g as for seed, without seeding | order check, in swapped order after a seed count in plain order |
+| 3 joint | bin {b1, p}, with p the bits of GROUP's slicers under LEVELS, counts +1 for a sent 1 and -1 for a sent 0 | placement |
+| 4 hits | bin 4 level + 2 b0 + b1 counts that slicer's ones, and bin 12 + 2 b0 + b1 counts the UIs N[b0][b1] | tables, all three slicers of GROUP at once |
+
+The placement error of a candidate is 2 CYCLES less the sum of |bin| over the bins whose pattern lies inside LEVELS, which is twice the MAP error of the joint counts, and the tracker needs only its order and ties. The order bit of a group is set when its swapped-order agreement (bin 4 + g) exceeds its plain one (bin g). A table entry S (log2 P(out | 1, prev) - log2 P(out | 0, prev)) takes P(1 | b0, b1) = max(h, 1) / N and P(0 | b0, b1) = max(N - h, 1) / N from one hit bin and one condition bin per term, four terms an entry with one logarithm. The product's table count is 2,032 cycles, 16 PRBS7 periods, so that N is 1,024, 1,024, 1,024 and 992 for (b0, b1) of (1, 1), (1, 0), (0, 1) and (0, 0) from any start, and the reference tables of the logic bench use the same exact N for its 254 cycles.
+
+Calibration counts all twelve slicers at once and then updates one trim a cycle from its bin. After the seven steps of the search end on the offset-binary code u, it counts at u with CLEAR, sets every trim to high = min(u + 1, 127), and counts again into the same bins. The trim stays at high when the bin holds more than 64 ones and goes back to high - 1 otherwise. For a noiseless count that falls as the code rises this gives the trims of the rule it replaces, which rounded from the last kept trial (u) and the last cleared one (u + 1), except at the bottom of the range: with every bit cleared that rule had no kept trial and stayed at -64, while two counts that put the half-ones point nearer to -63 now give -63 (tb_hs_calibrate has the case).
+
+No count or sum on CKL is wider than 6 bits in one cycle. A bin is a 6-bit low part and a 6-bit high part. The low part takes a registered increment of -2 to 2 and leaves its carry or borrow in a register, and the high part takes that a cycle later, so the bank drains for two cycles after the last counted one before it acknowledges. The cycle count is split the same way, and its 12-bit end test goes into a register. Every count but a ones count takes its slicer bits through one more register, because the capture flops also drive the detector's select trees, and that shifts its window by a cycle of the same stream.
 
 ## Detector
 
 The detector holds only selects between the slicer bits and the decision. hs_signs forms a decision table of 256 bits on CKC, one entry a cycle while the detector is held: for each UI pair, previous decision and pattern of the six slicer bits, the sign of the sum of the six table entries (a sum of zero decides 0). The CKL data path is the capture, a registered 64-to-1 select of that table for both previous decisions, and the four-deep select chain.
 
-The tables and codes change only while RUN is low, and a host write is taken only after RUN has been low for a whole CKC cycle, so the CKL side has seen the hold by then. The sequencer raises RUN only when the decision table follows the tables. The CKL side then waits two synchroniser flops and DETECTOR_SETTLE cycles before it takes data. For the flow, the decision table, the codes, ORDER, the count engine's command fields and the counts read on CKC are static sources (the two clocks go in asynchronous groups).
+The tables and codes change only while RUN is low, and a host write is taken only after RUN has been low for a whole CKC cycle, so the CKL side has seen the hold by then. The sequencer raises RUN only when the decision table follows the tables. The CKL side then waits two synchroniser flops and DETECTOR_SETTLE cycles before it takes data. For the flow, the decision table, TRIM and THRESHOLD behind the codes, ORDER, the count bank's command fields and the bins read on CKC are static sources (the two clocks go in asynchronous groups).
 
 ## Interface
 
@@ -66,10 +84,10 @@ Counts are in cycles of the clock named. The product values are the defaults of 
 | SETTLE_CYCLES | CKC | 13 | the same settling after every code change in calibration and training |
 | START_TIMEOUT | CKC | 64 | |
 | SIGNS_TIMEOUT | CKC | 1024 | the table takes 256 cycles |
-| COUNT_TIMEOUT | CKC | 1024 | 41 us, above the longest count (2048 CKL cycles of 3.2 ns, at either speed) |
+| COUNT_TIMEOUT | CKC | 1024 | 41 us, above the longest count (2032 CKL cycles of 3.2 ns, at either speed) |
 | ALIGN_CYCLES | CKL | 128 | 256 bits a group, minimum agreement 7/8 |
 | PLACE_CYCLES | CKL | 512 | W = 1024 bits a group |
-| TABLE_CYCLES | CKL | 2048 | W_T = 4096 bits a group |
+| TABLE_CYCLES | CKL | 2032 | 16 PRBS7 periods, 4,064 UIs a group |
 | SEED_TRIES | | 4 | |
 | RANGE_CODES | | 45 | see below |
 | DETECTOR_SETTLE | CKL | 4 | |
@@ -85,17 +103,18 @@ With the defaults a placement candidate takes about 2.6 us (settling, handshake 
 | Bench | Checks |
 |---|---|
 | tb_hs_detector | decisions against a plain sum, select and decide, with the decision table from hs_signs; no output while held, release exactly 2 + DETECTOR_SETTLE cycles after RUN |
-| tb_hs_calibrate | trims and flags on scripted slicers, saturation at -64 and 63, the strict half rule, rounding to the nearer end by the last two counts, a stalled count |
+| tb_hs_calibrate | trims and flags on scripted slicers, saturation at -64 and 63, the strict half rule, nine counts with only the last one adding to the bins, rounding from the two counts at the ends of the range and at a sum of exactly 64, a stalled count |
 | tb_hs_place | the tie rule on scripted errors |
+| tb_hs_measure | the bins on a scripted PRBS7 line: seed and agreement counts of every group, ones of 64 and of 128 across the low part, the exact N of a 2,032-cycle hits count for both group parities, joint bins of both signs |
 | tb_hs_log2 | every count from 1 to 8191 |
-| tb_hs_sequence | hs_logic on a scripted lane: trims, flags, order bit, placement, the MAP error of every candidate against its counts, tables, error-free PRBS7, the CKL reset ahead of EN, idle and wake, dropped writes, every status code from 1 to 7 |
+| tb_hs_sequence | hs_logic on a scripted lane: trims, flags, order bit, placement, the error of every candidate against the whole bank, tables, error-free PRBS7, the CKL reset ahead of EN, idle and wake, dropped writes, every status code from 1 to 7 |
 | hs_playback | the cases in tests/cases, through tests/test_rtl.py |
 
-On the scripted lane (`make rtl`, build/rtl/tb_hs_sequence.log) data resumed 612 ns after EN rose, with WAKE_CYCLES at 13 and CKC at 25 MHz. Status codes 8 and 9 have no case, because a working CKL domain and a quiet register port cannot produce them.
+On the scripted lane (`make rtl`, build/rtl/tb_hs_sequence.log) data resumed 608 ns after EN rose, with WAKE_CYCLES at 13 and CKC at 25 MHz. Status codes 8 and 9 have no case, because a working CKL domain and a quiet register port cannot produce them.
 
 The late reset checks of tb_hs_gearbox and tb_hs_prbs are removed. They ran after earlier cases, so they could not fail, and the reset test of the logic bench, which holds every input at X and fails on any unknown output, replaces them. hs_playback keeps its check in reset, which runs before any case.
 
-`make rtl` also lints the design with Verilator (`-Wall` without the empty-pin warning) and synthesises hs_logic and hs_detector in Yosys. On this revision the counts were 15500 cells for hs_logic and 1011 for hs_detector (build/rtl/synth_hs_logic.log and synth_hs_detector.log).
+`make rtl` also lints the design with Verilator (`-Wall` without the empty-pin warning) and synthesises hs_logic and hs_detector in Yosys. On this revision the counts were 10397 cells for hs_logic and 1011 for hs_detector (build/rtl/synth_hs_logic.log and synth_hs_detector.log).
 
 ## A dead lane read as error-free
 
@@ -119,6 +138,16 @@ A first synthesis of hs_datapath, timed in OpenSTA at the kit's slow library (1.
 That version still added the two phase sums and compared them in one cycle, 13 cells deep, which missed 312.5 MHz at the slow library with a 5% derate by 0.19 ns. The decision table now moves all of that arithmetic ahead of the data.
 
 The count engine met the same limit. For a quick look we mapped hs_logic in Yosys to the slow library (`abc -D 3200`), buffered and resized it in OpenROAD (`repair_design`, `repair_timing`) on an unplaced floorplan, and timed it in OpenSTA with ideal clocks, no wire load and CKL at 3.04 ns (3.2 ns less 5%). The first count engine selected a pair of counts, compared them and added the smaller one into the error in one cycle, and its worst CKL slack was -0.72 ns at 3.2 ns. The engine now registers its increments and controls ahead of the counters, selects, compares and adds a pair in three cycles, and keeps the error in carry-save form, which CKC adds while the counts are static. The worst CKL path is then the carry of a 13-bit count, with a slack of 0.00 ns at 3.04 ns after repair. These scripts are not part of the project, and the flow bench is the figure that counts.
+
+The routed flow still missed at that engine's 13-bit comparison, and the bank of bins replaced the engine. We timed the flow's own synthesis (`flow/run.sh synth`, then `flow/run.sh place` for the placed figures) in OpenSTA and OpenROAD at the slow library with `flow/constraint.sdc`, which carries the 5% derate, ideal clocks and recovery checks left out. The placed figures use the platform's layer RC and `estimate_parasitics -placement` after the flow's own resizing.
+
+| Netlist | Failing CKL endpoints, main (53d3ea1) | Failing CKL endpoints, bank (0a0401b) |
+|---|---|---|
+| synthesised, no wire load | 18: the checker's ERRORS (8) and word_index (10), worst -0.72 ns | 30: ERRORS (16) and word_index (14), worst -1.58 ns |
+| synthesised, the library's 1k wire load | 134, among them 78 counters, zero_smaller and 20 increments of the count engine, worst -1.89 ns | 33: ERRORS (16), word_index (16) and word_errors (1), worst -2.95 ns |
+| placed | 24: zero_smaller, 16 counters, 7 of ERRORS, worst -0.21 ns | 23: ERRORS (16) and word_index (7), worst -0.71 ns |
+
+No endpoint of the bank, the detector or the capture fails in these runs, and after placement none of them lies within 0.3 ns of failing apart from the capture flops (+0.19 ns, set by the demux windows). The checker's endpoints vary from one synthesis to the next because ABC maps them differently each time, and they are left to the checker's own rework. A first version of the bank formed its agreement votes straight from the capture flops, which also drive the detector's select trees, and its increments closed by only 0.05 ns after placement, so the agreements are now registered like the joint and hits bits.
 
 ## Playback cases that could not tell the edges apart
 
