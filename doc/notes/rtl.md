@@ -94,7 +94,7 @@ Counts are in cycles of the clock named. The product values are the defaults of 
 
 RANGE_CODES is 45 because 120 mV at 2.7 mV, the smallest step that the specification allows, needs 44.4 codes. The measured typical steps of 2.97 and 3.17 mV would need 41 and 38. With 45 an unflagged slicer reaches 120 mV on both sides at any step within the limit, at the price of flagging a slicer whose trim lies above 18 or below -19 codes, more than five times the 10 mV offset sigma that the architecture targets. The placement searches the same -45..45.
 
-The table scale S is 127 / ceil(log2(2 TABLE_CYCLES)), so 10 at the product's window, because no condition count exceeds the window and an entry is then at most S log2(W_T). The logarithm has five fraction bits and is within 0.035 of log2 from 1 to 8191 (tb_hs_log2). Entries are rounded to nearest with halves away from zero and saturated to -127..127.
+The table scale S is 127 / ceil(log2(2 TABLE_CYCLES)), so 10 at the product's window, because no condition count exceeds the window and an entry is then at most S log2(2 TABLE_CYCLES). The logarithm has five fraction bits and is within 0.035 of log2 from 1 to 8191 (tb_hs_log2). Entries are rounded to nearest with halves away from zero and saturated to -127..127.
 
 With the defaults a placement candidate takes about 2.6 us (settling, handshake and 512 CKL cycles), so training takes about 3 ms. That figure is estimated from the cycle counts and was not simulated at the product values.
 
