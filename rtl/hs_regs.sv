@@ -17,15 +17,19 @@ module hs_regs (
     output logic         RETRAIN,        // one cycle
     output logic         HALF,
     output logic         BSEL,
+    input  logic         EN,
+    output logic         MODE_CHANGED,   // one cycle after a write that changed HALF or BSEL
     input  logic [3:0]   STATE,
     input  logic [3:0]   STATUS_CODE,
     input  logic         LOCKED,
 
-    // calibration
-    input  logic         TRIM_LOAD,
-    input  logic [83:0]  TRIM_IN,
-    input  logic         FLAG_LOAD,
-    input  logic [11:0]  FLAG_IN,
+    // calibration, one slicer a write
+    input  logic         TRIM_CLEAR,
+    input  logic         TRIM_WRITE,
+    input  logic [3:0]   TRIM_INDEX,
+    input  logic [6:0]   TRIM_IN,
+    input  logic         FLAG_WRITE,     // flag of slicer TRIM_INDEX
+    input  logic         FLAG_IN,
     output logic [83:0]  TRIM,           // 7-bit signed code of slicer k at [7k+6:7k]
     output logic [11:0]  CAL_FLAG,
 
@@ -45,7 +49,7 @@ module hs_regs (
     output logic [3:0]   ORDER,
 
     // lane codes and counters
-    output logic [83:0]  CODE,           // saturate(TRIM + THRESHOLD), registered
+    output logic [83:0]  CODE,           // saturate(TRIM + THRESHOLD)
     input  logic         COUNTERS_LOAD,
     input  logic [15:0]  ERRORS_IN,
     input  logic [15:0]  BITS_IN,
@@ -81,37 +85,62 @@ module hs_regs (
     assign host_table     = WRITE && HELD && ADDR[7:6] == 2'b01;
 
     // CONTROL
+    // HALF and BSEL are written only with their own enable bits, and taken
+    // only in idle with SLEEP still set and no RETRAIN pending, so EN is low
+    // before and after the edge that takes them.
+    logic control_write;
+    logic mode_open;
+    logic half_write;
+    logic bsel_write;
+
+    assign control_write = WRITE && ADDR == CONTROL_ADDRESS;
+    assign mode_open     = !EN && SLEEP && !RETRAIN;
+    assign half_write    = control_write && mode_open && WDATA[4];
+    assign bsel_write    = control_write && mode_open && WDATA[5];
+
     always_ff @(posedge CKC or negedge RSTN) begin
         if (!RSTN) begin
-            SLEEP   <= 1'b0;
-            RETRAIN <= 1'b0;
-            HALF    <= 1'b0;
-            BSEL    <= 1'b1;
+            SLEEP        <= 1'b0;
+            RETRAIN      <= 1'b0;
+            HALF         <= 1'b0;
+            BSEL         <= 1'b1;
+            MODE_CHANGED <= 1'b0;
         end else begin
-            RETRAIN <= 1'b0;
-            if (WRITE && ADDR == CONTROL_ADDRESS) begin
+            RETRAIN      <= 1'b0;
+            MODE_CHANGED <= half_write && WDATA[2] != HALF || bsel_write && WDATA[3] != BSEL;
+            if (control_write) begin
                 SLEEP   <= WDATA[0];
                 RETRAIN <= WDATA[1];
-                HALF    <= WDATA[2];
-                BSEL    <= WDATA[3];
             end
+            if (half_write)
+                HALF <= WDATA[2];
+            if (bsel_write)
+                BSEL <= WDATA[3];
         end
     end
 
     // TRIMS, FLAGS AND ORDER
-    always_ff @(posedge CKC or negedge RSTN) begin
-        if (!RSTN) begin
-            TRIM     <= '0;
-            CAL_FLAG <= '0;
-            ORDER    <= '0;
-        end else begin
-            if (TRIM_LOAD)
-                TRIM <= TRIM_IN;
-            if (FLAG_LOAD)
-                CAL_FLAG <= FLAG_IN;
-            if (ORDER_LOAD)
-                ORDER <= ORDER_IN;
+    for (genvar k = 0; k < 12; k++) begin : trims
+        always_ff @(posedge CKC or negedge RSTN) begin
+            if (!RSTN) begin
+                TRIM[7 * k +: 7] <= '0;
+                CAL_FLAG[k]      <= 1'b0;
+            end else begin
+                if (TRIM_CLEAR)
+                    TRIM[7 * k +: 7] <= '0;
+                else if (TRIM_WRITE && TRIM_INDEX == 4'(k))
+                    TRIM[7 * k +: 7] <= TRIM_IN;
+                if (FLAG_WRITE && TRIM_INDEX == 4'(k))
+                    CAL_FLAG[k] <= FLAG_IN;
+            end
         end
+    end
+
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN)
+            ORDER <= '0;
+        else if (ORDER_LOAD)
+            ORDER <= ORDER_IN;
     end
 
     // THRESHOLDS AND TABLES
@@ -131,43 +160,42 @@ module hs_regs (
     assign table_index      = TABLE_WRITE ? TABLE_INDEX : ADDR[5:0];
     assign table_value      = TABLE_WRITE ? TABLE_IN : WDATA[7:0];
 
-    always_ff @(posedge CKC or negedge RSTN) begin
-        if (!RSTN) begin
-            THRESHOLD     <= '0;
-            TABLE         <= '0;
-            TABLE_CHANGED <= 1'b0;
-        end else begin
-            TABLE_CHANGED <= table_enable;
-            if (THRESHOLD_CLEAR)
-                THRESHOLD <= '0;
-            else if (threshold_enable)
-                THRESHOLD[7 * threshold_index +: 7] <= threshold_value;
-            if (table_enable)
-                TABLE[8 * table_index +: 8] <= table_value;
+    for (genvar k = 0; k < 12; k++) begin : thresholds
+        always_ff @(posedge CKC or negedge RSTN) begin
+            if (!RSTN)
+                THRESHOLD[7 * k +: 7] <= '0;
+            else if (THRESHOLD_CLEAR)
+                THRESHOLD[7 * k +: 7] <= '0;
+            else if (threshold_enable && threshold_index == 4'(k))
+                THRESHOLD[7 * k +: 7] <= threshold_value;
         end
     end
 
-    // CODES
-    logic [83:0] code_next;
-
-    always_comb begin
-        logic signed [7:0] sum;
-        for (int k = 0; k < 12; k++) begin
-            sum = 8'(signed'(TRIM[7 * k +: 7])) + 8'(signed'(THRESHOLD[7 * k +: 7]));
-            if (sum > 8'sd63)
-                code_next[7 * k +: 7] = 7'h3F;
-            else if (sum < -8'sd64)
-                code_next[7 * k +: 7] = 7'h40;
-            else
-                code_next[7 * k +: 7] = sum[6:0];
+    for (genvar entry = 0; entry < 48; entry++) begin : tables
+        always_ff @(posedge CKC or negedge RSTN) begin
+            if (!RSTN)
+                TABLE[8 * entry +: 8] <= '0;
+            else if (table_enable && table_index == 6'(entry))
+                TABLE[8 * entry +: 8] <= table_value;
         end
     end
 
     always_ff @(posedge CKC or negedge RSTN) begin
         if (!RSTN)
-            CODE <= '0;
+            TABLE_CHANGED <= 1'b0;
         else
-            CODE <= code_next;
+            TABLE_CHANGED <= table_enable;
+    end
+
+    // CODES
+    // The sums drive D without a register of their own, because TRIM and
+    // THRESHOLD change only between counts, each change followed by the
+    // DAC settling time, and stay static while the detector runs.
+    // A sum outside -64..63 is one whose two top bits differ.
+    for (genvar k = 0; k < 12; k++) begin : codes
+        logic [7:0] sum;
+        assign sum = {TRIM[7 * k + 6], TRIM[7 * k +: 7]} + {THRESHOLD[7 * k + 6], THRESHOLD[7 * k +: 7]};
+        assign CODE[7 * k +: 7] = (sum[7] == sum[6]) ? sum[6:0] : {sum[7], {6{!sum[7]}}};
     end
 
     // COUNTERS
@@ -182,7 +210,18 @@ module hs_regs (
     end
 
     // READ
+    // A code is read through one adder of its own, because a multiplexer
+    // behind the twelve sums of D costs more than the sum.
     logic [15:0] read_value;
+    logic [6:0]  trim_read;
+    logic [6:0]  threshold_read;
+    logic [7:0]  read_sum;
+    logic [6:0]  code_read;
+
+    assign trim_read      = TRIM[7 * ADDR[3:0] +: 7];
+    assign threshold_read = THRESHOLD[7 * ADDR[3:0] +: 7];
+    assign read_sum       = {trim_read[6], trim_read} + {threshold_read[6], threshold_read};
+    assign code_read      = (read_sum[7] == read_sum[6]) ? read_sum[6:0] : {read_sum[7], {6{!read_sum[7]}}};
 
     always_comb begin
         read_value = '0;
@@ -197,9 +236,9 @@ module hs_regs (
                     BITS_ADDRESS:    read_value = BITS;
                     default:         read_value = '0;
                 endcase
-            4'h1: if (ADDR[3:0] < 4'd12) read_value = extend7(TRIM[7 * ADDR[3:0] +: 7]);
-            4'h2: if (ADDR[3:0] < 4'd12) read_value = extend7(THRESHOLD[7 * ADDR[3:0] +: 7]);
-            4'h3: if (ADDR[3:0] < 4'd12) read_value = extend7(CODE[7 * ADDR[3:0] +: 7]);
+            4'h1: if (ADDR[3:0] < 4'd12) read_value = extend7(trim_read);
+            4'h2: if (ADDR[3:0] < 4'd12) read_value = extend7(threshold_read);
+            4'h3: if (ADDR[3:0] < 4'd12) read_value = extend7(code_read);
             4'h4, 4'h5, 4'h6, 4'h7: read_value = {{8{TABLE[8 * ADDR[5:0] + 7]}}, TABLE[8 * ADDR[5:0] +: 8]};
             default: read_value = '0;
         endcase
