@@ -2,11 +2,12 @@
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -180,7 +181,7 @@ def main():
     work = folder / "flow"
 
     run_flow(work)
-    flow_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    flow_cpu = spice.bench_cpu_seconds()
 
     figures = {"route_violations": parse_route((work / LOGS / "5_2_route.json").read_text()),
                "cells": parse_cells((work / LOGS / "6_report.json").read_text())}
@@ -189,9 +190,8 @@ def main():
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["flow_cpu_seconds"] = flow_usage.ru_utime + flow_usage.ru_stime
-    figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    figures["flow_cpu_s"] = flow_cpu
+    figures["bench_cpu_s"] = spice.bench_cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
