@@ -14,6 +14,7 @@ FLOW = ROOT / "flow"
 SDC = FLOW / "constraint.sdc"
 RESULTS = Path("results/ihp-sg13g2/hs_logic/base")
 LOGS = Path("logs/ihp-sg13g2/hs_logic/base")
+REPORTS = Path("reports/ihp-sg13g2/hs_logic/base")
 LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
            "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 FLOW_SECONDS = 6600         # wall-clock guard on the whole flow
@@ -105,16 +106,19 @@ def parse_route(text):
     return value
 
 
-def parse_cells(text):
-    """Standard cells in the final layout, from the flow's final metrics."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ValueError(f"final metrics are not JSON: {error}") from error
-    value = metrics.get("finish__design__instance__count__stdcell") if isinstance(metrics, dict) else None
-    if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
-        raise ValueError(f"final metrics hold no cell count (found {value!r})")
-    return value
+def parse_synth_cells(text):
+    """Cells and flip-flops after synthesis, from yosys's statistics of the flat netlist."""
+    modules = re.findall(r"^=== (\S+) ===$", text, flags=re.MULTILINE)
+    if modules != ["hs_logic"]:
+        raise ValueError(f"synthesis statistics of {modules or 'no module'}, expected hs_logic alone")
+    totals = re.findall(r"^\s*(\d+)\s+\S+\s+cells$", text, flags=re.MULTILINE)
+    if len(totals) != 1:
+        raise ValueError(f"{len(totals)} cell totals in the synthesis statistics, expected one")
+    flops = sum(int(count) for count in re.findall(r"^\s*(\d+)\s+\S+\s+sg13g2_df\w*$", text, flags=re.MULTILINE))
+    cells = int(totals[0])
+    if cells <= 0 or flops <= 0 or flops > cells:
+        raise ValueError(f"synthesis statistics give {cells} cells and {flops} flip-flops")
+    return cells, flops
 
 
 # TOOLS
@@ -183,8 +187,9 @@ def main():
     run_flow(work)
     flow_cpu = spice.bench_cpu_seconds()
 
+    cells, flops = parse_synth_cells((work / REPORTS / "synth_stat.txt").read_text())
     figures = {"route_violations": parse_route((work / LOGS / "5_2_route.json").read_text()),
-               "cells": parse_cells((work / LOGS / "6_report.json").read_text())}
+               "synth_cells": cells, "synth_flops": flops}
     for corner in ("slow", "fast"):
         setup, hold = corner_timing(work, corner)
         figures[f"setup_slack_{corner}_ns"] = setup

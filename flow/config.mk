@@ -22,8 +22,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION   = 50
-export PLACE_DENSITY      = 0.60
+export CORE_UTILIZATION   = 40
+export PLACE_DENSITY      = 0.50
 export REMOVE_ABC_BUFFERS = 1
 export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 
@@ -31,6 +31,7 @@ export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 # each cell alone instead of at whole rows of neighbours, which halved its time.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_ROUTABILITY_DRIVEN             = 0
 
 # TIMING REPAIR
 export TNS_END_PERCENT    = 100
@@ -47,6 +48,13 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # ROUTING
 export FASTROUTE_TCL           = $(FLOW_DIR)/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL   = $(FLOW_DIR)/global_route_wire.tcl
+
+# REPORTS
+# The bench times the routed layout itself, so the flow's reports after each step and its IR
+# drop analysis are left out to save CPU time.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
 
 # Fill without decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

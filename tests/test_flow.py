@@ -95,14 +95,19 @@ def test_route_refuses_missing_or_garbled(metrics):
         flow.parse_route(metrics)
 
 
-def test_cells_reads_standard_cells_only():
-    assert flow.parse_cells(text("report_final.json")) == 18342
+def test_synth_cells_and_flops():
+    assert flow.parse_synth_cells(text("synth_stat.txt")) == (9120, 1412)
 
 
-@pytest.mark.parametrize("metrics", ['{"finish__design__instance__count": 41230}', "[]", "not json"])
-def test_cells_refuses_missing(metrics):
+@pytest.mark.parametrize("stat", [
+    "",
+    text("synth_stat.txt").replace("9120 1.61E+05 cells", "9120 1.61E+05 cels"),
+    text("synth_stat.txt").replace("=== hs_logic ===", "=== hs_measure ===\n\n     12 1.0E+02 cells\n\n=== hs_logic ==="),
+    text("synth_stat.txt").replace("sg13g2_dfrbpq_1", "sg13g2_nand2_1").replace("sg13g2_dfrbpq_2", "sg13g2_nand2_2"),
+])
+def test_synth_cells_refuse_missing_or_garbled(stat):
     with pytest.raises(ValueError):
-        flow.parse_cells(metrics)
+        flow.parse_synth_cells(stat)
 
 
 # MEASURING A RUN
