@@ -11,7 +11,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Commands and counts cross between the two clocks only through hs_sync or behind a
-# synchronised handshake, and codes and tables change only while the detector is held.
+# synchronised handshake, and codes and tables change only while the detector is held. The
+# count bins are static while CKC reads them, so the bins to CKC are cut here, and the bin
+# address is a CKC register timed in one CKC cycle through the read multiplexer.
 set_clock_groups -asynchronous -group [get_clocks CKL] -group [get_clocks CKC]
 
 # DERATES
@@ -49,9 +51,11 @@ set_false_path -fall_from [get_clocks CKL] -to [get_pins -of_objects [get_cells 
 
 # HELD REGISTERS
 # ORDER and SIGNS are written only while RUN is low, and the detector takes data
-# DETECTOR_SETTLE CKL cycles after it sees RUN through its synchroniser. Codes (CODE to D)
-# and tables (TABLE to SIGNS) stay on CKC and are timed there in one cycle.
-set_false_path -from [get_cells {registers.ORDER* sign_table.SIGNS*}] -to [get_clocks CKL]
+# DETECTOR_SETTLE CKL cycles after it sees RUN through its synchroniser. HALF and BSEL are
+# taken only while EN is low, when CKL is stopped and its domain is held in reset, and BSEL
+# reaches the lane alone. Codes (CODE to D) and tables (TABLE to SIGNS) stay on CKC and are
+# timed there in one cycle.
+set_false_path -from [get_cells {registers.ORDER* sign_table.SIGNS* registers.HALF*}] -to [get_clocks CKL]
 
 # CONFIGURATION PORT
 set host_inputs [get_ports {ADDR[*] WDATA[*] WRITE RSTN}]
