@@ -21,6 +21,13 @@ foreach pin [get_pins -of_objects [get_cells *] -filter "direction == output"] {
 check_setup -verbose
 report_checks -path_delay max -format end -group_path_count 1
 report_checks -path_delay min -format end -group_path_count 1
+
+# FAILING ENDPOINTS
+puts "FAILING SETUP ENDPOINTS"
+report_checks -path_delay max -slack_max 0 -group_path_count 100000 -format end
+puts "FAILING HOLD ENDPOINTS"
+report_checks -path_delay min -slack_max 0 -group_path_count 100000 -format end
+
 report_checks -path_delay max -fields {slew cap fanout}
 report_checks -path_delay min -fields {slew cap fanout}
 report_worst_slack -max -digits 4
