@@ -32,11 +32,13 @@ export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_ROUTABILITY_DRIVEN             = 0
+export GPL_TIMING_DRIVEN                  = 0
 
 # TIMING REPAIR
 export TNS_END_PERCENT    = 100
 export SETUP_SLACK_MARGIN = 0.02
 export HOLD_SLACK_MARGIN  = 0.05
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # CLOCK TREE
 # Liberty limits every pin to a fanout of 8, the tree's leaves included.
