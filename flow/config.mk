@@ -15,6 +15,7 @@ export HS_LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
 
 # ABC maps against the slow library, where the CKL paths are tightest.
 export LIB_FILES = $(SLOW_LIB_FILES)
+export ABC_AREA  = 1
 
 # CORNERS
 export CORNERS        = slow fast
