@@ -15,7 +15,6 @@ export HS_LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
 
 # ABC maps against the slow library, where the CKL paths are tightest.
 export LIB_FILES = $(SLOW_LIB_FILES)
-export ABC_AREA  = 1
 
 # CORNERS
 export CORNERS        = slow fast
@@ -49,6 +48,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
 # ROUTING
+export MAX_ROUTING_LAYER       = Metal4
 export FASTROUTE_TCL           = $(FLOW_DIR)/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL   = $(FLOW_DIR)/global_route_wire.tcl
 
