@@ -35,9 +35,9 @@ export GPL_ROUTABILITY_DRIVEN             = 0
 export GPL_TIMING_DRIVEN                  = 0
 
 # TIMING REPAIR
-export TNS_END_PERCENT    = 100
-export SETUP_SLACK_MARGIN = 0.02
-export HOLD_SLACK_MARGIN  = 0.05
+export TNS_END_PERCENT         = 100
+export SETUP_SLACK_MARGIN      = 0.02
+export HOLD_SLACK_MARGIN       = 0.05
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # CLOCK TREE
@@ -48,9 +48,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
 # ROUTING
-export MAX_ROUTING_LAYER       = Metal4
-export FASTROUTE_TCL           = $(FLOW_DIR)/fastroute.tcl
-export POST_GLOBAL_ROUTE_TCL   = $(FLOW_DIR)/global_route_wire.tcl
+export FASTROUTE_TCL         = $(FLOW_DIR)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_wire.tcl
 
 # REPORTS
 # The bench times the routed layout itself, so the flow's reports after each step and its IR
