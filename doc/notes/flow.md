@@ -1,16 +1,17 @@
 # Logic through OpenROAD
 
-The logic (hs_logic and everything under it in `rtl/`) is taken from RTL to GDS by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2. `flow/run.sh` calls the flow's own Makefile with our `flow/config.mk`, from a folder under `build/`, so that every log, report and result lands there and the flow's tree is never written. The bench `flow` (`benches/flow.py`) empties its folder, runs the whole flow and then times the routed layout once for each Liberty corner. Because a run takes far longer than the CI budget allows, the bench is not in `signoff/hogslice.toml`: `make flow` adds it to a copy of the configuration under `build/` and runs it there, and the five flow rows stay in `signoff/pending`.
+The logic (hs_logic and everything under it in `rtl/`) is taken from RTL to GDS by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2. `flow/run.sh` calls the flow's own Makefile with our `flow/config.mk`, from a folder under `build/`, so that every log, report and result lands there and the flow's tree is never written. The bench `flow` (`benches/flow.py`) empties its folder, runs the whole flow, and then times the routed layout once for each Liberty corner with `flow/sta.tcl`. It prints the five rows (route_violations and the setup and hold slack at slow and fast), the cells and flip-flops after synthesis, and its CPU time.
+
+On the smaller logic every row is met, but no run has yet fitted the 25 CPU minutes that the plan gives the flow in CI. The best run took 1,742 CPU s (29 minutes), so the bench is still not in `signoff/hogslice.toml`, and `make flow` adds it to a copy of the configuration under `build/`.
 
 ## Flow settings
 
-- Synthesis is the flow's own yosys with `SYNTH_HDL_FRONTEND = slang`, which calls the built-in `read_slang` on all of `rtl/*.sv` at once. It needs no plugin and reads the SystemVerilog as written.
-- ABC maps against the slow library (`LIB_FILES`), and the floorplan removes ABC's buffers (`REMOVE_ABC_BUFFERS`) before the resizer buffers again where it needs to.
-- The core is placed at 65% utilization with a placement density of 0.72.
-- `CORNERS = slow fast` with the kit's 1.08 V 125 C and 1.32 V -40 C libraries, so every repair sees both corners. Hold is repaired with a margin of 50 ps and setup with 20 ps.
-- The clock tree uses clusters of 8 sinks at most, because Liberty limits every pin to a fanout of 8, and a buffer distance of 100 um.
-- Timing is not repaired inside the tree step (`SKIP_CTS_REPAIR_TIMING`). `flow/post_cts.tcl` reads the SDC again with `::clock_tree_built` set, repairs, and legalises. The SDC path is passed as `HS_LOGIC_SDC`, because the flow unsets `SDC_FILE` by then.
-- Routing tracks follow the cell grid (0.48 um across, 0.42 um up, Metal1 to Metal5) and global routing keeps 30% of every layer free.
+- Synthesis is the flow's own yosys with `SYNTH_HDL_FRONTEND = slang`, which calls the built-in `read_slang` on all of `rtl/*.sv` at once. ABC maps for speed against the slow library (`LIB_FILES`), and the floorplan removes ABC's buffers (`REMOVE_ABC_BUFFERS`).
+- The core is placed at 40% utilisation with a placement density of 0.50, with one site of padding on each side of every cell in global and detailed placement. Global placement is neither timing-driven nor routability-driven.
+- `CORNERS = slow fast` with the kit's 1.08 V 125 C and 1.32 V -40 C libraries, so every repair sees both corners. Hold is repaired with a margin of 50 ps and setup with 20 ps. There is no repair after global routing (`SKIP_INCREMENTAL_REPAIR`).
+- The clock tree uses clusters of 8 sinks at most, because Liberty limits every pin to a fanout of 8, and a buffer distance of 100 um. Timing is not repaired inside the tree step (`SKIP_CTS_REPAIR_TIMING`). `flow/post_cts.tcl` reads the SDC again with `::clock_tree_built` set, repairs and legalises. The SDC path is passed as `HS_LOGIC_SDC`, because the flow unsets `SDC_FILE` by then.
+- Routing tracks follow the cell grid (0.48 um across, 0.42 um up, Metal1 to Metal5). Global routing keeps 90% of Metal2, 60% of Metal3 and 10% of Metal4 and Metal5 free (`flow/fastroute.tcl`), and `flow/global_route_wire.tcl` prints the wire on each layer after it.
+- The flow's reports after each step (`SKIP_REPORT_METRICS`) and its IR drop analysis (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` left empty) are left out, because the bench times the layout itself and no row reads them.
 - Fill uses `sg13g2_fill_1` and `sg13g2_fill_2` only, with no decap cells.
 - Nothing in the run calls the flow's `make lvs`.
 
@@ -30,6 +31,8 @@ The logic (hs_logic and everything under it in `rtl/`) is taken from RTL to GDS 
 | ADDR, WDATA, WRITE, RSTN | -max 10 ns, -min 0 on CKC |
 | WORD, WORD_VALID | -max 1.0 ns, -min 0 on CKL |
 | D, EN, CAL, HALF, BSEL, RDATA, LOCKED, CAL_FLAG, ERRORS | -max 10 ns, -min 0 on CKC |
+| `registers.ORDER`, `sign_table.SIGNS`, `registers.HALF` to CKL | false path |
+| Rising edge of CKL to `datapath.even_capture`, falling edge to `datapath.odd_capture` | false path |
 
 ### Demux outputs
 
@@ -39,7 +42,11 @@ The ORDER swap sits ahead of the capture registers, so every Q pin reaches both 
 
 ### Held registers
 
-`registers.ORDER` and `sign_table.SIGNS` change only while RUN is low, and the detector takes no data until `DETECTOR_SETTLE` CKL cycles after it sees RUN through its synchroniser. A false path from them to CKL says so in the SDC, beside the clock groups that also cut it. Codes (`registers.CODE` to D) and tables (`registers.TABLE` to `sign_table`) stay on CKC and are timed in one CKC cycle.
+`registers.ORDER` and `sign_table.SIGNS` change only while RUN is low, and the detector takes no data until `DETECTOR_SETTLE` CKL cycles after it sees RUN through its synchroniser. HALF and BSEL are taken only while EN is low, when CKL is stopped and the CKL domain is held in reset. HALF reaches the gearbox and the count bank without a synchroniser, and BSEL goes to the lane alone. A false path from ORDER, SIGNS and HALF to CKL says so in the SDC, beside the clock groups that also cut them. Codes (`registers.CODE` to D) and tables (`registers.TABLE` to `sign_table`) stay on CKC and are timed in one CKC cycle.
+
+### Count port
+
+The sixteen bins of hs_measure are CKL registers, read by CKC through a multiplexer addressed by a CKC register (`measure_address`, from the trainer or calibration). CKC reads a bin only while the synchronised ACKNOWLEDGE holds the bank static. The path from the bins to the CKC registers is cut by the clock groups, and the path from the address through the multiplexer to the same CKC registers is CKC to CKC and is timed in one CKC cycle. The command fields (MODE, CLEAR, GROUP, LEVELS, CYCLES and BEST) are CKC registers set before REQUEST rises and held until ACKNOWLEDGE falls, so the clock groups cut them too.
 
 ### Outputs
 
@@ -47,87 +54,105 @@ WORD and WORD_VALID go to a CKL register beside the lane, and 1.0 ns leaves abou
 
 ## Crossings
 
-The clock groups hide every path between CKL and CKC, so we listed those paths. `flow/crossings.tcl` defines the two clocks with no groups and no exceptions, and reports up to 400 paths to each endpoint from one clock to the other at the slow library. It was run on the synthesised netlist of the first run below (12,823 paths from CKC to CKL, 30,136 back), and not repeated on the last one, whose registers come from the same RTL. We read the start and end registers of every path, with bit indices merged.
+The clock groups hide every path between CKL and CKC, so we listed those paths. `flow/crossings.tcl` defines the two clocks with no groups and no exceptions, and reports up to 400 paths to each endpoint from one clock to the other at the slow library. It was run on the synthesised netlist of run F1 below (commit a4e183d, `build/runs/f1`), which gave 17,947 paths from CKC to CKL and 55,700 back. We read the start and end registers of every path, with bit indices merged.
 
 | To | From | Why it is safe |
 |---|---|---|
 | first stage of hs_sync (ping, RUN, counters request, ACKNOWLEDGE, RUNNING, echo, counters acknowledge) | one register each | synchroniser |
+| `measure.request_synchroniser.meta` | `calibration.REQUEST`, `trainer.REQUEST`, `sequencer.STATE` | synchroniser, behind a multiplexer selected by a decode of STATE (see below) |
 | `datapath.reset_meta`, `datapath.RESET_N` (clear) | `sequencer.CKL_HOLD`, RSTN | reset synchroniser, released on CKL |
 | `ping_synchroniser` (clear) | RSTN | released while its input is still at its reset value |
 | `datapath.even_capture`, `datapath.odd_capture` | `registers.ORDER` | written while the detector is held, before a count is requested, and flushed by the count engine |
 | `datapath.detector.hypothesis` | `sign_table.SIGNS` | written only while the detector is held |
-| `measure.cycle_count`, `even_state`, `odd_state`, `increments`, `jumping`, `history` | `trainer.CYCLES`, `MODE`, `GROUP`, `LEVELS`, `sequencer.STATE`, `registers.CAL_FLAG` | command fields, set a CKC cycle before REQUEST rises and used after the request synchroniser |
+| `datapath.gearbox` (WORD, WORD_VALID, collected, slot), `measure.jumping` | `registers.HALF` | taken only while EN is low, with CKL stopped and its domain in reset |
+| `measure.cycle_count`, `low_zero`, `last_cycle`, `even_state`, `odd_state`, `increments`, `jumping`, `clearing`, `first_bits`, `second_bits`, `first_condition`, `second_condition` | `trainer.MODE`, `CYCLES`, `LEVELS`, `GROUP`, `CLEAR`, `after_count`, `calibration.pass`, `sequencer.STATE` | command fields and the port's owner, set before REQUEST rises and held until ACKNOWLEDGE falls |
+| `measure.history`, `agreed`, `even_state`, `odd_state` | `registers.CAL_FLAG` | BEST is formed from the flags, which calibration writes before training; in calibration's own counts (ones) these registers are not used |
 | `registers.ERRORS`, `registers.BITS` | `errors_snapshot`, `bits_snapshot` | loaded after the acknowledge synchroniser |
-| `registers.TRIM`, `registers.ORDER`, `trainer.*` | `measure.COUNTS`, `measure.error_sum`, `measure.error_carry` | read after the acknowledge synchroniser, held until REQUEST falls |
+| `registers.TRIM`, `registers.CAL_FLAG`, `trainer.*` | `measure.low`, `measure.high` | bins read after the acknowledge synchroniser, held until REQUEST falls |
 
-Every listed path ends at a synchroniser or at a register whose source is held by a handshake or by the detector's hold. Note that `measure.request_synchroniser.meta` is fed through a multiplexer selected by `sequencer.STATE` (calibration or training request), which is logic ahead of a synchroniser. We read that calibration drops its request on done and on time-out before training begins, but we did not follow every exit from TRAIN, so whether the multiplexer can pass a short pulse there is still open. Startpoints beyond the first 400 paths to one endpoint were not listed.
+Every listed path ends at a synchroniser or at a register whose source is held by a handshake or by the detector's hold, with one exception that is still open. `measure.request_synchroniser` is fed by `training ? train_request : cal_request` in hs_logic, and `training` is a decode of the 4-bit `sequencer.STATE` (STATE == TRAIN). A glitch-free select is open: a change of STATE while one request is high and the other low can put a short pulse ahead of the synchroniser. We did not follow every transition of STATE against the two requests. Startpoints beyond the first 400 paths to one endpoint were not listed.
 
-## Failures met
+## Timing of the routed layout
 
-**Routing far over its CPU budget.** The first run placed the core at 45% and kept ABC's buffers. Global routing took 714 CPU s, 313 s of it (wall) in pin access, and the detailed router had used 25 CPU minutes when its first iteration was 40% done, so we stopped it. Global routing had used only 22% of the routing resources, so the core is now at 65% and the floorplan removes ABC's 2,712 buffers. This did not shorten routing much, because the wire length after global routing only fell from 1.15 m to 1.11 m. Routing is still the larger part of the CPU time (see below) and is not fixed.
+The bench reads `6_final.odb` and the SPEF that the flow's own extraction wrote (`6_final.spef`), with one Liberty corner a session, and fails when any driver on a net has no parasitics.
 
-**Setup at slow.** Two CKL paths miss 3.2 ns at the slow library once wires are estimated:
+The second run on the earlier logic stopped with "timing at slow left drivers without parasitics". We reproduced it on the stock gcd design (`build/gcd_flat`, flat as our flow, since the stock gcd configuration runs hierarchical and mixes in a naming fault of that mode) and on hs_prbs alone with our settings (`build/slice`). In both, the unannotated drivers were exactly the clock tree's dummy loads: gcd had 5 (`clkload0/Y` to `clkload4/Y`, CTS-0207 "Dummy loads inserted 5"), hs_prbs had 3, and run F1 of the smaller logic had 211 (54 and 157 on the two clocks). A dummy load is an inverter or buffer whose output has no net, so extraction has nothing to write for it, while OpenSTA still counts every output pin as a driver. No net that has wire was missing from the SPEF in any of these runs.
 
-- the PRBS checker's saturating error counter (`datapath.prbs.ERRORS`, 16 bits plus a 5-bit word count, then saturation, in one cycle);
-- the count engine's comparison `zero_smaller <= zero_count < one_count` in hs_measure (13 bits).
+`flow/sta.tcl` therefore prints the list of unannotated drivers (`report_parasitic_annotation -report_unannotated`) and a line for every output pin without a net. The bench accepts an unannotated driver only when the same log names its pin as an output without a net. It fails on any other unannotated driver, on any partially annotated one, and on a summary whose count and list disagree. `sta.tcl` also lists every endpoint that fails setup or hold (`report_checks -slack_max 0`), since a worst slack names only one.
 
-In the first run (ABC at typical) the resizer left a worst slack of -0.416 ns after global routing at `measure.zero_smaller`. ABC now maps against the slow library, and the worst slack after global routing became -0.484 ns, at the same register, with 15 endpoints failing. Parallel-prefix adders (`SWAP_ARITH_OPERATORS`) were tried and stopped after ten minutes of synthesis, which was mapping every adder of the design in four architectures. Repair cannot close these paths, and the fix belongs in the RTL:
+## Routing settings
 
-- hs_prbs can register the sum in the cycle after `word_errors_valid` and saturate it in the next, because the gearbox delivers a word at most once in four CKL cycles;
-- hs_measure can compare the registered `zero_compared` and `one_compared` one cycle later, at the cost of one more stage in its SUM loop.
+`flow/measure.py LOGS` reads one run's log folder (`logs/ihp-sg13g2/hs_logic/base`) and prints the CPU time of every step (user plus system, from the time line that the flow appends to each step's log), the pin access of both routing steps, the violations and CPU time of every detailed-routing iteration, and the wire on each layer after global routing and after detailed routing. It exits non-zero when a step did not finish or a figure could not be read.
 
-Neither change has been made or simulated. The report after global routing of the bench run
-(`5_global_route.rpt`) shows why the comparison is slow: it was mapped as a ripple chain of 22
-gates from `measure.one_count[0]` to `measure.zero_smaller`, 3.11 ns of logic at the slow library
-after a clock-to-output of 0.30 ns, where 2.62 ns were left. A comparison split into two halves
-whose results are registered, or a carry-lookahead form, would each take about half the levels.
+The review of the earlier logic found the router short of Metal2 where the pins are, with 86% of the wire on Metal2 and Metal3. Global routing alone on that logic's placement (`build/probe`, without pin access) put 84% there with 30% of every layer kept free, and moved the share of Metal4 and Metal5 from 14% to 35% when Metal2 and Metal3 kept 60% and 50% free and the layers above 10%. We then tried the settings on hs_prbs alone (991 cells, flow settings of commit 8c8f7e4 with the changes named, `build/slice`, three threads), whose first detailed-routing pass showed the same Metal2 shorts and spacing violations.
 
-**Detailed routing does not finish.** In the run of the bench at commit 30ddf16 (`signoff sim signoff/hogslice.toml flow` with the bench then in the configuration, folder `build/signoff/hogslice.sim.flow`), pin access took 11.8 CPU minutes and the first iteration of the detailed router took 65 CPU minutes and left 9,220 violations. Most of them were on Metal2 (3,772 shorts and 2,457 spacing violations, against 503 shorts on Metal3). The second iteration took 42 CPU minutes and brought them down to 4,429. The run was stopped early in the third iteration, so it printed no figures. The cause of the violations has not been established. The candidates are the denser core (65% and a placement density of 0.72 against 30% of every layer held back) and the tracks, which differ from the platform's own on Metal1, Metal2 and Metal5.
+| Run | Change from the flow of commit 8c8f7e4 | First pass | Final | Global wire M2/M3/M4/M5 % | Detailed wire M2/M3/M4/M5 % | Pin access, both steps (CPU s) | Detailed iterations (CPU s) | All steps (CPU s) |
+|---|---|---|---|---|---|---|---|---|
+| s0 | none (65%, density 0.72, 0.3 on every layer) | 341 | 0 | 52/48/0/0 | 51/46/3/0 | 147 | 268 | 515 |
+| s1 | 0.6, 0.5, 0.1, 0.1 | 176 | 0 | 42/48/9/1 | 46/45/8/1 | 143 | 159 | 398 |
+| s2 | one site of padding | 312 | 0 | 46/48/3/3 | 45/48/4/3 | 64 | 266 | 412 |
+| s3 | s1 and padding | 243 | 0 | 35/46/13/6 | 38/45/11/6 | 71 | 186 | 367 |
+| s4 | 0.9, 0.6, 0.1, 0.1 | 154 | 0 | 14/47/36/3 | 34/45/19/2 | 152 | 127 | 374 |
+| s5 | s4 at 45%, density 0.55 | 87 | 0 | 15/50/32/2 | 33/48/17/2 | 143 | 99 | 332 |
+| s6 | s4 and padding | 166 | 0 | 10/42/37/11 | 23/41/25/11 | 67 | 115 | 267 |
+| s7 | s6 at 50%, density 0.60 | 153 | 0 | 16/50/33/1 | 33/48/18/1 | 70 | 111 | 274 |
+| s8 | s7 without routability-driven placement | | | | | | | stopped in global routing when the smaller logic landed |
 
-## Second run, with eight threads
+Detailed routing alone from the global routing of s1 gave the same 176 and 0 violations with `DISABLE_VIA_GEN` (d1, 260 CPU s on three threads) and on one thread (d3, 250 CPU s). With the via-in-pin layers set to Metal1 (d2) it stopped at once with DRT-0073, no access point for `sg13g2_nand4_1` pin A. Padding halved pin access, and the router's log shows why: it formed 995 access groups in s6, one a cell, against 443 groups of abutting cells in s4.
 
-`make flow` with `FLOW_CORES=8` on commit a11f972 (the RTL with the calibration's rounding and the
-half-speed mode; clone /tmp/lead/fl, folder build/signoff/flow.sim.flow) ran the whole flow in 47
-minutes of wall time and 15,104 CPU s by the flow's own logs, 13,316 s of them in detailed routing.
-The settings were those above. Detailed routing converged this time: 9,641 violations after the first
-iteration, 5,035, 4,795, then 277 after the fourth, and none after the last, so the flow's DRC report
-(`5_route_drc.rpt`) is empty. The flow's own final report (`6_finish.rpt`, both corners loaded in
-one session) gives a worst setup slack of -0.16 ns and a total of -0.45 ns, at
-`measure.zero_smaller` at the slow library, and every hold path met. It also reports two pins over
-the fanout limit of 8, one of them `registers.ORDER[0]`.
+On the smaller logic (main at 891f43d, merged at 3295140) each run is the bench itself (`python3 benches/flow.py`, `SIGNOFF_DIR=build/runs/NAME`), run from a copy of the commit named, with three threads unless noted. The global-routing layer split is 0.9, 0.6, 0.1 and 0.1 from Metal2 to Metal5 in every run, and padding is one site.
 
-The bench then failed in its own timing step, one corner a session on `6_final.odb` with its
-parasitics, with "timing at slow left drivers without parasitics". So it printed no figure, and the
-five rows stay open. Why drivers were left without parasitics has not been established. The run is
-the second attempt at these rows. It shows that routing closes given the threads, and that the
-comparison in hs_measure is still the worst path. The total of -0.45 ns means that other endpoints
-fail as well, and the report does not list them.
+| Run | Commit | Settings | First pass | Final | Global wire M2/M3/M4/M5 % (mm) | Detailed wire M2/M3/M4/M5 % (mm) | Bench CPU s | Wall s | Rows |
+|---|---|---|---|---|---|---|---|---|---|
+| F1 | a4e183d | 50%, density 0.60, timing- and routability-driven placement, reports after every step, IR drop | 1,975 | 0 | 10/42/39/9 (457) | 20/41/30/8 (463) | 2,369 | 1,399 | all met |
+| F2 | 2f4dd9c | 40%, density 0.50, no routability-driven placement, no reports after each step, no IR drop | 1,947 | 0 | 11/44/38/8 (492) | 19/43/30/7 (497) | 1,940 | 1,059 | all met |
+| F3a | 97f1971 | F2 without timing-driven placement or repair after global routing, two threads | 1,993 | 0 | 10/43/38/9 (518) | 18/41/32/9 (524) | 1,742 | 1,169 | all met |
+| F3b | fe9426b | F3a with ABC mapping for area, one thread | | | | | | | stopped at detailed routing: 13,166 cells after synthesis against 11,473 |
+| F4 | 4f41d3c | F3a routed on Metal2 to Metal4 alone, with 40% of Metal3 kept free | 2,141 | | 10/52/38/0 (520) | | | | stopped after the first detailed-routing iteration, which cost 491 CPU s as in F3a |
+
+| Step (CPU s) | F1 | F2 | F3a |
+|---|---|---|---|
+| Synthesis | 65 | 64 | 63 |
+| Floorplan | 32 | 9 | 9 |
+| Placement | 304 | 182 | 70 |
+| Clock tree and repair after it | 91 | 41 | 49 |
+| Global routing (pin access included) | 220 | 179 | 153 |
+| Detailed routing, pin access | 47 | 51 | 55 |
+| Detailed routing, iterations | 1,321 | 1,197 | 1,125 |
+| Detailed routing, rest of the step | 80 | 77 | 83 |
+| Fill, merge and final report (extraction) | 119 | 51 | 48 |
+| All steps, from the logs | 2,280 | 1,852 | 1,656 |
+| Bench (flow, timing at both corners, every process) | 2,369 | 1,940 | 1,742 |
+
+| Iteration (violations, CPU s) | F1 | F2 | F3a |
+|---|---|---|---|
+| 0 | 1,975, 497 | 1,947, 440 | 1,993, 485 |
+| 1 | 169, 513 | 146, 439 | 121, 460 |
+| 2 | 76, 239 | 72, 163 | 44, 170 |
+| 3 | 1, 5 | 3, 4 | 0, 10 |
+| 4 | 1, 0 | 3, 0 | |
+| 5 | 0, 67 | 0, 151 | |
+
+Utilisation and density barely moved the first pass on the whole logic (1,975 at 50%, 1,947 at 40%), unlike on hs_prbs alone. The first three iterations each cost about as much as a whole pass, however many violations are left, so detailed routing costs about 1,100 to 1,300 CPU s at 11,473 cells whatever the settings tried. The savings came from the steps around it. The cheapest run that routes clean with no negative slack is F3a, which is still 242 CPU s over the 1,500 s that CI gives the flow.
 
 ## Results
 
-The bench has not yet completed a run, so none of its rows has a figure. What the flow's own logs of the run above give, up to global routing, is listed here (the resizer's session, both corners loaded at once).
+Run F3a (commit 97f1971, `build/runs/f3a`), which fixes the settings above:
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 17,252 (2,060 flip-flops) |
-| Cells after global routing | 17,639 |
-| Core area | 0.419 mm2 |
-| Wire length after global routing | 1.11 m |
-| Worst setup slack after global routing | -0.484 ns (`measure.zero_smaller`), 15 endpoints failing |
-| Worst hold slack after global routing | +0.092 ns |
-| Violations after the first and second detailed-routing iterations | 9,220 and 4,429 |
+| Cells after synthesis | 11,473 (1,685 flip-flops) |
+| Route violations | 0 |
+| Setup slack, slow | +0.126 ns |
+| Hold slack, slow | +0.199 ns |
+| Setup slack, fast | +0.856 ns |
+| Hold slack, fast | +0.070 ns |
+| Failing endpoints, slow and fast, setup and hold | none |
+| Dummy loads without a net, each corner | 224, every unannotated driver |
+| Bench CPU time | 1,742 s (29.0 minutes), 1,169 s of wall time on two threads |
 
-## CPU time
+In runs F1 and F2 the worst slack at both corners was positive as well (F1: +0.268 and +0.254 ns at slow, +0.833 and +0.095 ns at fast; F2: +0.359 and +0.264 ns at slow, +0.886 and +0.095 ns at fast), so no endpoint failed there either. Their timing script did not yet list failing endpoints.
 
-The CPU time of each step of the same run, from the flow's logs, is given below. The flow is to take 15 CPU minutes in all, and it is well past that before detailed routing is done.
+## Earlier logic
 
-| Step | CPU s |
-|---|---|
-| Synthesis (yosys, read_slang and ABC) | 94 |
-| Floorplan, tracks and grid | 25 |
-| Placement (global, resizing, detailed) | 386 |
-| Clock tree and repair after it | 128 |
-| Global routing (pin access included) | 968 |
-| Detailed routing, pin access | 710 |
-| Detailed routing, first iteration | 3,899 |
-| Detailed routing, second iteration | 2,535 |
+The first version of the logic (18,603 cells after synthesis, 2,257 flip-flops) was routed twice. The first run placed the core at 45% and kept ABC's buffers; it was stopped when detailed routing had used 25 CPU minutes at 40% of its first iteration. The second (`make flow` with `FLOW_CORES=8` on commit a11f972, 65% and a density of 0.72, 0.3 on every layer) routed clean in 15,104 CPU s, 13,316 of them in detailed routing (9,641 violations after the first iteration, then 5,035, 4,795, 277 and none). Its pin access took 710 CPU s in detailed routing alone, against 47 to 55 s with padding on the smaller logic. The flow's own final report gave a worst setup slack of -0.16 ns at `measure.zero_smaller` at the slow library, and the bench stopped in its timing step on the dummy loads described above. That logic through the tree step took 927 CPU s at commit 664778a (`build/cur`), 398 s of it in global placement, whose routability mode ran 15 iterations, reverted after 14 of them and ended without reaching its target.
