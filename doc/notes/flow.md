@@ -66,7 +66,7 @@ The clock groups hide every path between CKL and CKC, so we listed those paths. 
 | `datapath.detector.hypothesis` | `sign_table.SIGNS` | written only while the detector is held |
 | `datapath.gearbox` (WORD, WORD_VALID, collected, slot), `measure.jumping` | `registers.HALF` | taken only while EN is low, with CKL stopped and its domain in reset |
 | `measure.cycle_count`, `low_zero`, `last_cycle`, `even_state`, `odd_state`, `increments`, `jumping`, `clearing`, `first_bits`, `second_bits`, `first_condition`, `second_condition` | `trainer.MODE`, `CYCLES`, `LEVELS`, `GROUP`, `CLEAR`, `after_count`, `calibration.pass`, `sequencer.STATE` | command fields and the port's owner, set before REQUEST rises and held until ACKNOWLEDGE falls |
-| `measure.history`, `agreed`, `even_state`, `odd_state` | `registers.CAL_FLAG` | BEST is formed from the flags, which calibration writes before training; in calibration's own counts (ones) these registers are not used |
+| `measure.history`, `agreed`, `even_state`, `odd_state` | `registers.CAL_FLAG` | BEST is formed from the flags, which calibration writes before training, and calibration's own counts of ones do not use these registers |
 | `registers.ERRORS`, `registers.BITS` | `errors_snapshot`, `bits_snapshot` | loaded after the acknowledge synchroniser |
 | `registers.TRIM`, `registers.CAL_FLAG`, `trainer.*` | `measure.low`, `measure.high` | bins read after the acknowledge synchroniser, held until REQUEST falls |
 
@@ -76,7 +76,7 @@ Every listed path ends at a synchroniser or at a register whose source is held b
 
 The bench reads `6_final.odb` and the SPEF that the flow's own extraction wrote (`6_final.spef`), with one Liberty corner a session, and fails when any driver on a net has no parasitics.
 
-The second run on the earlier logic stopped with "timing at slow left drivers without parasitics". We reproduced it on the stock gcd design (`build/gcd_flat`, flat as our flow, since the stock gcd configuration runs hierarchical and mixes in a naming fault of that mode) and on hs_prbs alone with our settings (`build/slice`). In both, the unannotated drivers were exactly the clock tree's dummy loads: gcd had 5 (`clkload0/Y` to `clkload4/Y`, CTS-0207 "Dummy loads inserted 5"), hs_prbs had 3, and run F1 of the smaller logic had 211 (54 and 157 on the two clocks). A dummy load is an inverter or buffer whose output has no net, so extraction has nothing to write for it, while OpenSTA still counts every output pin as a driver. No net that has wire was missing from the SPEF in any of these runs.
+The second run on the earlier logic stopped with "timing at slow left drivers without parasitics". We reproduced it on the stock gcd design run flat, as our flow is (`build/gcd_flat`), and on hs_prbs alone with our settings (`build/slice`). In both, the unannotated drivers were exactly the clock tree's dummy loads, 5 in gcd (`clkload0/Y` to `clkload4/Y`, CTS-0207 "Dummy loads inserted 5") and 3 in hs_prbs, and run F1 of the smaller logic later had 211 (54 and 157 on the two clocks). A dummy load is an inverter or buffer whose output has no net, so extraction has nothing to write for it, while OpenSTA still counts every output pin as a driver. Every driver on a net was annotated in these runs. The stock gcd configuration runs hierarchical (`build/gcd`), and there 51 drivers more were left unannotated, whose names the SPEF reader did not match to the hierarchical netlist, so that run was not used.
 
 `flow/sta.tcl` therefore prints the list of unannotated drivers (`report_parasitic_annotation -report_unannotated`) and a line for every output pin without a net. The bench accepts an unannotated driver only when the same log names its pin as an output without a net. It fails on any other unannotated driver, on any partially annotated one, and on a summary whose count and list disagree. `sta.tcl` also lists every endpoint that fails setup or hold (`report_checks -slack_max 0`), since a worst slack names only one.
 
@@ -98,7 +98,7 @@ The review of the earlier logic found the router short of Metal2 where the pins 
 | s7 | s6 at 50%, density 0.60 | 153 | 0 | 16/50/33/1 | 33/48/18/1 | 70 | 111 | 274 |
 | s8 | s7 without routability-driven placement | | | | | | | stopped in global routing when the smaller logic landed |
 
-Detailed routing alone from the global routing of s1 gave the same 176 and 0 violations with `DISABLE_VIA_GEN` (d1, 260 CPU s on three threads) and on one thread (d3, 250 CPU s). With the via-in-pin layers set to Metal1 (d2) it stopped at once with DRT-0073, no access point for `sg13g2_nand4_1` pin A. Padding halved pin access, and the router's log shows why: it formed 995 access groups in s6, one a cell, against 443 groups of abutting cells in s4.
+Detailed routing alone from the global routing of s1 gave the same 176 and 0 violations with `DISABLE_VIA_GEN` (d1, 260 CPU s on three threads) and on one thread (d3, 250 CPU s). With the via-in-pin layers set to Metal1 (d2) it stopped at once with DRT-0073, no access point for `sg13g2_nand4_1` pin A. Padding halved pin access, and the router's log shows why. It formed 995 access groups in s6, one a cell, against 443 groups of abutting cells in s4.
 
 On the smaller logic (main at 891f43d, merged at 3295140) each run is the bench itself (`python3 benches/flow.py`, `SIGNOFF_DIR=build/runs/NAME`), run from a copy of the commit named, with three threads unless noted. The global-routing layer split is 0.9, 0.6, 0.1 and 0.1 from Metal2 to Metal5 in every run, and padding is one site.
 
@@ -107,22 +107,23 @@ On the smaller logic (main at 891f43d, merged at 3295140) each run is the bench 
 | F1 | a4e183d | 50%, density 0.60, timing- and routability-driven placement, reports after every step, IR drop | 1,975 | 0 | 10/42/39/9 (457) | 20/41/30/8 (463) | 2,369 | 1,399 | all met |
 | F2 | 2f4dd9c | 40%, density 0.50, no routability-driven placement, no reports after each step, no IR drop | 1,947 | 0 | 11/44/38/8 (492) | 19/43/30/7 (497) | 1,940 | 1,059 | all met |
 | F3a | 97f1971 | F2 without timing-driven placement or repair after global routing, two threads | 1,993 | 0 | 10/43/38/9 (518) | 18/41/32/9 (524) | 1,742 | 1,169 | all met |
-| F3b | fe9426b | F3a with ABC mapping for area, one thread | | | | | | | stopped at detailed routing: 13,166 cells after synthesis against 11,473 |
+| F3b | fe9426b | F3a with ABC mapping for area, one thread | | | | | | | stopped at detailed routing, since it had 13,166 cells after synthesis against 11,473 |
 | F4 | 4f41d3c | F3a routed on Metal2 to Metal4 alone, with 40% of Metal3 kept free | 2,141 | | 10/52/38/0 (520) | | | | stopped after the first detailed-routing iteration, which cost 491 CPU s as in F3a |
+| M | a222224 | F3a's settings through `make flow` (`signoff sim` on a copy of the configuration, folder `build/signoff/flow.sim.flow`), three threads | 1,993 | 0 | 10/43/38/9 (518) | 18/41/32/9 (524) | 1,832 | 1,366 | all met |
 
-| Step (CPU s) | F1 | F2 | F3a |
-|---|---|---|---|
-| Synthesis | 65 | 64 | 63 |
-| Floorplan | 32 | 9 | 9 |
-| Placement | 304 | 182 | 70 |
-| Clock tree and repair after it | 91 | 41 | 49 |
-| Global routing (pin access included) | 220 | 179 | 153 |
-| Detailed routing, pin access | 47 | 51 | 55 |
-| Detailed routing, iterations | 1,321 | 1,197 | 1,125 |
-| Detailed routing, rest of the step | 80 | 77 | 83 |
-| Fill, merge and final report (extraction) | 119 | 51 | 48 |
-| All steps, from the logs | 2,280 | 1,852 | 1,656 |
-| Bench (flow, timing at both corners, every process) | 2,369 | 1,940 | 1,742 |
+| Step (CPU s) | F1 | F2 | F3a | M |
+|---|---|---|---|---|
+| Synthesis | 65 | 64 | 63 | 71 |
+| Floorplan | 32 | 9 | 9 | 10 |
+| Placement | 304 | 182 | 70 | 123 |
+| Clock tree and repair after it | 91 | 41 | 49 | 47 |
+| Global routing (pin access included) | 220 | 179 | 153 | 155 |
+| Detailed routing, pin access | 47 | 51 | 55 | 57 |
+| Detailed routing, iterations | 1,321 | 1,197 | 1,125 | 1,140 |
+| Detailed routing, rest of the step | 80 | 77 | 83 | 81 |
+| Fill, merge and final report (extraction) | 119 | 51 | 48 | 51 |
+| All steps, from the logs | 2,280 | 1,852 | 1,656 | 1,735 |
+| Bench (flow, timing at both corners, every process) | 2,369 | 1,940 | 1,742 | 1,832 |
 
 | Iteration (violations, CPU s) | F1 | F2 | F3a |
 |---|---|---|---|
@@ -133,7 +134,7 @@ On the smaller logic (main at 891f43d, merged at 3295140) each run is the bench 
 | 4 | 1, 0 | 3, 0 | |
 | 5 | 0, 67 | 0, 151 | |
 
-Utilisation and density barely moved the first pass on the whole logic (1,975 at 50%, 1,947 at 40%), unlike on hs_prbs alone. The first three iterations each cost about as much as a whole pass, however many violations are left, so detailed routing costs about 1,100 to 1,300 CPU s at 11,473 cells whatever the settings tried. The savings came from the steps around it. The cheapest run that routes clean with no negative slack is F3a, which is still 242 CPU s over the 1,500 s that CI gives the flow.
+Utilisation and density barely moved the first pass on the whole logic (1,975 at 50%, 1,947 at 40%), unlike on hs_prbs alone. The first three iterations each cost about as much as a whole pass, however many violations are left, so detailed routing costs about 1,100 to 1,300 CPU s at 11,473 cells whatever the settings tried. The savings came from the steps around it. Threads add CPU time without changing the result. Run M repeated F3a on three threads with the same violations and slacks, and its placement took 123 CPU s against 70. The cheapest run that routes clean with no negative slack is F3a, which is still 242 CPU s over the 1,500 s that CI gives the flow.
 
 ## Results
 
@@ -151,8 +152,10 @@ Run F3a (commit 97f1971, `build/runs/f3a`), which fixes the settings above:
 | Dummy loads without a net, each corner | 224, every unannotated driver |
 | Bench CPU time | 1,742 s (29.0 minutes), 1,169 s of wall time on two threads |
 
-In runs F1 and F2 the worst slack at both corners was positive as well (F1: +0.268 and +0.254 ns at slow, +0.833 and +0.095 ns at fast; F2: +0.359 and +0.264 ns at slow, +0.886 and +0.095 ns at fast), so no endpoint failed there either. Their timing script did not yet list failing endpoints.
+The same settings through `make flow` (run M, commit a222224) printed the same five figures, and `signoff sim` judged all five rows met at typical, in 1,832 CPU s of the bench.
+
+In runs F1 and F2 the worst slack at both corners was positive as well, so no endpoint failed there either, although their timing script did not yet list failing endpoints. F1 gave +0.268 and +0.254 ns at slow and +0.833 and +0.095 ns at fast (setup, then hold), and F2 gave +0.359 and +0.264 ns at slow and +0.886 and +0.095 ns at fast.
 
 ## Earlier logic
 
-The first version of the logic (18,603 cells after synthesis, 2,257 flip-flops) was routed twice. The first run placed the core at 45% and kept ABC's buffers; it was stopped when detailed routing had used 25 CPU minutes at 40% of its first iteration. The second (`make flow` with `FLOW_CORES=8` on commit a11f972, 65% and a density of 0.72, 0.3 on every layer) routed clean in 15,104 CPU s, 13,316 of them in detailed routing (9,641 violations after the first iteration, then 5,035, 4,795, 277 and none). Its pin access took 710 CPU s in detailed routing alone, against 47 to 55 s with padding on the smaller logic. The flow's own final report gave a worst setup slack of -0.16 ns at `measure.zero_smaller` at the slow library, and the bench stopped in its timing step on the dummy loads described above. That logic through the tree step took 927 CPU s at commit 664778a (`build/cur`), 398 s of it in global placement, whose routability mode ran 15 iterations, reverted after 14 of them and ended without reaching its target.
+The first version of the logic (18,603 cells after synthesis, 2,257 flip-flops) was routed twice. The first run placed the core at 45% and kept ABC's buffers, and it was stopped when detailed routing had used 25 CPU minutes at 40% of its first iteration. The second (`make flow` with `FLOW_CORES=8` on commit a11f972, 65% and a density of 0.72, 0.3 on every layer) routed clean in 15,104 CPU s, 13,316 of them in detailed routing (9,641 violations after the first iteration, then 5,035, 4,795, 277 and none). Its pin access took 710 CPU s in detailed routing alone, against 47 to 55 s with padding on the smaller logic. The flow's own final report gave a worst setup slack of -0.16 ns at `measure.zero_smaller` at the slow library, and the bench stopped in its timing step on the dummy loads described above. That logic through the tree step took 927 CPU s at commit 664778a (`build/cur`), 398 s of it in global placement, whose routability mode ran 15 iterations, reverted after 14 of them and ended without reaching its target.
