@@ -13,8 +13,11 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # The flow unsets SDC_FILE before POST_CTS_TCL runs, so the SDC is passed again under this name.
 export HS_LOGIC_SDC = $(FLOW_DIR)/constraint.sdc
 
-# ABC maps against the slow library, where the CKL paths are tightest.
-export LIB_FILES = $(SLOW_LIB_FILES)
+# ABC maps against the slow library, where the CKL paths are tightest. flow/run.sh synthesises
+# before the flow starts, with ABC's own mapping (flow/synth.tcl).
+export LIB_FILES           = $(SLOW_LIB_FILES)
+export SYNTH_NETLIST_FILES = $(WORK_HOME)/synth/hs_logic.v
+export CACHED_REPORTS      = $(WORK_HOME)/synth/synth_stat.txt $(WORK_HOME)/synth/synth_check.txt
 
 # CORNERS
 export CORNERS        = slow fast

@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 # step logs in the order the flow runs them; synthesis and merge logs are written by yosys and klayout
-STEPS = ("1_1_yosys_canonicalize", "1_2_yosys", "1_synth",
+# flow/run.sh writes 1_0_synth, which runs made with the flow's own synthesis lack
+OWN_STEPS = ("1_0_synth",)
+STEPS = ("1_0_synth", "1_1_yosys_canonicalize", "1_2_yosys", "1_synth",
          "2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell", "2_4_floorplan_pdn",
          "3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp", "3_4_place_resized", "3_5_place_dp",
          "4_1_cts", "5_1_grt", "5_2_route", "5_3_fillcell", "6_1_fill", "6_1_merge", "6_report")
@@ -214,6 +216,9 @@ def measure(logs):
     print("step                      CPU s")
     for step in STEPS:
         path = step_log(logs, step)
+        if path is None and step in OWN_STEPS:
+            print(f"{step:24s}  not in this run")
+            continue
         if path is None:
             print(f"{step:24s}  no log")
             finished = False
