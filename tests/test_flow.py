@@ -203,6 +203,7 @@ def test_unfinished_run_is_not_a_total(tmp_path, capsys):
     assert "3_5_place_dp" in printed and "121.8" in printed
     assert "did not finish" in printed and "\ntotal" not in printed
     assert "5_2_route: no finished pin access" in printed
+    assert "1_0_synth" in printed and "not in this run" in printed
 
 
 def test_global_route_wire_per_layer():
