@@ -11,7 +11,8 @@ if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
 fi
 
 # The flow writes scratch files into its working directory, so it runs from build/flow
-# and never from its own tree.
+# and never from its own tree. It runs on one thread unless FLOW_CORES says otherwise, because
+# more threads gave the same layout for more CPU time.
 mkdir -p "$work"
 cd "$work"
 
@@ -38,5 +39,5 @@ exec make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" \
     FLOW_VARIANT=base \
-    NUM_CORES="${FLOW_CORES:-2}" \
+    NUM_CORES="${FLOW_CORES:-1}" \
     "$target"
