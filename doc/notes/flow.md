@@ -1,18 +1,19 @@
 # Logic through OpenROAD
 
-The logic (hs_logic and everything under it in `rtl/`) is taken from RTL to GDS by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2. `flow/run.sh` calls the flow's own Makefile with our `flow/config.mk`, from a folder under `build/`, so that every log, report and result lands there and the flow's tree is never written. The bench `flow` (`benches/flow.py`) empties its folder, runs the whole flow, and then times the routed layout once for each Liberty corner with `flow/sta.tcl`. It prints the five rows (route_violations and the setup and hold slack at slow and fast), the cells and flip-flops after synthesis, and its CPU time.
+The logic (hs_logic and everything under it in `rtl/`) is taken from RTL to GDS by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2. `flow/run.sh` first synthesises the RTL with `flow/synth.tcl` and then calls the flow's own Makefile with our `flow/config.mk`, from a folder under `build/`, so that every log, report and result lands there and the flow's tree is never written. The bench `flow` (`benches/flow.py`) empties its folder, runs the whole flow, and then times the routed layout once for each Liberty corner with `flow/sta.tcl`. It prints the five rows (route_violations and the setup and hold slack at slow and fast), the cells and flip-flops after synthesis, and its CPU time.
 
-On the smaller logic every row is met, but no run has yet fitted the 25 CPU minutes that the plan gives the flow in CI. The best run took 1,742 CPU s (29 minutes), so the bench is still not in `signoff/hogslice.toml`, and `make flow` adds it to a copy of the configuration under `build/`.
+On the smaller logic every row is met, but no run has yet fitted the 25 CPU minutes (1,500 s) that the plan gives the flow in CI. The cheapest run took 1,662 CPU s, so the bench is still not in `signoff/hogslice.toml`, and `make flow` adds it to a copy of the configuration under `build/`.
 
 ## Flow settings
 
-- Synthesis is the flow's own yosys with `SYNTH_HDL_FRONTEND = slang`, which calls the built-in `read_slang` on all of `rtl/*.sv` at once. ABC maps for speed against the slow library (`LIB_FILES`), and the floorplan removes ABC's buffers (`REMOVE_ABC_BUFFERS`).
+- Synthesis is yosys with the built-in `read_slang` on all of `rtl/*.sv` at once, run by `flow/run.sh` with `flow/synth.tcl`, and the flow takes its netlist (`SYNTH_NETLIST_FILES`). It maps flip-flops, ties constants and buffers ports as the flow's own synthesis does, and ABC maps with its own script for the CKL period against the slow library (the flow's step would use its speed script and a Kogge-Stone map for carries). The flow's speed script gave 11,473 cells and this gives 9,330, with the same 1,685 flip-flops. The floorplan removes ABC's buffers (`REMOVE_ABC_BUFFERS`).
 - The core is placed at 40% utilisation with a placement density of 0.50, with one site of padding on each side of every cell in global and detailed placement. Global placement is neither timing-driven nor routability-driven.
 - `CORNERS = slow fast` with the kit's 1.08 V 125 C and 1.32 V -40 C libraries, so every repair sees both corners. Hold is repaired with a margin of 50 ps and setup with 20 ps. There is no repair after global routing (`SKIP_INCREMENTAL_REPAIR`).
 - The clock tree uses clusters of 8 sinks at most, because Liberty limits every pin to a fanout of 8, and a buffer distance of 100 um. Timing is not repaired inside the tree step (`SKIP_CTS_REPAIR_TIMING`). `flow/post_cts.tcl` reads the SDC again with `::clock_tree_built` set, repairs and legalises. The SDC path is passed as `HS_LOGIC_SDC`, because the flow unsets `SDC_FILE` by then.
 - Routing tracks follow the cell grid (0.48 um across, 0.42 um up, Metal1 to Metal5). Global routing keeps 90% of Metal2, 60% of Metal3 and 10% of Metal4 and Metal5 free (`flow/fastroute.tcl`), and `flow/global_route_wire.tcl` prints the wire on each layer after it.
 - The flow's reports after each step (`SKIP_REPORT_METRICS`) and its IR drop analysis (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` left empty) are left out, because the bench times the layout itself and no row reads them.
 - Fill uses `sg13g2_fill_1` and `sg13g2_fill_2` only, with no decap cells.
+- The flow runs on one thread unless `FLOW_CORES` is set, because more threads gave the same layout for more CPU time.
 - Nothing in the run calls the flow's `make lvs`.
 
 ## Constraints
@@ -109,52 +110,54 @@ On the smaller logic (main at 891f43d, merged at 3295140) each run is the bench 
 | F3a | 97f1971 | F2 without timing-driven placement or repair after global routing, two threads | 1,993 | 0 | 10/43/38/9 (518) | 18/41/32/9 (524) | 1,742 | 1,169 | all met |
 | F3b | fe9426b | F3a with ABC mapping for area, one thread | | | | | | | stopped at detailed routing, since it had 13,166 cells after synthesis against 11,473 |
 | F4 | 4f41d3c | F3a routed on Metal2 to Metal4 alone, with 40% of Metal3 kept free | 2,141 | | 10/52/38/0 (520) | | | | stopped after the first detailed-routing iteration, which cost 491 CPU s as in F3a |
+| F5 | bea8e7e | F3a's settings on one thread | 1,993 | 0 | 10/43/38/9 (518) | 18/41/32/9 (524) | 1,662 | 1,857 | all met |
+| G1 | b7970f1 | F3a's settings with synthesis by `flow/synth.tcl` (9,330 cells), two threads | 1,728 | 0 | 10/43/38/9 (465) | 19/42/31/9 (470) | 1,716 | 1,090 | all met |
 | M | a222224 | F3a's settings through `make flow` (`signoff sim` on a copy of the configuration, folder `build/signoff/flow.sim.flow`), three threads | 1,993 | 0 | 10/43/38/9 (518) | 18/41/32/9 (524) | 1,832 | 1,366 | all met |
 
-| Step (CPU s) | F1 | F2 | F3a | M |
+| Step (CPU s) | F1 | F2 | F3a | M | F5 | G1 |
+|---|---|---|---|---|---|---|
+| Synthesis | 65 | 64 | 63 | 71 | 67 | 32 |
+| Floorplan | 32 | 9 | 9 | 10 | 7 | 9 |
+| Placement | 304 | 182 | 70 | 123 | 50 | 67 |
+| Clock tree and repair after it | 91 | 41 | 49 | 47 | 30 | 51 |
+| Global routing (pin access included) | 220 | 179 | 153 | 155 | 146 | 154 |
+| Detailed routing, pin access | 47 | 51 | 55 | 57 | 55 | 53 |
+| Detailed routing, iterations | 1,321 | 1,197 | 1,125 | 1,140 | 1,100 | 1,140 |
+| Detailed routing, rest of the step | 80 | 77 | 83 | 81 | 76 | 77 |
+| Fill, merge and final report (extraction) | 119 | 51 | 48 | 51 | 43 | 46 |
+| All steps, from the logs | 2,280 | 1,852 | 1,656 | 1,735 | 1,575 | 1,629 |
+| Bench (flow, timing at both corners, every process) | 2,369 | 1,940 | 1,742 | 1,832 | 1,662 | 1,716 |
+
+| Iteration (violations, CPU s) | F1 | F2 | F3a | G1 |
 |---|---|---|---|---|
-| Synthesis | 65 | 64 | 63 | 71 |
-| Floorplan | 32 | 9 | 9 | 10 |
-| Placement | 304 | 182 | 70 | 123 |
-| Clock tree and repair after it | 91 | 41 | 49 | 47 |
-| Global routing (pin access included) | 220 | 179 | 153 | 155 |
-| Detailed routing, pin access | 47 | 51 | 55 | 57 |
-| Detailed routing, iterations | 1,321 | 1,197 | 1,125 | 1,140 |
-| Detailed routing, rest of the step | 80 | 77 | 83 | 81 |
-| Fill, merge and final report (extraction) | 119 | 51 | 48 | 51 |
-| All steps, from the logs | 2,280 | 1,852 | 1,656 | 1,735 |
-| Bench (flow, timing at both corners, every process) | 2,369 | 1,940 | 1,742 | 1,832 |
+| 0 | 1,975, 497 | 1,947, 440 | 1,993, 485 | 1,728, 433 |
+| 1 | 169, 513 | 146, 439 | 121, 460 | 150, 442 |
+| 2 | 76, 239 | 72, 163 | 44, 170 | 73, 208 |
+| 3 | 1, 5 | 3, 4 | 0, 10 | 2, 6 |
+| 4 | 1, 0 | 3, 0 | | 2, 0 |
+| 5 | 0, 67 | 0, 151 | | 0, 51 |
 
-| Iteration (violations, CPU s) | F1 | F2 | F3a |
-|---|---|---|---|
-| 0 | 1,975, 497 | 1,947, 440 | 1,993, 485 |
-| 1 | 169, 513 | 146, 439 | 121, 460 |
-| 2 | 76, 239 | 72, 163 | 44, 170 |
-| 3 | 1, 5 | 3, 4 | 0, 10 |
-| 4 | 1, 0 | 3, 0 | |
-| 5 | 0, 67 | 0, 151 | |
-
-Utilisation and density barely moved the first pass on the whole logic (1,975 at 50%, 1,947 at 40%), unlike on hs_prbs alone. The first three iterations each cost about as much as a whole pass, however many violations are left, so detailed routing costs about 1,100 to 1,300 CPU s at 11,473 cells whatever the settings tried. The savings came from the steps around it. Threads add CPU time without changing the result. Run M repeated F3a on three threads with the same violations and slacks, and its placement took 123 CPU s against 70. The cheapest run that routes clean with no negative slack is F3a, which is still 242 CPU s over the 1,500 s that CI gives the flow.
+Utilisation and density barely moved the first pass on the whole logic (1,975 at 50%, 1,947 at 40%), unlike on hs_prbs alone. The first three iterations each cost about as much as a whole pass, however many violations are left, so detailed routing costs about 1,100 to 1,300 CPU s at 9,330 or 11,473 cells whatever the settings tried. The savings came from the steps around it. Threads add CPU time without changing the result. Runs F5, F3a and M are the same settings on one, two and three threads, with the same violations and slacks, and took 1,662, 1,742 and 1,832 CPU s. Synthesis with ABC's own mapping (G1) left 19% fewer cells and a first pass with 13% fewer violations, but its third iteration and a final one cost more, so the whole run saved only 26 CPU s against F3a on two threads. The cheapest run that routes clean with no negative slack is F5, which is still 162 CPU s over the 1,500 s that CI gives the flow. The settings kept are those of G1 on one thread, since G1 was the cheaper of the two on two threads.
 
 ## Results
 
-Run F3a (commit 97f1971, `build/runs/f3a`), which fixes the settings above:
+Run G1 (commit b7970f1, `build/runs/g1`), with the settings kept:
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 11,473 (1,685 flip-flops) |
+| Cells after synthesis | 9,330 (1,685 flip-flops) |
 | Route violations | 0 |
-| Setup slack, slow | +0.126 ns |
-| Hold slack, slow | +0.199 ns |
-| Setup slack, fast | +0.856 ns |
-| Hold slack, fast | +0.070 ns |
+| Setup slack, slow | +0.109 ns |
+| Hold slack, slow | +0.267 ns |
+| Setup slack, fast | +0.869 ns |
+| Hold slack, fast | +0.040 ns |
 | Failing endpoints, slow and fast, setup and hold | none |
-| Dummy loads without a net, each corner | 224, every unannotated driver |
-| Bench CPU time | 1,742 s (29.0 minutes), 1,169 s of wall time on two threads |
+| Dummy loads without a net, each corner | 82, every unannotated driver |
+| Bench CPU time | 1,716 s (28.6 minutes), 1,090 s of wall time on two threads |
 
-The same settings through `make flow` (run M, commit a222224) printed the same five figures, and `signoff sim` judged all five rows met at typical, in 1,832 CPU s of the bench.
+With the flow's own synthesis (11,473 cells, 1,685 flip-flops), runs F3a, F5 and M gave 0 violations, +0.126 and +0.199 ns at slow and +0.856 and +0.070 ns at fast (setup, then hold), with no failing endpoint. Run M took them through `make flow` (commit a222224), and `signoff sim` judged all five rows met at typical.
 
-In runs F1 and F2 the worst slack at both corners was positive as well, so no endpoint failed there either, although their timing script did not yet list failing endpoints. F1 gave +0.268 and +0.254 ns at slow and +0.833 and +0.095 ns at fast (setup, then hold), and F2 gave +0.359 and +0.264 ns at slow and +0.886 and +0.095 ns at fast.
+In runs F1 and F2 the worst slack at both corners was positive as well, so no endpoint failed there either, although their timing script did not yet list failing endpoints. F1 gave +0.268 and +0.254 ns at slow and +0.833 and +0.095 ns at fast, and F2 gave +0.359 and +0.264 ns at slow and +0.886 and +0.095 ns at fast.
 
 ## Earlier logic
 
