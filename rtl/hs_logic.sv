@@ -282,7 +282,15 @@ module hs_logic #(
     // otherwise. The bank sees the fields only while REQUEST is high, and
     // they are set at least a CKC cycle before it rises. CKC reads a bin
     // only while ACKNOWLEDGE holds the bank static.
-    assign measure_request = training ? train_request : cal_request;
+    // REQUEST leaves a register of its own, because the TRAINING select ahead of the
+    // synchroniser could pass a short pulse when the owner changes.
+    always_ff @(posedge CKC or negedge RSTN) begin
+        if (!RSTN)
+            measure_request <= 1'b0;
+        else
+            measure_request <= training ? train_request : cal_request;
+    end
+
     assign measure_mode    = training ? train_mode : 3'd0;
     assign measure_clear   = training ? train_clear : cal_clear;
     assign measure_levels  = training ? train_levels : 3'b000;

@@ -45,7 +45,7 @@ module hs_regs (
     input  logic [3:0]   ORDER_IN,
     output logic [83:0]  THRESHOLD,      // 7-bit signed offset of slicer k from its trim
     output logic [383:0] TABLE,          // entry 4k + 2 prev + out, signed
-    output logic         TABLE_CHANGED,  // one cycle after a table write
+    output logic         TABLE_CHANGED,  // a table write in this cycle
     output logic [3:0]   ORDER,
 
     // lane codes and counters
@@ -180,12 +180,9 @@ module hs_regs (
         end
     end
 
-    always_ff @(posedge CKC or negedge RSTN) begin
-        if (!RSTN)
-            TABLE_CHANGED <= 1'b0;
-        else
-            TABLE_CHANGED <= table_enable;
-    end
+    // Flagged in the cycle of the write, so that the decision table is never reported current at
+    // the edge that changes a table entry.
+    assign TABLE_CHANGED = table_enable;
 
     // CODES
     // The sums drive D without a register of their own, because TRIM and

@@ -5,7 +5,7 @@ module hs_signs (
     input  logic         CLK,
     input  logic         RSTN,
     input  logic [383:0] LLR,      // entry k*4 + prev*2 + out, signed
-    input  logic         CHANGED,  // a table entry was written
+    input  logic         CHANGED,  // a table entry is written at the next edge
     input  logic         HOLD,     // the detector is held, so SIGNS may change
     input  logic         HALF,     // half speed: the odd pair repeats the previous decision
     output logic [255:0] SIGNS,    // bit {pair, prev, phase B bits, phase A bits}
@@ -71,6 +71,6 @@ module hs_signs (
         end
     end
 
-    assign READY = !dirty && !busy && !half_changed;
+    assign READY = !dirty && !busy && !half_changed && !CHANGED;
 
 endmodule

@@ -82,7 +82,7 @@ module tb_hs_sequence;
     endfunction
 
     bit scrambled = 1'b0;  // random bits instead of PRBS7
-    bit noisy_group = 1'b0; // random outputs from group 3
+    bit noisy_group = 1'b0; // random outputs from group 3 outside CAL
 
     function automatic bit decide(input int slicer, input real signal);
         int code;
@@ -104,7 +104,8 @@ module tb_hs_sequence;
         for (int k = 0; k < 12; k++) begin
             even_data[k] = decide(k, signal[(k / 3) % 2]);
             odd_data[k]  = decide(k, signal[(k / 3) % 2 + 2]);
-            if (noisy_group && k / 3 == 3) begin
+            // the group calibrates normally, so that its slicers are never all flagged by chance
+            if (noisy_group && k / 3 == 3 && !CAL) begin
                 even_data[k] = $urandom;
                 odd_data[k]  = $urandom;
             end
@@ -376,6 +377,32 @@ module tb_hs_sequence;
         report("decision table never rebuilt while RUN is high", rebuilt_while_running == 0,
                $sformatf("(%0d CKC cycles)", rebuilt_while_running));
 
+        // a table write at the very edge that would end WAKE
+        write_register(8'h00, 16'h0009);
+        #(2us);
+        write_register(8'h00, 16'h0008);
+        do
+            @(negedge CKC);
+        while (!(lane_logic.sequencer.STATE == 4'd9 && lane_logic.sequencer.clock_seen
+                 && lane_logic.sequencer.wait_count >= 13));
+        ADDR  = 8'h45;
+        WDATA = value;
+        WRITE = 1'b1;
+        table_written = $time;
+        @(negedge CKC);
+        WRITE = 1'b0;
+        fork : last_edge_wait
+            @(posedge lane_logic.run);
+            #(50us);
+        join_any
+        disable last_edge_wait;
+        report("a table write at WAKE's last edge holds RUN until the decision table is rebuilt",
+               lane_logic.run === 1'b1 && lane_logic.sign_table.READY === 1'b1 && $time - table_written > 256 * 2 * CKC_HALF,
+               $sformatf("(RUN %0d ns after the write)", ($time - table_written) / 1000));
+        wait_locked(10, locked);
+        report("decision table never rebuilt while RUN is high, after the last-edge write", rebuilt_while_running == 0,
+               $sformatf("(%0d CKC cycles)", rebuilt_while_running));
+
         // HALF and BSEL are not taken while EN is high
         write_register(8'h00, 16'h0034);
         read_register(8'h00, value);
@@ -426,7 +453,7 @@ module tb_hs_sequence;
         report("HALF taken in idle after that", HALF === 1'b1 && BSEL === 1'b1);
         write_register(8'h00, 16'h0011);
         wait (lane_logic.sign_table.READY === 1'b1);
-        report("CKL domain in reset a CKC cycle before every EN fall", en_falls == 4 && early_en_falls == 0,
+        report("CKL domain in reset a CKC cycle before every EN fall", en_falls == 5 && early_en_falls == 0,
                $sformatf("(%0d falls)", en_falls));
 
         // CKL absent on wake
