@@ -267,7 +267,7 @@ def judge_half(corner, slicers, found, limit, window, table_cycles, scale):
             failed.append(f"half.model error rate 1e{ber:.1f} at 625 MBd on the trained codes and tables")
     if "half_change.trim_0" in found:
         more, figures = judge_training("half_change", corner, slicers, training_figures(found, "half_change"),
-                                       limit, window, model_flags(slicers, limit), 2 * table_cycles, scale)
+                                       limit, window, model_flags(slicers, limit), table_cycles, scale)
         failed += [f"half_change.{line}" for line in more]
         printed.update(figures)
     return failed, printed

@@ -138,7 +138,7 @@ On the scripted lane (`make rtl`, build/rtl/tb_hs_sequence.log) data resumed 608
 
 The late reset checks of tb_hs_gearbox and tb_hs_prbs are removed. They ran after earlier cases, so they could not fail, and the reset test of the logic bench, which holds every input at X and fails on any unknown output, replaces them. hs_playback keeps its check in reset, which runs before any case.
 
-SYNTH_COUNTS_PLACEHOLDER
+`make rtl` also lints the design with Verilator (`-Wall` without the empty-pin warning) and synthesises hs_logic and hs_detector in Yosys (generic `synth`, flat). On commit e9064af, with the bank of bins, the new checker and the CONTROL rule together, it printed 10,515 cells for hs_logic and 1,011 for hs_detector (build/rtl/synth_hs_logic.log and synth_hs_detector.log), against 16,862 and 1,011 on commit 53d3ea1. The flow's own synthesis, which is the count that matters for routing, is in the flow note.
 
 The logic bench (`benches/logic.py`, bench logic) trains the logic in closed loop on the lane model. Its run `half` brings the lane up from reset at half speed as described above, trains with HALF set on a 625 MBd lane (PRBS7 symbols of two UIs through the typical corner's stored pulse, with B even swapped), and checks the order bit, the flags against the model's, the model's error rate on the trained codes and tables, and 1,024 words of data (case `half`). It then sleeps, clears HALF in idle, gives the model the full-speed lane, wakes, and checks that calibration and training run again and that the result is judged as the other full-speed trainings are (case `half_change`). The half-speed pulse of the lane itself, with its lower CTLE peaking, is only in `make lane-half`. Run as `signoff sim signoff/hogslice.toml logic -j 2`, the bench printed `cpu_seconds = 105.8` on commit 53d3ea1, before these two cases, and `cpu_seconds = 119.4` on commit 3d93bea, with `failures = 0` in both.
 
