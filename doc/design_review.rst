@@ -326,12 +326,14 @@ Held when the extracted slicer was first simulated.
        in data sat at -4.0 mV, while code -2 leaves -0.5 mV.
      - high
      - The search kept a bit only on more than 32 ones, so it ended on the last code below the
-       half-ones point (25 of 64 ones at -2). hs_calibrate now rounds to u + 1 when the counts of
-       its last kept and last cleared trials add up to more than 64; the bench's deck and the
-       model's calibration follow it (``doc/notes/layout.md``).
+       half-ones point (25 of 64 ones at -2). hs_calibrate now counts the search's code u and
+       min(u + 1, 127) again into the same bins and ends on the upper code when the two counts add
+       up to more than 64, else on the one below it; the bench's deck and the model's calibration
+       follow it (``doc/notes/layout.md``, ``doc/notes/mismatch.md``).
      - ``tb_hs_calibrate`` (a split count above the trim rounds up, one below it stays), the search
        tests of ``tests/test_mismatch.py`` and ``tests/test_samples.py``, and bench ``mismatch`` (row
-       threshold_error): 16.0 mV at sample 10, worst of 12, in a run of the bench on commit 4c0abd0.
+       threshold_error): 16.0 mV at sample 10, worst of 12, in a run of the bench on commit 4c0abd0,
+       and 16.03 mV with the two fresh counts on commit 2262010.
    * - R27
      - The half-speed mode keeps the 625 MHz clocks and decides from the even groups, but bench
        ``power`` measured its 625 MBd energy with the bench clocks halved to 312.5 MHz, a mode that
@@ -350,3 +352,99 @@ Held when the extracted slicer was first simulated.
        bound beyond both wake rows' limits, and wake_settled = 0.
      - ``tests/test_wake.py`` and the planted fault ``long_bias_tail`` (row wake_resume): 1,271.9 ns
        at slow in a run of bench model with the patch applied, on commit 0d8d216 (long run then at 2 ns steps).
+
+Third review
+------------
+
+Held on a clean-clone CI run of commit 53d3ea1, with the logic synthesised by the flow's own step
+and timed unplaced at the slow library. The findings below are the logic's; the analog and CPU
+findings of the same review (R34 to R43, R45 and R48 to R52) are tracked in ``signoff/pending``
+under cpu_budget and in the notes until their repairs land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - Besides the count engine's 13-bit comparison (-0.16 ns routed), the checker's saturating
+       ERRORS (-0.54 ns) and word_index (-0.10 ns) missed 3.2 ns before placement at the slow
+       library, and pipelining only those two moved the miss to the engine's 16-bit cycle count.
+     - high
+     - The count engine is replaced by the bank of bins (no comparison on CKL, each bin a 6-bit low
+       and a 6-bit high part with a registered carry, a 12-bit cycle count with a registered end
+       test). The checker adds ERRORS and BITS over two cycles, steps its word counters a byte at
+       a time and stops the word index at its first counted word (``doc/notes/rtl.md``).
+     - FLOW_SETUP_FIGURES; ``tb_hs_prbs`` (the index stops, words one cycle in three, saturation at
+       16 bits, the counters never seen half added), ``tb_hs_measure`` and ``tb_hs_sequence``.
+   * - R30
+     - One flow run took 15,104 CPU s, 13,316 of them in detailed routing, for 18,603 cells with
+       2,257 flops, two thirds of the cells on CKC for loops that run at 25 MHz.
+     - high
+     - One bank of 16 signed bins on CKL, read through one port addressed from CKC; placement,
+       tables and calibration formed on CKC one bin at a time; no registered copy of CODE,
+       plain_agreement or the slicer bits. The flow's synthesis gives 11,113 cells with 1,654
+       flops (9,172 cells without ABC's buffers, which the floorplan removes) on commit 0a0401b.
+       Routing settings chosen by measured runs (``doc/notes/flow.md``).
+     - FLOW_CPU_FIGURES
+   * - R31
+     - WAKE went to START without waiting for SIGNS_READY, so a table write during WAKE let the lane
+       lock while the decision table was still being rebuilt.
+     - medium
+     - WAKE ends only with SIGNS_READY, and a table write is flagged in its own cycle, so WAKE cannot
+       end at the edge that writes a table.
+     - ``tb_hs_sequence``: a table write during WAKE holds RUN until the decision table is rebuilt
+       (RUN 10,300 ns after the write), a write at the very edge that would end WAKE does the same
+       (10,340 ns), and the decision table is never rebuilt while RUN is high.
+   * - R32
+     - A CONTROL write was taken in any state, so a sleep write from RUN with another HALF bit
+       flipped the gearbox's slot logic and the bank's PRBS7 stepping on CKL without a
+       synchroniser.
+     - medium
+     - HALF and BSEL are taken only in idle, with EN low and the CKL domain in reset, each with a
+       write enable of its own (CONTROL bits 4 and 5).
+     - ``tb_hs_sequence``: HALF and BSEL not taken while running, nor by a sleep write from RUN.
+   * - R33
+     - The stopped-clock check read CKL, which the lane model drives as running AND EN, and the
+       calibration case never checked that unflagged slicers stay unflagged.
+     - low
+     - CKL edges are counted over 2 us of idle, and the flagged set is compared with the set that the
+       model's offsets give.
+     - Bench ``logic``; each check was shown to fail once on a copy with a deliberate test bug (EN
+       pulsed in idle: 11 CKL edges; every slicer flagged: fff against 000), recorded in
+       ``doc/notes/rtl.md``.
+   * - R44
+     - Per-slicer signed bins cannot rebuild the joint pattern that placement needs, and table counts
+       over 2,048 cycles leave the condition counts N depending on the start (N10 from 1,026 to
+       1,038), so rare counts came out up to 6 off.
+     - high
+     - Joint-pattern signed bins per group for the placement, error 2 CYCLES less the sum of |bin|;
+       table hits counted over 2,032 cycles (whole PRBS7 periods) with N counted in bins of its own;
+       the Python reference uses the same exact N.
+     - ``tb_hs_measure`` (N of 992 and 1,024 for both group parities, joint bins of both signs),
+       ``tb_hs_sequence`` (each candidate's error against the whole bank) and bench ``logic``
+       (codes and tables against the reference on the typical and slow corners; noise margin at
+       1e-12 on the RTL's own codes and tables 19.53 to 19.66 mV at typical and 22.76 to 22.85 mV
+       at slow, before and after).
+   * - R46
+     - A CONTROL write of HALF in POWER_UP also cleared BSEL, so the first wake released the B
+       dividers on the other edge against the order bits that training had found.
+     - medium
+     - HALF and BSEL taken only while EN is low, each written alone through its enable bit; a
+       change clears the trained state, so the wake calibrates and trains. SLEEP is also taken in
+       POWER_UP, so a host reaches idle and sets HALF before the first calibration.
+     - ``tb_hs_sequence`` (each field written alone, a change clearing the trained state, SLEEP in
+       POWER_UP) and bench ``logic``, cases ``half`` (brought up and trained at half speed, 0 errors
+       in 16,553 bits) and ``half_change`` (HALF cleared in idle, calibrated and trained again).
+   * - R47
+     - An order check after wake by serial reads of the bins (two ping round trips, seed and jump,
+       the count, two synchroniser passes and sixteen reads) comes to about 1,250 ns.
+     - medium
+     - The logic keeps no order check after wake. The dividers restart in the same phase after every
+       wake, and BSEL cannot change under trained codes (R46).
+     - Bench ``clocks`` (row group_order) and bench ``model``'s resume_ns (row wake_resume) from the
+       logic's own wake in Icarus; ``tb_hs_wake`` gave 657.5 ns on commit c213c9c.
