@@ -57,12 +57,20 @@ at level k mod 3 (low, middle, high threshold). Each phase's two groups take alt
 ## Normal operation
 
 After reset the sequencer powers the lane up, calibrates, trains and runs without a register write.
-Calibration isolates the line (CAL) and searches each slicer's code for half ones over 64 decisions,
-then rounds to the nearer end of the search by the counts of its last two trials. A slicer whose
-trim leaves fewer codes than +-120 mV needs on either side is flagged in CAL_FLAG. Training aligns a
+Calibration isolates the line (CAL) and searches each slicer's code for half ones over 64 decisions.
+It then counts the search's code and the one above it again into the same bins and ends on the
+upper code when the two counts hold more than 64 ones, else on the one below. A slicer whose trim
+leaves fewer codes than +-120 mV needs on either side is flagged in CAL_FLAG. Training aligns a
 local PRBS7 on each group's best unflagged slicer, finds the order bits, places the thresholds group
-by group by the least error of the slicers' joint counts, and writes the tables from hit counts
+by group by the least error of the slicers' joint pattern, and writes the tables from hit counts
 floored at one. Every wait ends in a status code on a time-out.
+
+Every count of the loops goes into one bank of 16 signed bins on CKL, next to the captured slicer
+bits, and the loops on CKC read it one bin at a time through one port while the bank is held static.
+For the placement, a bin per previous bit and pattern of a group's placed slicers and the candidate
+counts +1 for a sent 1 and -1 for a sent 0, and the error is 2 CYCLES less the sum of |bin|. The
+tables count each slicer's ones per sent and previous bit over 2,032 CKL cycles, a whole number of
+PRBS7 periods, with the number of UIs of each condition counted in bins of its own.
 
 The logic captures the even demux outputs on the falling edge of CKL and the odd ones on the rising
 edge, after a per-group order bit has swapped QE and QO where that group's divider started in the
@@ -164,9 +172,11 @@ The half-speed mode carries 625 MBd with the same 625 MHz clocks, so every symbo
 of 800 ps. HALF lowers the CTLE peaking, and the logic decides from the even groups alone (A even
 and B even), which is the six-slicer detector with a symbol of 1.6 ns. The odd groups sample 800 ps
 later, where a sample can fall on a symbol edge, and are not used. WORD carries 16 symbols, the first
-in WORD[0], and WORD_VALID is high one CKL cycle in eight (39.0625 MHz). HALF is written in CONTROL
-before training or in idle, and a change of speed needs a new training, because the tables of one
-speed do not serve the other.
+in WORD[0], and WORD_VALID is high one CKL cycle in eight (39.0625 MHz). HALF and BSEL are taken
+only in idle, each with its own write enable in CONTROL, and a change of either clears the trained
+state, so the next wake calibrates and trains. To come up at half speed from reset, a host writes
+0x0001 (SLEEP) at once, while the sequencer is still powering up, then 0x0015 (HALF with its enable,
+SLEEP kept) in idle, then 0x0000.
 
 | Parameter | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -177,8 +187,10 @@ speed do not serve the other.
 | Estimated BER at slow, 6 mismatch samples | below 1e-300 | 1e-12 at most | model | bench model, CI run |
 
 The lane at 625 MBd is `make lane-half` (about 53 CPU minutes), which runs outside CI for its CPU
-time. It ran at typical only. The logic bench has no half-speed case, so CI never trains the logic
-with HALF set, and a change of HALF followed by RETRAIN has not been simulated (`doc/notes/half_speed.md`).
+time. It ran at typical only, on commit d8fd45c, before the bank of bins and the CONTROL rule. In CI,
+bench logic brings the logic up at half speed from reset as above and trains it with HALF set on a
+625 MBd lane model (case `half`), then clears HALF in idle and checks that the wake calibrates and
+trains again (case `half_change`) (`doc/notes/half_speed.md`).
 
 ## Idle and wake
 
@@ -187,8 +199,8 @@ before EN falls, then EN low turns the bias, VCM of the CTLE and every DAC sourc
 clocks and holds the dividers in reset. The trims, codes, tables and order bits stay in their CKC
 registers. The VCM divider of the termination stays on, so the external DC blocks keep their charge.
 Clearing SLEEP raises EN one CKC cycle later. The sequencer then waits WAKE_CYCLES (13 CKC cycles,
-520 ns) for the DAC currents, checks CKL by two round trips, and releases the detector with the held
-codes, tables and order bits. The group order is not checked again after a wake, because hs_clkctl
+520 ns) for the DAC currents, checks CKL by two round trips and that the decision table follows the
+tables, and releases the detector with the held codes, tables and order bits. The group order is not checked again after a wake, because hs_clkctl
 starts every divider in the same phase after every wake (row group_order).
 
 | Parameter | Typical | Slow | Fast | Limit | Source | Run |
@@ -216,7 +228,7 @@ the later of the DAC and the auxiliary common mode has settled at that corner.
 
 | Address | Register | Access | Contents |
 |---|---|---|---|
-| 0x00 | CONTROL | rw | SLEEP, RETRAIN, HALF, BSEL |
+| 0x00 | CONTROL | rw | SLEEP (bit 0), RETRAIN (1), HALF (2), BSEL (3), HALF_WRITE (4), BSEL_WRITE (5); HALF and BSEL are taken only in idle and only with their enable bit |
 | 0x01 | STATUS | ro | state, status code, LOCKED |
 | 0x02 | ORDER | ro | order bit of each group |
 | 0x03 | CAL_FLAG | ro | flagged slicers |
