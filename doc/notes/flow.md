@@ -55,13 +55,13 @@ WORD and WORD_VALID go to a CKL register beside the lane, and 1.0 ns leaves abou
 
 ## Crossings
 
-The clock groups hide every path between CKL and CKC, so we listed those paths. `flow/crossings.tcl` defines the two clocks with no groups and no exceptions, and reports up to 400 paths to each endpoint from one clock to the other at the slow library. It was run on the synthesised netlist of run F1 below (commit a4e183d, `build/runs/f1`), which gave 17,947 paths from CKC to CKL and 55,700 back. We read the start and end registers of every path, with bit indices merged.
+The clock groups hide every path between CKL and CKC, so we listed those paths. `flow/crossings.tcl` defines the two clocks with no groups and no exceptions, and reports up to 400 paths to each endpoint from one clock to the other at the slow library. It was run on the netlist that `flow/synth.tcl` made of the RTL at commit 82f1580 (main at 4e5d8c7 merged, `build/crossings/flow`), which gave 19,748 paths from CKC to CKL and 53,900 back. We read the start and end registers of every path, with bit indices merged.
 
 | To | From | Why it is safe |
 |---|---|---|
 | first stage of hs_sync (ping, RUN, counters request, ACKNOWLEDGE, RUNNING, echo, counters acknowledge) | one register each | synchroniser |
-| `measure.request_synchroniser.meta` | `calibration.REQUEST`, `trainer.REQUEST`, `sequencer.STATE` | synchroniser, behind a multiplexer selected by a decode of STATE (see below) |
-| `datapath.reset_meta`, `datapath.RESET_N` (clear) | `sequencer.CKL_HOLD`, RSTN | reset synchroniser, released on CKL |
+| `measure.request_synchroniser.meta` | `measure_request` | synchroniser, fed by a CKC register of its own |
+| `datapath.reset_meta`, `datapath.reset_n` (clear) | `sequencer.CKL_HOLD`, RSTN | reset synchroniser, released on CKL |
 | `ping_synchroniser` (clear) | RSTN | released while its input is still at its reset value |
 | `datapath.even_capture`, `datapath.odd_capture` | `registers.ORDER` | written while the detector is held, before a count is requested, and flushed by the count engine |
 | `datapath.detector.hypothesis` | `sign_table.SIGNS` | written only while the detector is held |
@@ -71,7 +71,7 @@ The clock groups hide every path between CKL and CKC, so we listed those paths. 
 | `registers.ERRORS`, `registers.BITS` | `errors_snapshot`, `bits_snapshot` | loaded after the acknowledge synchroniser |
 | `registers.TRIM`, `registers.CAL_FLAG`, `trainer.*` | `measure.low`, `measure.high` | bins read after the acknowledge synchroniser, held until REQUEST falls |
 
-Every listed path ends at a synchroniser or at a register whose source is held by a handshake or by the detector's hold, with one exception that is still open. `measure.request_synchroniser` is fed by `training ? train_request : cal_request` in hs_logic, and `training` is a decode of the 4-bit `sequencer.STATE` (STATE == TRAIN). A glitch-free select is open: a change of STATE while one request is high and the other low can put a short pulse ahead of the synchroniser. We did not follow every transition of STATE against the two requests. Startpoints beyond the first 400 paths to one endpoint were not listed.
+Every listed path ends at a synchroniser or at a register whose source is held by a handshake or by the detector's hold. An earlier listing, on the netlist of run F1 (commit a4e183d), had `measure.request_synchroniser` fed by `training ? train_request : cal_request` in hs_logic, where `training` is a decode of the 4-bit `sequencer.STATE`, so a change of owner could put a short pulse ahead of the synchroniser. Since commit e9064af the selected request leaves a CKC register of its own, and the listing above shows that register alone. The runs in this note were all made on RTL from before that commit. Startpoints beyond the first 400 paths to one endpoint were not listed.
 
 ## Timing of the routed layout
 
