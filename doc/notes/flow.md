@@ -2,7 +2,7 @@
 
 The logic (hs_logic and everything under it in `rtl/`) is taken from RTL to GDS by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2. `flow/run.sh` first synthesises the RTL with `flow/synth.tcl` and then calls the flow's own Makefile with our `flow/config.mk`, from a folder under `build/`, so that every log, report and result lands there and the flow's tree is never written. The bench `flow` (`benches/flow.py`) empties its folder, runs the whole flow, and then times the routed layout once for each Liberty corner with `flow/sta.tcl`. It prints the five rows (route_violations and the setup and hold slack at slow and fast), the cells and flip-flops after synthesis, and its CPU time.
 
-On the smaller logic every row is met, but no run has yet fitted the 25 CPU minutes (1,500 s) that the plan gives the flow in CI. The cheapest run took 1,662 CPU s, so the bench is still not in `signoff/hogslice.toml`, and `make flow` adds it to a copy of the configuration under `build/`.
+On the smaller logic every row is met, but no run has yet fitted the 25 CPU minutes (1,500 s) that the plan gives the flow in CI. The cheapest run took 1,659 CPU s, so the bench is still not in `signoff/hogslice.toml`, and `make flow` adds it to a copy of the configuration under `build/`.
 
 ## Flow settings
 
@@ -112,21 +112,22 @@ On the smaller logic (main at 891f43d, merged at 3295140) each run is the bench 
 | F4 | 4f41d3c | F3a routed on Metal2 to Metal4 alone, with 40% of Metal3 kept free | 2,141 | | 10/52/38/0 (520) | | | | stopped after the first detailed-routing iteration, which cost 491 CPU s as in F3a |
 | F5 | bea8e7e | F3a's settings on one thread | 1,993 | 0 | 10/43/38/9 (518) | 18/41/32/9 (524) | 1,662 | 1,857 | all met |
 | G1 | b7970f1 | F3a's settings with synthesis by `flow/synth.tcl` (9,330 cells), two threads | 1,728 | 0 | 10/43/38/9 (465) | 19/42/31/9 (470) | 1,716 | 1,090 | all met |
+| G2 | adcaf36 | G1's settings on one thread | 1,728 | 0 | 10/43/38/9 (465) | 19/42/31/9 (470) | 1,659 | 1,704 | all met |
 | M | a222224 | F3a's settings through `make flow` (`signoff sim` on a copy of the configuration, folder `build/signoff/flow.sim.flow`), three threads | 1,993 | 0 | 10/43/38/9 (518) | 18/41/32/9 (524) | 1,832 | 1,366 | all met |
 
-| Step (CPU s) | F1 | F2 | F3a | M | F5 | G1 |
-|---|---|---|---|---|---|---|
-| Synthesis | 65 | 64 | 63 | 71 | 67 | 32 |
-| Floorplan | 32 | 9 | 9 | 10 | 7 | 9 |
-| Placement | 304 | 182 | 70 | 123 | 50 | 67 |
-| Clock tree and repair after it | 91 | 41 | 49 | 47 | 30 | 51 |
-| Global routing (pin access included) | 220 | 179 | 153 | 155 | 146 | 154 |
-| Detailed routing, pin access | 47 | 51 | 55 | 57 | 55 | 53 |
-| Detailed routing, iterations | 1,321 | 1,197 | 1,125 | 1,140 | 1,100 | 1,140 |
-| Detailed routing, rest of the step | 80 | 77 | 83 | 81 | 76 | 77 |
-| Fill, merge and final report (extraction) | 119 | 51 | 48 | 51 | 43 | 46 |
-| All steps, from the logs | 2,280 | 1,852 | 1,656 | 1,735 | 1,575 | 1,629 |
-| Bench (flow, timing at both corners, every process) | 2,369 | 1,940 | 1,742 | 1,832 | 1,662 | 1,716 |
+| Step (CPU s) | F1 | F2 | F3a | M | F5 | G1 | G2 |
+|---|---|---|---|---|---|---|---|
+| Synthesis | 65 | 64 | 63 | 71 | 67 | 32 | 32 |
+| Floorplan | 32 | 9 | 9 | 10 | 7 | 9 | 7 |
+| Placement | 304 | 182 | 70 | 123 | 50 | 67 | 46 |
+| Clock tree and repair after it | 91 | 41 | 49 | 47 | 30 | 51 | 31 |
+| Global routing (pin access included) | 220 | 179 | 153 | 155 | 146 | 154 | 141 |
+| Detailed routing, pin access | 47 | 51 | 55 | 57 | 55 | 53 | 50 |
+| Detailed routing, iterations | 1,321 | 1,197 | 1,125 | 1,140 | 1,100 | 1,140 | 1,156 |
+| Detailed routing, rest of the step | 80 | 77 | 83 | 81 | 76 | 77 | 72 |
+| Fill, merge and final report (extraction) | 119 | 51 | 48 | 51 | 43 | 46 | 40 |
+| All steps, from the logs | 2,280 | 1,852 | 1,656 | 1,735 | 1,575 | 1,629 | 1,575 |
+| Bench (flow, timing at both corners, every process) | 2,369 | 1,940 | 1,742 | 1,832 | 1,662 | 1,716 | 1,659 |
 
 | Iteration (violations, CPU s) | F1 | F2 | F3a | G1 |
 |---|---|---|---|---|
@@ -137,11 +138,11 @@ On the smaller logic (main at 891f43d, merged at 3295140) each run is the bench 
 | 4 | 1, 0 | 3, 0 | | 2, 0 |
 | 5 | 0, 67 | 0, 151 | | 0, 51 |
 
-Utilisation and density barely moved the first pass on the whole logic (1,975 at 50%, 1,947 at 40%), unlike on hs_prbs alone. The first three iterations each cost about as much as a whole pass, however many violations are left, so detailed routing costs about 1,100 to 1,300 CPU s at 9,330 or 11,473 cells whatever the settings tried. The savings came from the steps around it. Threads add CPU time without changing the result. Runs F5, F3a and M are the same settings on one, two and three threads, with the same violations and slacks, and took 1,662, 1,742 and 1,832 CPU s. Synthesis with ABC's own mapping (G1) left 19% fewer cells and a first pass with 13% fewer violations, but its third iteration and a final one cost more, so the whole run saved only 26 CPU s against F3a on two threads. The cheapest run that routes clean with no negative slack is F5, which is still 162 CPU s over the 1,500 s that CI gives the flow. The settings kept are those of G1 on one thread, since G1 was the cheaper of the two on two threads.
+Utilisation and density barely moved the first pass on the whole logic (1,975 at 50%, 1,947 at 40%), unlike on hs_prbs alone. The first three iterations each cost about as much as a whole pass, however many violations are left, so detailed routing costs about 1,100 to 1,300 CPU s at 9,330 or 11,473 cells whatever the settings tried. The savings came from the steps around it. Threads add CPU time without changing the result. Runs F5, F3a and M are the same settings on one, two and three threads, with the same violations and slacks, and took 1,662, 1,742 and 1,832 CPU s. Synthesis with ABC's own mapping (G1) left 19% fewer cells and a first pass with 13% fewer violations, but its third iteration and a final one cost more, so the whole run saved only 26 CPU s against F3a on two threads. The settings kept are those of G1 on one thread, run G2, which took 1,659 CPU s against 1,662 for F5. It is the cheapest run that routes clean with no negative slack, and still 159 CPU s over the 1,500 s that CI gives the flow. G2's detailed routing used the same iterations as G1 (1,728, 150, 73, 2, 2 and 0 violations).
 
 ## Results
 
-Run G1 (commit b7970f1, `build/runs/g1`), with the settings kept:
+Run G2 (commit adcaf36, `build/runs/g2`), with the settings kept, on one thread:
 
 | Figure | Value |
 |---|---|
@@ -153,7 +154,9 @@ Run G1 (commit b7970f1, `build/runs/g1`), with the settings kept:
 | Hold slack, fast | +0.040 ns |
 | Failing endpoints, slow and fast, setup and hold | none |
 | Dummy loads without a net, each corner | 82, every unannotated driver |
-| Bench CPU time | 1,716 s (28.6 minutes), 1,090 s of wall time on two threads |
+| Bench CPU time | 1,659 s (27.7 minutes), 1,704 s of wall time |
+
+Run G1 gave the same five figures on two threads in 1,716 CPU s.
 
 With the flow's own synthesis (11,473 cells, 1,685 flip-flops), runs F3a, F5 and M gave 0 violations, +0.126 and +0.199 ns at slow and +0.856 and +0.070 ns at fast (setup, then hold), with no failing endpoint. Run M took them through `make flow` (commit a222224), and `signoff sim` judged all five rows met at typical.
 
