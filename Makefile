@@ -60,18 +60,9 @@ lane-half: channel rtl
 logic: all
 	signoff sim $(CONFIG) logic --corner typical
 
-# the logic through OpenROAD-flow-scripts, run as its bench; outputs under the bench's folder in build/
-# The flow runs far past the CI budget (doc/notes/flow.md), so its bench is added to a copy of the
-# configuration here and never to signoff/, whose configurations CI runs whole.
-FLOW_CONFIG := build/flow_bench/flow.toml
-
+# the logic through OpenROAD-flow-scripts, run as its bench; outputs under build/signoff/
 flow:
-	mkdir -p build/flow_bench
-	cp $(CONFIG) $(FLOW_CONFIG)
-	printf '%s\n' '' '[[bench]]' 'name = "flow"' 'command = "python3 benches/flow.py"' \
-	  'no_corners = "the flow times the logic at the kit'"'"'s slow and fast Liberty corners itself, so no transistor corner bears on it"' \
-	  'minutes = 600' >> $(FLOW_CONFIG)
-	signoff sim $(FLOW_CONFIG) flow
+	signoff sim $(CONFIG) flow
 
 # Crossed corners, run by hand and never by CI; the results are in doc/notes/corners.md.
 CROSSED := benches/crossed.toml
