@@ -224,6 +224,45 @@ module tb_hs_sequence;
         if (lane_logic.run === 1'b1 && lane_logic.sign_table.busy === 1'b1)
             rebuilt_while_running++;
 
+    // TABLE WRITE IN WAKE
+    // Entry 5 is written again with its own value, so only the rebuild that the write starts is
+    // seen. RUN must wait for the rebuilt decision table, which is never rebuilt under RUN.
+    task automatic table_write_in_wake(input string name, input bit last_edge);
+        logic [15:0] entry;
+        longint      written;
+        bit          locked;
+        write_register(8'h00, 16'h0009);
+        #(2us);
+        write_register(8'h00, 16'h0008);
+        if (last_edge)
+            do
+                @(negedge CKC);
+            while (!(lane_logic.sequencer.STATE == 4'd9 && lane_logic.sequencer.clock_seen
+                     && lane_logic.sequencer.wait_count >= 13));
+        else begin
+            wait (lane_logic.sequencer.STATE == 4'd9);
+            @(negedge CKC);
+        end
+        entry = {{8{lane_logic.registers.TABLE[8 * 5 + 7]}}, lane_logic.registers.TABLE[8 * 5 +: 8]};
+        ADDR    = 8'h45;
+        WDATA   = entry;
+        WRITE   = 1'b1;
+        written = $time;
+        @(negedge CKC);
+        WRITE = 1'b0;
+        fork : rebuild_wait
+            @(posedge lane_logic.run);
+            #(50us);
+        join_any
+        disable rebuild_wait;
+        report({name, " holds RUN until the decision table is rebuilt"},
+               lane_logic.run === 1'b1 && lane_logic.sign_table.READY === 1'b1 && $time - written > 256 * 2 * CKC_HALF,
+               $sformatf("(RUN %0d ns after the write)", ($time - written) / 1000));
+        wait_locked(10, locked);
+        report({name, ": decision table never rebuilt while RUN is high"}, locked && rebuilt_while_running == 0,
+               $sformatf("(%0d CKC cycles)", rebuilt_while_running));
+    endtask
+
     // CALIBRATION AND TRAINING SEEN
     bit cal_seen;
     bit train_seen;
@@ -266,7 +305,6 @@ module tb_hs_sequence;
         int          middle [4];
         time         en_rise;
         time         first_word;
-        time         table_written;
 
         void'($urandom(seed));
         #(100000) RSTN = 1'b1;
@@ -351,57 +389,15 @@ module tb_hs_sequence;
         write_register(8'h21, 16'h0011);
         report("threshold write while running dropped", $signed(lane_logic.registers.THRESHOLD[7 +: 7]) != 17);
 
-        // a table write during WAKE: RUN waits for the rebuilt decision table
-        write_register(8'h00, 16'h0009);
-        #(2us);
-        write_register(8'h00, 16'h0008);
-        wait (lane_logic.sequencer.STATE == 4'd9);
-        value = {{8{lane_logic.registers.TABLE[8 * 5 + 7]}}, lane_logic.registers.TABLE[8 * 5 +: 8]};
-        write_register(8'h45, value);
-        table_written = $time;
-        fork : rebuild_wait
-            @(posedge lane_logic.run);
-            #(50us);
-        join_any
-        disable rebuild_wait;
-        report("a table write in WAKE holds RUN until the decision table is rebuilt",
-               lane_logic.run === 1'b1 && lane_logic.sign_table.READY === 1'b1 && $time - table_written > 256 * 2 * CKC_HALF,
-               $sformatf("(RUN %0d ns after the write)", ($time - table_written) / 1000));
-        wait_locked(10, locked);
+        // a table write during WAKE, and one at the very edge that would end WAKE
+        table_write_in_wake("a table write in WAKE", 1'b0);
         words_seen = 0;
         word_errors = 0;
         history_known = 1'b0;
         #(10us);
-        report("locked after that wake, PRBS7 words without error", locked && words_seen > 500 && word_errors == 0,
+        report("locked after that wake, PRBS7 words without error", LOCKED === 1'b1 && words_seen > 500 && word_errors == 0,
                $sformatf("(%0d words, %0d errors)", words_seen, word_errors));
-        report("decision table never rebuilt while RUN is high", rebuilt_while_running == 0,
-               $sformatf("(%0d CKC cycles)", rebuilt_while_running));
-
-        // a table write at the very edge that would end WAKE
-        write_register(8'h00, 16'h0009);
-        #(2us);
-        write_register(8'h00, 16'h0008);
-        do
-            @(negedge CKC);
-        while (!(lane_logic.sequencer.STATE == 4'd9 && lane_logic.sequencer.clock_seen
-                 && lane_logic.sequencer.wait_count >= 13));
-        ADDR  = 8'h45;
-        WDATA = value;
-        WRITE = 1'b1;
-        table_written = $time;
-        @(negedge CKC);
-        WRITE = 1'b0;
-        fork : last_edge_wait
-            @(posedge lane_logic.run);
-            #(50us);
-        join_any
-        disable last_edge_wait;
-        report("a table write at WAKE's last edge holds RUN until the decision table is rebuilt",
-               lane_logic.run === 1'b1 && lane_logic.sign_table.READY === 1'b1 && $time - table_written > 256 * 2 * CKC_HALF,
-               $sformatf("(RUN %0d ns after the write)", ($time - table_written) / 1000));
-        wait_locked(10, locked);
-        report("decision table never rebuilt while RUN is high, after the last-edge write", rebuilt_while_running == 0,
-               $sformatf("(%0d CKC cycles)", rebuilt_while_running));
+        table_write_in_wake("a table write at WAKE's last edge", 1'b1);
 
         // HALF and BSEL are not taken while EN is high
         write_register(8'h00, 16'h0034);
