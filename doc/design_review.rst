@@ -397,9 +397,9 @@ under cpu_budget and in the notes until their repairs land.
      - medium
      - WAKE ends only with SIGNS_READY, and a table write is flagged in its own cycle, so WAKE cannot
        end at the edge that writes a table.
-     - ``tb_hs_sequence``: a table write during WAKE holds RUN until the decision table is rebuilt
-       (RUN 10,300 ns after the write), a write at the very edge that would end WAKE does the same
-       (10,340 ns), and the decision table is never rebuilt while RUN is high.
+     - ``tb_hs_sequence``: a table write during WAKE holds RUN until the decision table is rebuilt,
+       and so does a write at the very edge that would end WAKE (RUN 10,340 ns after the write in
+       both, ``make rtl`` on commit 927e748); the decision table is never rebuilt while RUN is high.
    * - R32
      - A CONTROL write was taken in any state, so a sleep write from RUN with another HALF bit
        flipped the gearbox's slot logic and the bank's PRBS7 stepping on CKL without a
