@@ -2,7 +2,7 @@
 
 The logic (hs_logic and everything under it in `rtl/`) is taken from RTL to GDS by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2. `flow/run.sh` first synthesises the RTL with `flow/synth.tcl` and then calls the flow's own Makefile with our `flow/config.mk`, from a folder under `build/`, so that every log, report and result lands there and the flow's tree is never written. The bench `flow` (`benches/flow.py`) empties its folder, runs the whole flow, and then times the routed layout once for each Liberty corner with `flow/sta.tcl`. It prints the five rows (route_violations and the setup and hold slack at slow and fast), the cells and flip-flops after synthesis, and its CPU time.
 
-On the smaller logic every row is met, but no run has yet fitted the 25 CPU minutes (1,500 s) that the plan gives the flow in CI. The cheapest run took 1,659 CPU s, so the bench is still not in `signoff/hogslice.toml`, and `make flow` adds it to a copy of the configuration under `build/`.
+On the smaller logic every row is met, and the bench runs in every CI run (`signoff/hogslice.toml`; `make flow` runs it alone). No run has yet fitted the 25 CPU minutes (1,500 s) that the plan gives the flow. The cheapest took 1,659 CPU s, nearly all of it in detailed routing. We put the bench in CI all the same, because its five rows are the specification's and the whole sign-off is over its CPU budget in any case (`signoff/pending`, cpu_budget).
 
 ## Flow settings
 
@@ -43,7 +43,7 @@ The ORDER swap sits ahead of the capture registers, so every Q pin reaches both 
 
 ### Held registers
 
-`registers.ORDER` and `sign_table.SIGNS` change only while RUN is low, and the detector takes no data until `DETECTOR_SETTLE` CKL cycles after it sees RUN through its synchroniser. HALF and BSEL are taken only while EN is low, when CKL is stopped and the CKL domain is held in reset. HALF reaches the gearbox and the count bank without a synchroniser, and BSEL goes to the lane alone. A false path from ORDER, SIGNS and HALF to CKL says so in the SDC, beside the clock groups that also cut them. Codes (`registers.CODE` to D) and tables (`registers.TABLE` to `sign_table`) stay on CKC and are timed in one CKC cycle.
+`registers.ORDER` and `sign_table.SIGNS` change only while RUN is low, and the detector takes no data until `DETECTOR_SETTLE` CKL cycles after it sees RUN through its synchroniser. HALF and BSEL are taken only while EN is low, when CKL is stopped and the CKL domain is held in reset. HALF reaches the gearbox and the count bank without a synchroniser, and BSEL goes to the lane alone. A false path from ORDER, SIGNS and HALF to CKL says so in the SDC, beside the clock groups that also cut them. Codes (`registers.TRIM` and `registers.THRESHOLD`, summed without a register to D) and tables (`registers.TABLE` to `sign_table`) stay on CKC and are timed in one CKC cycle.
 
 ### Count port
 
