@@ -38,10 +38,10 @@ plots: doc/plots/slicer_layout.png
 test: channel
 	$(PYTHON) -m pytest -q tests
 
-lane: channel
+lane: channel extract
 	signoff sim $(CONFIG) lane --corner typical
 
-model: channel
+model: channel extract
 	signoff sim $(CONFIG) model --corner typical
 
 # The lane at 625 MBd, run by hand and never by CI; its results are in doc/notes/half_speed.md. The
@@ -49,7 +49,7 @@ model: channel
 # of the configurations in signoff/.
 HALF_CONFIG := build/lane_half/half.toml
 
-lane-half: channel rtl
+lane-half: channel rtl extract
 	mkdir -p build/lane_half
 	cp $(CONFIG) $(HALF_CONFIG)
 	printf '%s\n' '' '[[bench]]' 'name = "lane_half"' 'command = "python3 benches/lane_half.py"' \

@@ -136,18 +136,19 @@ The tests of the measurement code, the channel model and the logic run with:
 make test
 ```
 
-`make logic` runs the logic bench, `make crossed` runs the shortest benches at the crossed corners
-(by hand, never in CI; results in `doc/notes/corners.md`), and `make signoff` runs the whole sign-off,
-as CI does (`.ci/run`). `make lane-half` runs the lane at 625 MBd at typical and `make flow` takes the
-logic through the OpenROAD flow; both run far longer than the CI budget allows, so each adds its
-bench to a copy of the configuration under `build/` and CI does not run them. `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make
-extract` has signoff extract it and merges its parallel fingers for the lane benches, and `make plots`
-renders the layout plot.
+`make logic` runs the logic bench, `make flow` takes the logic through the OpenROAD flow as bench
+flow does in CI, `make crossed` runs the shortest benches at the crossed corners (by hand, never in
+CI; results in `doc/notes/corners.md`), and `make signoff` runs the whole sign-off, as CI does
+(`.ci/run`). `make lane-half` runs the lane at 625 MBd at typical; it runs far longer than the CI
+budget allows, so it adds its bench to a copy of the configuration under `build/` and CI does not run
+it. `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make extract` has signoff
+extract it and merges its parallel fingers for the lane benches, and `make plots` renders the layout
+plot.
 
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, KLayout 0.30
-with the kit's PCells, OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME` (for `make flow`), the SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
+with the kit's PCells, OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME` (for bench flow), the SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in
 `requirements.txt`, and the sign-off command `signoff`. `signoff run signoff/hogslice.toml` judges
 every figure of the lane against the specification's limits, which are locked in
 `signoff/hogslice.limits.toml`; `signoff run signoff/hs_slicer.toml` judges the drawn slicer's DRC,
