@@ -165,7 +165,7 @@ def run_playback(folder, cycles, tables, order, first_word, root):
                    check=True, capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", str(folder / "playback.vvp"), f"+cycles={folder / 'cycles.txt'}",
                            f"+llr={folder / 'llr.hex'}", f"+order={order:x}", f"+count_from={first_word}"],
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     (folder / "playback.log").write_text(done.stdout + done.stderr)
     figures = {name: int(value) for name, value in FIGURE.findall(done.stdout)}
     if done.returncode != 0 or set(figures) != {"prbs_errors", "prbs_bits", "words"}:

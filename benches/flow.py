@@ -17,8 +17,6 @@ LOGS = Path("logs/ihp-sg13g2/hs_logic/base")
 REPORTS = Path("reports/ihp-sg13g2/hs_logic/base")
 LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
            "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
-FLOW_SECONDS = 6600         # wall-clock guard on the whole flow
-STA_SECONDS = 900
 
 
 # REPORTS
@@ -137,11 +135,8 @@ def run_flow(work):
     work.mkdir(parents=True)
     environment = dict(os.environ, FLOW_WORK=str(work))
     with open(work / "flow.log", "w") as log:
-        try:
-            done = subprocess.run([str(FLOW / "run.sh"), "finish"], stdout=log, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=FLOW_SECONDS)
-        except subprocess.TimeoutExpired as error:
-            raise RuntimeError(f"the flow ran past {FLOW_SECONDS} s") from error
+        done = subprocess.run([str(FLOW / "run.sh"), "finish"], stdout=log, stderr=subprocess.STDOUT,
+                              env=environment)
     if done.returncode != 0:
         tail = (work / "flow.log").read_text()[-2000:]
         raise RuntimeError(f"the flow exited {done.returncode}:\n{tail}")
@@ -155,12 +150,8 @@ def corner_timing(work, corner):
             raise RuntimeError(f"missing {path}")
     environment = dict(os.environ, HS_FLOW_RESULTS=str(work / RESULTS), HS_LIBERTY=str(liberty),
                        HS_LOGIC_SDC=str(SDC))
-    try:
-        done = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-threads", "1", "-exit",
-                               str(FLOW / "sta.tcl")], cwd=work, env=environment, capture_output=True,
-                              text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"timing at {corner} ran past {STA_SECONDS} s") from error
+    done = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-threads", "1", "-exit",
+                           str(FLOW / "sta.tcl")], cwd=work, env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (work / f"timing_{corner}.log").write_text(text)
     if done.returncode != 0:

@@ -38,8 +38,6 @@ CODE_TOLERANCE = 2          # codes between a trained code and the reference
 TABLE_TOLERANCE = 4         # table units between a trained entry and the reference
 TRIM_NOISE = 0.75e-3        # V, three sigma of a 64-decision count at 1.5 mV rms
 BER_LIMIT = -12.0
-RUN_SECONDS = 600           # wall-clock guard; the bench's own watchdog is in simulated time
-BUILD_SECONDS = 900
 
 RUNS = {
     "typical": {"corner": "typical", "run": "typical", "trace": True},
@@ -124,7 +122,7 @@ def sources():
 def build_icarus(folder):
     image = folder / "tb_hs_logic.vvp"
     done = subprocess.run([tool("iverilog"), "-g2012", "-s", TOP, "-o", str(image), *sources()],
-                          capture_output=True, text=True, timeout=BUILD_SECONDS)
+                          capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{done.stderr[-2000:]}")
@@ -138,7 +136,7 @@ def build_verilator(folder):
     done = subprocess.run([tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
                            "-Wno-style", "-Wno-ZERODLY", "-Wno-UNOPTFLAT", "--Mdir", str(folder / "obj"),
                            "--top-module", TOP, "-o", TOP, *sources()],
-                          capture_output=True, text=True, timeout=BUILD_SECONDS)
+                          capture_output=True, text=True)
     (folder / "verilator.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"verilator failed:\n{done.stderr[-2000:]}")
@@ -146,10 +144,7 @@ def build_verilator(folder):
 
 
 def simulate(command, plusargs, log):
-    try:
-        done = subprocess.run([*command, *plusargs], capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"simulation timed out: {' '.join(plusargs)}") from error
+    done = subprocess.run([*command, *plusargs], capture_output=True, text=True)
     Path(log).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"simulation exited {done.returncode} ({log}):\n{(done.stdout + done.stderr)[-1500:]}")

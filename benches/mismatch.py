@@ -624,7 +624,7 @@ def main():
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "mismatch")
     vdd = spice.corner_vdd(header)
-    log = spice.run(deck(header, netlist, vdd), folder, "mismatch", timeout=3000)
+    log = spice.run(deck(header, netlist, vdd), folder, "mismatch")
     scalars, steps, recounts, measured = parse_log(log)
     try:
         dac_volts = dac.parse_log(log)

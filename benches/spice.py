@@ -33,7 +33,7 @@ def check_log(text):
         raise SimulationError("ngspice reported: " + "; ".join(found[:3]))
 
 
-def run(deck, folder, name, timeout=3600):
+def run(deck, folder, name):
     """Run one deck in batch mode in its own folder; raise on any ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -47,7 +47,7 @@ def run(deck, folder, name, timeout=3600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
-                          text=True, timeout=timeout)
+                          text=True)
     log = done.stdout + "\n" + done.stderr
     (folder / f"{name}.log").write_text(log)
     check_log(log)

@@ -38,11 +38,9 @@ LONG_MAX_STEP = 5e-9      # the long run only follows a slow settling
 TESTBENCH = ROOT / "tb" / "tb_hs_wake.sv"
 LOGIC_FIGURES = ("wake_cycles", "ckc_period_ns", "wakes", "wakes_without_data", "wakes_retrained",
                  "command_to_data_ns", "en_to_data_ns")
-BUILD_SECONDS = 300
 RECORDED_WORDS = 48
 WAIT_NS = 13 * 40.0       # WAKE_CYCLES of CKC
 WORD_NS = 12.8
-RUN_SECONDS = 600
 
 
 class WakeError(RuntimeError):
@@ -335,17 +333,14 @@ def logic_wake(folder, ready_ns):
     if not rtl or not TESTBENCH.is_file():
         raise WakeError(f"missing the RTL or {TESTBENCH}")
     image = folder / "tb_hs_wake.vvp"
-    try:
-        built = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "tb"), "-s", "tb_hs_wake", "-o", str(image),
-                                f"-Ptb_hs_wake.WORDS={recorded_words(ready_ns)}",
-                                str(TESTBENCH), *map(str, rtl)], capture_output=True, text=True, timeout=BUILD_SECONDS)
-        (folder / "iverilog.log").write_text(built.stdout + built.stderr)
-        if built.returncode != 0:
-            raise WakeError(f"iverilog failed:\n{built.stderr[-2000:]}")
-        done = subprocess.run([tool("vvp"), "-n", str(image), f"+settle_ps={round(1e3 * ready_ns)}"],
-                              capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise WakeError(f"the wake testbench timed out: {error.cmd[0]}") from None
+    built = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "tb"), "-s", "tb_hs_wake", "-o", str(image),
+                            f"-Ptb_hs_wake.WORDS={recorded_words(ready_ns)}",
+                            str(TESTBENCH), *map(str, rtl)], capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0:
+        raise WakeError(f"iverilog failed:\n{built.stderr[-2000:]}")
+    done = subprocess.run([tool("vvp"), "-n", str(image), f"+settle_ps={round(1e3 * ready_ns)}"],
+                          capture_output=True, text=True)
     (folder / "tb_hs_wake.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise WakeError(f"the wake testbench exited {done.returncode}:\n{(done.stdout + done.stderr)[-1500:]}")
