@@ -30,6 +30,27 @@ def bit_formula(bit, offset_binary):
     return f"1 - ({value})" if bit == 6 else value
 
 
+def complement_lines(instance, vdd, code_input, condition=None):
+    """Sources that hold each inverted code input of the slicer at the complement of its code input.
+
+    The cell's code inverters drive the other switch of each steering pair. On a rising code input an
+    inverter turns its switch off before the input has turned the partner on, so the Newton step from
+    the last code of a DC sweep leaves that unit's current with no path. The kit's PSP models carry no
+    voltage limiting, the step ends in NaN, and ngspice solves the code again from scratch with gmin
+    stepping. Held from outside, both switches of a pair move at once. The inverters' outputs sit at
+    the same rails at every code, so each code's solution is unchanged. With a condition the hold is a
+    1 S conductance that is there only while the condition is true, and no current flows otherwise."""
+    lines = []
+    for bit in range(7):
+        node = f"{instance}.d{bit}b"
+        target = f"{vdd} - {code_input.format(bit=bit)}"
+        if condition is None:
+            lines.append(f"bhold{bit} {node} 0 v = {target}")
+        else:
+            lines.append(f"bhold{bit} {node} 0 i = {condition} ? v({node}) - ({target}) : 0")
+    return lines
+
+
 def deck(header, netlist, vdd):
     lines = ["* hs_slicer DAC at every code, DC",
              spice.header_lines(header, netlist), ""]
@@ -55,6 +76,7 @@ def deck(header, netlist, vdd):
                   f"rcode{bit} code{bit}_s d{bit} 1k"]
     lines += ["xslicer inp inn ck outp outn d6 d5 d4 d3 d2 d1 d0 idac0 en vdda 0 hs_slicer",
               "xlatch outp outn q qb vdda 0 hs_srlatch"]
+    lines += complement_lines("xslicer", vdd, "v(code{bit}_s)")
 
     # a rising code steers current into auxp, so auxn - auxp rises with the threshold
     lines += ["", ".control", "set num_threads=1", "dc vcode 0 127 1",

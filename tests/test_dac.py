@@ -129,3 +129,25 @@ def test_wrong_length_or_flat_output_fails():
     outputs[3] = np.inf
     with pytest.raises(dac.BenchError):
         dac.figures(outputs)
+
+
+def test_deck_holds_each_inverted_input_at_the_complement_of_its_code_input(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    text = dac.deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+    sources = dict(re.findall(r"(?m)^bcode(\d) \S+ 0 v = (.*)$", text))
+    holds = dict(re.findall(r"(?m)^bhold(\d) xslicer\.d\1b 0 v = (.*)$", text))
+    assert sorted(holds) == sorted(sources) == [str(bit) for bit in range(7)]
+    for u in (0, 1, 63, 64, 127):
+        for bit in range(7):
+            code_input = evaluate(sources[str(bit)].replace("v(code)", "u"), u)
+            held = evaluate(holds[str(bit)].replace(f"v(code{bit}_s)", str(code_input)), u)
+            assert {code_input, held} == {0.0, 1.2}
+
+
+def test_conditional_hold_draws_no_current_while_its_condition_is_false():
+    lines = dac.complement_lines("xslicer", 1.2, "v(code{bit}_s)", "v(sweep) > -0.5")
+    assert len(lines) == 7
+    for bit, line in enumerate(lines):
+        assert line.startswith(f"bhold{bit} xslicer.d{bit}b 0 i = v(sweep) > -0.5 ? ")
+        assert line.endswith(" : 0")

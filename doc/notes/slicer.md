@@ -147,3 +147,52 @@ The loop settles a 20 mV step of the input common mode to 1% in 45 to 67 ns, wit
 - With the present guess of threshold over DAC voltage (0.42), the search of bench mismatch does not close on this cell, so the bench needs a guess of 1.05 before its rows can be judged on the project's own copy.
 - The sense resistors hang 600 kohm and the rhigh's capacitance, a few fF by the kit's area and perimeter terms, on each slicer's inputs. The lane and front-end benches have not been run with the new cell, and the eleven slicers that bench mismatch stands in by capacitors still carry the old input capacitance.
 - The comment of bench dac that the inputs do not reach the auxiliary gates no longer holds, because the loop sets their common mode from the inputs. The DAC voltage it reads is unchanged.
+
+## DC sweep of bench dac
+
+Bench dac walks the 128 codes in one `dc` sweep. On the nominal typical deck (bench dac's own deck, run again by ngspice alone in build/scratch/dac) the sweep took 23,591 Newton iterations, 184 a code, and ngspice fell back to gmin stepping 42 times. We found the cause by changing one thing at a time on that deck:
+
+- With every code input held and only the sweep source moving, a point took 2 iterations. A code input that falls in one step took about 16, and one that rises took 90 to 136.
+- Raised in 0.1 V steps, a code input cost 2 to 6 iterations a step, except for the step from 0.6 to 0.7 V, which fell back to gmin stepping and cost 296. That is where the cell's code inverter switches.
+- With the cell's inverter replaced by an ideal one, or with the two steering switches of that bit removed, a toggle of the bit cost 7 to 10 iterations.
+- Raised in 24 mV steps, the inverted input fell from 1.19 to 0.02 V between 0.48 and 0.72 V of the code input, while the unit's sink node fell from 0.61 to 0.21 V and came back to 0.61 V only at 1.2 V.
+
+So the inverter turns the low-side switch of a steering pair off before the code input has turned the high-side switch on. In DC the sink node then falls until the high-side switch carries the unit with its small gate drive. A Newton step from the last code sees both switches off, so the unit's current has no path in the linearised circuit and the step sends the sink node far below ground. The kit's PSP models carry no voltage limiting, the models return NaN, and ngspice spends its 50 iterations on the point and then solves it again from scratch, which for this circuit takes gmin stepping. Every code of an ascending binary sweep raises one input, so nearly every code paid for it.
+
+The bench now also holds each inverted code input of the slicer (d0b to d6b) at the complement of its code input, so both switches of a pair move together between two codes. The inverters' outputs sit at the same rails at each code, so each code's solution is the same. On the same deck the sweep took 4,776 iterations, 37 a code, with 8 gmin steppings, and its outputs agreed with the old sweep's within 1 uV at every code. Sweeping in descending order instead gave 18,300 iterations, in Gray code 18,815, and walking each code change through 12 to 32 intermediate points gave 11,447 to 31,404, depending on where the points fell. ngspice's `itl2`, `noopiter` and KLU left the count above 22,000. Bench mismatch sweeps the same DAC with the same code sources, so it holds the inverted inputs in the same way during its sweep, through a conductance that is removed for its transients.
+
+The pair below compares the CI run of commit f21e137 (/tmp/ci/main/build/signoff/hogslice/spec/dac) with `signoff sim signoff/hogslice.toml dac --corner CORNER -j 1` with bench dac as committed here (run folders build/runs/dac_typical_after and build/runs/dac_slow_after), twelve samples at each corner. A cell with two values gives them before and after. No step is non-monotonic in any run, every sample kept its worst-DNL code, no figure moved by more than 0.001 mV, and step_min_lsb moved by at most 0.00034 LSB (sample 5 at both corners). CPU is the bench's own bench_cpu_s, and the CI run shared the machine with its other benches, so part of that difference is load. The iteration counts above come from single runs of one deck and do not depend on load.
+
+| Typical sample | Worst DNL, LSB | At code | Smallest step, mV | LSB, mV | Span, mV | CPU s |
+|---|---|---|---|---|---|---|
+| 1 | 0.26401 | -56 | 2.37800 | 3.23101 | 410.338 | 42.9 / 5.2 |
+| 2 | 0.20457 | 32 | 2.67679 / 2.67680 | 3.17376 | 403.067 | 39.9 / 5.6 |
+| 3 | 0.34517 | 48 | 2.24500 | 3.42839 | 435.405 | 25.9 / 4.6 |
+| 4 | 0.36891 | 0 | 2.60830 | 3.13761 | 398.476 | 30.2 / 5.8 |
+| 5 | 1.27065 / 1.27066 | 0 | 2.45600 / 2.45700 | 3.18894 | 404.995 | 24.2 / 3.7 |
+| 6 | 0.71779 / 0.71780 | 0 | 2.37570 | 3.14420 | 399.313 | 9.7 / 5.6 |
+| 7 | 0.39070 | 32 | 2.01657 / 2.01659 | 3.24708 | 412.379 | 21.7 / 6.4 |
+| 8 | 0.78707 | 0 | 0.70665 / 0.70666 | 3.31872 | 421.478 | 17.7 / 6.8 |
+| 9 | 0.57827 / 0.57828 | 0 | 1.89800 | 3.15969 | 401.280 | 23.8 / 3.5 |
+| 10 | 0.34829 | -32 | 2.13700 | 3.27908 | 416.443 | 26.9 / 4.1 |
+| 11 | 0.74940 | 0 | 0.83944 / 0.83945 | 3.34969 | 425.411 | 19.9 / 4.0 |
+| 12 | 0.60623 | 0 | 2.13680 / 2.13690 | 3.10963 | 394.923 | 14.6 / 4.7 |
+| all twelve | | | | | | 297 / 60 |
+
+| Slow sample | Worst DNL, LSB | At code | Smallest step, mV | LSB, mV | Span, mV | CPU s |
+|---|---|---|---|---|---|---|
+| 1 | 0.24560 | -56 | 2.22200 | 2.94540 | 374.066 | 6.5 / 1.8 |
+| 2 | 0.27427 | 32 | 2.58600 | 2.89515 | 367.684 | 6.8 / 2.1 |
+| 3 | 0.31569 / 0.31566 | 32 | 2.15200 | 3.13128 | 397.672 | 8.2 / 1.9 |
+| 4 | 0.39316 / 0.39312 | 0 | 2.44800 | 2.85460 | 362.534 | 5.8 / 1.8 |
+| 5 | 1.41550 / 1.41548 | 0 | 2.13200 / 2.13100 | 2.91529 | 370.242 | 9.6 / 2.0 |
+| 6 | 0.83238 | 0 | 2.10950 | 2.87670 | 365.341 | 10.2 / 2.1 |
+| 7 | 0.40857 / 0.40854 | 32 | 1.88809 / 1.88800 | 2.96066 | 376.004 | 7.3 / 1.8 |
+| 8 | 0.73072 / 0.73075 | 0 | 0.81752 / 0.81743 | 3.03596 | 385.567 | 7.1 / 2.1 |
+| 9 | 0.64426 / 0.64423 | 0 | 1.82700 / 1.82690 | 2.88976 | 366.999 | 7.3 / 2.2 |
+| 10 | 0.34881 | 32 | 1.94560 | 2.98775 | 379.444 | 11.0 / 2.1 |
+| 11 | 0.77935 / 0.77937 | 0 | 0.67445 / 0.67438 | 3.05663 | 388.192 | 8.9 / 2.0 |
+| 12 | 0.74378 / 0.74379 | 0 | 2.18810 | 2.84657 | 361.515 | 9.1 / 1.9 |
+| all twelve | | | | | | 98 / 24 |
+
+The fast corner was not run with the change.
