@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -158,11 +159,29 @@ def clock_net(index):
     return "ck" if buffer == 0 else f"ck{buffer}"
 
 
-def deck_head(title, header, netlist, buffers=1):
+def smooth_clock(name, node, first_rise, period):
+    """Square wave of 50% duty whose mid-swing instants and slope there are those of a PULSE with
+    CLOCK_EDGE edges, held low until a quarter period before its first rise.
+
+    A PULSE source puts four breakpoints in every period, and each one forces small time steps
+    around its corner. A tanh of a sine has no corners and sets no breakpoints."""
+    sharpness = period / (math.pi * CLOCK_EDGE)
+    start = first_rise - period / 4
+    gate = f" * u(time - {start:.6e})" if start > 0 else ""
+    return (f"B{name} {node} 0 V = {{vdd}} / 2 * (1 + tanh({sharpness:.6g} * sin({2 * math.pi / period:.9e} * "
+            f"(time - {first_rise:.6e}))))" + gate)
+
+
+def pulse_clock(name, node, first_rise, period):
+    return (f"V{name} {node} 0 PULSE(0 {{vdd}} {first_rise - CLOCK_EDGE / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+            f"{period / 2 - CLOCK_EDGE:g} {period:g})")
+
+
+def deck_head(title, header, netlist, buffers=1, smooth=False):
+    clock = smooth_clock if smooth else pulse_clock
     lines = [title, f".include {header}", f".include {netlist}", "",
              "Vsupply vdda 0 {vdd}", "Venable en 0 {vdd}", f"Iref vdda iref {IREF:g}",
-             f"Vclock clocksource 0 PULSE(0 {{vdd}} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
-             f"{PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
+             clock("clock", "clocksource", edge_time(0), PERIOD),
              f"Rclock clocksource ckin {CLOCK_RESISTANCE:g}"]
     for buffer in range(buffers):
         rising = clock_net(buffer * SLICERS_PER_BUFFER)
@@ -170,8 +189,7 @@ def deck_head(title, header, netlist, buffers=1):
         lines += [f"Xclock{buffer or ''} ckin {rising} {falling} en vdda 0 hs_clkbuf",
                   f"cw_{rising} {rising} 0 40f", f"cw_{falling} {falling} 0 40f"]
     return lines + [
-        f"Vdivided ckd_source 0 PULSE(0 {{vdd}} {CLOCK_DELAY + PERIOD / 2:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
-        f"{PERIOD - CLOCK_EDGE:g} {2 * PERIOD:g})",
+        clock("divided", "ckd_source", edge_time(0, falling=True), 2 * PERIOD),
         f"Rdivided ckd_source ckd {CLOCK_RESISTANCE:g}",
         "Rictle ictle 0 1k", "Rifan ifan 0 1k"]
 
@@ -240,7 +258,7 @@ def coarse_window(code):
 
 def sweep_deck(header, netlist, codes, sweeps, table, common_mode=COMMON_MODE):
     buffers = -(-len(codes) // SLICERS_PER_BUFFER)
-    lines = deck_head("* hs_slicer thresholds by staircase", header, netlist, buffers)
+    lines = deck_head("* hs_slicer thresholds by staircase", header, netlist, buffers, smooth=True)
     lines += bias_lines(len(codes))
     for index, (code, levels) in enumerate(zip(codes, sweeps)):
         positive, negative = differential(staircase(levels, WARM_CYCLES, APPROACH), common_mode)

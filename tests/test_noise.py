@@ -123,3 +123,8 @@ def test_frontend_deck_swaps_the_analysis():
     assert "option sparse" in swapped
     with pytest.raises(noise.NoiseError):
         noise.frontend_deck("* no control\n", "out.txt")
+
+
+def test_integration_deck_keeps_the_pulse_clock():
+    deck = noise.integration_deck("header.spice", "cells.spice", 0.8, "t.txt")
+    assert "Vclock clocksource 0 PULSE(" in deck and "Bclock" not in deck

@@ -337,3 +337,50 @@ def test_delay_deck_stops_after_its_last_read_and_loads_the_latch_without_a_demu
     last_read = sc.edge_time(sc.DELAY_WARM, True) + sc.READ_AFTER_EDGE
     assert last_read < stop <= last_read + sc.READ_MARGIN + 1e-15
     assert "hs_demux" not in deck and deck.count("Cdemux") == 6
+
+
+# BENCH CLOCKS
+
+def clock_wave(line, vdd=1.2):
+    expression = line.split(" V = ", 1)[1].replace("{vdd}", str(vdd))
+    names = {"tanh": np.tanh, "sin": np.sin, "u": lambda x: (x > 0).astype(float)}
+    return lambda time: eval(expression, names, {"time": np.asarray(time, dtype=float)})
+
+
+@pytest.mark.parametrize("first_rise, period", [(sc.edge_time(0), sc.PERIOD), (1.0e-9, 1.6e-9), (1.225e-9, 3.2e-9)])
+def test_smooth_clock_crosses_where_the_pulse_does_at_its_slope(first_rise, period):
+    wave = clock_wave(sc.smooth_clock("clock", "node", first_rise, period))
+    time = np.arange(0, first_rise + 3 * period, 0.05e-12)
+    values = wave(time)
+    rises = sc.crossings(time, values, 0.6, rising=True)
+    falls = sc.crossings(time, values, 0.6, rising=False)
+    assert np.allclose(rises[:3], first_rise + period * np.arange(3), atol=0.1e-12)
+    assert np.allclose(falls[:3], first_rise + period * (np.arange(3) + 0.5), atol=0.1e-12)
+    slope = np.gradient(values, time)[np.searchsorted(time, first_rise)]
+    assert slope == pytest.approx(1.2 / sc.CLOCK_EDGE, rel=0.01)
+    assert np.all(values[time < first_rise - period / 4] < 1e-6)
+    assert values.max() == pytest.approx(1.2, abs=1e-6)
+
+
+def test_staircase_decks_drop_the_pulse_corners_and_the_timing_decks_keep_them():
+    sweep = sc.sweep_deck("header.spice", "cells.spice", [0, 31], [[-0.01, 0.0, 0.01]] * 2, "t.txt")
+    assert "PULSE" not in sweep
+    assert "Bclock clocksource 0 V = " in sweep and "Bdivided ckd_source 0 V = " in sweep
+    delay = sc.delay_deck("header.spice", "cells.spice", [0.1e-9] * 3, [0.1e-9] * 3, "d.txt")
+    pulse = "\n".join(sc.deck_head("* title", "header.spice", "cells.spice"))
+    for deck in (delay, pulse):
+        assert "Vclock clocksource 0 PULSE(0 {vdd} 4e-10 5e-11 5e-11 7.5e-10 1.6e-09)" in deck
+        assert "Vdivided ckd_source 0 PULSE(0 {vdd} 1.2e-09 5e-11 5e-11 1.55e-09 3.2e-09)" in deck
+        assert "Bclock" not in deck
+
+
+def test_resolve_deck_keeps_the_pulse_clock(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(deck, folder, name):
+        decks.append(deck)
+        raise sc.CharacterisationError("stop")
+    monkeypatch.setattr(sc, "run_ngspice", capture)
+    with pytest.raises(sc.CharacterisationError):
+        sc.resolve_time("header.spice", "cells.spice", tmp_path, threshold=0.0)
+    assert "Vclock clocksource 0 PULSE(" in decks[0] and "Bclock" not in decks[0]

@@ -196,3 +196,34 @@ The pair below compares the CI run of commit f21e137 (/tmp/ci/main/build/signoff
 | all twelve | | | | | | 98 / 24 |
 
 The fast corner was not run with the change.
+
+## Bench clocks of the staircase decks
+
+A PULSE source puts four breakpoints in every clock period, and ngspice takes small time steps around each corner whether or not anything happens there. The staircase decks of benches/slicer_char.py (bench slicer's thresholds, bench lane's DAC scale and bench resolve's search for the code-0 threshold) now drive the bench clock and the divided clock from a tanh of a sine. Its mid-swing instants are those of the PULSE, and its slope at mid-swing is that of a 50 ps edge, so its 10-90% time is 55 ps where the PULSE's is 40 ps. It is held at zero until a quarter period before its first rise, as the PULSE is. The sampling-delay, resolve and integration decks keep the PULSE.
+
+Each pair runs the changed bench on the header and cells of the CI run of commit f21e137 and compares its figures with that run's (/tmp/ci/main/build/signoff/hogslice/spec). Bench slicer ran as `python3 benches/slicer.py` with the SIGNOFF variables set to copies of those files (run folders build/runs/v_clock_typ and v_clock_slow). Bench lane's DAC scale and sampling delay ran through lane_run.slicer_common_mode, lane_run.thresholds_at_corner and slicer_char.sampling_delay on the lane's own header and cells (build/runs/lane_clock_typ and lane_clock_slow), and are compared with the scale and delays in that run's corner.json. Time points are the rows that the staircase decks wrote, which do not depend on the machine's load. In bench slicer every printed figure, the twelve thresholds among them, came out the same as in the CI run to the last digit at both corners; the table gives a few.
+
+| Bench slicer | Typical, before | After | Slow, before | After |
+|---|---|---|---|---|
+| step, mV | 3.413 | 3.413 | 3.064 | 3.064 |
+| range, mV | 208.8 | 208.8 | 187.4 | 187.4 |
+| offset, mV | -5.455 | -5.455 | -5.455 | -5.455 |
+| threshold at code 63, mV | 208.797 | 208.797 | 187.388 | 187.388 |
+| threshold at code -64, mV | -224.695 | -224.695 | -201.720 | -201.720 |
+| steps not rising | 0 | 0 | 0 | 0 |
+| resolve, ps | 456.4 | 456.4 | 614.5 | 614.5 |
+| staircase time points | 3,150 | 2,688 | 3,224 | 2,654 |
+| bench_cpu_s | 267.1 | 191.0 | 276.6 | 187.2 |
+
+| Bench lane, DAC scale | Typical, before | After | Slow, before | After |
+|---|---|---|---|---|
+| thresholds at codes -32, 0, 31, mV | -114.7345, -5.4545, 99.8018 | the same | -103.7964, -5.4545, 89.7655 | the same |
+| staircase time points | 3,150 | 2,694 | 3,113 | 2,654 |
+| staircase CPU s | not timed alone | 38.0 | not timed alone | 30.5 |
+
+The CPU figures of the CI run and ours were both taken on a machine with a load near 25, and they are not a measurement of the change on their own; the time points fell by 15 to 18%.
+
+Two changes were tried and not taken:
+
+- The sampling-delay deck with the same clock (lane_clock_typ, 10 ps step) gave 282.8125 ps for the even phase, as before, and 301.5625 ps for the odd phase against 292.1875 ps. That is one bracket of the search, 9.4 ps, where the pair allows 2 ps, so the deck keeps the PULSE. The slow half was not run.
+- A staircase step of 100 ps in place of 25 ps (with the PULSE clock, build/runs/v_step100_typ) moved four of bench slicer's twelve thresholds at typical by one spacing of the search's last grid: code -64 from -224.695 to -225.545 mV, -32 from -114.735 to -115.418 mV, -1 from -9.085 to -9.318 mV and 62 from 204.769 to 205.631 mV. Its staircases wrote 2,051 time points. The staircases keep 25 ps, and the slow half was not run. With both changes together the typical run (build/runs/slicer_typ_after, `signoff sim`) moved nine thresholds by up to 1.72 mV and the step from 3.413 to 3.427 mV.
