@@ -154,10 +154,10 @@ Bench dac walks the 128 codes in one `dc` sweep. On the nominal typical deck (be
 
 - With every code input held and only the sweep source moving, a point took 2 iterations. A code input that falls in one step took about 16, and one that rises took 90 to 136.
 - Raised in 0.1 V steps, a code input cost 2 to 6 iterations a step, except for the step from 0.6 to 0.7 V, which fell back to gmin stepping and cost 296. That is where the cell's code inverter switches.
-- With the cell's inverter replaced by an ideal one, or with the two steering switches of that bit removed, a toggle of the bit cost 7 to 10 iterations.
+- On the schematic netlist, with the cell's inverter replaced by an ideal one or with the two steering switches of that bit removed, a toggle of the bit cost about 7 to 10 iterations, against about 80 on average with both in place.
 - Raised in 24 mV steps, the inverted input fell from 1.19 to 0.02 V between 0.48 and 0.72 V of the code input, while the unit's sink node fell from 0.61 to 0.21 V and came back to 0.61 V only at 1.2 V.
 
-So the inverter turns the low-side switch of a steering pair off before the code input has turned the high-side switch on. In DC the sink node then falls until the high-side switch carries the unit with its small gate drive. A Newton step from the last code sees both switches off, so the unit's current has no path in the linearised circuit and the step sends the sink node far below ground. The kit's PSP models carry no voltage limiting, the models return NaN, and ngspice spends its 50 iterations on the point and then solves it again from scratch, which for this circuit takes gmin stepping. Every code of an ascending binary sweep raises one input, so nearly every code paid for it.
+So the inverter turns the low-side switch of a steering pair off before the code input has turned the high-side switch on. In DC the sink node then falls until the high-side switch carries the unit with its small gate drive. Linearised at the last code, both switches are off, so a Newton step leaves the unit's current with no path and throws the sink node far from its solution, and the kit's PSP models carry no voltage limiting to stop that. We did not trace the failing iterations themselves. ngspice spends its 50 iterations on the point and then solves it again from scratch, which for this circuit takes gmin stepping (its first operating point does too, with NaN in the first iterations). Every step of the ascending sweep but one (code -1 to 0) raises a code input.
 
 The bench now also holds each inverted code input of the slicer (d0b to d6b) at the complement of its code input, so both switches of a pair move together between two codes. The inverters' outputs sit at the same rails at each code, so each code's solution is the same. On the same deck the sweep took 4,776 iterations, 37 a code, with 8 gmin steppings, and its outputs agreed with the old sweep's within 1 uV at every code. Sweeping in descending order instead gave 18,300 iterations, in Gray code 18,815, and walking each code change through 12 to 32 intermediate points gave 11,447 to 31,404, depending on where the points fell. ngspice's `itl2`, `noopiter` and KLU left the count above 22,000. Bench mismatch sweeps the same DAC with the same code sources, so it holds the inverted inputs in the same way during its sweep, through a conductance that is removed for its transients.
 
@@ -220,6 +220,8 @@ Each pair runs the changed bench on the header and cells of the CI run of commit
 | thresholds at codes -32, 0, 31, mV | -114.7345, -5.4545, 99.8018 | the same | -103.7964, -5.4545, 89.7655 | the same |
 | staircase time points | 3,150 | 2,694 | 3,113 | 2,654 |
 | staircase CPU s | not timed alone | 38.0 | not timed alone | 30.5 |
+
+Bench resolve (signoff/hs_slicer.toml) finds the code-0 threshold with the same staircases before it times the slicer. At slow, on the header and cells of the CI run's resolve folder (build/runs/resolve_slow_after), it printed offset_mv = -6.545 and resolve_ps = 554.4, as the CI run did. CI does not run it at typical, so there we ran the bench before and after the change ourselves on the CI run's typical header and the same cells (build/runs/resolve_typ_before and resolve_typ_after), and both printed offset_mv = -5.455 and resolve_ps = 407.1.
 
 The CPU figures of the CI run and ours were both taken on a machine with a load near 25, and they are not a measurement of the change on their own; the time points fell by 15 to 18%.
 
