@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hogslice.toml
 
-.PHONY: all channel rtl layout extract plots test lane lane-half model logic flow crossed signoff clean
+.PHONY: all channel rtl layout extract plots test lane lane-half model logic flow crossed mismatch-corners signoff clean
 
 all: channel rtl layout extract
 
@@ -74,6 +74,17 @@ crossed: all
 	status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim $(CROSSED) $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
 	done; done; exit $$status
+
+# Bench mismatch at the slow and fast corners, run by hand and never by CI; the results are in
+# doc/notes/mismatch.md. Its rows hold at typical, where CI runs the twelve samples.
+MISMATCH_CORNERS := slow fast
+
+mismatch-corners: extract
+	mkdir -p build/mismatch_corners
+	status=0; for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim $(CONFIG) mismatch --corner $$corner --samples 12 -j 2 --out build/mismatch_corners/$$corner \
+	    > build/mismatch_corners/$$corner.log 2>&1 || status=1; \
+	done; exit $$status
 
 signoff: all
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done

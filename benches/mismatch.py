@@ -168,8 +168,9 @@ def netlist_lines(header, netlist, vdd):
     for bit in range(6, -1, -1):
         lines += [f"bcode{bit} code{bit}_b 0 v = v(sweep) > -0.5 ? {vdd} * ({dac.bit_formula(bit, 'v(sweep)')}) : 0",
                   f"vcode{bit} code{bit}_s code{bit}_b PWL(0 0)", f"rcode{bit} code{bit}_s d{bit} 1k"]
-    lines += ["xslicer fp fn ck sp sn d6 d5 d4 d3 d2 d1 d0 idac0 en vdda 0 hs_slicer",
-              "xlatch sp sn q qb vdda 0 hs_srlatch",
+    lines += ["xslicer fp fn ck sp sn d6 d5 d4 d3 d2 d1 d0 idac0 en vdda 0 hs_slicer"]
+    lines += dac.complement_lines("xslicer", vdd, "v(code{bit}_s)", "v(sweep) > -0.5")
+    lines += ["xlatch sp sn q qb vdda 0 hs_srlatch",
               "xdemux q ckd qe qo vdda 0 hs_demux",
               "cw_latch q 0 5f", "cw_qe qe 0 20f", "cw_qo qo 0 20f"]
     return lines
