@@ -67,6 +67,8 @@ Four further changes were tried on the nominal netlist at typical, each alone, w
 
 The longer steps and the clock each moved the threshold at code -64 by about 0.6 mV, beyond the 0.2 mV that a change is allowed, so none of them is taken. The bisection stops on a 1 mV bracket, and a small change of the waveform moves the last probe at code -64 across its bracket. One decision a step left every threshold where it was, but its saving, two clock periods in each of the eight later counts of the calibration (about 26 ns of some 250 ns), did not show above the load's spread, and it changes the printed decisions_per_step, so it is not taken either; the deck keeps three decisions a step.
 
+The CI run of commit f21e137 has no nominal run of bench mismatch in its folders, so on the nominal netlist we ran the deck of that commit ourselves (build/runs/mm_nom_before) beside the run with the held inputs (mA above), on the same header and cells. Every printed figure agreed within 0.001 mV: the threshold error 5.4014 against 5.4004 mV, the range after trim 201.26 mV in both, the error before trim 8.58892 against 8.58794 mV, the step 3.22501 against 3.22502 mV and the trim code 1 in both, in 210.9 against 131.9 CPU s.
+
 The held inputs were compared with the CI run of commit f21e137 (/tmp/ci/main/build/signoff/hogslice/spec/mismatch) on samples 1 and 2 at typical, each run by `python3 benches/mismatch.py` on copies of that run's header and cells (build/runs/mm_s1_final and mm_s2_final). Every printed figure stayed within 0.0005 mV, the trims and search codes were the same, and so were the counts a step.
 
 | Figure | Sample 1, before | After | Sample 2, before | After |

@@ -199,7 +199,7 @@ The fast corner was not run with the change.
 
 ## Bench clocks of the staircase decks
 
-A PULSE source puts four breakpoints in every clock period, and ngspice takes small time steps around each corner whether or not anything happens there. The staircase decks of benches/slicer_char.py (bench slicer's thresholds, bench lane's DAC scale and bench resolve's search for the code-0 threshold) now drive the bench clock and the divided clock from a tanh of a sine. Its mid-swing instants are those of the PULSE, and its slope at mid-swing is that of a 50 ps edge, so its 10-90% time is 55 ps where the PULSE's is 40 ps. It is held at zero until a quarter period before its first rise, as the PULSE is. The sampling-delay, resolve and integration decks keep the PULSE.
+A PULSE source puts four breakpoints in every clock period, and ngspice takes small time steps around each corner whether or not anything happens there. The staircase decks of benches/slicer_char.py (bench slicer's thresholds, bench lane's DAC scale and bench resolve's search for the code-0 threshold) now drive the bench clock and the divided clock from a tanh of a sine. Its mid-swing instants are those of the PULSE, and its slope at mid-swing is that of a 50 ps edge, so its 10-90% time is 55 ps where the PULSE's is 40 ps. It is held at zero until a quarter period before its first rise, as the PULSE is. The sampling-delay, resolve and integration decks keep the PULSE, and so do the staircases of the slow model samples in benches/samples.py.
 
 Each pair runs the changed bench on the header and cells of the CI run of commit f21e137 and compares its figures with that run's (/tmp/ci/main/build/signoff/hogslice/spec). Bench slicer ran as `python3 benches/slicer.py` with the SIGNOFF variables set to copies of those files (run folders build/runs/v_clock_typ and v_clock_slow). Bench lane's DAC scale and sampling delay ran through lane_run.slicer_common_mode, lane_run.thresholds_at_corner and slicer_char.sampling_delay on the lane's own header and cells (build/runs/lane_clock_typ and lane_clock_slow), and are compared with the scale and delays in that run's corner.json. Time points are the rows that the staircase decks wrote, which do not depend on the machine's load. In bench slicer every printed figure, the twelve thresholds among them, came out the same as in the CI run to the last digit at both corners; the table gives a few.
 
@@ -225,7 +225,8 @@ Bench resolve (signoff/hs_slicer.toml) finds the code-0 threshold with the same 
 
 The CPU figures of the CI run and ours were both taken on a machine with a load near 25, and they are not a measurement of the change on their own; the time points fell by 15 to 18%.
 
-Two changes were tried and not taken:
+Three changes were tried and not taken:
 
 - The sampling-delay deck with the same clock (lane_clock_typ, 10 ps step) gave 282.8125 ps for the even phase, as before, and 301.5625 ps for the odd phase against 292.1875 ps. That is one bracket of the search, 9.4 ps, where the pair allows 2 ps, so the deck keeps the PULSE. The slow half was not run.
+- The staircases of a slow model sample (benches/samples.py, its own deck) with the same clock. On the header and cells of the CI run's slow sample 1 and the common mode that the run computed (0.792055 V), all 24 thresholds of the twelve slicers came out the same as in that run's model.npz, with 3,688 time points against 4,318 (build/runs/samples_s1_after). CI runs this deck at slow alone, so for the typical half we ran it before and after the change ourselves on the header and cells of the CI run's typical mismatch sample 1 at 0.8296 V (build/runs/samples_typ_s1_before and samples_typ_s1_after). Slicer 8 (counting from 0) moved from 112.9053 to 114.4855 mV at code 31 and from -113.5419 to -113.0420 mV at code -32, one spacing of this search's coarser grid, so the deck keeps the PULSE.
 - A staircase step of 100 ps in place of 25 ps (with the PULSE clock, build/runs/v_step100_typ) moved four of bench slicer's twelve thresholds at typical by one spacing of the search's last grid: code -64 from -224.695 to -225.545 mV, -32 from -114.735 to -115.418 mV, -1 from -9.085 to -9.318 mV and 62 from 204.769 to 205.631 mV. Its staircases wrote 2,051 time points. The staircases keep 25 ps, and the slow half was not run. With both changes together the typical run (build/runs/slicer_typ_after, `signoff sim`) moved nine thresholds by up to 1.72 mV and the step from 3.413 to 3.427 mV.
