@@ -65,7 +65,7 @@ Four further changes were tried on the nominal netlist at typical, each alone, w
 | mC | bench clock without breakpoints, as in the staircase decks | -219.2760 | 200.3455 | 5.3939 | 201.262 | 3.2249 | 133.9 |
 | mE | one decision a step in place of three | -218.6600 | 200.3375 | 5.4004 | 201.26 | 3.22502 | 146.3 |
 
-The longer steps and the clock each moved the threshold at code -64 by about 0.6 mV, beyond the 0.2 mV that a change is allowed, so none of them is taken. The bisection stops on a 1 mV bracket, and a small change of the waveform moves the last probe at code -64 across its bracket. One decision a step left every threshold where it was, but its saving, two clock periods in each of the eight later counts of the calibration (about 26 ns of some 250 ns), did not show above the load's spread, and it changes the printed decisions_per_step, so it is not taken either; the deck keeps three decisions a step.
+The longer steps and the clock each moved the threshold at code -64 by about 0.6 mV, beyond the 0.2 mV that a change is allowed, so none of them is taken. We did not look into why code -64 moves and the other codes do not. Its bracket closes at 1 mV, so a small change of the waveform can move its midpoint by about that much. One decision a step left every threshold where it was, but its saving, two clock periods in each of the eight later counts of the calibration (about 26 ns of some 250 ns), did not show above the load's spread, and it changes the printed decisions_per_step, so it is not taken either; the deck keeps three decisions a step.
 
 The CI run of commit f21e137 has no nominal run of bench mismatch in its folders, so on the nominal netlist we ran the deck of that commit ourselves (build/runs/mm_nom_before) beside the run with the held inputs (mA above), on the same header and cells. Every printed figure agreed within 0.001 mV: the threshold error 5.4014 against 5.4004 mV, the range after trim 201.26 mV in both, the error before trim 8.58892 against 8.58794 mV, the step 3.22501 against 3.22502 mV and the trim code 1 in both, in 210.9 against 131.9 CPU s.
 
@@ -83,7 +83,6 @@ The held inputs were compared with the CI run of commit f21e137 (/tmp/ci/main/bu
 | CAL residual, leak, sampled, mV | 2.49123, 0.02808, 0.16840 | the same | 2.53988, 0.05029, 0.15261 | the same |
 | step, mV | 3.19472 | 3.19472 | 3.40647 | 3.40646 |
 | bench_cpu_s | 193.9 | 155.9 | 191.2 | 172.3 |
-
 
 ## Slow and fast corners
 

@@ -223,10 +223,10 @@ Each pair runs the changed bench on the header and cells of the CI run of commit
 
 Bench resolve (signoff/hs_slicer.toml) finds the code-0 threshold with the same staircases before it times the slicer. At slow, on the header and cells of the CI run's resolve folder (build/runs/resolve_slow_after), it printed offset_mv = -6.545 and resolve_ps = 554.4, as the CI run did. CI does not run it at typical, so there we ran the bench before and after the change ourselves on the CI run's typical header and the same cells (build/runs/resolve_typ_before and resolve_typ_after), and both printed offset_mv = -5.455 and resolve_ps = 407.1.
 
-The CPU figures of the CI run and ours were both taken on a machine with a load near 25, and they are not a measurement of the change on their own; the time points fell by 15 to 18%.
+The CI run and ours both shared the machine with other jobs (we saw loads of 15 to 25), so the CPU figures are not a measurement of the change on their own. The time points fell by 15 to 18%.
 
 Three changes were tried and not taken:
 
 - The sampling-delay deck with the same clock (lane_clock_typ, 10 ps step) gave 282.8125 ps for the even phase, as before, and 301.5625 ps for the odd phase against 292.1875 ps. That is one bracket of the search, 9.4 ps, where the pair allows 2 ps, so the deck keeps the PULSE. The slow half was not run.
 - The staircases of a slow model sample (benches/samples.py, its own deck) with the same clock. On the header and cells of the CI run's slow sample 1 and the common mode that the run computed (0.792055 V), all 24 thresholds of the twelve slicers came out the same as in that run's model.npz, with 3,688 time points against 4,318 (build/runs/samples_s1_after). CI runs this deck at slow alone, so for the typical half we ran it before and after the change ourselves on the header and cells of the CI run's typical mismatch sample 1 at 0.8296 V (build/runs/samples_typ_s1_before and samples_typ_s1_after). Slicer 8 (counting from 0) moved from 112.9053 to 114.4855 mV at code 31 and from -113.5419 to -113.0420 mV at code -32, one spacing of this search's coarser grid, so the deck keeps the PULSE.
-- A staircase step of 100 ps in place of 25 ps (with the PULSE clock, build/runs/v_step100_typ) moved four of bench slicer's twelve thresholds at typical by one spacing of the search's last grid: code -64 from -224.695 to -225.545 mV, -32 from -114.735 to -115.418 mV, -1 from -9.085 to -9.318 mV and 62 from 204.769 to 205.631 mV. Its staircases wrote 2,051 time points. The staircases keep 25 ps, and the slow half was not run. With both changes together the typical run (build/runs/slicer_typ_after, `signoff sim`) moved nine thresholds by up to 1.72 mV and the step from 3.413 to 3.427 mV.
+- A staircase step of 100 ps in place of 25 ps (with the PULSE clock, build/runs/v_step100_typ) moved four of bench slicer's twelve thresholds at typical by 0.23 to 0.86 mV: code -64 from -224.695 to -225.545 mV, -32 from -114.735 to -115.418 mV, -1 from -9.085 to -9.318 mV and 62 from 204.769 to 205.631 mV. Its staircases wrote 2,051 time points. The staircases keep 25 ps. The slow half was not run, and neither was a 100 ps step in the sample staircases of benches/samples.py. With both changes together the typical run (build/runs/slicer_typ_after, `signoff sim`) moved nine thresholds by up to 1.72 mV and the step from 3.413 to 3.427 mV.
