@@ -195,7 +195,7 @@ The pair below compares the CI run of commit f21e137 (/tmp/ci/main/build/signoff
 | 12 | 0.74378 / 0.74379 | 0 | 2.18810 | 2.84657 | 361.515 | 9.1 / 1.9 |
 | all twelve | | | | | | 98 / 24 |
 
-The fast corner was not run with the change.
+The fast corner was not run with the change. Typical sample 1 run again before and after the change on the same header and cells (build/runs/sbs_dac_before and sbs_dac_after, at a load near 4) printed the same figures in 35.6 and 9.9 CPU s.
 
 ## Bench clocks of the staircase decks
 
@@ -223,7 +223,7 @@ Each pair runs the changed bench on the header and cells of the CI run of commit
 
 Bench resolve (signoff/hs_slicer.toml) finds the code-0 threshold with the same staircases before it times the slicer. At slow, on the header and cells of the CI run's resolve folder (build/runs/resolve_slow_after), it printed offset_mv = -6.545 and resolve_ps = 554.4, as the CI run did. CI does not run it at typical, so there we ran the bench before and after the change ourselves on the CI run's typical header and the same cells (build/runs/resolve_typ_before and resolve_typ_after), and both printed offset_mv = -5.455 and resolve_ps = 407.1.
 
-The CI run and ours both shared the machine with other jobs (we saw loads of 15 to 25), so the CPU figures are not a measurement of the change on their own. The time points fell by 15 to 18%.
+The CI run and ours both shared the machine with other jobs (we saw loads of 15 to 25), so the CPU figures are not a measurement of the change on their own. The time points fell by 15 to 18%. Run side by side at typical on the same header and cells, the bench before the change and after it (build/runs/sbs_slicer_before and sbs_slicer_after) printed the same figures in 246.9 and 234.3 CPU s, so the clock saves about 5% of the bench.
 
 Three changes were tried and not taken:
 
