@@ -147,3 +147,86 @@ The loop settles a 20 mV step of the input common mode to 1% in 45 to 67 ns, wit
 - With the present guess of threshold over DAC voltage (0.42), the search of bench mismatch does not close on this cell, so the bench needs a guess of 1.05 before its rows can be judged on the project's own copy.
 - The sense resistors hang 600 kohm and the rhigh's capacitance, a few fF by the kit's area and perimeter terms, on each slicer's inputs. The lane and front-end benches have not been run with the new cell, and the eleven slicers that bench mismatch stands in by capacitors still carry the old input capacitance.
 - The comment of bench dac that the inputs do not reach the auxiliary gates no longer holds, because the loop sets their common mode from the inputs. The DAC voltage it reads is unchanged.
+
+## DC sweep of bench dac
+
+Bench dac walks the 128 codes in one `dc` sweep. On the nominal typical deck (bench dac's own deck, run again by ngspice alone in build/scratch/dac) the sweep took 23,591 Newton iterations, 184 a code, and ngspice fell back to gmin stepping 42 times. We found the cause by changing one thing at a time on that deck:
+
+- With every code input held and only the sweep source moving, a point took 2 iterations. A code input that falls in one step took about 16, and one that rises took 90 to 136.
+- Raised in 0.1 V steps, a code input cost 2 to 6 iterations a step, except for the step from 0.6 to 0.7 V, which fell back to gmin stepping and cost 296. That is where the cell's code inverter switches.
+- On the schematic netlist, with the cell's inverter replaced by an ideal one or with the two steering switches of that bit removed, a toggle of the bit cost about 7 to 10 iterations, against about 80 on average with both in place.
+- Raised in 24 mV steps, the inverted input fell from 1.19 to 0.02 V between 0.48 and 0.72 V of the code input, while the unit's sink node fell from 0.61 to 0.21 V and came back to 0.61 V only at 1.2 V.
+
+So the inverter turns the low-side switch of a steering pair off before the code input has turned the high-side switch on. In DC the sink node then falls until the high-side switch carries the unit with its small gate drive. Linearised at the last code, both switches are off, so a Newton step leaves the unit's current with no path and throws the sink node far from its solution, and the kit's PSP models carry no voltage limiting to stop that. We did not trace the failing iterations themselves. ngspice spends its 50 iterations on the point and then solves it again from scratch, which for this circuit takes gmin stepping (its first operating point does too, with NaN in the first iterations). Every step of the ascending sweep but one (code -1 to 0) raises a code input.
+
+The bench now also holds each inverted code input of the slicer (d0b to d6b) at the complement of its code input, so both switches of a pair move together between two codes. The inverters' outputs sit at the same rails at each code, so each code's solution is the same. On the same deck the sweep took 4,776 iterations, 37 a code, with 8 gmin steppings, and its outputs agreed with the old sweep's within 1 uV at every code. Sweeping in descending order instead gave 18,300 iterations, in Gray code 18,815, and walking each code change through 12 to 32 intermediate points gave 11,447 to 31,404, depending on where the points fell. ngspice's `itl2`, `noopiter` and KLU left the count above 22,000. Bench mismatch sweeps the same DAC with the same code sources, so it holds the inverted inputs in the same way during its sweep, through a conductance that is removed for its transients.
+
+The pair below compares the CI run of commit f21e137 (/tmp/ci/main/build/signoff/hogslice/spec/dac) with `signoff sim signoff/hogslice.toml dac --corner CORNER -j 1` with bench dac as committed here (run folders build/runs/dac_typical_after and build/runs/dac_slow_after), twelve samples at each corner. A cell with two values gives them before and after. No step is non-monotonic in any run, every sample kept its worst-DNL code, no figure moved by more than 0.001 mV, and step_min_lsb moved by at most 0.00034 LSB (sample 5 at both corners). CPU is the bench's own bench_cpu_s, and the CI run shared the machine with its other benches, so part of that difference is load. The iteration counts above come from single runs of one deck and do not depend on load.
+
+| Typical sample | Worst DNL, LSB | At code | Smallest step, mV | LSB, mV | Span, mV | CPU s |
+|---|---|---|---|---|---|---|
+| 1 | 0.26401 | -56 | 2.37800 | 3.23101 | 410.338 | 42.9 / 5.2 |
+| 2 | 0.20457 | 32 | 2.67679 / 2.67680 | 3.17376 | 403.067 | 39.9 / 5.6 |
+| 3 | 0.34517 | 48 | 2.24500 | 3.42839 | 435.405 | 25.9 / 4.6 |
+| 4 | 0.36891 | 0 | 2.60830 | 3.13761 | 398.476 | 30.2 / 5.8 |
+| 5 | 1.27065 / 1.27066 | 0 | 2.45600 / 2.45700 | 3.18894 | 404.995 | 24.2 / 3.7 |
+| 6 | 0.71779 / 0.71780 | 0 | 2.37570 | 3.14420 | 399.313 | 9.7 / 5.6 |
+| 7 | 0.39070 | 32 | 2.01657 / 2.01659 | 3.24708 | 412.379 | 21.7 / 6.4 |
+| 8 | 0.78707 | 0 | 0.70665 / 0.70666 | 3.31872 | 421.478 | 17.7 / 6.8 |
+| 9 | 0.57827 / 0.57828 | 0 | 1.89800 | 3.15969 | 401.280 | 23.8 / 3.5 |
+| 10 | 0.34829 | -32 | 2.13700 | 3.27908 | 416.443 | 26.9 / 4.1 |
+| 11 | 0.74940 | 0 | 0.83944 / 0.83945 | 3.34969 | 425.411 | 19.9 / 4.0 |
+| 12 | 0.60623 | 0 | 2.13680 / 2.13690 | 3.10963 | 394.923 | 14.6 / 4.7 |
+| all twelve | | | | | | 297 / 60 |
+
+| Slow sample | Worst DNL, LSB | At code | Smallest step, mV | LSB, mV | Span, mV | CPU s |
+|---|---|---|---|---|---|---|
+| 1 | 0.24560 | -56 | 2.22200 | 2.94540 | 374.066 | 6.5 / 1.8 |
+| 2 | 0.27427 | 32 | 2.58600 | 2.89515 | 367.684 | 6.8 / 2.1 |
+| 3 | 0.31569 / 0.31566 | 32 | 2.15200 | 3.13128 | 397.672 | 8.2 / 1.9 |
+| 4 | 0.39316 / 0.39312 | 0 | 2.44800 | 2.85460 | 362.534 | 5.8 / 1.8 |
+| 5 | 1.41550 / 1.41548 | 0 | 2.13200 / 2.13100 | 2.91529 | 370.242 | 9.6 / 2.0 |
+| 6 | 0.83238 | 0 | 2.10950 | 2.87670 | 365.341 | 10.2 / 2.1 |
+| 7 | 0.40857 / 0.40854 | 32 | 1.88809 / 1.88800 | 2.96066 | 376.004 | 7.3 / 1.8 |
+| 8 | 0.73072 / 0.73075 | 0 | 0.81752 / 0.81743 | 3.03596 | 385.567 | 7.1 / 2.1 |
+| 9 | 0.64426 / 0.64423 | 0 | 1.82700 / 1.82690 | 2.88976 | 366.999 | 7.3 / 2.2 |
+| 10 | 0.34881 | 32 | 1.94560 | 2.98775 | 379.444 | 11.0 / 2.1 |
+| 11 | 0.77935 / 0.77937 | 0 | 0.67445 / 0.67438 | 3.05663 | 388.192 | 8.9 / 2.0 |
+| 12 | 0.74378 / 0.74379 | 0 | 2.18810 | 2.84657 | 361.515 | 9.1 / 1.9 |
+| all twelve | | | | | | 98 / 24 |
+
+The fast corner was not run with the change. Typical sample 1 run again before and after the change on the same header and cells (build/runs/sbs_dac_before and sbs_dac_after, at a load near 4) printed the same figures in 35.6 and 9.9 CPU s.
+
+## Bench clocks of the staircase decks
+
+A PULSE source puts four breakpoints in every clock period, and ngspice takes small time steps around each corner whether or not anything happens there. The staircase decks of benches/slicer_char.py (bench slicer's thresholds, bench lane's DAC scale and bench resolve's search for the code-0 threshold) now drive the bench clock and the divided clock from a tanh of a sine. Its mid-swing instants are those of the PULSE, and its slope at mid-swing is that of a 50 ps edge, so its 10-90% time is 55 ps where the PULSE's is 40 ps. It is held at zero until a quarter period before its first rise, as the PULSE is. The sampling-delay, resolve and integration decks keep the PULSE, and so do the staircases of the slow model samples in benches/samples.py.
+
+Each pair runs the changed bench on the header and cells of the CI run of commit f21e137 and compares its figures with that run's (/tmp/ci/main/build/signoff/hogslice/spec). Bench slicer ran as `python3 benches/slicer.py` with the SIGNOFF variables set to copies of those files (run folders build/runs/v_clock_typ and v_clock_slow). Bench lane's DAC scale and sampling delay ran through lane_run.slicer_common_mode, lane_run.thresholds_at_corner and slicer_char.sampling_delay on the lane's own header and cells (build/runs/lane_clock_typ and lane_clock_slow), and are compared with the scale and delays in that run's corner.json. Time points are the rows that the staircase decks wrote, which do not depend on the machine's load. In bench slicer every printed figure, the twelve thresholds among them, came out the same as in the CI run to the last digit at both corners; the table gives a few.
+
+| Bench slicer | Typical, before | After | Slow, before | After |
+|---|---|---|---|---|
+| step, mV | 3.413 | 3.413 | 3.064 | 3.064 |
+| range, mV | 208.8 | 208.8 | 187.4 | 187.4 |
+| offset, mV | -5.455 | -5.455 | -5.455 | -5.455 |
+| threshold at code 63, mV | 208.797 | 208.797 | 187.388 | 187.388 |
+| threshold at code -64, mV | -224.695 | -224.695 | -201.720 | -201.720 |
+| steps not rising | 0 | 0 | 0 | 0 |
+| resolve, ps | 456.4 | 456.4 | 614.5 | 614.5 |
+| staircase time points | 3,150 | 2,688 | 3,224 | 2,654 |
+| bench_cpu_s | 267.1 | 191.0 | 276.6 | 187.2 |
+
+| Bench lane, DAC scale | Typical, before | After | Slow, before | After |
+|---|---|---|---|---|
+| thresholds at codes -32, 0, 31, mV | -114.7345, -5.4545, 99.8018 | the same | -103.7964, -5.4545, 89.7655 | the same |
+| staircase time points | 3,150 | 2,694 | 3,113 | 2,654 |
+| staircase CPU s | not timed alone | 38.0 | not timed alone | 30.5 |
+
+Bench resolve (signoff/hs_slicer.toml) finds the code-0 threshold with the same staircases before it times the slicer. At slow, on the header and cells of the CI run's resolve folder (build/runs/resolve_slow_after), it printed offset_mv = -6.545 and resolve_ps = 554.4, as the CI run did. CI does not run it at typical, so there we ran the bench before and after the change ourselves on the CI run's typical header and the same cells (build/runs/resolve_typ_before and resolve_typ_after), and both printed offset_mv = -5.455 and resolve_ps = 407.1.
+
+The CI run and ours both shared the machine with other jobs (we saw loads of 15 to 25), so the CPU figures are not a measurement of the change on their own. The time points fell by 15 to 18%. Run side by side at typical on the same header and cells, the bench before the change and after it (build/runs/sbs_slicer_before and sbs_slicer_after) printed the same figures in 246.9 and 234.3 CPU s, so the clock saves about 5% of the bench.
+
+Three changes were tried and not taken:
+
+- The sampling-delay deck with the same clock (lane_clock_typ, 10 ps step) gave 282.8125 ps for the even phase, as before, and 301.5625 ps for the odd phase against 292.1875 ps. That is one bracket of the search, 9.4 ps, where the pair allows 2 ps, so the deck keeps the PULSE. The slow half was not run.
+- The staircases of a slow model sample (benches/samples.py, its own deck) with the same clock. On the header and cells of the CI run's slow sample 1 and the common mode that the run computed (0.792055 V), all 24 thresholds of the twelve slicers came out the same as in that run's model.npz, with 3,688 time points against 4,318 (build/runs/samples_s1_after). CI runs this deck at slow alone, so for the typical half we ran it before and after the change ourselves on the header and cells of the CI run's typical mismatch sample 1 at 0.8296 V (build/runs/samples_typ_s1_before and samples_typ_s1_after). Slicer 8 (counting from 0) moved from 112.9053 to 114.4855 mV at code 31 and from -113.5419 to -113.0420 mV at code -32, one spacing of this search's coarser grid, so the deck keeps the PULSE.
+- A staircase step of 100 ps in place of 25 ps (with the PULSE clock, build/runs/v_step100_typ) moved four of bench slicer's twelve thresholds at typical by 0.23 to 0.86 mV: code -64 from -224.695 to -225.545 mV, -32 from -114.735 to -115.418 mV, -1 from -9.085 to -9.318 mV and 62 from 204.769 to 205.631 mV. Its staircases wrote 2,051 time points. The staircases keep 25 ps. The slow half was not run, and neither was a 100 ps step in the sample staircases of benches/samples.py. With both changes together the typical run (build/runs/slicer_typ_after, `signoff sim`) moved nine thresholds by up to 1.72 mV and the step from 3.413 to 3.427 mV.
