@@ -158,6 +158,24 @@ def pulse_response(ui=0.8e-9, edge=80e-12, dt=5e-12, window=409.6e-9, transfer=N
     return time, np.fft.irfft(spectrum, count) / dt
 
 
+def longer(h, dt, length, params=None):
+    """A pulse h (V, grid dt) after `length` metres more of the fitted cable, its bulk delay taken out."""
+    h = np.asarray(h, dtype=float)
+    if h.ndim != 1 or h.size < 2 or not np.all(np.isfinite(h)):
+        raise ValueError("the pulse must be a finite vector")
+    if not np.isfinite(length) or length <= 0 or not np.isfinite(dt) or dt <= 0:
+        raise ValueError(f"length {length} m and dt {dt} s must be positive")
+    params = replace(params or fitted_parameters(), length=float(length))
+
+    # Padded to four times the pulse, so that the cable's slow tail does not wrap onto its start
+    count = 4 * h.size
+    frequencies = np.fft.rfftfreq(count, dt)
+    transfer = cable_network(np.maximum(frequencies, 1.0), params).s[:, 1, 0]
+    transfer *= np.exp(2j * np.pi * frequencies * params.length * params.delay_per_metre)
+    transfer[0] = transfer[0].real
+    return np.fft.irfft(np.fft.rfft(h, count) * transfer, count)[:h.size]
+
+
 # LADDER
 
 def _series(z):

@@ -162,3 +162,23 @@ def test_ladder_pulse_matches_fft(ladder_pulse):
     main = expected[PRE_CURSORS]
     assert main > 0.3
     assert np.max(np.abs(measured - expected)) <= CURSOR_TOLERANCE * main
+
+
+def test_longer_cable_loses_its_loss_at_nyquist_and_keeps_its_timing():
+    # an impulse through 9.4 m more of the cable: 6.0 dB at 625 MHz, bulk delay taken out
+    impulse = np.zeros(4000)
+    impulse[100] = 1.0
+    response = channel.longer(impulse, DT, 9.4)
+    time = DT * np.arange(response.size)
+    gain = abs(np.sum(response * np.exp(-2j * np.pi * channel.NYQUIST * time)))
+    assert 20 * np.log10(gain) == pytest.approx(-6.01, abs=0.1)
+    assert abs(np.argmax(response) - 100) * DT < 0.2e-9
+    # 9.4 m pass 98% at DC, and the skin effect's slow tail keeps a few percent beyond 20 ns
+    assert 0.9 < response.sum() < 0.98
+
+
+def test_longer_cable_refuses_a_bad_pulse():
+    with pytest.raises(ValueError):
+        channel.longer([0.0, np.nan, 1.0], DT, 9.4)
+    with pytest.raises(ValueError):
+        channel.longer([0.0, 1.0, 0.0], DT, 0.0)
