@@ -4,7 +4,7 @@ import numpy as np
 from scipy.special import ndtr
 
 from eye import (CONDITION_B0, CONDITION_B1, PROBABILITY_FLOOR, SIGMA_JITTER, SIGMA_NOISE,
-                 TABLE_MAX, _positive, _vector, statistical_eye)
+                 TABLE_FULL_SCALE, TABLE_MAX, _positive, _vector, statistical_eye)
 
 
 # DETECTOR TABLES
@@ -19,12 +19,16 @@ class Tables:
 
 
 def quantise(llr, full_scale=None):
-    """Signed 8-bit tables with one scale for every slicer; full_scale (nats) maps to 127."""
+    """Signed 8-bit tables with one scale for every slicer; full_scale (nats) maps to 127.
+
+    By default the largest entry sets the full scale, up to TABLE_FULL_SCALE, and larger entries
+    saturate. The floor on probabilities lets an entry reach 69 nats, and a scale set by it would
+    leave about two counts a nat for the entries that decide."""
     llr = np.asarray(llr, dtype=float)
     if llr.size == 0 or not np.all(np.isfinite(llr)):
         raise ValueError("log-likelihoods are empty or non-finite")
     if full_scale is None:
-        full_scale = max(float(np.max(np.abs(llr))), 1.0)
+        full_scale = min(max(float(np.max(np.abs(llr))), 1.0), TABLE_FULL_SCALE)
     full_scale = _positive("full_scale", full_scale)
     scale = TABLE_MAX / full_scale
     table = np.clip(np.rint(llr * scale), -TABLE_MAX, TABLE_MAX).astype(np.int8)
@@ -131,24 +135,30 @@ def _region_sums(entries, order):
     return sums
 
 
-def sum_distribution(samples, thresholds, sigma, entries):
+def sum_distribution(samples, thresholds, sigma, entries, whole=True):
     """Distribution of one phase's detector sum, given its noiseless sample values.
 
     Each slicer adds its own independent noise (sigma, V rms) and reads 1 above its threshold;
-    entries[k] = (table value for output 0, for output 1) are integers. Returns the reachable
-    sums and their probabilities, shape (len(samples), number of sums).
+    entries[k] = (table value for output 0, for output 1) are integers, or any finite values
+    when whole is false. Returns the reachable sums and their probabilities, shape
+    (len(samples), number of sums).
     """
     samples = np.asarray(samples, dtype=float)
     thresholds = np.atleast_1d(np.asarray(thresholds, dtype=float))
     entries = np.asarray(entries)
-    if entries.shape != (thresholds.size, 2) or not np.all(entries == np.round(entries)):
-        raise ValueError("entries must be integer pairs, one for each threshold")
-    entries = entries.astype(np.int64)
+    if entries.shape != (thresholds.size, 2) or not np.all(np.isfinite(entries)):
+        raise ValueError("entries must be finite pairs, one for each threshold")
+    if whole:
+        if not np.all(entries == np.round(entries)):
+            raise ValueError("entries must be integer pairs, one for each threshold")
+        entries = entries.astype(np.int64)
+    else:
+        entries = entries.astype(float)
     sigma = _positive("slicer sigma", sigma)
 
     # Only the reachable sums are carried, at most two to the number of slicers, where the whole
     # span of sums can be thousands wide.
-    sums = np.zeros(1, dtype=np.int64)
+    sums = np.zeros(1, dtype=entries.dtype)
     probability = np.ones((samples.size, 1))
     for threshold, (zero, one) in zip(thresholds, entries):
         z = (samples - threshold) / sigma
@@ -160,27 +170,28 @@ def sum_distribution(samples, thresholds, sigma, entries):
     return sums, probability
 
 
-def error_rate(joint, tables):
+def error_rate(joint, tables, quantised=True):
     """Detector error per bit from the joint eye, with correct feedback and the tables' own thresholds.
 
     The front end's noise and the jitter are in the joint eye's grid; each slicer's own noise is
-    independent, so every pattern of slicer outputs is counted, not only the ordered ones.
+    independent, so every pattern of slicer outputs is counted, not only the ordered ones. With
+    quantised false the detector sums the unquantised log-likelihoods.
     """
     if tables.phase.max() > 1:
         raise ValueError("the joint eye holds two phases at most")
     members = [np.flatnonzero(tables.phase == p) for p in (0, 1)]
-    entries = tables.table.astype(np.int64)
+    entries = tables.table.astype(np.int64) if quantised else tables.llr
     error = 0.0
     for c in range(4):
         prev, b0 = CONDITION_B1[c], CONDITION_B0[c]
         sums, probability = [], []
         for p in (0, 1):
             if members[p].size == 0:
-                sums.append(np.zeros(1, dtype=np.int64))
+                sums.append(np.zeros(1, dtype=entries.dtype))
                 probability.append(np.ones((joint.size[p], 1)))
                 continue
             values, share = sum_distribution(joint.grid(p, c), tables.threshold[members[p]],
-                                             joint.sigma[p, c], entries[members[p], prev])
+                                             joint.sigma[p, c], entries[members[p], prev], quantised)
             sums.append(values)
             probability.append(share)
         wrong = ((sums[0][:, None] + sums[1][None, :]) > 0) != b0
@@ -190,4 +201,42 @@ def error_rate(joint, tables):
             continue
         pair = probability[0].T @ (joint.skewed[c].T @ probability[1])
         error += 0.25 * pair[wrong].sum()
+    return float(error)
+
+
+PATTERN_SLICERS = 8         # slicers of one phase whose joint patterns are counted, at most
+
+
+def pattern_distribution(samples, thresholds, sigma):
+    """Distribution of the pattern of slicer outputs, each slicer with its own noise (sigma, V rms),
+    given the noiseless sample values; pattern bit k is slicer k's output, shape (len(samples), 2**k)."""
+    samples = np.asarray(samples, dtype=float)
+    thresholds = np.atleast_1d(np.asarray(thresholds, dtype=float))
+    if thresholds.size > PATTERN_SLICERS:
+        raise ValueError(f"{thresholds.size} slicers at one phase, patterns are counted for {PATTERN_SLICERS} at most")
+    sigma = _positive("slicer sigma", sigma)
+    probability = np.ones((samples.size, 1))
+    for threshold in thresholds:
+        z = (samples - threshold) / sigma
+        probability = np.concatenate((probability * ndtr(-z)[:, None], probability * ndtr(z)[:, None]), axis=1)
+    return probability
+
+
+def pattern_error_rate(joint, thresholds):
+    """Error per bit of the joint-count detector, which decides by MAP on the joint pattern of every
+    slicer's output and the previous bit, as counts of those patterns would give it, with correct
+    feedback. It is the least error that any detector of these slicers' bits can reach, so it bounds
+    the summed detector, whose tables add the slicers' log-likelihoods as if they were independent."""
+    thresholds = [np.atleast_1d(np.asarray(t, dtype=float)) for t in thresholds]
+    if not 1 <= len(thresholds) <= 2:
+        raise ValueError("one or two threshold sets are needed")
+    while len(thresholds) < 2:
+        thresholds.append(np.empty(0))
+    pair = []
+    for c in range(4):
+        patterns = [pattern_distribution(joint.grid(p, c), thresholds[p], joint.sigma[p, c]) for p in (0, 1)]
+        pair.append(patterns[0].T @ (joint.skewed[c].T @ patterns[1]))
+    error = 0.0
+    for prev in (0, 1):
+        error += 0.25 * np.minimum(pair[prev], pair[2 + prev]).sum()
     return float(error)

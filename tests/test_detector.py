@@ -89,3 +89,58 @@ def test_correlation_between_phases_orders_the_error():
         results.append(placing.estimated_ber(h, DT, instants, thresholds, noise=split))
     assert results[0] < results[1] < results[2]
     assert results[2] - results[0] > 1.0
+
+
+# JOINT-COUNT BOUND AND UNQUANTISED TABLES
+
+def test_pattern_distribution_of_two_slicers():
+    probability = detector.pattern_distribution([0.0], [-0.002, 0.004], 0.002)
+    one = [q(-1.0), q(2.0)]
+    expected = [(1 - one[0]) * (1 - one[1]), one[0] * (1 - one[1]), (1 - one[0]) * one[1], one[0] * one[1]]
+    assert probability[0] == pytest.approx(expected)
+
+
+def test_one_slicer_bound_equals_the_detector():
+    # a lone slicer at the centre of a 100 mV eye errs at Q(100 mV / sigma) either way
+    h = pulse(0.1)
+    split = NoiseSplit(0.0, 0.1 / 6, 0.0)
+    summed = placing.estimated_ber(h, DT, [CENTRE], [[0.0]], noise=split)
+    bound = placing.estimated_bound(h, DT, [CENTRE], [[0.0]], noise=split)
+    assert bound == pytest.approx(np.log10(q(6.0)), abs=0.02)
+    assert summed == pytest.approx(bound, abs=0.02)
+
+
+def test_bound_sees_close_thresholds_as_one_look():
+    # Three slicers of one phase 2 mV apart share the front end's noise, which holds most of it; the
+    # summed detector adds their log-likelihoods three times over, while the joint-count detector
+    # reads their patterns.
+    h = pulse(0.1, 0.04)
+    split = one_pole(2.4e-3, 0.7e-3, 8e-12, 1e9).scaled(0.008)
+    thresholds = [np.array([-0.042, -0.040, -0.038]), np.array([0.0, 0.02])]
+    instants = [CENTRE, CENTRE + 0.25 * UI]
+    summed = placing.estimated_ber(h, DT, instants, thresholds, noise=split, quantised=False)
+    bound = placing.estimated_bound(h, DT, instants, thresholds, noise=split)
+    assert -8 < summed < -4
+    assert bound < summed - 2
+
+
+def test_unquantised_tables_match_fine_quantised_ones():
+    h = pulse(0.1, 0.03, -0.01)
+    split = one_pole(3e-3, 4e-3, 8e-12, 1e9).scaled(0.015)
+    thresholds = [np.array([-0.03, 0.0, 0.03]), np.array([-0.01, 0.02])]
+    instants = [CENTRE, CENTRE + 0.2 * UI]
+    quantised = placing.estimated_ber(h, DT, instants, thresholds, noise=split)
+    exact = placing.estimated_ber(h, DT, instants, thresholds, noise=split, quantised=False)
+    assert -12 < exact < -3
+    assert quantised == pytest.approx(exact, abs=0.1)
+
+
+def test_float_sums_need_whole_false():
+    values, probability = detector.sum_distribution([0.0], [0.0], 0.001, [[-0.5, 1.25]], whole=False)
+    assert values.tolist() == [-0.5, 1.25]
+    assert probability[0] == pytest.approx([0.5, 0.5])
+
+
+def test_pattern_bound_refuses_too_many_slicers():
+    with pytest.raises(ValueError):
+        detector.pattern_distribution([0.0], np.zeros(9), 0.001)
