@@ -60,6 +60,12 @@ class NoiseSplit:
         ratio = total / self.total
         return replace(self, frontend=self.frontend * ratio, slicer=self.slicer * ratio)
 
+    def in_front_end(self):
+        """The same total with all of it on the shared fan-out node."""
+        if self.lags.size == 0:
+            raise ValueError("front-end noise needs its correlation against lag")
+        return replace(self, frontend=self.total, slicer=0.0)
+
     def with_slicer(self, extra):
         """Extra independent noise on each slicer, as the threshold errors act in placement."""
         return replace(self, slicer=float(np.hypot(self.slicer, extra)))

@@ -50,3 +50,13 @@ def test_extra_slicer_noise_adds_in_quadrature():
 def test_bad_splits_raise(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_all_noise_in_the_front_end_keeps_the_total():
+    split = one_pole(1e-3, 2e-3, 8e-12, 1e9)
+    front = split.in_front_end()
+    assert front.total == pytest.approx(split.total)
+    assert front.slicer == 0.0 and front.frontend == pytest.approx(np.sqrt(5) * 1e-3)
+    assert front.rho(25e-12) == split.rho(25e-12)
+    with pytest.raises(ValueError):
+        NoiseSplit(0.0, 1e-3, 0.0).in_front_end()
