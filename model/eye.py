@@ -20,7 +20,6 @@ SCAN_THRESHOLD_STEP = 2e-3  # V, candidate grid during the phase scan
 PROBABILITY_FLOOR = 1e-30   # bounds every table entry to 69 nats
 TABLE_MAX = 127
 TABLE_FULL_SCALE = 20.0     # nats at TABLE_MAX, at most
-THRESHOLD_SIGMA = 5e-3      # V rms, threshold error assumed while placing
 
 # Conditions are indexed c = 2*b0 + b1, so prev = c % 2 and b0 = c // 2.
 CONDITION_B0 = np.array([0, 0, 1, 1])

@@ -113,6 +113,14 @@ def test_two_cursor_tables_have_the_right_signs():
     assert np.abs(tables.table).max() == 127
 
 
+def test_quantiser_full_scale_is_the_largest_entry_up_to_its_cap():
+    _, scale = detector.quantise(np.array([[[-3.0, 1.0], [0.2, 8.0]]]))
+    assert scale == pytest.approx(127 / 8)
+    table, scale = detector.quantise(np.array([[[-60.0, 1.0], [0.2, 8.0]]]))
+    assert scale == pytest.approx(127 / eye.TABLE_FULL_SCALE)
+    assert table.tolist() == [[[-127, 6], [1, 51]]]
+
+
 def test_quantiser_saturates_at_full_scale():
     table, scale = detector.quantise(np.array([[[-3.0, 1.0], [0.2, 8.0]]]), full_scale=4.0)
     assert scale == pytest.approx(127 / 4)
@@ -162,7 +170,7 @@ def test_place_two_cursor_channel():
     for t, placed in zip(placement.instants, placement.thresholds.values()):
         midpoint = 0.04 * (1 - abs(t - CENTRE) / (UI / 2))
         offsets.append([np.min(np.abs(placed + midpoint)), np.min(np.abs(placed - midpoint))])
-    assert np.min(offsets, axis=0).max() <= 0.006
+    assert np.min(offsets, axis=0).max() <= 0.006 + 1e-9
 
     # With feedback the half opening is h0; two phases beat one look at the peak
     # and cannot beat two independent looks at it
@@ -193,7 +201,8 @@ def test_group_tables_keep_group_and_level_order():
     thresholds["b1"] = [0.04, 0.0, -0.04]
     table, scale = detector.group_tables(h, DT, UI, instants, thresholds, sigma_noise=0.01, sigma_jitter=0.0)
     assert table.shape == (12, 2, 2) and table.dtype == np.int8
-    assert scale == pytest.approx(127 / np.log(1 / eye.PROBABILITY_FLOOR), rel=1e-6)
+    # the floor reaches 69 nats, beyond the capped full scale
+    assert scale == pytest.approx(127 / eye.TABLE_FULL_SCALE, rel=1e-6)
     # The slicer at -40 mV after a 0 and at +40 mV after a 1 reads b0 straight
     for group, low, high in ((0, 0, 2), (1, 3, 5), (2, 6, 8), (3, 11, 9)):
         assert table[low, 0, 1] > 60 and table[low, 0, 0] < -60

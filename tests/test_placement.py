@@ -8,16 +8,27 @@ from noise_split import NoiseSplit
 from test_eye import CENTRE, DT, UI, pulse
 
 
-def test_flash_thresholds_stay_in_the_dac_range():
+def test_clipped_flash_stacks_on_the_dac_limits():
     # a pulse twice as tall reaches +-150 mV, which the DAC cannot set
     h = pulse(0.2, 0.1)
-    thresholds = placing.flash_thresholds(h, DT, CENTRE, UI)
+    thresholds = placing.flash_thresholds(h, DT, CENTRE, UI, clipped=True)
     assert thresholds.size == 15
     assert thresholds.min() == pytest.approx(-eye.THRESHOLD_LIMIT)
     assert thresholds.max() == pytest.approx(eye.THRESHOLD_LIMIT)
     assert np.all(np.diff(thresholds) >= 0)
     # inside the range the spacing is kept
     assert thresholds[7] == pytest.approx(0.0) and thresholds[8] == pytest.approx(0.3 / 8)
+
+
+def test_flash_spreads_over_the_dac_range_when_it_reaches_beyond():
+    thresholds = placing.flash_thresholds(pulse(0.2, 0.1), DT, CENTRE, UI)
+    assert np.allclose(thresholds, 0.015 * np.arange(-7, 8))
+
+
+def test_flash_follows_an_offset_centre_within_the_range():
+    # a settled start at -1 moves the sample's centre to +0.1 V, and the range ends at +0.12 V
+    thresholds = placing.flash_thresholds(pulse(0.1), DT, CENTRE, UI, s_init=-1.0)
+    assert np.allclose(thresholds, 0.0 + 0.12 * np.arange(1, 16) / 16)
 
 
 def test_flash_thresholds_of_a_small_pulse_are_not_clipped():
@@ -72,3 +83,28 @@ def test_noise_margin_on_the_model():
 def test_bad_margin_inputs_raise(call):
     with pytest.raises(ValueError):
         call()
+
+
+# DESIGN NOISE
+
+def test_open_eye_is_placed_where_the_feedback_sample_reaches_the_target():
+    # one cursor of 100 mV: the feedback sample errs at Q(100 mV / sigma), 1e-12 at 14.2 mV
+    h = pulse(0.1)
+    split = NoiseSplit(0.0, 1e-3, 0.0)
+    design = placing.design_noise(h, DT, UI, split)
+    assert design.total == pytest.approx(0.1 / 7.0345, rel=0.01)
+    assert design.slicer / design.total == pytest.approx(1.0)
+
+
+def test_resolved_eye_is_placed_at_its_own_noise():
+    h = pulse(0.1)
+    split = NoiseSplit(0.0, 0.02, 0.0)
+    assert placing.design_noise(h, DT, UI, split) is split
+
+
+def test_design_noise_keeps_the_split():
+    split = NoiseSplit(1e-3, 2e-3, 8e-12, [0.0, 1e-9], [1.0, 0.0])
+    design = placing.design_noise(pulse(0.1), DT, UI, split)
+    assert design.total > 5e-3
+    assert design.frontend / design.slicer == pytest.approx(0.5)
+    assert design.jitter == split.jitter

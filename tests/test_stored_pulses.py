@@ -1,0 +1,93 @@
+import json
+
+import numpy as np
+import pytest
+
+import channel
+import eye
+import placement as placing
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+EXTRA_CABLE = 9.4           # m, 6 dB more loss at 625 MHz
+
+
+def stored(corner):
+    record = json.loads((CASES / f"corner_{corner}.json").read_text())
+    return np.asarray(record["pulse_v"], dtype=float), float(record["dt_s"])
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return stored("typical")
+
+
+@pytest.fixture(scope="module")
+def longer():
+    h, dt = stored("slow")
+    return channel.longer(h, dt, EXTRA_CABLE), dt
+
+
+def feedback_instant(h, dt, noise, phases=32):
+    """The instant of the UI where the two thresholds of a one-tap feedback sample do best, and h1 there."""
+    start, stop = placing.phase_window(h, dt)
+    best = None
+    for t in start + (stop - start) * np.arange(phases) / phases:
+        h1 = float(eye.cursors(h, dt, eye.UI, t, np.array([1])).value[0])
+        error = placing.estimated_ber(h, dt, [t], [[-h1, h1]], noise=noise)
+        if best is None or error < best[0]:
+            best = (error, t, h1)
+    return best
+
+
+# FLASH
+
+def test_flash_on_the_typical_pulse_spreads_within_the_dac_range(typical):
+    h, dt = typical
+    instant = placing.flash_instant(h, dt)
+    fair = placing.flash_thresholds(h, dt, instant)
+    clipped = placing.flash_thresholds(h, dt, instant, clipped=True)
+
+    # the pulse reaches about 248 mV, so the clipped flash stacks eight thresholds on the limits
+    assert np.unique(np.round(clipped, 9)).size == 9
+    assert np.allclose(np.diff(fair), 0.015) and fair[0] == pytest.approx(-0.105)
+
+    # 24 mV rms lies between the clipped flash's margin (22.5 mV) and the spread one's (26.4 mV)
+    noise = eye.NOISE.scaled(24e-3)
+    assert placing.estimated_ber(h, dt, [instant], [fair], noise=noise) < -12.5
+    assert placing.estimated_ber(h, dt, [instant], [clipped], noise=noise) > -11.5
+
+
+# ONE NOISE MODEL IN PLACEMENT AND ESTIMATE
+
+@pytest.mark.parametrize("case, instants, totals", [
+    ("typical", (4.725e-9, 4.775e-9), (30e-3, 24e-3, 18e-3)),
+    ("longer", (4.88e-9, 4.905e-9), (5e-3, 3e-3, 1.5e-3)),
+])
+def test_estimate_does_not_rise_with_snr(case, instants, totals, request):
+    h, dt = request.getfixturevalue(case)
+    estimates = [placing.place_at(h, dt, instants, (3, 3), noise=eye.NOISE.scaled(total)).log10_error
+                 for total in totals]
+    assert estimates[0] > -300
+    assert np.all(np.diff(estimates) <= 0), estimates
+
+
+@pytest.mark.parametrize("case, instants, total", [
+    ("typical", (4.725e-9, 4.775e-9), 24e-3),
+    ("longer", (4.88e-9, 4.905e-9), 1.5e-3),
+])
+def test_estimate_does_not_rise_with_slicer_count(case, instants, total, request):
+    h, dt = request.getfixturevalue(case)
+    noise = eye.NOISE.scaled(total)
+    estimates = [placing.place_at(h, dt, instants, counts, noise=noise).log10_error
+                 for counts in ((1, 1), (2, 2), (3, 3))]
+    assert estimates[0] > -300
+    assert np.all(np.diff(estimates) <= 0), estimates
+
+
+def test_four_slicers_are_no_worse_than_the_feedback_pair(longer):
+    h, dt = longer
+    feedback, instant, h1 = feedback_instant(h, dt, eye.NOISE)
+    assert 0.015 < h1 < 0.035 and -40 < feedback < -20
+    four = placing.place_at(h, dt, (instant, instant + 25e-12), (2, 2))
+    assert four.log10_error <= feedback
