@@ -445,7 +445,49 @@ def model_rows(h, delay, extra, figures):
     model = samples.SampleModel(h, STEP, UI, delay["a1"] - delay["a0"], extra["transfers"], extra["residual"], split,
                                 REFERENCE_STEP, h_half, UI_HALF_SPEED)
     figures.update(samples.error_rate_rows(model, six, four, half))
+    figures.update(comparison_rows(model, six, four))
     return six, model
+
+
+def clipped_flash(model):
+    """The flash spread over its whole noiseless reach, with the thresholds beyond the DAC's range
+    on its limits, as model.flash gives the flash spread within the range."""
+    instant = placing.flash_instant(model.h, model.step, model.ui)
+    thresholds = placing.flash_thresholds(model.h, model.step, instant, model.ui, clipped=True)
+    codes = samples.codes_for(thresholds, model.reference_step)
+    errors = model.errors([k % samples.SLICERS for k in range(len(codes))], codes)
+    nominal = [np.array(codes) * model.reference_step]
+    return [(np.array([instant + shift]), nominal, errors) for shift in (0.0, model.skew)]
+
+
+def comparison_rows(model, six, four):
+    """Figures printed beside the error-rate rows: the clipped flash, the joint-count detector's
+    bound, the summed detector with unquantised tables, and the margins with all noise in the
+    front end. Each takes the worse of the even and odd slicer sets."""
+    noise = model.noise
+    pairs = {"six": model.pairs(six, 3), "four": model.pairs(four, 2), "flash": model.flash(noise),
+             "flash_clipped": clipped_flash(model)}
+
+    def summed(name, quantised=True):
+        return lambda split: max(placing.estimated_ber(model.h, model.step, instants, nominal, errors, model.ui,
+                                                       split, quantised=quantised)
+                                 for instants, nominal, errors in pairs[name])
+
+    def bound(name):
+        return lambda split: max(placing.estimated_bound(model.h, model.step, instants, nominal, errors, model.ui,
+                                                         split)
+                                 for instants, nominal, errors in pairs[name])
+
+    figures = {"log10_ber_flash_clipped": summed("flash_clipped")(noise),
+               "noise_margin_flash_clipped_mv": 1e3 * placing.noise_margin(summed("flash_clipped"), noise),
+               "noise_margin_six_unquantised_mv": 1e3 * placing.noise_margin(summed("six", False), noise)}
+    for name in ("six", "four"):
+        figures[f"log10_bound_{name}"] = bound(name)(noise)
+        figures[f"noise_margin_bound_{name}_mv"] = 1e3 * placing.noise_margin(bound(name), noise)
+    front = noise.in_front_end()
+    for name in ("six", "four", "flash"):
+        figures[f"noise_margin_{name}_front_end_mv"] = 1e3 * placing.noise_margin(summed(name), front)
+    return figures
 
 
 def choose(h, start, delay, scale, placement=None):

@@ -170,3 +170,30 @@ def test_nominal_model_places_on_its_own_pulse(tmp_path, monkeypatch):
     assert figures["log10_ber_model"] < -12
     assert 0 < figures["phase_offset_ps"] <= 400
     assert (tmp_path / "model_nominal.json").is_file()
+
+
+class FlashModel:
+    """The parts of a sample's model that the clipped flash reads: every slicer off by +1 mV."""
+
+    def __init__(self, h):
+        self.h, self.step, self.ui, self.skew = h, lane_run.STEP, UI, 10e-12
+        self.reference_step = 3e-3
+
+    def errors(self, slicers, codes):
+        return np.full(len(codes), 1e-3)
+
+
+def test_clipped_flash_stacks_its_codes_on_the_dac_limits():
+    # cursors of 200 and 100 mV reach +-300 mV, beyond the +-120 mV that the DAC sets
+    step = lane_run.STEP
+    grid = np.arange(int(10 * UI / step)) * step
+    h = 0.2 * np.clip(1 - np.abs(grid - 3 * UI) / UI, 0, None) + 0.1 * np.clip(1 - np.abs(grid - 4 * UI) / UI, 0, None)
+    model = FlashModel(h)
+    sets = lane_run.clipped_flash(model)
+    assert len(sets) == 2
+    (even, nominal, errors), (odd, _, _) = sets
+    assert odd[0] - even[0] == pytest.approx(model.skew)
+    assert np.allclose(errors, 1e-3)
+    codes = np.round(nominal[0] / model.reference_step).astype(int)
+    assert codes.tolist()[:4] == [-40] * 4 and codes.tolist()[-4:] == [40] * 4
+    assert np.all(np.diff(codes) >= 0) and codes[7] == 0
