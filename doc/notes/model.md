@@ -1,20 +1,47 @@
-# Model: greedy placement, noise split and threshold errors of a sample
+# Model: placement, detector, noise split and threshold errors of a sample
 
-The greedy placement follows the iterative algorithm of "Space-time Slicer Architectures for Analog-to-Information Conversion in Channel Equalizers" (Section IV). It adds one threshold at a time from the candidate grid, and each time it takes the candidate that gives the lowest error of our own detector (the per-bit MAP with one bit of feedback).
+The greedy placement follows the iterative algorithm of "Space-time Slicer Architectures for Analog-to-Information Conversion in Channel Equalizers" (Section IV). It adds one threshold at a time from the candidate grid, and each time it takes the candidate that gives the lowest error of our own detector (the per-bit MAP with one bit of feedback, which sums one table entry per slicer). An exchange pass follows, in which each slicer is placed again with the others held.
 
-## Greedy placement on an open eye
+## One noise model in placement and estimate
 
-The first version placed at the noise the error rate is quoted at (1.5 mV rms). We ran it on a synthetic 60-UI pulse (a skin-effect line with 16 dB of loss at 625 MHz, followed by the plan's CTLE and fan-out gains), whose one-tap conditioned eye is open by 91 mV. The first slicer already brought the error below 1e-200. After that every candidate gave the same error to within rounding, the metric was flat, and the first minimum in the grid was the lowest candidate. The result was a slicer at -5 mV and five more at the edges of the range (-120, -119 and +120 mV). The detector still worked at nominal thresholds. However, a threshold error of a few millivolts would leave a single slicer doing all the work.
+The error rate counts each slicer's own noise as independent of every other slicer's, so two slicers can disagree in either order. Placement used to score candidates with thermometer regions, in which the slicers of one phase shared their own noise. The two models disagreed most where the slicers' own noise matters. In findings R35 and R51 of the design review findings, on channels with long post-cursor ISI, the estimate rose with SNR and with the slicer count, the phase pair jumped from one SNR to the next, and two slicers of one phase a few millivolts apart were chosen although the summed detector counts them as two looks.
 
-The fix:
+Placement now scores every candidate, and every phase pair of the scan, by the summed detector's own error under the estimate's statistics:
 
-- Placement adds an assumed threshold error of 5 mV rms to each slicer's own noise (`threshold_sigma` of `place()`). The metric then stays well above the underflow, and it penalises thresholds that sit close to a level. The paper also runs its placement at one fixed SNR (10 dB) and uses the result at every SNR.
-- When several candidates tie, the middle one of the tied run is taken.
-- The error that `place()` reports still uses the given noise alone, with the quantised tables.
+- The front end's noise and the jitter are in the joint eye's grid, and each slicer's own noise stays analytic and independent (`_Greedy.candidate_errors` in `model/placement.py`).
+- The candidates' entries are quantised at the scale that the tables will have. Two saturated entries of opposite sign cancel to zero, and a zero sum decides 0, as in the logic. The metric therefore sees the ties that the quantised detector makes. A placement scored with unquantised tables at 3.3 mV, tried by hand on the stored slow pulse with 9.4 m more cable, put two phase-B slicers 2 mV apart beside the feedback pair at phase A, and the quantised detector then erred at about 1e-4 at 1.5 mV.
+- Both tails of the other phase's sum are summed from their own ends, so that an error near 1e-30 is not lost in a difference of numbers near 1.
+
+The joint-count detector decides by MAP on the joint pattern of every slicer's output and the previous bit, with exact probabilities and correct feedback (`pattern_error_rate` in `model/detector.py`). No detector of the same slicer bits can do better, so bench model prints its error and noise margin beside the summed detector's as a bound.
+
+## Noise at which placement is made
+
+The first version placed at the noise the error rate is quoted at (1.5 mV rms). On an open eye the first slicer already brought the error below 1e-200, every later candidate scored alike, and the first minimum in the grid was the lowest candidate. The second version added 5 mV rms of assumed threshold error to each slicer's own noise. That made the slicers' own part dominate the split, so stacked thresholds looked like independent votes, and it moved the placement far from the noise at which the rows judge it.
+
+Placement is now made at a split with the given split's ratio and correlation (`design_noise`):
+
+- Where the best one-tap feedback sample of the UI errs more often than 1e-40 at the given noise, the given noise is kept. The 9.4 m case below is placed at 1.5 mV.
+- On an eye more open than that, the split is scaled up to the noise at which that feedback sample reaches 1e-12. The placement then serves the noise margin, which is the figure that tells arrangements apart at the specified channel. On the stored typical pulse (`tests/cases/corner_typical.json`) that noise is 19.8 mV rms.
+
+When several candidates tie, the middle one of the tied run is taken. The error that `place()` reports uses the given noise with the quantised tables.
+
+## Exchange pass
+
+Greedy placement cannot undo its first pick. In finding R49 of the design review findings, four slicers on a channel with 6 dB more loss were placed at 0 and +33 mV on both phases and did worse than the two thresholds of a one-tap feedback sample (plus and minus h1 at one phase).
+
+After the greedy search each slicer is removed in turn and placed again with the others held, and it moves only for a lower error. The pass repeats up to four times. The fine placement of a phase pair also starts a second search from the feedback pair at each phase that takes two slicers or more, fills the other slicers greedily, exchanges, and keeps the lower error of the two starts. Without that second start the exchange left four slicers at 1e-33.83 against the feedback pair's 1e-33.92 on the 9.4 m pulse (an earlier run of `test_four_slicers_are_no_worse_than_the_feedback_pair`), because the move to the pair takes two slicers at once.
+
+## Table scale
+
+The quantiser used to map the largest entry to 127. The probability floor (1e-30) lets an entry reach 69 nats, which left about two counts a nat for the entries that decide. The full scale is now the largest entry up to 20 nats (6.35 counts a nat), and larger entries saturate. Saturation makes exact ties more likely, which the placement metric above counts. Bench model prints the six slicers' noise margin with unquantised tables (`noise_margin_six_unquantised_mv`) beside the quantised one. In the run below the two differ by 0.002 and 0.11 mV.
+
+## Flash
+
+The 4-bit flash spreads its fifteen thresholds evenly over the smaller of its noiseless reach and the DAC's range (+-120 mV), at the instant whose noiseless one-tap conditioned eye is open widest. On the stored typical pulse the reach is about 248 mV, so the flash sits at -105 to +105 mV, 15 mV apart. The flash that spreads over its whole reach and clips to the DAC's range stacks eight thresholds on the limits (nine distinct, 31 mV apart). Bench model prints both, the clipped one as `noise_margin_flash_clipped_mv`, and row ber_flash is the spread one.
 
 ## Two phases counted as two looks
 
-The joint eye used to take noise and jitter as independent between the two phases. The placement puts phase B 25 ps after phase A, where the front end's noise on the shared fan-out node is almost the same voltage, so the model counted two looks where the circuit has one. On a symbol-spaced test channel most of the gain of six slicers over a one-phase bank came from this.
+The joint eye used to take noise and jitter as independent between the two phases. The placement then put phase B 25 ps after phase A, where the front end's noise on the shared fan-out node is almost the same voltage, so the model counted two looks where the circuit has one. On a symbol-spaced test channel most of the gain of six slicers over a one-phase bank came from this.
 
 The model now keeps three parts apart (`model/noise_split.py`):
 
@@ -33,12 +60,12 @@ Bench model measures both parts at its corner with `.noise` (sparse solver, sinc
 
 The error-rate rows assume 1.5 mV rms in total, which is split in the measured ratio. Every estimate prints the split and jitter it assumes.
 
-| Corner (run, no mismatch) | Front end, mV rms | One slicer, mV rms | Assumed front end / slicer, mV | Correlation at the pair's offset |
+| Run | Front end, measured, mV rms | One slicer, measured, mV rms | Assumed front end / slicer, mV | Correlation at the six slicers' offset |
 |---|---|---|---|---|
-| typical (`signoff sim signoff/hogslice.toml model --corner typical --samples 0`) | 0.904 | 1.462 | 0.789 / 1.276 | 0.861 at 25 ps |
-| slow (`signoff sim signoff/hogslice.toml model --corner slow --samples 6`, unseeded point) | 0.989 | 1.536 | 0.812 / 1.261 | 0.877 at 25 ps |
+| slow sample 1 | 0.740 | 0.975 | 0.907 / 1.195 | 0.424 at 150 ps |
+| slow sample 2 | 0.785 | 1.036 | 0.906 / 1.196 | 0.518 at 125 ps |
 
-Note that the measured total (1.70 mV at typical, 1.83 mV at slow) is above the 1.5 mV that the specification's error-rate rows assume. The slicer's pair dominates it (1.43 mV of the 1.46 mV at typical).
+Both rows are from `signoff sim signoff/hogslice.toml model --corner slow --samples 2 -j 2` on commit 0423db7 (run folder `build/signoff/hogslice.sim.model/spec/model/`). The measured total is 1.22 and 1.30 mV, below the 1.5 mV that the specification's error-rate rows assume, and the slicers' own part holds 63% of the assumed noise power. Earlier versions of this note quoted 0.812 and 1.261 mV with a correlation of 0.877 at 25 ps, from a slow run on older cells. The default split in `model/eye.py`, which the lane bench's placement uses, still holds the older typical figures (0.904 and 1.462 mV).
 
 ## Threshold errors of a mismatch sample
 
@@ -51,7 +78,7 @@ Each slow sample finds its own threshold errors without a closed-loop transient:
 
 The sampling delay and the even-odd skew of a sample are measured on the corner's nominal devices. The delay search steps code-0 slicers by 50 mV and reads each probe from a different slicer, and at sample 2 the sample's offsets made its decisions non-monotonic, so the run failed. Sample 1 was run before this change, with its delay on mismatched devices (skew 28 ps against 9 ps without mismatch).
 
-The rows take the worse of the even and odd slicer sets (the odd groups sample later by the measured even-odd skew). The four-slicer row uses the first two slicers of each group. The flash's fifteen thresholds reuse the sample's twelve transfers in turn, at the instant whose noiseless eye is open widest.
+The rows take the worse of the even and odd slicer sets (the odd groups sample later by the measured even-odd skew). The four-slicer row uses the first two slicers of each group. The flash's fifteen thresholds reuse the sample's twelve transfers in turn.
 
 ## Settled level of a sample's pulse
 
@@ -61,24 +88,45 @@ The model's pulses now read the settled level as the median over 20 to 10 UI ahe
 
 ## Results
 
-At the specified channel every estimate sits at the model's floor (log10 of -300), so the figure that tells the arrangements apart is the noise at which the estimate reaches 1e-12, with the same split ratio and jitter.
+At the specified channel every estimate sits at the model's floor (log10 of -300), so the figure that tells the arrangements apart is the noise at which the estimate reaches 1e-12, with the same split ratio and jitter. All figures below are from `signoff sim signoff/hogslice.toml model --corner slow --samples 2 -j 2` on commit 0423db7, whose run folders are under `build/signoff/hogslice.sim.model/spec/model/`. Rows ber, ber_half_speed and ber_four_slicers were met at both samples, and ber_flash printed -300 at both.
 
-| Run | log10 BER six, half speed, four, flash | Noise margin six / four / flash, mV rms | Worst threshold error used, mV | Trimmed codes |
+| Run | log10 BER six, half speed, four, flash | Worst threshold error used, mV | Trimmed codes | Phase offset six / four / half speed, ps |
 |---|---|---|---|---|
-| typical, no mismatch | -300, -300, -300, -300 | 26.2 / 24.3 / 23.1 | 2.97 | -1 to 0 |
-| slow, no mismatch | -300, -300, -300, -300 | 28.2 / 26.1 / 25.9 | 4.43 | -1 to 0 |
-| slow, sample 1 | -300, -300, -300, -300 | 27.5 / 25.3 / 24.7 | 4.53 | -13 to 8 |
-| slow, sample 2 | -300, -300, -300, -300 | 28.5 / 26.7 / 25.6 | 7.45 | -16 to 7 |
-| slow, sample 3 | -300, -300, -300, -300 | 27.4 / 25.3 / 24.4 | 4.39 | -22 to 19 |
-| slow, sample 4 | -300, -300, -300, -300 | 28.2 / 26.2 / 25.5 | 7.00 | -8 to 15 |
+| slow, sample 1 | -300, -300, -300, -300 | 1.64 | -10 to 4 | 150 / 100 / 500 |
+| slow, sample 2 | -300, -235.7, -300, -300 | 1.25 | -9 to 12 | 125 / 125 / 400 |
 
-The runs without mismatch are `signoff sim signoff/hogslice.toml model --corner typical --samples 0` and the unseeded point of `signoff sim signoff/hogslice.toml model --corner slow --samples 6`, both before the settled-level fix above, which changes nothing without mismatch. The samples were run by hand with signoff's own header of each sample (`.option seed=N` with the slow corner's mismatch sections) and the bench's environment, `python3 benches/lane_run.py model`, one sample after another.
+Noise margins in mV rms, with the default split and with all the noise on the fan-out node:
 
-In every run the six-slicer placement kept its phases 25 ps apart, where the front end's noise is correlated by 0.86 to 0.88. The slicers' own noise is the larger part of the split and is independent between the phases, and under those statistics the scan still found 25 ps best. At half speed the pair lay 50 ps apart at typical and 500 ps apart at slow.
+| Run | Six | Four | Flash | Clipped flash | Six, unquantised tables | Bound, six | Bound, four | Six, four, flash with all noise in the front end |
+|---|---|---|---|---|---|---|---|---|
+| slow, sample 1 | 25.93 | 24.62 | 25.67 | 20.36 | 25.93 | 25.94 | 24.59 | 18.99, 18.74, 18.62 |
+| slow, sample 2 | 28.81 | 26.01 | 27.20 | 21.04 | 28.92 | 28.92 | 26.05 | 21.54, 22.39, 20.30 |
 
-The bathtub in `doc/plots/margin_scan_slow.png` (made by `benches/plot_margin.py` from the samples' run folders) shifts both sampling instants of the six-slicer placement together, at 1.5 mV rms and 8 ps rms with each sample's threshold errors, and takes the worse of the even and odd slicer sets. For samples 1 to 3 the estimate stays below 1e-12 from about 370 ps before (sample 2 beyond the scan's 400 ps) to about 195 to 215 ps after the placed instants. Sample 4 is not in the plot, and samples 5 and 6 of the row's six were not run for this note.
+With the default split, six slicers win at the specified channel in both samples. Their lead over the flash spread within the DAC's range is 0.26 mV at sample 1 and 1.61 mV at sample 2, and over four slicers 1.31 and 2.80 mV. The clipped flash is 4.3 to 7.8 mV behind every other arrangement, so the earlier claim that six slicers beat the flash rested mostly on the clipping.
+
+Most of that lead comes from averaging the slicers' own noise, which the split puts at 63% of the power. With all the noise on the fan-out node the three arrangements lie within 0.4 mV of each other at sample 1, and four slicers lead at sample 2. Note that the placements were made for the default split, so these margins are not each arrangement's best with all the noise in the front end.
+
+The joint-count bound lies within 0.11 mV of the summed detector at both samples (the four-slicer margin at sample 1 sits 0.03 mV above its bound, inside the margin search's tolerance of 1%). At these placements the summed tables lose nothing that can be measured, and the capped quantiser loses at most 0.11 mV.
+
+The six-slicer placements put their thresholds near the middle of the eye, 125 and 150 ps apart, where the front end's noise is correlated by 0.52 and 0.42. At sample 1 phase A reads codes -2, 4 and 4 (-13.2, +4.8 and +4.8 mV realised), so two slicers share a threshold and act as two looks through their own noise, and phase B reads -1, 1 and 7 (-10.2, -4.2 and +13.8 mV). The nominal slow run of the same command placed its phases 100 ps apart.
+
+Earlier versions of this note gave margins of 27.4 to 28.5 mV for six slicers, 25.3 to 26.7 for four and 24.4 to 25.6 for the clipped flash, from slow samples 1 to 4 on older cells with thermometer-region placement. Those runs are not comparable with the ones above, because the cells and the split changed in between.
+
+The bathtub in `doc/plots/margin_scan_slow.png` (made by `benches/plot_margin.py` from the sample folders of those earlier runs) shifts both sampling instants of the six-slicer placement together. It was not redrawn for the present placement.
+
+## Beyond the specified channel
+
+The tests in `tests/test_stored_pulses.py` run the placement at fixed instants (`place_at`) on the stored typical pulse and on the stored slow pulse convolved with 9.4 m more of our fitted cable (`channel.longer`, 6.0 dB more loss at 625 MHz, bulk delay taken out). The longer pulse has a main cursor of 110 mV, h1 of 24 mV and 4.7 to 6.8 mV a UI over the next six UI, so ISI remains, and at 1.5 mV the estimates of two to six placed slicers lie between 1e-34 and 1e-40. The tests check that the estimate does not rise as the noise falls, or as the slicer count goes from one to three per phase, on both pulses, and that four slicers on the longer pulse are no worse than the feedback pair at its best instant.
+
+## Training in the logic
+
+The placement rule that the RTL mirrors (`model/training_rule.py`: one group at a time, thermometer regions of the group's own sample, joint counts, the tie rule) is unchanged, and the logic bench still compares the trained codes with it. The new scoring serves the model's rows, and the phase pair that `place()` gives to the lane bench's clock plan. That pair moved from 25 ps apart in the earlier runs to 100 ps in the nominal slow run above. Bench lane was not run with it.
 
 ## CPU time
+
+The slow samples of the run in Results took 1187 and 1209 CPU s and the nominal slow run 257 CPU s, as printed by `bench_cpu_s`. The command used 2659 CPU s in 24 minutes with four ngspice processes at a time on a shared machine. The new placement and the seven noise margins added to the printed figures cost more Python time than before. Timed by hand on the stored typical pulse with one slicer's transfer for all twelve (on a loaded machine), the six- and four-slicer placements took 97 CPU s, `samples.error_rate_rows` 42 CPU s, and the added figures (`comparison_rows` in `benches/lane_run.py`) 118 CPU s.
+
+The rest of this section was measured before those changes.
 
 A slow sample took 1056, 993, 1114 and 1058 CPU s (samples 1 to 4), against a target of 6 minutes. Roughly, in CPU minutes:
 
@@ -119,3 +167,4 @@ The staircases of slow sample 1 (signoff's header at seed 1, the cells of the sa
 - Below about 1e-20 the cut at 9 sigma makes the estimate optimistic, which does not touch a judgement at 1e-12.
 - The error rate assumes correct feedback, so a wrong previous decision can add at most about as much again.
 - Staircase thresholds move by one or two 1.2 mV levels when ngspice's largest step is raised from 10 ps to 40 ps, so the staircases keep 10 ps.
+- The joint-count bound, like the estimate, takes the feedback as correct. It bounds detectors that read the same slicers, not other placements.
