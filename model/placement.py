@@ -265,6 +265,7 @@ def design_noise(h, dt, ui=UI, noise=None, s_init=0.0, resolved=DESIGN_RESOLVED,
 
     def log10_error(sigma):
         return min(_log10(feedback_error(eye, sigma)) for eye in eyes)
+
     if log10_error(noise.total) > resolved:
         return noise
     low, high = noise.total, 1.0

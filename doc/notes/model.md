@@ -120,7 +120,7 @@ The tests in `tests/test_stored_pulses.py` run the placement at fixed instants (
 
 ## Training in the logic
 
-The placement rule that the RTL mirrors (`model/training_rule.py`: one group at a time, thermometer regions of the group's own sample, joint counts, the tie rule) is unchanged, and the logic bench still compares the trained codes with it. The new scoring serves the model's rows, and the phase pair that `place()` gives to the lane bench's clock plan. That pair moved from 25 ps apart in the earlier runs to 100 ps in the nominal slow run above. Bench lane was not run with it.
+The placement rule that the RTL mirrors (`model/training_rule.py`: one group at a time, thermometer regions of the group's own sample, joint counts, the tie rule) is unchanged, and the logic bench still compares the trained codes with it. The new scoring serves the model's rows, and the phase pair that `place()` gives to the lane bench's clock plan. That pair lay 25 ps apart in the earlier slow runs of this note and 100 ps apart in the nominal slow run above. At typical, `signoff sim signoff/hogslice.toml lane --corner typical -j 1` on commit 78833dd chose the same pair as the CI run of the main branch's commit f21e137 (phase A at 110965 ps and B 50 ps later), and the logic's training on it gave the same codes, order bits and tables as that run, so the transient would repeat that run's. We stopped it there, and bench lane was not run at slow or fast.
 
 ## CPU time
 
