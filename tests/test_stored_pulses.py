@@ -91,3 +91,17 @@ def test_four_slicers_are_no_worse_than_the_feedback_pair(longer):
     assert 0.015 < h1 < 0.035 and -40 < feedback < -20
     four = placing.place_at(h, dt, (instant, instant + 25e-12), (2, 2))
     assert four.log10_error <= feedback
+
+
+# TABLE SCALE
+
+def test_quantised_tables_cost_little_at_the_margin_on_the_typical_pulse(typical):
+    # a slow sample's six thresholds rounded to the millivolt, near their noise margin
+    h, dt = typical
+    thresholds = [np.array([-0.013, 0.005, 0.005]), np.array([-0.010, -0.004, 0.014])]
+    instants = (4.725e-9, 4.775e-9)
+    noise = eye.NOISE.scaled(26e-3)
+    quantised = placing.estimated_ber(h, dt, instants, thresholds, noise=noise)
+    exact = placing.estimated_ber(h, dt, instants, thresholds, noise=noise, quantised=False)
+    assert -16 < exact < -12
+    assert quantised == pytest.approx(exact, abs=0.1)

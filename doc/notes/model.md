@@ -33,7 +33,7 @@ After the greedy search each slicer is removed in turn and placed again with the
 
 ## Table scale
 
-The quantiser used to map the largest entry to 127. The probability floor (1e-30) lets an entry reach 69 nats, which left about two counts a nat for the entries that decide. The full scale is now the largest entry up to 20 nats (6.35 counts a nat), and larger entries saturate. Saturation makes exact ties more likely, which the placement metric above counts. Bench model prints the six slicers' noise margin with unquantised tables (`noise_margin_six_unquantised_mv`) beside the quantised one. In the run below the two differ by 0.002 and 0.11 mV.
+The quantiser used to map the largest entry to 127. The probability floor (1e-30) lets an entry reach 69 nats, which left about two counts a nat for the entries that decide. The full scale is now the largest entry up to 20 nats (6.35 counts a nat), and larger entries saturate. Saturation makes exact ties more likely, which the placement metric above counts. Bench model prints the six slicers' noise margin with unquantised tables (`noise_margin_six_unquantised_mv`) beside the quantised one. In the run below the two differ by 0.002 and 0.11 mV. The cap is not free further from the margin. Tried by hand on the stored typical pulse with slow sample 1's thresholds rounded to the millivolt, at a phase pair 50 ps apart, the capped tables gave 1e-16.5 at 22 mV rms against 1e-17.4 with unquantised or uncapped tables, and the three agreed at 26 and 30 mV.
 
 ## Flash
 
