@@ -209,7 +209,7 @@ PATTERN_SLICERS = 8         # slicers of one phase whose joint patterns are coun
 
 def pattern_distribution(samples, thresholds, sigma):
     """Distribution of the pattern of slicer outputs, each slicer with its own noise (sigma, V rms),
-    given the noiseless sample values; pattern bit k is slicer k's output, shape (len(samples), 2**k)."""
+    given the noiseless sample values; bit k of a pattern is slicer k's output, shape (len(samples), 2**slicers)."""
     samples = np.asarray(samples, dtype=float)
     thresholds = np.atleast_1d(np.asarray(thresholds, dtype=float))
     if thresholds.size > PATTERN_SLICERS:
