@@ -110,7 +110,16 @@ The joint-count bound lies within 0.11 mV of the summed detector at both samples
 
 The six-slicer placements put their thresholds near the middle of the eye, 125 and 150 ps apart, where the front end's noise is correlated by 0.52 and 0.42. At sample 1 phase A reads codes -2, 4 and 4 (-13.2, +4.8 and +4.8 mV realised), so two slicers share a threshold and act as two looks through their own noise, and phase B reads -1, 1 and 7 (-10.2, -4.2 and +13.8 mV). The nominal slow run of the same command placed its phases 100 ps apart.
 
-Earlier versions of this note gave margins of 27.4 to 28.5 mV for six slicers, 25.3 to 26.7 for four and 24.4 to 25.6 for the clipped flash, from slow samples 1 to 4 on older cells with thermometer-region placement. Those runs are not comparable with the ones above, because the cells and the split changed in between.
+The clean-clone `.ci/run` of commit f21e137, the main branch before these changes, ran the same two samples with the same cells, so it measured the same noise split and trims. Its figures, against ours:
+
+| Run | log10 BER six | Margin six, mV | Margin four, mV | Margin flash, mV | Worst threshold error used, mV | Phase offset six / four / half speed, ps | bench_cpu_s |
+|---|---|---|---|---|---|---|---|
+| sample 1, f21e137 | -97.8 | 23.05 | 22.01 | 20.61 (clipped) | 10.28 | 200 / 25 / 50 | 932 |
+| sample 1, this branch | -300 | 25.93 | 24.62 | 25.67 (20.36 clipped) | 1.64 | 150 / 100 / 500 | 1187 |
+| sample 2, f21e137 | -300 | 25.15 | 23.29 | 21.61 (clipped) | 3.21 | 25 / 25 / 350 | 823 |
+| sample 2, this branch | -300 | 28.81 | 26.01 | 27.20 (21.04 clipped) | 1.25 | 125 / 125 / 400 | 1209 |
+
+The six-slicer margin rose by 2.9 and 3.7 mV and the four-slicer margin by 2.6 and 2.7 mV. The clipped flash has the same thresholds and errors in both runs, and it lost 0.25 and 0.57 mV to the capped table scale, because its stacked slicers saturate together. The nominal slow run of f21e137 placed its phases 25 ps apart (274 CPU s), where ours placed them 100 ps apart (257 CPU s).
 
 The bathtub in `doc/plots/margin_scan_slow.png` (made by `benches/plot_margin.py` from the sample folders of those earlier runs) shifts both sampling instants of the six-slicer placement together. It was not redrawn for the present placement.
 
@@ -124,7 +133,7 @@ The placement rule that the RTL mirrors (`model/training_rule.py`: one group at 
 
 ## CPU time
 
-The slow samples of the run in Results took 1187 and 1209 CPU s and the nominal slow run 257 CPU s, as printed by `bench_cpu_s`. The command used 2659 CPU s in 24 minutes with four ngspice processes at a time on a shared machine. The new placement and the seven noise margins added to the printed figures cost more Python time than before. Timed by hand on the stored typical pulse with one slicer's transfer for all twelve (on a loaded machine), the six- and four-slicer placements took 97 CPU s, `samples.error_rate_rows` 42 CPU s, and the added figures (`comparison_rows` in `benches/lane_run.py`) 118 CPU s.
+The slow samples of the run in Results took 1187 and 1209 CPU s and the nominal slow run 257 CPU s, as printed by `bench_cpu_s`, against 932, 823 and 274 CPU s for the same runs of f21e137 in its CI run. The machine was loaded differently in the two runs. The command used 2659 CPU s in 24 minutes with four ngspice processes at a time on a shared machine. The new placement and the seven noise margins added to the printed figures cost more Python time than before. Timed by hand on the stored typical pulse with one slicer's transfer for all twelve (on a loaded machine), the six- and four-slicer placements took 97 CPU s, `samples.error_rate_rows` 42 CPU s, and the added figures (`comparison_rows` in `benches/lane_run.py`) 118 CPU s.
 
 The rest of this section was measured before those changes.
 
