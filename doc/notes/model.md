@@ -119,7 +119,7 @@ The clean-clone `.ci/run` of commit f21e137, the main branch before these change
 | sample 2, f21e137 | -300 | 25.15 | 23.29 | 21.61 (clipped) | 3.21 | 25 / 25 / 350 | 823 |
 | sample 2, this branch | -300 | 28.81 | 26.01 | 27.20 (21.04 clipped) | 1.25 | 125 / 125 / 400 | 1209 |
 
-The six-slicer margin rose by 2.9 and 3.7 mV and the four-slicer margin by 2.6 and 2.7 mV. The clipped flash has the same thresholds and errors in both runs, and it lost 0.25 and 0.57 mV to the capped table scale, because its stacked slicers saturate together. The nominal slow run of f21e137 placed its phases 25 ps apart (274 CPU s), where ours placed them 100 ps apart (257 CPU s).
+The six-slicer margin rose by 2.9 and 3.7 mV and the four-slicer margin by 2.6 and 2.7 mV. The clipped flash has the same instant, thresholds and errors in both runs, so the capped table scale, the only change in its estimate, cost it 0.25 and 0.57 mV. The nominal slow run of f21e137 placed its phases 25 ps apart (274 CPU s), where ours placed them 100 ps apart (257 CPU s).
 
 The bathtub in `doc/plots/margin_scan_slow.png` (made by `benches/plot_margin.py` from the sample folders of those earlier runs) shifts both sampling instants of the six-slicer placement together. It was not redrawn for the present placement.
 
