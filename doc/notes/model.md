@@ -125,7 +125,9 @@ The bathtub in `doc/plots/margin_scan_slow.png` (made by `benches/plot_margin.py
 
 ## Beyond the specified channel
 
-The tests in `tests/test_stored_pulses.py` run the placement at fixed instants (`place_at`) on the stored typical pulse and on the stored slow pulse convolved with 9.4 m more of our fitted cable (`channel.longer`, 6.0 dB more loss at 625 MHz, bulk delay taken out). The longer pulse has a main cursor of 110 mV, h1 of 24 mV and 4.7 to 6.8 mV a UI over the next six UI, so ISI remains, and at 1.5 mV the estimates of two to six placed slicers lie between 1e-34 and 1e-40. The tests check that the estimate does not rise as the noise falls, or as the slicer count goes from one to three per phase, on both pulses, and that four slicers on the longer pulse are no worse than the feedback pair at its best instant.
+The tests in `tests/test_stored_pulses.py` run the placement at fixed instants (`place_at`) on the stored typical pulse and on the stored slow pulse convolved with 9.4 m more of our fitted cable (`channel.longer`, 6.0 dB more loss at 625 MHz, bulk delay taken out). The longer pulse has a main cursor of 110 mV, h1 of 24 mV and 4.7 to 6.8 mV a UI over the next six UI, so ISI remains. The tests check that the estimate does not rise as the noise falls, or as the slicer count goes from one to three per phase, on both pulses, and that four slicers on the longer pulse are no worse than the feedback pair at its best instant.
+
+Run by hand with `place_at` at the tests' instants on the longer pulse and the default split at 1.5 mV, one, two and three slicers per phase gave 1e-34.5, 1e-38.5 and 1e-41.7. Two slicers per phase went to about plus and minus h1 at both phases (-33, +33 and -30, +30 mV). At the feedback pair's best instant (h1 of 27.8 mV there) the pair gave 1e-33.9, and four slicers with phase A at that instant and B 25 ps later gave 1e-36.6.
 
 ## Training in the logic
 
