@@ -1,8 +1,8 @@
 .subckt hs_bias IREF EN ICTLE IFAN IDAC11 IDAC10 IDAC9 IDAC8 IDAC7 IDAC6 IDAC5 IDAC4 IDAC3 IDAC2 IDAC1 IDAC0 VDDA VSSA
 
 * REFERENCE INPUT
-xref IREF IREF VSSA VSSA sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u        $ 50 uA from the bench, long for matching
-xsink PBDRAIN IREF VSSA VSSA sg13_lv_nmos w=0.42u l=0.5u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u    $ one tenth, 5 uA into the PMOS diode
+xref IREF IREF VSSA VSSA sg13_lv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u        $ 50 uA from the bench in ten 1 um fingers, long so the drain level matters little
+xsink PBDRAIN IREF VSSA VSSA sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ one finger of xref, 5 uA into the PMOS diode
 xsinkon PB EN PBDRAIN VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ series switch, opens the chain in idle
 
 * PMOS DIODE
