@@ -38,13 +38,23 @@ vsensen sensen rxn 0
 
 * FRONT END
 xterm rxp rxn termp termn cal en vdda 0 hs_term
-xctle termp termn ctlep ctlen ictle half vdda 0 hs_ctle
-xfanout ctlep ctlen fanp fann ifan vdda 0 hs_fanout
+xctle termp termn ctlep ctlen ictle half vdda_ctle 0 hs_ctle
+xfanout ctlep ctlen fanp fann ifan vdda_fanout 0 hs_fanout
+* Each stage's supply current is its two tails, since its mirror diode draws from the bias.
+vctle_supply vdda vdda_ctle 0
+vfanout_supply vdda vdda_fanout 0
 cslicerp fanp 0 172f
 cslicern fann 0 172f
 
 .control
 set num_threads=1
+
+* TAIL CURRENTS
+op
+let ctle_tail_ua = 1e6 * i(vctle_supply) / 2
+let fanout_tail_ua = 1e6 * i(vfanout_supply) / 2
+echo "ctle_tail_ua = $&ctle_tail_ua"
+echo "fanout_tail_ua = $&fanout_tail_ua"
 
 * RETURN LOSS
 ac lin 616 10e6 625e6
