@@ -1,8 +1,8 @@
 .subckt hs_term RXP RXN OUTP OUTN CAL EN VDDA VSSA
 
 * PADS AND ESD
-cpadp RXP VSSA 100f                 $ bond pad estimate, the kit pad model is empty
-cpadn RXN VSSA 100f                 $ bond pad estimate, the kit pad model is empty
+cpadp RXP VSSA 148f                 $ the kit pad model is empty, so this estimate makes 200 fF with the ESD diodes' 52 fF at VCM
+cpadn RXN VSSA 148f                 $ the kit pad model is empty, so this estimate makes 200 fF with the ESD diodes' 52 fF at VCM
 xesdup VDDA RXP VSSA diodevdd_2kv
 xesddp VDDA RXP VSSA diodevss_2kv
 xesdun VDDA RXN VSSA diodevdd_2kv
