@@ -49,13 +49,6 @@ cslicern fann 0 172f
 .control
 set num_threads=1
 
-* TAIL CURRENTS
-op
-let ctle_tail_ua = 1e6 * i(vctle_supply) / 2
-let fanout_tail_ua = 1e6 * i(vfanout_supply) / 2
-echo "ctle_tail_ua = $&ctle_tail_ua"
-echo "fanout_tail_ua = $&fanout_tail_ua"
-
 * RETURN LOSS
 ac lin 616 10e6 625e6
 let zdiff = (v(rxp) - v(rxn)) / i(vsensep)
@@ -74,9 +67,18 @@ let settled = time ge 4n
 let cal_residual_mv = 1000 * vecmax(abs(residual) * settled)
 echo "cal_residual_mv = $&cal_residual_mv"
 
+* RUNNING OPERATING POINT
+* CAL is still high from the residual run, and its ties hold the CTLE gates at VCM, their DC level in run too.
+op
+
+* TAIL CURRENTS
+let ctle_tail_ua = 1e6 * i(vctle_supply) / 2
+let fanout_tail_ua = 1e6 * i(vfanout_supply) / 2
+echo "ctle_tail_ua = $&ctle_tail_ua"
+echo "fanout_tail_ua = $&fanout_tail_ua"
+
 * VCM IN IDLE
 * The divider stays on with EN low, so the DC blocks keep the charge they had while running.
-op
 alter ven dc = 0
 op
 let idle_vcm_shift_mv = 1000 * abs((op1.v(rxp) + op1.v(rxn)) / 2 - (v(rxp) + v(rxn)) / 2)
