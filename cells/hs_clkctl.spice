@@ -1,18 +1,31 @@
 .subckt hs_clkctl CKA CKB EN BSEL RSTA RSTB VDDA VSSA
 
-* LOCAL CLOCK, PHASE A
-xmca1p clocka_n CKA VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 3 fF on the bench clock
-xmca1n clocka_n CKA VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* GATED RECEIVER, PHASE A
+* EN low holds every local clock still, so in idle nothing past the pins toggles.
+xmca1p clocka_n CKA VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 4 fF on the bench clock
+xmca3p clocka_n EN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; EN low holds clocka_n high
+xmca1n clocka_n CKA clocka_stack VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clock device on top of the stack, twice the inverter's width
+xmca3n clocka_stack EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static EN device at the rail
 xmca2p clocka_p clocka_n VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives two flops
 xmca2n clocka_p clocka_n VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* GATED RECEIVERS, PHASE B
+xmen1p enable_n EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static
+xmen1n enable_n EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmcb1p clockb_inverted CKB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as on phase A
+xmcb4p clockb_inverted EN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcb1n clockb_inverted CKB clockb_stack VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcb4n clockb_stack EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* CKB itself is gated by a pass gate, which adds less delay to the rising-edge path than an inverter pair would.
+xmgtp clockb_true enable_n CKB VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as the select gates below
+xmgtn clockb_true EN CKB VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgtd clockb_true enable_n VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds clockb_true low in idle
+
 * EDGE SELECT, PHASE B
-xmcb1p clockb_inverted CKB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 3 fF on the bench clock
-xmcb1n clockb_inverted CKB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsel1p bsel_n BSEL VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static select
 xmsel1n bsel_n BSEL VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmsel2p clockb_selected BSEL CKB VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; rising edge when BSEL is low
-xmsel2n clockb_selected bsel_n CKB VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsel2p clockb_selected BSEL clockb_true VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; rising edge when BSEL is low
+xmsel2n clockb_selected bsel_n clockb_true VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsel3p clockb_selected bsel_n clockb_inverted VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; falling edge when BSEL is high
 xmsel3n clockb_selected BSEL clockb_inverted VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcb2p clockb_n clockb_selected VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as on phase A
