@@ -68,12 +68,17 @@ flow:
 CROSSED := benches/crossed.toml
 CROSSED_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSED_BENCHES := frontend slicer clocks demux
+# the lane's pulse response where the front end has the least bias
+CROSSED_PULSE_CORNERS := slow_cold
 
 crossed: all
 	mkdir -p build/crossed
 	status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim $(CROSSED) $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
-	done; done; exit $$status
+	done; done; \
+	for corner in $(CROSSED_PULSE_CORNERS); do \
+	  signoff sim $(CROSSED) model --corner $$corner > build/crossed/model.$$corner.log 2>&1 || status=1; \
+	done; exit $$status
 
 signoff: all
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
