@@ -41,3 +41,36 @@ The threshold step missed its lower limit of 2.7 mV at both slow crossings, with
 The slicer now holds the middle of its auxiliary gates at the middle of its inputs with a small loop, and its auxiliary pair is a copy of the main pair. The slicer bench then gave 2.94 mV at slow_cold, 2.92 mV at slow_fast_passives, 3.37 mV at fast_hot_low and 3.86 mV at fast_slow_passives (runs and folders in the slicer note, section on the threshold error and the crossed corners). The cold crossing is kept as the project's own row threshold_step_cold (bench slicer at the slow corner with `at = {temp = -40}`); the crossing of the passives has no such key, so it stays with `make crossed`. The table above holds the runs made before the fix.
 
 Every other figure met its limit at every crossing.
+
+## Bias and pad changes at the crossings
+
+The bias copy in hs_bias and the pad estimate in hs_term changed after the runs above (frontend note). Bench frontend, which now also prints each tail's current, was run again at the four crossings at commit e5f5a02 with `signoff sim benches/crossed.toml frontend --corner CORNER -j 1`:
+
+| Corner | Return loss | CAL residual | Idle VCM shift | CTLE tail | Fan-out tail | Met | CPU |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 26.3 dB | 0.019 mV | 1.0e-05 mV | 317 uA | 991 uA | yes | 13 s |
+| fast_hot_low | 25.7 dB | 0.016 mV | 8.4e-05 mV | 408 uA | 1255 uA | yes | 10 s |
+| slow_fast_passives | 25.7 dB | 0.018 mV | 7.7e-06 mV | 351 uA | 1100 uA | yes | 10 s |
+| fast_slow_passives | 26.2 dB | 0.015 mV | 9.6e-05 mV | 411 uA | 1253 uA | yes | 10 s |
+
+Benches slicer, clocks and demux were not run again at the crossings.
+
+## Lane pulse at slow and cold
+
+The lane had never run at slow_cold, where the front end had the least bias. `make crossed` now also runs a nominal bench model there, which takes the lane's pulse response at the slicers through the channel, places the six slicers on it and runs the wake. The crossed configuration now simulates the drawn slicer's extraction, as the sign-off configuration does. The runs of bench slicer and demux in the first table used the slicer's schematic.
+
+We ran it once on the cells of commit f21e137 and once at commit ef2fc75, with `signoff sim benches/crossed.toml model --corner slow_cold -j 1`:
+
+| Figure | f21e137 | ef2fc75 |
+|---|---|---|
+| main cursor at the slicers | 177.5 mV | 203.0 mV |
+| h1 | 9.28 mV | 9.63 mV |
+| model error rate, log10 | -300 | -300 |
+| phase offset of B | 25 ps | 25 ps |
+| DAC settle after wake | 216.7 ns | 217.2 ns |
+| DAC and auxiliary common mode settled | 245.6 ns | 283.2 ns |
+| data resumes after the wake command | 654.3 ns | 654.3 ns |
+| CPU (bench_cpu_s) | 187 s | 224 s |
+
+The bias change gave the main cursor 14% more at slow_cold. The auxiliary common mode now settles 38 ns later, still inside the logic's own wait of 520 ns, so the resume time is unchanged. The error rate sits at the model's floor either way, so it cannot tell the two apart.
+
