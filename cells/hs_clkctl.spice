@@ -9,25 +9,30 @@ xmca3n clocka_stack EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=
 xmca2p clocka_p clocka_n VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives two flops
 xmca2n clocka_p clocka_n VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* GATED RECEIVERS, PHASE B
-xmen1p enable_n EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static
-xmen1n enable_n EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* GATED RECEIVER, PHASE B
 xmcb1p clockb_inverted CKB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as on phase A
 xmcb4p clockb_inverted EN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcb1n clockb_inverted CKB clockb_stack VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcb4n clockb_stack EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* CKB itself is gated by a pass gate, which adds less delay to the rising-edge path than an inverter pair would.
-xmgtp clockb_true enable_n CKB VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as the select gates below
-xmgtn clockb_true EN CKB VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgtd clockb_true enable_n VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds clockb_true low in idle
 
 * EDGE SELECT, PHASE B
+* The rising-edge gate passes CKB itself and opens only with EN, so that path gains no gate delay from the gating.
+xmen1p enable_n EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static
+xmen1n enable_n EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsel1p bsel_n BSEL VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static select
 xmsel1n bsel_n BSEL VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmsel2p clockb_selected BSEL clockb_true VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; rising edge when BSEL is low
-xmsel2n clockb_selected bsel_n clockb_true VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtk1p take_stack BSEL VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; NOR, series pair twice the inverter
+xmtk2p take_rising enable_n take_stack VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmtk1n take_rising BSEL VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtk2n take_rising enable_n VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtk3p take_rising_n take_rising VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static
+xmtk3n take_rising_n take_rising VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsel2p clockb_selected take_rising_n CKB VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; rising edge when BSEL is low and EN high
+xmsel2n clockb_selected take_rising CKB VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsel3p clockb_selected bsel_n clockb_inverted VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; falling edge when BSEL is high
 xmsel3n clockb_selected BSEL clockb_inverted VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhold1n clockb_selected enable_n hold_stack VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the select low in idle with BSEL low
+xmhold2n hold_stack bsel_n VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmcb2p clockb_n clockb_selected VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as on phase A
 xmcb2n clockb_n clockb_selected VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcb3p clockb_p clockb_n VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
