@@ -21,6 +21,38 @@ The wake bench (clocks), run at all three corners after the fix with offsets fro
 
 The release into the dividers is unchanged, because RSTB still leaves through its own RC and driver.
 
+## Clock receivers in idle
+
+hs_clkctl took CKA and CKB at the pins through plain inverters, and its B edge select passed CKB itself, so in idle its two receivers, the select and the pass gates of its three flops kept toggling at 625 MHz while bias and the other clocks were off. In a transient of the cell alone at typical, run by hand with both bench clocks running and 20 fF on each release wire, it drew 42 uA with EN low and BSEL low and 52 uA with BSEL high. EN now stops it:
+
+- CKA and CKB each enter a NAND with EN in place of the inverter, with the clock device on top of the stack as in hs_clkbuf, so in idle both local clocks rest with the flops' masters open and their slaves closed.
+- The rising-edge gate of the B select passes CKB only while EN is high and BSEL low (a NOR of BSEL and the inverse of EN drives it), and two small NMOS hold the select low in idle with BSEL low. With BSEL high the select passes the gated receiver, which rests high.
+
+The same transient now draws 38 nA with EN low at either BSEL. Every flop is still cleared by EN low, and RSTA and RSTB are still asserted by EN at once.
+
+The first gated version put an EN pass gate in series with the select's rising-edge gate. Bench clocks found no order error with it at typical, slow and fast (commit a1b2b9e), but the BSEL-low release moved 48 ps later at typical and 64 ps later at slow, which brings the BSEL-low race, between offsets of 0.45 and 0.5 ns at typical, close to the 0.4 ns that the bench runs. Folding EN into the gate's own control, as above, leaves one pass gate on that path, as before.
+
+### Release after wake
+
+With gated clocks, the first flop sees a clock edge when EN rises while CKA is high, and takes its input at once. If EN rises just before CKA falls, that edge is a short pulse and the first flop can be late or metastable, which the second flop absorbs with a whole CKA period, as it did for an asynchronous EN before. RSTA still leaves on a CKA rising edge and RSTB on the selected CKB edge, so the release phase against the clocks is unchanged. The release now follows EN by two or three CKA periods in place of three. In the wake trials of bench clocks, RSTA rose 1.8 to 3.1 ns after EN at typical and 2.0 to 3.3 ns at slow, against 2.2 to 3.5 ns and 2.4 to 3.7 ns before. The wake whose EN rises while CKA is high is the one that moved, by one period.
+
+The logic's rule for entering idle (the CKL domain in reset a CKC cycle before EN falls) is unchanged, because CKL comes from the phase-A divider through its own EN-gated buffer and neither passes through hs_clkctl's receivers. RSTA's assertion by EN is the same circuit as before. The RTL was not changed, and tb_hs_sequence passes its check that the CKL domain is in reset a CKC cycle before EN falls (`make all` at commit f21e137, which holds the same RTL).
+
+### Runs
+
+Bench clocks at commit 3f33b13, each from its own copy of `signoff/hogslice.toml` so that runs side by side kept their own folders (`signoff sim build/cfg/clk_C.toml clocks --corner C -j 1`), against the CI run of commit f21e137:
+
+| Corner | Order errors | Phase spread | Start spread | B after A, offset 0, BSEL high | B after A, offset 0, BSEL low | bench_cpu_s |
+|---|---|---|---|---|---|---|
+| typical, before | 0 of 24 | 1.9 ps | 0.0 ps | 0.797 ns | 1.590 ns | 197 |
+| typical, after | 0 of 24 | 0.8 ps | 0.0 ps | 0.805 ns | 1.594 ns | 213 |
+| slow, before | 0 of 24 | 1.3 ps | 0.1 ps | 0.803 ns | 1.589 ns | 165 |
+| slow, after | 0 of 24 | 1.2 ps | 1.5 ps | 0.814 ns | 1.599 ns | 177 |
+| fast, before | 0 of 24 | 0.3 ps | 2.1 ps | 0.800 ns | 1.593 ns | 214 |
+| fast, after | 0 of 24 | 0.0 ps | 0.0 ps | 0.802 ns | 1.594 ns | 252 |
+
+Over all six offset and BSEL settings, the release gaps moved by 4 to 8 ps at typical, 8 to 16 ps at slow and 1 to 11 ps at fast, and every divider phase by less than 8 ps.
+
 ## Loads in the wake bench
 
 The wake bench (clocks) loads each buffer with capacitors for its three slicers and each divider
