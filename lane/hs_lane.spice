@@ -48,7 +48,7 @@ cw_clkb_b0 CKB_b0 VSSA 40f
 xclk_b1 CKB CK_b1 CKB_b1 EN VDDA VSSA hs_clkbuf
 cw_clk_b1 CK_b1 VSSA 40f
 cw_clkb_b1 CKB_b1 VSSA 40f
-* the release flops take the bench clocks at the pins, ahead of the EN-gated buffers
+* the release flops take the bench clocks at the pins through receivers of their own, which EN gates as well
 xclkctl CKA CKB EN BSEL RSTA RSTB VDDA VSSA hs_clkctl
 cw_rsta RSTA VSSA 20f
 cw_rstb RSTB VSSA 20f

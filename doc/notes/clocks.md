@@ -53,6 +53,18 @@ Bench clocks at commit 3f33b13, each from its own copy of `signoff/hogslice.toml
 
 Over all six offset and BSEL settings, the release gaps moved by 4 to 8 ps at typical, 8 to 16 ps at slow and 1 to 11 ps at fast, and every divider phase by less than 8 ps.
 
+### Idle power
+
+Bench power measures the lane's supply in idle with EN low, codes held and the bench clocks running. Runs at commit 3f33b13 (`signoff sim signoff/hogslice.toml power --corner C -j 1`) against the CI runs of commits e8c07e3 (typical, the same cells as f21e137) and f21e137 (slow and fast):
+
+| Corner | Before | After | bench_cpu_s after |
+|---|---|---|---|
+| typical | 0.165 mW | 0.104 mW | 398 |
+| slow | 0.148 mW | 0.102 mW | 46 |
+| fast | 0.196 mW | 0.128 mW | 32 |
+
+What is left is mostly the VCM divider of hs_term, which stays on so that the DC blocks keep their charge. At typical the same run gave 7.89 pJ/bit (9.86 mW) at 1.25 GBd and 15.65 pJ/bit at 625 MBd, against 7.83 pJ/bit (9.79 mW) and 15.54 pJ/bit before. The 0.07 mW added at full speed is about what the front end's larger tails draw at typical (frontend note).
+
 ## Loads in the wake bench
 
 The wake bench (clocks) loads each buffer with capacitors for its three slicers and each divider

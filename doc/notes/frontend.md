@@ -63,3 +63,19 @@ Row return_loss (worst over 10 to 625 MHz, at least 14 dB), from the same bench 
 | slow_fast_passives | 26.1 | 25.7 |
 | fast_slow_passives | 26.7 | 26.2 |
 
+## Lane at slow
+
+The bias change moves the front end's gain and levels at every corner, so bench lane ran once at slow on the final cells (commit 3f33b13, `signoff sim signoff/hogslice.toml lane --corner slow -j 1`, 1,889 CPU s on a machine at a load of about 17). The CI run of commit f21e137 gives no figures to set beside it, because its whole-lane transient stopped at the bench's one-hour time-out at all three corners on that loaded machine. The last lane figures at slow are the datasheet's, from the CI run of commit e8c07e3, whose cells are those of f21e137:
+
+| Figure | e8c07e3 | 3f33b13 | Row |
+|---|---|---|---|
+| PRBS7 errors | 0 | 0 | prbs_errors, 0 at most |
+| bits counted | 144 | 144 | prbs_bits, 127 or more |
+| model against transistors on the sampling margin | 3.9% | 4.4% | margin_agreement, 20% at most |
+| sampling margin at the slicers | 145.8 mV | 152.4 mV | |
+| main cursor at the slicers | 169.1 mV | 177.9 mV | |
+| least capture setup and hold | 980, 1312 ps | 979, 1312 ps | capture_setup, capture_hold |
+| the same with every divider in its other phase | 966, 1323 ps | 965, 1323 ps | capture_setup_other_order, capture_hold_other_order |
+
+An earlier run at commit ef2fc75, before the B select was reworked (clock note), gave the same decisions, 152.4 mV and 4.37% at 1,234 CPU s. Bench lane was not run at typical or fast on these changes.
+
