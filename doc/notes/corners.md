@@ -59,9 +59,9 @@ Benches slicer, clocks and demux were not run again at the crossings.
 
 The lane had never run at slow_cold, where the front end had the least bias. `make crossed` now also runs a nominal bench model there, which takes the lane's pulse response at the slicers through the channel, places the six slicers on it and runs the wake. The crossed configuration now simulates the drawn slicer's extraction, as the sign-off configuration does. The runs of bench slicer and demux in the first table used the slicer's schematic.
 
-We ran it once on the cells of commit f21e137 and once at commit ef2fc75, with `signoff sim benches/crossed.toml model --corner slow_cold -j 1`:
+We ran it once on the cells of commit f21e137 and once at commit 3f33b13, with `signoff sim benches/crossed.toml model --corner slow_cold -j 1`:
 
-| Figure | f21e137 | ef2fc75 |
+| Figure | f21e137 | 3f33b13 |
 |---|---|---|
 | main cursor at the slicers | 177.5 mV | 203.0 mV |
 | h1 | 9.28 mV | 9.63 mV |
@@ -70,7 +70,7 @@ We ran it once on the cells of commit f21e137 and once at commit ef2fc75, with `
 | DAC settle after wake | 216.7 ns | 217.2 ns |
 | DAC and auxiliary common mode settled | 245.6 ns | 283.2 ns |
 | data resumes after the wake command | 654.3 ns | 654.3 ns |
-| CPU (bench_cpu_s) | 187 s | 224 s |
+| CPU (bench_cpu_s) | 187 s | 240 s |
 
-The bias change gave the main cursor 14% more at slow_cold. The auxiliary common mode now settles 38 ns later, still inside the logic's own wait of 520 ns, so the resume time is unchanged. The error rate sits at the model's floor either way, so it cannot tell the two apart.
+The bias change gave the main cursor 14% more at slow_cold. The auxiliary common mode now settles 38 ns later, still inside the logic's own wait of 520 ns, so the resume time is unchanged. The error rate sits at the model's floor either way, so it cannot tell the two apart. A run at commit ef2fc75, before the B select in hs_clkctl was reworked (clock note), printed the same figures within 0.01 ns.
 
