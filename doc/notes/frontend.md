@@ -47,6 +47,10 @@ In an operating point of the same four blocks (bias, termination, CTLE and fan-o
 
 The larger currents take some of the tails' headroom at slow. In the same operating point the CTLE tail's drain sits 52 mV above its saturation voltage and the fan-out tail's 19 mV (65 and 49 mV before), and 63 and 64 mV at slow_cold. A DC sweep of the same blocks from the pads, to +-300 mV at the fan-out output, stays within 2.9% of linear at every corner we ran (2.2% at typical, -1.8% at slow, 2.9% at fast and -2.7% at slow_cold, where a negative figure is expansion), against 2.4, -0.6, 2.6 and 1.4% before and the 5% that the model's superposition allows.
 
+### The planted fault on the bias loop
+
+The planted fault of row wake_resume lengthens the bias loop's tail xotatail to 10 um, which once starved the DAC loop so that the slicers' auxiliary common mode had not settled 1.2 us after EN at slow. With the corrected copy, the loop's 5 uA diode current no longer falls at slow, and the patched lane recovers in time. Bench model with the patch applied to a copy of commit 266b6a1 (`signoff sim signoff/hogslice.toml model --corner C --samples 0 -j 1`) gave a resume of 654.3 ns at typical, slow and fast, the same as without the patch, with the DAC and auxiliary common mode settled at 289.7, 472.3 and 190.0 ns, inside the logic's wait of 520 ns. Row wake_resume (1000 ns at most) is met at every corner with the patch, so the fault is no longer caught. The design is kept, and the planted bug must be made stronger.
+
 ## Pad capacitance
 
 The specification gives 200 fF of pad and ESD at each end, and the channel model holds its own 200 fF at the transmit end. hs_term had a pad estimate of 100 fF beside the kit's ESD diodes, which add 27.0 fF (diodevdd_2kv) and 25.5 fF (diodevss_2kv) at the pad bias of 0.9 V at typical, so each pad carried about 153 fF. The diodes' capacitance comes from an AC run of the two diodes alone, biased at VCM, at typical, slow and fast. The estimate is now 148 fF, so pad and diodes make 200.5 fF at typical, 203.2 fF at slow and 197.6 fF at fast.
