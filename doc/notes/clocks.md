@@ -25,7 +25,7 @@ The release into the dividers is unchanged, because RSTB still leaves through it
 
 hs_clkctl took CKA and CKB at the pins through plain inverters, and its B edge select passed CKB itself, so in idle its two receivers, the select and the pass gates of its three flops kept toggling at 625 MHz while bias and the other clocks were off. In a transient of the cell alone at typical, run by hand with both bench clocks running and 20 fF on each release wire, it drew 42 uA with EN low and BSEL low and 52 uA with BSEL high. EN now stops it:
 
-- CKA and CKB each enter a NAND with EN in place of the inverter, with the clock device on top of the stack as in hs_clkbuf, so in idle both local clocks rest with the flops' masters open and their slaves closed.
+- CKA and CKB each enter a NAND with EN in place of the inverter, with the clock device on top of the stack as in hs_clkbuf, so in idle both local clocks rest at a fixed level.
 - The rising-edge gate of the B select passes CKB only while EN is high and BSEL low (a NOR of BSEL and the inverse of EN drives it), and two small NMOS hold the select low in idle with BSEL low. With BSEL high the select passes the gated receiver, which rests high.
 
 The same transient now draws 38 nA with EN low at either BSEL. Every flop is still cleared by EN low, and RSTA and RSTB are still asserted by EN at once.
@@ -63,7 +63,7 @@ Bench power measures the lane's supply in idle with EN low, codes held and the b
 | slow | 0.148 mW | 0.102 mW | 46 |
 | fast | 0.196 mW | 0.128 mW | 32 |
 
-What is left is mostly the VCM divider of hs_term, which stays on so that the DC blocks keep their charge. At typical the same run gave 7.89 pJ/bit (9.86 mW) at 1.25 GBd and 15.65 pJ/bit at 625 MBd, against 7.83 pJ/bit (9.79 mW) and 15.54 pJ/bit before. The 0.07 mW added at full speed is about what the front end's larger tails draw at typical (frontend note).
+What is left is mostly the VCM divider of hs_term, which stays on so that the DC blocks keep their charge. At typical the same run gave 7.89 pJ/bit (9.86 mW) at 1.25 GBd and 15.65 pJ/bit at 625 MBd, against 7.83 pJ/bit (9.79 mW) and 15.54 pJ/bit in the CI run of commit e8c07e3. The 0.07 mW added at full speed is about what the front end's larger tails draw at typical (frontend note).
 
 ## Loads in the wake bench
 
