@@ -49,7 +49,7 @@ The larger currents take some of the tails' headroom at slow. In the same operat
 
 ### The planted fault on the bias loop
 
-The planted fault of row wake_resume lengthens the bias loop's tail xotatail to 10 um, which once starved the DAC loop so that the slicers' auxiliary common mode had not settled 1.2 us after EN at slow. With the corrected copy, the loop's 5 uA diode current no longer falls at slow, and the patched lane recovers in time. Bench model with the patch applied to a copy of commit 266b6a1 (`signoff sim signoff/hogslice.toml model --corner C --samples 0 -j 1`) gave a resume of 654.3 ns at typical, slow and fast, the same as without the patch, with the DAC and auxiliary common mode settled at 289.7, 472.3 and 190.0 ns, inside the logic's wait of 520 ns. Row wake_resume (1000 ns at most) is met at every corner with the patch, so the fault is no longer caught. The design is kept, and the planted bug must be made stronger. On copies of the same commit at slow, a tail of 20 um still resumed in 692.7 ns (settled at 622.6 ns), and a tail of 50 um resumed in 1268.7 ns with the auxiliary common mode not settled 1.2 us after EN, which misses the row.
+The planted fault of row wake_resume lengthens the bias loop's tail xotatail to 10 um, which once starved the DAC loop so that the slicers' auxiliary common mode had not settled 1.2 us after EN at slow. With the corrected copy, the loop's 5 uA diode current no longer falls at slow, and the patched lane recovers in time. Bench model with the patch applied to a copy of commit 266b6a1 (`signoff sim signoff/hogslice.toml model --corner C --samples 0 -j 1`) gave a resume of 654.3 ns at typical, slow and fast, the same as without the patch, with the DAC and auxiliary common mode settled at 289.7, 472.3 and 190.0 ns, inside the logic's wait of 520 ns. Row wake_resume (1000 ns at most) is met at every corner with the patch, so the fault is no longer caught. The design is kept, and the planted bug must be made stronger. On copies with the same cells at slow, a tail of 20 um still resumed in 692.7 ns (settled at 622.6 ns), and a tail of 50 um resumed in 1268.7 ns with the auxiliary common mode not settled 1.2 us after EN, which misses the row.
 
 ## Pad capacitance
 
