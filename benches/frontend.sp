@@ -38,8 +38,11 @@ vsensen sensen rxn 0
 
 * FRONT END
 xterm rxp rxn termp termn cal en vdda 0 hs_term
-xctle termp termn ctlep ctlen ictle half vdda 0 hs_ctle
-xfanout ctlep ctlen fanp fann ifan vdda 0 hs_fanout
+xctle termp termn ctlep ctlen ictle half vdda_ctle 0 hs_ctle
+xfanout ctlep ctlen fanp fann ifan vdda_fanout 0 hs_fanout
+* Each stage's supply current is its two tails, since its mirror diode draws from the bias.
+vctle_supply vdda vdda_ctle 0
+vfanout_supply vdda vdda_fanout 0
 cslicerp fanp 0 172f
 cslicern fann 0 172f
 
@@ -64,9 +67,18 @@ let settled = time ge 4n
 let cal_residual_mv = 1000 * vecmax(abs(residual) * settled)
 echo "cal_residual_mv = $&cal_residual_mv"
 
+* RUNNING OPERATING POINT
+* CAL is still high from the residual run, and its ties hold the CTLE gates at VCM, their DC level in run too.
+op
+
+* TAIL CURRENTS
+let ctle_tail_ua = 1e6 * i(vctle_supply) / 2
+let fanout_tail_ua = 1e6 * i(vfanout_supply) / 2
+echo "ctle_tail_ua = $&ctle_tail_ua"
+echo "fanout_tail_ua = $&fanout_tail_ua"
+
 * VCM IN IDLE
 * The divider stays on with EN low, so the DC blocks keep the charge they had while running.
-op
 alter ven dc = 0
 op
 let idle_vcm_shift_mv = 1000 * abs((op1.v(rxp) + op1.v(rxn)) / 2 - (v(rxp) + v(rxn)) / 2)
