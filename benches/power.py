@@ -11,18 +11,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-import lane_run  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
+from lane_deck import (CHANNEL, CLOCK_EDGE, DATA_START, LANE, UI, DeckError, channel_without_delay,  # noqa: E402
+                       lane_deck, replace_once)
 from prbs import prbs7  # noqa: E402
 
-UI = lane_run.UI
-CLOCK_EDGE = lane_run.CLOCK_EDGE
 # codes that the lane bench placed at typical; every DAC unit is steered to one side or the other,
 # so the DACs draw the same current at any code
 CODES = (-9, -6, 6, -9, -6, 6, -11, 0, 9, -11, 0, 9)
 PHASE_OFFSET = 100e-12      # phase B after phase A
-CLOCK_START = lane_run.DATA_START
+CLOCK_START = DATA_START
 POINTS_PER_PERIOD = 8       # fewest simulator points a measured clock period may hold
 
 # rate, bench clock period, PRBS7 bit length, HALF, and the clock periods left to settle and then averaged;
@@ -89,39 +88,18 @@ def spread_pct(powers):
 
 # DECKS
 
-def channel_without_delay(folder, channel=lane_run.CHANNEL):
-    """The channel with its ideal delay line taken out of each leg, written into `folder`. The line
-    is lossless and only delays the signal, and 110 ns of a biased lane would cost more than the
-    whole measurement."""
-    text = Path(channel).read_text()
-    lines = [line for line in text.splitlines() if not re.match(r"(?i)^tline_[PN]\s", line)]
-    if len(text.splitlines()) - len(lines) != 2:
-        raise PowerError(f"{channel}: expected one delay line a leg")
-    shortened = re.sub(r"\bline_([PN])_end\b", r"line_\1", "\n".join(lines) + "\n")
-    path = Path(folder) / "channel_without_delay.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(shortened)
-    return path
-
-
-def replace_once(deck, old, new):
-    if deck.count(old) != 1:
-        raise PowerError(f"the lane deck holds {deck.count(old)} copies of '{old}', expected one")
-    return deck.replace(old, new)
-
-
 def clock_source(name, vdd, first, period):
     return (f"v{name} {name}_s 0 PULSE(0 {vdd} {first - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
             f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})")
 
 
 def power_deck(title, header, netlist, vdd, channel, symbols, period, stop, enabled=True, half=False):
-    """lane_run's lane deck on `channel`, EN static, the bench clocks at `period` from CLOCK_START,
+    """The lane deck on `channel`, EN static, the bench clocks at `period` from CLOCK_START,
     the supply current saved, and the code, BSEL and HALF ties on a supply of their own, since the
     logic drives them."""
-    deck = lane_run.lane_deck(title, header, netlist, vdd, symbols, 0 if enabled else -1, CODES,
-                              {"a": None, "b": None}, stop, ["i(vsupply)"])
-    deck = replace_once(deck, f".include {lane_run.CHANNEL.resolve()}", f".include {Path(channel).resolve()}")
+    deck = lane_deck(title, header, netlist, vdd, symbols, 0 if enabled else -1, CODES,
+                     {"a": None, "b": None}, stop, ["i(vsupply)"])
+    deck = replace_once(deck, f".include {CHANNEL.resolve()}", f".include {Path(channel).resolve()}")
     deck = replace_once(deck, f"vsupply vdda 0 {vdd}", f"vsupply vdda 0 {vdd}\nvlogic vddd 0 {vdd}")
     deck = re.sub(r"(?m)^(r(?:code\d+_\d|bsel) \S+) vdda 1k$", r"\1 vddd 1k", deck)
     if re.search(r"(?m)^r\S+ \S+ vdda ", deck):
@@ -151,7 +129,7 @@ def supply_power(header, netlist, vdd, folder, mode):
         deck = power_deck("lane supply current in idle", header, netlist, vdd, channel, [-1], period, stop,
                           enabled=False)
     else:
-        bits = prbs7(int(np.ceil((stop - lane_run.DATA_START) / (setting["repeat"] * UI))) + 1)
+        bits = prbs7(int(np.ceil((stop - DATA_START) / (setting["repeat"] * UI))) + 1)
         symbols = np.repeat(2 * bits.astype(int) - 1, setting["repeat"])
         deck = power_deck(f"lane supply current, PRBS7 at {setting['bit_rate'] / 1e6:.1f} MBd", header, netlist,
                           vdd, channel, symbols, period, stop, half=setting["half"])
@@ -166,7 +144,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not header or not netlist or not corner:
         raise PowerError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
-    for needed in (header, netlist, lane_run.LANE, lane_run.CHANNEL):
+    for needed in (header, netlist, LANE, CHANNEL):
         if not Path(needed).is_file():
             raise PowerError(f"missing {needed}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "power")
@@ -196,6 +174,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PowerError, spice.SimulationError, waveform.WaveformError, OSError, ValueError) as error:
+    except (PowerError, DeckError, spice.SimulationError, waveform.WaveformError, OSError, ValueError) as error:
         print(f"power bench failed: {error}", file=sys.stderr)
         sys.exit(1)

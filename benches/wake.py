@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-import lane_run  # noqa: E402
-import power  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
+from lane_deck import CHANNEL, LANE, DeckError, channel_without_delay, lane_deck, replace_once  # noqa: E402
+from lane_deck import MAX_STEP as LANE_MAX_STEP  # noqa: E402
 
 # codes spread over the range with both signs; the two extremes carry the largest differential
 # current and settle last in millivolts
@@ -146,18 +146,18 @@ def wake_deck(header, netlist, vdd, folder, trained=False, run_after_en=RUN_AFTE
     stop = EN_RISE + run_after_en
     max_step = MAX_STEP if run_after_en == RUN_AFTER_EN else LONG_MAX_STEP
     saves = measured_nets() if trained else ["v(en)", *measured_nets()]
-    deck = lane_run.lane_deck("lane wake from idle", header, netlist, vdd, [-1], -1, CODES,
-                              {"a": None, "b": None}, stop, saves, op=trained)
+    deck = lane_deck("lane wake from idle", header, netlist, vdd, [-1], -1, CODES,
+                     {"a": None, "b": None}, stop, saves, op=trained)
 
     # The channel's ideal delay lines only postpone reflections of the pad common mode, and with
     # the far end static they cost time steps for nothing.
-    channel = power.channel_without_delay(folder)
-    deck = power.replace_once(deck, f".include {lane_run.CHANNEL.resolve()}", f".include {Path(channel).resolve()}")
+    channel = channel_without_delay(folder)
+    deck = replace_once(deck, f".include {CHANNEL.resolve()}", f".include {Path(channel).resolve()}")
     if not trained:
-        deck = power.replace_once(deck, f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})",
-                                  f"ven en_s 0 PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + EN_EDGE:.6e} {vdd})")
-        deck = power.replace_once(deck, f"tran {lane_run.MAX_STEP} {stop:.6e} 0 {lane_run.MAX_STEP}",
-                                  f"tran 100p {stop:.6e} 0 {max_step:.6e}")
+        deck = replace_once(deck, f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})",
+                            f"ven en_s 0 PWL(0 0 {EN_RISE:.6e} 0 {EN_RISE + EN_EDGE:.6e} {vdd})")
+        deck = replace_once(deck, f"tran {LANE_MAX_STEP} {stop:.6e} 0 {LANE_MAX_STEP}",
+                            f"tran 100p {stop:.6e} 0 {max_step:.6e}")
     return deck
 
 
@@ -381,7 +381,7 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise WakeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    for needed in (header, netlist, lane_run.LANE, lane_run.CHANNEL):
+    for needed in (header, netlist, LANE, CHANNEL):
         if not Path(needed).is_file():
             raise WakeError(f"missing {needed}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "wake")
@@ -396,6 +396,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (WakeError, power.PowerError, spice.SimulationError, waveform.WaveformError, OSError, ValueError) as error:
+    except (WakeError, DeckError, spice.SimulationError, waveform.WaveformError, OSError, ValueError) as error:
         print(f"wake bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import lane_deck
 import lane_run
 
 UI = lane_run.UI
@@ -45,7 +46,7 @@ def test_flat_or_short_response_raises():
 
 
 def test_source_edges_are_centred_on_the_boundaries():
-    points = np.array(lane_run.symbol_pwl([1, 1, -1], 1e-9, 0, 0.4, 0.6).split(), dtype=float).reshape(-1, 2)
+    points = np.array(lane_deck.symbol_pwl([1, 1, -1], 1e-9, 0, 0.4, 0.6).split(), dtype=float).reshape(-1, 2)
     # idle at 0.6 V, up by 0.4 V at the first boundary, down by 0.8 V at the third
     assert points[0].tolist() == [0.0, 0.6]
     assert points[1] == pytest.approx([1e-9 - 40e-12, 0.6])
@@ -76,9 +77,9 @@ def pulse_decks(tmp_path, half=False):
     netlist.write_text("* cells\n")
     symbols = -np.ones(20, dtype=int)
     symbols[10] = 1
-    lane = lane_run.lane_deck("pulse", header, netlist, 1.2, symbols, -1, [0] * 12, {"a": None, "b": None},
+    lane = lane_deck.lane_deck("pulse", header, netlist, 1.2, symbols, -1, [0] * 12, {"a": None, "b": None},
                               30e-9, ["v(xlane.fp)", "v(xlane.fn)"])
-    return lane, lane_run.pulse_deck("pulse", header, netlist, 1.2, symbols, 30e-9, half)
+    return lane, lane_deck.pulse_deck("pulse", header, netlist, 1.2, symbols, 30e-9, half)
 
 
 def section(deck, title):
@@ -96,7 +97,7 @@ def test_pulse_deck_keeps_source_channel_and_controls(tmp_path):
 def test_pulse_deck_holds_the_lane_front_end_and_twelve_slicers(tmp_path):
     _, pulse = pulse_decks(tmp_path)
     body = section(pulse, "* FRONT END AND SLICERS").splitlines()
-    lane = lane_run.LANE.read_text().split("* CLOCKS")[0].split("* FRONT END")[1]
+    lane = lane_deck.LANE.read_text().split("* CLOCKS")[0].split("* FRONT END")[1]
     wired = [line for line in lane.splitlines() if line and not line.startswith("*")]
     assert len(wired) == 24 and all(line in body for line in wired)
     cells = [line.split()[-1] for line in body if line.lower().startswith("x")]
@@ -134,9 +135,9 @@ def test_half_speed_pulse_deck_ties_half_high(tmp_path):
 ])
 def test_garbled_lane_top_fails(tmp_path, change):
     lane = tmp_path / "hs_lane.spice"
-    lane.write_text(change(lane_run.LANE.read_text()))
+    lane.write_text(change(lane_deck.LANE.read_text()))
     with pytest.raises(RuntimeError):
-        lane_run.frontend_subcircuit(lane)
+        lane_deck.frontend_subcircuit(lane)
 
 
 def test_operating_point_deck_is_the_pulse_deck_awake(tmp_path):
@@ -144,7 +145,7 @@ def test_operating_point_deck_is_the_pulse_deck_awake(tmp_path):
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    op = lane_run.pulse_deck("op", header, netlist, 1.2, [-1], 0, op=True)
+    op = lane_deck.pulse_deck("op", header, netlist, 1.2, [-1], 0, op=True)
     _, pulse = pulse_decks(tmp_path)
     assert section(op, "* FRONT END AND SLICERS") == section(pulse, "* FRONT END AND SLICERS")
     assert "ven en_s 0 1.2" in op and "PWL(0 0 2n" not in op

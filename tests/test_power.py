@@ -5,6 +5,7 @@ import sys
 import numpy as np
 import pytest
 
+import lane_deck
 import power
 
 PERIOD = 1.6e-9
@@ -86,39 +87,12 @@ def test_spread_is_the_same_in_either_order():
 
 # DECKS
 
-def test_delay_line_is_taken_out_of_both_legs(tmp_path):
-    channel = tmp_path / "channel.spice"
-    channel.write_text(".subckt hs_channel TXP TXN RXP RXN\n"
-                       "rloss_P TXP line_P 5\ntline_P line_P 0 line_P_end 0 z0=50 td=1.1e-07 rel=10\n"
-                       "lout_P line_P_end RXP 1n\n"
-                       "rloss_N TXN line_N 5\ntline_N line_N 0 line_N_end 0 z0=50 td=1.1e-07 rel=10\n"
-                       "lout_N line_N_end RXN 1n\n.ends hs_channel\n")
-    text = power.channel_without_delay(tmp_path / "run", channel).read_text()
-    assert "td=" not in text and "_end" not in text
-    assert "lout_P line_P RXP 1n" in text and "lout_N line_N RXN 1n" in text
-    assert "rloss_N TXN line_N 5" in text
-
-
-def test_channel_without_its_line_raises(tmp_path):
-    channel = tmp_path / "channel.spice"
-    channel.write_text("rloss_P TXP line_P 5\ntline_P line_P 0 line_P_end 0 z0=50 td=1.1e-07\n")
-    with pytest.raises(power.PowerError):
-        power.channel_without_delay(tmp_path / "run", channel)
-
-
-def test_project_channel_loses_exactly_its_two_lines(tmp_path):
-    original = power.lane_run.CHANNEL.read_text().splitlines()
-    shortened = power.channel_without_delay(tmp_path).read_text().splitlines()
-    assert len(original) - len(shortened) == 2
-    assert not any(line.lower().startswith("tline") for line in shortened)
-
-
 @pytest.fixture
 def corner_files(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text(".param vdd=1.2\n")
     netlist.write_text("* cells\n")
-    channel = power.channel_without_delay(tmp_path)
+    channel = lane_deck.channel_without_delay(tmp_path)
     return header, netlist, VDD, channel
 
 
@@ -148,20 +122,13 @@ def test_full_speed_deck_keeps_half_low_and_controls_off_the_lane_supply(corner_
     assert "vsupply vdda 0 1.2" in deck and "vlogic vddd 0 1.2" in deck
     assert re.search(r"(?m)^ven en_s 0 1.2$", deck)
     assert f".include {corner_files[3].resolve()}" in deck
-    assert str(power.lane_run.CHANNEL.resolve()) not in deck
+    assert str(lane_deck.CHANNEL.resolve()) not in deck
 
 
 def test_idle_deck_holds_en_low(corner_files):
     deck = power.power_deck("t", *corner_files, [-1], 1.6e-9, 10e-9, enabled=False)
     assert re.search(r"(?m)^ven en_s 0 0$", deck)
     assert clock_line(deck, "cka")[-1] == pytest.approx(1.6e-9)
-
-
-def test_changed_lane_deck_raises():
-    with pytest.raises(power.PowerError):
-        power.replace_once("vcka cka_s 0 0\nvcka cka_s 0 0\n", "vcka cka_s 0 0", "x")
-    with pytest.raises(power.PowerError):
-        power.replace_once("vckb ckb_s 0 0\n", "vcka cka_s 0 0", "x")
 
 
 def test_bench_without_its_environment_fails(monkeypatch):

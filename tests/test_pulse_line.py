@@ -3,6 +3,7 @@ import re
 import numpy as np
 import pytest
 
+import lane_deck
 import lane_run
 
 UI = lane_run.UI
@@ -24,8 +25,8 @@ def fake_channel(tmp_path, delays):
 # SHORTENED LINE
 
 def test_each_leg_loses_the_cut_and_nothing_else(tmp_path):
-    path = lane_run.short_channel(tmp_path, cut_ui=100)
-    full, short = lane_run.CHANNEL.read_text(), path.read_text()
+    path = lane_deck.short_channel(tmp_path, cut_ui=100)
+    full, short = lane_deck.CHANNEL.read_text(), path.read_text()
     assert len(line_delays(full)) == 2
     for long_delay, short_delay in zip(line_delays(full), line_delays(short)):
         assert long_delay - short_delay == pytest.approx(100 * UI, abs=1e-15)
@@ -34,17 +35,17 @@ def test_each_leg_loses_the_cut_and_nothing_else(tmp_path):
 
 
 def test_cut_that_lets_an_echo_into_the_pulse_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(lane_run, "CHANNEL", fake_channel(tmp_path, [110e-9, 110e-9]))
-    lane_run.short_channel(tmp_path / "fits", cut_ui=100)
+    monkeypatch.setattr(lane_deck, "CHANNEL", fake_channel(tmp_path, [110e-9, 110e-9]))
+    lane_deck.short_channel(tmp_path / "fits", cut_ui=100)
     with pytest.raises(RuntimeError):
-        lane_run.short_channel(tmp_path / "echo", cut_ui=110)
+        lane_deck.short_channel(tmp_path / "echo", cut_ui=110)
 
 
 @pytest.mark.parametrize("delays", [[110e-9], [110e-9, 100e-9], [110e-9, 110e-9, 110e-9]])
 def test_missing_or_unequal_lines_fail(tmp_path, monkeypatch, delays):
-    monkeypatch.setattr(lane_run, "CHANNEL", fake_channel(tmp_path, delays))
+    monkeypatch.setattr(lane_deck, "CHANNEL", fake_channel(tmp_path, delays))
     with pytest.raises(RuntimeError):
-        lane_run.short_channel(tmp_path / "short", cut_ui=100)
+        lane_deck.short_channel(tmp_path / "short", cut_ui=100)
 
 
 # AWAKE DECK
@@ -54,15 +55,15 @@ def test_awake_deck_on_the_short_line(tmp_path):
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    short = lane_run.short_channel(tmp_path)
+    short = lane_deck.short_channel(tmp_path)
     symbols = -np.ones(20, dtype=int)
-    deck = lane_run.pulse_deck("pulse", header, netlist, 1.2, symbols, 30e-9, channel=short, awake=True)
+    deck = lane_deck.pulse_deck("pulse", header, netlist, 1.2, symbols, 30e-9, channel=short, awake=True)
     assert f".include {short.resolve()}" in deck
-    assert str(lane_run.CHANNEL.resolve()) not in deck
+    assert str(lane_deck.CHANNEL.resolve()) not in deck
     assert "ven en_s 0 1.2\n" in deck and "PWL(0 0 2n" not in deck
     assert "\ntran " in deck and "\nop\n" not in deck
-    asleep = lane_run.pulse_deck("pulse", header, netlist, 1.2, symbols, 30e-9)
-    assert "ven en_s 0 PWL(0 0 2n 0 2.1n 1.2)" in asleep and str(lane_run.CHANNEL.resolve()) in asleep
+    asleep = lane_deck.pulse_deck("pulse", header, netlist, 1.2, symbols, 30e-9)
+    assert "ven en_s 0 PWL(0 0 2n 0 2.1n 1.2)" in asleep and str(lane_deck.CHANNEL.resolve()) in asleep
 
 
 # PULSE ON THE SHORT LINE
@@ -70,13 +71,13 @@ def test_awake_deck_on_the_short_line(tmp_path):
 def test_start_of_the_pulse_is_that_of_the_full_line(tmp_path, monkeypatch):
     """A fake ngspice answers with a triangle that arrives one line delay of the deck's own channel
     after the launch, so the pulse's start must come out one full-line delay after it."""
-    full_delay = line_delays(lane_run.CHANNEL.read_text())[0]
+    full_delay = line_delays(lane_deck.CHANNEL.read_text())[0]
 
     def fake_run(deck, folder, name):
         channel = re.search(r"(?m)^\.include (\S*channel\S*)$", deck).group(1)
         delay = line_delays(open(channel).read())[0]
         stop = float(re.search(r"(?m)^tran \S+ (\S+)", deck).group(1))
-        launch = lane_run.DATA_START + 10 * UI
+        launch = lane_deck.DATA_START + 10 * UI
         time = np.arange(0, stop, 5e-12)
         y = -0.1 + 0.2 * np.clip(1 - np.abs(time - launch - delay - UI) / UI, 0, None)
         rows = np.column_stack([time, y / 2 + 0.8, time, 0.8 - y / 2])
