@@ -20,27 +20,26 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 import capture  # noqa: E402
 import clock_order  # noqa: E402
 import eye  # noqa: E402
+import lane_deck  # noqa: E402
 import lane_run  # noqa: E402
-import logic  # noqa: E402
+import logic_tb  # noqa: E402
 import placement as placing  # noqa: E402
 import slicer_char  # noqa: E402
 import spice  # noqa: E402
 import superpose  # noqa: E402
 import training  # noqa: E402
 import waveform  # noqa: E402
-from detector import Tables  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
-UI = lane_run.UI
+UI = lane_deck.UI
 SYMBOL = eye.UI_HALF_SPEED
 STEP = lane_run.STEP
-DATA_START = lane_run.DATA_START
+DATA_START = lane_deck.DATA_START
 GROUPS = lane_run.GROUPS
 # The fill keeps the full-speed run's 38 ns for the channel's tail, 24 symbols at 625 MBd.
 FILL_SYMBOLS = 24
 COUNTED_SYMBOLS = 128
 RUN_SYMBOLS = 262
-HALF_PERIOD = 2 * training.PERIOD
 HALF_TIE = "rhalf half 0 1k"
 
 
@@ -59,7 +58,7 @@ def half_deck(deck):
 
 def slicer_common_mode(header, netlist, vdd, folder):
     """Common mode at the slicer inputs with HALF high, from the pulse deck's operating point."""
-    deck = lane_run.pulse_deck("front-end operating point, HALF high", header, netlist, vdd, [-1], 0,
+    deck = lane_deck.pulse_deck("front-end operating point, HALF high", header, netlist, vdd, [-1], 0,
                                half=True, op=True)
     log = spice.run(deck, folder, "op")
     found = dict(re.findall(r"(?im)^v\(xlane\.(fp|fn)\)\s*=\s*([-+0-9.eE]+)", log))
@@ -117,50 +116,6 @@ def choose(h, start, delay, scale):
 
 # TRAINING ON THE HALF-SPEED MODEL
 
-def pattern_samples(corner):
-    """PRBS7 symbols of 1.6 ns through the half-speed pulse, sampled by every group at each of
-    the 254 UIs of one period. Symbol j fills UIs 2j and 2j + 1, so the even groups see it at
-    their instant in UI 2j and the odd groups at theirs in UI 2j + 1."""
-    h, dt = corner["h"], corner["dt"]
-    periods = int(np.ceil(len(h) * dt / SYMBOL / training.PERIOD)) + 1
-    # one period more than is sampled, for an odd group whose instant falls in the next symbol
-    symbols = prbs7(training.PERIOD * (periods + 2))
-    wave = superpose.superpose(symbols, h, dt, SYMBOL, 0.0)
-    index = HALF_PERIOD * periods + np.arange(HALF_PERIOD)
-    values = np.empty((4, HALF_PERIOD))
-    slopes = np.empty((4, HALF_PERIOD))
-    for g, name in enumerate(GROUPS):
-        times = index * UI + corner["instants"][name]
-        values[g] = superpose.sample(wave, times, dt)
-        slopes[g] = (superpose.sample(wave, times + dt, dt) - superpose.sample(wave, times - dt, dt)) / (2 * dt)
-    return symbols[index // 2].astype(int), values, slopes
-
-
-def write_lane(path, bits, values, slopes, slicers, noise):
-    """The lane model's file, as training.write_lane writes it, with the 254-UI pattern."""
-    lines = [f"hs_lane {HALF_PERIOD}"]
-    for n in range(HALF_PERIOD):
-        pairs = " ".join(f"{values[g, n]:.7e} {1e-12 * slopes[g, n]:.7e}" for g in range(4))
-        lines.append(f"{int(bits[n])} {pairs}")
-    lines.append("slicers 12")
-    lines += [f"{offset:.7e} {step:.7e}" for offset, step in slicers]
-    lines.append(f"noise {noise['front']:.7e} {noise['slicer']:.7e} {noise['correlation']:.7f} "
-                 f"{1e12 * noise['jitter']:.4f}")
-    lines.append("end")
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def log10_ber(corner, thresholds, tables):
-    """The model's error rate at 625 MBd on the logic's codes and tables of groups a0 and b0."""
-    tables = np.asarray(tables, dtype=int).reshape(12, 2, 2)
-    slicers = [0, 1, 2, 6, 7, 8]
-    chosen = Tables(phase=np.repeat([0, 1], 3), threshold=np.asarray(thresholds)[slicers],
-                    llr=tables[slicers].astype(float), table=tables[slicers].astype(np.int8), scale=1.0)
-    instants = [corner["instants"]["a0"], corner["instants"]["b0"]]
-    return placing.estimated_ber(corner["h"], corner["dt"], instants, [chosen.threshold[:3], chosen.threshold[3:]],
-                                 ui=SYMBOL, tables=chosen)
-
-
 def train(corner, folder, order=(0, 0, 0, 0), seed=1):
     """Calibrate and train the RTL with HALF set, in closed loop on the half-speed lane model."""
     order = [int(bit) for bit in order]
@@ -168,21 +123,21 @@ def train(corner, folder, order=(0, 0, 0, 0), seed=1):
         raise HalfSpeedError(f"order {order} is not four bits with group 0 plain")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    binary = logic.build_verilator(folder)
+    binary = logic_tb.build_verilator(folder)
     slicers = training.transfer(corner, np.zeros(12))
-    bits, values, slopes = pattern_samples(corner)
+    bits, values, slopes = training.half_pattern_samples(corner)
     lane = folder / "lane.txt"
-    write_lane(lane, bits, values, slopes, slicers, training.noise_split(corner))
+    training.write_half_lane(lane, bits, values, slopes, slicers, training.noise_split(corner))
     swapped = sum(bit << g for g, bit in enumerate(order))
-    text = logic.simulate(binary, [f"+lane={lane}", "+run=train", "+name=train", "+half", f"+order={swapped:x}",
-                                   f"+seed={int(seed)}", f"+words={logic.WORDS}",
+    text = logic_tb.simulate(binary, [f"+lane={lane}", "+run=train", "+name=train", "+half", f"+order={swapped:x}",
+                                   f"+seed={int(seed)}", f"+words={logic_tb.WORDS}",
                                    f"+trace={folder / 'trace.txt'}"], folder / "train.log")
-    found, failed = logic.parse(text, ("failures", "train.data_errors", "train.data_bits"))
-    trained = logic.training_figures(found, "train")
+    found, failed = logic_tb.parse(text, ("failures", "train.data_errors", "train.data_bits"))
+    trained = logic_tb.training_figures(found, "train")
     thresholds = training.realised(slicers, trained["codes"])
     return {"codes": trained["codes"], "trims": trained["trims"], "order": trained["order"],
             "tables": trained["tables"].tolist(), "flags": trained["flags"], "thresholds_v": thresholds.tolist(),
-            "log10_ber": log10_ber(corner, thresholds, trained["tables"]),
+            "log10_ber": training.half_log10_ber(corner, thresholds, trained["tables"]),
             "data_errors": int(found["train.data_errors"]), "data_bits": int(found["train.data_bits"]),
             "failures": failed}
 
@@ -270,8 +225,8 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, plan, trained, cl
     levels = np.repeat(2 * symbols.astype(int) - 1, 2)
     stop = DATA_START + 2 * RUN_SYMBOLS * UI
     saves = ["v(xlane.fp)", "v(xlane.fn)", "v(ckl)"] + [f"v(q{i})" for i in range(24)]
-    deck = half_deck(lane_run.lane_deck("lane at 625 MBd, PRBS7 through the channel", header, netlist, vdd, levels,
-                                        0, trained["codes"], plan, stop, saves))
+    deck = half_deck(lane_deck.lane_deck("lane at 625 MBd, PRBS7 through the channel", header, netlist, vdd,
+                                         levels, 0, trained["codes"], plan, stop, saves))
     spice.run(deck, folder / "lane", "lane")
     names = ["fp", "fn", "ckl"] + [f"q{i}" for i in range(24)]
     time, waves = waveform.read_wrdata(folder / "lane" / "result.txt", names)
@@ -311,7 +266,7 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    for needed in (header, netlist, lane_run.LANE, lane_run.CHANNEL):
+    for needed in (header, netlist, lane_deck.LANE, lane_deck.CHANNEL):
         if not Path(needed).is_file():
             raise SystemExit(f"missing {needed}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane_half")
@@ -324,7 +279,7 @@ def main():
     (folder / "placement.json").write_text(json.dumps(record, indent=1))
 
     # the logic trains on the model with the same clock offset as the lane
-    plan = lane_run.clock_plan(instants, delay, DATA_START + start + lane_run.PULSE_LEAD_UI * UI)
+    plan = lane_run.clock_plan(instants, delay, DATA_START + start + lane_deck.PULSE_LEAD_UI * UI)
     order = clock_order.measure(header, netlist, vdd, folder / "order", plan["b"] - plan["a"])
     corner = training.corner_from(h, STEP, UI, start, instants, scale, os.environ.get("SIGNOFF_CORNER", "unknown"))
     trained = train(corner, folder / "training", order=[(order >> g) & 1 for g in range(4)])

@@ -5,10 +5,7 @@ import os
 for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
-import re  # noqa: E402
 import resource  # noqa: E402
-import shutil  # noqa: E402
-import subprocess  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
@@ -18,10 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
 import training  # noqa: E402
+from logic_tb import (WORDS, build_icarus, build_verilator, parse, simulate,  # noqa: E402
+                      training_figures)
 
 CASES = ROOT / "tests" / "cases"
-TESTBENCH = [ROOT / "tb" / "tb_hs_logic.sv", ROOT / "tb" / "hs_lane_model.sv"]
-TOP = "tb_hs_logic"
 
 OFFSET_SEED = 11
 FLAGGED_SLICER = 1          # A-even middle, the slicer that aligns the local PRBS7
@@ -29,7 +26,6 @@ FLAGGED_OFFSET = 0.100      # V, leaves fewer codes than 120 mV needs below the 
 SWAPPED = 0b0010            # A-odd divider one half-rate edge late
 HALF_SWAPPED = 0b0100       # B-even divider late, a group that half speed uses
 CAL_RESIDUAL = 1e-3         # V at the slicers, following the line pattern
-WORDS = 1024
 # A 128-bit count moves each end of a zero-error run by about a code where the expected
 # error count crosses one half, so the middle of a run moves by a code; two allows both ends.
 CODE_TOLERANCE = 2          # codes between a trained code and the reference
@@ -38,8 +34,6 @@ CODE_TOLERANCE = 2          # codes between a trained code and the reference
 TABLE_TOLERANCE = 4         # table units between a trained entry and the reference
 TRIM_NOISE = 0.75e-3        # V, three sigma of a 64-decision count at 1.5 mV rms
 BER_LIMIT = -12.0
-RUN_SECONDS = 600           # wall-clock guard; the bench's own watchdog is in simulated time
-BUILD_SECONDS = 900
 
 RUNS = {
     "typical": {"corner": "typical", "run": "typical", "trace": True},
@@ -53,107 +47,6 @@ RUNS = {
 TRAINED = ("typical", "slow", "flagged", "swapped")
 CASE_NAMES = ("reset", "typical", "slow", "flagged", "calibration", "swapped", "idle_wake", "runt", "timeout",
               "half", "half_change")
-
-
-# OUTPUT OF THE TESTBENCH
-
-FIGURE = re.compile(r"^([A-Za-z][\w.]*) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
-ACCEPTED = (re.compile(r"^fail: \S.*$"), re.compile(r"^note: \S.*$"),
-            re.compile(r"^- \S+:\d+: Verilog \$finish$"),
-            re.compile(r"^\S+:\d+: \$finish called at \d+ \(1ps\)$"))
-
-
-def parse(text, required=("failures",)):
-    """Figures and failure lines of one testbench run; any other line is an error."""
-    figures, failed = {}, []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.rstrip()
-        if not line:
-            continue
-        match = FIGURE.match(line)
-        if match:
-            if match.group(1) in figures:
-                raise ValueError(f"line {number}: {match.group(1)} printed twice")
-            figures[match.group(1)] = float(match.group(2))
-        elif any(pattern.match(line) for pattern in ACCEPTED):
-            if line.startswith("fail: "):
-                failed.append(line[6:])
-        else:
-            raise ValueError(f"line {number} is not understood: {line!r}")
-    missing = [name for name in required if name not in figures]
-    if missing:
-        raise ValueError(f"figures missing: {', '.join(missing)}")
-    if figures.get("failures", len(failed)) != len(failed):
-        raise ValueError(f"failures = {figures['failures']:g} but {len(failed)} failure lines")
-    return figures, failed
-
-
-def training_figures(figures, name):
-    """Trims, offsets from the trims, codes, tables [slicer][prev][out], order and flags of a training run."""
-    def take(key):
-        full = f"{name}.{key}"
-        if full not in figures:
-            raise ValueError(f"run {name} printed no {key}")
-        return int(figures[full])
-    return {"trims": [take(f"trim_{k}") for k in range(12)],
-            "offsets": [take(f"threshold_{k}") for k in range(12)],
-            "codes": [take(f"code_{k}") for k in range(12)],
-            "tables": np.array([take(f"table_{i}") for i in range(48)]).reshape(12, 2, 2),
-            "order": take("order"), "flags": take("flags")}
-
-
-# TOOLS
-
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise RuntimeError(f"{name} is not on PATH")
-    return path
-
-
-def sources():
-    rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    if not rtl:
-        raise RuntimeError("no RTL sources in rtl/")
-    for path in TESTBENCH:
-        if not path.is_file():
-            raise RuntimeError(f"missing {path}")
-    return [str(p) for p in TESTBENCH + rtl]
-
-
-def build_icarus(folder):
-    image = folder / "tb_hs_logic.vvp"
-    done = subprocess.run([tool("iverilog"), "-g2012", "-s", TOP, "-o", str(image), *sources()],
-                          capture_output=True, text=True, timeout=BUILD_SECONDS)
-    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"iverilog failed:\n{done.stderr[-2000:]}")
-    return [tool("vvp"), "-n", str(image)]
-
-
-# Icarus runs the logic and the lane model at about 500 CKL cycles per CPU second here, and
-# one training over +-45 codes is about 300,000 cycles, so the closed-loop cases run in
-# Verilator. Verilator has two states, so the reset case with unknown inputs runs in Icarus.
-def build_verilator(folder):
-    done = subprocess.run([tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
-                           "-Wno-style", "-Wno-ZERODLY", "-Wno-UNOPTFLAT", "--Mdir", str(folder / "obj"),
-                           "--top-module", TOP, "-o", TOP, *sources()],
-                          capture_output=True, text=True, timeout=BUILD_SECONDS)
-    (folder / "verilator.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"verilator failed:\n{done.stderr[-2000:]}")
-    return [str(folder / "obj" / TOP), "+verilator+quiet"]
-
-
-def simulate(command, plusargs, log):
-    try:
-        done = subprocess.run([*command, *plusargs], capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"simulation timed out: {' '.join(plusargs)}") from error
-    Path(log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"simulation exited {done.returncode} ({log}):\n{(done.stdout + done.stderr)[-1500:]}")
-    return done.stdout
 
 
 # LANE FILES
@@ -179,11 +72,10 @@ def lane_file(folder, name, corner, extra=None):
 def half_lane_file(folder, name, corner):
     """The same slicers at 625 MBd: PRBS7 symbols of two UIs through the corner's own pulse.
     The pulse keeps the full-speed CTLE, which the logic cannot tell from the half-speed one."""
-    import lane_half
     slicers = training.transfer(corner, training.slicer_offsets(OFFSET_SEED))
-    bits, values, slopes = lane_half.pattern_samples(corner)
+    bits, values, slopes = training.half_pattern_samples(corner)
     path = folder / f"lane_{name}_625mbd.txt"
-    lane_half.write_lane(path, bits, values, slopes, slicers, training.noise_split(corner))
+    training.write_half_lane(path, bits, values, slopes, slicers, training.noise_split(corner))
     return path, slicers
 
 
@@ -254,14 +146,13 @@ def judge_training(name, corner, slicers, trained, limit, window, expected_flags
 def judge_half(corner, slicers, found, limit, window, table_cycles, scale):
     """The half-speed training: its flags and the model's error rate at 625 MBd on its codes and
     tables; then the full-speed training after HALF was cleared, judged as any other."""
-    import lane_half
     failed, printed = [], {}
     if "half.trim_0" in found:
         half = training_figures(found, "half")
         expected = model_flags(slicers, limit)
         if half["flags"] != expected:
             failed.append(f"half.flags {half['flags']:03x}, the model's offsets give {expected:03x}")
-        ber = lane_half.log10_ber(corner, training.realised(slicers, half["codes"]), half["tables"])
+        ber = training.half_log10_ber(corner, training.realised(slicers, half["codes"]), half["tables"])
         printed["log10_ber_rtl_half"] = ber
         if not ber <= BER_LIMIT:
             failed.append(f"half.model error rate 1e{ber:.1f} at 625 MBd on the trained codes and tables")

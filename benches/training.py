@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 127
 GROUPS = ("a0", "a1", "b0", "b1")
+HALF_PERIOD = 2 * PERIOD     # UIs of PRBS7 at 625 MBd
 OFFSET_SIGMA = 10e-3        # V, slicer and front end together
 
 
@@ -156,6 +157,52 @@ def tables_at(corner, thresholds, cycles, scale):
         tables[3 * g:3 * g + 3] = rule.reference_tables(model_eye, np.asarray(thresholds)[3 * g:3 * g + 3],
                                                         cycles, scale)
     return tables
+
+
+# THE LANE AT 625 MBD
+
+def half_pattern_samples(corner):
+    """PRBS7 symbols of 1.6 ns through the half-speed pulse, sampled by every group at each of
+    the 254 UIs of one period. Symbol j fills UIs 2j and 2j + 1, so the even groups see it at
+    their instant in UI 2j and the odd groups at theirs in UI 2j + 1."""
+    h, dt = corner["h"], corner["dt"]
+    periods = int(np.ceil(len(h) * dt / eye.UI_HALF_SPEED / PERIOD)) + 1
+    # one period more than is sampled, for an odd group whose instant falls in the next symbol
+    symbols = prbs7(PERIOD * (periods + 2))
+    wave = superpose.superpose(symbols, h, dt, eye.UI_HALF_SPEED, 0.0)
+    index = HALF_PERIOD * periods + np.arange(HALF_PERIOD)
+    values = np.empty((4, HALF_PERIOD))
+    slopes = np.empty((4, HALF_PERIOD))
+    for g, name in enumerate(GROUPS):
+        times = index * eye.UI + corner["instants"][name]
+        values[g] = superpose.sample(wave, times, dt)
+        slopes[g] = (superpose.sample(wave, times + dt, dt) - superpose.sample(wave, times - dt, dt)) / (2 * dt)
+    return symbols[index // 2].astype(int), values, slopes
+
+
+def write_half_lane(path, bits, values, slopes, slicers, noise):
+    """The lane model's file, as write_lane writes it, with the 254-UI pattern."""
+    lines = [f"hs_lane {HALF_PERIOD}"]
+    for n in range(HALF_PERIOD):
+        pairs = " ".join(f"{values[g, n]:.7e} {1e-12 * slopes[g, n]:.7e}" for g in range(4))
+        lines.append(f"{int(bits[n])} {pairs}")
+    lines.append("slicers 12")
+    lines += [f"{offset:.7e} {step:.7e}" for offset, step in slicers]
+    lines.append(f"noise {noise['front']:.7e} {noise['slicer']:.7e} {noise['correlation']:.7f} "
+                 f"{1e12 * noise['jitter']:.4f}")
+    lines.append("end")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def half_log10_ber(corner, thresholds, tables):
+    """The model's error rate at 625 MBd on the logic's codes and tables of groups a0 and b0."""
+    tables = np.asarray(tables, dtype=int).reshape(12, 2, 2)
+    slicers = [0, 1, 2, 6, 7, 8]
+    chosen = Tables(phase=np.repeat([0, 1], 3), threshold=np.asarray(thresholds)[slicers],
+                    llr=tables[slicers].astype(float), table=tables[slicers].astype(np.int8), scale=1.0)
+    instants = [corner["instants"]["a0"], corner["instants"]["b0"]]
+    return placement.estimated_ber(corner["h"], corner["dt"], instants, [chosen.threshold[:3], chosen.threshold[3:]],
+                                   ui=eye.UI_HALF_SPEED, tables=chosen)
 
 
 # TRAINING THE LOGIC ON A CORNER

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import lane_half
+import training
 from prbs import prbs7
 
 SYMBOLS = prbs7(262)
@@ -53,8 +54,8 @@ def corner(instants):
 
 def test_samples_follow_the_symbol_at_both_instants():
     # a0 at 0.4 ns sees symbol j in UI 2j, a1 one UI later sees the same symbol in UI 2j + 1
-    bits, values, slopes = lane_half.pattern_samples(corner({"a0": 0.4e-9, "a1": 0.4e-9, "b0": 0.6e-9,
-                                                             "b1": 0.6e-9}))
+    bits, values, slopes = training.half_pattern_samples(corner({"a0": 0.4e-9, "a1": 0.4e-9, "b0": 0.6e-9,
+                                                                  "b1": 0.6e-9}))
     assert bits.shape == (254,) and values.shape == (4, 254)
     assert np.array_equal(bits[0::2], bits[1::2])
     expected = 0.1 * (2 * bits - 1)
@@ -64,14 +65,14 @@ def test_samples_follow_the_symbol_at_both_instants():
 
 
 def test_symbols_of_the_file_are_one_prbs7_period():
-    bits, _, _ = lane_half.pattern_samples(corner({g: 0.4e-9 for g in lane_half.GROUPS}))
+    bits, _, _ = training.half_pattern_samples(corner({g: 0.4e-9 for g in lane_half.GROUPS}))
     symbols = bits[0::2]
     assert symbols.sum() == 64
     assert all(symbols[n] == symbols[n - 6] ^ symbols[n - 7] for n in range(7, 127))
 
 
 def test_odd_group_past_the_symbol_sees_the_next_one():
-    bits, values, _ = lane_half.pattern_samples(corner({"a0": 1.0e-9, "a1": 1.0e-9, "b0": 1.2e-9, "b1": 1.2e-9}))
+    bits, values, _ = training.half_pattern_samples(corner({"a0": 1.0e-9, "a1": 1.0e-9, "b0": 1.2e-9, "b1": 1.2e-9}))
     # a1 in UI 2j + 1 samples 1.8 ns after symbol j starts, 0.2 ns into symbol j + 1, the last one
     # of the file included
     following = np.roll(bits[0::2], -1)
@@ -79,9 +80,9 @@ def test_odd_group_past_the_symbol_sees_the_next_one():
 
 
 def test_lane_file_has_254_rows(tmp_path):
-    bits, values, slopes = lane_half.pattern_samples(corner({g: 0.4e-9 for g in lane_half.GROUPS}))
+    bits, values, slopes = training.half_pattern_samples(corner({g: 0.4e-9 for g in lane_half.GROUPS}))
     path = tmp_path / "lane.txt"
-    lane_half.write_lane(path, bits, values, slopes, [(0.001 * k, 0.0033) for k in range(12)],
+    training.write_half_lane(path, bits, values, slopes, [(0.001 * k, 0.0033) for k in range(12)],
                          {"front": 1e-3, "slicer": 1e-3, "correlation": 0.5, "jitter": 8e-12})
     lines = path.read_text().splitlines()
     assert lines[0] == "hs_lane 254"

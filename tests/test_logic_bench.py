@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import logic
+import logic_tb
 
 ROOT = Path(__file__).resolve().parents[1]
 LANE_MODEL = ROOT / "tb" / "hs_lane_model.sv"
@@ -23,14 +24,14 @@ failures = 1
 # FIGURE PARSING
 
 def test_parse_reads_figures_and_failures():
-    figures, failed = logic.parse(GOOD, ("failures", "range_codes"))
+    figures, failed = logic_tb.parse(GOOD, ("failures", "range_codes"))
     assert figures["typical.trim_0"] == -1
     assert figures["range_codes"] == 45
     assert failed == ["typical.locked no lock"]
 
 
 def test_parse_takes_icarus_finish_line():
-    figures, _ = logic.parse("failures = 0\ntb.sv:12: $finish called at 5000 (1ps)\n")
+    figures, _ = logic_tb.parse("failures = 0\ntb.sv:12: $finish called at 5000 (1ps)\n")
     assert figures["failures"] == 0
 
 
@@ -43,7 +44,7 @@ def test_parse_takes_icarus_finish_line():
 ])
 def test_parse_refuses_missing_or_garbled_output(text):
     with pytest.raises(ValueError):
-        logic.parse(text, ("failures", "range_codes"))
+        logic_tb.parse(text, ("failures", "range_codes"))
 
 
 def test_training_figures_need_every_entry():
@@ -51,9 +52,9 @@ def test_training_figures_need_every_entry():
     figures.update({f"run.table_{i}": 0.0 for i in range(47)})
     figures.update({"run.order": 0.0, "run.flags": 0.0})
     with pytest.raises(ValueError):
-        logic.training_figures(figures, "run")
+        logic_tb.training_figures(figures, "run")
     figures["run.table_47"] = 5.0
-    assert logic.training_figures(figures, "run")["tables"][11, 1, 1] == 5
+    assert logic_tb.training_figures(figures, "run")["tables"][11, 1, 1] == 5
 
 
 # JUDGING
