@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -43,6 +44,28 @@ def symbol_pwl(symbols, t0, s_init, amplitude, offset):
     return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
 
 
+def clock_wave(vdd, first, period, edge=CLOCK_EDGE):
+    """B-source expression of a square bench clock with 50% duty, rising through vdd/2 at `first`
+    and every period after, low before it. ngspice cuts its step to a tenth at every corner of a
+    PULSE source, which a B source never sets, so the edges are tanh-shaped and rise as steeply
+    in their middle as a PULSE ramp of `edge`. The clock is held at 0 until a quarter period
+    before its first edge, where the wave is already within a few nanovolts of 0."""
+    if not 0 < edge < period / 4:
+        raise DeckError(f"a clock edge of {edge:.3g} s does not fit a period of {period:.3g} s")
+    sharpness = period / (math.pi * edge)
+    frequency = 2 * math.pi / period
+    wave = f"0.5 * (1 + tanh({sharpness:.9g} * sin({frequency:.12e} * (time - {first:.12e}))))"
+    start = first - period / 4
+    if start > 0:
+        wave = f"u(time - {start:.12e}) * {wave}"
+    return f"{vdd} * {wave}"
+
+
+def clock_source(name, node, vdd, first, period, edge=CLOCK_EDGE):
+    """A bench clock from `node` to ground, without breakpoints; see clock_wave."""
+    return f"b{name} {node} 0 v = {clock_wave(vdd, first, period, edge)}"
+
+
 def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=1, op=False):
     """A whole-lane deck: bench source, channel, DC blocks, lane, clocks, IREF and controls.
     EN rises 2 ns into a transient; an operating point is taken with EN high."""
@@ -66,9 +89,7 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
         if first is None:
             lines.append(f"v{name} {name}_s 0 0")
         else:
-            width = UI - CLOCK_EDGE
-            lines.append(f"v{name} {name}_s 0 PULSE(0 {vdd} {first - CLOCK_EDGE / 2:.6e} "
-                         f"{CLOCK_EDGE} {CLOCK_EDGE} {width:.6e} {2 * UI:.6e})")
+            lines.append(clock_source(name, f"{name}_s", vdd, first, 2 * UI))
         lines.append(f"r{name} {name}_s {name} {CLOCK_SOURCE}")
 
     lines += ["", "* REFERENCE AND CONTROLS",
