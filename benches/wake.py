@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import slicer_char  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 from lane_deck import CHANNEL, LANE, DeckError, channel_without_delay, lane_deck, replace_once  # noqa: E402
@@ -34,6 +35,8 @@ RUN_AFTER_EN = 800e-9
 LONG_RUN_AFTER_EN = 1.2e-6  # once, for a wake not settled by the end of the first run
 MAX_STEP = 2e-9
 LONG_MAX_STEP = 5e-9      # the long run only follows a slow settling
+SENSITIVITY_CODES = (-64, 63)
+AUX_SHIFT = 20e-3         # V, auxiliary common mode moved up and down in the sensitivity deck
 
 TESTBENCH = ROOT / "tb" / "tb_hs_wake.sv"
 LOGIC_FIGURES = ("wake_cycles", "ckc_period_ns", "wakes", "wakes_without_data", "wakes_retrained",
@@ -189,11 +192,16 @@ def common_mode_gap(values, k):
     return auxiliary - 0.5 * (values["v(xlane.fp)"] + values["v(xlane.fn)"])
 
 
-def wake_figures(time, waves, trained, vdd, bound=False):
+def wake_figures(time, waves, trained, vdd, bound=False, sensitivity=None):
     """Settling of every slicer's DAC after EN rises, input referred, with the auxiliary common
     mode, the supply current and the pad common mode. `trained` holds the operating point with EN
     high, under the same names. With `bound`, an error still outside its band at the end of the
-    run gives the run's length, a lower bound, and wake_settled = 0."""
+    run gives the run's length, a lower bound, and wake_settled = 0.
+
+    With `sensitivity` (threshold mV per mV of auxiliary common mode at each code of
+    SENSITIVITY_CODES), settle_ns judges each slicer's threshold error from both: the DAC error
+    plus the sensitivity at its code times its common-mode gap error, in magnitude. Without it,
+    settle_ns is the DAC's alone, as settle_dac_ns is in either case."""
     missing = [name for name in ["v(en)", *measured_nets()] if name not in waves]
     missing += [name for name in measured_nets() if name not in trained]
     if missing:
@@ -206,16 +214,22 @@ def wake_figures(time, waves, trained, vdd, bound=False):
 
     settled = np.array([dac_output(trained, k) for k in range(len(CODES))])
     volts_per_code = dac_volts_per_code(CODES, settled)
-    settles, gaps = [], []
+    slopes = None if sensitivity is None else code_sensitivities(sensitivity)
+    settles, dacs, gaps = [], [], []
     for k in range(len(CODES)):
         output = dac_output(waves, k)
         if abs(output[0]) > IDLE_CODES * volts_per_code:
             raise WakeError(f"slicer {k} starts {1e3 * output[0]:.3g} mV from zero, so the run does not start "
                             "from idle, where every DAC unit is off")
-        settles.append(bounded(settle_time, bound, time, en_rise,
-                               input_referred_mv(output, settled[k], volts_per_code)))
+        dac_error = input_referred_mv(output, settled[k], volts_per_code)
         gap_error = 1e3 * (common_mode_gap(waves, k) - common_mode_gap(trained, k))
+        dacs.append(bounded(settle_time, bound, time, en_rise, dac_error))
         gaps.append(bounded(settle_time, bound, time, en_rise, gap_error))
+        if slopes is None:
+            settles.append(dacs[-1])
+        else:
+            threshold_error = np.abs(dac_error) + abs(slopes[k]) * np.abs(gap_error)
+            settles.append(bounded(settle_time, bound, time, en_rise, threshold_error))
     worst = int(np.argmax(settles))
 
     # The operating point holds the six latches whose clock sits high at their balanced point, which
@@ -223,10 +237,11 @@ def wake_figures(time, waves, trained, vdd, bound=False):
     supply = np.asarray(waves[SUPPLY], dtype=float)
     supply_error = 100 * (supply - supply[-1]) / supply[-1]
     pad = 0.5 * (np.asarray(waves["v(rxp)"]) + np.asarray(waves["v(rxn)"]))
-    return {
+    figures = {
         "settle_ns": 1e9 * settles[worst],
         "settle_worst_code": CODES[worst],
         "settle_code0_ns": 1e9 * settles[CODES.index(0)],
+        "settle_dac_ns": 1e9 * max(dacs),
         "aux_cm_settle_ns": 1e9 * max(gaps),
         "supply_settle_ns": 1e9 * bounded(settle_time, bound, time, en_rise, supply_error, SUPPLY_BAND_PCT),
         "supply_run_ma": -1e3 * supply[-1],
@@ -236,6 +251,10 @@ def wake_figures(time, waves, trained, vdd, bound=False):
         "pad_cm_excursion_mv": 1e3 * np.max(np.abs(pad - pad[0])),
         "wake_settled": int(max(settles + gaps) < time[-1] - en_rise),
     }
+    if sensitivity is not None:
+        for code, slope in zip(SENSITIVITY_CODES, sensitivity):
+            figures[f"aux_sensitivity_{'low' if code < 0 else 'high'}"] = slope
+    return figures
 
 
 def bounded(measure, bound, time, start, error, *band):
@@ -246,6 +265,78 @@ def bounded(measure, bound, time, start, error, *band):
         if not bound:
             raise
         return float(time[-1] - start)
+
+
+# THRESHOLD AGAINST THE AUXILIARY COMMON MODE
+
+def shifted_netlist(netlist, folder):
+    """The cells with a parameter aux_shift on hs_slicer that raises its auxiliary gates' common
+    mode by that much against the inputs'. The loop transistor on the auxiliary side (drain
+    cmmirror, gate auxmid, source cmtail) takes its gate from a node held aux_shift below auxmid,
+    so the loop settles auxmid that much above the inputs' common mode. Nothing else changes."""
+    text = Path(netlist).read_text()
+    header = re.compile(r"(?im)^(\.subckt\s+hs_slicer\s[^\n]*?)\s*$")
+    found = header.findall(text)
+    if len(found) != 1 or "params:" in found[0].lower():
+        raise WakeError(f"{netlist}: expected one hs_slicer subcircuit without parameters")
+    start = header.search(text).start()
+    end = text.lower().index(".ends", start)
+    body = text[start:end]
+    loop = re.compile(r"(?im)^(x\S+\s+cmmirror\s+)auxmid(\s+cmtail\s)")
+    if len(loop.findall(body)) != 1:
+        raise WakeError(f"{netlist}: expected one loop transistor from cmmirror to cmtail gated by auxmid in hs_slicer")
+    body = loop.sub(r"\1auxsense\2", body)
+    body = header.sub(r"\1 params: aux_shift=0\nvaux_shift auxmid auxsense {aux_shift}", body, count=1)
+    path = Path(folder) / "cells_aux_shift.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text[:start] + body + text[end:])
+    return path
+
+
+def shift_slicers(deck, shifts):
+    """A staircase deck of slicer_char with slicer k given aux_shift = shifts[k]."""
+    for k, shift in enumerate(shifts):
+        deck, count = re.subn(rf"(?m)^(Xslicer{k} .* hs_slicer)$", rf"\1 aux_shift={shift:.6g}", deck)
+        if count != 1:
+            raise WakeError(f"the staircase deck holds {count} lines of slicer {k}, expected one")
+    return deck
+
+
+def aux_sensitivity(header, netlist, common_mode, folder):
+    """Threshold change per change of the auxiliary common mode (mV per mV) at each code of
+    SENSITIVITY_CODES, from the thresholds with the gates AUX_SHIFT above and below the inputs'
+    common mode, found by slicer_char's narrowing staircases in one deck."""
+    folder = Path(folder)
+    cells = shifted_netlist(netlist, folder)
+    codes = [code for code in SENSITIVITY_CODES for _ in (0, 1)]
+    shifts = [sign * AUX_SHIFT for _ in SENSITIVITY_CODES for sign in (-1, 1)]
+
+    def decide(sweeps, name):
+        deck = shift_slicers(slicer_char.sweep_deck(Path(header).resolve(), cells.resolve(), codes, sweeps,
+                                                     f"{name}.txt", common_mode), shifts)
+        slicer_char.run_ngspice(deck, folder, name)
+        table = slicer_char.read_table(folder / f"{name}.txt")
+        time = slicer_char.column(table, "time")
+        supply = slicer_char.supply_of(table)
+        return [slicer_char.decisions_from_latch(time, slicer_char.column(table, f"v(q{k})"), supply,
+                                                 slicer_char.WARM_CYCLES, len(levels))
+                for k, levels in enumerate(sweeps)]
+
+    windows = np.array([slicer_char.coarse_window(code) for code in codes])
+    found = slicer_char.narrowing_search(decide, windows.mean(axis=1), (windows[:, 1] - windows[:, 0]) / 2,
+                                         slicer_char.SEARCH_LEVELS, slicer_char.SEARCH_KEPT,
+                                         slicer_char.SEARCH_RESOLUTION, slicer_char.SEARCH_ROUNDS_MAX,
+                                         first_levels=slicer_char.SEARCH_FIRST_LEVELS)
+    return [(found[2 * i + 1] - found[2 * i]) / (2 * AUX_SHIFT) for i in range(len(SENSITIVITY_CODES))]
+
+
+def code_sensitivities(sensitivity):
+    """Sensitivity at every code of CODES, linear in the code between the measured ones, since
+    the auxiliary pair's share of the threshold grows with the DAC voltage."""
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if sensitivity.shape != (len(SENSITIVITY_CODES),) or not np.all(np.isfinite(sensitivity)):
+        raise WakeError(f"need one finite sensitivity at each of the codes {SENSITIVITY_CODES}")
+    return np.interp(CODES, SENSITIVITY_CODES, sensitivity)
 
 
 # RUNS
@@ -262,21 +353,26 @@ def wake_run(header, netlist, vdd, folder, run_after_en=RUN_AFTER_EN):
     return waveform.read_wrdata(folder / "result.txt", ["v(en)", *measured_nets()])
 
 
-def transistor_wake(header, netlist, vdd, folder):
-    """Both decks side by side, one ngspice thread each, and the figures of bench wake. A wake that
+def transistor_wake(header, netlist, vdd, folder, measure_sensitivity=False):
+    """The decks side by side, one ngspice thread each, and the figures of bench wake. With
+    `measure_sensitivity`, the threshold's sensitivity to the auxiliary common mode is measured at
+    the trained inputs' common mode while the wake runs, and settle_ns judges both. A wake that
     has not settled by the end of its run is run once more, 1.5 times as long. One that has not
     settled then either is printed with the run's length, beyond both wake rows' limits."""
     folder = Path(folder)
+    sensitivity = None
     with ThreadPoolExecutor(2) as pool:
-        trained_job = pool.submit(trained_state, header, netlist, vdd, folder / "trained")
         wake_job = pool.submit(wake_run, header, netlist, vdd, folder / "wake")
-        trained = trained_job.result()
+        trained = trained_state(header, netlist, vdd, folder / "trained")
+        if measure_sensitivity:
+            common = 0.5 * (trained["v(xlane.fp)"] + trained["v(xlane.fn)"])
+            sensitivity = aux_sensitivity(header, netlist, common, folder / "sensitivity")
         time, waves = wake_job.result()
     try:
-        return wake_figures(time, waves, trained, vdd)
+        return wake_figures(time, waves, trained, vdd, sensitivity=sensitivity)
     except NotSettled:
         time, waves = wake_run(header, netlist, vdd, folder / "wake_long", LONG_RUN_AFTER_EN)
-        return wake_figures(time, waves, trained, vdd, bound=True)
+        return wake_figures(time, waves, trained, vdd, bound=True, sensitivity=sensitivity)
 
 
 # LOGIC
@@ -387,7 +483,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "wake")
     folder.mkdir(parents=True, exist_ok=True)
 
-    figures = transistor_wake(header, netlist, spice.corner_vdd(header), folder)
+    figures = transistor_wake(header, netlist, spice.corner_vdd(header), folder, measure_sensitivity=True)
     figures["bench_cpu_s"] = spice.bench_cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
@@ -396,6 +492,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (WakeError, DeckError, spice.SimulationError, waveform.WaveformError, OSError, ValueError) as error:
+    except (WakeError, DeckError, slicer_char.CharacterisationError, spice.SimulationError, waveform.WaveformError,
+            OSError, ValueError) as error:
         print(f"wake bench failed: {error}", file=sys.stderr)
         sys.exit(1)

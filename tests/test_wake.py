@@ -278,3 +278,88 @@ def test_an_unsettled_error_is_told_apart():
     time = np.linspace(0, 800e-9, 801)
     with pytest.raises(wake.NotSettled):
         wake.settle_time(time, 5.0 * np.exp(-time / 2e-6), 0.0)
+
+
+# THRESHOLD AGAINST THE AUXILIARY COMMON MODE
+
+def with_gap(time, waves, amplitude, tau):
+    """The auxiliary gates of every slicer `amplitude` volts above their trained level at EN, decaying."""
+    gap = decay(time, START, 0, tau, amplitude)
+    for k in range(len(wake.CODES)):
+        for side in ("auxp", "auxn"):
+            waves[f"v(xlane.xslicer{k}.{side})"] = waves[f"v(xlane.xslicer{k}.{side})"] + gap
+    return waves
+
+
+def test_threshold_error_adds_the_common_mode_through_the_sensitivity():
+    time, waves, trained = synthetic([1e-9] * len(wake.CODES))
+    waves = with_gap(time, waves, 0.030, 40e-9)
+    for slope in (0.5, 1.0):
+        figures = wake.wake_figures(time, waves, trained, VDD, sensitivity=[slope, slope])
+        expected = 40e-9 * np.log(slope * 30.0 / wake.BAND_MV)
+        assert figures["settle_ns"] == pytest.approx(1e9 * expected, rel=0.02)
+        assert figures["settle_dac_ns"] < 20
+        assert figures["aux_sensitivity_low"] == figures["aux_sensitivity_high"] == slope
+    unjudged = wake.wake_figures(time, waves, trained, VDD)
+    assert unjudged["settle_ns"] == unjudged["settle_dac_ns"] < 20
+    negative = wake.wake_figures(time, waves, trained, VDD, sensitivity=[-0.5, -0.5])
+    assert negative["settle_ns"] == pytest.approx(1e9 * 40e-9 * np.log(15.0 / wake.BAND_MV), rel=0.02)
+
+
+def test_worst_slicer_follows_the_larger_sensitivity_in_either_order():
+    time, waves, trained = synthetic([1e-9] * len(wake.CODES))
+    waves = with_gap(time, waves, 0.030, 40e-9)
+    low = wake.wake_figures(time, waves, trained, VDD, sensitivity=[0.8, 0.2])
+    high = wake.wake_figures(time, waves, trained, VDD, sensitivity=[0.2, 0.8])
+    assert low["settle_worst_code"] == -64 and high["settle_worst_code"] == 63
+    assert low["settle_ns"] == pytest.approx(high["settle_ns"], rel=1e-6)
+    assert low["settle_ns"] == pytest.approx(1e9 * 40e-9 * np.log(24.0 / wake.BAND_MV), rel=0.02)
+
+
+def test_sensitivity_is_linear_in_the_code():
+    assert wake.code_sensitivities([0.8, 0.2])[[0, -1]] == pytest.approx([0.8, 0.2])
+    middle = wake.CODES.index(0)
+    assert wake.code_sensitivities([0.8, 0.2])[middle] == pytest.approx(0.8 - 0.6 * 64 / 127)
+    for bad in ([0.5], [0.5, np.nan], [0.1, 0.2, 0.3]):
+        with pytest.raises(wake.WakeError):
+            wake.code_sensitivities(bad)
+
+
+CELLS = """.subckt hs_term RXP RXN
+r1 RXP RXN 100
+.ends hs_term
+.subckt hs_slicer INP INN CK VDDA VSSA
+XM14 cmmirror auxmid cmtail VSSA sg13_lv_nmos w=2u l=1u
+XM15 cmgate inmid cmtail VSSA sg13_lv_nmos w=2u l=1u
+X5 auxn auxmid VSSA rhigh l=24u w=0.5u
+.ends hs_slicer
+"""
+
+
+def test_shifted_netlist_moves_only_the_loop_gate(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    text = wake.shifted_netlist(netlist, tmp_path / "run").read_text()
+    assert ".subckt hs_slicer INP INN CK VDDA VSSA params: aux_shift=0\nvaux_shift auxmid auxsense {aux_shift}\n" in text
+    assert "XM14 cmmirror auxsense cmtail VSSA" in text
+    assert "XM15 cmgate inmid cmtail VSSA" in text and "X5 auxn auxmid VSSA" in text
+    assert text.replace(" params: aux_shift=0\nvaux_shift auxmid auxsense {aux_shift}", "").replace(
+        "auxsense", "auxmid") == CELLS
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("XM14 cmmirror auxmid", "XM14 cmmirror other"),
+                                    lambda text: text.replace("XM15 cmgate inmid", "XM15 cmmirror auxmid"),
+                                    lambda text: text.replace("hs_slicer", "hs_other")])
+def test_shifted_netlist_of_another_slicer_fails(tmp_path, change):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(change(CELLS))
+    with pytest.raises(wake.WakeError):
+        wake.shifted_netlist(netlist, tmp_path / "run")
+
+
+def test_each_staircase_slicer_gets_its_own_shift():
+    deck = "Xslicer0 a b ck hs_slicer\nXslicer1 c d ck hs_slicer\n"
+    assert wake.shift_slicers(deck, [-0.02, 0.02]) == \
+        "Xslicer0 a b ck hs_slicer aux_shift=-0.02\nXslicer1 c d ck hs_slicer aux_shift=0.02\n"
+    with pytest.raises(wake.WakeError):
+        wake.shift_slicers(deck, [0.0, 0.0, 0.0])
