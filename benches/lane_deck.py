@@ -50,11 +50,11 @@ def clock_wave(vdd, first, period, edge=CLOCK_EDGE):
     """B-source expression of a square bench clock with 50% duty, rising through vdd/2 at `first`
     and every period after, low before it. ngspice cuts its step to a tenth at every corner of a
     PULSE source, which a B source never sets, so the edges are tanh-shaped and rise as steeply
-    in their middle as a PULSE ramp of `edge`. The clock is held at 0 until a quarter period
-    before its first edge, where the wave is already within a few nanovolts of 0."""
-    if not 0 < edge < period / 4:
-        raise DeckError(f"a clock edge of {edge:.3g} s does not fit a period of {period:.3g} s")
-    sharpness = period / (math.pi * edge)
+    in their middle as a PULSE ramp of `edge`. Between edges the wave is within a microvolt of a
+    rail, and it is held at 0 until a quarter period before its first edge."""
+    sharpness = period / (math.pi * edge) if edge > 0 else 0.0
+    if not 1 - math.tanh(sharpness) < 1e-6:
+        raise DeckError(f"a clock edge of {edge:.3g} s is too slow for a period of {period:.3g} s")
     frequency = 2 * math.pi / period
     wave = f"0.5 * (1 + tanh({sharpness:.9g} * sin({frequency:.12e} * (time - {first:.12e}))))"
     start = first - period / 4
