@@ -44,7 +44,7 @@ def measure(header, netlist, vdd, folder, offset, bsel=1):
     name = f"order_{round(offset * 1e12):04d}ps"
     enable = f"0 0 {rise * 1e9:.3f}n 0 {rise * 1e9 + 0.1:.3f}n {vdd}"
     deck = clocks.DECK.format(offset_ns=offset * 1e9, bsel=bsel, includes=spice.header_lines(header, netlist),
-                              clocks=clocks.clock_lines(vdd, offset), enable=enable, bsel_volts=bsel * vdd,
+                              clockb_delay=f"{0.3 + offset * 1e9:.4f}", enable=enable, bsel_volts=bsel * vdd,
                               stop=f"{stop * 1e9:.3f}", data=f"{name}.txt",
                               vectors=" ".join(f"v({vector})" for vector in clocks.VECTORS))
     spice.run(deck, folder, name)

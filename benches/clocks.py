@@ -8,13 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clock_char  # noqa: E402
-import lane_deck  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
 PERIOD = 1.6e-9
-CLOCK_DELAY = 0.3e-9
-CLOCK_EDGE = 65e-12
 WAKES = 4
 FIRST_WAKE = 3.07e-9
 ASLEEP = 1.8e-9
@@ -27,7 +24,8 @@ DECK = """* wake trials, B {offset_ns:.2f} ns after A, BSEL {bsel}
 
 * BENCH CLOCKS AND CONTROL
 vsupply vdd 0 {{vdd}}
-{clocks}
+vclocka clocka_source 0 pulse(0 {{vdd}} 0.3n 65p 65p 735p 1.6n)
+vclockb clockb_source 0 pulse(0 {{vdd}} {clockb_delay}n 65p 65p 735p 1.6n)
 rclocka clocka_source cka 50
 rclockb clockb_source ckb 50
 venable en 0 pwl({enable})
@@ -71,13 +69,6 @@ quit
 """
 
 
-def clock_lines(vdd, offset):
-    """Bench clocks A and B, B `offset` after A, as breakpoint-free sources."""
-    first = CLOCK_DELAY + CLOCK_EDGE / 2
-    return "\n".join(lane_deck.clock_source(name, f"{name}_source", vdd, first + delay, PERIOD, CLOCK_EDGE)
-                     for name, delay in (("clocka", 0.0), ("clockb", offset)))
-
-
 def wake_times():
     rises = FIRST_WAKE + (AWAKE + ASLEEP) * np.arange(WAKES)
     return [(rise, rise + AWAKE) for rise in rises]
@@ -93,7 +84,7 @@ def enable_wave(vdd):
 def trial(folder, includes, vdd, offset, bsel):
     name = f"wake_{round(offset * 1e12):03d}ps_bsel{bsel}"
     stop = (wake_times()[-1][1] + ASLEEP / 2) * 1e9
-    deck = DECK.format(offset_ns=offset * 1e9, bsel=bsel, includes=includes, clocks=clock_lines(vdd, offset),
+    deck = DECK.format(offset_ns=offset * 1e9, bsel=bsel, includes=includes, clockb_delay=f"{0.3 + offset * 1e9:.4f}",
                        enable=enable_wave(vdd), bsel_volts=bsel * vdd, stop=f"{stop:.3f}", data=f"{name}.txt",
                        vectors=" ".join(f"v({vector})" for vector in VECTORS))
     spice.run(deck, folder, name)

@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane_deck  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
@@ -69,7 +68,8 @@ def decision_pulses(changes):
 def deck(includes, vdd, channels, stop, table):
     lines = ["* hs_demux setup, hold and clock-to-output", includes, DRIVER, "",
              "* CLOCKS", f"vsupply vdda 0 {vdd}", f"venable en 0 {vdd}",
-             lane_deck.clock_source("clock", "clock_source", vdd, CLOCK_DELAY + CLOCK_EDGE / 2, PERIOD, CLOCK_EDGE),
+             f"vclock clock_source 0 PULSE(0 {vdd} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+             f"{PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
              f"rclock clock_source ckin {CLOCK_SOURCE:g}",
              "xclock ckin ck ckb en vdda 0 hs_clkbuf",
              "* three slicer clocks at 15 fF and the lane's 40 fF of wire",
