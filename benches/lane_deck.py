@@ -11,7 +11,6 @@ from codes import to_bits  # noqa: E402
 
 UI = 0.8e-9
 DATA_START = 1e-9
-DATA_COMMON = 0.6
 EDGE = 80e-12
 LAUNCH_EMF = 1.6          # differential, so +-400 mV into the matched line
 DC_BLOCK = 100e-9
@@ -19,8 +18,7 @@ CLOCK_EDGE = 50e-12
 CLOCK_SOURCE = 50.0
 PULSE_SPAN_UI = 60
 PULSE_LEAD_UI = 5
-PULSE_LINE_CUT_UI = 100   # line delay left out of the lane's pulse deck
-FORWARD_LEAD_UI = 25      # settled stream kept ahead of a forward-wave deck's launch
+PULSE_LINE_CUT_UI = 100   # line delay left out of the pulse decks
 MAX_STEP = 50e-12
 
 LANE = ROOT / "lane" / "hs_lane.spice"
@@ -79,8 +77,9 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
     lines += ["", "* SUPPLY", f"vsupply vdda 0 {vdd}"]
 
     lines += ["", "* DATA SOURCE"]
-    lines.append(f"vdata_p data_p_s 0 PWL({symbol_pwl(symbols, DATA_START, s_init, LAUNCH_EMF / 4, DATA_COMMON)})")
-    lines.append(f"vdata_n data_n_s 0 PWL({symbol_pwl(symbols, DATA_START, s_init, -LAUNCH_EMF / 4, DATA_COMMON)})")
+    common = 0.6
+    lines.append(f"vdata_p data_p_s 0 PWL({symbol_pwl(symbols, DATA_START, s_init, LAUNCH_EMF / 4, common)})")
+    lines.append(f"vdata_n data_n_s 0 PWL({symbol_pwl(symbols, DATA_START, s_init, -LAUNCH_EMF / 4, common)})")
     lines += ["rdata_p data_p_s data_p 50", "rdata_n data_n_s data_n 50",
               "xchannel data_p data_n line_p line_n hs_channel",
               f"cblock_p line_p rxp {DC_BLOCK}", f"cblock_n line_n rxn {DC_BLOCK}"]
@@ -170,39 +169,6 @@ def short_channel(folder, cut_ui=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
-
-
-def line_levels(s_init):
-    """DC level of each leg of the line with the data source held at s_init. The DC blocks pass no
-    DC current, so each leg sits at its own source's level."""
-    return {"P": DATA_COMMON + LAUNCH_EMF / 4 * s_init, "N": DATA_COMMON - LAUNCH_EMF / 4 * s_init}
-
-
-def forward_channel(folder, levels):
-    """The channel with each leg's T line split into its two ends: the near end terminated by the
-    line's impedance to the leg's DC level in `levels`, and the far end driven through the same
-    impedance by twice the near end's voltage less that level. The near end then carries the
-    forward wave, and the far end sees it as the line would deliver it, without the delay, until
-    an echo of the far end returns twice the line's delay later. Returns the file and the delay."""
-    text = CHANNEL.read_text()
-    line = re.compile(r"(?im)^t\S*_([PN])\s+(\S+)\s+0\s+(\S+)\s+0\s+z0=([-+0-9.eE]+)\s+td=([-+0-9.eE]+)\b.*$")
-    found = line.findall(text)
-    if sorted(leg.upper() for leg, *_ in found) != ["N", "P"] or len(re.findall(r"(?im)^t", text)) != 2:
-        raise DeckError(f"{CHANNEL}: expected one T line in each leg, from its near end to its far end")
-    delays = {float(delay) for *_, delay in found}
-    if len(delays) != 1:
-        raise DeckError(f"{CHANNEL}: the two legs' lines differ in delay")
-
-    def split(match):
-        leg, near, far, impedance = match.group(1).upper(), match.group(2), match.group(3), match.group(4)
-        return "\n".join([f"rnear_{leg} {near} level_{leg} {impedance}",
-                          f"vlevel_{leg} level_{leg} 0 {levels[leg]:.6g}",
-                          f"efar_{leg} far_{leg} level_{leg} {near} level_{leg} 2",
-                          f"rfar_{leg} far_{leg} {far} {impedance}"])
-    path = Path(folder) / "channel_forward.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(line.sub(split, text))
-    return path, delays.pop()
 
 
 def pulse_deck(title, header, netlist, vdd, symbols, stop, half=False, op=False, channel=None, awake=False):

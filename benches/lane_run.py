@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import capture  # noqa: E402
 import clock_order  # noqa: E402
 import detector  # noqa: E402
-from lane_deck import (CHANNEL, DATA_START, FORWARD_LEAD_UI, LANE, PULSE_LEAD_UI, PULSE_LINE_CUT_UI,  # noqa: E402
-                       PULSE_SPAN_UI, UI, forward_channel, lane_deck, line_levels, pulse_deck, short_channel)
+from lane_deck import (CHANNEL, DATA_START, LANE, PULSE_LEAD_UI, PULSE_LINE_CUT_UI, PULSE_SPAN_UI,  # noqa: E402
+                       UI, lane_deck, pulse_deck, short_channel)
 import noise  # noqa: E402
 import placement as placing  # noqa: E402
 import samples  # noqa: E402
@@ -141,25 +141,18 @@ def settled_pulse(time, differential, launch, end):
 
 def model_pulse(header, netlist, vdd, folder, half=False):
     """h at the slicer inputs for a lone +1 symbol in a -1 stream, clocks stopped; at 625 MBd
-    with HALF high, a symbol is two 1.25 GBd bits.
-
-    The deck starts awake, and its line is the forward wave of forward_channel, so the pulse
-    arrives without the line's delay, which is added back to the start of h. The settled stream
-    is read from FORWARD_LEAD_UI ahead of the launch, on a grid that falls on the full-line deck's
-    grid once the delay is added back."""
-    launch_index = FORWARD_LEAD_UI + 1
-    symbols = -np.ones(launch_index + PULSE_SPAN_UI + 5, dtype=int)
+    with HALF high, a symbol is two 1.25 GBd bits. The deck is pulse_response's, awake and on
+    the shortened line."""
+    launch_index = 10
+    symbols = -np.ones(launch_index + 150 - PULSE_LINE_CUT_UI + PULSE_SPAN_UI, dtype=int)
     symbols[launch_index:launch_index + (2 if half else 1)] = 1
     stop = DATA_START + len(symbols) * UI
-    channel, delay = forward_channel(folder, line_levels(-1))
     deck = pulse_deck("pulse response through the channel", header, netlist, vdd, symbols, stop, half,
-                      channel=channel, awake=True)
+                      channel=short_channel(folder), awake=True)
     spice.run(deck, folder, "pulse_half" if half else "pulse")
     time, waves = waveform.read_wrdata(Path(folder) / "result.txt", ["fp", "fn"])
-    launch = DATA_START + launch_index * UI
-    grid = launch - FORWARD_LEAD_UI * UI - delay % STEP
-    h, start, base = settled_pulse(time, waves["fp"] - waves["fn"], grid, stop - UI)
-    return h, start + grid - launch + delay, base
+    h, start, base = settled_pulse(time, waves["fp"] - waves["fn"], DATA_START + launch_index * UI, stop - UI)
+    return h, start + PULSE_LINE_CUT_UI * UI, base
 
 
 def nominal_header(header, folder):
