@@ -41,3 +41,30 @@ At typical it took 218 CPU seconds (`signoff sim` of bench clocks, 20 Dec 2026),
 error, and the release gaps and divider phases of its first wakes equal those of the earlier run
 within 2 ps. Gear integration at a relative tolerance of 2e-3 saved only 7% a wake and moved the
 release gaps by up to 22 ps, so the bench keeps ngspice's defaults.
+
+## Bench clocks without breakpoints
+
+ngspice cuts its step to a tenth at every corner of a PULSE source, so we tried the wake trials with
+the bench clocks as B sources with tanh edges (the lane deck's own clock source, whose edges cross
+half the supply where the PULSE's did and rise as steeply in their middle). The pair of runs below is
+`signoff sim signoff/hogslice.toml clocks` at typical and slow. The runs before are the CI run of
+commit f21e137, and the runs after are on commit 6b76f79 (run folders build/runs/clocks_typ and
+build/runs/clocks_slow of our clone).
+
+| Figure | Typical, before | Typical, after | Slow, before | Slow, after |
+|---|---|---|---|---|
+| order errors over 24 wakes | 0 | 0 | 0 | 0 |
+| phase spread | 1.9 ps | 7.0 ps | 1.3 ps | 8.2 ps |
+| start spread | 0.0 ps | 5.9 ps | 0.1 ps | 9.2 ps |
+| B release after A, BSEL high, offset 0 | 0.797 to 0.797 ns | 0.789 to 0.803 ns | 0.803 to 0.803 ns | 0.796 to 0.800 ns |
+| B release after A, BSEL low, offset 0.8 ns | 0.737 to 0.737 ns | 0.738 to 0.751 ns | 0.723 to 0.723 ns | 0.720 to 0.727 ns |
+| time points of the six decks | 13,382 | 9,255 | 11,831 | 8,455 |
+| CPU time of the bench | 197 s | 122 s | 165 s | 98 s |
+
+The spreads moved by 5 to 9 ps against the 2 ps that a deck change may move a figure, so the
+bench keeps its PULSE clocks, and so does the one wake of the clock path in bench lane, which
+shares its deck. With the breakpoints every clock edge is simulated on the same dense steps, and
+the releases of the four wakes of a trial agree to a picosecond. Without them the steps around an
+edge differ from wake to wake, and the releases and divider phases scatter by several picoseconds.
+The CPU times were taken on a shared machine, the CI run's at a load of about 20 and ours at 13 to
+20, so only the time points compare exactly.

@@ -47,3 +47,28 @@ We ran twelve demuxes on four dividers and four clock buffers, each demux behind
 | static, 26 MOSFETs | 198 s | 22,528 | 5,583 |
 
 The iterations and time points are within 1%, so the static cell costs only its extra devices, about 11% on this deck. The lane has about 1,630 transistors, of which the twelve demuxes now hold 312 instead of 264, so we expect the lane's transient to take about 3% longer.
+
+## Bench clocks without breakpoints
+
+We ran bench demux once with its bench clock as a B source with tanh edges in place of the PULSE
+(the lane deck's clock source, same mid-edge times and mid-edge slope), to drop the breakpoints
+that ngspice sets at every PULSE corner. The runs before are `signoff sim` of an exported tree of
+commit f21e137 (build/runs/demux_typ_before and demux_slow_before of our clone), because the CI run
+of that commit had not reached bench demux when we compared. The runs after are on commit 6b76f79
+(build/runs/demux_typ and demux_slow).
+
+| Figure, ps | Typical, before | Typical, after | Slow, before | Slow, after |
+|---|---|---|---|---|
+| setup even, odd | 147.6, 111.9 | 147.9, 111.8 | 201.1, 142.2 | 198.6, 142.7 |
+| hold even, odd | -26.0, -65.5 | -26.1, -64.9 | -47.4, -90.7 | -45.3, -92.2 |
+| clock span even, odd | 1080.0, 1070.4 | 1081.8, 1072.7 | 1191.8, 1178.4 | 1195.3, 1180.4 |
+| clock to output, least and most | 145.5, 214.2 | 145.4, 214.2 | 203.7, 293.9 | 205.3, 294.2 |
+| setup margin | 232.4 | 233.9 | 290.8 | 296.7 |
+| time points of the three decks | 12,277 | 10,730 | 11,584 | 10,329 |
+| CPU time of the bench, s | 76 | 50 | 101 | 47 |
+
+The odd clock span at typical moved by 2.3 ps, and at slow the setup margin by 5.9 ps and four more
+figures by 2.1 to 3.5 ps, over the 2 ps that a deck change may move a figure, so the bench keeps
+its PULSE clock. The spans are read from crossings between the simulator's own points, and without
+breakpoints there are fewer of them around each edge. The CPU times come from a shared machine at
+loads of 13 to 20 and compare only roughly.
