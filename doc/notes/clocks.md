@@ -48,8 +48,8 @@ ngspice cuts its step to a tenth at every corner of a PULSE source, so we tried 
 the bench clocks as B sources with tanh edges (the lane deck's own clock source, whose edges cross
 half the supply where the PULSE's did and rise as steeply in their middle). The pair of runs below is
 `signoff sim signoff/hogslice.toml clocks` at typical and slow. The runs before are the CI run of
-commit f21e137, and the runs after are on commit 6b76f79 (run folders build/runs/clocks_typ and
-build/runs/clocks_slow of our clone).
+commit f21e137, and the runs after are on commits 6b76f79 (typical) and 622b2b3 (slow), whose clock
+decks are the same (run folders build/runs/clocks_typ and build/runs/clocks_slow of our clone).
 
 | Figure | Typical, before | Typical, after | Slow, before | Slow, after |
 |---|---|---|---|---|

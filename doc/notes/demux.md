@@ -54,7 +54,7 @@ We ran bench demux once with its bench clock as a B source with tanh edges in pl
 (the lane deck's clock source, same mid-edge times and mid-edge slope), to drop the breakpoints
 that ngspice sets at every PULSE corner. The runs before are `signoff sim` of an exported tree of
 commit f21e137 (build/runs/demux_typ_before and demux_slow_before of our clone), because the CI run
-of that commit had not reached bench demux when we compared. The runs after are on commit 6b76f79
+of that commit had not reached bench demux when we compared. The runs after are on commit 622b2b3
 (build/runs/demux_typ and demux_slow).
 
 | Figure, ps | Typical, before | Typical, after | Slow, before | Slow, after |

@@ -18,6 +18,12 @@ The twelve slicers hold codes -64, -45, -27, -12, -4, 0, 3, 10, 22, 36, 50 and 6
 
 The DAC output of a slicer is v(auxn) - v(auxp). The two DAC loads are a matched rppd pair, so this difference is the differential DAC current times the load. We divide its error by the volts per code, which a least-squares line through the twelve settled outputs of the same deck gives at the corner, and the load drops out. The error in codes is then taken to the input at 4.0 mV a code. That is the upper limit of the threshold_step row at every corner, so the figure is an upper bound wherever that row is met. A slicer settles at the last instant its error is outside 2 mV, counted from EN crossing half the supply. A wake still outside the band at the end of the 800 ns run is run once more for 1.2 us with 5 ns steps. If it has not settled then either, the bench prints that run's length, a lower bound beyond the limits of both wake rows, with wake_settled = 0, so that a slow wake is a miss and not a crash (the planted fault long_bias_tail is caught that way).
 
+### With the auxiliary common mode
+
+The auxiliary gates' common mode sets how the tail current divides between the main and the auxiliary pair, so it scales the threshold that a DAC voltage gives. Bench wake measures that sensitivity at its corner in one more deck. It is the staircase deck of the threshold benches with four slicers, two at code -64 and two at code 63, on a copy of the cells in which the loop transistor on the auxiliary side takes its gate from a node held a set voltage (the subcircuit parameter aux_shift) below auxmid. The loop then settles the auxiliary gates that much above the inputs' common mode, and nothing else in the slicer changes. One slicer of each code runs 20 mV above and one 20 mV below, at the inputs' common mode of the trained operating point, and the staircases narrow to about 1 mV. The sensitivity is the threshold's change over the 40 mV, and it is taken as linear in the code between the two measured codes, since the auxiliary pair's part of the threshold is the DAC voltage times the transconductance ratio.
+
+Each slicer's threshold error is then the magnitude of its DAC error at the input, as above, plus the magnitude of its sensitivity times its common-mode gap error, and settle_ns is the last instant at which any slicer's error is outside 2 mV. The sum of magnitudes bounds the error whatever the signs of the two parts. The sensitivity is measured at the trained DAC voltage, which is the largest that the wake reaches, and the gap error is a few millivolts where the error crosses the band, so the slope measured over 40 mV applies there. settle_dac_ns keeps the DAC error alone, the figure that the row judged before.
+
 ### Clocks
 
 The slicers are not clocked in this bench. The DAC units sink current from the load resistors at the auxiliary gates, and the clock switches only the core's tail, so the DAC currents do not depend on it. With the bench clocks stopped the buffers hold half the slicers in precharge and half in evaluation, as in idle. A clocked lane costs about 6 CPU seconds a nanosecond, against 0.1 for this deck.
@@ -30,17 +36,19 @@ In the operating points, the six slicers whose clock sits high in evaluation hav
 
 | Figure | Slow | Typical | Fast |
 |---|---|---|---|
-| DAC settled to 2 mV, input referred (settle_ns) | 276.4 ns | 205.3 ns | 154.0 ns |
-| slicer at code 0 | 64.0 ns | 53.9 ns | 40.0 ns |
+| threshold settled to 2 mV, DAC and auxiliary common mode (settle_ns) | 317.6 ns | 222.7 ns | 172.2 ns |
+| DAC alone settled to 2 mV, input referred (settle_dac_ns) | 276.4 ns | 205.3 ns | 154.0 ns |
+| slicer at code 0, both parts | 109.4 ns | 54.8 ns | 60.4 ns |
+| threshold per mV of auxiliary common mode at code -64 and 63 | -0.766, 0.728 | -0.830, 0.814 | -0.915, 0.878 |
 | auxiliary common mode to 2 mV of its trained gap (aux_cm_settle_ns) | 316.8 ns | 220.0 ns | 170.7 ns |
 | supply current to 1% (supply_settle_ns) | 223.0 ns | 171.1 ns | 128.5 ns |
 | supply current, running, clocks stopped | 4.27 mA | 5.00 mA | 5.99 mA |
 | DAC output per code at the auxiliary gates | 2.95 mV | 3.24 mV | 3.57 mV |
 | pad common mode in idle and after wake | 854.8 mV | 899.3 mV | 943.6 mV |
 | largest pad common-mode excursion during wake | 0.72 mV | 1.26 mV | 2.12 mV |
-| CPU time of the bench | 77 s | 70 s | 76 s |
+| CPU time of the bench | 188 s | 171 s | 164 s |
 
-Each column is one `signoff sim signoff/hogslice.toml wake --corner CORNER` on the tree of commit c04d19f (run folder build/signoff/hogslice.sim.wake/spec/wake/CORNER). A copy of the typical deck, run by hand with a maximum time step of 0.5 ns in place of 2 ns, gave 206.7 ns.
+Each column is one `signoff sim signoff/hogslice.toml wake --corner CORNER` on commit 4f670b9 (run folders build/runs/wake_slow, wake_typ and wake_fast of our clone). Every other figure came out as in the CI run of commit f21e137, whose settle_ns was the DAC alone (now settle_dac_ns). The worst slicer is still at code -64 at every corner, and the row's limit of 500 ns holds with 182 ns to spare at slow. The line between the measured codes gives the code-0 slicer 0.013 mV per mV at slow, and its gap error was still 346 mV at 50 ns and 153 mV at 110 ns, so that slicer now settles later than its DAC alone. There the line is an estimate far outside the 40 mV over which it was measured, but it does not set the row. The sensitivity deck took about 90 CPU s a corner, so the bench now takes about twice its earlier 80 to 90 s. A copy of the typical deck, run by hand on commit c04d19f with a maximum time step of 0.5 ns in place of 2 ns, gave a DAC settling of 206.7 ns against 205.3 ns.
 
 The pad common mode ends within 2 uV of where it started, so the DC blocks keep their charge through the wake. The excursion is the charge that the CTLE gates take from the pads when the series switches close.
 
@@ -53,7 +61,7 @@ We saved the bias and DAC nodes in a copy of the typical deck:
 
 The supply current follows the same node. It was 4.40 mA at 100 ns against 5.00 mA settled, and the missing current is the DAC units. This is the rise that design review item R25 saw in bench power. The DAC settling meets the plan's 300 ns target at every corner, with 24 ns to spare at slow, so we left the bias unchanged. A faster wake would need a larger reference current into the IDAC nodes at wake, or shorter unit devices, and the units are long for matching.
 
-The slicer's auxiliary common-mode loop settles later than the DAC current. Its tail is two DAC units, so it starts only as the IDAC node rises, and it then tracks the growing drop across the DAC loads. It is not a DAC current and the row does not judge it, but the auxiliary gates' level sets the ratio of auxiliary to main transconductance, and so the step. At 200 ns at typical the gap was still 26 mV from its trained value. The step falls by about 20% for a 55 mV rise of the fan-out's level (slicer notes, Threshold step at the crossed corners), so we estimate, without having simulated it, that a threshold at code -64 was then about 20 mV off. Bench model therefore takes the later of the two as the time at which the thresholds are ready. At slow that is 317 ns, beyond the plan's 300 ns target but inside the logic's wait.
+The slicer's auxiliary common-mode loop settles later than the DAC current. Its tail is two DAC units, so it starts only as the IDAC node rises, and it then tracks the growing drop across the DAC loads. It is not a DAC current, but the auxiliary gates' level sets the ratio of auxiliary to main transconductance, and so the threshold that a code gives. At 200 ns at typical the gap was still 26 mV from its trained value, which at the measured 0.83 mV per mV puts a threshold at code -64 about 22 mV off. Bench wake now judges the threshold from both (above). Bench model takes the later of the DAC's and the common mode's own settling as the time at which the thresholds are ready. At slow that is 317 ns, beyond the plan's 300 ns target but inside the logic's wait.
 
 ## Resume time in bench model
 
