@@ -59,7 +59,7 @@ We saved the bias and DAC nodes in a copy of the typical deck:
 - GATE slews from the supply to 0.51 V in about 45 ns, because the loop amplifier's 5 uA tail charges the 0.2 pF compensation capacitor and the gates of the twelve DAC sources;
 - each slicer's IDAC node then rises with its 10 uA into the gates of 140 units of 0.5/4 um, reaching 0.23 V at 50 ns, 0.39 V at 100 ns and 0.435 V at 200 ns, against 0.436 V settled.
 
-The supply current follows the same node. It was 4.40 mA at 100 ns against 5.00 mA settled, and the missing current is the DAC units. This is the rise that design review item R25 saw in bench power. The DAC settling meets the plan's 300 ns target at every corner, with 24 ns to spare at slow, so we left the bias unchanged. A faster wake would need a larger reference current into the IDAC nodes at wake, or shorter unit devices, and the units are long for matching.
+The supply current follows the same node. It was 4.40 mA at 100 ns against 5.00 mA settled, and the missing current is the DAC units. This is the rise that design review item R25 saw in bench power. The DAC settling alone meets the plan's 300 ns target at every corner, with 24 ns to spare at slow, so we left the bias unchanged. Judged with the auxiliary common mode, the thresholds settle at 318 ns at slow, over that target and inside the row's 500 ns. A faster wake would need a larger reference current into the IDAC nodes at wake, or shorter unit devices, and the units are long for matching.
 
 The slicer's auxiliary common-mode loop settles later than the DAC current. Its tail is two DAC units, so it starts only as the IDAC node rises, and it then tracks the growing drop across the DAC loads. It is not a DAC current, but the auxiliary gates' level sets the ratio of auxiliary to main transconductance, and so the threshold that a code gives. At 200 ns at typical the gap was still 26 mV from its trained value, which at the measured 0.83 mV per mV puts a threshold at code -64 about 22 mV off. Bench wake now judges the threshold from both (above). Bench model takes the later of the DAC's and the common mode's own settling as the time at which the thresholds are ready. At slow that is 317 ns, beyond the plan's 300 ns target but inside the logic's wait.
 
