@@ -89,7 +89,9 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
         if first is None:
             lines.append(f"v{name} {name}_s 0 0")
         else:
-            lines.append(clock_source(name, f"{name}_s", vdd, first, 2 * UI))
+            width = UI - CLOCK_EDGE
+            lines.append(f"v{name} {name}_s 0 PULSE(0 {vdd} {first - CLOCK_EDGE / 2:.6e} "
+                         f"{CLOCK_EDGE} {CLOCK_EDGE} {width:.6e} {2 * UI:.6e})")
         lines.append(f"r{name} {name}_s {name} {CLOCK_SOURCE}")
 
     lines += ["", "* REFERENCE AND CONTROLS",

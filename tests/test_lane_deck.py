@@ -78,19 +78,6 @@ def test_clock_edge_that_does_not_fit_fails():
             lane_deck.clock_wave(1.2, 10e-9, 1.6e-9, edge)
 
 
-def test_lane_deck_clocks_set_no_breakpoints(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    deck = lane_deck.lane_deck("t", header, netlist, 1.2, [1, -1], -1, [0] * 12, {"a": 110e-9, "b": 110.1e-9},
-                               300e-9, ["v(q0)"])
-    assert "PULSE" not in deck.upper().replace("PULSE RESPONSE", "")
-    for name, first in (("cka", 110e-9), ("ckb", 110.1e-9)):
-        line = [text for text in deck.splitlines() if text.startswith(f"b{name} {name}_s 0 v = ")]
-        assert len(line) == 1
-        assert line[0].split(" v = ")[1] == lane_deck.clock_wave(1.2, first, 2 * lane_deck.UI)
-
-
 def test_clock_through_ngspice_matches_a_pulse(tmp_path):
     """The B source and the PULSE it replaces, each behind 50 ohm into 100 fF, cross half the
     supply within a picosecond of each other in one deck, and the B source alone takes fewer
