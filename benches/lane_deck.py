@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 from pathlib import Path
@@ -42,28 +41,6 @@ def symbol_pwl(symbols, t0, s_init, amplitude, offset):
             points.append((start + EDGE, offset + amplitude * symbol))
             previous = symbol
     return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
-
-
-def clock_wave(vdd, first, period, edge=CLOCK_EDGE):
-    """B-source expression of a square bench clock with 50% duty, rising through vdd/2 at `first`
-    and every period after, low before it. ngspice cuts its step to a tenth at every corner of a
-    PULSE source, which a B source never sets, so the edges are tanh-shaped and rise as steeply
-    in their middle as a PULSE ramp of `edge`. Between edges the wave is within a microvolt of a
-    rail, and it is held at 0 until a quarter period before its first edge."""
-    sharpness = period / (math.pi * edge) if edge > 0 else 0.0
-    if not 1 - math.tanh(sharpness) < 1e-6:
-        raise DeckError(f"a clock edge of {edge:.3g} s is too slow for a period of {period:.3g} s")
-    frequency = 2 * math.pi / period
-    wave = f"0.5 * (1 + tanh({sharpness:.9g} * sin({frequency:.12e} * (time - {first:.12e}))))"
-    start = first - period / 4
-    if start > 0:
-        wave = f"u(time - {start:.12e}) * {wave}"
-    return f"{vdd} * {wave}"
-
-
-def clock_source(name, node, vdd, first, period, edge=CLOCK_EDGE):
-    """A bench clock from `node` to ground, without breakpoints; see clock_wave."""
-    return f"b{name} {node} 0 v = {clock_wave(vdd, first, period, edge)}"
 
 
 def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=1, op=False):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 import waveform  # noqa: E402
 from lane_deck import (CHANNEL, CLOCK_EDGE, DATA_START, LANE, UI, DeckError, channel_without_delay,  # noqa: E402
-                       clock_source, lane_deck, replace_once)
+                       lane_deck, replace_once)
 from prbs import prbs7  # noqa: E402
 
 # codes that the lane bench placed at typical; every DAC unit is steered to one side or the other,
@@ -88,6 +88,11 @@ def spread_pct(powers):
 
 # DECKS
 
+def clock_source(name, vdd, first, period):
+    return (f"v{name} {name}_s 0 PULSE(0 {vdd} {first - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
+            f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})")
+
+
 def power_deck(title, header, netlist, vdd, channel, symbols, period, stop, enabled=True, half=False):
     """The lane deck on `channel`, EN static, the bench clocks at `period` from CLOCK_START,
     the supply current saved, and the code, BSEL and HALF ties on a supply of their own, since the
@@ -103,9 +108,8 @@ def power_deck(title, header, netlist, vdd, channel, symbols, period, stop, enab
         deck = replace_once(deck, "rhalf half 0 1k", "rhalf half vddd 1k")
     # EN is set from the operating point on, so the bias and the DAC loops start settled
     deck = replace_once(deck, f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})", f"ven en_s 0 {vdd if enabled else 0}")
-    deck = replace_once(deck, "vcka cka_s 0 0", clock_source("cka", "cka_s", vdd, CLOCK_START, period))
-    deck = replace_once(deck, "vckb ckb_s 0 0",
-                        clock_source("ckb", "ckb_s", vdd, CLOCK_START + PHASE_OFFSET, period))
+    deck = replace_once(deck, "vcka cka_s 0 0", clock_source("cka", vdd, CLOCK_START, period))
+    deck = replace_once(deck, "vckb ckb_s 0 0", clock_source("ckb", vdd, CLOCK_START + PHASE_OFFSET, period))
     return deck
 
 

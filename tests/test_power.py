@@ -97,22 +97,25 @@ def corner_files(tmp_path):
 
 
 def clock_line(deck, name):
-    found = re.findall(rf"(?m)^b{name} {name}_s 0 v = (.*)$", deck)
+    found = re.findall(rf"(?m)^v{name} {name}_s 0 PULSE\(([^)]*)\)$", deck)
     assert len(found) == 1
-    return found[0]
+    return [float(value) for value in found[0].split()]
 
 
 def test_deck_follows_its_clock_period_with_half_high(corner_files):
     deck = power.power_deck("t", *corner_files, [1, -1, 1], 3.2e-9, 30e-9, half=True)
-    assert clock_line(deck, "cka") == lane_deck.clock_wave(VDD, power.CLOCK_START, 3.2e-9)
-    assert clock_line(deck, "ckb") == lane_deck.clock_wave(VDD, power.CLOCK_START + power.PHASE_OFFSET, 3.2e-9)
+    low, high, delay, rise, fall, width, period = clock_line(deck, "cka")
+    assert (low, high, period) == (0, VDD, pytest.approx(3.2e-9))
+    assert delay + rise / 2 == pytest.approx(power.CLOCK_START)
+    assert width + rise == pytest.approx(1.6e-9)
+    assert clock_line(deck, "ckb")[2] - delay == pytest.approx(power.PHASE_OFFSET)
     assert "rhalf half vddd 1k" in deck
     assert "i(vsupply)" in deck
 
 
 def test_full_speed_deck_keeps_half_low_and_controls_off_the_lane_supply(corner_files):
     deck = power.power_deck("t", *corner_files, [1, -1, 1], 1.6e-9, 30e-9)
-    assert clock_line(deck, "ckb") == lane_deck.clock_wave(VDD, power.CLOCK_START + power.PHASE_OFFSET, 1.6e-9)
+    assert clock_line(deck, "ckb")[-1] == pytest.approx(1.6e-9)
     assert "rhalf half 0 1k" in deck
     assert not re.search(r"(?m)^r\S+ \S+ vdda ", deck)
     assert len(re.findall(r"(?m)^rcode\d+_\d d\d+_\d (vddd|0) 1k$", deck)) == 84
@@ -125,7 +128,7 @@ def test_full_speed_deck_keeps_half_low_and_controls_off_the_lane_supply(corner_
 def test_idle_deck_holds_en_low(corner_files):
     deck = power.power_deck("t", *corner_files, [-1], 1.6e-9, 10e-9, enabled=False)
     assert re.search(r"(?m)^ven en_s 0 0$", deck)
-    assert clock_line(deck, "cka") == lane_deck.clock_wave(VDD, power.CLOCK_START, 1.6e-9)
+    assert clock_line(deck, "cka")[-1] == pytest.approx(1.6e-9)
 
 
 def test_bench_without_its_environment_fails(monkeypatch):
