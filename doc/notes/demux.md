@@ -52,9 +52,10 @@ The iterations and time points are within 1%, so the static cell costs only its 
 
 We ran bench demux once with its bench clock as a B source with tanh edges in place of the PULSE
 (the lane deck's clock source, same mid-edge times and mid-edge slope), to drop the breakpoints
-that ngspice sets at every PULSE corner. The runs before are `signoff sim` of an exported tree of
-commit f21e137 (build/runs/demux_typ_before and demux_slow_before of our clone), because the CI run
-of that commit had not reached bench demux when we compared. The runs after are on commit 622b2b3
+that ngspice sets at every PULSE corner. The slow run before is the CI run of commit f21e137, whose
+figures our own run of that commit repeated to the last digit. The demux row is judged at slow alone,
+so CI has no typical run, and the typical run before is `signoff sim` of an exported tree of commit
+f21e137 (build/runs/demux_typ_before of our clone). The runs after are on commit 622b2b3
 (build/runs/demux_typ and demux_slow).
 
 | Figure, ps | Typical, before | Typical, after | Slow, before | Slow, after |
@@ -65,7 +66,7 @@ of that commit had not reached bench demux when we compared. The runs after are 
 | clock to output, least and most | 145.5, 214.2 | 145.4, 214.2 | 203.7, 293.9 | 205.3, 294.2 |
 | setup margin | 232.4 | 233.9 | 290.8 | 296.7 |
 | time points of the three decks | 12,277 | 10,730 | 11,584 | 10,329 |
-| CPU time of the bench, s | 76 | 50 | 101 | 47 |
+| CPU time of the bench, s | 76 | 50 | 105 | 47 |
 
 The odd clock span at typical moved by 2.3 ps, and at slow the setup margin by 5.9 ps and four more
 figures by 2.1 to 3.5 ps, over the 2 ps that a deck change may move a figure, so the bench keeps
