@@ -373,3 +373,53 @@ to 248 CPU s a nominal run and 649 to 848 s a slow sample, bench power 384 s at 
 time in all. The budget of 200 minutes is not met after three attempts. Meeting it would take a
 shorter whole-lane transient (the lane awake from its operating point ahead of the data's arrival)
 and cheaper slow samples, and stays listed in `signoff/pending`.
+
+## Third attempt, lane-family decks: what was tried
+
+Two levers of design review item R43 were tried on the decks of benches lane, power, clocks, demux
+and model, and bench wake gained a deck for R40. A deck's time step or clock edges change only after
+a pair of runs, at typical and slow, in which every figure that the deck prints stays within 2 ps,
+0.2 mV or 1% of an energy. Each pair is recorded in the note of its bench: the lane bench notes
+(sections Bench clocks without breakpoints, Bench power and Pulse decks on the forward wave), the
+clock path notes and the demux notes (each in a section Bench clocks without breakpoints), and the
+wake notes (section With the auxiliary common mode). Neither lever was taken anywhere.
+
+- Bench clocks as B sources with tanh edges, which cross half the supply where the PULSE edges did
+  and rise as steeply in their middle, so ngspice sets no breakpoints at their corners. Release
+  spreads, clock spans and capture windows moved by 2.3 to 9 ps, the lane's sampling margin by
+  0.3 mV and idle power by 2.8%, while the decks took 11% to 42% fewer time points.
+- Pulse decks of bench model on the forward wave, without the line. The cursors moved by up to
+  0.9 mV, and the placement at typical moved its phase.
+- The deck code that lane_run, power and wake shared moved to one module that they import, and the
+  logic bench's testbench plumbing to another, so no bench imports another. Every deck of benches
+  lane, model, power, wake, clocks and demux was written out before and after the move from the
+  same inputs and came out the same text, and bench logic printed the same figures as before.
+
+Each run is `signoff sim signoff/hogslice.toml BENCH --corner CORNER -j 1` in our clone, with at
+most two ngspice runs of ours at once, while the CI run of commit f21e137 and other work shared the
+eight cores at a load of 13 to 20. The runs before are that CI run's folders, except where it had
+no figures: bench demux at typical, which CI does not run, bench power at typical, which stopped
+at the bench's time limit in that CI run, and bench lane, whose whole-lane transient stopped at
+ngspice's 3,600 s limit at all three corners. Those ran from an exported
+tree of commit f21e137 in our clone.
+
+## Third attempt, lane-family decks: CPU time
+
+| Bench, corner | Before, CPU s | With the lever, CPU s | Time points of the changed decks, before and with the lever |
+|---|---|---|---|
+| lane, typical | 2,089 | 1,443 | 11,954 and 10,037 (whole-lane transient) |
+| lane, slow | 1,713 | 1,475 | 11,478 and 8,758 |
+| power, typical | 369 | 286 | 1,805 and 1,202 (full, half and idle decks) |
+| power, slow (idle alone) | 71 | 59 | 213 and 125 |
+| clocks, typical | 197 | 122 | 13,382 and 9,255 |
+| clocks, slow | 165 | 98 | 11,831 and 8,455 |
+| demux, typical | 76 | 50 | 12,277 and 10,730 |
+| demux, slow | 105 | 47 | 11,584 and 10,329 |
+| model without a sample, typical | 254 | 139 | 1,999 and 1,541 (pulse deck) |
+| model without a sample, slow | 274 | 172 | 2,017 and 1,529 (pulse deck) |
+
+The CPU times of runs on a shared machine moved by up to a factor of two with the load in earlier
+attempts, so the time points are the figures that compare exactly. No lever was taken, so every
+bench above runs its decks as before. Bench wake, changed for R40 and not for time, took 171, 188
+and 164 CPU s at typical, slow and fast, against 80, 90 and 86 s in the CI run, and about 90 s a
+corner of that is the new sensitivity deck.
