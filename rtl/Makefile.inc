@@ -14,7 +14,7 @@ rtl: $(RTL_BUILD)/lint.log $(RTL_LOGS) $(RTL_BUILD)/hs_playback.vvp $(RTL_SYNTH)
 $(RTL_BUILD):
 	mkdir -p $@
 
-$(RTL_BUILD)/%.vvp: tb/%.sv tb/hs_report.svh $(RTL_SOURCES) | $(RTL_BUILD)
+$(RTL_BUILD)/%.vvp: tb/%.sv tb/hs_report.svh tb/hs_prbs_source.svh $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tb -o $@ -s $* $< $(RTL_SOURCES)
 
 # keep the log only when the bench passes, so a failure reruns next time

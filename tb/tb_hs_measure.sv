@@ -36,16 +36,7 @@ module tb_hs_measure;
     // PRBS7 at four UIs a cycle. Group g sees UI g % 2 in its even
     // decisions and UI g % 2 + 2 in its odd ones. In every group level 0
     // always decides 1, level 1 decides the sent bit and level 2 always 0.
-    bit prbs [7] = '{1, 1, 1, 1, 1, 1, 1};
-
-    function automatic bit next_prbs();
-        bit value;
-        value = prbs[1] ^ prbs[0];
-        for (int i = 0; i < 6; i++)
-            prbs[i] = prbs[i + 1];
-        prbs[6] = value;
-        return value;
-    endfunction
+    `include "hs_prbs_source.svh"
 
     always @(posedge CKL) begin
         bit sent [4];

@@ -65,21 +65,13 @@ module tb_hs_sequence;
     // g % 2 + 2, the even demux output carrying the first.
     real offsets [12] = '{3.3, -5.4, 2.2, -1.6, 50.2, 4.1, 0.4, 4.3, -6.2, 1.1, -3.3, 5.4};
 
-    bit  prbs [7] = '{1, 1, 1, 1, 1, 1, 1};
+    `include "hs_prbs_source.svh"
     bit  previous_bit;
 
     function automatic real noise();
         return NOISE * (real'($urandom % 2048) / 1024.0 - 1.0);
     endfunction
 
-    function automatic bit next_prbs();
-        bit value;
-        value = prbs[1] ^ prbs[0];
-        for (int i = 0; i < 6; i++)
-            prbs[i] = prbs[i + 1];
-        prbs[6] = value;
-        return value;
-    endfunction
 
     bit scrambled = 1'b0;  // random bits instead of PRBS7
     bit noisy_group = 1'b0; // random outputs from group 3 outside CAL

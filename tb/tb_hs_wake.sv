@@ -79,17 +79,9 @@ module tb_hs_wake #(
     // Slicer k decides 1 when its input plus its offset exceeds its code.
     // Until the DAC has settled after a wake every slicer gives random bits.
     real offsets [12] = '{2.3, -3.4, 1.2, -1.6, 3.2, 0.1, 0.4, 2.3, -2.2, 1.1, -1.3, 2.4};
-    bit  prbs [7] = '{1, 1, 1, 1, 1, 1, 1};
+    `include "hs_prbs_source.svh"
     bit  previous_bit;
 
-    function automatic bit next_prbs();
-        bit value;
-        value = prbs[1] ^ prbs[0];
-        for (int i = 0; i < 6; i++)
-            prbs[i] = prbs[i + 1];
-        prbs[6] = value;
-        return value;
-    endfunction
 
     function automatic bit decide(input int slicer, input real signal);
         int code;
