@@ -352,14 +352,16 @@ Held when the extracted slicer was first simulated.
        bound beyond both wake rows' limits, and wake_settled = 0.
      - ``tests/test_wake.py`` and the planted fault ``long_bias_tail`` (row wake_resume): 1,271.9 ns
        at slow in a run of bench model with the patch applied, on commit 0d8d216 (long run then at 2 ns steps).
+       Once the bias copied one unit finger (R38), a tenfold tail resumed at 654.3 ns, so the patch now
+       makes the tail fifty times longer: 1,268.7 ns at slow (``signoff sim`` of bench model with the
+       patch, on commit c0bc93e).
 
 Third review
 ------------
 
 Held on a clean-clone CI run of commit 53d3ea1, with the logic synthesised by the flow's own step
 and timed unplaced at the slow library. The findings below are the logic's; the analog and CPU
-findings of the same review (R34 to R43, R45 and R48 to R52) are tracked in ``signoff/pending``
-under cpu_budget and in the notes until their repairs land.
+findings of the same review (R34 to R43, R45 and R48 to R52) follow in a table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -448,3 +450,119 @@ under cpu_budget and in the notes until their repairs land.
        wake, and BSEL cannot change under trained codes (R46).
      - Bench ``clocks`` (row group_order) and bench ``model``'s resume_ns (row wake_resume) from the
        logic's own wake in Icarus; ``tb_hs_wake`` gave 657.5 ns on commit c213c9c.
+
+The analog, model and CPU findings of the same review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The 4-bit flash reached 248 mV on the typical pulse, so clipping to +-120 mV stacked eight of
+       its fifteen thresholds on the limits, and six slicers beat it only through the clipping.
+     - high
+     - The flash spreads its fifteen thresholds evenly over the smaller of its reach and the DAC's
+       range; the clipped flash is printed beside it.
+     - ``tests/test_stored_pulses.py`` (the fair flash on the stored typical pulse) and bench
+       ``model``: at slow, samples 1 and 2, six slicers 25.93 and 28.81 mV rms of noise at 1e-12
+       against 25.67 and 27.20 mV for the spread flash and 20.36 and 21.04 mV for the clipped one
+       (``signoff sim`` with two samples on commit 63b5f29, the model note).
+   * - R35, R51
+     - Placement scored thermometer regions that share a phase's slicer noise while the estimate
+       counts it as independent, so the estimate could rise with SNR and slicer count, and the
+       summed detector could be handed two close thresholds that it counts twice.
+     - high
+     - Each candidate and each phase pair is scored by the summed detector's own estimate, quantised,
+       under the estimate's noise model. The joint-count detector's estimate is printed beside it
+       as a bound.
+     - ``tests/test_stored_pulses.py``: the estimate does not rise with SNR nor with slicer count on
+       the stored typical pulse and on the stored slow pulse with 9.4 m more cable; bench ``model``
+       prints the bound (within 0.11 mV of the summed detector in the run above).
+   * - R36
+     - One table scale ran to 55 to 67 nats, about two counts a nat, and strong tables lost a decade.
+     - medium
+     - The full scale is the largest entry, capped at 20 nats; the margin with unquantised tables is
+       printed.
+     - ``tests/test_detector.py`` and bench ``model`` (noise_margin_six_unquantised_mv: the cap costs
+       six slicers 0.002 and 0.11 mV in the run above).
+   * - R37
+     - The default split puts most of the noise power in each slicer's own part, which averaging over
+       slicers reduces.
+     - low
+     - The margins with all noise in the front end are printed beside the default split.
+     - Bench ``model``: six slicers 18.99 and 21.54 mV with all noise in the front end in the run
+       above, where the three arrangements come within 0.4 mV of each other at sample 1.
+   * - R38
+     - At ss, 1.14 V and -40 C the CTLE tail carried 255 uA of 400 and the fan-out tail 827 uA of
+       1,250, because the bias sink was one 0.42 um finger copying 2 um fingers.
+     - medium
+     - The reference and its sink are the same 1 um finger at 2 um length. Bench ``frontend`` prints
+       both tails at every corner, and ``make crossed`` runs the model's pulse at slow and cold.
+     - Bench ``frontend``: 317.1 and 991 uA at slow and cold, 350.2 and 1,067 uA at slow (runs under
+       ``build/records`` of commit 5acbf3e's tree); ``make crossed``: main cursor 203.0 mV at slow
+       and cold against 177.5 before. The tails still sit at 0.20 V, which is recorded in the
+       front-end note.
+   * - R39
+     - hs_clkctl took CKA and CKB at the pins, so its receivers, the BSEL multiplexer and the flops'
+       pass gates toggled at 625 MHz in idle.
+     - medium
+     - CKA and CKB enter NAND gates with EN, and the B select's pass gate is driven from BSEL and EN.
+     - Bench ``clocks``: 0 order errors in 24 wakes at every corner; bench ``power``: idle 0.104,
+       0.102 and 0.128 mW with the bench clocks running (runs of commit 3f33b13's cells).
+   * - R40
+     - Bench ``wake`` referred only the differential DAC voltage to the input, while the auxiliary
+       common mode settles later.
+     - low
+     - The threshold error is the DAC error plus the auxiliary common mode's error times a measured
+       sensitivity, from staircases at codes -64 and 63 with the loop gate shifted.
+     - Bench ``wake`` (row wake_settle): 222.7, 317.6 and 172.2 ns at typical, slow and fast, with
+       sensitivities of 0.73 to 0.92 (runs of commit 4f670b9, the wake note).
+   * - R41
+     - Pad and ESD came to 153 fF against the 200 fF of the specification.
+     - low
+     - The pad estimate is 148 fF, so pad and diodes make 200 fF at the pad bias.
+     - Row return_loss: 31.6, 26.0 and 25.8 dB at typical, slow and fast (runs of commit 311c2a5's cells).
+   * - R42
+     - Mismatch was judged at typical alone.
+     - medium
+     - ``make mismatch-corners`` runs bench mismatch at slow and fast.
+     - The mismatch note: the step stays within 2.7 to 4.0 mV in every sample at both corners; at
+       fast, 8 of 12 samples exceed 20 mV of threshold error against the typical reference step.
+       That miss follows the corner's larger step and is open.
+   * - R43, R45, R48
+     - CI's sign-off runs used 17,175 CPU s without the flow, and the per-bench targets did not add
+       up; a step change judged by decisions alone moved figures that are not decisions.
+     - high
+     - Each lever is taken only after a recorded pair at typical and slow within 2 ps, 0.2 mV and 1%
+       of an energy. Bench ``dac`` holds the slicer's inverted code inputs with its code inputs, so
+       the DC sweep no longer falls back to gmin stepping (23,591 to 4,776 Newton iterations).
+       Clocks without breakpoints were taken in the staircase decks alone; the 100 ps staircase step,
+       breakpoint-free clocks in the lane, clocks, demux, power and sampling-delay decks and the
+       forward-wave pulse decks each moved a figure beyond the tolerance and were not taken.
+     - The slicer, mismatch, lane, clocks and CPU notes record each pair. The budget itself is open
+       (``signoff/pending``, cpu_budget).
+   * - R49
+     - Greedy placement could not undo its first pick, so four slicers missed 1e-12 where the two
+       thresholds of a one-tap feedback sample reach it.
+     - medium
+     - An exchange pass follows the greedy search, and the fine placement also starts from the
+       feedback pair.
+     - ``tests/test_stored_pulses.py``: four slicers no worse than the feedback pair on the stored
+       slow pulse with 9.4 m more cable.
+   * - R50
+     - The model note's noise split was stale.
+     - low
+     - The note quotes the split from the run that made it.
+     - The model note (run on commit 63b5f29).
+   * - R52
+     - ``make lane`` in a fresh clone stopped at once for want of the extracted slicer.
+     - high
+     - Every make target that runs a bench depends on what that bench reads.
+     - In a fresh clone with an empty HOME, ``python3 -m pip install -r requirements.txt`` then
+       ``make lane`` on commit f21e137 built the channel, the layout and its extraction and ran
+       bench lane into its training (stopped there after four minutes); ``make test`` passed (590).
