@@ -166,10 +166,9 @@ worked the remaining plan against its limits and its CPU budget (R18 to R22).
      - A 256-bit decision table is formed from the tables on CKC while the detector is held
        (hs_signs); the data path is a registered select of it and the four-deep select chain.
      - ``tb_hs_detector`` and the playback cases (``tests/test_rtl.py``), the logic bench's error-free
-       words. The slack at the slow library is judged by bench ``flow`` (``make flow``, outside CI
-       for its CPU time). In its second run the flow's own final report gave a worst setup slack of
-       -0.16 ns (-0.45 ns in all), at the count engine's 13-bit comparison, and the bench's timing
-       step failed, so the detector's own slack is not judged yet (pending).
+       words, and bench ``flow`` in CI (rows setup_slack_slow and setup_slack_fast): +0.139 ns at
+       slow and +0.840 ns at fast on the routed logic, with no failing endpoint, in the CI run of
+       commit f9165e3.
    * - R11
      - The table adders closed only as a false path, with nothing holding the detector during a
        table write and the tables crossing from CKC unsynchronised.
@@ -379,7 +378,8 @@ under cpu_budget and in the notes until their repairs land.
        and a 6-bit high part with a registered carry, a 12-bit cycle count with a registered end
        test). The checker adds ERRORS and BITS over two cycles, steps its word counters a byte at
        a time and stops the word index at its first counted word (``doc/notes/rtl.md``).
-     - FLOW_SETUP_FIGURES; ``tb_hs_prbs`` (the index stops, words one cycle in three, saturation at
+     - Bench ``flow`` in CI: setup and hold slack +0.139 and +0.268 ns at slow, +0.840 and +0.071 ns
+       at fast, no failing endpoint (CI run of commit f9165e3); ``tb_hs_prbs`` (the index stops, words one cycle in three, saturation at
        16 bits, the counters never seen half added), ``tb_hs_measure`` and ``tb_hs_sequence``.
    * - R30
      - One flow run took 15,104 CPU s, 13,316 of them in detailed routing, for 18,603 cells with
@@ -390,7 +390,9 @@ under cpu_budget and in the notes until their repairs land.
        plain_agreement or the slicer bits. The flow's synthesis gives 11,113 cells with 1,654
        flops (9,172 cells without ABC's buffers, which the floorplan removes) on commit 0a0401b.
        Routing settings chosen by measured runs (``doc/notes/flow.md``).
-     - FLOW_CPU_FIGURES
+     - Bench ``flow`` in CI: 9,272 cells and 1,685 flops after synthesis, 0 routing violations and
+       1,190 CPU s for the bench, within the flow's 25 minutes, in the CI run of commit f9165e3, whose
+       sign-off runs used 20,351 CPU s in all (the budget stays open in ``signoff/pending``).
    * - R31
      - WAKE went to START without waiting for SIGNS_READY, so a table write during WAKE let the lane
        lock while the decision table was still being rebuilt.

@@ -26,7 +26,7 @@ All figures come from transistor-level ngspice runs unless they say *model* or *
 drawn: every bench that holds a slicer (lane, model, slicer, mismatch, dac, power, wake) simulates its
 extracted layout, capacitance only, with its parallel fingers merged. The other blocks are schematics
 with junction areas, and the wires between blocks carry estimated loads. The figures are those of the
-whole `.ci/run` on a clean clone of commit e8c07e3, each from the bench named in the last column; the
+whole `.ci/run` on a clean clone of commit f9165e3, each from the bench named in the last column; the
 drawn slicer's own figures come from `signoff run signoff/hs_slicer.toml` in the same run. The lane
 ran on the codes, tables and order bits that the logic found by its own calibration and training on
 that corner's model.
@@ -35,14 +35,14 @@ that corner's model.
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word, through the channel | 0 | 0 | 0 | 0 | bench lane |
 | PRBS7 bits counted after the fill | 144 | 144 | 144 | 127 or more | bench lane |
-| Sampling margin at the slicers, transistors | 139.2 mV | 145.8 mV | 120.3 mV | | bench lane |
-| Sampling margin, model against transistors | 3.1% | 3.9% | 1.7% | 20% at most | bench lane |
+| Sampling margin at the slicers, transistors | 126.0 mV | 145.8 mV | 120.3 mV | | bench lane |
+| Sampling margin, model against transistors | 7.0% | 3.9% | 1.8% | 20% at most | bench lane |
 | Main cursor at the slicers | 165.1 mV | 169.1 mV | 158.3 mV | | bench lane |
 | Phase B after phase A, chosen by the model | 50 ps | 25 ps | 25 ps | | bench lane |
 | Order bits from the clock path, the logic's training and the capture | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | all equal | bench lane |
-| Least capture setup / hold at the logic's edges | 932 / 1350 ps | 980 / 1312 ps | 947 / 1377 ps | positive | bench lane |
-| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 966 / 1323 ps | 938 / 1384 ps | positive | bench lane |
-| Estimated BER on the logic's codes and tables (*model*) | below 1e-300 | below 1e-300 | 1e-267 | | bench lane |
+| Least capture setup / hold at the logic's edges | 934 / 1348 ps | 980 / 1312 ps | 947 / 1377 ps | positive | bench lane |
+| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 966 / 1323 ps | 939 / 1384 ps | positive | bench lane |
+| Estimated BER on the logic's codes and tables (*model*) | below 1e-300 | below 1e-300 | below 1e-300 | | bench lane |
 | Threshold step | 3.41 mV | 3.06 mV | 3.83 mV | 2.7 to 4.0 mV | bench slicer |
 | Threshold step at slow and -40 C | | 2.98 mV | | 2.7 to 4.0 mV | bench slicer |
 | Code steps that do not rise, of 12 codes with every major carry | 0 | 0 | 0 | 0 | bench slicer |
@@ -61,15 +61,18 @@ that corner's model.
 | DAC currents within 2 mV of their trained thresholds after EN, input referred | 205 ns | 276 ns | 154 ns | 500 ns | bench wake |
 | Auxiliary common mode within 2 mV of its trained level after EN | 220 ns | 317 ns | 171 ns | | bench wake |
 | Pad common mode in idle and after wake, largest excursion | 899.3 mV, 1.3 mV | 854.8 mV, 0.7 mV | 943.6 mV, 2.1 mV | | bench wake |
-| Data resumes after the SLEEP-clear write, worst of 8 wakes (*model*, *logic*) | 657.5 ns | 657.5 ns | 657.5 ns | 1000 ns | bench model |
+| Data resumes after the SLEEP-clear write, worst of 8 wakes (*model*, *logic*) | 654.3 ns | 654.3 ns | 654.3 ns | 1000 ns | bench model |
 | Estimated BER, six slicers, full and half speed, 6 samples (*model*) | | 1e-97.8 and below 1e-300 | | 1e-12 at most | bench model |
-| Noise for 1e-12: six slicers, four, 4-bit flash, least of 6 samples (*model*) | | 23.1, 21.5, 20.4 mV rms | | | bench model |
+| Noise for 1e-12: six slicers, four, 4-bit flash, least of 6 samples (*model*) | | 23.1, 21.5, 20.3 mV rms | | | bench model |
 | Differential return loss to 625 MHz | 33.3 dB | 26.4 dB | 26.1 dB | 14 dB or better | bench frontend |
 | Wakes with a divider in another phase, of 24 | 0 | 0 | 0 | 0 | bench clocks |
 | Logic bench checks failed (*logic*) | 0 | | | 0 | bench logic |
 | Slicers flagged with an offset beyond the trim (*logic*) | 1 | | | 1 or more | bench logic |
 | Outputs unknown after reset, Icarus (*logic*) | 0 | | | 0 | bench logic |
-| Routed logic: violations, setup and hold slack at slow and fast (*logic*) | not run in CI; 0 violations and -0.16 ns setup at slow in the flow's own reports | | | none, 0 ns or more | `make flow` on commit a11f972, **not met** |
+| Logic cells and flip-flops after the flow's synthesis (*logic*) | 9,272, 1,685 | | | | bench flow |
+| Routing violations of the placed and routed logic (*logic*) | 0 | | | 0 | bench flow |
+| Setup / hold slack of the routed logic, slow library (*logic*) | | +0.139 / +0.268 ns | | 0 ns or more | bench flow |
+| Setup / hold slack of the routed logic, fast library (*logic*) | | | +0.840 / +0.071 ns | 0 ns or more | bench flow |
 | Channel loss at 625 MHz (*model*) | 16.0 dB | | | | `make channel` |
 
 The drawn slicer, from `signoff run signoff/hs_slicer.toml`:
@@ -84,28 +87,34 @@ The drawn slicer, from `signoff run signoff/hs_slicer.toml`:
 | Planted layout fault (two input-row gates swapped) | caught by LVS | caught |
 
 Four planted faults are caught in the same run: the logic's placement taking the first candidate of
-its run (row logic_bench), the slicer layout's swapped gates (LVS), termination legs sized for
-100 ohm each (row return_loss, 9.3 to 11.9 dB), and the bias loop's tail lengthened at the same
-width (row wake_resume, 1,271.9 ns at slow when it was tried by hand on commit 0d8d216).
+its run (row logic_bench, 88 failed checks), the slicer layout's swapped gates (LVS), termination legs
+sized for 100 ohm each (row return_loss, 9.3 to 11.9 dB), and the bias loop's tail lengthened at the
+same width (row wake_resume, 1,268.7 ns at slow, where the wake had not settled 1.2 us after EN).
 
 The lane at 625 MBd ran by `make lane-half` at typical, on commit d8fd45c, with HALF set and the
 codes and tables that the logic trained with HALF set on the half-speed model: 0 PRBS7 errors in 144
 symbols counted, a sampling margin of 105.1 mV against the model's 103.8 mV (1.3%), and capture setup
-and hold of 938 and 1354 ps. It took about 53 CPU minutes and is not part of CI. Slow and fast were
-not run.
+and hold of 938 and 1354 ps. It took about 53 CPU minutes and is not part of CI. It has not been run
+since the bank of bins and the CONTROL rule, and slow and fast were not run. In CI, bench logic
+brings the logic up at half speed from reset and trains it with HALF set on the 625 MBd lane model
+(0 errors in 16,537 bits in the same run), then clears HALF in idle and trains again at full speed.
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. The error rate is the model's estimate at slow over six mismatch samples, each with its own
 slicers' threshold errors after the calibration search, 1.5 mV rms of noise split in the ratio that
 `.noise` gives for the front end and one slicer, and 8 ps rms of jitter common to both phases. At
 this channel most arrangements sit at the model's floor, so the noise at which the estimate reaches
-1e-12 is the figure that compares six slicers, four slicers and the flash. The logic routes with no
-violation in the OpenROAD flow, but CKL paths miss 3.2 ns at the slow library, by 0.16 ns at worst in
-the flow's own report, and the flow bench's timing step failed on that run (`doc/notes/flow.md`). Every open row
-is listed in `signoff/pending` with its reason.
+1e-12 is the figure that compares six slicers, four slicers and the flash. In this run the flash is
+still clipped to the DAC's range, which costs it most of its margin, so the flash figure does not
+yet compare the two fairly.
+
+The logic is placed and routed by the kit's stock OpenROAD flow inside CI (bench flow, one thread),
+with no routing violation and every setup and hold path met at the slow and fast libraries with a 5%
+derate (`doc/notes/flow.md`). The only open item is the CPU budget, listed in `signoff/pending` with
+its reason.
 
 Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (bench lane's
-transients in the CI run of commit e8c07e3, by `benches/plot_eye.py`), `doc/plots/training_trace.png`
+transients in the CI run of commit f9165e3, by `benches/plot_eye.py`), `doc/plots/training_trace.png`
 (each slicer's code against training step in bench logic of the same run, by
 `benches/plot_training.py`), `doc/plots/margin_scan_slow.png` (the model's estimate at slow against a
 shift of both sampling instants, for slow samples 1 to 3 of bench model in the same run, by
@@ -114,12 +123,31 @@ shift of both sampling instants, for slow samples 1 to 3 of bench model in the s
 ### CPU time
 
 The budget of 200 CPU minutes for the whole sign-off is not met after three recorded attempts
-(`doc/notes/cpu.md`) and stands in `signoff/pending`. The run of commit e8c07e3 used 17,175 CPU s
-(286 minutes) in its sign-off runs and 2,752 s of wall time on eight cores, against 21,478 s for the
-run of commit 866c9c4 before the third attempt. In that run bench model took 3.8 to 4.1 CPU minutes a
-nominal run (with the wake decks and the logic's wake) and 10.8 to 14.1 minutes a slow sample, and
-bench power 6.4 minutes at typical. The whole-lane transient and the six slow model samples are still
-the largest parts.
+(`doc/notes/cpu.md`) and stands in `signoff/pending`. The run of commit f9165e3 used 20,351 CPU s
+(339 minutes) in its sign-off runs, flow included, and 4,418 s of wall time on eight cores that other
+jobs shared. Each bench's CPU time below is the sum of the `bench_cpu_s` (or `cpu_seconds`) that it
+printed in every run that CI made, against the plan's target for those runs.
+
+| Bench | Runs in CI | CPU s | CPU minutes | Target, minutes |
+|---|---|---|---|---|
+| lane | 3 corners | 5,906 | 98.4 | 45 |
+| model | 3 nominal runs (724 s) and 6 slow samples (4,471 s) | 5,195 | 86.6 | 39 |
+| mismatch | nominal run and 12 samples | 3,112 | 51.9 | 26 |
+| slicer | 3 corners and slow at -40 C | 1,159 | 19.3 | 10 |
+| flow | 1 | 1,190 | 19.8 | 25 |
+| dac | 12 samples at 3 corners | 910 | 15.2 | 9 |
+| clocks | 3 corners | 721 | 12.0 | 20 for clocks, frontend, demux, power, wake and logic |
+| power | 3 corners | 488 | 8.1 | (in the 20 above) |
+| wake | 3 corners | 278 | 4.6 | (in the 20 above) |
+| logic | 1 | 121 | 2.0 | (in the 20 above) |
+| demux | slow | 85 | 1.4 | (in the 20 above) |
+| planted faults | bias tail (bench model, 3 corners), placement (bench logic), termination | 912 | 15.2 | 10 |
+| frontend decks, the drawn slicer's configuration and signoff's own work | | 275 | 4.6 | 5 for the drawn slicer |
+| all sign-off runs | | 20,351 | 339.2 | 200 |
+
+The last row is `.ci/run`'s own line, and the frontend row is what remains of it after the benches
+that print their CPU time. The whole-lane transient, the six slow model samples and bench mismatch
+are the largest parts.
 
 ## Running it
 

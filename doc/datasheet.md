@@ -21,7 +21,7 @@ an idle state that keeps the trained codes complete the lane.
 | hs_demux | two static flops, 1:2 on the divided clock | schematic |
 | hs_clkbuf, hs_clkctl, hs_div2 | clock receivers, divider release sequencing with BSEL, dividers by two | schematic |
 | hs_bias | IREF mirror and the DAC reference loop | schematic |
-| hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL, routed by the stock OpenROAD flow, setup short at slow (see Logic) |
+| hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL, placed and routed by the stock OpenROAD flow (see Logic) |
 
 Slicer k belongs to group k / 3 (0: phase A even, 1: phase A odd, 2: phase B even, 3: phase B odd)
 at level k mod 3 (low, middle, high threshold). Each phase's two groups take alternate UIs from the
@@ -82,7 +82,7 @@ the detector is held.
 
 ### Results at 1.25 GBd
 
-Figures come from the `signoff run` of `.ci/run` on a clean clone of commit e8c07e3, each from the
+Figures come from the `signoff run` of `.ci/run` on a clean clone of commit f9165e3, each from the
 bench named in the last column. The Source column says what was simulated: the extracted layout of
 the slicer with the other blocks as schematics (*extracted*), schematics alone (*schematic*), the
 statistical model (*model*), or the RTL (*logic*). The lane runs on the codes, tables and order bits
@@ -91,13 +91,13 @@ of the logic's own training on the corner's model.
 | Parameter | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 through the channel, pad to word | 0 errors in 144 bits | 0 in 144 | 0 in 144 | 0 in 127 or more | extracted | bench lane |
-| Sampling margin at the slicers | 139.2 mV | 145.8 mV | 120.3 mV | | extracted | bench lane |
-| Model against transistors on that margin | 3.1% | 3.9% | 1.7% | 20% at most | model, extracted | bench lane |
+| Sampling margin at the slicers | 126.0 mV | 145.8 mV | 120.3 mV | | extracted | bench lane |
+| Model against transistors on that margin | 7.0% | 3.9% | 1.8% | 20% at most | model, extracted | bench lane |
 | Main cursor at the slicers, +-400 mV launch | 165.1 mV | 169.1 mV | 158.3 mV | | extracted | bench lane |
 | Clock pin to sampling instant, even and odd groups | 283, 292 ps | 386, 405 ps | 208, 217 ps | | extracted | bench lane |
 | Phase B after phase A, chosen by the model | 50 ps | 25 ps | 25 ps | | model | bench lane |
-| Least capture setup / hold at the logic's edges | 932 / 1350 ps | 980 / 1312 ps | 947 / 1377 ps | positive | extracted | bench lane |
-| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 966 / 1323 ps | 938 / 1384 ps | positive | extracted | bench lane |
+| Least capture setup / hold at the logic's edges | 934 / 1348 ps | 980 / 1312 ps | 947 / 1377 ps | positive | extracted | bench lane |
+| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 966 / 1323 ps | 939 / 1384 ps | positive | extracted | bench lane |
 | Threshold step | 3.41 mV | 3.06 mV | 3.83 mV | 2.7 to 4.0 mV | extracted | bench slicer |
 | Threshold range, smaller side | 208.8 mV | 187.4 mV | 235.3 mV | 120 mV or more | extracted | bench slicer |
 | Resolve time, 20 mV overdrive, demux load | 456 ps | 615 ps | 337 ps | 700 ps at slow | extracted | bench slicer |
@@ -130,21 +130,21 @@ each slicer's code against the training step in bench logic of the same run (`be
 The logic is taken through the kit's stock OpenROAD flow by `flow/run.sh` with `flow/config.mk` and
 one SDC (`flow/constraint.sdc`): CKL at 3.2 ns and CKC at 40 ns as asynchronous clocks, a 5% derate
 at the slow and fast libraries, and the demux outputs constrained to the capture windows that bench
-lane measured. The flow's rows are not met. Its second run (`make flow` with eight threads, commit
-a11f972) routed with no violation, and the flow's own final report, with both libraries loaded in one
-session, leaves setup short at the slow library, by 0.16 ns at worst. The bench's own timing step, one corner a
-session, failed on that run, so it printed no figure (`doc/notes/flow.md`).
+lane measured. Synthesis is the project's own script (`flow/synth.tcl`, ABC's own mapping), and the
+core is placed at 40% with a density of 0.50, one site of padding a cell and less global-routing
+capacity on Metal2 and Metal3 than above them (`doc/notes/flow.md`). Bench flow runs it on one thread
+and times the routed design at the slow and fast libraries, one library a session, with the flow's
+own parasitics.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cells after synthesis, flip-flops (first run, commit 30ddf16) | 17,252, 2,060 | |
-| Core area | 0.419 mm2 | |
+| Cells after synthesis, flip-flops | 9,272, 1,685 | |
 | Routing violations, flow's DRC report | 0 | 0 |
-| Worst setup slack, flow's final report | -0.16 ns at the slow library (13-bit comparison in hs_measure) | 0 or more, **not met** |
-| Hold paths, flow's final report | all met | 0 or more |
-| CPU time of one flow run | 15,104 s (47 minutes on eight cores) | |
+| Setup / hold slack at the slow library | +0.139 / +0.268 ns | 0 ns or more |
+| Setup / hold slack at the fast library | +0.840 / +0.071 ns | 0 ns or more |
+| CPU time of the bench, flow and timing | 1,190 s (1,173 s in the flow) | |
 
-The rows themselves stay open, because bench flow printed no figure and is not run in CI.
+These come from bench flow in the same CI run.
 
 ## Slicer layout
 
@@ -187,10 +187,11 @@ SLEEP kept) in idle, then 0x0000.
 | Estimated BER at slow, 6 mismatch samples | below 1e-300 | 1e-12 at most | model | bench model, CI run |
 
 The lane at 625 MBd is `make lane-half` (about 53 CPU minutes), which runs outside CI for its CPU
-time. It ran at typical only, on commit d8fd45c, before the bank of bins and the CONTROL rule. In CI,
-bench logic brings the logic up at half speed from reset as above and trains it with HALF set on a
-625 MBd lane model (case `half`), then clears HALF in idle and checks that the wake calibrates and
-trains again (case `half_change`) (`doc/notes/half_speed.md`).
+time. It ran at typical only, on commit d8fd45c, before the bank of bins and the CONTROL rule, and
+has not been run since. In CI, bench logic brings the logic up at half speed from reset as above and
+trains it with HALF set on a 625 MBd lane model (case `half`, 0 errors in 16,537 bits in the CI run
+of commit f9165e3), then clears HALF in idle and checks that the wake calibrates and trains again
+(case `half_change`) (`doc/notes/half_speed.md`).
 
 ## Idle and wake
 
@@ -211,7 +212,7 @@ starts every divider in the same phase after every wake (row group_order).
 | Supply current within 1% after EN | 171 ns | 223 ns | 128 ns | | extracted | bench wake |
 | Pad common mode in idle and after wake | 899.3 mV | 854.8 mV | 943.6 mV | | extracted | bench wake |
 | Largest pad common-mode excursion during the wake | 1.3 mV | 0.7 mV | 2.1 mV | | extracted | bench wake |
-| Data resumes after the SLEEP-clear write, worst of 8 wakes | 657.5 ns | 657.5 ns | 657.5 ns | 1000 ns | model, logic | bench model |
+| Data resumes after the SLEEP-clear write, worst of 8 wakes | 654.3 ns | 654.3 ns | 654.3 ns | 1000 ns | model, logic | bench model |
 
 In idle the clock pin inverters still toggle with the bench clocks. The resume time is the same at
 every corner because the DACs are ready inside the logic's 520 ns wait everywhere. The figures are
@@ -242,6 +243,5 @@ The states, status codes and parameters are in `doc/notes/rtl.md`.
 
 ## Open items
 
-The logic's flow rows are open. The flow's second run routed with no violation but left -0.16 ns of
-setup at the slow library in a 13-bit comparison, and the bench's own timing step failed on it. The CI run takes
-286 CPU minutes against a budget of 200. `signoff/pending` lists each with its reason.
+The whole sign-off takes 339 CPU minutes (the CI run of commit f9165e3) against a budget of 200.
+`signoff/pending` lists it with its reason.

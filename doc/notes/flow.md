@@ -2,7 +2,7 @@
 
 The logic (hs_logic and everything under it in `rtl/`) is taken from RTL to GDS by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2. `flow/run.sh` first synthesises the RTL with `flow/synth.tcl` and then calls the flow's own Makefile with our `flow/config.mk`, from a folder under `build/`, so that every log, report and result lands there and the flow's tree is never written. The bench `flow` (`benches/flow.py`) empties its folder, runs the whole flow, and then times the routed layout once for each Liberty corner with `flow/sta.tcl`. It prints the five rows (route_violations and the setup and hold slack at slow and fast), the cells and flip-flops after synthesis, and its CPU time.
 
-On the smaller logic every row is met, and the bench runs in every CI run (`signoff/hogslice.toml`; `make flow` runs it alone). No run has yet fitted the 25 CPU minutes (1,500 s) that the plan gives the flow. The cheapest took 1,659 CPU s, nearly all of it in detailed routing. We put the bench in CI all the same, because its five rows are the specification's and the whole sign-off is over its CPU budget in any case (`signoff/pending`, cpu_budget).
+On the smaller logic every row is met, and the bench runs in every CI run (`signoff/hogslice.toml`; `make flow` runs it alone). The runs below that chose the settings took 1,659 CPU s at the cheapest, over the 25 CPU minutes (1,500 s) that the plan gives the flow, and we put the bench in CI all the same, because its five rows are the specification's. In the CI run of commit f9165e3 the bench took 1,190 CPU s, within its share, because detailed routing there converged in four iterations (2,012, 95, 41 and 0 violations, 883 CPU s) where run G2 needed six. The whole sign-off is still over its CPU budget (`signoff/pending`, cpu_budget).
 
 ## Flow settings
 
@@ -157,6 +157,8 @@ Run G2 (commit adcaf36, `build/runs/g2`), with the settings kept, on one thread:
 | Bench CPU time | 1,659 s (27.7 minutes), 1,704 s of wall time |
 
 Run G1 gave the same five figures on two threads in 1,716 CPU s.
+
+The CI run of commit f9165e3 (bench flow inside `signoff run`, one thread) synthesised 9,272 cells with 1,685 flip-flops and gave 0 violations, +0.139 and +0.268 ns at slow and +0.840 and +0.071 ns at fast (setup, then hold), with no failing endpoint, in 1,190 CPU s for the bench and 1,116 s in the flow's steps (29 s synthesis, 6 s floorplan, 42 s placement, 27 s clock tree, 96 s global routing, 883 s detailed routing, 33 s fill, merge and report).
 
 With the flow's own synthesis (11,473 cells, 1,685 flip-flops), runs F3a, F5 and M gave 0 violations, +0.126 and +0.199 ns at slow and +0.856 and +0.070 ns at fast (setup, then hold), with no failing endpoint. Run M took them through `make flow` (commit a222224), and `signoff sim` judged all five rows met at typical.
 
