@@ -165,11 +165,12 @@ make test
 ```
 
 `make logic` runs the logic bench, `make flow` takes the logic through the OpenROAD flow as bench
-flow does in CI, `make crossed` runs the shortest benches at the crossed corners (by hand, never in
-CI; results in `doc/notes/corners.md`), and `make signoff` runs the whole sign-off, as CI does
+flow does in CI, `make crossed` runs the shortest benches and the model's pulse response at the crossed corners
+(by hand, never in CI; results in `doc/notes/corners.md`), and `make signoff` runs the whole sign-off, as CI does
 (`.ci/run`). `make lane-half` runs the lane at 625 MBd at typical; it runs far longer than the CI
 budget allows, so it adds its bench to a copy of the configuration under `build/` and CI does not run
-it. `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make extract` has signoff
+it. `make mismatch-corners` runs bench mismatch at slow and fast in the same way (results in
+`doc/notes/mismatch.md`). `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make extract` has signoff
 extract it and merges its parallel fingers for the lane benches, and `make plots` renders the layout
 plot.
 

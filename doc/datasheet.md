@@ -13,13 +13,13 @@ an idle state that keeps the trained codes complete the lane.
 
 | Block | Function | Built as |
 |---|---|---|
-| hs_term | pads with ESD and 100 fF estimates, 100 ohm rppd termination to VCM, series switches opened by CAL | schematic |
+| hs_term | pads with ESD (148 fF estimate, 200 fF with the diodes), 100 ohm rppd termination to VCM, series switches opened by CAL | schematic |
 | hs_ctle | NMOS pair with rppd loads and source degeneration, lower peaking with HALF | schematic |
 | hs_fanout | resistively loaded buffer that drives the twelve slicer inputs | schematic |
 | hs_slicer | StrongARM with auxiliary pair and 7-bit signed current DAC | drawn, extracted |
 | hs_srlatch | NAND SR latch that holds each decision for a half-rate period | schematic |
 | hs_demux | two static flops, 1:2 on the divided clock | schematic |
-| hs_clkbuf, hs_clkctl, hs_div2 | clock receivers, divider release sequencing with BSEL, dividers by two | schematic |
+| hs_clkbuf, hs_clkctl, hs_div2 | clock receivers gated by EN, divider release sequencing with BSEL, dividers by two | schematic |
 | hs_bias | IREF mirror and the DAC reference loop | schematic |
 | hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL, placed and routed by the stock OpenROAD flow (see Logic) |
 
@@ -214,13 +214,15 @@ starts every divider in the same phase after every wake (row group_order).
 | Largest pad common-mode excursion during the wake | 1.3 mV | 0.7 mV | 2.1 mV | | extracted | bench wake |
 | Data resumes after the SLEEP-clear write, worst of 8 wakes | 654.3 ns | 654.3 ns | 654.3 ns | 1000 ns | model, logic | bench model |
 
-In idle the clock pin inverters still toggle with the bench clocks. The resume time is the same at
+In idle the clock receivers are gated by EN, so nothing in hs_clkctl toggles with the bench clocks. The resume time is the same at
 every corner because the DACs are ready inside the logic's 520 ns wait everywhere. The figures are
 from the same CI run.
 
 Wake settling is measured on bench lane's own deck with its channel and DC blocks, from the
-operating point with EN low, and the DAC error is taken to the input at 4.0 mV a code, the upper
-limit of the threshold step. The slow part is the bias loop's slew and then each slicer's DAC gate
+operating point with EN low. The threshold error is the DAC's differential error, taken to the
+input at 4.0 mV a code (the upper limit of the threshold step), plus the auxiliary common mode's
+error times its sensitivity, which the bench measures from staircases at codes -64 and 63 with the
+loop gate shifted (0.73 to 0.92 mV a mV). The slow part is the bias loop's slew and then each slicer's DAC gate
 node, which charges with 10 uA into the 140 unit gates (`doc/notes/wake.md`). The resume time comes
 from the logic's own wake in Icarus (`tb/tb_hs_wake.sv`) with the slicers giving random bits until
 the later of the DAC and the auxiliary common mode has settled at that corner.
