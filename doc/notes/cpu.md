@@ -373,3 +373,7 @@ to 248 CPU s a nominal run and 649 to 848 s a slow sample, bench power 384 s at 
 time in all. The budget of 200 minutes is not met after three attempts. Meeting it would take a
 shorter whole-lane transient (the lane awake from its operating point ahead of the data's arrival)
 and cheaper slow samples, and stays listed in `signoff/pending`.
+
+## A CI run that failed for load
+
+The `.ci/run` of commit f21e137 shared its eight cores with four other jobs (a load of up to 26). The whole-lane transient then ran past the one-hour wall-clock limit that `benches/spice.py` put on every ngspice run, at all three corners, and bench power at typical ran past the configuration's 15 minutes (45 with signoff's patience), so those rows gave no value. The CPU work was the same; only the wall time grew. Commit f9165e3 takes every wall-clock limit out of the project's own bench code, so each run ends by its own simulated time or cycle count and only the configuration's minutes bound a bench, and gives power 40 minutes and wake 30. The clean-clone run of f9165e3 passed with 20,351 CPU s in its sign-off runs.
