@@ -290,21 +290,31 @@ def _smear(isi, plan, pad_u, pad_v):
     """The ISI grid convolved with the plan's Gaussian, padded by pad_u and pad_v bins each side."""
     mass_v, half_v, beta, mass_u, half_u = plan
     size_u, size_v = isi.shape
+    width = size_u + 2 * pad_u
 
     # Both kernels are convolutions, so they commute; the u kernel goes first on the smaller grid.
     # The work is done with u along rows, where memory is contiguous.
-    column = np.zeros((size_v, size_u + 2 * pad_u))
+    column = np.zeros((size_v, width))
     column[:, pad_u:pad_u + size_u] = isi.T
     if half_u:
         column = convolve1d(column, mass_u, axis=1, mode="constant")
-    result = np.zeros((size_v + 2 * pad_v, size_u + 2 * pad_u))
+    result = np.zeros((size_v + 2 * pad_v, width))
+
+    # A move of j rows and move_u columns is one shift of the flattened grids. An entry that a shift
+    # carries past the end of its row lands in the next row's first columns, and the source holds
+    # zeros there: the u kernel reaches half_u of the pad_u columns, and pad_u exceeds half_u by the
+    # largest move. Each term is one pass over contiguous memory, into one reused buffer.
+    source, target = column.ravel(), result.ravel()
+    count = source.size
+    buffer = np.empty(count)
     for j, weight in zip(range(-half_v, half_v + 1), mass_v):
         for move_u, share in _spread(beta * j, 1.0):
-            target = result[pad_v + j:pad_v + j + size_v]
-            if move_u >= 0:
-                target[:, move_u:] += (weight * share) * column[:, :column.shape[1] - move_u]
-            else:
-                target[:, :move_u] += (weight * share) * column[:, -move_u:]
+            shift = (pad_v + j) * width + move_u
+            low = max(0, -move_u)
+            high = count - max(0, move_u)
+            part = buffer[:high - low]
+            np.multiply(source[low:high], weight * share, out=part)
+            target[low + shift:high + shift] += part
     return result.T
 
 

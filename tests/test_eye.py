@@ -150,6 +150,29 @@ def test_joint_eye_against_enumeration():
     assert np.allclose(got, expected, rtol=1e-2, atol=1e-12)
 
 
+@pytest.mark.parametrize("covariance", [[[4.0, 2.0], [2.0, 4.0]], [[4.0, 5.0], [5.0, 9.0]],
+                                        [[4.0, -1.0], [-1.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]]])
+def test_smear_matches_a_plain_sum_of_shifts(covariance):
+    # The smear shifts flattened grids; a plain sum over each kernel entry's 2-D shift is the reference
+    rng = np.random.default_rng(7)
+    isi = rng.random((23, 11)) * (rng.random((23, 11)) > 0.4)
+    plan = eye._shear(np.array(covariance) * 1e-6, 0.5e-3)
+    mass_v, half_v, beta, mass_u, half_u = plan
+    pad_v = half_v
+    pad_u = half_u + int(np.ceil(abs(beta) * half_v)) + 1
+    size_u, size_v = isi.shape
+    expected = np.zeros((size_u + 2 * pad_u, size_v + 2 * pad_v))
+    for j, weight in zip(range(-half_v, half_v + 1), mass_v):
+        for move_u, share in eye._spread(beta * j, 1.0):
+            for k, mass in zip(range(-half_u, half_u + 1), mass_u):
+                u0 = pad_u + move_u + k
+                expected[u0:u0 + size_u, pad_v + j:pad_v + j + size_v] += weight * share * mass * isi
+    got = eye._smear(isi, plan, pad_u, pad_v)
+    assert got.shape == expected.shape
+    assert np.allclose(got, expected, rtol=1e-12, atol=0)
+    assert np.isclose(got.sum(), isi.sum(), rtol=1e-12)
+
+
 # PLACEMENT
 
 def test_place_two_cursor_channel():
