@@ -17,7 +17,7 @@ module hs_lane_model #(
     localparam longint CKA_PERIOD  = 1600;
     localparam longint CKL_PERIOD  = 3200;
     localparam longint CHANGE_LEAD = 400;     // even outputs of groups 0 and 2 change this far ahead of CKL rising
-    localparam longint CLOCK_WAKE  = 4800;    // EN rising to the first divider edge, three CKA periods
+    localparam longint CLOCK_WAKE  = 4800;    // EN rising to the first divider edge: three CKA periods, the latest of the two to three that the gated receivers take ("Clock path: where the B release samples", Release after wake)
 
     // CASE SETTINGS
     // The bench loads these before EN first rises and may change the
