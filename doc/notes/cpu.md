@@ -427,3 +427,28 @@ attempts, so the time points are the figures that compare exactly. No lever was 
 bench above runs its decks as before. Bench wake, changed for R40 and not for time, took 171, 188
 and 164 CPU s at typical, slow and fast, against 80, 90 and 86 s in the CI run, and about 90 s a
 corner of that is the new sensitivity deck.
+
+## Third attempt, the model's slow samples
+
+The fair flash, the placement scored by the summed detector's own estimate and the figures printed
+beside the error-rate rows (model note) doubled the cost of a slow sample of bench model: in the
+clean-clone `.ci/run` of commit dcd7309, with the branches of this work merged, the six
+slow samples took 1,447 to 1,541 CPU s each, against 649 to 848 s in the CI run of commit f9165e3.
+Their decks had not changed, and the Python after the last deck took about 14 minutes of wall time
+in sample 5. That run was stopped while bench flow routed, and gave no verdict.
+
+That Python was run again alone from sample 5's `model.npz` of that run, calling the bench's own
+`model_rows` under Python's profiler on an idle machine: 641 s, of which 457 s were the 296 joint
+eyes (`model/eye.py`), and of those 415 s the smearing of the joint intersymbol interference by each
+condition's common Gaussian. That smear added each of the kernel's shifted copies to a strided
+2-D slice through a new temporary array. It now adds each copy as one shift of the flattened grids
+into one reused buffer: an entry carried past the end of its row lands in the next row's first
+columns, where the source holds zeros, because the u kernel reaches only half_u of the pad_u
+columns and the pad exceeds half_u by the largest move. The same run then took 448 s, the smears
+266 s, and every one of the 32 figures that `model_rows` returns came out the same to the last
+digit. `tests/test_eye.py` holds the smear to a plain sum of 2-D shifts for four covariances.
+
+Of the 296 joint eyes, 72 repeat an earlier one (same instants, noise and grid): the coarse phase
+scans of the six- and four-slicer placements, and the two ends of the noise-margin searches that
+share their slicers. They were not cached, because one joint eye of this grid holds about 30 MB and
+the repeats lie far apart in the run.
