@@ -127,7 +127,7 @@ def train(corner, folder, order=(0, 0, 0, 0), seed=1):
     slicers = training.transfer(corner, np.zeros(12))
     bits, values, slopes = training.half_pattern_samples(corner)
     lane = folder / "lane.txt"
-    training.write_half_lane(lane, bits, values, slopes, slicers, training.noise_split(corner))
+    training.write_lane(lane, bits, values, slopes, slicers, training.noise_split(corner))
     swapped = sum(bit << g for g, bit in enumerate(order))
     text = logic_tb.simulate(binary, [f"+lane={lane}", "+run=train", "+name=train", "+half", f"+order={swapped:x}",
                                    f"+seed={int(seed)}", f"+words={logic_tb.WORDS}",

@@ -75,7 +75,7 @@ def half_lane_file(folder, name, corner):
     slicers = training.transfer(corner, training.slicer_offsets(OFFSET_SEED))
     bits, values, slopes = training.half_pattern_samples(corner)
     path = folder / f"lane_{name}_625mbd.txt"
-    training.write_half_lane(path, bits, values, slopes, slicers, training.noise_split(corner))
+    training.write_lane(path, bits, values, slopes, slicers, training.noise_split(corner))
     return path, slicers
 
 

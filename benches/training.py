@@ -97,8 +97,10 @@ def noise_split(corner):
 
 
 def write_lane(path, bits, values, slopes, slicers, noise):
-    lines = [f"hs_lane {PERIOD}"]
-    for n in range(PERIOD):
+    """The lane model's file: one row a UI of the pattern (127 at full speed, 254 at 625 MBd), the
+    slicers' offsets and steps, and the noise."""
+    lines = [f"hs_lane {len(bits)}"]
+    for n in range(len(bits)):
         pairs = " ".join(f"{values[g, n]:.7e} {1e-12 * slopes[g, n]:.7e}" for g in range(4))
         lines.append(f"{int(bits[n])} {pairs}")
     lines.append("slicers 12")
@@ -178,20 +180,6 @@ def half_pattern_samples(corner):
         values[g] = superpose.sample(wave, times, dt)
         slopes[g] = (superpose.sample(wave, times + dt, dt) - superpose.sample(wave, times - dt, dt)) / (2 * dt)
     return symbols[index // 2].astype(int), values, slopes
-
-
-def write_half_lane(path, bits, values, slopes, slicers, noise):
-    """The lane model's file, as write_lane writes it, with the 254-UI pattern."""
-    lines = [f"hs_lane {HALF_PERIOD}"]
-    for n in range(HALF_PERIOD):
-        pairs = " ".join(f"{values[g, n]:.7e} {1e-12 * slopes[g, n]:.7e}" for g in range(4))
-        lines.append(f"{int(bits[n])} {pairs}")
-    lines.append("slicers 12")
-    lines += [f"{offset:.7e} {step:.7e}" for offset, step in slicers]
-    lines.append(f"noise {noise['front']:.7e} {noise['slicer']:.7e} {noise['correlation']:.7f} "
-                 f"{1e12 * noise['jitter']:.4f}")
-    lines.append("end")
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def half_log10_ber(corner, thresholds, tables):

@@ -82,8 +82,8 @@ def test_odd_group_past_the_symbol_sees_the_next_one():
 def test_lane_file_has_254_rows(tmp_path):
     bits, values, slopes = training.half_pattern_samples(corner({g: 0.4e-9 for g in lane_half.GROUPS}))
     path = tmp_path / "lane.txt"
-    training.write_half_lane(path, bits, values, slopes, [(0.001 * k, 0.0033) for k in range(12)],
-                         {"front": 1e-3, "slicer": 1e-3, "correlation": 0.5, "jitter": 8e-12})
+    training.write_lane(path, bits, values, slopes, [(0.001 * k, 0.0033) for k in range(12)],
+                        {"front": 1e-3, "slicer": 1e-3, "correlation": 0.5, "jitter": 8e-12})
     lines = path.read_text().splitlines()
     assert lines[0] == "hs_lane 254"
     assert lines[255] == "slicers 12"
