@@ -473,7 +473,9 @@ The analog, model and CPU findings of the same review:
      - ``tests/test_stored_pulses.py`` (the fair flash on the stored typical pulse) and bench
        ``model``: at slow, samples 1 and 2, six slicers 25.93 and 28.81 mV rms of noise at 1e-12
        against 25.67 and 27.20 mV for the spread flash and 20.36 and 21.04 mV for the clipped one
-       (``signoff sim`` with two samples on commit 63b5f29, the model note).
+       (``signoff sim`` with two samples on commit 63b5f29, the model note). In the CI run of
+       commit 4970621, over six slow samples: six slicers 28.2 to 29.4 mV, the spread flash 26.5 to
+       27.9 mV, the clipped flash 20.9 to 22.0 mV and four slicers 25.6 to 27.0 mV.
    * - R35, R51
      - Placement scored thermometer regions that share a phase's slicer noise while the estimate
        counts it as independent, so the estimate could rise with SNR and slicer count, and the
@@ -484,21 +486,26 @@ The analog, model and CPU findings of the same review:
        as a bound.
      - ``tests/test_stored_pulses.py``: the estimate does not rise with SNR nor with slicer count on
        the stored typical pulse and on the stored slow pulse with 9.4 m more cable; bench ``model``
-       prints the bound (within 0.11 mV of the summed detector in the run above).
+       prints the bound (within 0.11 mV of the summed detector in the run above, and within 0.10 mV
+       for six slicers and 0.04 mV for four over the six slow samples of the CI run of commit
+       4970621).
    * - R36
      - One table scale ran to 55 to 67 nats, about two counts a nat, and strong tables lost a decade.
      - medium
      - The full scale is the largest entry, capped at 20 nats; the margin with unquantised tables is
        printed.
      - ``tests/test_detector.py`` and bench ``model`` (noise_margin_six_unquantised_mv: the cap costs
-       six slicers 0.002 and 0.11 mV in the run above).
+       six slicers 0.002 and 0.11 mV in the run above, and at most 0.10 mV over the six slow samples
+       of the CI run of commit 4970621).
    * - R37
      - The default split puts most of the noise power in each slicer's own part, which averaging over
        slicers reduces.
      - low
      - The margins with all noise in the front end are printed beside the default split.
      - Bench ``model``: six slicers 18.99 and 21.54 mV with all noise in the front end in the run
-       above, where the three arrangements come within 0.4 mV of each other at sample 1.
+       above, where the three arrangements come within 0.4 mV of each other at sample 1. In the CI
+       run of commit 4970621, four slicers lead in five of the six slow samples with all noise in the
+       front end (20.2 to 23.0 mV, against 20.6 to 22.4 mV for six and 19.7 to 21.1 mV for the flash).
    * - R38
      - At ss, 1.14 V and -40 C the CTLE tail carried 255 uA of 400 and the fan-out tail 827 uA of
        1,250, because the bias sink was one 0.42 um finger copying 2 um fingers.
@@ -508,14 +515,16 @@ The analog, model and CPU findings of the same review:
      - Bench ``frontend``: 317.1 and 991 uA at slow and cold, 350.2 and 1,067 uA at slow (runs under
        ``build/records`` of commit 5acbf3e's tree); ``make crossed``: main cursor 203.0 mV at slow
        and cold against 177.5 before. The tails still sit at 0.20 V, which is recorded in the
-       front-end note.
+       front-end note. In the CI run of commit 4970621: 377 and 1,169 uA at typical, 350 and
+       1,067 uA at slow, 411 and 1,291 uA at fast.
    * - R39
      - hs_clkctl took CKA and CKB at the pins, so its receivers, the BSEL multiplexer and the flops'
        pass gates toggled at 625 MHz in idle.
      - medium
      - CKA and CKB enter NAND gates with EN, and the B select's pass gate is driven from BSEL and EN.
      - Bench ``clocks``: 0 order errors in 24 wakes at every corner; bench ``power``: idle 0.104,
-       0.102 and 0.128 mW with the bench clocks running (runs of commit 3f33b13's cells).
+       0.102 and 0.128 mW with the bench clocks running (runs of commit 3f33b13's cells, and the
+       same figures in the CI run of commit 4970621).
    * - R40
      - Bench ``wake`` referred only the differential DAC voltage to the input, while the auxiliary
        common mode settles later.
@@ -523,12 +532,15 @@ The analog, model and CPU findings of the same review:
      - The threshold error is the DAC error plus the auxiliary common mode's error times a measured
        sensitivity, from staircases at codes -64 and 63 with the loop gate shifted.
      - Bench ``wake`` (row wake_settle): 222.7, 317.6 and 172.2 ns at typical, slow and fast, with
-       sensitivities of 0.73 to 0.92 (runs of commit 4f670b9, the wake note).
+       sensitivities of 0.73 to 0.92 (runs of commit 4f670b9, the wake note). In the CI run of
+       commit 4970621: 227.5, 388.3 and 172.3 ns; at slow the auxiliary common mode settled 78 ns
+       later on the merged cells, which the wake note records.
    * - R41
      - Pad and ESD came to 153 fF against the 200 fF of the specification.
      - low
      - The pad estimate is 148 fF, so pad and diodes make 200 fF at the pad bias.
-     - Row return_loss: 31.6, 26.0 and 25.8 dB at typical, slow and fast (runs of commit 311c2a5's cells).
+     - Row return_loss: 31.6, 26.0 and 25.8 dB at typical, slow and fast (runs of commit 311c2a5's
+       cells, and the same in the CI run of commit 4970621).
    * - R42
      - Mismatch was judged at typical alone.
      - medium
@@ -546,8 +558,12 @@ The analog, model and CPU findings of the same review:
        Clocks without breakpoints were taken in the staircase decks alone; the 100 ps staircase step,
        breakpoint-free clocks in the lane, clocks, demux, power and sampling-delay decks and the
        forward-wave pulse decks each moved a figure beyond the tolerance and were not taken.
-     - The slicer, mismatch, lane, clocks and CPU notes record each pair. The budget itself is open
-       (``signoff/pending``, cpu_budget).
+       The joint eye's smear shifts flattened grids, which took a third off the Python of a slow
+       model sample with every figure the same to the last digit.
+     - The slicer, mismatch, lane, clocks and CPU notes record each pair; ``tests/test_eye.py`` holds
+       the smear to a plain sum of 2-D shifts. The budget itself is open (``signoff/pending``,
+       cpu_budget): the CI run of commit 4970621 used 22,780 CPU s, most of the rise since commit
+       f9165e3 (20,351 s) being the model's fairer placement and comparison in each slow sample.
    * - R49
      - Greedy placement could not undo its first pick, so four slicers missed 1e-12 where the two
        thresholds of a one-tap feedback sample reach it.
@@ -568,3 +584,6 @@ The analog, model and CPU findings of the same review:
      - In a fresh clone with an empty HOME, ``python3 -m pip install -r requirements.txt`` then
        ``make lane`` on commit f21e137 built the channel, the layout and its extraction and ran
        bench lane into its training (stopped there after four minutes); ``make test`` passed (590).
+       Again on commit 4970621, each command in a fresh clone of its own with an empty HOME: the pip
+       install, then ``make lane`` ran bench lane to its end (0 PRBS7 errors in 144 bits, margin
+       agreement 8.5%, 2,153 CPU s, 34 minutes), and ``make test`` passed (633).

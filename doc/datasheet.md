@@ -82,7 +82,7 @@ the detector is held.
 
 ### Results at 1.25 GBd
 
-Figures come from the `signoff run` of `.ci/run` on a clean clone of commit f9165e3, each from the
+Figures come from the `signoff run` of `.ci/run` on a clean clone of commit 4970621, each from the
 bench named in the last column. The Source column says what was simulated: the extracted layout of
 the slicer with the other blocks as schematics (*extracted*), schematics alone (*schematic*), the
 statistical model (*model*), or the RTL (*logic*). The lane runs on the codes, tables and order bits
@@ -91,22 +91,22 @@ of the logic's own training on the corner's model.
 | Parameter | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 through the channel, pad to word | 0 errors in 144 bits | 0 in 144 | 0 in 144 | 0 in 127 or more | extracted | bench lane |
-| Sampling margin at the slicers | 126.0 mV | 145.8 mV | 120.3 mV | | extracted | bench lane |
-| Model against transistors on that margin | 7.0% | 3.9% | 1.8% | 20% at most | model, extracted | bench lane |
-| Main cursor at the slicers, +-400 mV launch | 165.1 mV | 169.1 mV | 158.3 mV | | extracted | bench lane |
+| Sampling margin at the slicers | 125.7 mV | 155.1 mV | 117.1 mV | | extracted | bench lane |
+| Model against transistors on that margin | 8.5% | 6.0% | 2.8% | 20% at most | model, extracted | bench lane |
+| Main cursor at the slicers, +-400 mV launch | 166.9 mV | 177.9 mV | 152.9 mV | | extracted | bench lane |
 | Clock pin to sampling instant, even and odd groups | 283, 292 ps | 386, 405 ps | 208, 217 ps | | extracted | bench lane |
-| Phase B after phase A, chosen by the model | 50 ps | 25 ps | 25 ps | | model | bench lane |
-| Least capture setup / hold at the logic's edges | 934 / 1348 ps | 980 / 1312 ps | 947 / 1377 ps | positive | extracted | bench lane |
-| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 966 / 1323 ps | 939 / 1384 ps | positive | extracted | bench lane |
-| Threshold step | 3.41 mV | 3.06 mV | 3.83 mV | 2.7 to 4.0 mV | extracted | bench slicer |
-| Threshold range, smaller side | 208.8 mV | 187.4 mV | 235.3 mV | 120 mV or more | extracted | bench slicer |
-| Resolve time, 20 mV overdrive, demux load | 456 ps | 615 ps | 337 ps | 700 ps at slow | extracted | bench slicer |
+| Phase B after phase A, chosen by the model | 50 ps | 75 ps | 75 ps | | model | bench lane |
+| Least capture setup / hold at the logic's edges | 933 / 1348 ps | 930 / 1315 ps | 891 / 1376 ps | positive | extracted | bench lane |
+| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 913 / 1325 ps | 886 / 1381 ps | positive | extracted | bench lane |
+| Threshold step | 3.41 mV | 3.09 mV | 3.85 mV | 2.7 to 4.0 mV | extracted | bench slicer |
+| Threshold range, smaller side | 208.8 mV | 189.1 mV | 237.1 mV | 120 mV or more | extracted | bench slicer |
+| Resolve time, 20 mV overdrive, demux load | 456 ps | 619 ps | 337 ps | 700 ps at slow | extracted | bench slicer |
 | Demux setup margin after a 700 ps decision | | 291 ps | | positive | schematic | bench demux |
-| Threshold error after trim, worst of 12 mismatch samples | 16.0 mV | | | 20 mV at most | extracted | bench mismatch |
-| Differential return loss, 10 to 625 MHz | 33.3 dB | 26.4 dB | 26.1 dB | 14 dB or better | schematic | bench frontend |
-| Energy per bit, clock buffers and bias included, logic excluded | 7.83 pJ/bit (9.79 mW) | | | 20 pJ/bit at most | extracted | bench power |
-| Estimated BER, six slicers, 1.5 mV rms, 8 ps rms, 6 mismatch samples | | 1e-97.8 worst | | 1e-12 at most | model | bench model |
-| Noise for an estimated BER of 1e-12, least of 6 samples | | 23.1 mV rms | | | model | bench model |
+| Threshold error after trim, worst of 12 mismatch samples | 17.1 mV | | | 20 mV at most | extracted | bench mismatch |
+| Differential return loss, 10 to 625 MHz, pad and ESD at 200 fF | 31.6 dB | 26.0 dB | 25.8 dB | 14 dB or better | schematic | bench frontend |
+| Energy per bit, clock buffers and bias included, logic excluded | 7.89 pJ/bit (9.86 mW) | | | 20 pJ/bit at most | extracted | bench power |
+| Estimated BER, six slicers, 1.5 mV rms, 8 ps rms, 6 mismatch samples | | below 1e-300 | | 1e-12 at most | model | bench model |
+| Noise for an estimated BER of 1e-12, least of 6 samples: six slicers, four, 4-bit flash within the DAC's range | | 28.2, 25.6, 26.5 mV rms | | | model | bench model |
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. The error rate is the model's estimate, with 1.5 mV rms of noise split between the front end
@@ -142,7 +142,7 @@ own parasitics.
 | Routing violations, flow's DRC report | 0 | 0 |
 | Setup / hold slack at the slow library | +0.139 / +0.268 ns | 0 ns or more |
 | Setup / hold slack at the fast library | +0.840 / +0.071 ns | 0 ns or more |
-| CPU time of the bench, flow and timing | 1,190 s (1,173 s in the flow) | |
+| CPU time of the bench, flow and timing | 1,300 s (1,282 s in the flow) | |
 
 These come from bench flow in the same CI run.
 
@@ -183,14 +183,14 @@ SLEEP kept) in idle, then 0x0000.
 | PRBS7 through the channel at 625 MBd, pad to word, HALF set, typical | 0 errors in 144 symbols | | extracted | `make lane-half`, commit d8fd45c |
 | Sampling margin at the even groups, transistors and model | 105.1 mV and 103.8 mV (1.3%) | | extracted, model | `make lane-half`, commit d8fd45c |
 | Least capture setup / hold | 938 / 1354 ps | positive | extracted | `make lane-half`, commit d8fd45c |
-| Energy per bit at 625 MBd, 625 MHz clocks | 15.54 pJ/bit (9.71 mW) | 28 pJ/bit (stretch) | extracted | bench power, CI run |
-| Estimated BER at slow, 6 mismatch samples | below 1e-300 | 1e-12 at most | model | bench model, CI run |
+| Energy per bit at 625 MBd, 625 MHz clocks | 15.65 pJ/bit (9.78 mW) | 28 pJ/bit (stretch) | extracted | bench power, CI run |
+| Estimated BER at slow, 6 mismatch samples | 1e-280.6 worst | 1e-12 at most | model | bench model, CI run |
 
 The lane at 625 MBd is `make lane-half` (about 53 CPU minutes), which runs outside CI for its CPU
 time. It ran at typical only, on commit d8fd45c, before the bank of bins and the CONTROL rule, and
 has not been run since. In CI, bench logic brings the logic up at half speed from reset as above and
 trains it with HALF set on a 625 MBd lane model (case `half`, 0 errors in 16,537 bits in the CI run
-of commit f9165e3), then clears HALF in idle and checks that the wake calibrates and trains again
+of commit 4970621), then clears HALF in idle and checks that the wake calibrates and trains again
 (case `half_change`) (`doc/notes/half_speed.md`).
 
 ## Idle and wake
@@ -206,10 +206,11 @@ starts every divider in the same phase after every wake (row group_order).
 
 | Parameter | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Idle power, EN low, codes held, bench clocks running | 0.165 mW | 0.148 mW | 0.196 mW | 1 mW at most | extracted | bench power |
-| DAC currents within 2 mV of the trained thresholds after EN, input referred | 205 ns | 276 ns | 154 ns | 500 ns | extracted | bench wake |
-| Auxiliary common mode within 2 mV of its trained level after EN | 220 ns | 317 ns | 171 ns | | extracted | bench wake |
-| Supply current within 1% after EN | 171 ns | 223 ns | 128 ns | | extracted | bench wake |
+| Idle power, EN low, codes held, bench clocks running | 0.104 mW | 0.102 mW | 0.128 mW | 1 mW at most | extracted | bench power |
+| Thresholds within 2 mV of their trained values after EN, input referred, DAC and auxiliary common mode together | 227 ns | 388 ns | 172 ns | 500 ns | extracted | bench wake |
+| The DAC's differential voltage alone | 206 ns | 275 ns | 157 ns | | extracted | bench wake |
+| Auxiliary common mode within 2 mV of its trained level after EN | 225 ns | 395 ns | 168 ns | | extracted | bench wake |
+| Supply current within 1% after EN | 171 ns | 219 ns | 124 ns | | extracted | bench wake |
 | Pad common mode in idle and after wake | 899.3 mV | 854.8 mV | 943.6 mV | | extracted | bench wake |
 | Largest pad common-mode excursion during the wake | 1.3 mV | 0.7 mV | 2.1 mV | | extracted | bench wake |
 | Data resumes after the SLEEP-clear write, worst of 8 wakes | 654.3 ns | 654.3 ns | 654.3 ns | 1000 ns | model, logic | bench model |
@@ -222,7 +223,7 @@ Wake settling is measured on bench lane's own deck with its channel and DC block
 operating point with EN low. The threshold error is the DAC's differential error, taken to the
 input at 4.0 mV a code (the upper limit of the threshold step), plus the auxiliary common mode's
 error times its sensitivity, which the bench measures from staircases at codes -64 and 63 with the
-loop gate shifted (0.73 to 0.92 mV a mV). The slow part is the bias loop's slew and then each slicer's DAC gate
+loop gate shifted (0.71 to 0.87 mV a mV in this run). The slow part is the bias loop's slew and then each slicer's DAC gate
 node, which charges with 10 uA into the 140 unit gates (`doc/notes/wake.md`). The resume time comes
 from the logic's own wake in Icarus (`tb/tb_hs_wake.sv`) with the slicers giving random bits until
 the later of the DAC and the auxiliary common mode has settled at that corner.
@@ -245,5 +246,11 @@ The states, status codes and parameters are in `doc/notes/rtl.md`.
 
 ## Open items
 
-The whole sign-off takes 339 CPU minutes (the CI run of commit f9165e3) against a budget of 200.
+The whole sign-off takes 380 CPU minutes (the CI run of commit 4970621) against a budget of 200.
 `signoff/pending` lists it with its reason.
+
+At the fast corner, `make mismatch-corners` found the threshold error after trim above 20 mV in 8 of
+the 12 samples (31.5 mV at most), measured against the typical nominal netlist's reference step.
+The step at fast is 3% to 20% above that reference, which alone gives 4 to 24 mV 38 codes from the
+trim point. The row is judged at typical, where the run above gives 17.1 mV, so the miss fails no
+check, and the DAC has not been changed for it (the mismatch note, Slow and fast corners).

@@ -121,7 +121,7 @@ The clean-clone `.ci/run` of commit f21e137, the main branch before these change
 
 The six-slicer margin rose by 2.9 and 3.7 mV and the four-slicer margin by 2.6 and 2.7 mV. The clipped flash has the same instant, thresholds and errors in both runs, so the capped table scale, the only change in its estimate, cost it 0.25 and 0.57 mV. The nominal slow run of f21e137 placed its phases 25 ps apart (274 CPU s), where ours placed them 100 ps apart (257 CPU s).
 
-The bathtub in `doc/plots/margin_scan_slow.png` (made by `benches/plot_margin.py` from the sample folders of those earlier runs) shifts both sampling instants of the six-slicer placement together. It was not redrawn for the present placement.
+The bathtub in `doc/plots/margin_scan_slow.png` shifts both sampling instants of the six-slicer placement together. It was redrawn by `benches/plot_margin.py` from slow samples 1 to 3 of bench model in the clean-clone CI run of commit 4970621, with the present placement. The estimate stays at the plot's floor of 1e-40 from -160 to +120 ps and crosses 1e-12 near -330 and +310 ps.
 
 ## Beyond the specified channel
 
@@ -136,6 +136,8 @@ The placement rule that the RTL mirrors (`model/training_rule.py`: one group at 
 ## CPU time
 
 The slow samples of the run in Results took 1187 and 1209 CPU s and the nominal slow run 257 CPU s, as printed by `bench_cpu_s`, against 932, 823 and 274 CPU s for the same runs of f21e137 in its CI run. The machine was loaded differently in the two runs. The command used 2659 CPU s in 24 minutes with four ngspice processes at a time on a shared machine. The new placement and the seven noise margins added to the printed figures cost more Python time than before. Timed by hand on the stored typical pulse with one slicer's transfer for all twelve (on a loaded machine), the six- and four-slicer placements took 97 CPU s, `samples.error_rate_rows` 42 CPU s, and the added figures (`comparison_rows` in `benches/lane_run.py`) 118 CPU s.
+
+In the six slow samples of a clean-clone CI run these changes brought each sample to about 1,500 CPU s, and most of the Python time was the joint eyes' smear. The smear now shifts flattened grids, which gave the same figures to the last digit with a third less Python time ("CPU time of the sign-off benches", Third attempt, the model's slow samples).
 
 The rest of this section was measured before those changes.
 

@@ -52,6 +52,27 @@ Each column is one `signoff sim signoff/hogslice.toml wake --corner CORNER` on c
 
 The pad common mode ends within 2 uV of where it started, so the DC blocks keep their charge through the wake. The excursion is the charge that the CTLE gates take from the pads when the series switches close.
 
+### In the CI run of commit 4970621
+
+The clean-clone `.ci/run` of commit 4970621 ran bench wake on the merged cells, in which the bias
+copies one unit finger and the clock receivers are gated by EN:
+
+| Figure | Slow | Typical | Fast |
+|---|---|---|---|
+| settle_ns | 388.3 ns | 227.5 ns | 172.3 ns |
+| settle_dac_ns | 275.2 ns | 206.1 ns | 156.8 ns |
+| aux_cm_settle_ns | 394.5 ns | 224.5 ns | 168.0 ns |
+| supply_settle_ns | 218.9 ns | 170.6 ns | 124.5 ns |
+| sensitivity at code -64 and 63 | -0.745, 0.707 | -0.851, 0.814 | -0.872, 0.835 |
+| bench_cpu_s | 153 s | 140 s | 151 s |
+
+At slow the auxiliary common mode settled 78 ns later than on commit 4f670b9 (394.5 against
+316.8 ns), while the DAC alone and the supply current settled as before, so the row's figure rose
+from 317.6 to 388.3 ns and keeps 112 ns of the 500 ns limit. Both the bias and the clock receivers
+changed in between, and which of them moved the common mode at slow was not run apart. Bench model
+took 394.5 ns at slow as the time at which the thresholds are ready, inside the logic's 520 ns wait,
+so the resume time stayed 654.3 ns at every corner.
+
 ## What is slow
 
 We saved the bias and DAC nodes in a copy of the typical deck:
@@ -61,7 +82,7 @@ We saved the bias and DAC nodes in a copy of the typical deck:
 
 The supply current follows the same node. It was 4.40 mA at 100 ns against 5.00 mA settled, and the missing current is the DAC units. This is the rise that design review item R25 saw in bench power. The DAC settling alone meets the plan's 300 ns target at every corner, with 24 ns to spare at slow, so we left the bias unchanged. Judged with the auxiliary common mode, the thresholds settle at 318 ns at slow, over that target and inside the row's 500 ns. A faster wake would need a larger reference current into the IDAC nodes at wake, or shorter unit devices, and the units are long for matching.
 
-The slicer's auxiliary common-mode loop settles later than the DAC current. Its tail is two DAC units, so it starts only as the IDAC node rises, and it then tracks the growing drop across the DAC loads. It is not a DAC current, but the auxiliary gates' level sets the ratio of auxiliary to main transconductance, and so the threshold that a code gives. At 200 ns at typical the gap was still 26 mV from its trained value, which at the measured 0.83 mV per mV puts a threshold at code -64 about 22 mV off. Bench wake now judges the threshold from both (above). Bench model takes the later of the DAC's and the common mode's own settling as the time at which the thresholds are ready. At slow that is 317 ns, beyond the plan's 300 ns target but inside the logic's wait.
+The slicer's auxiliary common-mode loop settles later than the DAC current. Its tail is two DAC units, so it starts only as the IDAC node rises, and it then tracks the growing drop across the DAC loads. It is not a DAC current, but the auxiliary gates' level sets the ratio of auxiliary to main transconductance, and so the threshold that a code gives. At 200 ns at typical the gap was still 26 mV from its trained value, which at the measured 0.83 mV per mV puts a threshold at code -64 about 22 mV off. Bench wake now judges the threshold from both (above). Bench model takes the later of the DAC's and the common mode's own settling as the time at which the thresholds are ready. At slow that was 317 ns on commit 4f670b9 and 394.5 ns in the CI run of commit 4970621, beyond the plan's 300 ns target but inside the logic's 520 ns wait.
 
 ## Resume time in bench model
 
