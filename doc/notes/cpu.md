@@ -452,3 +452,8 @@ Of the 296 joint eyes, 72 repeat an earlier one (same instants, noise and grid):
 scans of the six- and four-slicer placements, and the two ends of the noise-margin searches that
 share their slicers. They were not cached, because one joint eye of this grid holds about 30 MB and
 the repeats lie far apart in the run.
+
+In the clean-clone `.ci/run` of commit 4970621, which carries that smear, the six slow samples took
+1,172 to 1,290 CPU s each (7,477 s in all, against 9,012 s in the run of commit dcd7309), and the
+sign-off runs 22,780 CPU s in all, with the bench-by-bench table in the README. The budget stays
+open in `signoff/pending`.
