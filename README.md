@@ -179,11 +179,17 @@ python3 -m pip install -r requirements.txt
 make lane
 ```
 
+In a fresh clone of commit 4970621 with an empty HOME, `make lane` built the channel, drew and
+extracted the slicer and ran bench lane at typical to its end in 34 minutes (2,153 CPU s): 0 PRBS7
+errors in 144 bits, as in CI.
+
 The tests of the measurement code, the channel model and the logic run with:
 
 ```
 make test
 ```
+
+In another fresh clone of the same commit, `make test` passed 633 tests in about six minutes.
 
 `make logic` runs the logic bench, `make flow` takes the logic through the OpenROAD flow as bench
 flow does in CI, `make crossed` runs the shortest benches and the model's pulse response at the crossed corners
