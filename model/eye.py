@@ -304,17 +304,20 @@ def _smear(isi, plan, pad_u, pad_v):
     # carries past the end of its row lands in the next row's first columns, and the source holds
     # zeros there: the u kernel reaches half_u of the pad_u columns, and pad_u exceeds half_u by the
     # largest move. Each term is one pass over contiguous memory, into one reused buffer.
+    terms = [(j, weight * share, move_u) for j, weight in zip(range(-half_v, half_v + 1), mass_v)
+             for move_u, share in _spread(beta * j, 1.0)]
+    if pad_v < half_v or pad_u - half_u < max(abs(move_u) for _, _, move_u in terms):
+        raise ValueError(f"pads of {pad_u} and {pad_v} bins are too small for the plan's kernels")
     source, target = column.ravel(), result.ravel()
     count = source.size
     buffer = np.empty(count)
-    for j, weight in zip(range(-half_v, half_v + 1), mass_v):
-        for move_u, share in _spread(beta * j, 1.0):
-            shift = (pad_v + j) * width + move_u
-            low = max(0, -move_u)
-            high = count - max(0, move_u)
-            part = buffer[:high - low]
-            np.multiply(source[low:high], weight * share, out=part)
-            target[low + shift:high + shift] += part
+    for j, weight, move_u in terms:
+        shift = (pad_v + j) * width + move_u
+        low = max(0, -move_u)
+        high = count - max(0, move_u)
+        part = buffer[:high - low]
+        np.multiply(source[low:high], weight, out=part)
+        target[low + shift:high + shift] += part
     return result.T
 
 

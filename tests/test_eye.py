@@ -173,6 +173,16 @@ def test_smear_matches_a_plain_sum_of_shifts(covariance):
     assert np.isclose(got.sum(), isi.sum(), rtol=1e-12)
 
 
+def test_smear_refuses_pads_that_a_shift_would_wrap_through():
+    plan = eye._shear(np.array([[4.0, -1.0], [-1.0, 1.0]]) * 1e-6, 0.5e-3)
+    _, half_v, beta, _, half_u = plan
+    isi = np.ones((5, 3))
+    with pytest.raises(ValueError, match="too small"):
+        eye._smear(isi, plan, half_u + int(np.ceil(abs(beta) * half_v)) - 1, half_v)
+    with pytest.raises(ValueError, match="too small"):
+        eye._smear(isi, plan, half_u + int(np.ceil(abs(beta) * half_v)) + 1, half_v - 1)
+
+
 # PLACEMENT
 
 def test_place_two_cursor_channel():

@@ -457,3 +457,10 @@ In the clean-clone `.ci/run` of commit 4970621, which carries that smear, the si
 1,172 to 1,290 CPU s each (7,477 s in all, against 9,012 s in the run of commit dcd7309), and the
 sign-off runs 22,780 CPU s in all, with the bench-by-bench table in the README. The budget stays
 open in `signoff/pending`.
+
+Every figure that bench model printed in its nine runs (three nominal, six slow samples) came out the
+same in the CI run of commit 4970621 as in that of commit dcd7309, which still smeared through 2-D
+slices, line by line apart from `bench_cpu_s`; bench logic's lane files and figures were the same as
+well. The smear now refuses pads too small for its kernels, where a shift would carry entries
+through a row's end into the next row; the joint eyes it builds are the same to the bit as before
+that check, at 1.5 and 28 mV of noise on slow sample 5's pulse.
