@@ -142,7 +142,9 @@ The budget of 200 CPU minutes for the whole sign-off is not met after three reco
 (380 minutes) in its sign-off runs, flow included, and 4,678 s of wall time on eight cores, with no
 other job beside it but in its last 12 minutes, when a fresh clone ran the README's `make lane`.
 Each bench's CPU time below is the sum of the `bench_cpu_s` (or `cpu_seconds`) that it printed in
-every run that CI made, against the plan's target for those runs.
+every run that CI made, against the plan's target for those runs. A second clean-clone run, of commit 4cee71f
+(which only adds a check of the smear's pads), printed the same figures from every bench and
+used 22,528 CPU s in 4,532 s of wall time.
 
 | Bench | Runs in CI | CPU s | CPU minutes | Target, minutes |
 |---|---|---|---|---|

@@ -464,3 +464,6 @@ slices, line by line apart from `bench_cpu_s`; bench logic's lane files and figu
 well. The smear now refuses pads too small for its kernels, where a shift would carry entries
 through a row's end into the next row; the joint eyes it builds are the same to the bit as before
 that check, at 1.5 and 28 mV of noise on slow sample 5's pulse.
+
+The clean-clone `.ci/run` of commit 4cee71f, which carries that check, passed with every bench's
+figures the same as in the run of commit 4970621, and used 22,528 CPU s in its sign-off runs.
