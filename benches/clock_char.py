@@ -1,8 +1,19 @@
+from pathlib import Path
+
 import numpy as np
 
+import slicer_char
+import spice
+import waveform
 from waveform import WaveformError, crossings
 
 DIVIDERS = ("a_even", "a_odd", "b_even", "b_odd")
+PIN_PERIOD = 1.6e-9
+PIN_EDGE = 50e-12
+PIN_DELAY = 0.3e-9
+PIN_STEP = 5e-12
+CLOCK_PINS = {"hs_slicer": "CK", "hs_demux": "CKD"}
+LANE = Path(__file__).resolve().parents[1] / "lane" / "hs_lane.spice"
 
 
 def wrap(offset, span):
@@ -87,3 +98,152 @@ def worst_spread(trials, period):
         if trial["start"] is not None and first["start"] is not None:
             start = max(start, abs(trial["start"] - first["start"]))
     return phase, start
+
+
+# LANE LOADS
+
+def lane_top(text):
+    """Capacitors and instances of the lane top: {net: farads of wire} and [(cell, [nodes])]."""
+    wire, instances, inside = {}, [], False
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "hs_lane":
+            inside = True
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("cw_"):
+            if len(fields) != 4 or fields[2] != "VSSA":
+                raise WaveformError(f"lane line {number}: a wire load must be 'cw_NAME NET VSSA VALUE'")
+            wire[fields[1]] = wire.get(fields[1], 0.0) + spice_value(fields[3])
+        elif inside and keyword.startswith("x"):
+            instances.append((fields[-1], fields[1:-1]))
+    if not wire or not instances:
+        raise WaveformError("no hs_lane wire loads or instances found")
+    return wire, instances
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix (15f, 1.2p, 40e-15)."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    lowered = text.lower()
+    try:
+        if lowered[-1] in scales:
+            return float(lowered[:-1]) * scales[lowered[-1]]
+        return float(lowered)
+    except (ValueError, IndexError):
+        raise WaveformError(f"cannot read the value {text!r}") from None
+
+
+def ports(netlist_text, cell):
+    """Port names of a subcircuit, continuation lines included."""
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            names = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                names += more[1:].split()
+            return names
+    raise WaveformError(f"no subcircuit {cell}")
+
+
+def pins_on(instances, net, cell, pin, netlist_text):
+    """How many instances of cell have their pin on net."""
+    names = ports(netlist_text, cell)
+    if pin not in names:
+        raise WaveformError(f"{cell} has no pin {pin}")
+    position = names.index(pin)
+    return sum(1 for name, nodes in instances if name == cell and len(nodes) > position and nodes[position] == net)
+
+
+def pin_capacitance(time, current, vdd, rise, fall):
+    """Charge into a pin over the half periods that start at rise and at fall, each divided by the supply.
+
+    current is the source's branch current, negative while it charges the pin."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if vdd <= 0 or not time[0] <= min(rise, fall) or max(rise, fall) + abs(fall - rise) > time[-1] + 1e-15:
+        raise WaveformError("pin charge windows lie outside the waveform")
+    half = abs(fall - rise)
+    found = []
+    for start, sign in ((rise, -1.0), (fall, 1.0)):
+        inside = (time >= start) & (time <= start + half)
+        if np.count_nonzero(inside) < 3:
+            raise WaveformError("pin charge window holds too few samples")
+        found.append(sign * float(np.trapezoid(current[inside], time[inside])) / vdd)
+    if min(found) <= 0:
+        raise WaveformError("the pin drew no charge on one edge")
+    return found[0], found[1]
+
+
+# The slicer and the demux take their clocks from ideal sources here, so each source's charge is the pin's
+# alone. The slicer sits at the lane's input common mode with its DAC biased, as the lane holds it.
+PIN_DECK = """* clock pin charge of hs_slicer and hs_demux
+{includes}
+
+vsupply vdda 0 {vdd}
+venable en 0 {vdd}
+iref vdda iref {iref:g}
+xbias iref en ictle ifan {dac_outputs} vdda 0 hs_bias
+rictle ictle 0 1k
+rifan ifan 0 1k
+
+vclock ck 0 PULSE(0 {vdd} {delay:g} {edge:g} {edge:g} {high:g} {period:g})
+vinp inp 0 {positive:.4f}
+vinn inn 0 {negative:.4f}
+xslicer inp inn ck outp outn {code} idac0 en vdda 0 hs_slicer
+
+vdivided ckd 0 PULSE(0 {vdd} {delay:g} {edge:g} {edge:g} {divided_high:g} {divided_period:g})
+vdata d 0 0
+xdemux d ckd qe qo vdda 0 hs_demux
+
+.control
+set num_threads=1
+tran {step:g} {stop:.4e} 0 {step:g}
+wrdata {table} i(vclock) i(vdivided)
+quit
+.endc
+.end
+"""
+
+
+def pin_deck(includes, vdd, table):
+    """Deck and its edge times: the slicer's third rising clock edge and the demux's second CKD edge."""
+    dac_outputs = " ".join(f"idac{k}" for k in range(11, -1, -1))
+    code = " ".join("vdda" if bit else "0" for bit in slicer_char.code_bits(0))
+    common = slicer_char.COMMON_MODE
+    text = PIN_DECK.format(includes=includes, vdd=vdd, iref=slicer_char.IREF, dac_outputs=dac_outputs,
+                           delay=PIN_DELAY, edge=PIN_EDGE, high=PIN_PERIOD / 2 - PIN_EDGE, period=PIN_PERIOD,
+                           positive=common + 0.01, negative=common - 0.01, code=code,
+                           divided_high=PIN_PERIOD - PIN_EDGE, divided_period=2 * PIN_PERIOD,
+                           step=PIN_STEP, stop=PIN_DELAY + 4 * PIN_PERIOD + PIN_EDGE, table=table)
+    before = PIN_EDGE / 5
+    slicer = (PIN_DELAY + 2 * PIN_PERIOD - before, PIN_DELAY + 2.5 * PIN_PERIOD - before)
+    demux = (PIN_DELAY + 2 * PIN_PERIOD - before, PIN_DELAY + 3 * PIN_PERIOD - before)
+    return text, slicer, demux
+
+
+def clock_pins(includes, vdd, folder):
+    """Clock pin capacitance of the slicer and of the demux at this corner, the larger of its two edges."""
+    text, slicer, demux = pin_deck(includes, vdd, "pins.txt")
+    spice.run(text, folder, "pins")
+    time, waves = waveform.read_wrdata(Path(folder) / "pins.txt", ["clock", "divided"])
+    return {"hs_slicer": max(pin_capacitance(time, waves["clock"], vdd, *slicer)),
+            "hs_demux": max(pin_capacitance(time, waves["divided"], vdd, *demux))}
+
+
+def net_loads(nets, pins, netlist_text, lane_text=None):
+    """Capacitance for each bench node: the wire that the lane puts on its lane net, and the clock pins
+    there of the cells in pins (cell to farads), which the bench leaves out. nets maps bench node to lane net."""
+    wire, instances = lane_top(LANE.read_text() if lane_text is None else lane_text)
+    loads = {}
+    for node, net in nets.items():
+        if net not in wire:
+            raise WaveformError(f"the lane puts no wire load on {net}")
+        loads[node] = wire[net] + sum(pins_on(instances, net, cell, CLOCK_PINS[cell], netlist_text) * farads
+                                      for cell, farads in pins.items())
+    return loads

@@ -39,11 +39,13 @@ def measure(header, netlist, vdd, folder, offset, bsel=1):
     """Order bits at the corner after one wake of the clock path of bench clocks, with B `offset`
     after A. One wake is enough here, because bench clocks holds the phases equal after every wake."""
     offset = offset % PERIOD
+    includes = spice.header_lines(header, netlist)
+    loads = clocks.lane_loads(includes, netlist, vdd, Path(folder))[1]
     rise = clocks.FIRST_WAKE
     stop = rise + clocks.AWAKE
     name = f"order_{round(offset * 1e12):04d}ps"
     enable = f"0 0 {rise * 1e9:.3f}n 0 {rise * 1e9 + 0.1:.3f}n {vdd}"
-    deck = clocks.DECK.format(offset_ns=offset * 1e9, bsel=bsel, includes=spice.header_lines(header, netlist),
+    deck = clocks.DECK.format(offset_ns=offset * 1e9, bsel=bsel, includes=includes, loads=clocks.load_lines(loads),
                               clockb_delay=f"{0.3 + offset * 1e9:.4f}", enable=enable, bsel_volts=bsel * vdd,
                               stop=f"{stop * 1e9:.3f}", data=f"{name}.txt",
                               vectors=" ".join(f"v({vector})" for vector in clocks.VECTORS))

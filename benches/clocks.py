@@ -18,6 +18,14 @@ ASLEEP = 1.8e-9
 AWAKE = 8 * PERIOD + PERIOD / WAKES - ASLEEP
 VECTORS = ("cka", "rsta", "rstb", "a_even", "a_odd", "b_even", "b_odd")
 
+# Each bench node carries the wire of its lane net and the clock pins of the slicers and demuxes there.
+LANE_NETS = {"slicers_a_even": "CK_a0", "divider_clock_a_even": "CKB_a0",
+             "slicers_a_odd": "CKB_a1", "divider_clock_a_odd": "CK_a1",
+             "slicers_b_even": "CK_b0", "divider_clock_b_even": "CKB_b0",
+             "slicers_b_odd": "CKB_b1", "divider_clock_b_odd": "CK_b1",
+             "a_even": "CKD_a0", "a_odd": "CKD_a1", "b_even": "CKD_b0", "b_odd": "CKD_b1",
+             "logic_clock": "CKL", "logic_clock_b": "CKLB", "rsta": "RSTA", "rstb": "RSTB"}
+
 # Awake plus asleep is eight clock periods and a share of one, so the EN edges step through one whole CKA period.
 DECK = """* wake trials, B {offset_ns:.2f} ns after A, BSEL {bsel}
 {includes}
@@ -43,22 +51,8 @@ xdivider_b_even divider_clock_b_even rstb b_even vdd 0 hs_div2
 xdivider_b_odd divider_clock_b_odd rstb b_odd vdd 0 hs_div2
 
 * LOADS
-* Three slicer clock inputs at 15 fF each and 50 fF of wire on the slicer side, 10 fF of wire to each divider,
-* four demux flops at 10 fF and 30 fF of wire on each divider output, and 20 fF of wire on each reset.
-cw_slicers_a_even slicers_a_even 0 95f
-cw_slicers_a_odd slicers_a_odd 0 95f
-cw_slicers_b_even slicers_b_even 0 95f
-cw_slicers_b_odd slicers_b_odd 0 95f
-cw_divider_a_even divider_clock_a_even 0 10f
-cw_divider_a_odd divider_clock_a_odd 0 10f
-cw_divider_b_even divider_clock_b_even 0 10f
-cw_divider_b_odd divider_clock_b_odd 0 10f
-cw_demux_a_even a_even 0 70f
-cw_demux_a_odd a_odd 0 70f
-cw_demux_b_even b_even 0 70f
-cw_demux_b_odd b_odd 0 70f
-cw_rsta rsta 0 20f
-cw_rstb rstb 0 20f
+{loads}
+xlogic_clock a_even logic_clock logic_clock_b en vdd 0 hs_clkbuf
 
 .control
 tran 50p {stop}n
@@ -81,12 +75,22 @@ def enable_wave(vdd):
     return " ".join(points)
 
 
-def trial(folder, includes, vdd, offset, bsel):
+def lane_loads(includes, netlist, vdd, folder):
+    """Capacitance on every bench node at this corner, with the clock pins measured in folder."""
+    pins = clock_char.clock_pins(includes, vdd, Path(folder) / "pins")
+    return pins, clock_char.net_loads(LANE_NETS, pins, Path(netlist).read_text())
+
+
+def load_lines(loads):
+    return "\n".join(f"cw_{node} {node} 0 {farads:.4e}" for node, farads in loads.items())
+
+
+def trial(folder, includes, loads, vdd, offset, bsel):
     name = f"wake_{round(offset * 1e12):03d}ps_bsel{bsel}"
     stop = (wake_times()[-1][1] + ASLEEP / 2) * 1e9
     deck = DECK.format(offset_ns=offset * 1e9, bsel=bsel, includes=includes, clockb_delay=f"{0.3 + offset * 1e9:.4f}",
                        enable=enable_wave(vdd), bsel_volts=bsel * vdd, stop=f"{stop:.3f}", data=f"{name}.txt",
-                       vectors=" ".join(f"v({vector})" for vector in VECTORS))
+                       vectors=" ".join(f"v({vector})" for vector in VECTORS), loads=load_lines(loads))
     spice.run(deck, folder, name)
     time, waves = waveform.read_wrdata(folder / f"{name}.txt", VECTORS)
     return clock_char.wake_phases(time, waves, wake_times(), PERIOD, vdd / 2)
@@ -104,11 +108,16 @@ def main():
     try:
         includes = spice.header_lines(header, netlist)
         vdd = spice.corner_vdd(header)
+        pins, loads = lane_loads(includes, netlist, vdd, folder)
+        print(f"slicer_clock_pin_ff = {pins['hs_slicer'] * 1e15:.2f}")
+        print(f"demux_clock_pin_ff = {pins['hs_demux'] * 1e15:.2f}")
+        print(f"slicer_clock_load_ff = {loads['slicers_a_even'] * 1e15:.1f}")
+        print(f"divider_output_load_ff = {loads['b_even'] * 1e15:.1f}")
         errors, wakes, spread, start_spread = 0, 0, 0.0, 0.0
         print("offset_ns bsel  rstb_after_rsta_ns  a_odd_ns  b_even_ns  b_odd_ns  order_errors")
         for offset in offsets:
             for bsel in (0, 1):
-                trials = trial(Path(folder), includes, vdd, offset, bsel)
+                trials = trial(Path(folder), includes, loads, vdd, offset, bsel)
                 found = clock_char.order_errors(trials, PERIOD)
                 errors += found
                 wakes += len(trials)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import clock_char  # noqa: E402
 import spice  # noqa: E402
 import waveform  # noqa: E402
 
@@ -32,17 +33,69 @@ MAX_STEP = 20e-12
 
 SETUP_EVEN, SETUP_ODD, HOLD = range(CHANNELS)
 
-# The slicer's two output inverter pairs, as drawn in hs_slicer, so the latch sees the real edges.
-DRIVER = """.subckt slicer_output core out vdda vssa
-xbp buffer core vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbn buffer core vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdp out buffer vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xdn out buffer vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends"""
+GROUP = {"ck": "CK_b0", "ckb": "CKB_b0", "ckd": "CKD_b0"}   # lane nets of a group whose divider drives no logic clock
+LATCHES = ("L6", "L7", "L8")
+OUTPUTS = (("Q12", "Q13"), ("Q14", "Q15"), ("Q16", "Q17"))
+MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class DemuxError(RuntimeError):
     pass
+
+
+# SLICER OUTPUT DRIVER
+
+def subcircuit(netlist_text, cell):
+    """Lines of one subcircuit's body, continuation lines joined."""
+    lines, inside = [], False
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1:
+            inside = fields[1] == cell
+            continue
+        if not inside:
+            continue
+        if fields[0].lower().startswith(".ends"):
+            return lines
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif not line.startswith("*"):
+            lines.append(line.strip())
+    raise DemuxError(f"no complete subcircuit {cell} in the netlist")
+
+
+def stage(mosfets, net):
+    """The NMOS and PMOS whose drain or source is net; they must share one gate."""
+    found = [fields for fields in mosfets if net in (fields[1], fields[3])]
+    kinds = sorted(fields[5] for fields in found)
+    if kinds != sorted(MOSFETS) or found[0][2] != found[1][2]:
+        raise DemuxError(f"the slicer's {net} is not driven by one inverter")
+    return found, found[0][2]
+
+
+def output_driver(netlist_text, port, name):
+    """The slicer's two output inverters in front of port, with their devices and the drawn wire on their
+    nets, as a subcircuit (core out vdda vssa). Wire to any other net of the slicer is put to ground."""
+    body = subcircuit(netlist_text, "hs_slicer")
+    mosfets = [line.split() for line in body if line[0] in "xXmM" and len(line.split()) > 5
+               and line.split()[5] in MOSFETS]
+    last, buffer = stage(mosfets, port)
+    first, core = stage(mosfets, buffer)
+    nets = {core: "core", buffer: "buffer", port: "out", "VDDA": "vdda", "VSSA": "vssa"}
+    lines = [f".subckt {name} core out vdda vssa"]
+    for fields in first + last:
+        nodes = [nets.get(node) for node in fields[1:5]]
+        if None in nodes:
+            raise DemuxError(f"the slicer's output device {fields[0]} reaches a net outside its inverters")
+        lines.append(" ".join([fields[0], *nodes, *fields[5:]]))
+    for line in body:
+        fields = line.split()
+        if line[0] in "cC" and len(fields) == 4 and {buffer, port} & set(fields[1:3]):
+            nodes = [nets.get(node, "vssa") for node in fields[1:3]]
+            lines.append(" ".join([fields[0], *nodes, fields[3]]))
+    return "\n".join(lines + [".ends"])
 
 
 # STIMULUS
@@ -65,18 +118,17 @@ def decision_pulses(changes):
     return set_side, reset_side
 
 
-def deck(includes, vdd, channels, stop, table):
-    lines = ["* hs_demux setup, hold and clock-to-output", includes, DRIVER, "",
+def deck(includes, drivers, loads, vdd, channels, stop, table):
+    lines = ["* hs_demux setup, hold and clock-to-output", includes, drivers, "",
              "* CLOCKS", f"vsupply vdda 0 {vdd}", f"venable en 0 {vdd}",
              f"vclock clock_source 0 PULSE(0 {vdd} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
              f"{PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
              f"rclock clock_source ckin {CLOCK_SOURCE:g}",
              "xclock ckin ck ckb en vdda 0 hs_clkbuf",
-             "* three slicer clocks at 15 fF and the lane's 40 fF of wire",
-             "cw_ck ck 0 85f", "cw_ckb ckb 0 40f",
+             f"cw_ck ck 0 {loads['ck']:.4e}", f"cw_ckb ckb 0 {loads['ckb']:.4e}",
              f"vreset reset_source 0 PWL(0 0 {RELEASE:g} 0 {RELEASE + 0.1e-9:g} {vdd})",
              "rreset reset_source rstn 1k",
-             "xdivider ckb rstn ckd vdda 0 hs_div2", "cw_ckd ckd 0 30f", ""]
+             "xdivider ckb rstn ckd vdda 0 hs_div2", f"cw_ckd ckd 0 {loads['ckd']:.4e}", ""]
     lines.append("* DECISIONS, LATCHES AND DEMUXES")
     for index, changes in enumerate(channels):
         set_side, reset_side = decision_pulses(changes)
@@ -84,12 +136,13 @@ def deck(includes, vdd, channels, stop, table):
                   f"vreset{index} reset_source{index} 0 {core_wave(reset_side, vdd)}",
                   f"rset{index} set_source{index} set_core{index} {CORE_SOURCE:g}",
                   f"rreset{index} reset_source{index} reset_core{index} {CORE_SOURCE:g}",
-                  f"xset{index} set_core{index} sp{index} vdda 0 slicer_output",
-                  f"xreset{index} reset_core{index} sn{index} vdda 0 slicer_output",
+                  f"xset{index} set_core{index} sp{index} vdda 0 slicer_output_p",
+                  f"xreset{index} reset_core{index} sn{index} vdda 0 slicer_output_n",
                   f"xlatch{index} sp{index} sn{index} d{index} db{index} vdda 0 hs_srlatch",
-                  f"cw_latch{index} d{index} 0 5f",
+                  f"cw_latch{index} d{index} 0 {loads[f'd{index}']:.4e}",
                   f"xdemux{index} d{index} ckd qe{index} qo{index} vdda 0 hs_demux",
-                  f"cw_qe{index} qe{index} 0 25f", f"cw_qo{index} qo{index} 0 25f"]
+                  f"cw_qe{index} qe{index} 0 {loads[f'qe{index}']:.4e}",
+                  f"cw_qo{index} qo{index} 0 {loads[f'qo{index}']:.4e}"]
     vectors = ["v(ck)", "v(ckd)"] + [f"v({kind}{index})" for index in range(len(channels))
                                       for kind in ("d", "qe", "qo")]
     lines += ["", ".options method=gear", ".control", "set num_threads=1", f"save {' '.join(vectors)}",
@@ -98,8 +151,8 @@ def deck(includes, vdd, channels, stop, table):
     return "\n".join(lines) + "\n", [vector[2:-1] for vector in vectors]
 
 
-def simulate(includes, vdd, channels, stop, folder, name):
-    text, names = deck(includes, vdd, channels, stop, f"{name}.txt")
+def simulate(bench, vdd, channels, stop, folder, name):
+    text, names = deck(*bench, vdd, channels, stop, f"{name}.txt")
     try:
         spice.run(text, folder, name)
     except spice.SimulationError as error:
@@ -177,13 +230,13 @@ def setup_margin(span, setup, resolve=RESOLVE_LIMIT):
 
 # TRIALS
 
-def timing_run(includes, vdd, folder):
+def timing_run(bench, vdd, folder):
     """CKD edges and the delay from a core decision to D, with one rise and one fall on every channel."""
     clear = CLOCK_DELAY + 1.25 * PERIOD
     rise, fall = clear + 2 * PERIOD, clear + 4 * PERIOD
     stop = RELEASE + (WARM_PERIODS + 2) * 2 * PERIOD
     channels = [[(clear, 0), (rise, 1), (fall, 0)] for _ in range(CHANNELS)]
-    time, waves = simulate(includes, vdd, channels, stop, folder, "timing")
+    time, waves = simulate(bench, vdd, channels, stop, folder, "timing")
     delays = {0: [], 1: []}
     for index in range(CHANNELS):
         d = waves[f"d{index}"]
@@ -262,12 +315,13 @@ def judge_trials(time, waves, vdd, edges, start, count):
     return results, references, spans
 
 
-def sweep(includes, vdd, folder):
-    """Coarse then fine trials of setup and hold on both flops, for D rising and falling apart.
+def sweep(bench, vdd, folder):
+    """Coarse then fine trials of setup and hold on both flops, for D rising and falling apart, on the
+    bench (includes, drivers, loads).
 
     Returns each figure's worst direction, the clock-to-output of the long setups and the time from the
     slicer clock to each CKD edge."""
-    first_rising, lead = timing_run(includes, vdd, folder)
+    first_rising, lead = timing_run(bench, vdd, folder)
     keys = ("setup_even", "setup_odd", "hold_even", "hold_odd")
     windows = {(key, parity): SETUP_WINDOW if key.startswith("setup") else HOLD_WINDOW
                for key in keys for parity in (0, 1)}
@@ -287,7 +341,7 @@ def sweep(includes, vdd, folder):
         rising, falling = trial_edges(first_rising, count)
         channels = trial_changes(rising, falling, lead, *(lists[key] for key in keys))
         stop = falling[count] + 0.2e-9
-        time, waves = simulate(includes, vdd, channels, stop, folder, f"trials_{stage}")
+        time, waves = simulate(bench, vdd, channels, stop, folder, f"trials_{stage}")
         edges = clock_edges(time, waves, vdd, rising[0] - PERIOD)
         results, long_delays, spans = judge_trials(time, waves, vdd, edges, rising[0] - PERIOD, count)
         references += long_delays
@@ -310,6 +364,18 @@ def sweep(includes, vdd, folder):
     return found, references, spans
 
 
+def bench_loads(netlist_text, slicer_pin, lane_text=None):
+    """Load of every bench node from the lane: its wire, and the clock pins of the group's slicers."""
+    nets = dict(GROUP)
+    for index, (latch, (even, odd)) in enumerate(zip(LATCHES, OUTPUTS)):
+        nets.update({f"d{index}": latch, f"qe{index}": even, f"qo{index}": odd})
+    lane = clock_char.LANE.read_text() if lane_text is None else lane_text
+    demuxes = clock_char.pins_on(clock_char.lane_top(lane)[1], GROUP["ckd"], "hs_demux", "CKD", netlist_text)
+    if demuxes != CHANNELS:
+        raise DemuxError(f"the lane hangs {demuxes} demuxes on {GROUP['ckd']}, the bench {CHANNELS}")
+    return clock_char.net_loads(nets, {"hs_slicer": slicer_pin}, netlist_text, lane)
+
+
 def main():
     try:
         header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -318,7 +384,12 @@ def main():
     try:
         includes = spice.header_lines(header, netlist)
         vdd = spice.corner_vdd(header)
-        found, references, spans = sweep(includes, vdd, Path(folder))
+        netlist_text = Path(netlist).read_text()
+        drivers = "\n".join(output_driver(netlist_text, port, f"slicer_output_{side}")
+                             for port, side in (("OUTP", "p"), ("OUTN", "n")))
+        pins = clock_char.clock_pins(includes, vdd, Path(folder) / "pins")
+        loads = bench_loads(netlist_text, pins["hs_slicer"])
+        found, references, spans = sweep((includes, drivers, loads), vdd, Path(folder))
     except (DemuxError, spice.SimulationError, waveform.WaveformError, OSError) as failure:
         sys.exit(f"demux: {failure}")
 
@@ -326,6 +397,8 @@ def main():
     hold = max(found["hold_even"], found["hold_odd"])
     margins = [setup_margin(float(np.min(spans["even"])), found["setup_even"]),
                setup_margin(float(np.min(spans["odd"])), found["setup_odd"])]
+    print(f"slicer_clock_pin_ff = {pins['hs_slicer'] * 1e15:.2f}")
+    print(f"slicer_clock_load_ff = {loads['ck'] * 1e15:.1f}")
     for key, value in found.items():
         print(f"{key}_ps = {value * 1e12:.1f}")
     print(f"clock_span_even_ps = {np.min(spans['even']) * 1e12:.1f}")

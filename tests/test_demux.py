@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import clock_char
 import demux
 
 VDD = 1.2
@@ -149,3 +150,71 @@ def test_stopped_divider_raises():
     ck = np.where(((time - 0.4e-9) % 1.6e-9) < 0.8e-9, VDD, 0.0)
     with pytest.raises(demux.DemuxError):
         demux.clock_edges(time, {"ck": ck, "ckd": np.zeros_like(time)}, VDD, 1e-9)
+
+
+# SLICER OUTPUT DRIVER
+
+SLICER = """.subckt hs_slicer INP INN CK OUTP OUTN VDDA VSSA
+XM1 OUTP bufferp VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u m=1
+XM2 latchp CK VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u m=1
+XM3 VDDA bufferp OUTP VDDA sg13_lv_pmos w=2.4u l=0.13u m=1
+XM4 bufferp latchp VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u m=1
+XM5 bufferp latchp VDDA VDDA sg13_lv_pmos w=2u l=0.13u m=1
+XM6 OUTN buffern VSSA VSSA sg13_lv_nmos w=0.7u l=0.13u m=1
+XM7 OUTN buffern VDDA VDDA sg13_lv_pmos
++ w=1.7u l=0.13u m=1
+XM8 buffern latchn VSSA VSSA sg13_lv_nmos w=0.4u l=0.13u m=1
+XM9 buffern latchn VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u m=1
+Cw1 OUTP VSSA 2f
+Cw2 bufferp CK 1f
+Cw3 latchp VSSA 9f
+Cw4 OUTN VDDA 3f
+.ends
+"""
+
+
+def test_driver_copies_the_drawn_inverters_in_front_of_its_port():
+    lines = demux.output_driver(SLICER, "OUTP", "slicer_output_p").splitlines()
+    assert lines[0] == ".subckt slicer_output_p core out vdda vssa" and lines[-1] == ".ends"
+    assert "XM4 buffer core vssa vssa sg13_lv_nmos w=1.2u l=0.13u m=1" in lines
+    assert "XM5 buffer core vdda vdda sg13_lv_pmos w=2u l=0.13u m=1" in lines
+    assert "XM1 out buffer vssa vssa sg13_lv_nmos w=1.2u l=0.13u m=1" in lines
+    assert "XM3 vdda buffer out vdda sg13_lv_pmos w=2.4u l=0.13u m=1" in lines
+    # wire on the buffer to another slicer net goes to ground; the core's own wire is left out
+    assert "Cw1 out vssa 2f" in lines and "Cw2 buffer vssa 1f" in lines
+    assert not any(line.startswith(("Cw3", "Cw4", "XM2", "XM6")) for line in lines)
+
+
+def test_driver_of_the_other_port_takes_its_own_sizes():
+    lines = demux.output_driver(SLICER, "OUTN", "slicer_output_n").splitlines()
+    assert "XM7 out buffer vdda vdda sg13_lv_pmos w=1.7u l=0.13u m=1" in lines
+    assert "XM8 buffer core vssa vssa sg13_lv_nmos w=0.4u l=0.13u m=1" in lines
+    assert "Cw4 out vdda 3f" in lines
+    assert not any(" w=2.4u" in line for line in lines)
+
+
+def test_driver_that_is_not_an_inverter_fails():
+    with pytest.raises(demux.DemuxError, match="OUTP is not driven by one inverter"):
+        demux.output_driver(SLICER.replace("XM3 VDDA bufferp OUTP", "XM3 VDDA latchp OUTP"), "OUTP", "d")
+    with pytest.raises(demux.DemuxError, match="bufferp is not driven"):
+        demux.output_driver(SLICER.replace("XM5 bufferp", "XM5 other"), "OUTP", "d")
+    with pytest.raises(demux.DemuxError, match="outside its inverters"):
+        demux.output_driver(SLICER.replace("XM4 bufferp latchp VSSA VSSA", "XM4 bufferp latchp tail VSSA"),
+                            "OUTP", "d")
+    with pytest.raises(demux.DemuxError, match="no complete subcircuit"):
+        demux.output_driver(SLICER.replace(".ends", ""), "OUTP", "d")
+
+
+# LOADS
+
+def test_bench_loads_take_the_lane_group_and_the_slicer_pin():
+    cells = SLICER + ".subckt hs_demux D CKD QE QO VDDA VSSA\n.ends\n"
+    loads = demux.bench_loads(cells, 45e-15)
+    # the lane's group b0: three slicers on CK_b0 and three demuxes on CKD_b0
+    wire = clock_char.lane_top(clock_char.LANE.read_text())[0]
+    assert loads["ck"] == pytest.approx(wire["CK_b0"] + 3 * 45e-15)
+    assert loads["ckd"] == pytest.approx(wire["CKD_b0"])
+    assert loads["qo2"] == pytest.approx(wire["Q17"])
+    lane = clock_char.LANE.read_text().replace("xdemux8 L8 CKD_b0", "xdemux8 L8 CKD_b1")
+    with pytest.raises(demux.DemuxError, match="hangs 2 demuxes"):
+        demux.bench_loads(cells, 45e-15, lane)

@@ -21,7 +21,7 @@ Clock-to-output at slow then fell to 204 to 294 ps, against 214 to 260 ps for th
 
 ## Timing
 
-Bench demux (`benches/demux.py`) measures the cell in the lane's surroundings. A bench clock through 50 ohm drives hs_clkbuf, whose rising output carries the load of three slicer clocks and its other output clocks hs_div2. CKD carries three demuxes and 30 fF of wire. Each demux takes D from hs_srlatch, driven by a copy of the slicer's two output inverter pairs from a source with 30 ps edges, and each output carries 25 fF. One demux tries setup on the even flop, one on the odd flop, and the third changes D just after both edges to try hold. Every offset is tried with D rising and with D falling, in a coarse and a fine run, and a figure is the worse direction.
+Bench demux (`benches/demux.py`) measures the cell in the lane's surroundings, those of the slicer group on CK_b0. A bench clock through 50 ohm drives hs_clkbuf, whose rising output carries the load of that group's three slicer clocks and its other output clocks hs_div2. CKD carries three demuxes and the wire of CKD_b0. Each demux takes D from hs_srlatch, driven by a copy of the slicer's two output inverter pairs from a source with 30 ps edges, and each output carries the wire of its lane output. Where these loads come from is given under "Clock load from the lane" below. One demux tries setup on the even flop, one on the odd flop, and the third changes D just after both edges to try hold. Every offset is tried with D rising and with D falling, in a coarse and a fine run, and a figure is the worse direction.
 
 Setup is the least time from D to the CKD edge at which the output is correct and its clock-to-output at most 10% longer than with 600 ps of setup. Hold is the least time from the CKD edge to a change of D that leaves the captured value and the output undisturbed, so a negative hold lets D change before the edge. The margin is the time from the slicer clock's rising edge to the CKD edge, less 700 ps and the setup. All times are between 50% points at the cell's pins.
 
@@ -35,7 +35,7 @@ Setup is the least time from D to the CKD edge at which the output is correct an
 | slicer clock to CKD edge | 1178 ps | 1070 ps | 996 ps |
 | setup margin after a 700 ps decision | 291 ps | 232 ps | 197 ps |
 
-Each column comes from one `signoff sim` run of bench demux at its corner on 20 Dec 2026, with the configuration's bench entry as proposed for the project. The search tries about 9 ps apart in its fine run, and an earlier version of the bench with narrower windows gave 181 ps of even setup at slow, so a figure carries about 20 ps of spread from its grid. The margin at slow holds the 150 ps target with 140 ps to spare. The margin is smaller at typical and fast only because the clock path is faster there, and the row that guards it holds at slow, where a decision may take the whole 700 ps. In the lane, D next changes a whole half-rate period after the capture edge, so hold is never close. A run of the bench takes 65 to 95 CPU seconds.
+Each column comes from one `signoff sim` run of bench demux at its corner on 20 Dec 2026, with the configuration's bench entry as proposed for the project, and with the earlier loads (85 fF on the slicer clock, the slicer's old output inverters and 25 fF on each output). The search tries about 9 ps apart in its fine run, and an earlier version of the bench with narrower windows gave 181 ps of even setup at slow, so a figure carries about 20 ps of spread from its grid. The margin at slow holds the 150 ps target with 140 ps to spare. The margin is smaller at typical and fast only because the clock path is faster there, and the row that guards it holds at slow, where a decision may take the whole 700 ps. In the lane, D next changes a whole half-rate period after the capture edge, so hold is never close. A run of the bench takes 65 to 95 CPU seconds.
 
 ## Cost in the lane
 
@@ -73,3 +73,45 @@ figures by 2.1 to 3.5 ps, over the 2 ps that a deck change may move a figure, so
 its PULSE clock. The spans are read from crossings between the simulator's own points, and without
 breakpoints there are fewer of them around each edge. The CPU times come from a shared machine at
 loads of 13 to 20 and compare only roughly.
+
+## Clock load from the lane
+
+An extracted slicer takes about 44 fF at its clock pin, three times the 15 fF that the first loads
+assumed, and the copy of its output inverters still had the sizes from before the slicer was drawn.
+The bench now takes every load from the design at run time:
+
+- The slicer clock carries the wire that `lane/hs_lane.spice` puts on CK_b0 (its cw_ capacitors) and
+  one pin capacitance for each slicer whose CK the lane puts on that net.
+- The pin capacitance is measured in the same run, on the extracted slicer of `$SIGNOFF_NETLIST`. A
+  short transient clocks one slicer from an ideal source, with its inputs at the lane's common mode,
+  code 0 and its DAC biased by hs_bias, and the charge of each edge over half a period is divided by
+  the supply. The larger of the two edges is taken.
+- The divider clock, CKD, the latch outputs and the demux outputs carry the wire of CKB_b0, CKD_b0, L6
+  to L8 and Q12 to Q17. The bench fails if the lane does not hang exactly three demuxes on CKD_b0.
+- The two output inverters in front of each latch input are copied from the extracted slicer, with
+  their devices and the drawn wire on their two nets. Wire from those nets to other slicer nets is
+  put to ground.
+
+Group b0 is the one taken because its divider drives no logic clock buffer. The extra load on CKD_a0
+delays the CKD edge and so lengthens the span from the slicer clock, which would flatter the setup
+margin.
+
+The bench's cell list now holds hs_slicer, whose extracted netlist is used, and hs_bias. The pair of
+runs below is `signoff sim signoff/hogslice.toml demux --corner slow` on this machine (chip, 8-core
+AMD EPYC), shared with other jobs, before the change (on commit 315c02f) and after it.
+
+| Figure at slow | Before | After |
+|---|---|---|
+| slicer clock pin, measured | | 43.69 fF |
+| slicer clock load | 85 fF | 171.1 fF |
+| setup, even and odd flop | 201.1, 142.2 ps | 199.0, 135.2 ps |
+| hold, even and odd flop | -47.4, -90.7 ps | -49.4, -91.9 ps |
+| slicer clock to CKD edge, even and odd | 1191.8, 1178.4 ps | 1167.4, 1153.1 ps |
+| clock-to-output, least and most | 203.7, 293.9 ps | 188.7, 274.4 ps |
+| setup margin after a 700 ps decision | 290.8 ps | 268.3 ps |
+| bench_cpu_s | 35.6 | 43.0 |
+
+The heavier slicer clock makes its rising edge later, so the span to the CKD edge is 24 to 25 ps
+shorter, and the margin falls by 22.5 ps. It still holds the 150 ps target with 118 ps to spare. The
+outputs now carry the lane's 20 fF in place of 25 fF, so clock-to-output is shorter. The bench was not
+run at typical or fast after the change, because its row is judged at slow alone.
