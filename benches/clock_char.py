@@ -104,8 +104,14 @@ def worst_spread(trials, period):
 
 def lane_top(text):
     """Capacitors and instances of the lane top: {net: farads of wire} and [(cell, [nodes])]."""
-    wire, instances, inside = {}, [], False
+    lines = []
     for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    wire, instances, inside = {}, [], False
+    for number, line in lines:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue

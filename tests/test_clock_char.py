@@ -111,7 +111,8 @@ cw_clkb_a0 CKB_a0 VSSA 25f
 * a second estimate on the same net adds up
 cw_clk_a0_far CK_a0 VSSA 0.01p
 xslicer0 FP FN CK_a0 SP0 SN0 IDAC0 EN VDDA VSSA hs_slicer
-xslicer1 FP FN CK_a0 SP1 SN1 IDAC1 EN VDDA VSSA hs_slicer
+xslicer1 FP FN CK_a0 SP1 SN1 IDAC1
++ EN VDDA VSSA hs_slicer
 xdemux0 L0 CKD_a0 Q0 Q1 VDDA VSSA hs_demux
 xdemux1 L1 CKD_a0 Q2 Q3 VDDA VSSA hs_demux
 xdemux2 CKD_a0 CK_a0 Q4 Q5 VDDA VSSA hs_demux

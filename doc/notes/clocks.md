@@ -67,11 +67,57 @@ What is left is mostly the VCM divider of hs_term, which stays on so that the DC
 
 ## Loads in the wake bench
 
-The wake bench (clocks) loads each buffer with capacitors for its three slicers and each divider
-with capacitors for its demuxes, because it was written before the slicer and the demux existed.
-Each demux puts about 9.5 fF on its divider (the static cell, at typical), so three demuxes and the
-30 fF of wire come to about 59 fF, inside the 70 fF that the bench puts on each divider output. The
-lane bench runs the real cells, but the wake trials themselves have not been rerun with the real loads.
+The wake bench (clocks) first loaded each buffer with capacitors for three slicers at 15 fF and each
+divider with 70 fF for its demuxes, because it was written before the slicer and the demux existed. An
+extracted slicer takes about 44 fF at its clock pin, so the slicer side carried about half its real
+load. Every node of the bench now carries what the lane hangs on its net:
+
+- the wire that `lane/hs_lane.spice` puts on that net (its cw_ capacitors), read at run time;
+- one slicer clock pin for each slicer whose CK the lane puts there, and one demux clock pin for each
+  demux whose CKD it puts there;
+- the logic's own clock buffer on the phase-A even divider, as an hs_clkbuf instance with the wire of
+  CKL and CKLB.
+
+Both pin capacitances are measured at the start of each run, on the extracted slicer and the demux of
+`$SIGNOFF_NETLIST`, each clocked from an ideal source. The slicer sits at the lane's input common mode
+with code 0 and its DAC biased by hs_bias. The charge of each edge over half a period is divided by the
+supply, and the larger edge is taken. The model's order bits in bench lane and bench model come from
+one wake of the same deck (`benches/clock_order.py`), so they now see the same loads.
+
+| Load | Typical | Slow | Fast |
+|---|---|---|---|
+| slicer clock pin, measured | 44.70 fF | 43.69 fF | 45.86 fF |
+| demux clock pin, measured | 8.44 fF | 8.08 fF | 8.84 fF |
+| each slicer clock, 3 pins and 40 fF of wire (was 95 fF) | 174.1 fF | 171.1 fF | 177.6 fF |
+| each divider clock, 40 fF of wire (was 10 fF) | 40 fF | 40 fF | 40 fF |
+| each divider output, 3 pins and 30 fF of wire (was 70 fF) | 55.3 fF | 54.2 fF | 56.5 fF |
+
+The divider outputs now carry less than before and the divider clocks more, as the lane top has them.
+
+The runs below are `signoff sim signoff/hogslice.toml clocks --corner C` on this machine (chip,
+8-core AMD EPYC), shared with other jobs, one at a time. The runs before are of commit 315c02f and the
+runs after of the commit that brought the loads.
+
+| Corner | Order errors | Phase spread | Start spread | B after A, offset 0, BSEL high | B after A, offset 0, BSEL low | bench_cpu_s |
+|---|---|---|---|---|---|---|
+| typical, before | 0 of 24 | 0.8 ps | 0.0 ps | 0.805 ns | 1.594 ns | 88.2 |
+| typical, after | 0 of 24 | 1.5 ps | 1.8 ps | 0.810 ns | 1.598 ns | 117.7 |
+| slow, before | 0 of 24 | 1.2 ps | 1.5 ps | 0.814 ns | 1.599 ns | 79.0 |
+| slow, after | 0 of 24 | 0.7 ps | 0.2 ps | 0.810 to 0.811 ns | 1.596 ns | 85.1 |
+| fast, before | 0 of 24 | 0.0 ps | 0.0 ps | 0.801 to 0.802 ns | 1.594 ns | 101.6 |
+| fast, after | 0 of 24 | 0.0 ps | 0.3 ps | 0.805 ns | 1.590 ns | 114.4 |
+
+Over all six offset and BSEL settings, the release gaps moved by at most 5 ps at typical, 7 ps at slow
+and 5 ps at fast, and the divider phases of the first wake by at most 10, 18 and 7 ps. Every wake
+still repeats the phase of the one before. At fast with BSEL low and an offset of 0.4 ns, B is
+released 0.358 ns after A, before and after, because the BSEL-low race lies below 0.4 ns there (see
+"The fix" above). The pin measurement adds one short deck to each run, and the bench took 8% to 33%
+more CPU.
+
+One wake of `benches/clock_order.py` with the new loads, run by hand on the header and netlist of
+each run after, gave order bits 4 at typical with B 50 ps after A and at slow and fast with 75 ps. These are
+the offsets that the model chose in the CI run of commit 4970621, whose clock path gave the same
+bits. Bench lane and bench model were not run.
 
 ## Run time of the wake bench
 
