@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ import slicer_char  # noqa: E402
 import spice  # noqa: E402
 
 CODES = [-64, -33, -32, -1, 0, 1, 15, 16, 31, 32, 62, 63]
+RESOLVE_CODES = [-64, 0, 63]        # both ends of the DAC and its middle
 
 
 def figures(codes, found):
@@ -22,6 +24,22 @@ def figures(codes, found):
     }
 
 
+def code_name(code):
+    return ("m" if code < 0 else "p" if code > 0 else "") + str(abs(code))
+
+
+def resolve_figures(delays):
+    """Each resolve code's delay in ps and the worst of them; a code without a delay fails."""
+    result = {}
+    for code in RESOLVE_CODES:
+        delay = delays.get(code)
+        if delay is None or not math.isfinite(delay) or delay <= 0:
+            raise slicer_char.CharacterisationError(f"no resolve time at code {code}")
+        result[f"resolve_{code_name(code)}_ps"] = 1e12 * delay
+    result["resolve_ps"] = max(result.values())
+    return result
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -34,8 +52,12 @@ def main():
     for code, value in zip(CODES, found):
         sign = "m" if code < 0 else "p"
         print(f"threshold_{sign}{abs(code)}_mv = {1e3 * value:.3f}")
-    resolve = slicer_char.resolve_time(header, netlist, folder / "resolve", threshold=found[CODES.index(0)])
-    result["resolve_ps"] = 1e12 * resolve
+
+    # 20 mV either side of each code's own threshold, at the same common mode
+    delays = {code: slicer_char.resolve_time(header, netlist, folder / "resolve", threshold=found[CODES.index(code)],
+                                             code=code, common_mode=common, name=f"resolve_{code_name(code)}")
+              for code in RESOLVE_CODES}
+    result.update(resolve_figures(delays))
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     print(f"bench_cpu_s = {spice.bench_cpu_seconds():.6g}")

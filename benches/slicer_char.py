@@ -445,20 +445,21 @@ def resolve_delays(time, clock, latch, supply, edges):
     return delays
 
 
-def resolve_time(header, netlist, folder, overdrive=0.02, cycles=8, threshold=None):
+def resolve_time(header, netlist, folder, overdrive=0.02, cycles=8, threshold=None, code=0,
+                 common_mode=COMMON_MODE, name="resolve"):
     if threshold is None:
-        threshold = thresholds(header, netlist, [0], folder)[0]
+        threshold = thresholds(header, netlist, [code], folder, common_mode=common_mode)[0]
     levels = [threshold + (overdrive if j % 2 else -overdrive) for j in range(cycles)]
     lines = deck_head("* hs_slicer resolve time", header, netlist)
     lines += bias_lines(SLICERS_PER_BUFFER)
-    positive, negative = differential(staircase(levels, WARM_CYCLES))
-    # the measured slicer shares its buffer with two more, as in the lane
+    positive, negative = differential(staircase(levels, WARM_CYCLES), common_mode)
+    # the measured slicer shares its buffer with two more at the same code and input, as in the lane
     for index in range(SLICERS_PER_BUFFER):
-        lines += slicer_lines(index, 0, "ck", positive, negative)
+        lines += slicer_lines(index, code, "ck", positive, negative)
     stop = edge_time(WARM_CYCLES + cycles) + 0.1e-9
-    lines += control_lines(stop, ["v(vdda)", "v(ck)", "v(q0)"], "resolve.txt")
-    run_ngspice("\n".join(lines) + "\n", folder, "resolve")
-    table = read_table(Path(folder) / "resolve.txt")
+    lines += control_lines(stop, ["v(vdda)", "v(ck)", "v(q0)"], f"{name}.txt")
+    run_ngspice("\n".join(lines) + "\n", folder, name)
+    table = read_table(Path(folder) / f"{name}.txt")
     edges = [edge_time(WARM_CYCLES + j) for j in range(1, cycles)]
     delays = resolve_delays(column(table, "time"), column(table, "v(ck)"), column(table, "v(q0)"),
                             supply_of(table), edges)

@@ -295,6 +295,40 @@ def test_bench_counts_a_reversed_carry():
     assert bench.figures(codes, found)["nonmonotonic_steps"] == 1
 
 
+@pytest.mark.parametrize("delays", [{-64: 610e-12, 0: 580e-12, 63: 655e-12}, {-64: 655e-12, 0: 580e-12, 63: 610e-12}])
+def test_bench_resolve_takes_the_worst_code(delays):
+    bench = bench_module()
+    result = bench.resolve_figures(delays)
+    assert result["resolve_ps"] == pytest.approx(655.0)
+    assert result["resolve_0_ps"] == pytest.approx(580.0)
+    assert result["resolve_m64_ps"] == pytest.approx(1e12 * delays[-64])
+    assert result["resolve_p63_ps"] == pytest.approx(1e12 * delays[63])
+
+
+@pytest.mark.parametrize("delays", [{-64: 610e-12, 63: 655e-12}, {-64: 610e-12, 0: float("nan"), 63: 655e-12}, {}])
+def test_bench_resolve_without_a_code_fails(delays):
+    bench = bench_module()
+    with pytest.raises(sc.CharacterisationError):
+        bench.resolve_figures(delays)
+
+
+def test_resolve_deck_takes_the_code_and_common_mode(tmp_path, monkeypatch):
+    decks = []
+
+    def capture(deck, folder, name):
+        decks.append((deck, name))
+        raise sc.CharacterisationError("stop")
+    monkeypatch.setattr(sc, "run_ngspice", capture)
+    with pytest.raises(sc.CharacterisationError):
+        sc.resolve_time("header.spice", "cells.spice", tmp_path, threshold=0.1, code=63, common_mode=0.7,
+                        name="resolve_p63")
+    deck, name = decks[0]
+    assert name == "resolve_p63"
+    assert deck.count("0 vdda vdda vdda vdda vdda vdda idac") == sc.SLICERS_PER_BUFFER
+    assert "7.600000e-01" in deck and "6.400000e-01" in deck       # 0.7 V +- (0.1 V + 20 mV) / 2
+    assert "8.000000e-01" not in deck
+
+
 # DECK LOADS
 
 def test_three_slicers_share_each_clock_buffer():
