@@ -6,10 +6,10 @@ XINP drainp INP tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.
 XINN drainn INN tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u             $ main pair
 XAUXP drainp auxp tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u           $ copy of the main pair, so the gm ratio stays near 1 at every corner and sample
 XAUXN drainn auxn tail VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u           $ copy of the main pair
-XLNP latchp latchn drainp VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u             $ regeneration, as wide as the pair because the drawn latch nodes carry about 15 fF of wire
-XLNN latchn latchp drainn VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u             $ regeneration
-XLPP latchp latchn VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u               $ regeneration and hold of the high side
-XLPN latchn latchp VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u               $ regeneration and hold of the high side
+XLNP latchp latchn drainp VSSA sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u            $ both latch nodes stall near 0.65 V at slow and -40 C, so regeneration there follows this width
+XLNN latchn latchp drainn VSSA sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u            $ regeneration
+XLPP latchp latchn VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ holds the high side, narrower because more pull-up raised that stall
+XLPN latchn latchp VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ hold of the high side
 
 * PRECHARGE
 XPOP latchp CK VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u                $ resets the drawn latch node before the next edge at slow, so no decision is remembered
@@ -20,14 +20,14 @@ XPDN drainn CK VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08
 * OUTPUT BUFFERS
 * The core drives matched inverters and never the SR latch itself. The NAND inputs load OUTP and OUTN
 * unequally according to the held state, which shifted the threshold by more than 30 mV towards the last decision.
-XBPP bufferp latchp VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ drives about 10 fF of drawn wire to the drivers
-XBNP bufferp latchp VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u          $ drives the drawn wire to the drivers
-XBPN buffern latchn VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ matched to XBPP
-XBNN buffern latchn VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u          $ matched to XBNP
-XDPP OUTP bufferp VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u            $ drives the SR latch input and its wire
-XDNP OUTP bufferp VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u            $ drives the SR latch input and its wire
-XDPN OUTN buffern VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u            $ drives the SR latch input and its wire
-XDNN OUTN buffern VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u            $ drives the SR latch input and its wire
+XBPP bufferp latchp VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u               $ skewed high, so it trips early as latchp falls
+XBNP bufferp latchp VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u           $ resets bufferp in the precharge half only
+XBPN buffern latchn VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u               $ matched to XBPP
+XBNN buffern latchn VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u           $ matched to XBNP
+XDPP OUTP bufferp VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u             $ returns OUTP high in the precharge half only
+XDNP OUTP bufferp VSSA VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                 $ skewed low, pulls the SR latch input down as soon as bufferp rises
+XDPN OUTN buffern VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u             $ matched to XDPP
+XDNN OUTN buffern VSSA VSSA sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u                 $ matched to XDNP
 
 * DAC LOADS
 XRLP cmtop auxp VSSA rppd w=0.5e-6 l=2.8e-6                                                               $ about 1.6 kohm, 1 uA a unit gives 3.2 mV a code at the gates

@@ -298,24 +298,24 @@ def slicer_rows():
 
     # latch, buffers and drivers mirrored about the centre
     latch_n_row = {"items": [
-        nmos("1.2u", "0.13u", 1, ["OUTN", "VSSA"], ["buffern"], "XDNN"),
-        nmos("1.2u", "0.13u", 1, ["buffern", "VSSA"], ["latchn"], "XBNN"),
-        nmos("3u", "0.13u", 1, ["latchn", "drainn"], ["latchp"], "XLNN"),
-        nmos("3u", "0.13u", 1, ["drainp", "latchp"], ["latchn"], "XLNP"),
-        nmos("1.2u", "0.13u", 1, ["VSSA", "bufferp"], ["latchp"], "XBNP"),
-        nmos("1.2u", "0.13u", 1, ["VSSA", "OUTP"], ["bufferp"], "XDNP"),
+        nmos("3u", "0.13u", 1, ["OUTN", "VSSA"], ["buffern"], "XDNN"),
+        nmos("0.6u", "0.13u", 1, ["buffern", "VSSA"], ["latchn"], "XBNN"),
+        nmos("4.5u", "0.13u", 1, ["latchn", "drainn"], ["latchp"], "XLNN"),
+        nmos("4.5u", "0.13u", 1, ["drainp", "latchp"], ["latchn"], "XLNP"),
+        nmos("0.6u", "0.13u", 1, ["VSSA", "bufferp"], ["latchp"], "XBNP"),
+        nmos("3u", "0.13u", 1, ["VSSA", "OUTP"], ["bufferp"], "XDNP"),
     ], "ring": "p", "pitch": CORE_PITCH}
     latch_p_row = {"items": [
-        pmos("2.4u", "0.13u", 1, ["OUTN", "VDDA"], ["buffern"], "XDPN"),
-        pmos("2u", "0.13u", 1, ["buffern", "VDDA"], ["latchn"], "XBPN"),
+        pmos("1.2u", "0.13u", 1, ["OUTN", "VDDA"], ["buffern"], "XDPN"),
+        pmos("3u", "0.13u", 1, ["buffern", "VDDA"], ["latchn"], "XBPN"),
         pmos("1.2u", "0.13u", 1, ["drainn", "VDDA"], ["CK"], "XPDN"),
         pmos("1.5u", "0.13u", 1, ["latchn", "VDDA"], ["CK"], "XPON"),
-        pmos("3u", "0.13u", 1, ["latchn", "VDDA"], ["latchp"], "XLPN"),
-        pmos("3u", "0.13u", 1, ["VDDA", "latchp"], ["latchn"], "XLPP"),
+        pmos("2u", "0.13u", 1, ["latchn", "VDDA"], ["latchp"], "XLPN"),
+        pmos("2u", "0.13u", 1, ["VDDA", "latchp"], ["latchn"], "XLPP"),
         pmos("1.5u", "0.13u", 1, ["VDDA", "latchp"], ["CK"], "XPOP"),
         pmos("1.2u", "0.13u", 1, ["VDDA", "drainp"], ["CK"], "XPDP"),
-        pmos("2u", "0.13u", 1, ["VDDA", "bufferp"], ["latchp"], "XBPP"),
-        pmos("2.4u", "0.13u", 1, ["VDDA", "OUTP"], ["bufferp"], "XDPP"),
+        pmos("3u", "0.13u", 1, ["VDDA", "bufferp"], ["latchp"], "XBPP"),
+        pmos("1.2u", "0.13u", 1, ["VDDA", "OUTP"], ["bufferp"], "XDPP"),
     ], "ring": "n", "pitch": CORE_PITCH}
 
     inverters_p = [pmos("1u", "0.13u", 2, [f"D{a}B", "VDDA", f"D{b}B"], [f"D{a}", f"D{b}"], f"XIP{a}/XIP{b}")

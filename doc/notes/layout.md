@@ -111,3 +111,18 @@ The calibration later dropped its copies of the two counts. It now counts u and 
 again after the search and rounds on their sum, which adds two counts a slicer. Sample 10 counted 1
 of 3 at code -2 again and kept its trim and its 16.0 mV (the mismatch note, section on rounding by a
 second count).
+
+## Redraw for the resolve time at slow and -40 C
+
+The latch, buffer and driver rows were redrawn with the sizes of the slicer note's section on the resolve time at slow and -40 C (latch NMOS 4.5 um, latch PMOS 2 um, first inverters 3 um over 0.6 um, drivers 3 um NMOS over 1.2 um PMOS). The rows keep their order and their mirror about the block's axis, and every other row is as before. The planted fault's patch touches only the input row, so it still applies.
+
+`signoff run signoff/hs_slicer.toml` on the redrawn cell passed with no DRC violation, 78 devices and 16 ports matched by LVS, and the planted swap of two input-row gates caught by LVS. Its extraction and bench resolve gave:
+
+| Figure | Before | After |
+|---|---|---|
+| Area | 19,549 um2 (74.5 by 262 um) | 19,661 um2 (74.5 by 263.9 um) |
+| Extracted wiring capacitance | 914 fF | 916.2 fF |
+| 20 mV resolved at slow, bench resolve | 554.4 ps | 501.1 ps |
+| Offset at code 0, bench resolve | -6.545 mV | -6.545 mV |
+
+The before column is the CI run of commit 4970621. The latch nodes carry 0.3 fF more of wire and device capacitance in the merged netlist (latchp 16.36 fF, latchn 17.05 fF), and the drains and buffer nodes about as much.

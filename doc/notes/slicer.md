@@ -230,3 +230,81 @@ Three changes were tried and not taken:
 - The sampling-delay deck with the same clock (lane_clock_typ, 10 ps step) gave 282.8125 ps for the even phase, as before, and 301.5625 ps for the odd phase against 292.1875 ps. That is one bracket of the search, 9.4 ps, where the pair allows 2 ps, so the deck keeps the PULSE. The slow half was not run.
 - The staircases of a slow model sample (benches/samples.py, its own deck) with the same clock. On the header and cells of the CI run's slow sample 1 and the common mode that the run computed (0.792055 V), all 24 thresholds of the twelve slicers came out the same as in that run's model.npz, with 3,688 time points against 4,318 (build/runs/samples_s1_after). CI runs this deck at slow alone, so for the typical half we ran it before and after the change ourselves on the header and cells of the CI run's typical mismatch sample 1 at 0.8296 V (build/runs/samples_typ_s1_before and samples_typ_s1_after). Slicer 8 (counting from 0) moved from 112.9053 to 114.4855 mV at code 31 and from -113.5419 to -113.0420 mV at code -32, one spacing of this search's coarser grid, so the deck keeps the PULSE.
 - A staircase step of 100 ps in place of 25 ps (with the PULSE clock, build/runs/v_step100_typ) moved four of bench slicer's twelve thresholds at typical by 0.23 to 0.86 mV: code -64 from -224.695 to -225.545 mV, -32 from -114.735 to -115.418 mV, -1 from -9.085 to -9.318 mV and 62 from 204.769 to 205.631 mV. Its staircases wrote 2,051 time points. The staircases keep 25 ps. The slow half was not run, and neither was a 100 ps step in the sample staircases of benches/samples.py. With both changes together the typical run (build/runs/slicer_typ_after, `signoff sim`) moved nine thresholds by up to 1.72 mV and the step from 3.413 to 3.427 mV.
+
+## Resolve time at slow and -40 C
+
+Bench slicer now times the decision at three codes, -64, 0 and 63, each 20 mV either side of that code's own threshold from the same run, with the inputs at the lane's input common mode at the corner (the level it prints as `common_mode_v`). The two slicers that share the measured slicer's clock buffer sit at the same code and input. It prints `resolve_m64_ps`, `resolve_0_ps` and `resolve_p63_ps`, and `resolve_ps` is the worst of the three. The resolve decks keep their 10 ps step and the PULSE clock. Rows resolve_time (slow) and resolve_time_cold (slow at -40 C) both judge `resolve_ps`.
+
+### Where the time went
+
+We ran the bench's resolve deck for code -64 at slow and -40 C by hand on the extracted cell, with the internal nodes of the measured slicer saved, and timed each stage of the slowest of its seven decisions from the clock pin's mid-swing:
+
+| Stage | Time after the clock, ps |
+|---|---|
+| tail below 0.1 V | 52 |
+| falling drain node 0.4 V below VDDA | 77 |
+| latch nodes 100 mV apart | 253 |
+| first inverter output at mid-swing | 521 |
+| driver output at mid-swing | 606 |
+| SR latch output at mid-swing (the bench's figure) | 698 |
+
+The drains are integrated and at ground about 200 ps after the clock, and the start of the clock edge costs little. Both latch nodes then fall together to about 0.65 V and stall there for close to 300 ps. At 1.14 V and -40 C in ss the NMOS and PMOS thresholds nearly add up to the supply, so at that level both cross-coupled pairs carry little current and the regeneration is slow. The latch node must then fall well below 0.65 V before the first inverter (2 um over 1.2 um) trips, and the inverters and the SR latch take another 180 ps.
+
+### Sizing
+
+Each trial below edited the widths (and the junction areas with them) of the extracted netlist of the present layout, with its wiring unchanged, and ran the same deck at code -64, slow and -40 C, at the threshold of the run before the change. Factors are of the widths.
+
+| Trial | Resolve, ps |
+|---|---|
+| present cell | 698.1 |
+| latch NMOS and PMOS 1.5 times | 684.3 |
+| latch NMOS 1.5 times (4.5 um) | 673.3 |
+| latch NMOS 2 times (6 um) | 672.4 |
+| latch PMOS 1.5 times (4.5 um) | 715.3 |
+| latch PMOS 2 um | 692.5 |
+| latch precharge 1 um | 718.1 |
+| latch precharge 2.25 um | 695.3 |
+| drain precharge 0.6 um | 704.9 |
+| tail 1.3 times | 692.8 |
+| first inverter NMOS 0.6 um, driver NMOS 2.4 um and PMOS 1.2 um | 665.1 |
+| latch NMOS 4.5 um, PMOS 2 um and the same inverters | 642.1 |
+| the same with latch NMOS 6 um | 645.7 |
+| latch NMOS 4.5 um, PMOS 2 um, first inverter 3 um over 0.48 um, driver 3 um NMOS and 1.2 um PMOS | 629.3 |
+| the same with latch NMOS 6 um | 633.0 |
+| the same with first inverter NMOS 0.6 um (taken) | 621.1 |
+
+The taken set gave 615.1 ps at code 0 and 621.5 ps at code 63 in the same deck. The changes:
+
+- The latch NMOS goes from 3 to 4.5 um, which raises the gm at the stall more than its gate and junction add to the wired latch nodes. 6 um gained nothing more.
+- The latch PMOS goes from 3 to 2 um. A stronger pull-up held the stall higher and slowed it, and 2 um still holds the high side.
+- The decision is always a falling latch node, so the buffers are skewed for it. The first inverter is 3 um over 0.6 um, so it trips earlier and loads the latch node less than before. The driver is 3 um NMOS over 1.2 um PMOS, so it pulls the SR latch input down as soon as its input rises. Their other edges come in the precharge half, which has 800 ps.
+- The tail, the pairs, the precharge devices, the DAC, its loads and the common-mode loop are unchanged, so the threshold step and the clock load stay where they were.
+
+The skewed inverters must not let both outputs fall together while the latch nodes stall. In the same decks at every code, the larger of OUTP and OUTN never fell below 1.088 V, and the smaller of bufferp and buffern never rose above 0.030 V (0.019 V in the present cell).
+
+The redrawn cell, in the same deck, gave 627.7 ps at code -64 and 628.7 ps at code 63. The clock pin takes 45.8 fF on the rising edge and 45.0 fF on the falling one, against 45.5 and 44.8 fF before, from the charge drawn by a 50 ps ramp on the pin of the extracted cell alone at typical, its supplies on, code 0 and the inputs at 0.82 V (same deck for both cells, run by hand).
+
+### Results
+
+Each figure below comes from `signoff sim signoff/hogslice.toml slicer --corner CORNER --at temp=T -j 1` with the bench as changed here, on the extracted cell of the tree before the change (commit 2d79aaf, run folders build/runs/before_*) and on the redrawn cell (build/runs/after_*). Each corner was given its own temperature with `--at`, because without it `signoff sim` also runs the -40 C point of row resolve_time_cold at the asked corner. A cell with two values gives them before and after.
+
+| Figure | Typical | Slow | Fast | Slow at -40 C |
+|---|---|---|---|---|
+| resolve at code -64, ps | 456.1 / 398.6 | 637.5 / 575.8 | 325.6 / 282.2 | 698.1 / 621.8 |
+| resolve at code 0, ps | 450.7 / 395.7 | 633.5 / 566.9 | 322.8 / 279.8 | 688.8 / 613.9 |
+| resolve at code 63, ps | 455.1 / 396.5 | 635.4 / 569.6 | 328.4 / 283.9 | 694.0 / 622.6 |
+| resolve, worst of the three, ps | 456.1 / 398.6 | 637.5 / 575.8 | 328.4 / 283.9 | 698.1 / 622.6 |
+| input common mode, V | 0.8234 | 0.7597 | 0.8855 | 0.7926 |
+| threshold step, mV | 3.413 / 3.400 | 3.091 / 3.077 | 3.850 / 3.830 | 2.990 / 2.990 |
+| threshold range, smaller side, mV | 208.8 / 207.1 | 189.1 / 189.1 | 237.1 / 234.5 | 184.8 / 184.0 |
+| offset at code 0, mV | -5.455 / -5.455 | -4.364 / -4.364 | -4.364 / -5.455 | -2.182 / -3.273 |
+| code steps that do not rise | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| bench_cpu_s | 155.0 / 142.2 | 159.9 / 139.9 | 137.9 / 151.6 | 138.8 / 137.9 |
+
+The worst resolve at slow and -40 C fell by 75.5 ps, to 622.6 ps, and at slow by 61.7 ps. The step and range moved by less than the staircase's resolution of 1.1 mV at each end of the span. Bench power at typical on the redrawn cell (`signoff sim signoff/hogslice.toml power --corner typical --at temp=27 -j 1`, build/runs/after_power_typical) gave 7.956 pJ/bit (9.945 mW), 15.78 pJ/bit at 625 MBd and 0.104 mW idle, in 163.3 CPU s.
+
+The drawn slicer's own bench, `signoff sim signoff/hs_slicer.toml resolve --corner slow --at temp=-40` on the redrawn cell, gave 547.9 ps (offset -4.364 mV). We did not run it on the cell before the change.
+
+Bench resolve's decks at code 0, slow and -40 C, run again by hand with 4, 2 and 1 mV either side of the threshold, show the band in which the slicer makes no decision before the next edge unchanged in size. Both cells made every decision at 4 mV (worst 1013.8 ps before and 922.7 ps after), and both missed a decision at 2 and 1 mV.
+
+The two added resolve decks cost bench slicer about 30 to 45 CPU seconds a corner. The bench of commit 315c02f, run by hand as `python3 benches/slicer.py` with the SIGNOFF variables set to the header and cells of the before runs at slow and -40 C and at typical, printed 684.3 and 456.4 ps at code 0 and 0.8 V, with every threshold as in the new bench's runs, and took 110.5 CPU s at each. The new bench took 138.8 and 155.0 CPU s on the same cells. All these runs shared this machine (8-core AMD EPYC) with other jobs, so their CPU times differ by a few tens of seconds from run to run.
