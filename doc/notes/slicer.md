@@ -303,6 +303,8 @@ Each figure below comes from `signoff sim signoff/hogslice.toml slicer --corner 
 
 The worst resolve at slow and -40 C fell by 75.5 ps, to 622.6 ps, and at slow by 61.7 ps. The step and range moved by less than the staircase's resolution of 1.1 mV at each end of the span. Bench power at typical on the redrawn cell (`signoff sim signoff/hogslice.toml power --corner typical --at temp=27 -j 1`, build/runs/after_power_typical) gave 7.956 pJ/bit (9.945 mW), 15.78 pJ/bit at 625 MBd and 0.104 mW idle, in 163.3 CPU s.
 
+The nominal run of bench mismatch on the redrawn cell (`signoff sim signoff/hogslice.toml mismatch --corner typical --at temp=27 --samples 0 -j 1`, build/runs/after_mismatch_nominal) gave a step of 3.2415 mV against its reference of 3.2343 mV, an offset of -4.37 mV and 6.06 mV of threshold error after trim, in 76.2 CPU s. We did not run its twelve samples.
+
 The drawn slicer's own bench, `signoff sim signoff/hs_slicer.toml resolve --corner slow --at temp=-40` on the redrawn cell, gave 547.9 ps (offset -4.364 mV). We did not run it on the cell before the change.
 
 Bench resolve's decks at code 0, slow and -40 C, run again by hand with 4, 2 and 1 mV either side of the threshold, show the band in which the slicer makes no decision before the next edge unchanged in size. Both cells made every decision at 4 mV (worst 1013.8 ps before and 922.7 ps after), and both missed a decision at 2 and 1 mV.
