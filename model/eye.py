@@ -1,3 +1,5 @@
+import hashlib
+from collections import OrderedDict
 from dataclasses import dataclass
 
 import numpy as np
@@ -411,3 +413,63 @@ class JointEye:
             region_b = _regions(edges[1], self.grid(1, c), self.sigma[1, c])
             result.append(region_a @ self._other_weights(0, region_b, c).T)
         return np.array(result)
+
+
+# JOINT EYE REUSE
+
+JOINT_CACHE_BYTES = 512 * 2**20   # grids held by one process, least recently used dropped first
+
+
+def _digest(array):
+    return hashlib.sha1(np.ascontiguousarray(array, dtype=float).tobytes()).hexdigest()
+
+
+def _joint_bytes(joint):
+    return joint.isi.nbytes + joint.skewed.nbytes + sum(part.nbytes for part in joint.marginal)
+
+
+class JointEyeCache:
+    """Joint eyes kept in memory by their exact inputs, up to a bound in bytes, so that a search
+    which meets one pulse, instant pair, split and grid again reuses the eye. Callers must not
+    change a returned eye. Nothing is written to disk."""
+
+    def __init__(self, limit=JOINT_CACHE_BYTES):
+        self.limit = int(limit)
+        self.entries = OrderedDict()
+        self.held = 0
+        self.hits = 0
+        self.builds = 0
+
+    def clear(self):
+        self.entries.clear()
+        self.held = 0
+
+    def get(self, h, dt, instants, ui=UI, noise=None, s_init=0.0, step=JOINT_STEP):
+        noise = NOISE if noise is None else noise
+        if not isinstance(noise, NoiseSplit):
+            raise ValueError("noise must be a NoiseSplit")
+        key = (_digest(h), float(dt), tuple(float(t) for t in np.atleast_1d(instants)), float(ui),
+               float(noise.frontend), float(noise.slicer), float(noise.jitter), _digest(noise.lags),
+               _digest(noise.correlation), float(s_init), float(step))
+        if key in self.entries:
+            self.entries.move_to_end(key)
+            self.hits += 1
+            return self.entries[key]
+        joint = JointEye(h, dt, instants, ui, noise, s_init, step)
+        self.builds += 1
+        size = _joint_bytes(joint)
+        if size <= self.limit:
+            while self.entries and self.held + size > self.limit:
+                _, dropped = self.entries.popitem(last=False)
+                self.held -= _joint_bytes(dropped)
+            self.entries[key] = joint
+            self.held += size
+        return joint
+
+
+JOINT_EYES = JointEyeCache()
+
+
+def joint_eye(h, dt, instants, ui=UI, noise=None, s_init=0.0, step=JOINT_STEP):
+    """JointEye(...) through the process's bounded cache."""
+    return JOINT_EYES.get(h, dt, instants, ui, noise, s_init, step)

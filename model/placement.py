@@ -5,8 +5,8 @@ from scipy.special import ndtr
 
 from detector import Tables, _llr, error_rate, llr_tables, pattern_error_rate
 from eye import (CONDITION_B0, CONDITION_B1, JOINT_STEP, NOISE, PLACE_STEP, SCAN_STEP, SCAN_THRESHOLD_STEP,
-                 TABLE_FULL_SCALE, TABLE_MAX, THRESHOLD_LIMIT, THRESHOLD_STEP, UI, JointEye, _positive,
-                 _pulse, _vector, cursors, statistical_eye)
+                 TABLE_FULL_SCALE, TABLE_MAX, THRESHOLD_LIMIT, THRESHOLD_STEP, UI, _positive, _pulse, _vector,
+                 cursors, joint_eye, statistical_eye)
 from noise_split import NoiseSplit
 
 GRID_PER_SIGMA = 25
@@ -195,7 +195,7 @@ def greedy_thresholds(h, dt, instants, counts=(3, 3), ui=UI, noise=None, s_init=
     if instants.size == 1 and counts[1]:
         raise ValueError("a single instant takes slicers at phase A only")
     threshold_step = _positive("threshold step", threshold_step)
-    joint = JointEye(h, dt, instants, ui, _noise(noise), s_init, _aligned(_positive("step", step), threshold_step))
+    joint = joint_eye(h, dt, instants, ui, _noise(noise), s_init, _aligned(_positive("step", step), threshold_step))
     return _Greedy(joint, candidate_grid(limit, threshold_step)).run(counts, feedback)
 
 
@@ -361,7 +361,7 @@ def place_at(h, dt, instants, counts=(3, 3), ui=UI, noise=None, s_init=0.0, desi
     thresholds = thresholds[:len(instants)]
     eyes = [statistical_eye(h, dt, t, ui, noise.total, noise.jitter, s_init) for t in instants]
     tables = llr_tables(eyes, thresholds)
-    joint = JointEye(h, dt, instants, ui, noise, s_init, max(JOINT_STEP, noise.total / GRID_PER_SIGMA))
+    joint = joint_eye(h, dt, instants, ui, noise, s_init, max(JOINT_STEP, noise.total / GRID_PER_SIGMA))
     error = error_rate(joint, tables)
     return Placement(instants=np.array(instants), thresholds=dict(zip("ab", thresholds)), tables=tables,
                      error=error, log10_error=_log10(error))
@@ -410,7 +410,7 @@ def estimated_ber(h, dt, instants, thresholds, errors=None, ui=UI, noise=None, s
         tables = Tables(tables.phase, np.concatenate(actual), tables.llr, tables.table, tables.scale)
     if step is None:
         step = max(JOINT_STEP, noise.total / GRID_PER_SIGMA)
-    joint = JointEye(h, dt, instants, ui, noise, s_init, step)
+    joint = joint_eye(h, dt, instants, ui, noise, s_init, step)
     return _log10(error_rate(joint, tables, quantised))
 
 
@@ -421,7 +421,7 @@ def estimated_bound(h, dt, instants, thresholds, errors=None, ui=UI, noise=None,
     actual = _actual(instants, thresholds, errors)
     if step is None:
         step = max(JOINT_STEP, noise.total / GRID_PER_SIGMA)
-    joint = JointEye(h, dt, instants, ui, noise, s_init, step)
+    joint = joint_eye(h, dt, instants, ui, noise, s_init, step)
     return _log10(pattern_error_rate(joint, actual))
 
 

@@ -150,6 +150,46 @@ def test_joint_eye_against_enumeration():
     assert np.allclose(got, expected, rtol=1e-2, atol=1e-12)
 
 
+# JOINT EYE REUSE
+
+def test_joint_eye_is_reused_for_the_same_inputs_only():
+    h = pulse(0.1, 0.03, -0.02)
+    instants = [CENTRE, CENTRE + 0.25 * UI]
+    cache = eye.JointEyeCache()
+    first = cache.get(h, DT, instants, UI, shared(0.004), step=0.2e-3)
+    assert cache.get(h, DT, tuple(instants), UI, shared(0.004), step=0.2e-3) is first
+    assert cache.hits == 1 and cache.builds == 1
+
+    # another noise, grid, instant or pulse builds its own eye
+    others = [cache.get(h, DT, instants, UI, shared(0.005), step=0.2e-3),
+              cache.get(h, DT, instants, UI, shared(0.004), step=0.1e-3),
+              cache.get(h, DT, [CENTRE, CENTRE + 0.5 * UI], UI, shared(0.004), step=0.2e-3),
+              cache.get(pulse(0.1, 0.03, -0.021), DT, instants, UI, shared(0.004), step=0.2e-3)]
+    assert cache.builds == 5 and all(other is not first for other in others)
+
+    fresh = eye.JointEye(h, DT, instants, UI, shared(0.004), step=0.2e-3)
+    assert np.array_equal(first.skewed, fresh.skewed) and np.array_equal(first.isi, fresh.isi)
+
+
+def test_joint_eye_cache_holds_its_bound():
+    h = pulse(0.1, 0.03, -0.02)
+    size = eye._joint_bytes(eye.JointEye(h, DT, [CENTRE], UI, shared(0.004), step=0.2e-3))
+    cache = eye.JointEyeCache(limit=2.5 * size)
+    for sigma in (0.004, 0.004 + 1e-9, 0.004 + 2e-9):
+        cache.get(h, DT, [CENTRE], UI, shared(sigma), step=0.2e-3)
+    assert len(cache.entries) == 2 and cache.held <= cache.limit
+
+    # the oldest went first, so it is built again
+    cache.get(h, DT, [CENTRE], UI, shared(0.004), step=0.2e-3)
+    assert cache.builds == 4
+
+    # an eye larger than the bound is returned and not kept
+    small = eye.JointEyeCache(limit=size // 2)
+    assert small.get(h, DT, [CENTRE], UI, shared(0.004), step=0.2e-3) is not None
+    assert not small.entries and small.held == 0
+
+
+
 @pytest.mark.parametrize("covariance", [[[4.0, 2.0], [2.0, 4.0]], [[4.0, 5.0], [5.0, 9.0]],
                                         [[4.0, -1.0], [-1.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]]])
 def test_smear_matches_a_plain_sum_of_shifts(covariance):
