@@ -18,7 +18,6 @@ EYE_STEP = 0.05e-3          # V, single-phase eye
 JOINT_STEP = 0.1e-3         # V, joint eye of two phases for error rates
 PLACE_STEP = 0.2e-3         # V, joint eye while placing
 SCAN_STEP = 1e-3            # V, joint eye during the phase scan
-SCAN_THRESHOLD_STEP = 2e-3  # V, candidate grid during the phase scan
 PROBABILITY_FLOOR = 1e-30   # bounds every table entry to 69 nats
 TABLE_MAX = 127
 TABLE_FULL_SCALE = 20.0     # nats at TABLE_MAX, at most

@@ -4,9 +4,9 @@ import numpy as np
 from scipy.special import ndtr
 
 from detector import Tables, _llr, error_rate, llr_tables, pattern_error_rate
-from eye import (CONDITION_B0, CONDITION_B1, JOINT_STEP, NOISE, PLACE_STEP, SCAN_STEP, SCAN_THRESHOLD_STEP,
-                 TABLE_FULL_SCALE, TABLE_MAX, THRESHOLD_LIMIT, THRESHOLD_STEP, UI, _positive, _pulse, _vector,
-                 cursors, joint_eye, statistical_eye)
+from eye import (CONDITION_B0, CONDITION_B1, JOINT_STEP, NOISE, PLACE_STEP, SCAN_STEP, SIGMA_JITTER,
+                 SIGMA_NOISE, TABLE_FULL_SCALE, TABLE_MAX, THRESHOLD_LIMIT, THRESHOLD_STEP, UI, _non_negative,
+                 _positive, _pulse, _vector, cursors, joint_eye, statistical_eye)
 from noise_split import NoiseSplit
 
 GRID_PER_SIGMA = 25
@@ -16,6 +16,7 @@ DESIGN_FLOOR = 1e-6        # V rms, noise of the eyes that design_noise widens
 DESIGN_ROUNDS = 30
 EXCHANGE_ROUNDS = 4       # passes of the exchange after the greedy search
 EXCHANGE_GAIN = 1e-6      # relative drop in error that moves a slicer
+MARGIN_SCAN_RATIO = 2.0   # noise step of the margin's scan up from low noise
 
 
 # GREEDY PLACEMENT
@@ -305,7 +306,6 @@ def place(h, dt, ui=UI, counts=(3, 3), noise=None, s_init=0.0, phases=8, offsets
     if np.any(offsets <= 0):
         raise ValueError("phase offsets must be positive")
     single = counts[1] == 0
-    scan_threshold_step = threshold_step * max(1, int(round(SCAN_THRESHOLD_STEP / threshold_step)))
     scan_step = max(SCAN_STEP, design.total / GRID_PER_SIGMA)
     scanned = {}
 
@@ -316,7 +316,7 @@ def place(h, dt, ui=UI, counts=(3, 3), noise=None, s_init=0.0, phases=8, offsets
             return
         pair = (a,) if single else (a, b)
         scanned[key] = (greedy_thresholds(h, dt, pair, counts, ui, design, s_init, scan_step, limit,
-                                          scan_threshold_step)[1], pair)
+                                          threshold_step)[1], pair)
 
     # Coarse scan of the phase pairs, then local halving
     step_a = (stop - start) / int(phases)
@@ -386,23 +386,25 @@ def _actual(instants, thresholds, errors):
 
 
 def estimated_ber(h, dt, instants, thresholds, errors=None, ui=UI, noise=None, s_init=0.0, tables=None,
-                  step=None, quantised=True):
+                  step=None, quantised=True, table_noise=SIGMA_NOISE, table_jitter=SIGMA_JITTER):
     """log10 of the detector's error per bit with thresholds[p] + errors (V) per slicer.
 
     The joint eye's grid is JOINT_STEP, or a 25th of the total noise where that is coarser, so
     that a search over the noise does not pay for a fine grid at large noise.
 
-    Without tables the detector uses tables trained at the actual thresholds, as the
-    training loop writes them from its own counts. Feedback is taken as correct, so the
-    doubling of an error by a wrong previous decision is not counted. With quantised false
-    the detector sums the unquantised log-likelihoods.
+    Without tables the detector uses tables formed at the actual thresholds at the design point
+    (table_noise rms and table_jitter), as the training loop writes them from its own counts, and
+    holds them whatever noise is judged. Feedback is taken as correct, so the doubling of an
+    error by a wrong previous decision is not counted. With quantised false the detector sums
+    the unquantised log-likelihoods.
     """
     noise = _noise(noise)
     instants = np.atleast_1d(np.asarray(instants, dtype=float))
     actual = _actual(instants, thresholds, errors)
     count = sum(len(t) for t in actual)
     if tables is None:
-        eyes = [statistical_eye(h, dt, t, ui, noise.total, noise.jitter, s_init) for t in instants]
+        eyes = [statistical_eye(h, dt, t, ui, _positive("table noise", table_noise),
+                                _non_negative("table jitter", table_jitter), s_init) for t in instants]
         tables = llr_tables(eyes, actual)
     else:
         if len(tables.phase) != count:
@@ -425,9 +427,13 @@ def estimated_bound(h, dt, instants, thresholds, errors=None, ui=UI, noise=None,
     return _log10(pattern_error_rate(joint, actual))
 
 
-def noise_margin(estimate, noise, target=-12.0, low=0.5e-3, high=30e-3, tolerance=0.01, rounds=40):
-    """Total rms noise (V) at which estimate(split) gives log10 error = target, the split's ratio of
-    front end to slicer kept. log10 error is close to linear in 1 / noise**2, so the bracket is
+def noise_margin(estimate, noise, target=-12.0, low=0.5e-3, high=30e-3, tolerance=0.01, rounds=40,
+                 ratio=MARGIN_SCAN_RATIO):
+    """Smallest total rms noise (V) at which estimate(split) crosses log10 error = target, the split's
+    ratio of front end to slicer kept.
+
+    The noise is scanned up from low in steps of `ratio` to the first point above the target, and
+    that step alone is narrowed. log10 error is close to linear in 1 / noise**2, so the step is
     narrowed by false position in that variable (Illinois form)."""
     if not callable(estimate):
         raise ValueError("estimate must be callable")
@@ -435,6 +441,8 @@ def noise_margin(estimate, noise, target=-12.0, low=0.5e-3, high=30e-3, toleranc
     low, high = _positive("low", low), _positive("high", high)
     if not low < high:
         raise ValueError("low must be below high")
+    if not ratio > 1 + tolerance:
+        raise ValueError(f"the scan ratio {ratio} must exceed 1 + tolerance")
 
     def excess(sigma):
         value = float(estimate(noise.scaled(sigma)))
@@ -442,11 +450,21 @@ def noise_margin(estimate, noise, target=-12.0, low=0.5e-3, high=30e-3, toleranc
             raise ValueError(f"the estimate at {sigma * 1e3:g} mV is not finite")
         return value - target
 
-    below, above = excess(low), excess(high)
+    # Scan up to the first crossing
+    below = excess(low)
     if below > 0:
         raise ValueError(f"the error exceeds 1e{target:g} even at {low * 1e3:g} mV")
-    if above <= 0:
-        raise ValueError(f"the error stays below 1e{target:g} at {high * 1e3:g} mV")
+    while True:
+        if low >= high:
+            raise ValueError(f"the error stays below 1e{target:g} at {high * 1e3:g} mV")
+        step = min(low * ratio, high)
+        above = excess(step)
+        if above > 0:
+            high = step
+            break
+        low, below = step, above
+
+    # Narrow the crossing step
     x_low, x_high = low**-2, high**-2
     side = 0
     for _ in range(int(rounds)):

@@ -118,7 +118,8 @@ def test_bound_sees_close_thresholds_as_one_look():
     split = one_pole(2.4e-3, 0.7e-3, 8e-12, 1e9).scaled(0.008)
     thresholds = [np.array([-0.042, -0.040, -0.038]), np.array([0.0, 0.02])]
     instants = [CENTRE, CENTRE + 0.25 * UI]
-    summed = placing.estimated_ber(h, DT, instants, thresholds, noise=split, quantised=False)
+    summed = placing.estimated_ber(h, DT, instants, thresholds, noise=split, quantised=False,
+                                   table_noise=split.total, table_jitter=split.jitter)
     bound = placing.estimated_bound(h, DT, instants, thresholds, noise=split)
     assert -8 < summed < -4
     assert bound < summed - 2

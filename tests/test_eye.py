@@ -386,7 +386,7 @@ def test_estimated_ber_with_isi_against_enumeration():
     instants = [CENTRE - 0.1 * UI, CENTRE + 0.2 * UI]
     thresholds = [np.array([-0.03, 0.0, 0.025]), np.array([-0.02, 0.002, 0.03])]
     sigma = 0.0065
-    got = placing.estimated_ber(h, DT, instants, thresholds, noise=shared(sigma))
+    got = placing.estimated_ber(h, DT, instants, thresholds, noise=shared(sigma), table_noise=sigma, table_jitter=0.0)
 
     eyes = [eye.statistical_eye(h, DT, t, UI, sigma_noise=sigma, sigma_jitter=0.0) for t in instants]
     table = detector.llr_tables(eyes, thresholds).table.astype(int)

@@ -72,8 +72,33 @@ def test_noise_margin_on_the_model():
     assert margin == pytest.approx(0.1 / 7.0345, rel=0.02)
 
 
+def test_noise_margin_is_the_first_crossing():
+    # above the target from 4 to 9 mV and again from 12 mV, so the first crossing is at 4 mV
+    def estimate(split):
+        return -5.0 if 4e-3 <= split.total < 9e-3 or split.total >= 12e-3 else -20.0
+    split = NoiseSplit(0.0, 1e-3, 0.0)
+    assert placing.noise_margin(estimate, split) == pytest.approx(4e-3, rel=0.01)
+    assert placing.noise_margin(estimate, split, low=3e-3) == pytest.approx(4e-3, rel=0.01)
+
+
+def test_estimate_holds_its_tables_at_the_design_point():
+    # two slicers on a 100 mV eye with 30 mV of ISI; tables formed at the judged noise would follow it
+    h = pulse(0.1, 0.03)
+    thresholds = [[-0.05, 0.02]]
+    split = NoiseSplit(0.0, 12e-3, 0.0)
+    held = placing.estimated_ber(h, DT, [CENTRE], thresholds, noise=split)
+    explicit = placing.estimated_ber(h, DT, [CENTRE], thresholds, noise=split, table_noise=eye.SIGMA_NOISE,
+                                     table_jitter=eye.SIGMA_JITTER)
+    following = placing.estimated_ber(h, DT, [CENTRE], thresholds, noise=split, table_noise=12e-3)
+    assert held == explicit
+    assert held != following
+
+
 @pytest.mark.parametrize("call", [
     lambda: placing.noise_margin(None, NoiseSplit(0.0, 1e-3, 0.0)),
+    lambda: placing.noise_margin(lambda s: -20.0, NoiseSplit(0.0, 1e-3, 0.0), ratio=1.0),
+    lambda: placing.estimated_ber(pulse(0.1), DT, [CENTRE], [[0.0]], table_noise=0.0),
+    lambda: placing.estimated_ber(pulse(0.1), DT, [CENTRE], [[0.0]], table_noise=None),
     lambda: placing.noise_margin(lambda s: -5.0, NoiseSplit(0.0, 1e-3, 0.0)),
     lambda: placing.noise_margin(lambda s: -50.0, NoiseSplit(0.0, 1e-3, 0.0)),
     lambda: placing.noise_margin(lambda s: np.nan, NoiseSplit(0.0, 1e-3, 0.0)),

@@ -17,6 +17,15 @@ def stored(corner):
     return np.asarray(record["pulse_v"], dtype=float), float(record["dt_s"])
 
 
+def stored_placement(corner):
+    """Instants (s from the pulse's start) and thresholds (V) of groups a0 and b0 that bench lane chose."""
+    start = json.loads((CASES / f"corner_{corner}.json").read_text())["pulse_start_s"]
+    record = json.loads((CASES / f"placement_{corner}.json").read_text())
+    instants = [1e-12 * record["instants_ps"][group] - start for group in ("a0", "b0")]
+    thresholds = [1e-3 * np.array(record["thresholds_mv"][group]) for group in ("a0", "b0")]
+    return instants, thresholds
+
+
 @pytest.fixture(scope="module")
 def typical():
     return stored("typical")
@@ -105,3 +114,31 @@ def test_quantised_tables_cost_little_at_the_margin_on_the_typical_pulse(typical
     exact = placing.estimated_ber(h, dt, instants, thresholds, noise=noise, quantised=False)
     assert -16 < exact < -12
     assert quantised == pytest.approx(exact, abs=0.1)
+
+
+# NOISE MARGIN WITH ONE ROOT
+
+@pytest.mark.parametrize("corner", ["typical", "slow"])
+@pytest.mark.parametrize("front_end", [False, True])
+def test_estimate_rises_with_noise_on_held_tables(corner, front_end):
+    # Tables formed at each judged noise changed scale near 22.75 mV (typical) and 24.25 mV (slow)
+    # on these placements, and the estimate fell by up to 0.85 decades there.
+    h, dt = stored(corner)
+    instants, thresholds = stored_placement(corner)
+    split = eye.NOISE.in_front_end() if front_end else eye.NOISE
+    totals = np.arange(22e-3, 25.01e-3, 0.25e-3)
+    estimates = [placing.estimated_ber(h, dt, instants, thresholds, noise=split.scaled(total)) for total in totals]
+    assert -20 < estimates[0] < estimates[-1] < -7
+    assert np.all(np.diff(estimates) > 0), np.round(estimates, 3)
+
+
+def test_noise_margin_does_not_depend_on_where_the_scan_starts():
+    h, dt = stored("slow")
+    instants, thresholds = stored_placement("slow")
+    split = eye.NOISE.in_front_end()
+
+    def estimate(noise):
+        return placing.estimated_ber(h, dt, instants, thresholds, noise=noise)
+    margins = [placing.noise_margin(estimate, split, low=low) for low in (0.5e-3, 1.5e-3)]
+    assert 19e-3 < margins[0] < 22e-3
+    assert margins[1] == pytest.approx(margins[0], rel=0.01)
