@@ -7,6 +7,7 @@ import channel
 import eye
 import placement as placing
 from conftest import ROOT
+from noise_split import NoiseSplit
 
 CASES = ROOT / "tests" / "cases"
 EXTRA_CABLE = 9.4           # m, 6 dB more loss at 625 MHz
@@ -100,6 +101,30 @@ def test_four_slicers_are_no_worse_than_the_feedback_pair(longer):
     assert 0.015 < h1 < 0.035 and -40 < feedback < -20
     four = placing.place_at(h, dt, (instant, instant + 25e-12), (2, 2))
     assert four.log10_error <= feedback
+
+
+# SLICER COUNT UNDER THE SLICERS' OWN NOISE
+
+def test_phase_scan_keeps_the_slicer_count_in_order_under_slicer_noise():
+    # With all the noise in the slicers, stacks 1 mV apart act as independent looks. The phase scan
+    # places on the same 1 mV grid, so it scores the stacks that the fine placement will form.
+    h, dt = stored("slow")
+    noise = NoiseSplit(0.0, 16e-3, eye.SIGMA_JITTER)
+    placements = [placing.place(h, dt, counts=counts, noise=noise) for counts in ((1, 1), (2, 2), (3, 3))]
+    estimates = [placement.log10_error for placement in placements]
+    assert -30 < estimates[0] < -15
+    assert np.all(np.diff(estimates) < 0), estimates
+    assert np.min(np.diff(placements[2].thresholds["a"])) == pytest.approx(1e-3)
+
+
+@pytest.mark.xfail(reason="the phase scan's halving does not reach the pair 25 ps apart where two slicers a "
+                          "phase reach 1e-39.3, so they print 1e-34.43 against one slicer's 1e-34.46", strict=True)
+def test_two_slicers_a_phase_beat_one_on_the_longer_pulse_under_slicer_noise(longer):
+    h, dt = longer
+    noise = NoiseSplit(0.0, 1.5e-3, eye.SIGMA_JITTER)
+    estimates = [placing.place(h, dt, counts=counts, noise=noise).log10_error for counts in ((1, 1), (2, 2))]
+    assert estimates[0] > -40
+    assert estimates[1] <= estimates[0], estimates
 
 
 # TABLE SCALE

@@ -35,6 +35,64 @@ After the greedy search each slicer is removed in turn and placed again with the
 
 The quantiser used to map the largest entry to 127. The probability floor (1e-30) lets an entry reach 69 nats, which left about two counts a nat for the entries that decide. The full scale is now the largest entry up to 20 nats (6.35 counts a nat), and larger entries saturate. Saturation makes exact ties more likely, which the placement metric above counts. Bench model prints the six slicers' noise margin with unquantised tables (`noise_margin_six_unquantised_mv`) beside the quantised one. In the run below the two differ by 0.002 and 0.11 mV. The cap is not free further from the margin. Tried by hand on the stored typical pulse with slow sample 1's thresholds rounded to the millivolt, at a phase pair 50 ps apart, the capped tables gave 1e-16.5 at 22 mV rms against 1e-17.4 with unquantised or uncapped tables, and the three agreed at 26 and 30 mV.
 
+## Noise margin with held tables
+
+The noise margin is the smallest total noise, with the split's ratio and correlation kept, at which the estimate reaches 1e-12. The estimate used to form its tables at the noise it judged. Their scale then changed where the largest entry fell below the 20 nat cap, and there the estimate fell as the noise rose. In finding R57 of the design review, on slow sample 1's inputs with all the noise in the front end, the six-slicer estimate was 1e-11.33 at 21.50 mV and 1e-11.94 at 21.75 mV, and the search printed 21.73 or 20.65 mV depending on where it started. On the stored placements in `tests/cases` the same fall is 0.28 to 0.85 decades, at 22.75 mV (typical) and 24.25 mV (slow).
+
+The tables are now formed once at the design point, the specified 1.5 mV rms and 8 ps rms, from the single-phase eye at each slicer's actual threshold, as the logic's training forms them. They are held while the judged noise varies (`table_noise` and `table_jitter` of `estimated_ber`). The error-rate rows are judged at the design point, so their figures are unchanged. `place_at` still reports its error with tables formed at the noise it is given, which is the design point in bench model.
+
+The search scans up from 0.5 mV in steps of a factor of two to the first point above 1e-12, and only that step is narrowed, to 1%, by false position in 1/noise². With held tables the estimate rises with the noise. Tests check this in 0.25 mV steps from 22 to 25 mV on both stored placements, with the default split and with all the noise in the front end, and check that a scan started at 1.5 mV gives the margin of one started at 0.5 mV.
+
+Held tables cost margin, because tables formed at 1.5 mV are far from those that would fit 20 to 30 mV. The joint-count bound uses no tables, and it moved by at most 0.03 mV, inside the search's tolerance. The summed detector now lies 2.2 to 2.6 mV below the bound with six slicers and 2.9 to 3.3 mV below it with four, where it lay within 0.04 mV before. The unquantised and quantised six-slicer margins are now equal to the printed digits at both samples.
+
+## Phase scan on the placement's grid
+
+The phase scan used to place each pair with candidates 2 mV apart, while the fine placement of the best pairs used 1 mV. In finding R58 of the design review the placements stacked thresholds 1 mV apart, which the scan could not form, so it ranked pairs by arrangements that were never built. The scan now takes the placement's own candidate grid (1 mV). Its joint eye keeps its coarser grid (1 mV, or a 25th of the design noise).
+
+A test places one, two and three slicers a phase on the stored slow pulse with 16 mV rms in the slicers alone and 8 ps of jitter. The estimate falls from 1e-21.97 to 1e-33.31 and 1e-43.09, and the three slicers of phase A stack 1 mV apart. The earlier 2 mV scan gave the same three figures on this pulse (run on a copy of commit 315c02f), so this test does not tell the two grids apart.
+
+The estimate still rises with the slicer count in one case. On the stored slow pulse with 9.4 m more cable, with 1.5 mV rms in the slicers alone and 8 ps, one slicer a phase gives 1e-34.46 at 4.880 and 4.905 ns, and two slicers a phase give 1e-34.43 at 4.905 and 5.080 ns, with either scan grid. At 4.880 and 4.905 ns two slicers a phase reach 1e-39.33 (`place_at`). The coarse scan offsets the phases by 100 to 400 ps, and the halving around its best pair never reaches that pair. A scan on a 0.3 mV joint grid, tried on a copy (281 CPU s), ended at 4.880 and 5.055 ns with 1e-34.83. The case stays in `tests/test_stored_pulses.py` as an expected failure.
+
+## Joint eye reuse
+
+Each joint eye is built once within a process and kept in memory under its exact inputs (pulse, instants, UI, split, start state and grid step), so a later search that meets the same eye reuses it (`JointEyeCache` in `model/eye.py`). The cache holds at most 512 MiB of grids in one process and drops the least recently used eye first. An eye larger than the bound is not kept. Nothing is written to disk, and a returned eye must not be changed.
+
+The bound leaves little to reuse. A fine eye at 1.5 mV takes 115 MB at the stored slow placement and 205 MB at one pair on slow sample 1's pulse, and a phase scan meets up to 48 eyes of about 22 MB in turn, so the six-slicer scan's eyes are gone before the four-slicer scan asks for them. In a replay of slow sample 1's model from its `model.npz` (commit 961c6af, one process, this machine), 5 of 290 eyes were reused, and the Python took 134.8 CPU s against 154.9 s with the cache off. A 64 MiB bound reused none and took 129.2 s, so the difference lies within the spread of a loaded machine. A cache that keeps its first eyes and takes no more once full reused 20 and took 128.3 s. That policy was not run in bench model. Every replay printed the same 23 figures as the bench.
+
+## Figures before and after
+
+All runs were made on this machine (`chip`, 8-core AMD EPYC) with `signoff sim signoff/hogslice.toml model --corner slow --samples 2 -j 2`, which runs the nominal slow corner and slow samples 1 and 2, and with `signoff sim signoff/hogslice.toml model --corner typical --samples 0 -j 1`. The runs before are of commit 315c02f, and the runs after are of commit 592dabc, which holds the tables, the scan up and the scan grid. CPU figures are `bench_cpu_s`, with other work sharing the machine.
+
+Noise margins in mV rms:
+
+| Figure | Sample 1 before | Sample 1 after | Sample 2 before | Sample 2 after |
+|---|---|---|---|---|
+| six | 28.24 | 26.08 | 29.43 | 26.79 |
+| four | 25.65 | 22.79 | 26.54 | 23.30 |
+| flash | 26.64 | 25.17 | 27.88 | 26.27 |
+| clipped flash | 20.91 | 20.50 | 21.72 | 21.06 |
+| six, unquantised tables | 28.24 | 26.08 | 29.40 | 26.79 |
+| bound, six | 28.24 | 28.24 | 29.40 | 29.37 |
+| bound, four | 25.68 | 25.68 | 26.56 | 26.57 |
+| six, all noise in the front end | 21.73 | 20.65 | 22.44 | 20.96 |
+| four, all noise in the front end | 22.36 | 20.18 | 23.02 | 20.48 |
+| flash, all noise in the front end | 19.70 | 19.64 | 20.84 | 20.12 |
+
+Six slicers still lead four and the flash at both samples with the default split, by 3.3 and 0.9 mV at sample 1 and 3.5 and 0.5 mV at sample 2. With all the noise in the front end six slicers now lead four as well, by 0.47 and 0.48 mV. At sample 1 that margin is 20.65 mV, the lower of the two roots of finding R57.
+
+Every other figure of the two samples was unchanged. Rows ber, ber_half_speed and ber_four_slicers were met, at -300, -280.6 and -300 at sample 1 and at -300 for all three at sample 2, and ber_flash printed -300 at both. The phase offsets stayed at 125 ps (six), 125 ps (four) and 450 ps (half speed).
+
+| Run | Phase offset before, ps | Phase offset after, ps | log10_ber_model | wake_resume, ns | bench_cpu_s before | bench_cpu_s after |
+|---|---|---|---|---|---|---|
+| slow, no sample | 75 | 100 | -300 | 654.3 | 124.9 | 136.9 |
+| slow sample 1 | 125 | 125 | -300 | | 444.0 | 542.0 |
+| slow sample 2 | 125 | 125 | -300 | | 444.6 | 519.2 |
+| typical, no sample | 50 | 75 | -300 | 654.3 | 128.1 | 138.4 |
+
+The nominal phase pair moved by 25 ps at slow and at typical, and of the three changes only the scan grid acts on the placement. The samples took 98 and 75 CPU s more, and the finer scan and the longer margin search were not timed apart in bench model.
+
+The joint eye reuse alone (commit 961c6af) was run with the same slow command against the runs before. Every printed figure of all three runs was the same. `bench_cpu_s` was 123.2, 440.6 and 470.0 against 124.9, 444.0 and 444.6, and the whole command took 1,037 against 1,018 CPU s (user and system, from `/usr/bin/time`). So the lever, at this bound, saved nothing that these runs can show.
+
 ## Flash
 
 The 4-bit flash spreads its fifteen thresholds evenly over the smaller of its noiseless reach and the DAC's range (+-120 mV), at the instant whose noiseless one-tap conditioned eye is open widest. On the stored typical pulse the reach is about 248 mV, so the flash sits at -105 to +105 mV, 15 mV apart. The flash that spreads over its whole reach and clips to the DAC's range stacks eight thresholds on the limits (nine distinct, 31 mV apart). Bench model prints both, the clipped one as `noise_margin_flash_clipped_mv`, and row ber_flash is the spread one.
