@@ -57,7 +57,9 @@ The estimate still rises with the slicer count in one case. On the stored slow p
 
 Each joint eye is built once within a process and kept in memory under its exact inputs (pulse, instants, UI, split, start state and grid step), so a later search that meets the same eye reuses it (`JointEyeCache` in `model/eye.py`). The cache holds at most 512 MiB of grids in one process and drops the least recently used eye first. An eye larger than the bound is not kept. Nothing is written to disk, and a returned eye must not be changed.
 
-The bound leaves little to reuse. A fine eye at 1.5 mV takes 115 MB at the stored slow placement and 205 MB at one pair on slow sample 1's pulse, and a phase scan meets up to 48 eyes of about 22 MB in turn, so the six-slicer scan's eyes are gone before the four-slicer scan asks for them. In a replay of slow sample 1's model from its `model.npz` (commit 961c6af, one process, this machine), 5 of 290 eyes were reused, and the Python took 134.8 CPU s against 154.9 s with the cache off. A 64 MiB bound reused none and took 129.2 s, so the difference lies within the spread of a loaded machine. A cache that keeps its first eyes and takes no more once full reused 20 and took 128.3 s. That policy was not run in bench model. Every replay printed the same 23 figures as the bench.
+The bound leaves little to reuse. A fine eye at 1.5 mV takes 115 MB at the stored slow placement and 205 MB at one pair on slow sample 1's pulse, and a phase scan meets up to 48 eyes of about 22 MB in turn, so the six-slicer scan's eyes are gone before the four-slicer scan asks for them. In a replay of slow sample 1's model from its `model.npz` (commit 961c6af, one process, this machine), 5 of 290 eyes were reused, and the Python took 134.8 CPU s against 154.9 s with the cache off. A 64 MiB bound reused none and took 129.2 s, so the difference lies within the spread of a loaded machine. A cache that keeps its first eyes and takes no more once full reused 20 and took 128.3 s. A 2 GiB bound reused 92 and took 113.7 s.
+
+The same replay of commit 592dabc, whose margin searches scan the same noise points for every arrangement, took 229.7 CPU s with the cache off, 239.1 s at 512 MiB (1 eye reused) and 194.4 s at 2 GiB (80 reused, 1,957 MiB held at the end). Neither the keep-first policy nor the 2 GiB bound was run in bench model. Every replay printed the same figures as the bench run of its commit, and the sample's `model.npz` was the same file in the runs before and after.
 
 ## Figures before and after
 
@@ -89,7 +91,7 @@ Every other figure of the two samples was unchanged. Rows ber, ber_half_speed an
 | slow sample 2 | 125 | 125 | -300 | | 444.6 | 519.2 |
 | typical, no sample | 50 | 75 | -300 | 654.3 | 128.1 | 138.4 |
 
-The nominal phase pair moved by 25 ps at slow and at typical, and of the three changes only the scan grid acts on the placement. The samples took 98 and 75 CPU s more, and the finer scan and the longer margin search were not timed apart in bench model.
+The nominal phase pair moved by 25 ps at slow and at typical, and of the three changes only the scan grid acts on the placement. The samples took 98 and 75 CPU s more, and the replays above put about 100 CPU s of it in the Python. The finer scan and the longer margin search were not timed apart.
 
 The joint eye reuse alone (commit 961c6af) was run with the same slow command against the runs before. Every printed figure of all three runs was the same. `bench_cpu_s` was 123.2, 440.6 and 470.0 against 124.9, 444.0 and 444.6, and the whole command took 1,037 against 1,018 CPU s (user and system, from `/usr/bin/time`). So the lever, at this bound, saved nothing that these runs can show.
 
