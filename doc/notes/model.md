@@ -91,7 +91,7 @@ Every other figure of the two samples was unchanged. Rows ber, ber_half_speed an
 | slow sample 2 | 125 | 125 | -300 | | 444.6 | 519.2 |
 | typical, no sample | 50 | 75 | -300 | 654.3 | 128.1 | 138.4 |
 
-The nominal phase pair moved by 25 ps at slow and at typical, and of the three changes only the scan grid acts on the placement. The samples took 98 and 75 CPU s more, and the replays above put about 100 CPU s of it in the Python. The finer scan and the longer margin search were not timed apart.
+The nominal phase pair moved by 25 ps at slow and at typical, and of the three changes only the scan grid acts on the placement. The samples took 98 and 75 CPU s more, and the replays above put 75 to 104 CPU s of Python between the two commits (cache off or at 512 MiB). The finer scan and the longer margin search were not timed apart.
 
 The joint eye reuse alone (commit 961c6af) was run with the same slow command against the runs before. Every printed figure of all three runs was the same. `bench_cpu_s` was 123.2, 440.6 and 470.0 against 124.9, 444.0 and 444.6, and the whole command took 1,037 against 1,018 CPU s (user and system, from `/usr/bin/time`). So the lever, at this bound, saved nothing that these runs can show.
 
