@@ -81,7 +81,9 @@ crossed: all
 	done; exit $$status
 
 # Bench mismatch at the slow and fast corners, run by hand and never by CI; the results are in
-# doc/notes/mismatch.md. Its rows hold at typical, where CI runs the twelve samples.
+# doc/notes/mismatch.md. Its rows hold at typical, where CI runs the twelve samples. At slow and fast
+# the error after trim is judged against that corner's own nominal step, and signoff also reports
+# the rows that hold typical alone (the reference step among them) as missed there.
 MISMATCH_CORNERS := slow fast
 
 mismatch-corners: extract

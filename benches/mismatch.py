@@ -14,10 +14,14 @@ import dac  # noqa: E402
 import spice  # noqa: E402
 from prbs import prbs7  # noqa: E402
 
-# Nominal netlist's step at typical in this deck (least-squares slope over the trimmed span), from the
-# nominal run of `signoff sim` of bench mismatch at typical with 12 samples on 2026-12-20, with the
-# auxiliary gates held at the inputs' common mode and a DAC gain guess of 1.05: 3.2343 mV.
-STEP_REFERENCE = 3.2343e-3
+# Nominal netlist's step in this deck at each corner (least-squares slope over the trimmed span). The error
+# after trim is judged against the corner's own step, so only the sample's error counts there.
+# typical: nominal run of `signoff sim` of bench mismatch at typical with 12 samples on 2026-12-20, with the
+#   auxiliary gates held at the inputs' common mode and a DAC gain guess of 1.05
+# slow, fast: nominal runs of `signoff sim` of bench mismatch at that corner with no samples, on commit
+#   41229c2, with the DAC current mirrored from the bench reference and the typical step's span of 38 codes
+STEP_REFERENCES = {"typical": 3.2343e-3, "slow": 3.3675e-3, "fast": 3.1359e-3}
+STEP_REFERENCE = STEP_REFERENCES["typical"]
 SPAN = 0.120
 
 PERIOD = 1.6e-9
@@ -68,6 +72,12 @@ def span_codes(step_reference=STEP_REFERENCE, span=SPAN):
         raise BenchError("reference step must be positive")
     reach = math.ceil(span / step_reference - 1e-9)
     return list(range(-reach, reach + 1))
+
+
+def reference_step(corner):
+    if corner not in STEP_REFERENCES:
+        raise BenchError(f"no reference step for corner {corner!r}")
+    return STEP_REFERENCES[corner]
 
 
 def saturate(code):
@@ -624,15 +634,16 @@ def main():
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "mismatch")
+    step_reference = reference_step(os.environ.get("SIGNOFF_CORNER"))
     vdd = spice.corner_vdd(header)
-    log = spice.run(deck(header, netlist, vdd), folder, "mismatch")
+    log = spice.run(deck(header, netlist, vdd, step_reference), folder, "mismatch")
     scalars, steps, recounts, measured = parse_log(log)
     try:
         dac_volts = dac.parse_log(log)
     except dac.BenchError as error:
         raise BenchError(str(error)) from None
-    result = figures(scalars, steps, recounts, measured, dac_volts)
-    trim, reach = int(scalars["trim_code"]), max(span_codes())
+    result = figures(scalars, steps, recounts, measured, dac_volts, step_reference)
+    trim, reach = int(scalars["trim_code"]), max(span_codes(step_reference))
     named = {"code_m64": -64, "span_low": saturate(trim - reach), "trimmed": trim,
              "span_high": saturate(trim + reach), "code_p63": 63}
     for name, code in named.items():

@@ -306,3 +306,46 @@ def test_missing_end_code_fails():
 def test_empty_log_fails():
     with pytest.raises(mm.BenchError):
         mm.parse_log("")
+
+
+# REFERENCE STEP OF EACH CORNER
+
+def test_each_corner_has_its_own_reference_step():
+    assert mm.reference_step("typical") == mm.STEP_REFERENCE == pytest.approx(3.2343e-3)
+    assert mm.reference_step("slow") == mm.STEP_REFERENCES["slow"]
+    assert mm.reference_step("fast") == mm.STEP_REFERENCES["fast"]
+    assert mm.reference_step("slow") != mm.reference_step("fast")
+    for step in mm.STEP_REFERENCES.values():
+        assert 2.7e-3 < step < 4.0e-3
+
+
+@pytest.mark.parametrize("corner", [None, "", "tt", "Slow", "nokit"])
+def test_unknown_corner_has_no_reference_step(corner):
+    with pytest.raises(mm.BenchError, match="reference step"):
+        mm.reference_step(corner)
+
+
+@pytest.mark.parametrize("judged, other", [("slow", "fast"), ("fast", "slow")])
+def test_sample_is_judged_against_its_own_corners_step(judged, other):
+    own, foreign = mm.reference_step(judged), mm.reference_step(other)
+    volts = dac_volts()
+    text, trim = make_log(threshold_of(volts, -0.5e-3, own / LSB), volts)
+    assert trim == 0
+    result = run_figures(text, own)
+    assert result["reference_step_mv"] == pytest.approx(1e3 * own)
+    assert result["threshold_error_mv"] == pytest.approx(0.5, abs=1e-3)
+
+    # the same slicer against the other corner's step errs by the gap at the far end of that span
+    reach = max(mm.span_codes(foreign))
+    gap = reach * (own - foreign)
+    expected = max(abs(-0.5e-3 + gap), abs(-0.5e-3 - gap))
+    assert run_figures(text, foreign)["threshold_error_mv"] == pytest.approx(1e3 * expected, abs=1e-3)
+
+
+def test_bench_without_a_corner_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(mm.BenchError, match="reference step"):
+        mm.main()
