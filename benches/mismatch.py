@@ -18,9 +18,11 @@ from prbs import prbs7  # noqa: E402
 # after trim is judged against the corner's own step, so only the sample's error counts there.
 # typical: nominal run of `signoff sim` of bench mismatch at typical with 12 samples on 2026-12-20, with the
 #   auxiliary gates held at the inputs' common mode and a DAC gain guess of 1.05
-# slow, fast: nominal runs of `signoff sim` of bench mismatch at that corner with no samples, on commit
-#   41229c2, with the DAC current mirrored from the bench reference and the typical step's span of 38 codes
-STEP_REFERENCES = {"typical": 3.2343e-3, "slow": 3.3675e-3, "fast": 3.1359e-3}
+# slow: mean of four nominal runs of `signoff sim` of bench mismatch at slow with no samples, on the netlist of commit
+#   41229c2 with the DAC current mirrored from the bench reference, whose spans of 35 to 38 codes gave 3.3983
+#   to 3.4638 mV, because this deck's thresholds at the span's ends repeat to about 1.5 mV
+# fast: nominal run of `signoff sim` of bench mismatch at fast with no samples on the netlist of commit 41229c2, span 38 codes
+STEP_REFERENCES = {"typical": 3.2343e-3, "slow": 3.4180e-3, "fast": 3.1359e-3}
 STEP_REFERENCE = STEP_REFERENCES["typical"]
 SPAN = 0.120
 
