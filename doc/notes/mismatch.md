@@ -146,7 +146,7 @@ With the new bias the threshold step lies within 3.33 to 3.45 mV at slow, typica
 
 The run at fast also ran fast at -40 C, the same corner, with the same figures in 146.7 CPU s. Bench wake at slow (`signoff sim signoff/hogslice.toml wake --corner slow`, 70 CPU s) gave wake_settle 248.3 ns (limit 500 ns), with the DAC within 2 mV after 234.4 ns and the auxiliary common mode after 233.5 ns, and the DAC at 3.354 mV a code. Bench power at typical (`signoff sim signoff/hogslice.toml power --corner typical`, 174 CPU s) gave 7.878 pJ/bit (limit 20), 0.104 mW in idle (limit 1 mW) and 15.63 pJ/bit at half speed. Bench dac at fast with two samples (`signoff sim signoff/hogslice.toml dac --corner fast --samples 2`, about 4 CPU s a run) found no code step that does not rise in either sample, with 3.098 to 3.108 mV a code at the DAC.
 
-The planted fault of row wake_resume lengthened the loop amplifier's tail, which is gone, so its patch now lengthens the DAC reference's sink at the same width. Bench model with the patch applied to a copy of commit 0c83988 (`signoff sim signoff/hogslice.toml model --corner slow --samples 0`, about 158 CPU s a run) resumed in 897.5 ns at 50 times the length, which meets the row, and the bench refused the run at 100 times, because the idle DAC output lay more than one trained code from zero. At 75 times (150 um) the DACs had not settled 1.2 us after EN and data resumed 1,268.7 ns after the SLEEP-clear write, which misses the 1000 ns of the row, so the patch uses 150 um. With it, typical also missed the row (1,268.7 ns, the auxiliary common mode not settled, 272 CPU s) and fast met it (769.2 ns, 116 CPU s). A 20 pF capacitor on the DAC gate, run the same way, resumed in 1,268.7 ns as well and was not taken. Without the patch, on commit 4f633e4, bench model resumed in 654.3 ns at slow, typical and fast (120, 112 and 89 CPU s), with the DACs settled after 234.4, 194.2 and 165.1 ns.
+The planted fault of row wake_resume lengthened the loop amplifier's tail, which is gone, so its patch now lengthens the DAC reference's sink at the same width. Bench model with the patch applied to a copy of commit 0c83988 (`signoff sim signoff/hogslice.toml model --corner slow --samples 0`, about 158 CPU s a run) resumed in 897.5 ns at 50 times the length, which meets the row, and the bench refused the run at 100 times, because the idle DAC output lay more than one trained code from zero. At 75 times (150 um) the DACs had not settled 1.2 us after EN and data resumed 1,268.7 ns after the SLEEP-clear write, which misses the 1000 ns of the row, so the patch uses 150 um. With it, typical also missed the row (1,268.7 ns, the auxiliary common mode not settled, 272 CPU s) and fast met it (769.2 ns, 116 CPU s). A 20 pF capacitor on the DAC gate, run the same way, resumed in 1,268.7 ns as well and was not taken. Without the patch, on commit 4f633e4 (fast on 2490c6b, with the same cells), bench model resumed in 654.3 ns at slow, typical and fast (120, 112 and 89 CPU s), with the DACs settled after 234.4, 194.2 and 165.1 ns.
 
 The crossed corners are not as good. On the reduced deck the corner with ff transistors and wcs passives (1.26 V, -40 C) gives 4.052 mV, above the 4.0 mV of the step's limit, where the old bias gave 3.844 mV. The corner with ss transistors and bcs passives (1.14 V, 105 C) gives 2.882 mV against 3.030 mV, and ff at 1.14 V and 105 C with bcs passives 3.225 mV against 3.353 mV. There the process and the resistor corner add. A blend of the two references (about half of the current from IREF) would bring the ff and wcs crossing to about 3.95 mV by the figures above, still close to the limit. We have not designed it, and bench slicer has not been run on the crossed corners with the new bias.
 
