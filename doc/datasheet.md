@@ -20,7 +20,7 @@ an idle state that keeps the trained codes complete the lane.
 | hs_srlatch | NAND SR latch that holds each decision for a half-rate period | schematic |
 | hs_demux | two static flops, 1:2 on the divided clock | schematic |
 | hs_clkbuf, hs_clkctl, hs_div2 | clock receivers gated by EN, divider release sequencing with BSEL, dividers by two | schematic |
-| hs_bias | IREF mirror and the DAC reference loop | schematic |
+| hs_bias | IREF mirrors for the CTLE, the fan-out and the twelve DAC references | schematic |
 | hs_logic | sequencer, calibration, training, detector, gearbox, PRBS7, registers | RTL, placed and routed by the stock OpenROAD flow (see Logic) |
 
 Slicer k belongs to group k / 3 (0: phase A even, 1: phase A odd, 2: phase B even, 3: phase B odd)
@@ -223,7 +223,7 @@ Wake settling is measured on bench lane's own deck with its channel and DC block
 operating point with EN low. The threshold error is the DAC's differential error, taken to the
 input at 4.0 mV a code (the upper limit of the threshold step), plus the auxiliary common mode's
 error times its sensitivity, which the bench measures from staircases at codes -64 and 63 with the
-loop gate shifted (0.71 to 0.87 mV a mV in this run). The slow part is the bias loop's slew and then each slicer's DAC gate
+loop gate shifted (0.71 to 0.87 mV a mV in this run). The slow part is each slicer's DAC gate
 node, which charges with 10 uA into the 140 unit gates (`doc/notes/wake.md`). The resume time comes
 from the logic's own wake in Icarus (`tb/tb_hs_wake.sv`) with the slicers giving random bits until
 the later of the DAC and the auxiliary common mode has settled at that corner.

@@ -51,6 +51,8 @@ The larger currents take some of the tails' headroom at slow. In the same operat
 
 The planted fault of row wake_resume lengthens the bias loop's tail xotatail to 10 um, which once starved the DAC loop so that the slicers' auxiliary common mode had not settled 1.2 us after EN at slow. With the corrected copy, the loop's 5 uA diode current no longer falls at slow, and the patched lane recovers in time. Bench model with the patch applied to a copy of commit 266b6a1 (`signoff sim signoff/hogslice.toml model --corner C --samples 0 -j 1`) gave a resume of 654.3 ns at typical, slow and fast, the same as without the patch, with the DAC and auxiliary common mode settled at 289.7, 472.3 and 190.0 ns, inside the logic's wait of 520 ns. Row wake_resume (1000 ns at most) is met at every corner with the patch, so the fault is no longer caught. The design is kept, and the planted bug must be made stronger. On copies with the same cells at slow, a tail of 20 um still resumed in 692.7 ns (settled at 622.6 ns), and a tail of 50 um resumed in 1268.7 ns with the auxiliary common mode not settled 1.2 us after EN, which misses the row.
 
+The loop has since been removed (the mismatch note gives why), so the patch now lengthens the DAC reference's sink xdacsink and the fault is named long_dac_sink. Bench model at slow on copies of commit 0c83988 with the patch gave a resume of 897.5 ns at 50 times the length, which meets the row, and 1,268.7 ns at slow and typical at 75 times (150 um), with the DACs not settled 1.2 us after EN; fast met the row at 769.2 ns. The patch uses 75 times. A 20 pF capacitor on the DAC gate was also caught at slow and was not used.
+
 ## Pad capacitance
 
 The specification gives 200 fF of pad and ESD at each end, and the channel model holds its own 200 fF at the transmit end. hs_term had a pad estimate of 100 fF beside the kit's ESD diodes, which add 27.0 fF (diodevdd_2kv) and 25.5 fF (diodevss_2kv) at the pad bias of 0.9 V at typical, so each pad carried about 153 fF. The diodes' capacitance comes from an AC run of the two diodes alone, biased at VCM, at typical, slow and fast. The estimate is now 148 fF, so pad and diodes make 200.5 fF at typical, 203.2 fF at slow and 197.6 fF at fast.

@@ -1,6 +1,6 @@
 # Wake
 
-In idle EN is low. hs_bias opens its reference chain and pulls PB and GATE to the supply, so the CTLE and fan-out tails and every DAC source are off. Each slicer's XOFF holds its IDAC node at ground, the clock buffers hold their outputs, and hs_term keeps VCM on so that the DC blocks keep their charge. When EN rises, the bias loop drives GATE down until the reference resistor carries VREF/R, and each DAC source then charges its slicer's IDAC node, the common gate of the 128 DAC units, the centring unit, the two units of the common-mode loop and the ten-unit diode. The DAC currents, and with them the thresholds, follow that node.
+In idle EN is low. hs_bias opens its reference chain and pulls PB and GATE to the supply, so the CTLE and fan-out tails and every DAC source are off. Each slicer's XOFF holds its IDAC node at ground, the clock buffers hold their outputs, and hs_term keeps VCM on so that the DC blocks keep their charge. When EN rises, the DAC reference's sink draws its 10.25 uA share of the bench reference through the PMOS diode, which pulls DACGATE down to its level, and each DAC source then charges its slicer's IDAC node, the common gate of the 128 DAC units, the centring unit, the two units of the common-mode loop and the ten-unit diode. The DAC currents, and with them the thresholds, follow that node.
 
 ## Bench wake
 
@@ -77,7 +77,7 @@ so the resume time stayed 654.3 ns at every corner.
 
 We saved the bias and DAC nodes in a copy of the typical deck:
 
-- GATE slews from the supply to 0.51 V in about 45 ns, because the loop amplifier's 5 uA tail charges the 0.2 pF compensation capacitor and the gates of the twelve DAC sources;
+- GATE slewed from the supply to 0.51 V in about 45 ns, because the loop amplifier's 5 uA tail charged the 0.2 pF compensation capacitor and the gates of the twelve DAC sources (that loop has since been replaced by a mirror of the bench reference, see the mismatch note);
 - each slicer's IDAC node then rises with its 10 uA into the gates of 140 units of 0.5/4 um, reaching 0.23 V at 50 ns, 0.39 V at 100 ns and 0.435 V at 200 ns, against 0.436 V settled.
 
 The supply current follows the same node. It was 4.40 mA at 100 ns against 5.00 mA settled, and the missing current is the DAC units. This is the rise that design review item R25 saw in bench power. The DAC settling alone meets the plan's 300 ns target at every corner, with 24 ns to spare at slow, so we left the bias unchanged. Judged with the auxiliary common mode, the thresholds settle at 318 ns at slow, over that target and inside the row's 500 ns. A faster wake would need a larger reference current into the IDAC nodes at wake, or shorter unit devices, and the units are long for matching.
@@ -110,3 +110,8 @@ The logic resumes with its held codes, tables and order bits and has no check of
 Each column is one `signoff sim signoff/hogslice.toml model --corner CORNER --samples 0` on commit c04d19f (run folder build/signoff/hogslice.sim.model/spec/model/CORNER). The figure is the same at every corner because the ready time is inside the wait everywhere. The wake adds the two decks of bench wake (70 to 77 CPU s) and the Icarus build and run (about 24 CPU s) to the nominal run. The slow mismatch samples of bench model (SIGNOFF_SEED set) do not print resume_ns.
 
 A test in `tests/test_wake.py` runs the testbench with a ready time of 700 ns and checks that the first correct word then comes 700 to 800 ns after EN.
+
+## The DAC current from the bench reference
+
+The DAC reference no longer divides VDDA into a loop amplifier. The sink xdacsink mirrors 10.25 uA from the bench reference into a PMOS diode of the same two units as each DAC source, and DACGATE is pulled to the supply in idle, so there is no loop to slew and no compensation capacitor. Bench wake at slow on commit 0c83988 gave wake_settle 248.3 ns (DAC settled at 234.4 ns, auxiliary common mode at 233.5 ns) against 388 ns with the loop in the CI run of commit 4970621. Typical and fast were not run on that commit; the CI run of the merged tree gives all three corners.
+
