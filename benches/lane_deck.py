@@ -20,6 +20,8 @@ PULSE_LEAD_UI = 5
 PULSE_LINE_CUT_UI = 100   # line delay left out of the pulse decks
 MAX_STEP = 50e-12
 
+RELEASE_FLOPS = ("first", "second", "third")
+
 LANE = ROOT / "lane" / "hs_lane.spice"
 CHANNEL = ROOT / "benches" / "channel.spice"
 
@@ -43,13 +45,15 @@ def symbol_pwl(symbols, t0, s_init, amplitude, offset):
     return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
 
 
-def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=1, op=False):
+def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, saves, bsel=1, op=False,
+              awake=False, channel=None):
     """A whole-lane deck: bench source, channel, DC blocks, lane, clocks, IREF and controls.
-    EN rises 2 ns into a transient; an operating point is taken with EN high."""
+    EN rises 2 ns into a transient, or with `awake` is high from the operating point on; an
+    operating point is taken with EN high. `channel` replaces the channel netlist."""
     codes = list(codes)
     if len(codes) != 12:
         raise ValueError("need twelve codes")
-    lines = [f"* {title}", spice.header_lines(header, netlist, LANE, CHANNEL)]
+    lines = [f"* {title}", spice.header_lines(header, netlist, LANE, CHANNEL if channel is None else channel)]
 
     lines += ["", "* SUPPLY", f"vsupply vdda 0 {vdd}"]
 
@@ -73,7 +77,7 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
 
     lines += ["", "* REFERENCE AND CONTROLS",
               "iref 0 iref 50u", "riref iref 0 10meg",
-              f"ven en_s 0 {vdd}" if op else f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})", "ren en_s en 1k",
+              f"ven en_s 0 {vdd}" if op or awake else f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})", "ren en_s en 1k",
               "rcal cal 0 1k", "rhalf half 0 1k",
               f"rbsel bsel {'vdda' if bsel else '0'} 1k"]
     for k, code in enumerate(codes):
@@ -85,6 +89,11 @@ def lane_deck(title, header, netlist, vdd, symbols, s_init, codes, clock, stop, 
     pins += [f"q{i}" for i in range(24)] + ["ckl", "vdda", "0"]
     lines += ["", "* LANE", "xlane " + " ".join(pins) + " hs_lane"]
     lines += [f"cload_q{i} q{i} 0 5f" for i in range(24)] + ["cload_ckl ckl 0 10f"]
+    if awake and not op:
+        # With EN high at the operating point each release flop's keeper holds either level, so
+        # the dividers could start in any phase. The flops start cleared, as EN low leaves them,
+        # and release on the first clock edges as after a wake.
+        lines.append(".ic " + " ".join(f"v(xlane.xclkctl.{flop}_q)=0" for flop in RELEASE_FLOPS))
 
     analysis = ["op", "print " + " ".join(saves)] if op else \
         ["save " + " ".join(saves), f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", "wrdata result.txt " + " ".join(saves)]
@@ -156,17 +165,7 @@ def pulse_deck(title, header, netlist, vdd, symbols, stop, half=False, op=False,
     channel replaces the lane's channel, and awake holds EN high from the operating point on."""
     saves = ["v(xlane.fp)", "v(xlane.fn)"]
     lane = lane_deck(title, header, netlist, vdd, symbols, -1, [0] * 12, {"a": None, "b": None}, stop, saves,
-                     op=op)
-    if awake:
-        waking = f"ven en_s 0 PWL(0 0 2n 0 2.1n {vdd})"
-        if lane.count(waking) != 1:
-            raise DeckError("the lane deck has no single EN wake to replace")
-        lane = lane.replace(waking, f"ven en_s 0 {vdd}")
-    if channel is not None:
-        included = f".include {CHANNEL.resolve()}"
-        if lane.count(included) != 1:
-            raise DeckError("the lane deck does not include the channel once")
-        lane = lane.replace(included, f".include {Path(channel).resolve()}")
+                     op=op, awake=awake, channel=channel)
     blocks = lane.split("\n\n")
     names = [block.splitlines()[0] for block in blocks]
     if names.count("* CLOCKS") != 1 or names.count("* LANE") != 1:

@@ -42,6 +42,9 @@ FILL_UI = 48
 COUNTED_UI = 128
 RUN_UI = 340
 CLOCK_START_UI = 32
+# Line delay left out of the whole-lane deck. The lane is quiet until the data arrives, and the
+# clocks, the sampling instants and the stop time all move earlier by as much.
+LANE_LINE_CUT_UI = 0
 CHAR_CODES = (-32, 0, 31)
 GROUPS = ("a0", "a1", "b0", "b1")
 
@@ -345,19 +348,80 @@ def choose(h, start, delay, scale, placement=None):
     return absolute, codes, tables, record, figures
 
 
-def run_lane(header, netlist, vdd, folder, h, start, instants, plan, codes, tables, order):
+def first_counted_edges(instants, delay):
+    """The bench clock edge at which each slicer starts to decide the first counted bit of its
+    parity, its sampling instant less its group's sampling delay."""
+    return [DATA_START + (FILL_UI + int(group.endswith("1"))) * UI + instants[group] - delay[group]
+            for group in GROUPS for _ in range(3)]
+
+
+def threshold_settle(time, waves, trained, codes, sensitivity, sampled, period=2 * UI):
+    """Distance of every slicer's input-referred threshold from its trained value over the clock
+    period that ends at its instant in `sampled`, worked out as bench wake does: the DAC error in
+    codes times the step bound, plus the sensitivity at the slicer's code times its auxiliary
+    common-mode gap error, in magnitude. `trained` holds the nets' values at the operating point
+    with EN high and the codes applied.
+
+    Each part is averaged over the period. The twelve slicers kick the shared inputs and their
+    own gates by several millivolts within every period, as they did when the thresholds were
+    characterised, and the mean leaves only the drift that a wake would leave. The worst value
+    at the instants themselves is given as well."""
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) != 12 or len(sampled) != 12:
+        raise wake.WakeError("need a code and an instant for each of the twelve slicers")
+    names = [*wake.INPUT_NETS, *wake.auxiliary_nets(12)]
+    missing = [name for name in names if name not in waves or name not in trained]
+    if missing:
+        raise wake.WakeError(f"no waveform or trained value of {missing[0]}")
+    time = np.asarray(time, dtype=float)
+    if not all(time[0] <= t - period and t <= time[-1] for t in sampled):
+        raise wake.WakeError("a sampling instant lies outside the run")
+
+    settled = np.array([wake.dac_output(trained, k) for k in range(12)])
+    volts_per_code = wake.dac_volts_per_code(codes, settled)
+    slopes = np.interp(codes, wake.SENSITIVITY_CODES, np.asarray(sensitivity, dtype=float))
+    errors, dacs, gaps, edges = [], [], [], []
+    for k, instant in enumerate(sampled):
+        dac = wake.input_referred_mv(wake.dac_output(waves, k), settled[k], volts_per_code)
+        gap = 1e3 * (wake.common_mode_gap(waves, k) - wake.common_mode_gap(trained, k))
+        grid = instant - period + (np.arange(128) + 0.5) * period / 128
+        dacs.append(abs(float(np.mean(np.interp(grid, time, dac)))))
+        gaps.append(abs(float(np.mean(np.interp(grid, time, gap)))))
+        errors.append(dacs[-1] + abs(slopes[k]) * gaps[-1])
+        edges.append(float(np.interp(instant, time, np.abs(dac) + abs(slopes[k]) * np.abs(gap))))
+    worst = int(np.argmax(errors))
+    return {"threshold_settle_mv": errors[worst], "threshold_settle_slicer": worst,
+            "threshold_settle_dac_mv": max(dacs), "threshold_settle_aux_cm_mv": max(gaps),
+            "threshold_settle_edge_mv": max(edges)}
+
+
+def run_lane(header, netlist, vdd, folder, h, start, instants, delay, plan, codes, tables, order, common_mode):
     """The whole transistor lane with PRBS7 from a balanced idle, on the logic's codes, tables and
-    order bits, sampled at the logic's edges."""
+    order bits, sampled at the logic's edges. It starts from the operating point with EN high and
+    the codes applied, the trained state, so every threshold is settled before the first bit."""
+    shift = LANE_LINE_CUT_UI * UI
+    instants = {group: instant - shift for group, instant in instants.items()}
+    plan = {phase: edge - shift for phase, edge in plan.items()}
+    start -= shift
     bits = prbs7(RUN_UI)
     symbols = 2 * bits.astype(int) - 1
-    stop = DATA_START + RUN_UI * UI
-    saves = ["v(xlane.fp)", "v(xlane.fn)", "v(ckl)"] + [f"v(q{i})" for i in range(24)]
+    stop = DATA_START + RUN_UI * UI - shift
+    auxiliary = wake.auxiliary_nets(12)
+    saves = ["v(xlane.fp)", "v(xlane.fn)", "v(ckl)", "v(en)"] + [f"v(q{i})" for i in range(24)] + auxiliary
+    channel = short_channel(folder / "lane", LANE_LINE_CUT_UI) if LANE_LINE_CUT_UI else None
     deck = lane_deck("lane, PRBS7 through the channel", header, netlist, vdd, symbols, 0, codes, plan,
-                     stop, saves)
-    spice.run(deck, folder / "lane", "lane")
-    names = ["fp", "fn", "ckl"] + [f"q{i}" for i in range(24)]
+                     stop, saves, awake=True, channel=channel)
+
+    # the sensitivity decks run beside the lane, one ngspice thread each
+    with ThreadPoolExecutor(1) as pool:
+        sensitivity_job = pool.submit(wake.aux_sensitivity, header, netlist, common_mode, folder / "sensitivity")
+        spice.run(deck, folder / "lane", "lane")
+        sensitivity = sensitivity_job.result()
+    names = ["fp", "fn", "ckl", "en"] + [f"q{i}" for i in range(24)] + auxiliary
     time, waves = waveform.read_wrdata(folder / "lane" / "result.txt", names)
     outputs = np.array([waves[f"q{i}"] for i in range(24)])
+    if not waves["en"][0] > vdd / 2:
+        raise RuntimeError("the lane transient does not start with EN high")
 
     # capture at the logic's edges
     rising = waveform.crossings(time, waves["ckl"], vdd / 2, "rising") + TREE_DELAY
@@ -396,6 +460,13 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, plan, codes, tabl
     figures["margin_mv"] = 1e3 * margin_measured
     figures["margin_model_mv"] = 1e3 * margin_model
     figures["margin_error_pct"] = superpose.margin_error_pct(margin_model, margin_measured)
+
+    # thresholds at the first counted bit against the operating point, the transient's first point
+    nets = {"v(xlane.fp)": waves["fp"], "v(xlane.fn)": waves["fn"], **{name: waves[name] for name in auxiliary}}
+    trained = {name: value[0] for name, value in nets.items()}
+    figures.update(threshold_settle(time, nets, trained, codes, sensitivity, first_counted_edges(instants, delay)))
+    for code, slope in zip(wake.SENSITIVITY_CODES, sensitivity):
+        figures[f"aux_sensitivity_{'low' if code < 0 else 'high'}"] = slope
     return figures
 
 
@@ -468,8 +539,8 @@ def main(kind):
         plan = clock_plan(instants, delay, DATA_START + start + PULSE_LEAD_UI * UI)
         trained, found = train_logic(header, netlist, vdd, folder, h, start, instants, scale, plan, record)
         figures.update(found)
-        figures.update(run_lane(header, netlist, vdd, folder, h, start, instants, plan, trained["codes"],
-                                np.asarray(trained["tables"]), trained["order"]))
+        figures.update(run_lane(header, netlist, vdd, folder, h, start, instants, delay, plan, trained["codes"],
+                                np.asarray(trained["tables"]), trained["order"], figures["slicer_common_mode_v"]))
     figures["bench_cpu_s"] = spice.bench_cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
