@@ -44,7 +44,7 @@ RUN_UI = 340
 CLOCK_START_UI = 32
 # Line delay left out of the whole-lane deck. The lane is quiet until the data arrives, and the
 # clocks, the sampling instants and the stop time all move earlier by as much.
-LANE_LINE_CUT_UI = 0
+LANE_LINE_CUT_UI = PULSE_LINE_CUT_UI
 CHAR_CODES = (-32, 0, 31)
 GROUPS = ("a0", "a1", "b0", "b1")
 
