@@ -42,9 +42,6 @@ FILL_UI = 48
 COUNTED_UI = 128
 RUN_UI = 340
 CLOCK_START_UI = 32
-# Line delay left out of the whole-lane deck. The lane is quiet until the data arrives, and the
-# clocks, the sampling instants and the stop time all move earlier by as much.
-LANE_LINE_CUT_UI = PULSE_LINE_CUT_UI
 CHAR_CODES = (-32, 0, 31)
 GROUPS = ("a0", "a1", "b0", "b1")
 
@@ -399,18 +396,13 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, delay, plan, code
     """The whole transistor lane with PRBS7 from a balanced idle, on the logic's codes, tables and
     order bits, sampled at the logic's edges. It starts from the operating point with EN high and
     the codes applied, the trained state, so every threshold is settled before the first bit."""
-    shift = LANE_LINE_CUT_UI * UI
-    instants = {group: instant - shift for group, instant in instants.items()}
-    plan = {phase: edge - shift for phase, edge in plan.items()}
-    start -= shift
     bits = prbs7(RUN_UI)
     symbols = 2 * bits.astype(int) - 1
-    stop = DATA_START + RUN_UI * UI - shift
+    stop = DATA_START + RUN_UI * UI
     auxiliary = wake.auxiliary_nets(12)
     saves = ["v(xlane.fp)", "v(xlane.fn)", "v(ckl)", "v(en)"] + [f"v(q{i})" for i in range(24)] + auxiliary
-    channel = short_channel(folder / "lane", LANE_LINE_CUT_UI) if LANE_LINE_CUT_UI else None
     deck = lane_deck("lane, PRBS7 through the channel", header, netlist, vdd, symbols, 0, codes, plan,
-                     stop, saves, awake=True, channel=channel)
+                     stop, saves, awake=True)
 
     # the sensitivity decks run beside the lane, one ngspice thread each
     with ThreadPoolExecutor(1) as pool:

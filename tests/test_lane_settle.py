@@ -205,7 +205,7 @@ def test_release_flops_are_in_the_clock_path_cell():
 
 def test_lane_deck_takes_the_short_channel(tmp_path):
     header, netlist = deck_files(tmp_path)
-    short = lane_deck.short_channel(tmp_path, lane_run.LANE_LINE_CUT_UI)
+    short = lane_deck.short_channel(tmp_path)
     deck = lane_deck.lane_deck("lane", header, netlist, 1.2, [1], 0, [0] * 12, {"a": None, "b": None}, 20e-9,
                                ["v(q0)"], awake=True, channel=short)
     assert f".include {short.resolve()}" in deck
