@@ -158,3 +158,109 @@ change may move it, so bench power keeps its PULSE clocks. The idle deck integra
 current over the simulator's own points, 125 of them without the breakpoints against 216 with
 them, and we did not look further into the cause. The full-speed
 and half-speed decks run at typical alone, so they have no pair of their own.
+
+## Counted bits on thresholds still settling
+
+Until this change the lane deck started from the idle operating point and raised EN 2 ns into the
+transient. The counted bits were sampled 148 to 250 ns after EN, while bench wake puts the thresholds
+within 2 mV of their trained values only 227, 388 and 172 ns after EN at typical, slow and fast
+(design review R53). The lane now starts from the operating point with EN high and the trained codes
+applied, the state in which bench wake takes its trained values, so the data and the clocks meet a
+settled lane.
+
+The first pair of runs with EN high from the operating point (`signoff sim signoff/hogslice.toml lane
+--corner typical`, with and without the shortened line below) counted 144 bits with 76 errors each.
+Every decision was right (least agreement of a middle slicer 1), but the capture found order bits 6
+where the clock path and the logic had 4, and the capture hold fell from 1,348 to 530 ps. With EN high
+at the operating point, each flop of the release synchronizer in hs_clkctl holds either level through
+its keeper, and the operating point left RSTA released and RSTB held. The A dividers then ran from
+the operating point's state, and the odd one started in its other phase. In a wake, EN low clears
+those flops and the release comes on the first clock edges. The transient of the lane deck now starts
+with an `.ic` of 0 V on the outputs of the three release flops (first_q, second_q and third_q), which
+is the state that EN low leaves. A hand run of 2 ns of the lane deck at typical showed RSTA and RSTB
+low at the start with the `.ic` and RSTA high without it. The operating point of every other node is
+that of the lane with EN high.
+
+### Settled thresholds at the first counted bit
+
+The bench saves the auxiliary gates of all twelve slicers and judges each slicer's threshold as bench
+wake does. The DAC error is the error of auxn less auxp against the operating point, divided by the
+volts per code of a line through the twelve slicers' trained codes and multiplied by the 4.0 mV bound
+on the step. The common-mode part is the error of the auxiliary gates' common mode less the inputs'
+common mode, multiplied by the sensitivity at the slicer's code. That sensitivity is measured in the
+same bench with bench wake's staircase deck, which runs beside the whole-lane transient. The reference
+is the transient's first point, which is the operating point with EN high and the codes applied.
+
+Each slicer is read over the clock period (1.6 ns) that ends at the bench clock edge of its first
+counted decision, which is its sampling instant less its group's sampling delay. Both parts of the
+error are averaged over that period before their magnitudes are added. The twelve slicers kick the
+fan-out's shared outputs and their own gates by several millivolts within every period, as they did
+when the thresholds were characterised, so the value at an instant shows the kickback and not the
+settling. In the first typical run above, read at the sampling instants themselves, the worst slicer
+was 6.9 mV from the operating point, 0.3 mV as a mean over the period before. The bench prints the
+worst value at the clock edges as threshold_settle_edge_mv. Row lane_threshold_settled holds
+threshold_settle_mv within 2 mV, the band of bench wake, at every corner.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| threshold_settle_mv, worst slicer | 0.233 mV (slicer 6) | 0.194 mV (slicer 5) | 0.398 mV (slicer 8) |
+| DAC part alone, worst slicer | 0.051 mV | 0.030 mV | 0.063 mV |
+| common-mode gap error, worst slicer | 0.600 mV | 0.625 mV | 1.078 mV |
+| threshold_settle_edge_mv | 3.324 mV | 2.942 mV | 3.438 mV |
+| sensitivity at codes -64 and 63 | -0.851, 0.814 | -0.745, 0.707 | -0.872, 0.835 |
+| PRBS7 errors, bits counted | 0, 144 | 0, 144 | 0, 144 |
+| sampling margin, transistors / model | 140.560 / 136.289 mV | 155.034 / 145.716 mV | 117.103 / 113.771 mV |
+| margin error | 3.04% | 6.01% | 2.85% |
+| main cursor | 166.93 mV | 177.93 mV | 152.87 mV |
+| capture setup, hold | 934.0, 1348.6 ps | 930.4, 1315.2 ps | 890.9, 1376.3 ps |
+| the same with the other order | 920.0, 1360.4 ps | 913.6, 1324.8 ps | 885.5, 1381.3 ps |
+| order bits (clock path, logic, capture) | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 |
+| CPU time of the bench | 940 s | 870 s | 995 s |
+
+Each column is one `signoff sim signoff/hogslice.toml lane --corner CORNER` on an exported tree of
+commit 1a4dabc, whose lane bench is the one committed here (build/runs/lane_typ_full, lane_slow_full
+and lane_fast_full of our worktree), on this machine beside other jobs. The sensitivity deck runs
+beside the whole-lane transient and adds its own CPU time to the bench.
+
+## The line's delay left in the lane deck
+
+The T line's bulk delay (about 137 UI) is simulated before any data arrives, and the pulse decks
+already leave 100 UI of it out. We tried the same cut in the lane deck, with the clocks, the sampling
+instants and the stop time moved 100 UI earlier, and ran it in a pair against the whole line, both
+with EN high from the operating point. The tolerances were set before the runs. PRBS7 errors, bits
+counted, every order bit, undecided samples and the agreement of the middle slicers must not change.
+The capture setup and hold may move by 10 ps, because any change of the time steps moves these edges
+by 5 to 9 ps of interpolation. The sampling margin may move by 0.5 mV and the margin error by 0.4
+points (0.5 mV of the model's margin), and the settled-threshold figures by 0.2 mV. The
+characterisation decks do not change, so their figures must come out the same.
+
+Each column is one `signoff sim signoff/hogslice.toml lane --corner CORNER`, the whole line from an
+exported tree of commit 1a4dabc and the shortened line from one of commit 8e19b09 (build/runs/lane_typ_full,
+lane_typ_short, lane_slow_full and lane_slow_short of our worktree). The four ran two at a time on
+this machine (chip, 8-core AMD EPYC) beside other jobs at loads of about 4 to 23.
+
+| Figure | Typical, whole | Typical, cut | Slow, whole | Slow, cut |
+|---|---|---|---|---|
+| PRBS7 errors, bits counted | 0, 144 | 0, 144 | 0, 144 | 0, 144 |
+| order bits (clock path, logic, capture), undecided samples | 4, 4, 4, 0 | 4, 4, 4, 0 | 4, 4, 4, 0 | 4, 4, 4, 0 |
+| least agreement of a middle slicer | 0.9878 | 0.9878 | 0.9878 | 0.9878 |
+| capture setup, hold | 934.0, 1348.6 ps | 935.5, 1349.7 ps | 930.4, 1315.2 ps | 933.9, 1316.3 ps |
+| the same with the other order | 920.0, 1360.4 ps | 927.5, 1362.0 ps | 913.6, 1324.8 ps | 917.2, 1324.8 ps |
+| sampling margin, transistors / model | 140.560 / 136.289 mV | 140.206 / 136.289 mV | 155.034 / 145.716 mV | 154.020 / 145.716 mV |
+| margin error | 3.039% | 2.794% | 6.011% | 5.392% |
+| main cursor | 166.93 mV | 166.93 mV | 177.93 mV | 177.93 mV |
+| threshold_settle_mv | 0.233 mV | 0.233 mV | 0.194 mV | 0.193 mV |
+| DAC part, common-mode gap | 0.051, 0.600 mV | 0.050, 0.607 mV | 0.030, 0.625 mV | 0.030, 0.623 mV |
+| threshold_settle_edge_mv | 3.324 mV | 3.324 mV | 2.942 mV | 2.941 mV |
+| time points of the whole-lane transient | 11,564 | 9,285 | 11,462 | 9,180 |
+| CPU time of the bench | 940 s | 836 s | 870 s | 834 s |
+
+At typical every figure stayed within its tolerance, and the cut saved 104 CPU s. At slow the margin
+moved by 1.01 mV and the margin error by 0.62 points, over their tolerances, so the lane deck keeps
+the whole line. Read from the two runs' waveforms, the slicer input at the 256 counted sampling
+instants differed by at most 1.12 mV at typical, about evenly over the counted bits. At slow it
+differed by at most 0.92 mV over bits 48 to 73 and by up to 2.28 mV from bit 74 on, which is about
+where an echo between the ends of the shortened line (twice its 37 UI) would return. We did not look
+further into the slow corner's reflection. The cut saved 36 CPU s at slow. A fast run with the cut
+(build/runs/lane_fast_short), made before the slow pair had ended, moved the margin from 117.103 to
+116.581 mV, also just over its tolerance, and took 962 CPU s against 995 s.
