@@ -169,7 +169,8 @@ applied, the state in which bench wake takes its trained values, so the data and
 settled lane.
 
 The first pair of runs with EN high from the operating point (`signoff sim signoff/hogslice.toml lane
---corner typical`, with and without the shortened line below) counted 144 bits with 76 errors each.
+--corner typical`, with and without the shortened line below, on an earlier state of this change whose
+run folders were not kept) counted 144 bits with 76 errors each.
 Every decision was right (least agreement of a middle slicer 1), but the capture found order bits 6
 where the clock path and the logic had 4, and the capture hold fell from 1,348 to 530 ps. With EN high
 at the operating point, each flop of the release synchronizer in hs_clkctl holds either level through
@@ -177,7 +178,7 @@ its keeper, and the operating point left RSTA released and RSTB held. The A divi
 the operating point's state, and the odd one started in its other phase. In a wake, EN low clears
 those flops and the release comes on the first clock edges. The transient of the lane deck now starts
 with an `.ic` of 0 V on the outputs of the three release flops (first_q, second_q and third_q), which
-is the state that EN low leaves. A hand run of 2 ns of the lane deck at typical showed RSTA and RSTB
+is the state that EN low leaves. A hand run of 2 ns of the lane deck at typical (build/runs/ic_check) showed RSTA and RSTB
 low at the start with the `.ic` and RSTA high without it. The operating point of every other node is
 that of the lane with EN high.
 
