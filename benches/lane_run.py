@@ -26,8 +26,9 @@ import samples  # noqa: E402
 import slicer_char  # noqa: E402
 import spice  # noqa: E402
 import superpose  # noqa: E402
-# one fixed reference step for every threshold error, the mismatch bench's own
-from mismatch import STEP_REFERENCE as REFERENCE_STEP  # noqa: E402
+# the mismatch bench's reference steps: the typical one as the first centre of a nominal run's search,
+# and a sample's threshold errors against its own corner's nominal step
+from mismatch import STEP_REFERENCE as REFERENCE_STEP, reference_step  # noqa: E402
 import training  # noqa: E402
 import wake  # noqa: E402
 import waveform  # noqa: E402
@@ -190,7 +191,7 @@ def characterise(header, netlist, vdd, folder, kind="lane", seeded=False):
         if kind == "model":
             count = samples.SLICERS if seeded else 1
             transfer_job = pool.submit(samples.slicer_transfers, header, netlist, folder / "transfers", common,
-                                       REFERENCE_STEP, count)
+                                       sample_reference_step() if seeded else REFERENCE_STEP, count)
         if kind == "model":
             pulse_job = pool.submit(model_pulse, header, netlist, vdd, folder / "pulse")
             half_job = pool.submit(model_pulse, header, netlist, vdd, folder / "pulse_half", True)
@@ -239,6 +240,13 @@ def pulse_figures(h, base):
             "frontend_offset_mv": 1e3 * base}
 
 
+def sample_reference_step():
+    """The nominal step of this run's corner (bench mismatch's reference for it), so that a mismatch
+    sample's threshold errors hold only what the sample adds to its corner's scale. A corner without
+    a measured reference fails."""
+    return reference_step(os.environ.get("SIGNOFF_CORNER"))
+
+
 def nominal_model(header, netlist, vdd, folder):
     """Bench model without a mismatch sample: the corner's pulse and the six-slicer placement on it."""
     h, start, base = model_pulse(header, netlist, vdd, folder / "pulse")
@@ -272,7 +280,7 @@ def model_rows(h, delay, extra, figures):
     h_half = extra["half"][0]
     half = placing.place(h_half, STEP, UI_HALF_SPEED, noise=split)
     model = samples.SampleModel(h, STEP, UI, delay["a1"] - delay["a0"], extra["transfers"], extra["residual"], split,
-                                REFERENCE_STEP, h_half, UI_HALF_SPEED)
+                                sample_reference_step(), h_half, UI_HALF_SPEED)
     figures.update(samples.error_rate_rows(model, six, four, half))
     figures.update(comparison_rows(model, six, four))
     return six, model
@@ -511,7 +519,7 @@ def main(kind):
         np.savez(folder / "model.npz", h=h, h_half=extra["half"][0], transfers=extra["transfers"],
                  trims=np.array(model.trims), residual=extra["residual"], skew=delay["a1"] - delay["a0"],
                  noise=np.array([model.noise.frontend, model.noise.slicer, model.noise.jitter]),
-                 lags=model.noise.lags, correlation=model.noise.correlation, reference_step=REFERENCE_STEP,
+                 lags=model.noise.lags, correlation=model.noise.correlation, reference_step=model.reference_step,
                  instants=placement.instants, threshold_a=placement.thresholds["a"],
                  threshold_b=placement.thresholds["b"])
     else:

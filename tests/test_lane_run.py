@@ -198,3 +198,17 @@ def test_clipped_flash_stacks_its_codes_on_the_dac_limits():
     codes = np.round(nominal[0] / model.reference_step).astype(int)
     assert codes.tolist()[:4] == [-40] * 4 and codes.tolist()[-4:] == [40] * 4
     assert np.all(np.diff(codes) >= 0) and codes[7] == 0
+
+
+def test_a_sample_is_judged_against_its_own_corners_step(monkeypatch):
+    import mismatch
+    for corner, step in mismatch.STEP_REFERENCES.items():
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+        assert lane_run.sample_reference_step() == step
+    assert mismatch.STEP_REFERENCES["slow"] != mismatch.STEP_REFERENCES["typical"]
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    with pytest.raises(mismatch.BenchError):
+        lane_run.sample_reference_step()
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(mismatch.BenchError):
+        lane_run.sample_reference_step()
