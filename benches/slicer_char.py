@@ -287,6 +287,13 @@ def narrowing_search(decide, centres, half_widths, levels, kept, resolution, rou
     `kept` of them. The estimate is within half a spacing of the threshold, so the outer levels
     would only repeat known decisions, and the kept levels are the full grid's own. A threshold
     outside the swept levels moves the window to the far side of them.
+
+    A slicer decides with a little memory of its last decisions, so a threshold that sits on a level
+    shared by two neighbouring windows can give all ones in one window and all zeros in the other.
+    Where a window of one decision follows a window of the other, the threshold lies between the
+    two windows' facing levels: it is taken as their mean if they lie within one spacing of each
+    other at a spacing within the resolution, and is otherwise searched again over the gap between
+    them, in place of moving the window back and forth.
     """
     centres = np.asarray(centres, dtype=float).copy()
     half_widths = np.broadcast_to(np.asarray(half_widths, dtype=float), centres.shape).copy()
@@ -299,9 +306,17 @@ def narrowing_search(decide, centres, half_widths, levels, kept, resolution, rou
     narrowing = np.zeros(centres.size, dtype=bool)
     initial = np.ones(centres.size, dtype=bool)
     middle = slice((levels - kept) // 2, (levels + kept) // 2)
+    # the last round's sweep of one decision: (decision, its level that faces the threshold)
+    uniform = [None] * centres.size
+    # slicers placed between two such windows; they repeat their last sweep and are not read again
+    settled = np.zeros(centres.size, dtype=bool)
+    sweeps = []
     for round_number in range(rounds):
-        sweeps = []
+        last_sweeps, sweeps = sweeps, []
         for k in range(centres.size):
+            if settled[k]:
+                sweeps.append(last_sweeps[k])
+                continue
             count = first_levels if initial[k] else levels
             grid = np.linspace(centres[k] - half_widths[k], centres[k] + half_widths[k], count)
             sweeps.append(grid[middle] if narrowing[k] else grid)
@@ -313,15 +328,29 @@ def narrowing_search(decide, centres, half_widths, levels, kept, resolution, rou
             decisions = np.asarray(decisions, dtype=int)
             if decisions.size != len(sweep):
                 raise CharacterisationError(f"slicer {k}: {decisions.size} decisions for {len(sweep)} levels")
+            if settled[k]:
+                continue
             spacing = sweep[1] - sweep[0]
-            if np.all(decisions == 1):
-                centres[k] = sweep[0] - half_widths[k]
+            if np.all(decisions == decisions[0]):
+                decision = int(decisions[0])
+                facing = sweep[0] if decision == 1 else sweep[-1]
+                last, uniform[k] = uniform[k], (decision, facing)
+                if last is not None and last[0] != decision:
+                    ones_from = facing if decision == 1 else last[1]
+                    zeros_to = facing if decision == 0 else last[1]
+                    gap = abs(ones_from - zeros_to)
+                    if spacing <= resolution and gap <= spacing:
+                        found[k] = (ones_from + zeros_to) / 2
+                        settled[k] = True
+                        continue
+                    centres[k], half_widths[k] = (ones_from + zeros_to) / 2, gap / 2 + spacing
+                    narrowing[k] = done = False
+                    initial[k] = False
+                    continue
+                centres[k] = sweep[0] - half_widths[k] if decision == 1 else sweep[-1] + half_widths[k]
                 narrowing[k] = done = False
                 continue
-            if np.all(decisions == 0):
-                centres[k] = sweep[-1] + half_widths[k]
-                narrowing[k] = done = False
-                continue
+            uniform[k] = None
             try:
                 found[k] = threshold_from_decisions(sweep, decisions)
             except CharacterisationError as error:

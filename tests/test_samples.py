@@ -180,3 +180,27 @@ def test_staircase_deck_keeps_its_devices_whatever_the_codes(tmp_path):
         return [line.split()[0] for line in deck.splitlines() if line and line[0] in "XRCVI"]
     assert devices(first) == devices(second)
     assert first.count(" hs_slicer\n") == 12 and first.count("hs_srlatch") == 12 and "hs_demux" not in first
+
+
+def hysteretic_decider(threshold, band):
+    """A slicer whose decision holds until the level passes the threshold by `band` the other way,
+    each sweep starting from the decision of its own first level."""
+    def decide(sweeps, name):
+        rows = []
+        for levels in sweeps:
+            state = int(levels[0] > threshold)
+            row = []
+            for level in levels:
+                state = int(level > threshold + band) if state == 0 else int(level > threshold - band)
+                row.append(state)
+            rows.append(np.array(row))
+        return rows
+    return decide
+
+
+def test_search_settles_a_threshold_between_windows_of_opposite_decisions():
+    # with 2 mV of memory a window edge can land where the window above decides all ones and the
+    # window below all zeros, which moved the window back and forth until the rounds ran out
+    for threshold in np.arange(0.090, 0.130, 0.0001):
+        found = samples.search(hysteretic_decider(threshold, 2e-3), np.array([31 * 3.418e-3]), 0.064)
+        assert abs(found[0] - threshold) <= 2e-3 + samples.RESOLUTION / 2
