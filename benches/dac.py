@@ -12,6 +12,7 @@ import spice  # noqa: E402
 IREF = 50e-6
 COMMON_MODE = 0.8
 CODES = range(-64, 64)
+CELL = "hs_slicer"
 
 
 class BenchError(RuntimeError):
@@ -49,6 +50,41 @@ def complement_lines(instance, vdd, code_input, condition=None):
         else:
             lines.append(f"bhold{bit} {node} 0 i = {condition} ? v({node}) - ({target}) : 0")
     return lines
+
+
+def separate_fingers(text, cell=CELL):
+    """The netlist with every transistor of `cell` that carries m=N written as N transistors of m=1.
+
+    The kit draws a width and a length error for each instance, and its threshold and mobility
+    errors shrink with the square root of m times the area. The width error of a merged DAC source
+    (one instance of m=64) therefore moves all its 64 units together, where the 64 drawn fingers
+    each have their own, so a merged netlist puts about sqrt(64) = 8 times too much width error on
+    the sign bit's step. Each finger of the layout is its own transistor again here, as the
+    extraction lists it and as a schematic instance with m stands for."""
+    lines, inside, found, split = [], False, False, 0
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+        elif head == ".ends":
+            inside = False
+        if inside and words and words[0][0] in "xX" and any(w.startswith("sg13_") for w in words[1:6]):
+            multiplier = [w for w in words if w.lower().startswith("m=")]
+            if len(multiplier) > 1:
+                raise BenchError(f"{words[0]}: more than one m")
+            count = round(float(multiplier[0].split("=", 1)[1])) if multiplier else 1
+            if multiplier and (count < 1 or count != float(multiplier[0].split("=", 1)[1])):
+                raise BenchError(f"{words[0]}: m is not a whole number")
+            if count > 1:
+                rest = [w for w in words[1:] if not w.lower().startswith("m=")]
+                lines += [" ".join([f"{words[0]}_f{k}"] + rest + ["m=1"]) for k in range(count)]
+                split += 1
+                continue
+        lines.append(line)
+    if not found:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    return "\n".join(lines) + "\n", split
 
 
 def deck(header, netlist, vdd):
@@ -144,7 +180,12 @@ def main():
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dac")
-    log = spice.run(deck(header, netlist, spice.corner_vdd(header)), folder, "dac")
+    folder.mkdir(parents=True, exist_ok=True)
+    text, split = separate_fingers(Path(netlist).read_text())
+    fingers = folder / "cells_fingers.spice"
+    fingers.write_text(text)
+    log = spice.run(deck(header, fingers, spice.corner_vdd(header)), folder, "dac")
+    print(f"merged_devices_split = {split}")
     for name, value in figures(parse_log(log)).items():
         print(f"{name} = {value:.6g}")
     print(f"bench_cpu_s = {spice.bench_cpu_seconds():.6g}")

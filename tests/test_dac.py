@@ -151,3 +151,36 @@ def test_conditional_hold_draws_no_current_while_its_condition_is_false():
     for bit, line in enumerate(lines):
         assert line.startswith(f"bhold{bit} xslicer.d{bit}b 0 i = v(sweep) > -0.5 ? ")
         assert line.endswith(" : 0")
+
+
+MERGED = """* two cells
+.subckt hs_slicer A B VSSA
+XM5 sink6 IDAC VSSA VSSA sg13_lv_nmos w=0.5u l=4u as=9.9687e-14 ad=9.5e-14 ps=9.3e-07 pd=8.8e-07 m=3
+XM6 a b VSSA VSSA sg13_lv_nmos w=2u l=0.13u m=1
+C1 a 0 1f
+.ends hs_slicer
+.subckt hs_bias A VSSA
+xidac0 A g VSSA VSSA sg13_lv_nmos w=2u l=1u m=4
+.ends hs_bias
+"""
+
+
+def test_merged_fingers_of_the_slicer_become_separate_transistors():
+    text, split = dac.separate_fingers(MERGED)
+    lines = text.splitlines()
+    assert split == 1
+    fingers = [line for line in lines if line.startswith("XM5_f")]
+    assert len(fingers) == 3
+    assert all(line.endswith(" m=1") and "m=3" not in line and "w=0.5u l=4u" in line for line in fingers)
+    assert "XM6 a b VSSA VSSA sg13_lv_nmos w=2u l=0.13u m=1" in lines
+    assert "C1 a 0 1f" in lines
+    # other cells keep their multipliers
+    assert "xidac0 A g VSSA VSSA sg13_lv_nmos w=2u l=1u m=4" in lines
+
+
+@pytest.mark.parametrize("text", [MERGED.replace("hs_slicer", "hs_other"),
+                                  MERGED.replace("m=3", "m=2.5"),
+                                  MERGED.replace("m=3", "m=3 m=2")])
+def test_separating_fingers_refuses_what_it_cannot_read(text):
+    with pytest.raises(dac.BenchError):
+        dac.separate_fingers(text)
