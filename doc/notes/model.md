@@ -131,14 +131,36 @@ Both rows are from `signoff sim signoff/hogslice.toml model --corner slow --samp
 
 Each slow sample finds its own threshold errors without a closed-loop transient:
 
-- One deck holds the sample's twelve slicers, each with its SR latch (its Q and QB loaded by 2 fF in place of the demux, which does not act on the threshold). Its devices are the same whatever the codes and levels, so every run at one seed draws the same mismatch. Staircases find each slicer's threshold at codes 31 and -32 to 1 mV (levels 1 mV apart in the last round). The second code is searched around the first result moved by 63 reference steps.
+- One deck holds the sample's twelve slicers, each with its SR latch (its Q and QB loaded by 2 fF in place of the demux, which does not act on the threshold). Its devices are the same whatever the codes and levels, so every run at one seed draws the same mismatch. Staircases find each slicer's threshold at codes 31 and -32, narrowing until their levels are 3 mV apart or less (1.6 mV in the last round). The second code is searched around the first result moved by 63 reference steps.
 - The calibration search of hs_calibrate is applied to that transfer in the model: offset binary u = code + 64 from u = 0, each bit from 6 down to 0 tried and kept when more than 32 of 64 decisions read 1. The slicer is then counted again at u and at high = min(u + 1, 127), and the trim is high when the two counts hold more than 64 ones together, else high - 1. A decision reads 1 when the residual plus noise (the assumed 1.5 mV, a fixed seed for each slicer) is above the slicer's threshold at the trial code.
 - The residual is the front end's offset at the slicer inputs, the settled level of the pulse deck of the same sample. The feedthrough of the line into the isolated CTLE input, which bench frontend reads as 0.019 mV at the termination at typical, is left out.
-- The threshold error of a slicer is its threshold at its trimmed code plus the placement's code, less the residual, less the placement's code times the reference step (2.97085 mV, the nominal step at typical). The code sum saturates at -64 and 63, as in the logic.
+- The threshold error of a slicer is its threshold at its trimmed code plus the placement's code, less the residual, less the placement's code times the reference step of the sample's corner (bench mismatch's nominal step of that corner, 3.4180 mV at slow, where CI runs the samples). The code sum saturates at -64 and 63, as in the logic.
 
 The sampling delay and the even-odd skew of a sample are measured on the corner's nominal devices. The delay search steps code-0 slicers by 50 mV and reads each probe from a different slicer, and at sample 2 the sample's offsets made its decisions non-monotonic, so the run failed. Sample 1 was run before this change, with its delay on mismatched devices (skew 28 ps against 9 ps without mismatch).
 
 The rows take the worse of the even and odd slicer sets (the odd groups sample later by the measured even-odd skew). The four-slicer row uses the first two slicers of each group. The flash's fifteen thresholds reuse the sample's twelve transfers in turn.
+
+## Reference step of a sample's corner
+
+Until this change a sample's threshold errors were taken against the typical nominal step (3.2343 mV) at every corner, so at slow, whose nominal step is 3.4180 mV, a slicer 38 codes from its trim carried about 7 mV of the corner's own scale as if it were the sample's error. A sample is now judged against its corner's nominal step (`sample_reference_step` in `benches/lane_run.py`), as bench mismatch judges it, so that the model knows the corner's scale and only the sample's error counts. A corner without a measured reference fails. A nominal run of bench model, which places on the pulse alone, keeps the typical step as the first centre of its staircase and takes no threshold error from it, so `make crossed` runs at slow_cold as before.
+
+Slow samples 1 and 2 of `signoff sim signoff/hogslice.toml model --corner slow --samples 2 -j 2` on commit f5b96a1 (run folder build/runs/s12_corner_ref of a clone, on this machine beside a CI run), against sample 1 of the clean-clone CI run of commit d4623d6, which used the typical step (its sample 2 failed in the search below):
+
+| Figure | Sample 1, typical step | Sample 1, slow step | Sample 2, slow step |
+|---|---|---|---|
+| log10 BER, six slicers, full and half speed | -300, -273.9 | -300, -264.7 | -300, -300 |
+| noise for 1e-12: six, four, flash within the DAC's range | 26.27, 22.70, 25.08 mV | 26.13, 22.66, 25.34 mV | 26.59, 23.09, 26.09 mV |
+| the same, flash clipped to the DAC's range | 19.54 mV | 20.35 mV | 20.43 mV |
+| six, four and flash with all noise in the front end | 20.58, 20.04, 19.63 mV | 20.51, 20.03, 19.64 mV | 20.88, 20.38, 20.15 mV |
+| bench_cpu_s | 537 | 489 | 477 |
+
+The margins moved by less than 0.3 mV, and by 0.8 mV for the clipped flash, whose outer thresholds sit farthest from the trim.
+
+## Threshold search between windows of opposite decisions
+
+In the clean-clone CI run of commit d4623d6, slow samples 2, 4 and 5 of bench model failed with "the search did not reach 3 mV in 6 rounds", and so did sample 1 of the run above before the fix. In each, read back from the run's staircase tables (code 31), one or two slicers gave all ones in the third round over six levels 1.58 mV apart, whose lowest level x was the first after the warm cycle. The window then moved below, and the fourth round's ten levels, rising to x as their last, gave all zeros. The search moved the window back and forth between the two until the rounds ran out: the level x decided 1 as the first level of a window and 0 as the last of a window that rose to it. We did not look further into which memory of the deck or of the slicer makes the first decision of a window differ by a few millivolts from a later one; the resized slicer's larger latch came in with these failures, and the earlier CI runs of the same samples never met them.
+
+The search (`narrowing_search` in `benches/slicer_char.py`, which the slicer, lane, wake and sample staircases share) now takes a window of one decision that follows a window of the other as a bracket: the threshold lies between the two windows' facing levels, and it is their mean when they are within one spacing of each other at a spacing within the resolution, or else it is searched again over the gap. A slicer so placed repeats its last sweep in later rounds and is not read again. Replayed from the tables of the failed samples of the CI run, every slicer of code 31 then ended in the fourth round, the stuck ones at the shared level (120.02 mV for sample 2's slicer 8, 110.53 and 96.31 mV for sample 4's slicers 5 and 11, 110.53 mV for sample 5's slicer 9). `tests/test_samples.py` holds the search on a synthetic slicer with 2 mV of memory at 401 thresholds, where the old search failed at some. The other searches take the new branch only where a window of one decision follows a window of the other, where the old search moved the window back. @@SAME@@
 
 ## Settled level of a sample's pulse
 

@@ -310,3 +310,19 @@ The drawn slicer's own bench, `signoff sim signoff/hs_slicer.toml resolve --corn
 Bench resolve's decks at code 0, slow and -40 C, run again by hand with 4, 2 and 1 mV either side of the threshold, show the band in which the slicer makes no decision before the next edge unchanged in size. Both cells made every decision at 4 mV (worst 1013.8 ps before and 922.7 ps after), and both missed a decision at 2 and 1 mV.
 
 The two added resolve decks cost bench slicer about 30 to 45 CPU seconds a corner. The bench of commit 315c02f, run by hand as `python3 benches/slicer.py` with the SIGNOFF variables set to the header and cells of the before runs at slow and -40 C and at typical, printed 684.3 and 456.4 ps at code 0 and 0.8 V, with every threshold as in the new bench's runs, and took 110.5 CPU s at each. The new bench took 138.8 and 155.0 CPU s on the same cells. All these runs shared this machine (8-core AMD EPYC) with other jobs, so their CPU times differ by a few tens of seconds from run to run.
+
+## DAC steps of merged fingers
+
+The clean-clone CI run of commit d4623d6 failed row threshold_monotonic_mismatch: bench dac found one step that does not rise in sample 3 at typical, slow and fast and in sample 1 at fast, each at code 0, the sign bit's step (worst DNL 1.23, 1.14, 1.31 and 1.07 LSB). Every earlier CI run had found none. The resized slicer lists its devices in another order, so the same seeds draw other mismatch.
+
+The cause lies in the netlist, not in the drawn DAC. For each instance the kit draws a width error of 4 nm and a length error of 2 nm that do not shrink with m, besides threshold and mobility errors that shrink with the square root of m times the area. The lane benches simulate the extraction with its parallel fingers merged (`layout/merge_fingers.py`), so the sign bit's 64 unit fingers become one instance of m=64 and share one width error: 0.8% of a 0.5 um unit times 64, about 0.5 LSB of sigma on that step, where 64 drawn fingers with their own errors give sqrt(64) times less. The schematic's XU6 (m=64) has the same fault.
+
+Bench dac now writes the slicer of `$SIGNOFF_NETLIST` with every transistor of m=N as N transistors of m=1 (`separate_fingers` in `benches/dac.py`, 14 instances split), so each finger of the layout is its own transistor again, and prints merged_devices_split. The failing decks, rerun by hand with signoff's unmerged extraction in place of the merged one (typical sample 3, typical sample 1 and fast sample 3 of the CI run's folders), gave a worst DNL of 0.28, 0.13 and 0.38 LSB at code 0 and no step that does not rise, in 7 to 12 CPU s against 3 to 4 s. With the bench as changed, `signoff sim signoff/hogslice.toml dac --corner CORNER --samples 12 -j 2` on commit 259b237 (run folders build/runs/dac_fingers_typical, slow and fast of a clone, on this machine beside a CI run) gave:
+
+| Corner | Steps that do not rise, 12 samples | Worst DNL | Least step | LSB at the gates | CPU s, 12 samples |
+|---|---|---|---|---|---|
+| typical | 0 | 0.79 LSB | 0.40 LSB (sample 7) | 3.15 to 3.41 mV | 71 |
+| slow | 0 | 0.68 LSB | 0.51 LSB (sample 7) | 3.29 to 3.52 mV | 26 |
+| fast | 0 | 0.91 LSB | 0.28 LSB (sample 7) | 3.04 to 3.33 mV | 114 |
+
+The same seeds draw other values with the split netlist, because it holds more instances, so these samples are not the samples of the failing run. Benches mismatch, model, lane, slicer and wake still simulate the merged netlist, which costs 2.6 times less time: there the sign bit's step, and every other step of the DAC and each merged pair's offset, carry more width error than the drawn fingers would, so their threshold errors after trim and offsets before it are larger than the layout's. That is the safe side for the rows they judge, and it is not corrected.
