@@ -325,4 +325,4 @@ Bench dac now writes the slicer of `$SIGNOFF_NETLIST` with every transistor of m
 | slow | 0 | 0.68 LSB | 0.51 LSB (sample 7) | 3.29 to 3.52 mV | 26 |
 | fast | 0 | 0.91 LSB | 0.28 LSB (sample 7) | 3.04 to 3.33 mV | 114 |
 
-The same seeds draw other values with the split netlist, because it holds more instances, so these samples are not the samples of the failing run. Benches mismatch, model, lane, slicer and wake still simulate the merged netlist, which costs 2.6 times less time: there the sign bit's step, and every other step of the DAC and each merged pair's offset, carry more width error than the drawn fingers would, so their threshold errors after trim and offsets before it are larger than the layout's. That is the safe side for the rows they judge, and it is not corrected.
+The same seeds draw other values with the split netlist, because it holds more instances, so these samples are not the samples of the failing run. Benches mismatch, model, lane, slicer and wake still simulate the merged netlist, which costs 2.6 times less time: there the sign bit's step, and every other step of the DAC and each merged pair's offset, carry more width error than the drawn fingers would, so their offsets and threshold errors spread wider over the samples than the layout's would. We have not corrected them, and have not measured by how much they would narrow.
