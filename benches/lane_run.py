@@ -240,6 +240,11 @@ def pulse_figures(h, base):
             "frontend_offset_mv": 1e3 * base}
 
 
+def saved_names():
+    """Columns of the whole-lane transient's result, in the order of its saves."""
+    return ["fp", "fn", "ckl", "en"] + [f"q{i}" for i in range(24)] + wake.auxiliary_nets(12)
+
+
 def sample_reference_step():
     """The nominal step of this run's corner (bench mismatch's reference for it), so that a mismatch
     sample's threshold errors hold only what the sample adds to its corner's scale. A corner without
@@ -417,8 +422,7 @@ def run_lane(header, netlist, vdd, folder, h, start, instants, delay, plan, code
         sensitivity_job = pool.submit(wake.aux_sensitivity, header, netlist, common_mode, folder / "sensitivity")
         spice.run(deck, folder / "lane", "lane")
         sensitivity = sensitivity_job.result()
-    names = ["fp", "fn", "ckl", "en"] + [f"q{i}" for i in range(24)] + auxiliary
-    time, waves = waveform.read_wrdata(folder / "lane" / "result.txt", names)
+    time, waves = waveform.read_wrdata(folder / "lane" / "result.txt", saved_names())
     outputs = np.array([waves[f"q{i}"] for i in range(24)])
     if not waves["en"][0] > vdd / 2:
         raise RuntimeError("the lane transient does not start with EN high")

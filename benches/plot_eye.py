@@ -17,8 +17,7 @@ import waveform  # noqa: E402
 def main(run, out):
     run = Path(run)
     placement = json.loads((run / "placement.json").read_text())
-    names = ["fp", "fn", "ckl"] + [f"q{i}" for i in range(24)]
-    time, waves = waveform.read_wrdata(run / "lane" / "result.txt", names)
+    time, waves = waveform.read_wrdata(run / "lane" / "result.txt", lane_run.saved_names())
     signal = 1e3 * (waves["fp"] - waves["fn"])
     instants = {group: 1e-12 * value for group, value in placement["instants_ps"].items()}
     ui = lane_run.UI

@@ -587,3 +587,125 @@ The analog, model and CPU findings of the same review:
        Again on commit 4970621, each command in a fresh clone of its own with an empty HOME: the pip
        install, then ``make lane`` ran bench lane to its end (0 PRBS7 errors in 144 bits, margin
        agreement 8.5%, 2,153 CPU s, 34 minutes), and ``make test`` passed (633).
+
+Fourth review
+-------------
+
+Beyond the specification: the margins where the specified ranges meet, read on a clean-clone CI
+run of commit e84de03 and short runs on copies. The figures in the last column come from the
+clean-clone ``.ci/run`` of commit a419a49 on this machine (vm, 8 cores, AMD EPYC) unless they
+name another run. R60 to R63 concern the on-chip phases of the plan, which are not built, and R64 the CPU room
+of new benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R53
+     - The lane deck raised EN 2 ns into its transient, so the counted bits (148 to 250 ns after
+       EN) were decided while bench wake's thresholds were still settling (227, 388 and 172 ns).
+     - high
+     - The lane starts from the operating point with EN high and the trained codes applied, with
+       an ``.ic`` of 0 V on the three release flops of hs_clkctl, the state that EN low leaves.
+       The bench saves the auxiliary gates and prints threshold_settle_mv, each slicer's distance
+       from its settled threshold as a mean over the clock period before its first counted
+       decision, and threshold_settle_edge_mv at the edges themselves.
+     - Own row lane_threshold_settled (2 mV at most) and prbs_errors at every corner:
+       0.26, 0.30, 0.32 mV at typical, slow and fast, with 3.0 to 3.5 mV of kickback at the edges;
+       ``tests/test_lane_settle.py`` holds the reading of the period. The lane note records the
+       runs before the ``.ic`` (76 errors from the wrong order bits).
+   * - R54
+     - The slicer resolved 20 mV in 684 to 700 ps at slow and -40 C, judged by nothing.
+     - high
+     - Latch NMOS 3 to 4.5 um, latch PMOS 3 to 2 um, first inverters 3/0.6 um and drivers 1.2/3 um
+       (P/N), redrawn by its script. Bench slicer resolves at the lane's input common mode at
+       codes -64, 0 and +63 and prints the worst.
+     - Rows resolve_time and resolve_time_cold: 574.2 ps at slow and 626.5 ps at slow
+       and -40 C (698.1 ps before, the slicer note); the drawn slicer's own bench
+       500.9 ps at slow. DRC and LVS in ``signoff/hs_slicer.toml``.
+   * - R55
+     - Benches demux and clocks loaded each clock net with about half of what the lane hangs on it.
+     - medium
+     - Both benches load each net with the lane top's wire and one measured pin capacitance for
+       each slicer or demux that the lane hangs there (about 44 and 8 fF, measured in the same run
+       on the extracted slicer and the demux), and bench demux copies the drawn output inverters.
+     - Rows demux_setup_margin (256.3 ps at slow, 290.8 ps before) and group_order (0 of 24
+       at every corner).
+   * - R56
+     - ``make mismatch-corners`` left 8 of 12 samples above 20 mV at fast (31.5 mV), judged
+       against the typical step.
+     - high
+     - The mismatch note's analysis put 63% of the step's rise from slow to fast on VDDA and 44% on
+       the process. hs_bias now mirrors the DAC current from IREF, so the step follows VDDA far
+       less and the rppd corner moves it against the process (from slow to fast -0.047 mV in the
+       reduced deck, against +0.766 mV before). Bench mismatch judges slow and fast against
+       their own nominal steps (3.4180 and 3.1359 mV, written into the bench with their runs), and
+       bench model takes a mismatch sample's threshold errors against its corner's step too.
+     - ``make mismatch-corners`` on commit d4623d6, recorded in the mismatch note: every sample
+       within 20 mV, 14.66 mV at most at slow and 14.85 mV at fast, with the nominal steps 0.70% and
+       0.91% above their references; ``make`` exits with an error because ``signoff sim`` also
+       judges the typical-only row mismatch_reference_step there. ``tests/test_mismatch.py`` and
+       ``tests/test_lane_run.py`` hold each corner's reference.
+       Bench slicer's steps 3.40, 3.45, 3.39 mV at typical, slow and fast. Not covered: the crossed corner
+       of ff transistors with wcs passives gives 4.05 mV in a reduced deck, above the 4.0 mV limit;
+       bench slicer was not run there.
+   * - R57
+     - The estimate fell with rising noise where the table scale changed, so the margin had two
+       roots (21.73 or 20.65 mV).
+     - medium
+     - The tables are formed once at 1.5 mV and 8 ps and held; the margin is the first crossing of
+       1e-12 in a scan up from 0.5 mV.
+     - ``tests/test_stored_pulses.py``: the estimate monotonic in 0.25 mV steps on the stored
+       typical and slow placements, and a scan from 1.5 mV giving the margin of one from 0.5 mV;
+       the model rows in bench model.
+   * - R58
+     - The phase scan placed pairs on a 2 mV grid where the placement stacks thresholds 1 mV apart.
+     - low
+     - The phase scan uses the placement's 1 mV candidate grid.
+     - ``tests/test_stored_pulses.py``: one, two and three slicers a phase under slicer noise on the
+       stored slow pulse. A listed miss stays in as an expected failure: with 9.4 m more cable two
+       slicers a phase give 1e-34.43 against 1e-34.46 for one (the model note).
+   * - R59
+     - The CPU line did not say where it was taken.
+     - medium
+     - ``.ci/run`` prints the machine, its core count, its processor, and the first core's clock
+       and bogomips beside its CPU line; the README's table per bench names its run and machine. Of the levers: each joint eye is kept
+       within a process, bounded to 512 MiB (the same figures; no measurable saving at that bound);
+       the line delay cut from the lane deck moved the slow margin by 1.01 mV against a 0.5 mV
+       tolerance and was not taken; smooth clocks in the sample staircases moved a typical threshold
+       by one grid spacing in an earlier pair and were not taken (the slicer note).
+     - ``.ci/run``'s CPU line: 9,155 CPU s on vm, 8 cores, AMD EPYC, within the budget of
+       12,000 s, so the pending row cpu_budget is gone; the README's table gives each bench.
+   * - R60
+     - The interpolator cannot meet its linearity budget with sharp phases into its mixing node.
+     - high
+     - Ramped phases of about twice the spacing and a restoring stage (the plan).
+     - Not covered yet: hs_quad, hs_pi and bench pi are not built. They lie beyond the
+       specification and no limit of theirs is locked yet, so no row of ``signoff/pending`` holds
+       them; the plan's section On-chip phases does.
+   * - R61
+     - A phase trained once drifts off the eye with a free-running local clock.
+     - high
+     - The version with on-chip phases takes a clock frequency-locked to the far end.
+     - Not covered yet: that version is not built.
+   * - R62
+     - A divider reset in idle loses the half-rate parity.
+     - high
+     - hs_quad runs through idle and is reset only at power-up.
+     - Not covered yet: hs_quad is not built.
+   * - R63
+     - A phase-code step can glitch CKL.
+     - medium
+     - One Gray-coded register a phase, one step a write.
+     - Not covered yet: the phase registers are not in the logic.
+   * - R64
+     - The new benches had no CPU room.
+     - medium
+     - Each new bench gets a measured target before it joins CI.
+     - Bench slicer's two added resolve decks: about 30 to 45 CPU s a corner (the slicer note), in
+       the README's table. Benches pi and lane_pi are not built.

@@ -23,60 +23,68 @@ DAC on an auxiliary input pair, which also trims the slicer's offset.
 ## Results
 
 All figures come from transistor-level ngspice runs unless they say *model* or *logic*. The slicer is
-drawn: every bench that holds a slicer (lane, model, slicer, mismatch, dac, power, wake) simulates its
-extracted layout, capacitance only, with its parallel fingers merged. The other blocks are schematics
-with junction areas, and the wires between blocks carry estimated loads. The figures are those of the
-whole `.ci/run` on a clean clone of commit 4970621, each from the bench named in the last column; the
+drawn: every bench that holds a slicer (lane, model, slicer, mismatch, dac, power, wake, clocks,
+demux) simulates its extracted layout, capacitance only, with its parallel fingers merged; bench dac
+splits them again, one transistor a finger, as the layout has them (the slicer note, DAC steps of
+merged fingers). The other blocks are schematics with junction areas, and the wires between blocks
+carry estimated loads. The figures are those of the whole `.ci/run` on a clean clone of commit
+a419a49 (vm, 8 cores, AMD EPYC), each from the bench named in the last column, except the threshold errors
+at slow and fast, which come from `make mismatch-corners` on commit d4623d6 (the mismatch note). The
 drawn slicer's own figures come from `signoff run signoff/hs_slicer.toml` in the same run. The lane
 ran on the codes, tables and order bits that the logic found by its own calibration and training on
-that corner's model.
+that corner's model. The whole-lane transient starts from the operating point with EN high and the
+trained codes applied, so every counted bit is decided on settled thresholds.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, pad to word, through the channel | 0 | 0 | 0 | 0 | bench lane |
 | PRBS7 bits counted after the fill | 144 | 144 | 144 | 127 or more | bench lane |
-| Sampling margin at the slicers, transistors | 125.7 mV | 155.1 mV | 117.1 mV | | bench lane |
-| Sampling margin, model against transistors | 8.5% | 6.0% | 2.8% | 20% at most | bench lane |
-| Main cursor at the slicers | 166.9 mV | 177.9 mV | 152.9 mV | | bench lane |
-| Phase B after phase A, chosen by the model | 50 ps | 75 ps | 75 ps | | bench lane |
+| Sampling margin at the slicers, transistors / model | 141.4 / 133.8 mV | 152.1 / 141.9 mV | 115.7 / 113.0 mV |  | bench lane |
+| Sampling margin, model against transistors | 5.4% | 6.7% | 2.3% | 20% at most | bench lane |
+| Main cursor at the slicers | 166.9 mV | 178.2 mV | 152.9 mV |  | bench lane |
+| Phase B after phase A, chosen by the model | 75 ps | 100 ps | 100 ps |  | bench lane |
 | Order bits from the clock path, the logic's training and the capture | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | all equal | bench lane |
-| Least capture setup / hold at the logic's edges | 933 / 1348 ps | 930 / 1315 ps | 891 / 1376 ps | positive | bench lane |
-| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 913 / 1325 ps | 886 / 1381 ps | positive | bench lane |
-| Estimated BER on the logic's codes and tables (*model*) | below 1e-300 | below 1e-300 | 1e-249.5 | | bench lane |
-| Threshold step | 3.41 mV | 3.09 mV | 3.85 mV | 2.7 to 4.0 mV | bench slicer |
-| Threshold step at slow and -40 C | | 2.99 mV | | 2.7 to 4.0 mV | bench slicer |
+| Least capture setup / hold at the logic's edges | 904 / 1354 ps | 906 / 1318 ps | 865 / 1380 ps | positive | bench lane |
+| The same with every divider in its other phase (BSEL low) | 892 / 1361 ps | 889 / 1326 ps | 858 / 1384 ps | positive | bench lane |
+| Largest distance of a slicer's threshold from its settled value, mean over the clock period before its first counted decision | 0.26 mV | 0.30 mV | 0.32 mV | 2 mV at most (own row) | bench lane |
+| The same at the clock edges themselves, kickback included | 3.4 mV | 3.5 mV | 3.0 mV | printed | bench lane |
+| Estimated BER on the logic's codes and tables (*model*) | below 1e-300 | below 1e-300 | 1e-202.0 |  | bench lane |
+| Threshold step | 3.40 mV | 3.45 mV | 3.39 mV | 2.7 to 4.0 mV | bench slicer |
+| Threshold step at slow and -40 C |  | 3.32 mV |  | 2.7 to 4.0 mV (own row) | bench slicer |
 | Code steps that do not rise, of 12 codes with every major carry | 0 | 0 | 0 | 0 | bench slicer |
-| Threshold range, smaller side | 208.8 mV | 189.1 mV | 237.1 mV | 120 mV or more | bench slicer |
-| 20 mV resolved, loaded by the demux | 456 ps | 619 ps | 337 ps | 700 ps at slow | bench slicer |
-| Offset of the extracted slicer, code 0 | -5.5 mV | -4.4 mV | -4.4 mV | | bench slicer |
-| Demux setup margin after a 700 ps decision | | 291 ps | | positive | bench demux |
-| DAC code steps that do not rise, 12 samples | 0 | 0 | 0 | 0 | bench dac |
-| Threshold error after trim, worst of 12 samples | 17.1 mV | | | 20 mV at most | bench mismatch |
-| Threshold error before trim, worst of 12 samples | 49.5 mV | | | printed | bench mismatch |
-| Trimmed range, smaller side, least of 12 samples | 159.6 mV | | | 120 mV or more | bench mismatch |
-| Reference step, nominal netlist | 3.2593 mV | | | 3.2343 mV within 1% | bench mismatch |
-| Energy per bit at 1.25 GBd | 7.89 pJ/bit (9.86 mW) | | | 20 pJ/bit at most | bench power |
-| Energy per bit at 625 MBd, HALF set, 625 MHz clocks | 15.65 pJ/bit (9.78 mW) | | | 28 pJ/bit (stretch) | bench power |
-| Idle power, EN low, codes held, clocks running | 0.104 mW | 0.102 mW | 0.128 mW | 1 mW at most | bench power |
-| Thresholds within 2 mV of their trained values after EN, input referred, DAC and auxiliary common mode together | 227 ns | 388 ns | 172 ns | 500 ns | bench wake |
-| The DAC's differential voltage alone | 206 ns | 275 ns | 157 ns | | bench wake |
-| Auxiliary common mode within 2 mV of its trained level after EN | 225 ns | 395 ns | 168 ns | | bench wake |
-| Pad common mode in idle and after wake, largest excursion | 899.3 mV, 1.3 mV | 854.8 mV, 0.7 mV | 943.6 mV, 2.1 mV | | bench wake |
+| Threshold range, smaller side | 207.1 mV | 212.2 mV | 207.1 mV | 120 mV or more | bench slicer |
+| 20 mV resolved at the lane's input level, codes -64 / 0 / +63, loaded by the demux | 398 / 396 / 397 ps | 574 / 567 / 573 ps | 282 / 280 / 283 ps | 700 ps at slow, worst code | bench slicer |
+| The same at slow and -40 C |  | 626 / 614 / 622 ps |  | 700 ps, worst code | bench slicer |
+| Offset of the extracted slicer, code 0 | -5.5 mV | -4.4 mV | -5.5 mV |  | bench slicer |
+| Slicer clock pin, measured on the extracted slicer, and each group's clock load (three pins and the lane's wire) | 45.0 fF, 175.0 fF | 44.0 fF, 171.9 fF | 46.2 fF, 178.6 fF |  | bench clocks |
+| Demux setup margin after a 700 ps decision, with that clock load |  | 256 ps |  | positive | bench demux |
+| DAC code steps that do not rise, 12 samples, each finger its own transistor | 0 | 0 | 0 | 0 | bench dac |
+| Threshold error after trim, worst of 12 samples | 14.6 mV | 14.7 mV | 14.8 mV | 20 mV at most | bench mismatch (slow and fast: `make mismatch-corners`) |
+| Threshold error before trim, worst of 12 samples | 49.4 mV | 46.0 mV | 51.1 mV | printed | bench mismatch (the same) |
+| Trimmed range, smaller side, least of 12 samples | 161.5 mV | 176.6 mV | 152.2 mV | 120 mV or more | bench mismatch (the same) |
+| Reference step against the corner's nominal netlist | 3.2361 against 3.2343 mV | 3.4419 against 3.4180 mV | 3.1644 against 3.1359 mV | within 1% (own row at typical) | bench mismatch (the same) |
+| Energy per bit at 1.25 GBd | 7.95 pJ/bit (9.93 mW) | |  | 20 pJ/bit at most | bench power |
+| Energy per bit at 625 MBd, HALF set, 625 MHz clocks | 15.76 pJ/bit (9.85 mW) | |  | 28 pJ/bit (stretch) | bench power |
+| Idle power, EN low, codes held, clocks running | 0.104 mW | 0.133 mW | 0.128 mW | 1 mW at most | bench power |
+| Thresholds within 2 mV of their trained values after EN, input referred, DAC and auxiliary common mode together | 216 ns | 248 ns | 188 ns | 500 ns | bench wake |
+| The DAC's differential voltage alone | 194 ns | 234 ns | 165 ns |  | bench wake |
+| Auxiliary common mode within 2 mV of its trained level after EN | 213 ns | 233 ns | 187 ns |  | bench wake |
+| Pad common mode in idle and after wake, largest excursion | 899.3 mV, 1.3 mV | 854.8 mV, 0.8 mV | 943.6 mV, 2.1 mV |  | bench wake |
 | Data resumes after the SLEEP-clear write, worst of 8 wakes (*model*, *logic*) | 654.3 ns | 654.3 ns | 654.3 ns | 1000 ns | bench model |
-| Estimated BER, six slicers, full and half speed, 6 samples (*model*) | | below 1e-300 and 1e-280.6 | | 1e-12 at most | bench model |
-| Noise for 1e-12: six slicers, four, 4-bit flash within the DAC's range, least of 6 samples (*model*) | | 28.2, 25.6, 26.5 mV rms | | | bench model |
-| The same for the flash clipped to the DAC's range, and for six, four and the flash with all noise in the front end (*model*) | | 20.9; 20.6, 20.2, 19.7 mV rms | | | bench model |
+| Estimated BER, six slicers, full and half speed, 6 samples (*model*) |  | below 1e-300 and 1e-254.1 |  | 1e-12 at most | bench model |
+| Noise for 1e-12: six slicers, four, 4-bit flash within the DAC's range, least of 6 samples (*model*) |  | 26.1, 22.7, 25.3 mV rms |  |  | bench model |
+| The same for the flash clipped to the DAC's range, and for six, four and the flash with all noise in the front end (*model*) |  | 19.8; 20.5, 19.6, 19.6 mV rms |  |  | bench model |
 | Differential return loss to 625 MHz, pad and ESD at 200 fF | 31.6 dB | 26.0 dB | 25.8 dB | 14 dB or better | bench frontend |
-| CTLE / fan-out tail current | 377 / 1169 uA | 350 / 1067 uA | 411 / 1291 uA | | bench frontend |
+| CTLE / fan-out tail current | 377 / 1169 uA | 350 / 1067 uA | 411 / 1291 uA |  | bench frontend |
 | Wakes with a divider in another phase, of 24 | 0 | 0 | 0 | 0 | bench clocks |
-| Logic bench checks failed (*logic*) | 0 | | | 0 | bench logic |
-| Slicers flagged with an offset beyond the trim (*logic*) | 1 | | | 1 or more | bench logic |
-| Outputs unknown after reset, Icarus (*logic*) | 0 | | | 0 | bench logic |
-| Logic cells and flip-flops after the flow's synthesis (*logic*) | 9,272, 1,685 | | | | bench flow |
-| Routing violations of the placed and routed logic (*logic*) | 0 | | | 0 | bench flow |
-| Setup / hold slack of the routed logic, slow library (*logic*) | | +0.139 / +0.268 ns | | 0 ns or more | bench flow |
-| Setup / hold slack of the routed logic, fast library (*logic*) | | | +0.840 / +0.071 ns | 0 ns or more | bench flow |
-| Channel loss at 625 MHz (*model*) | 16.0 dB | | | | `make channel` |
+| Logic bench checks failed (*logic*) | 0 | |  | 0 | bench logic |
+| Slicers flagged with an offset beyond the trim (*logic*) | 1 | |  | 1 or more | bench logic |
+| Outputs unknown after reset, Icarus (*logic*) | 0 | |  | 0 | bench logic |
+| Logic cells and flip-flops after the flow's synthesis (*logic*) | 9,272, 1,685 | |  |  | bench flow |
+| Routing violations of the placed and routed logic (*logic*) | 0 | |  | 0 | bench flow |
+| Setup / hold slack of the routed logic, slow library (*logic*) |  | +0.139 / +0.268 ns |  | 0 ns or more | bench flow |
+| Setup / hold slack of the routed logic, fast library (*logic*) |  | | +0.840 / +0.071 ns | 0 ns or more | bench flow |
+| Channel loss at 625 MHz (*model*) | 16.0 dB | |  |  | `make channel` |
 
 The drawn slicer, from `signoff run signoff/hs_slicer.toml`:
 
@@ -84,93 +92,73 @@ The drawn slicer, from `signoff run signoff/hs_slicer.toml`:
 |---|---|---|
 | DRC, kit's KLayout deck | no violation | none |
 | LVS against `cells/hs_slicer.spice` | 78 devices and 16 ports match | match |
-| Area | 19,549 um2 (74.5 by 262 um) | |
-| Extracted wiring capacitance | 914 fF | |
-| 20 mV resolved at slow, extracted slicer alone, loaded by its SR latch and demux | 554.4 ps | 700 ps |
+| Area | 19,661 um2 (74.5 by 263.9 um) | |
+| Extracted wiring capacitance | 916.2 fF | |
+| 20 mV resolved at slow, extracted slicer alone, loaded by its SR latch and demux | 500.9 ps | 700 ps |
 | Planted layout fault (two input-row gates swapped) | caught by LVS | caught |
 
 Four planted faults are caught in the same run: the logic's placement taking the first candidate of
 its run (row logic_bench, 88 failed checks), the slicer layout's swapped gates (LVS), termination legs
-sized for 100 ohm each (row return_loss, 9.2 to 11.8 dB), and the bias loop's tail lengthened at the
-same width (row wake_resume, 1,268.7 ns at slow, where the wake had not settled 1.2 us after EN).
+sized for 100 ohm each (row return_loss, 9.2 to 11.8 dB), and the DAC reference's sink lengthened at
+the same width (row wake_resume, 1,268.7 ns at slow, where the DACs had not settled 1.2 us after
+EN).
 
 The lane at 625 MBd ran by `make lane-half` at typical, on commit d8fd45c, with HALF set and the
 codes and tables that the logic trained with HALF set on the half-speed model: 0 PRBS7 errors in 144
 symbols counted, a sampling margin of 105.1 mV against the model's 103.8 mV (1.3%), and capture setup
 and hold of 938 and 1354 ps. It took about 53 CPU minutes and is not part of CI. It has not been run
-since the bank of bins and the CONTROL rule, and slow and fast were not run. In CI, bench logic
-brings the logic up at half speed from reset and trains it with HALF set on the 625 MBd lane model
-(0 errors in 16,537 bits in the same run), then clears HALF in idle and trains again at full speed.
+since the bank of bins and the CONTROL rule, nor since the lane deck starts with EN high (that target
+still raises EN 2 ns into its transient), and slow and fast were not run. In CI, bench logic brings the
+logic up at half speed from reset and trains it with HALF set on the 625 MBd lane model (0 errors in
+16,537 bits in the same run), then clears HALF in idle and trains again at full speed.
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. The error rate is the model's estimate at slow over six mismatch samples, each with its own
-slicers' threshold errors after the calibration search, 1.5 mV rms of noise split in the ratio that
-`.noise` gives for the front end and one slicer, and 8 ps rms of jitter common to both phases. At
-this channel most arrangements sit at the model's floor, so the noise at which the estimate reaches
-1e-12 is the figure that compares six slicers, four slicers and the flash. Each arrangement is
-placed by the summed detector's own estimate under the same noise model, and the flash spreads its
-fifteen thresholds evenly over the smaller of its noiseless reach and the DAC's range.
+slicers' threshold errors after the calibration search, taken against the slow corner's own nominal
+step, 1.5 mV rms of noise split in the ratio that `.noise` gives for the front end and one slicer, and
+8 ps rms of jitter common to both phases. At this channel most arrangements sit at the model's floor,
+so the noise at which the estimate reaches 1e-12 is the figure that compares six slicers, four slicers
+and the flash. Each arrangement is placed by the summed detector's own estimate under the same noise
+model, its detector tables are formed once at the design point and held while the noise is raised,
+and the flash spreads its fifteen thresholds evenly over the smaller of its noiseless reach and the
+DAC's range.
 
-Six slicers win at the specified channel. In every one of the six slow samples of this run they
-reach 1e-12 at 28.2 to 29.4 mV rms, against 26.5 to 27.9 mV for the flash (six lead by 1.4 to 2.0 mV
-within each sample) and 25.6 to 27.0 mV for four slicers (1.8 to 2.9 mV behind six). The flash that
-spreads over its whole reach and stacks its outer thresholds on the DAC's limits reaches only 20.9
-to 22.0 mV. Most of the lead of six slicers comes from averaging the slicers' own noise, which the
-measured split puts at 57% to 63% of the noise power: with all the noise in the front end, four
-slicers lead in five of the six samples (20.2 to 23.0 mV, against 20.6 to 22.4 mV for six and 19.7
-to 21.1 mV for the flash), although every placement was made for the measured split. The
-joint-count detector's bound lies within 0.10 mV of the summed detector for six slicers and 0.04 mV
-for four, and the six slicers' margin with unquantised tables lies within 0.10 mV of theirs with
-the logic's quantised tables.
+Six slicers win at the specified channel. In every one of the six slow samples of this run they reach 1e-12 at 26.1 to 27.1 mV rms, against 25.3 to 26.3 mV for the flash (six lead by 0.5 to 1.1 mV within each sample) and 22.7 to 23.7 mV for four slicers (3.1 to 4.1 mV behind six). The flash that spreads over its whole reach and stacks its outer thresholds on the DAC's limits reaches only 19.8 to 20.5 mV. Most of the lead of six slicers comes from averaging the slicers' own noise: with all the noise in the front end, six slicers reach 20.5 to 21.3 mV, four 19.6 to 20.6 mV and the flash 19.6 to 20.7 mV, so six slicers still lead four in every sample, by less than with the measured split (every placement was made for the measured split). The joint-count detector's bound, which uses no tables, lies 1.8 to 2.7 mV above the summed detector for six slicers, because the tables are held at the design point while the noise is raised (the model note, Noise margin with held tables), and the six slicers' margin with unquantised tables is the same as theirs with the logic's quantised tables to the printed digits.
 
 The logic is placed and routed by the kit's stock OpenROAD flow inside CI (bench flow, one thread),
 with no routing violation and every setup and hold path met at the slow and fast libraries with a 5%
-derate (`doc/notes/flow.md`). The only open item is the CPU budget, listed in `signoff/pending` with
-its reason.
+derate (`doc/notes/flow.md`). Every row of the specification is met in this run. `signoff/pending` lists the two front-end cells that are drawn next, hs_ctle and hs_fanout, whose locked limits are copied and included by no configuration yet; the open items of this version are in the datasheet (Open items).
 
 Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (bench lane's
-transients in the CI run of commit 4970621, by `benches/plot_eye.py`), `doc/plots/training_trace.png`
-(each slicer's code against training step in bench logic of the same run, by
-`benches/plot_training.py`), `doc/plots/margin_scan_slow.png` (the model's estimate at slow against a
-shift of both sampling instants, for slow samples 1 to 3 of bench model in the same run, by
-`benches/plot_margin.py`) and `doc/plots/slicer_layout.png` (the built GDS, by `make plots`).
+transients in the same run, by `benches/plot_eye.py`),
+`doc/plots/training_trace.png` (each slicer's code against training step in bench logic of the same
+run, by `benches/plot_training.py`), `doc/plots/margin_scan_slow.png` (the model's estimate at slow
+against a shift of both sampling instants, for slow samples 1 to 3 of bench model in the same run, by
+`benches/plot_margin.py`) and `doc/plots/slicer_layout.png` (the built GDS of the resized slicer, by
+`make plots`).
 
 ### CPU time
 
-The budget of 200 CPU minutes for the whole sign-off is not met after three recorded attempts
-(`doc/notes/cpu.md`) and stands in `signoff/pending`. The run of commit 4970621 used 22,780 CPU s
-(380 minutes) in its sign-off runs, flow included, and 4,678 s of wall time on eight cores, with no
-other job beside it but in its last 12 minutes, when a fresh clone ran the README's `make lane`.
-Each bench's CPU time below is the sum of the `bench_cpu_s` (or `cpu_seconds`) that it printed in
-every run that CI made, against the plan's target for those runs. A second clean-clone run, of commit 4cee71f
-(which only adds a check of the smear's pads), printed the same figures from every bench and
-used 22,528 CPU s in 4,532 s of wall time.
+The budget of 200 CPU minutes (12,000 s) for the whole sign-off is met on this machine. The clean-clone `.ci/run` of commit a419a49 used 9,155 CPU s (152.6 minutes) in its sign-off runs, flow included, and 1,951 s of wall time on eight cores, with no other job beside it, on `vm, 8 cores, AMD EPYC` (the first core at 2445.4 MHz, bogomips 4890.81, read on the same host after the run; `.ci/run` now prints both). Each bench's CPU time below is the sum of the `bench_cpu_s` (or `cpu_seconds`) that it printed in every run that CI made in that run, against the plan's target for those runs.
 
 | Bench | Runs in CI | CPU s | CPU minutes | Target, minutes |
 |---|---|---|---|---|
-| lane | 3 corners | 6,316 | 105.3 | 45 |
-| model | 3 nominal runs (842 s) and 6 slow samples (7,477 s) | 8,318 | 138.6 | 39 |
-| mismatch | nominal run and 12 samples | 2,353 | 39.2 | 26 |
-| slicer | 3 corners and slow at -40 C | 1,076 | 17.9 | 10 |
-| flow | 1 | 1,300 | 21.7 | 25 |
-| dac | 12 samples at 3 corners | 336 | 5.6 | 9 |
-| clocks | 3 corners | 666 | 11.1 | 20 for clocks, frontend, demux, power, wake and logic |
-| power | 3 corners | 413 | 6.9 | (in the 20 above) |
-| wake | 3 corners | 444 | 7.4 | (in the 20 above) |
-| logic | 1 | 121 | 2.0 | (in the 20 above) |
-| demux | slow | 103 | 1.7 | (in the 20 above) |
-| planted faults | bias tail (bench model, 3 corners, 978 s), placement (bench logic, 113 s), termination (frontend decks, not printed) | 1,091 | 18.2 | 10 |
-| frontend decks, the drawn slicer's configuration and signoff's own work | | 242 | 4.0 | 5 for the drawn slicer |
-| all sign-off runs | | 22,780 | 379.7 | 200 |
+| lane | 3 corners | 2,523 | 42.0 | 45 |
+| model | 3 nominal runs (321 s) and 6 slow samples (2,832 s) | 3,153 | 52.5 | 39 |
+| mismatch | nominal run and 12 samples | 890 | 14.8 | 26 |
+| slicer | 3 corners and slow at -40 C | 547 | 9.1 | 10 |
+| flow | 1 | 522 | 8.7 | 25 |
+| dac | 12 samples at 3 corners | 214 | 3.6 | 9 |
+| clocks | 3 corners | 290 | 4.8 | 20 for clocks, frontend, demux, power, wake and logic |
+| power | 3 corners | 176 | 2.9 | (in the 20 above) |
+| wake | 3 corners | 171 | 2.9 | (in the 20 above) |
+| logic | 1 | 49 | 0.8 | (in the 20 above) |
+| demux | slow | 36 | 0.6 | (in the 20 above) |
+| planted faults | DAC sink (bench model, 3 corners, 431 s), placement (bench logic, 53 s), termination (frontend decks, not printed) | 484 | 8.1 | 10 |
+| frontend decks, the drawn slicer's configuration and signoff's own work |  | 100 | 1.7 | 5 for the drawn slicer |
+| all sign-off runs |  | 9,155 | 152.6 | 200 |
 
-The last row is `.ci/run`'s own line, and the frontend row is what remains of it after the benches
-that print their CPU time. Against the run of commit f9165e3 (20,351 CPU s), the slow model samples
-took 3,006 s more: placement now scores each candidate by the summed detector's estimate on the
-joint eye, and each sample prints seven more noise margins for the fair comparison above. That
-Python was made a third cheaper without changing a figure (the CPU note, on the model's slow
-samples), and each sample still took 1,172 to 1,290 CPU s. Bench dac took 574 s less, once its
-sweep held the slicer's inverted code inputs, and bench mismatch, whose decks did not change, 759 s
-less on a machine that other jobs no longer shared.
+The last row is `.ci/run`'s own line, and the frontend row is what remains of it after the benches and planted faults that print their CPU time. Bench model is over its own target: its six slow samples took 451 to 494 CPU s each. Bench dac simulates each finger of the slicer as its own transistor (the slicer note, DAC steps of merged fingers), and took 214 s against 124 s in the clean-clone run of commit d4623d6 on this host, which shared the machine with two other jobs. The runs recorded earlier in this table (22,780 CPU s for commit 4970621 and 22,528 s for commit 4cee71f) were taken in earlier sessions on a host of the same name and processor string, where commit e84de03 used 22,528 CPU s against 9,084 s on another machine (the fourth review), so they do not compare with this run.
 
 ## Running it
 

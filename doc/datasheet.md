@@ -52,7 +52,7 @@ at level k mod 3 (low, middle, high threshold). Each phase's two groups take alt
 | Line | 25 m of 28 AWG twinax with two paddle cards, 16 dB at 625 MHz (our channel model) |
 | Source | 100 ohm differential, 800 mVppd into the line, 80 ps edges |
 | Input common mode | 0.75 of VDDA from the termination's centre tap |
-| Corners simulated | typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives) |
+| Corners simulated | typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives), and slow at -40 C for the slicer's step and resolve time |
 
 ## Normal operation
 
@@ -82,31 +82,37 @@ the detector is held.
 
 ### Results at 1.25 GBd
 
-Figures come from the `signoff run` of `.ci/run` on a clean clone of commit 4970621, each from the
-bench named in the last column. The Source column says what was simulated: the extracted layout of
-the slicer with the other blocks as schematics (*extracted*), schematics alone (*schematic*), the
+Figures come from the `signoff run` of `.ci/run` on a clean clone of commit a419a49, each from the
+bench named in the last column; the threshold errors at slow and fast come from `make
+mismatch-corners` on commit d4623d6. The Source column says what was simulated: the extracted layout
+of the slicer with the other blocks as schematics (*extracted*), schematics alone (*schematic*), the
 statistical model (*model*), or the RTL (*logic*). The lane runs on the codes, tables and order bits
-of the logic's own training on the corner's model.
+of the logic's own training on the corner's model, from the operating point with EN high and those
+codes applied.
 
 | Parameter | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 through the channel, pad to word | 0 errors in 144 bits | 0 in 144 | 0 in 144 | 0 in 127 or more | extracted | bench lane |
-| Sampling margin at the slicers | 125.7 mV | 155.1 mV | 117.1 mV | | extracted | bench lane |
-| Model against transistors on that margin | 8.5% | 6.0% | 2.8% | 20% at most | model, extracted | bench lane |
-| Main cursor at the slicers, +-400 mV launch | 166.9 mV | 177.9 mV | 152.9 mV | | extracted | bench lane |
-| Clock pin to sampling instant, even and odd groups | 283, 292 ps | 386, 405 ps | 208, 217 ps | | extracted | bench lane |
-| Phase B after phase A, chosen by the model | 50 ps | 75 ps | 75 ps | | model | bench lane |
-| Least capture setup / hold at the logic's edges | 933 / 1348 ps | 930 / 1315 ps | 891 / 1376 ps | positive | extracted | bench lane |
-| The same with every divider in its other phase (BSEL low) | 920 / 1361 ps | 913 / 1325 ps | 886 / 1381 ps | positive | extracted | bench lane |
-| Threshold step | 3.41 mV | 3.09 mV | 3.85 mV | 2.7 to 4.0 mV | extracted | bench slicer |
-| Threshold range, smaller side | 208.8 mV | 189.1 mV | 237.1 mV | 120 mV or more | extracted | bench slicer |
-| Resolve time, 20 mV overdrive, demux load | 456 ps | 619 ps | 337 ps | 700 ps at slow | extracted | bench slicer |
-| Demux setup margin after a 700 ps decision | | 291 ps | | positive | schematic | bench demux |
-| Threshold error after trim, worst of 12 mismatch samples | 17.1 mV | | | 20 mV at most | extracted | bench mismatch |
+| Sampling margin at the slicers | 141.4 mV | 152.1 mV | 115.7 mV | | extracted | bench lane |
+| Model against transistors on that margin | 5.4% | 6.7% | 2.3% | 20% at most | model, extracted | bench lane |
+| Main cursor at the slicers, +-400 mV launch | 166.9 mV | 178.2 mV | 152.9 mV | | extracted | bench lane |
+| Clock pin to sampling instant, even and odd groups | 283, 302 ps | 386, 405 ps | 208, 217 ps | | extracted | bench lane |
+| Phase B after phase A, chosen by the model | 75 ps | 100 ps | 100 ps | | model | bench lane |
+| Least capture setup / hold at the logic's edges | 904 / 1354 ps | 906 / 1318 ps | 865 / 1380 ps | positive | extracted | bench lane |
+| The same with every divider in its other phase (BSEL low) | 892 / 1361 ps | 889 / 1326 ps | 858 / 1384 ps | positive | extracted | bench lane |
+| Thresholds at the first counted bit, largest distance from settled | 0.26 mV | 0.30 mV | 0.32 mV | 2 mV at most | extracted | bench lane |
+| Threshold step | 3.40 mV | 3.45 mV | 3.39 mV | 2.7 to 4.0 mV | extracted | bench slicer |
+| Threshold step at slow and -40 C | | 3.32 mV | | 2.7 to 4.0 mV | extracted | bench slicer |
+| Threshold range, smaller side | 207.1 mV | 212.2 mV | 207.1 mV | 120 mV or more | extracted | bench slicer |
+| Resolve time, 20 mV overdrive, demux load, lane input level, worst of codes -64, 0, +63 | 398 ps | 574 ps | 283 ps | 700 ps at slow | extracted | bench slicer |
+| The same at slow and -40 C | | 626 ps | | 700 ps | extracted | bench slicer |
+| Demux setup margin after a 700 ps decision, the lane's clock load | | 256 ps | | positive | extracted slicer pins, schematic demux | bench demux |
+| Threshold error after trim, worst of 12 mismatch samples, against the corner's nominal step | 14.6 mV | 14.7 mV | 14.8 mV | 20 mV at most | extracted | bench mismatch |
+| DAC code steps that do not rise, 12 samples | 0 | 0 | 0 | 0 | extracted, one transistor a finger | bench dac |
 | Differential return loss, 10 to 625 MHz, pad and ESD at 200 fF | 31.6 dB | 26.0 dB | 25.8 dB | 14 dB or better | schematic | bench frontend |
-| Energy per bit, clock buffers and bias included, logic excluded | 7.89 pJ/bit (9.86 mW) | | | 20 pJ/bit at most | extracted | bench power |
+| Energy per bit, clock buffers and bias included, logic excluded | 7.95 pJ/bit (9.93 mW) | | | 20 pJ/bit at most | extracted | bench power |
 | Estimated BER, six slicers, 1.5 mV rms, 8 ps rms, 6 mismatch samples | | below 1e-300 | | 1e-12 at most | model | bench model |
-| Noise for an estimated BER of 1e-12, least of 6 samples: six slicers, four, 4-bit flash within the DAC's range | | 28.2, 25.6, 26.5 mV rms | | | model | bench model |
+| Noise for an estimated BER of 1e-12, least of 6 samples: six slicers, four, 4-bit flash within the DAC's range | | 26.1, 22.7, 25.3 mV rms | | | model | bench model |
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. The error rate is the model's estimate, with 1.5 mV rms of noise split between the front end
@@ -157,9 +163,9 @@ this layout (capacitance only) for all twelve instances.
 | Parameter | Value | Limit |
 |---|---|---|
 | DRC (kit's KLayout deck) and LVS | clean, 78 devices and 16 ports match | clean |
-| Area | 19,549 um2, 74.5 by 262 um | |
-| Extracted wiring capacitance | 914 fF | |
-| Resolve time, 20 mV, slow, extracted slicer alone | 554.4 ps | 700 ps |
+| Area | 19,661 um2, 74.5 by 263.9 um | |
+| Extracted wiring capacitance | 916.2 fF | |
+| Resolve time, 20 mV, slow, extracted slicer alone | 500.9 ps | 700 ps |
 | Offset of the extracted slicer at code 0, slow | -6.5 mV (wiring; trimmed by the calibration) | |
 
 These come from `signoff run signoff/hs_slicer.toml` in the same CI run.
@@ -183,14 +189,14 @@ SLEEP kept) in idle, then 0x0000.
 | PRBS7 through the channel at 625 MBd, pad to word, HALF set, typical | 0 errors in 144 symbols | | extracted | `make lane-half`, commit d8fd45c |
 | Sampling margin at the even groups, transistors and model | 105.1 mV and 103.8 mV (1.3%) | | extracted, model | `make lane-half`, commit d8fd45c |
 | Least capture setup / hold | 938 / 1354 ps | positive | extracted | `make lane-half`, commit d8fd45c |
-| Energy per bit at 625 MBd, 625 MHz clocks | 15.65 pJ/bit (9.78 mW) | 28 pJ/bit (stretch) | extracted | bench power, CI run |
-| Estimated BER at slow, 6 mismatch samples | 1e-280.6 worst | 1e-12 at most | model | bench model, CI run |
+| Energy per bit at 625 MBd, 625 MHz clocks | 15.76 pJ/bit (9.85 mW) | 28 pJ/bit (stretch) | extracted | bench power, CI run |
+| Estimated BER at slow, 6 mismatch samples | 1e-254.1 worst | 1e-12 at most | model | bench model, CI run |
 
 The lane at 625 MBd is `make lane-half` (about 53 CPU minutes), which runs outside CI for its CPU
 time. It ran at typical only, on commit d8fd45c, before the bank of bins and the CONTROL rule, and
-has not been run since. In CI, bench logic brings the logic up at half speed from reset as above and
+has not been run since; it still raises EN 2 ns into its transient. In CI, bench logic brings the logic up at half speed from reset as above and
 trains it with HALF set on a 625 MBd lane model (case `half`, 0 errors in 16,537 bits in the CI run
-of commit 4970621), then clears HALF in idle and checks that the wake calibrates and trains again
+of commit a419a49), then clears HALF in idle and checks that the wake calibrates and trains again
 (case `half_change`) (`doc/notes/half_speed.md`).
 
 ## Idle and wake
@@ -206,13 +212,13 @@ starts every divider in the same phase after every wake (row group_order).
 
 | Parameter | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Idle power, EN low, codes held, bench clocks running | 0.104 mW | 0.102 mW | 0.128 mW | 1 mW at most | extracted | bench power |
-| Thresholds within 2 mV of their trained values after EN, input referred, DAC and auxiliary common mode together | 227 ns | 388 ns | 172 ns | 500 ns | extracted | bench wake |
-| The DAC's differential voltage alone | 206 ns | 275 ns | 157 ns | | extracted | bench wake |
-| Auxiliary common mode within 2 mV of its trained level after EN | 225 ns | 395 ns | 168 ns | | extracted | bench wake |
-| Supply current within 1% after EN | 171 ns | 219 ns | 124 ns | | extracted | bench wake |
+| Idle power, EN low, codes held, bench clocks running | 0.104 mW | 0.133 mW | 0.128 mW | 1 mW at most | extracted | bench power |
+| Thresholds within 2 mV of their trained values after EN, input referred, DAC and auxiliary common mode together | 216 ns | 248 ns | 188 ns | 500 ns | extracted | bench wake |
+| The DAC's differential voltage alone | 194 ns | 234 ns | 165 ns | | extracted | bench wake |
+| Auxiliary common mode within 2 mV of its trained level after EN | 213 ns | 233 ns | 187 ns | | extracted | bench wake |
+| Supply current within 1% after EN | 159 ns | 191 ns | 134 ns | | extracted | bench wake |
 | Pad common mode in idle and after wake | 899.3 mV | 854.8 mV | 943.6 mV | | extracted | bench wake |
-| Largest pad common-mode excursion during the wake | 1.3 mV | 0.7 mV | 2.1 mV | | extracted | bench wake |
+| Largest pad common-mode excursion during the wake | 1.3 mV | 0.8 mV | 2.1 mV | | extracted | bench wake |
 | Data resumes after the SLEEP-clear write, worst of 8 wakes | 654.3 ns | 654.3 ns | 654.3 ns | 1000 ns | model, logic | bench model |
 
 In idle the clock receivers are gated by EN, so nothing in hs_clkctl toggles with the bench clocks. The resume time is the same at
@@ -223,7 +229,7 @@ Wake settling is measured on bench lane's own deck with its channel and DC block
 operating point with EN low. The threshold error is the DAC's differential error, taken to the
 input at 4.0 mV a code (the upper limit of the threshold step), plus the auxiliary common mode's
 error times its sensitivity, which the bench measures from staircases at codes -64 and 63 with the
-loop gate shifted (0.71 to 0.87 mV a mV in this run). The slow part is each slicer's DAC gate
+loop gate shifted (0.71 to 0.94 mV a mV in this run). The slow part is each slicer's DAC gate
 node, which charges with 10 uA into the 140 unit gates (`doc/notes/wake.md`). The resume time comes
 from the logic's own wake in Icarus (`tb/tb_hs_wake.sv`) with the slicers giving random bits until
 the later of the DAC and the auxiliary common mode has settled at that corner.
@@ -246,11 +252,26 @@ The states, status codes and parameters are in `doc/notes/rtl.md`.
 
 ## Open items
 
-The whole sign-off takes 380 CPU minutes (the CI run of commit 4970621) against a budget of 200.
-`signoff/pending` lists it with its reason.
+Every row of the specification is met in the CI run of commit a419a49, whose sign-off runs used
+9,155 CPU s (153 minutes) against the budget of 200 minutes. These items of this version are open:
 
-At the fast corner, `make mismatch-corners` found the threshold error after trim above 20 mV in 8 of
-the 12 samples (31.5 mV at most), measured against the typical nominal netlist's reference step.
-The step at fast is 3% to 20% above that reference, which alone gives 4 to 24 mV 38 codes from the
-trim point. The row is judged at typical, where the run above gives 17.1 mV, so the miss fails no
-check, and the DAC has not been changed for it (the mismatch note, Slow and fast corners).
+- The threshold errors at slow and fast are judged by `make mismatch-corners`, outside CI, against
+  each corner's own nominal step: all 12 samples within 20 mV at both (14.7 and 14.8 mV at most, on
+  commit d4623d6). `make` exits with an error there, because `signoff sim` also judges the own row
+  mismatch_reference_step, which holds the typical step, at slow and fast.
+- On a reduced deck, the crossed corner of ff transistors with wcs passives (1.26 V, -40 C) gives a
+  threshold step of 4.05 mV, above the 4.0 mV limit; bench slicer has not been run on the crossed
+  corners since the DAC current is mirrored from IREF (the mismatch note).
+- Every bench but bench dac simulates the extracted slicer with its parallel fingers merged, which
+  shares the kit's width error among a merged device's fingers, so the offsets and threshold errors of
+  benches mismatch and model spread wider than the drawn fingers would; by how much was not measured.
+- In the staircases of a mismatch sample the first level of a window can decide otherwise than the
+  same level reached at the end of a rising window, by a few millivolts; the search now places such a
+  threshold between the two windows, and the cause was not looked into (the model note).
+- With 9.4 m more cable than specified, two slicers a phase estimate 1e-34.43 against 1e-34.46 for
+  one on the stored slow pulse under slicer noise alone, because the phase scan's coarse offsets miss
+  the better pair; the case stays in the tests as an expected failure.
+- `make lane-half` has not been run since the lane deck starts with EN high, and it still raises EN
+  2 ns into its transient.
+- hs_ctle and hs_fanout are not drawn; their locked limits are copied and included by no
+  configuration, and `signoff/pending` lists both.

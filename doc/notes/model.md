@@ -160,7 +160,7 @@ The margins moved by less than 0.3 mV, and by 0.8 mV for the clipped flash, whos
 
 In the clean-clone CI run of commit d4623d6, slow samples 2, 4 and 5 of bench model failed with "the search did not reach 3 mV in 6 rounds", and so did sample 1 of the run above before the fix. In each, read back from the run's staircase tables (code 31), one or two slicers gave all ones in the third round over six levels 1.58 mV apart, whose lowest level x was the first after the warm cycle. The window then moved below, and the fourth round's ten levels, rising to x as their last, gave all zeros. The search moved the window back and forth between the two until the rounds ran out: the level x decided 1 as the first level of a window and 0 as the last of a window that rose to it. We did not look further into which memory of the deck or of the slicer makes the first decision of a window differ by a few millivolts from a later one; the resized slicer's larger latch came in with these failures, and the earlier CI runs of the same samples never met them.
 
-The search (`narrowing_search` in `benches/slicer_char.py`, which the slicer, lane, wake and sample staircases share) now takes a window of one decision that follows a window of the other as a bracket: the threshold lies between the two windows' facing levels, and it is their mean when they are within one spacing of each other at a spacing within the resolution, or else it is searched again over the gap. A slicer so placed repeats its last sweep in later rounds and is not read again. Replayed from the tables of the failed samples of the CI run, every slicer of code 31 then ended in the fourth round, the stuck ones at the shared level (120.02 mV for sample 2's slicer 8, 110.53 and 96.31 mV for sample 4's slicers 5 and 11, 110.53 mV for sample 5's slicer 9). `tests/test_samples.py` holds the search on a synthetic slicer with 2 mV of memory at 401 thresholds, where the old search failed at some. The other searches take the new branch only where a window of one decision follows a window of the other, where the old search moved the window back. @@SAME@@
+The search (`narrowing_search` in `benches/slicer_char.py`, which the slicer, lane, wake and sample staircases share) now takes a window of one decision that follows a window of the other as a bracket: the threshold lies between the two windows' facing levels, and it is their mean when they are within one spacing of each other at a spacing within the resolution, or else it is searched again over the gap. A slicer so placed repeats its last sweep in later rounds and is not read again. Replayed from the tables of the failed samples of the CI run, every slicer of code 31 then ended in the fourth round, the stuck ones at the shared level (120.02 mV for sample 2's slicer 8, 110.53 and 96.31 mV for sample 4's slicers 5 and 11, 110.53 mV for sample 5's slicer 9). `tests/test_samples.py` holds the search on a synthetic slicer with 2 mV of memory at 401 thresholds, where the old search failed at some. The other searches take the new branch only where a window of one decision follows a window of the other, where the old search moved the window back. In the clean-clone CI run of commit a419a49, which carries the change, benches slicer, lane, wake, clocks, demux, power, mismatch, logic and flow printed every figure as in the run of commit d4623d6, which does not, bench_cpu_s apart, and every row of the configuration outside benches model and dac came out the same.
 
 ## Settled level of a sample's pulse
 
@@ -203,7 +203,7 @@ The clean-clone `.ci/run` of commit f21e137, the main branch before these change
 
 The six-slicer margin rose by 2.9 and 3.7 mV and the four-slicer margin by 2.6 and 2.7 mV. The clipped flash has the same instant, thresholds and errors in both runs, so the capped table scale, the only change in its estimate, cost it 0.25 and 0.57 mV. The nominal slow run of f21e137 placed its phases 25 ps apart (274 CPU s), where ours placed them 100 ps apart (257 CPU s).
 
-The bathtub in `doc/plots/margin_scan_slow.png` shifts both sampling instants of the six-slicer placement together. It was redrawn by `benches/plot_margin.py` from slow samples 1 to 3 of bench model in the clean-clone CI run of commit 4970621, with the present placement. The estimate stays at the plot's floor of 1e-40 from -160 to +120 ps and crosses 1e-12 near -330 and +310 ps.
+The bathtub in `doc/plots/margin_scan_slow.png` shifts both sampling instants of the six-slicer placement together. It was redrawn by `benches/plot_margin.py` from slow samples 1 to 3 of bench model in the clean-clone CI run of commit a419a49, with the present placement and each sample's threshold errors against the slow step. The estimate stays at the plot's floor of 1e-40 from -160 to +120 ps and crosses 1e-12 near -330 and +300 ps.
 
 ## Beyond the specified channel
 
