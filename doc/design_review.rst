@@ -651,9 +651,9 @@ of new benches.
        0.91% above their references; ``make`` exits with an error because ``signoff sim`` also
        judges the typical-only row mismatch_reference_step there. ``tests/test_mismatch.py`` and
        ``tests/test_lane_run.py`` hold each corner's reference.
-       Bench slicer's steps 3.40, 3.45, 3.39 mV at typical, slow and fast. Not covered: the crossed corner
-       of ff transistors with wcs passives gives 4.05 mV in a reduced deck, above the 4.0 mV limit;
-       bench slicer was not run there.
+       Bench slicer's steps 3.40, 3.45, 3.39 mV at typical, slow and fast. Not met: at the crossing of
+       ff transistors with wcs passives (1.26 V, -40 C) bench slicer gives 4.025 mV, above the
+       4.0 mV limit (the corners note); ``signoff/pending`` holds it (threshold_step_crossed).
    * - R57
      - The estimate fell with rising noise where the table scale changed, so the margin had two
        roots (21.73 or 20.65 mV).

@@ -127,7 +127,7 @@ Six slicers win at the specified channel. In every one of the six slow samples o
 
 The logic is placed and routed by the kit's stock OpenROAD flow inside CI (bench flow, one thread),
 with no routing violation and every setup and hold path met at the slow and fast libraries with a 5%
-derate (`doc/notes/flow.md`). Every row of the specification is met in this run. `signoff/pending` lists the two front-end cells that are drawn next, hs_ctle and hs_fanout, whose locked limits are copied and included by no configuration yet; the open items of this version are in the datasheet (Open items).
+derate (`doc/notes/flow.md`). Every row of the specification is met in this run at the three locked corners. `signoff/pending` lists the threshold step at one crossing that the locked corners leave out (4.025 mV at ff transistors with wcs passives, 1.26 V and -40 C, against 4.0 mV; the corners note) and the two front-end cells that are drawn next, hs_ctle and hs_fanout, whose locked limits are copied and included by no configuration yet; the open items of this version are in the datasheet (Open items).
 
 Plots: `doc/plots/channel_loss.png` (`make channel`), `doc/plots/lane_eye_*.png` (bench lane's
 transients in the same run, by `benches/plot_eye.py`),

@@ -259,9 +259,10 @@ Every row of the specification is met in the CI run of commit a419a49, whose sig
   each corner's own nominal step: all 12 samples within 20 mV at both (14.7 and 14.8 mV at most, on
   commit d4623d6). `make` exits with an error there, because `signoff sim` also judges the own row
   mismatch_reference_step, which holds the typical step, at slow and fast.
-- On a reduced deck, the crossed corner of ff transistors with wcs passives (1.26 V, -40 C) gives a
-  threshold step of 4.05 mV, above the 4.0 mV limit; bench slicer has not been run on the crossed
-  corners since the DAC current is mirrored from IREF (the mismatch note).
+- At the crossing of ff transistors with wcs passives (1.26 V, -40 C), which the locked corners
+  leave out, bench slicer gives a threshold step of 4.025 mV, above the 4.0 mV limit (commit
+  1899fa3, the corners note); `signoff/pending` lists it. At the opposite crossing the step is
+  2.876 mV, within its limit.
 - Every bench but bench dac simulates the extracted slicer with its parallel fingers merged, which
   shares the kit's width error among a merged device's fingers, so the offsets and threshold errors of
   benches mismatch and model spread wider than the drawn fingers would; by how much was not measured.

@@ -74,3 +74,16 @@ We ran it once on the cells of commit f21e137 and once at commit 3f33b13, with `
 
 The bias change gave the main cursor 14% more at slow_cold. The auxiliary common mode now settles 38 ns later, still inside the logic's own wait of 520 ns, so the resume time is unchanged. The error rate sits at the model's floor either way, so it cannot tell the two apart. A run at commit ef2fc75, before the B select in hs_clkctl was reworked (clock note), printed the same figures within 0.01 ns.
 
+
+## Bench slicer at the crossings with the DAC current from IREF
+
+The slicer was resized and its DAC current is now mirrored from IREF (the slicer and mismatch notes), so bench slicer was run again at the four crossings on commit 1899fa3, each corner alone with `signoff sim benches/crossed.toml slicer --corner CORNER -j 1` (run folders build/runs/crossed_slicer_CORNER of a clone), four side by side on this machine with nothing else running:
+
+| Corner | Step | Range, smaller side | Resolve at codes -64 / 0 / +63 | Offset | Input level | CPU |
+|---|---|---|---|---|---|---|
+| slow_cold | 3.319 mV | 204.5 mV | 626.5 / 613.7 / 621.5 ps | -3.3 mV | 0.793 V | 161 s |
+| fast_hot_low | 3.205 mV | 194.2 mV | 345.4 / 344.2 / 345.3 ps | -6.5 mV | 0.770 V | 164 s |
+| slow_fast_passives | 2.876 mV | 176.3 mV | 561.3 / 553.4 / 557.8 ps | -4.4 mV | 0.816 V | 170 s |
+| fast_slow_passives | 4.025 mV | 247.3 mV | 292.2 / 290.2 / 292.3 ps | -5.5 mV | 0.821 V | 170 s |
+
+Every code step rose at every crossing. slow_cold is the corner of row resolve_time_cold and gives its figures. At fast_slow_passives (ff, 1.26 V, -40 C, wcs passives) the step is 4.025 mV, above the specification's 4.0 mV, where the reduced deck of the mismatch note gave 4.052 mV. With the DAC current taken from IREF, the step is that current times the rppd load, so the high resistor corner and the fast transistors' transfer add there, and at slow_fast_passives they cancel the other way (2.876 mV, 0.18 mV above 2.7 mV). The typical step of bench slicer (3.40 mV) lies above the geometric middle of the 2.7 to 4.0 mV window (3.29 mV), so the two crossings are not equally far from their limits. This is not mended: the row stands in `signoff/pending` (threshold_step_crossed) with this figure. Lowering the DAC current by about 3%, or taking part of it from a reference over an rppd resistor as before, would centre the crossings; either moves the typical reference step of bench mismatch and the corner references with it, and neither has been tried.

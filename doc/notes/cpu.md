@@ -467,3 +467,42 @@ that check, at 1.5 and 28 mV of noise on slow sample 5's pulse.
 
 The clean-clone `.ci/run` of commit 4cee71f, which carries that check, passed with every bench's
 figures the same as in the run of commit 4970621, and used 22,528 CPU s in its sign-off runs.
+
+## Fourth attempt: where the CPU line was taken
+
+`.ci/run` now prints, beside its CPU line, the machine's name, its core count, its processor and the
+first core's clock and bogomips, so two runs are compared only on one machine. The second machine's run of commit e84de03 used
+9,084 CPU s in its sign-off runs, where the run of the same tree here (commit 4cee71f, which adds only a
+check) used 22,528 s, with every figure the same. Hosts of one name and processor string can
+differ that much, so the name alone did not say where a figure was taken.
+
+The three levers that the fourth review proposed were measured, each with a recorded pair:
+
+- Each joint eye built once within a process and kept, bounded to 512 MiB (the model note, Joint
+  eye reuse). Every figure came out the same; at that bound 5 of 290 eyes of a slow sample were
+  reused, and the saving lay within the spread of a loaded machine. Taken, because it changes no
+  figure and bounds its memory.
+- The line delay cut from the lane deck by 100 UI (the lane note, The line's delay left in the lane
+  deck). At typical every figure stayed within its tolerance and the bench took 104 CPU s less; at
+  slow the margin moved by 1.01 mV against 0.5 mV. Not taken.
+- Smooth clocks in the staircases of a mismatch sample (the slicer note, Bench clocks of the
+  staircase decks): at slow every threshold came out the same with 15% fewer time points, and at
+  typical one threshold moved by a spacing of the search's grid. Not taken.
+
+The fourth review's changes added CPU: bench slicer's two resolve decks at other codes (about 30 to
+45 s a corner), the measured pin capacitances of benches demux and clocks (8% to 33% of those
+benches), and the sensitivity deck beside the whole-lane transient.
+
+## Fourth attempt: the clean-clone run
+
+The clean-clone `.ci/run` of commit a419a49 (empty HOME, shared beside, no other job on the machine)
+passed both configurations and used 9,155 CPU s in its sign-off runs and 1,951 s of wall time, on
+`vm, 8 cores, AMD EPYC` with its first core at 2445.4 MHz and bogomips 4890.81 (read on the same
+host after the run). That meets the budget of 12,000 s, so the pending row cpu_budget is gone. The
+README's table gives each bench. The runs of earlier sessions (22,528 s for commit 4cee71f) were
+taken on another host of the same name and processor string, and are not compared with it.
+
+An earlier clean-clone run of commit d4623d6 on this host, beside `make mismatch-corners` and a bench
+model run on two cores each, used 10,363 CPU s; three of its six slow samples of bench model failed
+early in their staircase search (the model note), so it is not a measure of the whole sign-off.
+
