@@ -169,9 +169,11 @@ python3 -m pip install -r requirements.txt
 make lane
 ```
 
-In a fresh clone of commit 4970621 with an empty HOME, `make lane` built the channel, drew and
-extracted the slicer and ran bench lane at typical to its end in 34 minutes (2,153 CPU s): 0 PRBS7
-errors in 144 bits, as in CI.
+In a fresh clone of commit b4970d9 with an empty HOME, `python3 -m pip install -r requirements.txt`
+then `make lane` built the channel, drew and extracted the slicer and ran bench lane at typical to
+its end in 22 minutes (1,131 CPU s of user time for the whole `make`): 0 PRBS7 errors in 144 bits,
+margin agreement 5.4% and settled thresholds within 0.26 mV, as in CI. It ran beside a clean-clone
+`.ci/run` of the same commit.
 
 The tests of the measurement code, the channel model and the logic run with:
 
@@ -179,7 +181,8 @@ The tests of the measurement code, the channel model and the logic run with:
 make test
 ```
 
-In another fresh clone of the same commit, `make test` passed 633 tests in about six minutes.
+In another fresh clone of the same commit with an empty HOME, `make test` passed 701 tests, with the
+one expected failure that the model note lists, in about three minutes.
 
 `make logic` runs the logic bench, `make flow` takes the logic through the OpenROAD flow as bench
 flow does in CI, `make crossed` runs the shortest benches and the model's pulse response at the crossed corners
@@ -187,7 +190,8 @@ flow does in CI, `make crossed` runs the shortest benches and the model's pulse 
 (`.ci/run`). `make lane-half` runs the lane at 625 MBd at typical; it runs far longer than the CI
 budget allows, so it adds its bench to a copy of the configuration under `build/` and CI does not run
 it. `make mismatch-corners` runs bench mismatch at slow and fast in the same way (results in
-`doc/notes/mismatch.md`). `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make extract` has signoff
+`doc/notes/mismatch.md`); it exits with an error, because `signoff sim` also judges the own row
+mismatch_reference_step, which holds the typical step, at those corners. `make layout` draws the slicer into `build/layout/hs_slicer.gds`, `make extract` has signoff
 extract it and merges its parallel fingers for the lane benches, and `make plots` renders the layout
 plot.
 
