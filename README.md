@@ -158,7 +158,7 @@ The budget of 200 CPU minutes (12,000 s) for the whole sign-off is met on this m
 | frontend decks, the drawn slicer's configuration and signoff's own work |  | 100 | 1.7 | 5 for the drawn slicer |
 | all sign-off runs |  | 9,155 | 152.6 | 200 |
 
-The last row is `.ci/run`'s own line, and the frontend row is what remains of it after the benches and planted faults that print their CPU time. Bench model is over its own target: its six slow samples took 451 to 494 CPU s each. Bench dac simulates each finger of the slicer as its own transistor (the slicer note, DAC steps of merged fingers), and took 214 s against 124 s in the clean-clone run of commit d4623d6 on this host, which shared the machine with two other jobs. The runs recorded earlier in this table (22,780 CPU s for commit 4970621 and 22,528 s for commit 4cee71f) were taken in earlier sessions on a host of the same name and processor string, where commit e84de03 used 22,528 CPU s against 9,084 s on another machine (the fourth review), so they do not compare with this run.
+The last row is `.ci/run`'s own line, and the frontend row is what remains of it after the benches and planted faults that print their CPU time. Bench model is over its own target: its six slow samples took 451 to 494 CPU s each. Bench dac simulates each finger of the slicer as its own transistor (the slicer note, DAC steps of merged fingers), and took 214 s against 124 s in the clean-clone run of commit d4623d6 on this host, which shared the machine with two other jobs. The runs recorded earlier in this table (22,780 CPU s for commit 4970621 and 22,528 s for commit 4cee71f) were taken in earlier sessions on a host of the same name and processor string, where commit e84de03 used 22,528 CPU s against 9,084 s on another machine (the fourth review), so they do not compare with this run. A second clean-clone run, of commit b4970d9, printed the same figures and used 11,580 CPU s while a fresh clone's `make lane` and `make test` shared the host (the CPU note).
 
 ## Running it
 

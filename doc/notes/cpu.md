@@ -506,3 +506,10 @@ An earlier clean-clone run of commit d4623d6 on this host, beside `make mismatch
 model run on two cores each, used 10,363 CPU s; three of its six slow samples of bench model failed
 early in their staircase search (the model note), so it is not a measure of the whole sign-off.
 
+
+A second clean-clone `.ci/run`, of commit b4970d9 (which adds the crossings' record and the pending
+row threshold_step_crossed), passed both configurations with every row's value and every bench's
+figures the same as in the run of commit a419a49, bench_cpu_s apart. It shared the host with a fresh
+clone's `make lane` (1,131 CPU s) and another's `make test` (185 CPU s), and used 11,580 CPU s in its
+sign-off runs and 2,398 s of wall time, so on this host a loaded machine adds about a quarter to the
+CPU seconds of the same runs.
