@@ -15,7 +15,8 @@ xifan IFAN PB VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u p
 
 * DAC REFERENCE
 * The DAC current is mirrored from the bench reference and not set by a fraction of VDDA over a resistor,
-* so the step I*R in the slicer follows the rppd corner, which moves against the DAC mirrors' process share at slow and fast.
+* so the step I*R in the slicer follows the rppd corner, which moves against the DAC mirrors' process share at slow and fast
+* and adds to it where fast transistors meet slow resistors (4.025 mV at that crossing, the corners note).
 xdacsink DACDRAIN IREF VSSA VSSA sg13_lv_nmos w=2.05u l=2u ng=2 as=0.697p ad=0.39p ps=5.46u pd=2.81u   $ 2.05 of xref's 1 um fingers, 10.25 uA for a typical step of 3.23 mV
 xdacon DACGATE EN DACDRAIN VSSA sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ series switch, opens the mirror in idle
 xdacdiode DACGATE DACGATE VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u     $ the same two units as each DAC output
