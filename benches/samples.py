@@ -17,7 +17,9 @@ KEPT = 6                    # levels simulated in a narrowing round, the middle 
 FIRST_WINDOW = 0.064        # V each side of the expected threshold, offset unknown
 SECOND_SPREAD = 0.2         # share of the expected step change, mismatch and corner together
 RESOLUTION = 3e-3           # V, level spacing at which a search stops
-WARM = 1                    # clock cycles ahead of the first level
+# clock cycles ahead of the first level, as in bench slicer's staircases: after one cycle the first
+# decision of a window still carries the deck's start and came out a few millivolts off
+WARM = slicer_char.WARM_CYCLES
 LOAD = "2f"                 # Q and QB load, in place of the demux
 DECISIONS = 64
 CALIBRATION_SEED = 7
