@@ -266,9 +266,6 @@ Every row of the specification is met in the CI run of commit a419a49, whose sig
 - Every bench but bench dac simulates the extracted slicer with its parallel fingers merged, which
   shares the kit's width error among a merged device's fingers, so the offsets and threshold errors of
   benches mismatch and model spread wider than the drawn fingers would; by how much was not measured.
-- In the staircases of a mismatch sample the first level of a window can decide otherwise than the
-  same level reached at the end of a rising window, by a few millivolts; the search now places such a
-  threshold between the two windows, and the cause was not looked into (the model note).
 - With 9.4 m more cable than specified, two slicers a phase estimate 1e-34.43 against 1e-34.46 for
   one on the stored slow pulse under slicer noise alone, because the phase scan's coarse offsets miss
   the better pair; the case stays in the tests as an expected failure.

@@ -158,9 +158,28 @@ The margins moved by less than 0.3 mV, and by 0.8 mV for the clipped flash, whos
 
 ## Threshold search between windows of opposite decisions
 
-In the clean-clone CI run of commit d4623d6, slow samples 2, 4 and 5 of bench model failed with "the search did not reach 3 mV in 6 rounds", and so did sample 1 of the run above before the fix. In each, read back from the run's staircase tables (code 31), one or two slicers gave all ones in the third round over six levels 1.58 mV apart, whose lowest level x was the first after the warm cycle. The window then moved below, and the fourth round's ten levels, rising to x as their last, gave all zeros. The search moved the window back and forth between the two until the rounds ran out: the level x decided 1 as the first level of a window and 0 as the last of a window that rose to it. We did not look further into which memory of the deck or of the slicer makes the first decision of a window differ by a few millivolts from a later one; the resized slicer's larger latch came in with these failures, and the earlier CI runs of the same samples never met them.
+In the clean-clone CI run of commit d4623d6, slow samples 2, 4 and 5 of bench model failed with "the search did not reach 3 mV in 6 rounds", and so did sample 1 of the run above before the fix. In each, read back from the run's staircase tables (code 31), one or two slicers gave all ones in the third round over six levels 1.58 mV apart, whose lowest level x was the first after the warm cycle. The window then moved below, and the fourth round's ten levels, rising to x as their last, gave all zeros. The search moved the window back and forth between the two until the rounds ran out: the level x decided 1 as the first level of a window and 0 as the last of a window that rose to it. The resized slicer's larger latch came in with these failures, and the earlier CI runs of the same samples never met them.
 
 The search (`narrowing_search` in `benches/slicer_char.py`, which the slicer, lane, wake and sample staircases share) now takes a window of one decision that follows a window of the other as a bracket: the threshold lies between the two windows' facing levels, and it is their mean when they are within one spacing of each other at a spacing within the resolution, or else it is searched again over the gap. A slicer so placed repeats its last sweep in later rounds and is not read again. Replayed from the tables of the failed samples of the CI run, every slicer of code 31 then ended in the fourth round, the stuck ones at the shared level (120.02 mV for sample 2's slicer 8, 110.53 and 96.31 mV for sample 4's slicers 5 and 11, 110.53 mV for sample 5's slicer 9). `tests/test_samples.py` holds the search on a synthetic slicer with 2 mV of memory at 401 thresholds, where the old search failed at some. The other searches take the new branch only where a window of one decision follows a window of the other, where the old search moved the window back. In the clean-clone CI run of commit a419a49, which carries the change, benches slicer, lane, wake, clocks, demux, power, mismatch, logic and flow printed every figure as in the run of commit d4623d6, which does not, bench_cpu_s apart, and every row of the configuration outside benches model and dac came out the same.
+
+### Cause: one warm cycle
+
+The sample staircases warmed up for one clock cycle before their first level, where bench slicer's staircases warm up for three (the CPU note records that one warm cycle gave a wrong first decision at code 63 there). We ran the third-round deck of slow sample 1 of the clean-clone CI run of commit a419a49 again by hand, with the same levels and the sample's own header and cells: with one warm cycle it gave the run's decisions exactly (slicer 3 all ones from 120.97 to 128.87 mV), and with three warm cycles slicer 3 decided 0 at 120.97 mV and 1 above, where the fourth round had put its threshold, and 5 of the 12 slicers decided otherwise at some level. So the first decision of a window carried the deck's start. The sample staircases now warm up for bench slicer's three cycles (`WARM` in `benches/samples.py`). The search's new branch stays, for a slicer whose decisions still differ between windows.
+
+The pair below is `signoff sim signoff/hogslice.toml model --corner CORNER --samples 2 -j 2`: at slow, the CI run of commit a419a49 against commit ad96a38 (run folder build/runs/warm3_slow of a clone); at typical, commit 51ee3ce against commit ad96a38 (build/runs/warm1_typ and warm3_typ of two clones), run side by side on this machine. We took as the tolerance the search's own resolution, one last level spacing (1.58 mV) for a threshold; it was stated after the runs. Every threshold of the twelve slicers at codes 31 and -32 stayed within it.
+
+| Figure | Slow 1 | Slow 2 | Typical 1 | Typical 2 |
+|---|---|---|---|---|
+| thresholds moved, largest / mean magnitude | 1.58 / 0.56 mV | 1.58 / 0.57 mV | 1.58 / 0.13 mV | 1.58 / 0.14 mV |
+| staircase decks run | 7 to 6 | 6 to 6 | 6 to 6 | 6 to 6 |
+| log10 BER, six slicers, full / half speed | -300 / -264.7 to -260.8 | -300 / -300 | -300 / -300 | -300 / -300 |
+| noise for 1e-12, six slicers | 26.13 to 26.30 mV | 26.59 to 26.66 mV | 23.96 to 23.98 mV | 23.90 to 24.12 mV |
+| the same, four slicers | 22.66 to 22.70 mV | 23.09 to 23.01 mV | 21.15 to 21.17 mV | 21.17 to 21.48 mV |
+| the same, flash within the DAC's range | 25.34 to 25.33 mV | 26.09 to 26.01 mV | 23.29 to 23.31 mV | 23.31 to 23.32 mV |
+| the same, flash clipped | 20.35 to 20.28 mV | 20.43 to 20.14 mV | 17.89 to 17.90 mV | 16.84 to 16.84 mV |
+| bench_cpu_s | 483 to 572 | 474 to 563 | 502 to 533 | 504 to 535 |
+
+The noise margins moved by 0.31 mV at most. Slow sample 1 no longer needed a fourth round at code 31. The two extra cycles cost a slow sample about 90 CPU s.
 
 ## Settled level of a sample's pulse
 
