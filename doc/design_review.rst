@@ -593,8 +593,9 @@ Fourth review
 
 Beyond the specification: the margins where the specified ranges meet, read on a clean-clone CI
 run of commit e84de03 and short runs on copies. The figures in the last column come from the
-clean-clone ``.ci/run`` of commit a419a49 on this machine (vm, 8 cores, AMD EPYC) unless they
-name another run. R60 to R63 concern the on-chip phases of the plan, which are not built, and R64 the CPU room
+clean-clone ``.ci/run`` of commit 7caafda on this machine (vm, 8 cores, AMD EPYC) unless they
+name another run; every figure they quote outside bench model came out the same in the run of
+commit a419a49. R60 to R63 concern the on-chip phases of the plan, which are not built, and R64 the CPU room
 of new benches.
 
 .. list-table::
@@ -679,7 +680,8 @@ of new benches.
        the line delay cut from the lane deck moved the slow margin by 1.01 mV against a 0.5 mV
        tolerance and was not taken; smooth clocks in the sample staircases moved a typical threshold
        by one grid spacing in an earlier pair and were not taken (the slicer note).
-     - ``.ci/run``'s CPU line: 9,155 CPU s on vm, 8 cores, AMD EPYC, within the budget of
+     - ``.ci/run``'s CPU line: 10,511 CPU s on vm, 8 cores, AMD EPYC (9,155 s in the run of
+       commit a419a49, before the sample staircases' three warm cycles), within the budget of
        12,000 s, so the pending row cpu_budget is gone; the README's table gives each bench.
    * - R60
      - The interpolator cannot meet its linearity budget with sharp phases into its mixing node.

@@ -28,7 +28,7 @@ demux) simulates its extracted layout, capacitance only, with its parallel finge
 splits them again, one transistor a finger, as the layout has them (the slicer note, DAC steps of
 merged fingers). The other blocks are schematics with junction areas, and the wires between blocks
 carry estimated loads. The figures are those of the whole `.ci/run` on a clean clone of commit
-a419a49 (vm, 8 cores, AMD EPYC), each from the bench named in the last column, except the threshold errors
+7caafda (vm, 8 cores, AMD EPYC), each from the bench named in the last column, except the threshold errors
 at slow and fast, which come from `make mismatch-corners` on commit d4623d6 (the mismatch note). The
 drawn slicer's own figures come from `signoff run signoff/hs_slicer.toml` in the same run. The lane
 ran on the codes, tables and order bits that the logic found by its own calibration and training on
@@ -72,8 +72,8 @@ trained codes applied, so every counted bit is decided on settled thresholds.
 | Pad common mode in idle and after wake, largest excursion | 899.3 mV, 1.3 mV | 854.8 mV, 0.8 mV | 943.6 mV, 2.1 mV |  | bench wake |
 | Data resumes after the SLEEP-clear write, worst of 8 wakes (*model*, *logic*) | 654.3 ns | 654.3 ns | 654.3 ns | 1000 ns | bench model |
 | Estimated BER, six slicers, full and half speed, 6 samples (*model*) |  | below 1e-300 and 1e-254.1 |  | 1e-12 at most | bench model |
-| Noise for 1e-12: six slicers, four, 4-bit flash within the DAC's range, least of 6 samples (*model*) |  | 26.1, 22.7, 25.3 mV rms |  |  | bench model |
-| The same for the flash clipped to the DAC's range, and for six, four and the flash with all noise in the front end (*model*) |  | 19.8; 20.5, 19.6, 19.6 mV rms |  |  | bench model |
+| Noise for 1e-12: six slicers, four, 4-bit flash within the DAC's range, least of 6 samples (*model*) |  | 26.3, 22.7, 25.3 mV rms |  |  | bench model |
+| The same for the flash clipped to the DAC's range, and for six, four and the flash with all noise in the front end (*model*) |  | 20.0; 20.4, 19.8, 19.6 mV rms |  |  | bench model |
 | Differential return loss to 625 MHz, pad and ESD at 200 fF | 31.6 dB | 26.0 dB | 25.8 dB | 14 dB or better | bench frontend |
 | CTLE / fan-out tail current | 377 / 1169 uA | 350 / 1067 uA | 411 / 1291 uA |  | bench frontend |
 | Wakes with a divider in another phase, of 24 | 0 | 0 | 0 | 0 | bench clocks |
@@ -123,7 +123,7 @@ model, its detector tables are formed once at the design point and held while th
 and the flash spreads its fifteen thresholds evenly over the smaller of its noiseless reach and the
 DAC's range.
 
-Six slicers win at the specified channel. In every one of the six slow samples of this run they reach 1e-12 at 26.1 to 27.1 mV rms, against 25.3 to 26.3 mV for the flash (six lead by 0.5 to 1.1 mV within each sample) and 22.7 to 23.7 mV for four slicers (3.1 to 4.1 mV behind six). The flash that spreads over its whole reach and stacks its outer thresholds on the DAC's limits reaches only 19.8 to 20.5 mV. Most of the lead of six slicers comes from averaging the slicers' own noise: with all the noise in the front end, six slicers reach 20.5 to 21.3 mV, four 19.6 to 20.6 mV and the flash 19.6 to 20.7 mV, so six slicers still lead four in every sample, by less than with the measured split (every placement was made for the measured split). The joint-count detector's bound, which uses no tables, lies 1.8 to 2.7 mV above the summed detector for six slicers, because the tables are held at the design point while the noise is raised (the model note, Noise margin with held tables), and the six slicers' margin with unquantised tables is the same as theirs with the logic's quantised tables to the printed digits.
+Six slicers win at the specified channel. In every one of the six slow samples of this run they reach 1e-12 at 26.3 to 27.2 mV rms, against 25.3 to 26.4 mV for the flash (six lead by 0.7 to 1.1 mV within each sample) and 22.7 to 23.9 mV for four slicers (3.2 to 4.0 mV behind six). The flash that spreads over its whole reach and stacks its outer thresholds on the DAC's limits reaches only 20.0 to 20.5 mV. Most of the lead of six slicers comes from averaging the slicers' own noise: with all the noise in the front end, six slicers reach 20.4 to 21.3 mV, four 19.8 to 20.9 mV and the flash 19.6 to 20.6 mV, so six slicers still lead four in every sample, by less than with the measured split (every placement was made for the measured split). The joint-count detector's bound, which uses no tables, lies 1.7 to 2.6 mV above the summed detector for six slicers, because the tables are held at the design point while the noise is raised (the model note, Noise margin with held tables), and the six slicers' margin with unquantised tables is the same as theirs with the logic's quantised tables to the printed digits.
 
 The logic is placed and routed by the kit's stock OpenROAD flow inside CI (bench flow, one thread),
 with no routing violation and every setup and hold path met at the slow and fast libraries with a 5%
@@ -139,26 +139,26 @@ against a shift of both sampling instants, for slow samples 1 to 3 of bench mode
 
 ### CPU time
 
-The budget of 200 CPU minutes (12,000 s) for the whole sign-off is met on this machine. The clean-clone `.ci/run` of commit a419a49 used 9,155 CPU s (152.6 minutes) in its sign-off runs, flow included, and 1,951 s of wall time on eight cores, with no other job beside it, on `vm, 8 cores, AMD EPYC` (the first core at 2445.4 MHz, bogomips 4890.81, read on the same host after the run; `.ci/run` now prints both). Each bench's CPU time below is the sum of the `bench_cpu_s` (or `cpu_seconds`) that it printed in every run that CI made in that run, against the plan's target for those runs.
+The budget of 200 CPU minutes (12,000 s) for the whole sign-off is met on this machine. The clean-clone `.ci/run` of commit 7caafda used 10,511 CPU s (175.2 minutes) in its sign-off runs, flow included, and 2,130 s of wall time on eight cores, with no other job beside it, on `vm, 8 cores, AMD EPYC, 2445.406 MHz, bogomips 4890.81`, as its CPU line prints. Each bench's CPU time below is the sum of the `bench_cpu_s` (or `cpu_seconds`) that it printed in every run that CI made in that run, against the plan's target for those runs.
 
 | Bench | Runs in CI | CPU s | CPU minutes | Target, minutes |
 |---|---|---|---|---|
-| lane | 3 corners | 2,523 | 42.0 | 45 |
-| model | 3 nominal runs (321 s) and 6 slow samples (2,832 s) | 3,153 | 52.5 | 39 |
-| mismatch | nominal run and 12 samples | 890 | 14.8 | 26 |
-| slicer | 3 corners and slow at -40 C | 547 | 9.1 | 10 |
-| flow | 1 | 522 | 8.7 | 25 |
-| dac | 12 samples at 3 corners | 214 | 3.6 | 9 |
-| clocks | 3 corners | 290 | 4.8 | 20 for clocks, frontend, demux, power, wake and logic |
-| power | 3 corners | 176 | 2.9 | (in the 20 above) |
-| wake | 3 corners | 171 | 2.9 | (in the 20 above) |
-| logic | 1 | 49 | 0.8 | (in the 20 above) |
+| lane | 3 corners | 2,957 | 49.3 | 45 |
+| model | 3 nominal runs (352 s) and 6 slow samples (3,453 s) | 3,805 | 63.4 | 39 |
+| mismatch | nominal run and 12 samples | 1,002 | 16.7 | 26 |
+| slicer | 3 corners and slow at -40 C | 551 | 9.2 | 10 |
+| flow | 1 | 578 | 9.6 | 25 |
+| dac | 12 samples at 3 corners | 211 | 3.5 | 9 |
+| clocks | 3 corners | 341 | 5.7 | 20 for clocks, frontend, demux, power, wake and logic |
+| power | 3 corners | 203 | 3.4 | (in the 20 above) |
+| wake | 3 corners | 190 | 3.2 | (in the 20 above) |
+| logic | 1 | 51 | 0.8 | (in the 20 above) |
 | demux | slow | 36 | 0.6 | (in the 20 above) |
-| planted faults | DAC sink (bench model, 3 corners, 431 s), placement (bench logic, 53 s), termination (frontend decks, not printed) | 484 | 8.1 | 10 |
-| frontend decks, the drawn slicer's configuration and signoff's own work |  | 100 | 1.7 | 5 for the drawn slicer |
-| all sign-off runs |  | 9,155 | 152.6 | 200 |
+| planted faults | DAC sink (bench model, 3 corners, 427 s), placement (bench logic, 57 s), termination (frontend decks, not printed) | 484 | 8.1 | 10 |
+| frontend decks, the drawn slicer's configuration and signoff's own work |  | 102 | 1.7 | 5 for the drawn slicer |
+| all sign-off runs |  | 10,511 | 175.2 | 200 |
 
-The last row is `.ci/run`'s own line, and the frontend row is what remains of it after the benches and planted faults that print their CPU time. Bench model is over its own target: its six slow samples took 451 to 494 CPU s each. Bench dac simulates each finger of the slicer as its own transistor (the slicer note, DAC steps of merged fingers), and took 214 s against 124 s in the clean-clone run of commit d4623d6 on this host, which shared the machine with two other jobs. The runs recorded earlier in this table (22,780 CPU s for commit 4970621 and 22,528 s for commit 4cee71f) were taken in earlier sessions on a host of the same name and processor string, where commit e84de03 used 22,528 CPU s against 9,084 s on another machine (the fourth review), so they do not compare with this run. A second clean-clone run, of commit b4970d9, printed the same figures and used 11,580 CPU s while a fresh clone's `make lane` and `make test` shared the host (the CPU note).
+The last row is `.ci/run`'s own line, and the frontend row is what remains of it after the benches and planted faults that print their CPU time. Bench model is over its own target: its six slow samples took 526 to 623 CPU s each, about 90 s more each since their staircases warm up for three clock cycles (the model note, Cause: one warm cycle). Bench dac simulates each finger of the slicer as its own transistor (the slicer note, DAC steps of merged fingers). The clean-clone run of commit a419a49, before the three warm cycles, used 9,155 CPU s on the same host with no other job beside it, bench lane 2,523 s against 2,957 s here for the same decks, so the benches' CPU seconds move by about a sixth between runs of one host. The runs recorded earlier in this table (22,780 CPU s for commit 4970621 and 22,528 s for commit 4cee71f) were taken in earlier sessions on a host of the same name and processor string, where commit e84de03 used 22,528 CPU s against 9,084 s on another machine (the fourth review), so they do not compare with this run.
 
 ## Running it
 

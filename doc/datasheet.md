@@ -82,7 +82,7 @@ the detector is held.
 
 ### Results at 1.25 GBd
 
-Figures come from the `signoff run` of `.ci/run` on a clean clone of commit a419a49, each from the
+Figures come from the `signoff run` of `.ci/run` on a clean clone of commit 7caafda, each from the
 bench named in the last column; the threshold errors at slow and fast come from `make
 mismatch-corners` on commit d4623d6. The Source column says what was simulated: the extracted layout
 of the slicer with the other blocks as schematics (*extracted*), schematics alone (*schematic*), the
@@ -112,7 +112,7 @@ codes applied.
 | Differential return loss, 10 to 625 MHz, pad and ESD at 200 fF | 31.6 dB | 26.0 dB | 25.8 dB | 14 dB or better | schematic | bench frontend |
 | Energy per bit, clock buffers and bias included, logic excluded | 7.95 pJ/bit (9.93 mW) | | | 20 pJ/bit at most | extracted | bench power |
 | Estimated BER, six slicers, 1.5 mV rms, 8 ps rms, 6 mismatch samples | | below 1e-300 | | 1e-12 at most | model | bench model |
-| Noise for an estimated BER of 1e-12, least of 6 samples: six slicers, four, 4-bit flash within the DAC's range | | 26.1, 22.7, 25.3 mV rms | | | model | bench model |
+| Noise for an estimated BER of 1e-12, least of 6 samples: six slicers, four, 4-bit flash within the DAC's range | | 26.3, 22.7, 25.3 mV rms | | | model | bench model |
 
 The lane bench counts 144 bits a corner, so it shows that the lane carries data, not a low error
 rate. The error rate is the model's estimate, with 1.5 mV rms of noise split between the front end
@@ -252,8 +252,8 @@ The states, status codes and parameters are in `doc/notes/rtl.md`.
 
 ## Open items
 
-Every row of the specification is met in the CI run of commit a419a49, whose sign-off runs used
-9,155 CPU s (153 minutes) against the budget of 200 minutes. These items of this version are open:
+Every row of the specification is met at the three locked corners in the CI run of commit 7caafda,
+whose sign-off runs used 10,511 CPU s (175 minutes) against the budget of 200 minutes. These items of this version are open:
 
 - The threshold errors at slow and fast are judged by `make mismatch-corners`, outside CI, against
   each corner's own nominal step: all 12 samples within 20 mV at both (14.7 and 14.8 mV at most, on

@@ -513,3 +513,10 @@ figures the same as in the run of commit a419a49, bench_cpu_s apart. It shared t
 clone's `make lane` (1,131 CPU s) and another's `make test` (185 CPU s), and used 11,580 CPU s in its
 sign-off runs and 2,398 s of wall time, so on this host a loaded machine adds about a quarter to the
 CPU seconds of the same runs.
+
+The sample staircases then took three warm cycles in place of one (the model note, Cause: one warm
+cycle). The clean-clone `.ci/run` of commit 7caafda, with nothing else on the machine, passed both
+configurations and used 10,511 CPU s in its sign-off runs and 2,130 s of wall time. Every figure
+outside bench model came out as in the run of commit a419a49; the six slow samples took 3,453 CPU s
+against 2,832 s, and bench lane 2,957 s against 2,523 s for the same decks, so the benches' CPU
+seconds move by about a sixth between two unloaded runs on this host.

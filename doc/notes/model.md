@@ -222,7 +222,7 @@ The clean-clone `.ci/run` of commit f21e137, the main branch before these change
 
 The six-slicer margin rose by 2.9 and 3.7 mV and the four-slicer margin by 2.6 and 2.7 mV. The clipped flash has the same instant, thresholds and errors in both runs, so the capped table scale, the only change in its estimate, cost it 0.25 and 0.57 mV. The nominal slow run of f21e137 placed its phases 25 ps apart (274 CPU s), where ours placed them 100 ps apart (257 CPU s).
 
-The bathtub in `doc/plots/margin_scan_slow.png` shifts both sampling instants of the six-slicer placement together. It was redrawn by `benches/plot_margin.py` from slow samples 1 to 3 of bench model in the clean-clone CI run of commit a419a49, with the present placement and each sample's threshold errors against the slow step. The estimate stays at the plot's floor of 1e-40 from -160 to +120 ps and crosses 1e-12 near -330 and +300 ps.
+The bathtub in `doc/plots/margin_scan_slow.png` shifts both sampling instants of the six-slicer placement together. It was redrawn by `benches/plot_margin.py` from slow samples 1 to 3 of bench model in the clean-clone CI run of commit 7caafda, with the present placement, each sample's threshold errors against the slow step and staircases with three warm cycles. The estimate stays at the plot's floor of 1e-40 from -160 to +120 ps and crosses 1e-12 near -330 and +300 ps.
 
 ## Beyond the specified channel
 
