@@ -17,7 +17,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/layout/hs_slicer.gds
 
-build/layout/hs_slicer.gds: layout/hs_slicer.py
+build/layout/hs_slicer.gds: layout/hs_slicer.py layout/rows.py
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/hs_slicer.py
 
