@@ -63,9 +63,9 @@ trained codes applied, so every counted bit is decided on settled thresholds.
 | Threshold error before trim, worst of 12 samples | 49.4 mV | 46.0 mV | 51.1 mV | printed | bench mismatch (the same) |
 | Trimmed range, smaller side, least of 12 samples | 161.5 mV | 176.6 mV | 152.2 mV | 120 mV or more | bench mismatch (the same) |
 | Reference step against the corner's nominal netlist | 3.2361 against 3.2343 mV | 3.4419 against 3.4180 mV | 3.1644 against 3.1359 mV | within 1% (own row at typical) | bench mismatch (the same) |
-| Energy per bit at 1.25 GBd | 7.95 pJ/bit (9.93 mW) | |  | 20 pJ/bit at most | bench power |
-| Energy per bit at 625 MBd, HALF set, 625 MHz clocks | 15.76 pJ/bit (9.85 mW) | |  | 28 pJ/bit (stretch) | bench power |
-| Idle power, EN low, codes held, clocks running | 0.104 mW | 0.133 mW | 0.128 mW | 1 mW at most | bench power |
+| Energy per bit at 1.25 GBd, from VDDA, IREF not counted | 7.95 pJ/bit (9.93 mW) | |  | 20 pJ/bit at most | bench power |
+| Energy per bit at 625 MBd, HALF set, 625 MHz clocks, from VDDA, IREF not counted | 15.76 pJ/bit (9.85 mW) | |  | 28 pJ/bit (stretch) | bench power |
+| Idle power from VDDA, EN low, codes held, bench clocks running (IREF not counted) | 0.104 mW | 0.133 mW | 0.128 mW | 1 mW at most | bench power |
 | Thresholds within 2 mV of their trained values after EN, input referred, DAC and auxiliary common mode together | 216 ns | 248 ns | 188 ns | 500 ns | bench wake |
 | The DAC's differential voltage alone | 194 ns | 234 ns | 165 ns |  | bench wake |
 | Auxiliary common mode within 2 mV of its trained level after EN | 213 ns | 233 ns | 187 ns |  | bench wake |

@@ -110,7 +110,7 @@ codes applied.
 | Threshold error after trim, worst of 12 mismatch samples, against the corner's nominal step | 14.6 mV | 14.7 mV | 14.8 mV | 20 mV at most | extracted | bench mismatch |
 | DAC code steps that do not rise, 12 samples | 0 | 0 | 0 | 0 | extracted, one transistor a finger | bench dac |
 | Differential return loss, 10 to 625 MHz, pad and ESD at 200 fF | 31.6 dB | 26.0 dB | 25.8 dB | 14 dB or better | schematic | bench frontend |
-| Energy per bit, clock buffers and bias included, logic excluded | 7.95 pJ/bit (9.93 mW) | | | 20 pJ/bit at most | extracted | bench power |
+| Energy per bit, clock buffers and bias included, logic excluded, from VDDA, IREF not counted | 7.95 pJ/bit (9.93 mW) | | | 20 pJ/bit at most | extracted | bench power |
 | Estimated BER, six slicers, 1.5 mV rms, 8 ps rms, 6 mismatch samples | | below 1e-300 | | 1e-12 at most | model | bench model |
 | Noise for an estimated BER of 1e-12, least of 6 samples: six slicers, four, 4-bit flash within the DAC's range | | 26.3, 22.7, 25.3 mV rms | | | model | bench model |
 
@@ -189,7 +189,7 @@ SLEEP kept) in idle, then 0x0000.
 | PRBS7 through the channel at 625 MBd, pad to word, HALF set, typical | 0 errors in 144 symbols | | extracted | `make lane-half`, commit d8fd45c |
 | Sampling margin at the even groups, transistors and model | 105.1 mV and 103.8 mV (1.3%) | | extracted, model | `make lane-half`, commit d8fd45c |
 | Least capture setup / hold | 938 / 1354 ps | positive | extracted | `make lane-half`, commit d8fd45c |
-| Energy per bit at 625 MBd, 625 MHz clocks | 15.76 pJ/bit (9.85 mW) | 28 pJ/bit (stretch) | extracted | bench power, CI run |
+| Energy per bit at 625 MBd, 625 MHz clocks, from VDDA, IREF not counted | 15.76 pJ/bit (9.85 mW) | 28 pJ/bit (stretch) | extracted | bench power, CI run |
 | Estimated BER at slow, 6 mismatch samples | 1e-254.1 worst | 1e-12 at most | model | bench model, CI run |
 
 The lane at 625 MBd is `make lane-half` (about 53 CPU minutes), which runs outside CI for its CPU
@@ -203,8 +203,9 @@ of commit a419a49), then clears HALF in idle and checks that the wake calibrates
 
 Writing CONTROL.SLEEP moves the sequencer to idle. It asserts the CKL-domain reset one CKC cycle
 before EN falls, then EN low turns the bias, VCM of the CTLE and every DAC source off, gates the
-clocks and holds the dividers in reset. The trims, codes, tables and order bits stay in their CKC
-registers. The VCM divider of the termination stays on, so the external DC blocks keep their charge.
+clocks and holds the dividers in reset. The reference input still sinks IREF (50 uA) in idle.
+The trims, codes, tables and order bits stay in their CKC registers. The VCM divider of the
+termination stays on, so the external DC blocks keep their charge.
 Clearing SLEEP raises EN one CKC cycle later. The sequencer then waits WAKE_CYCLES (13 CKC cycles,
 520 ns) for the DAC currents, checks CKL by two round trips and that the decision table follows the
 tables, and releases the detector with the held codes, tables and order bits. The group order is not checked again after a wake, because hs_clkctl
@@ -212,7 +213,7 @@ starts every divider in the same phase after every wake (row group_order).
 
 | Parameter | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Idle power, EN low, codes held, bench clocks running | 0.104 mW | 0.133 mW | 0.128 mW | 1 mW at most | extracted | bench power |
+| Idle power from VDDA, EN low, codes held, bench clocks running (IREF not counted) | 0.104 mW | 0.133 mW | 0.128 mW | 1 mW at most | extracted | bench power |
 | Thresholds within 2 mV of their trained values after EN, input referred, DAC and auxiliary common mode together | 216 ns | 248 ns | 188 ns | 500 ns | extracted | bench wake |
 | The DAC's differential voltage alone | 194 ns | 234 ns | 165 ns | | extracted | bench wake |
 | Auxiliary common mode within 2 mV of its trained level after EN | 213 ns | 233 ns | 187 ns | | extracted | bench wake |
